@@ -1,0 +1,735 @@
+# Arlune Liberty characteriser: extracted layout -> ngspice -> NLDM tables.
+#
+#   tclsh char/char.tcl ?-cells LIST? ?-corners LIST? ?-out DIR? ?-build DIR?
+#                       ?-jobs N? ?-library NAME?
+#
+# Writes DIR/<library>__<corner>.lib for every corner (default: our library's
+# cells, CI corners tt_025C_1v80 ss_100C_1v60, out views/lib, build build/char).
+#
+# Method (see char/README.md for the conventions):
+#  * the layout is copied into the build folder and extracted with the shared
+#    grader/magic/extract.tcl (ARLUNE_MODE=sim: R and C parasitics); the area
+#    comes from the layout's FIXED_BBOX (char/magic/area.tcl);
+#  * one ngspice deck per (corner, arc, side-input state, slew chunk); each deck
+#    loads the corner's models once and runs all its points with `alter` and
+#    one `tran` per (slew, load) point; every tran drives one full input pulse
+#    (rising then falling ramp), so both output edges come from one run;
+#  * thresholds are the kit's: delays 50 % in -> 50 % out, transitions 20-80 %
+#    (slew_derate 1.0), input ramps linear with a 20-80 % time equal to the
+#    table index (full ramp = slew / 0.6);
+#  * internal energy per edge = energy drawn from the supply pins (VPWR, VPB)
+#    over the edge's window minus C_load*vdd^2/2 (switching_power_split_model,
+#    as the kit's tables);
+#  * leakage per `when` state from an operating point: sum over supply pins of
+#    vdd * current; split into drain-body (current entering VPB plus current
+#    leaving VNB, times vdd) and channel (the rest);
+#  * pin capacitance = charge the input source delivers over the full rising
+#    (falling) edge / vdd, at the grid's middle slew with its smallest load.
+package require Tcl 8.6
+
+namespace eval ::char {
+    variable dir  [file dirname [file normalize [info script]]]
+    variable root [file dirname $dir]
+    variable pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    variable pdk      [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]
+    variable lib_spice [file join $pdk_root $pdk libs.tech combined sky130.lib.spice]
+    variable magicrc   [file join $pdk_root $pdk libs.tech magic $pdk.magicrc]
+    variable maxpar 3
+    variable chunks {}      ;# slew chunks per (arc, state); {} = enough decks for 2 rounds of maxpar
+    variable verbose 1
+    # simulator accuracy: max time step = min(input ramp, output RC) / tmax_div,
+    # never above tmax_cap; tolerances in the deck's .option line
+    variable tmax_div 50.0
+    variable tmax_cap 20e-12
+    # pin capacitance window: from the start of the input ramp to its end
+    # plus this (a stacked cell's floating mid node keeps pulling a little
+    # charge for ns; the window is part of the definition)
+    variable cap_after 1e-9
+    # gmin: ngspice's default 1e-12 S across every junction adds vdd*1e-12 A
+    # of fake leakage (1.8 pA at tt, more than a minimum cell's real
+    # leakage); 1e-18 S keeps it below 1e-18 A.
+    variable options "reltol=1e-4 abstol=1e-15 chgtol=1e-18 gmin=1e-18"
+    # layouts to use instead of the ones in cells.tcl: cell -> .mag (CLI -mag)
+    variable mag_override {}
+}
+source [file join $::char::dir cells.tcl]
+source [file join $::char::dir liberty.tcl]
+
+proc ::char::log {msg} {
+    variable verbose
+    if {$verbose} {puts stderr "char: $msg"}
+}
+
+# ---------------------------------------------------------------- cell data
+
+proc ::char::cell {name} {
+    variable cells
+    if {![dict exists $cells $name]} {error "char: unknown cell $name (see char/cells.tcl)"}
+    return [dict get $cells $name]
+}
+
+proc ::char::corner {name} {
+    variable corners
+    if {![dict exists $corners $name]} {error "char: unknown corner $name (see char/cells.tcl)"}
+    return [dict get $corners $name]
+}
+
+proc ::char::magfile {name} {
+    variable root; variable pdk_root; variable pdk; variable mag_override
+    if {[dict exists $mag_override $name]} {return [file normalize [dict get $mag_override $name]]}
+    set m [dict get [cell $name] mag]
+    if {[string match PDK:* $m]} {
+        return [file join $pdk_root $pdk [string range $m 4 end]]
+    }
+    return [file join $root $m]
+}
+
+# Evaluate a Liberty function (! & * | + ^ parentheses) for ASSIGN (pin -> 0/1).
+proc ::char::fn_eval {func assign} {
+    set e ""
+    foreach tok [regexp -all -inline {[A-Za-z_][A-Za-z0-9_\[\]]*|\S} $func] {
+        if {[regexp {^[A-Za-z_]} $tok]} {
+            if {![dict exists $assign $tok]} {error "char: function '$func' uses unknown pin $tok"}
+            append e [expr {[dict get $assign $tok] ? 1 : 0}]
+        } else {
+            switch -- $tok {
+                ! {append e "!"}
+                & - * {append e " && "}
+                | - + {append e " || "}
+                ^ {append e " ^ "}
+                ( - ) {append e $tok}
+                default {error "char: cannot read '$tok' in function '$func'"}
+            }
+        }
+    }
+    return [expr "($e) ? 1 : 0"]
+}
+
+# All 0/1 assignments of PINS, as dicts, in binary order (first pin slowest).
+proc ::char::assignments {pins} {
+    set r [list [dict create]]
+    foreach p $pins {
+        set n {}
+        foreach a $r {
+            lappend n [dict set a $p 0]
+            lappend n [dict set a $p 1]
+        }
+        set r $n
+    }
+    return $r
+}
+
+# Liberty "when" string of an assignment ("!A&B"); "" for none.
+proc ::char::when_string {assign} {
+    set t {}
+    dict for {p v} $assign {lappend t [expr {$v ? $p : "!$p"}]}
+    return [join $t &]
+}
+
+# Timing arcs of a cell: list of dicts {pin P groups {{sense S when W states {ASSIGN...}}...}}
+# A pin whose arcs are all of one sense gets one timing group (tables are the
+# worst case over the side-input states that sensitise it); a non-unate pin
+# gets one group per side-input state, with a `when`.
+proc ::char::arcs {name} {
+    set c [cell $name]
+    set f [dict get $c function]
+    set ins [dict get $c inputs]
+    set res {}
+    foreach p $ins {
+        set others [lsearch -all -inline -exact -not $ins $p]
+        set st {}
+        foreach a [assignments $others] {
+            set f0 [fn_eval $f [dict merge $a [dict create $p 0]]]
+            set f1 [fn_eval $f [dict merge $a [dict create $p 1]]]
+            if {$f0 != $f1} {
+                lappend st [list $a [expr {$f1 ? "positive_unate" : "negative_unate"}]]
+            }
+        }
+        if {![llength $st]} continue
+        set senses [lsort -unique [lmap s $st {lindex $s 1}]]
+        set groups {}
+        if {[llength $senses] == 1} {
+            lappend groups [dict create sense [lindex $senses 0] when "" \
+                                states [lmap s $st {lindex $s 0}]]
+        } else {
+            foreach s $st {
+                lappend groups [dict create sense [lindex $s 1] \
+                                    when [when_string [lindex $s 0]] states [list [lindex $s 0]]]
+            }
+        }
+        lappend res [dict create pin $p groups $groups]
+    }
+    return $res
+}
+
+# Leakage states: list of {when ASSIGN} (every `when` must name one input vector).
+proc ::char::leak_states {name} {
+    set c [cell $name]
+    set ins [dict get $c inputs]
+    set whens [dict get $c when]
+    if {![llength $whens]} {
+        foreach a [assignments $ins] {lappend whens [when_string $a]}
+    }
+    set r {}
+    foreach w $whens {
+        set m {}
+        foreach a [assignments $ins] {
+            if {[fn_eval $w $a]} {lappend m $a}
+        }
+        if {[llength $m] != 1} {error "char: leakage state '$w' of $name is not one input vector"}
+        lappend r [list $w [lindex $m 0]]
+    }
+    return $r
+}
+
+# ---------------------------------------------------------------- extraction
+
+proc ::char::run_magic {dir script args} {
+    variable magicrc
+    set saved [array get ::env ARLUNE_*]
+    foreach {k v} $args {set ::env($k) $v}
+    set here [pwd]
+    cd $dir
+    try {
+        catch {exec magic -dnull -noconsole -rcfile $magicrc $script </dev/null 2>@1} out
+    } finally {
+        cd $here
+        foreach k [array names ::env ARLUNE_*] {unset ::env($k)}
+        array set ::env $saved
+    }
+    return $out
+}
+
+# Extract NAME into BDIR/extract/NAME; returns dict {spice FILE area A ports {...} ndev N}.
+proc ::char::extract {name bdir} {
+    variable root; variable dir
+    set src [magfile $name]
+    if {![file exists $src]} {error "char: layout of $name not found: $src"}
+    set d [file join $bdir extract $name]
+    file delete -force $d
+    file mkdir $d
+    file copy $src [file join $d $name.mag]
+    set out [run_magic $d [file join $root grader magic extract.tcl] ARLUNE_CELL $name ARLUNE_MODE sim]
+    if {![regexp -line {^EXTRACT (\d+) (\S+)$} $out -> ndev sp]} {
+        error "char: extraction of $name failed:\n$out"
+    }
+    if {$ndev < 1} {error "char: extraction of $name found no devices"}
+    set out [run_magic $d [file join $dir magic area.tcl] ARLUNE_CELL $name]
+    if {![regexp -line {^AREA (\S+) (\S+) (\S+) (\S+)$} $out -> area w h asrc]} {
+        error "char: area of $name not found:\n$out"
+    }
+    if {$asrc ne "FIXED_BBOX"} {log "warning: $name has no FIXED_BBOX; area from its bounding box"}
+    set spice [file join $d $sp]
+    set ports [subckt_ports $spice $name]
+    set want [lsort [dict get [cell $name] pins]]
+    if {[lsort $ports] ne $want} {
+        error "char: extracted $name has ports {$ports}, expected {$want}"
+    }
+    return [dict create spice $spice area [format %.4f $area] ports $ports ndev $ndev]
+}
+
+proc ::char::subckt_ports {spice name} {
+    set f [open $spice]; set txt [read $f]; close $f
+    regsub -all {\n\+} $txt " " txt
+    foreach l [split $txt \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $l -> n rest] && $n eq $name} {
+            return [lmap p [split [string trim $rest]] {if {$p eq "" || [string match *=* $p]} continue; set p}]
+        }
+    }
+    error "char: no .subckt $name in $spice"
+}
+
+# ---------------------------------------------------------------- decks
+
+proc ::char::fmt {x} {return [format %.6g $x]}
+
+# Header of a deck: models, temperature, supplies, inputs, DUT, load.
+proc ::char::deck_header {name cn ext title inputs_dc} {
+    variable lib_spice
+    set c [cell $name]; set k [corner $cn]
+    set vdd [dict get $k vdd]
+    set L {}
+    lappend L "* $title -- generated by char/char.tcl"
+    lappend L ".lib $lib_spice [dict get $k model]"
+    lappend L ".temp [dict get $k temp]"
+    lappend L ".option $::char::options"
+    lappend L ".include [dict get $ext spice]"
+    dict for {p info} [dict get $c pg] {
+        set v [expr {[lindex $info 1] eq "vdd" ? $vdd : 0}]
+        lappend L "vp_[string tolower $p] [string tolower $p] 0 dc $v"
+    }
+    foreach p [dict get $c inputs] {
+        set v [expr {[dict get $inputs_dc $p] ? $vdd : 0}]
+        lappend L "vi_[string tolower $p] [string tolower $p] 0 dc $v pulse($v $v 0 1p 1p 1n 2n)"
+    }
+    set out [string tolower [dict get $c output]]
+    lappend L "cload $out 0 1f"
+    lappend L "xdut [string tolower [dict get $ext ports]] $name"
+    return $L
+}
+
+# Supply pins at vdd (their currents make the energy and the leakage).
+proc ::char::supply_pins {name} {
+    set r {}
+    dict for {p info} [dict get [cell $name] pg] {
+        if {[lindex $info 1] eq "vdd"} {lappend r $p}
+    }
+    return $r
+}
+
+# Timing of one edge: the window plan. Every edge starts from the DC state
+# (its own tran), so no history of an earlier edge (a half-settled stack
+# node) leaks into the figure. Returns dict td tr tstop tmax wend wcap.
+#   td    start of the input ramp            tr    full ramp (slew / 0.6)
+#   wend  end of the energy window (8 output RC after the ramp, at least
+#         the capacitance window)
+#   wcap  end of the pin-capacitance window: ramp end + cap_after
+proc ::char::window {name slew load} {
+    variable cap_after
+    set rd [dict get [cell $name] rdrive]
+    set tr [expr {$slew * 1e-9 / 0.6}]
+    set tau [expr {$rd * ($load * 1e-12 + 2e-15)}]
+    set td 0.05e-9
+    set wcap [expr {$td + $tr + $cap_after}]
+    set wend [expr {max($td + $tr + 8.0 * $tau + 0.2e-9, $wcap)}]
+    set tmax [expr {min($tr, $tau) / $::char::tmax_div}]
+    if {$tmax > $::char::tmax_cap} {set tmax $::char::tmax_cap}
+    return [dict create td $td tr $tr tstop [expr {$wend + 0.02e-9}] tmax $tmax wend $wend wcap $wcap]
+}
+
+# Control lines for the leakage of every state.
+proc ::char::leak_lines {name cn} {
+    set c [cell $name]; set vdd [dict get [corner $cn] vdd]
+    # fA currents: converge them to 1e-18 A (the transients keep abstol 1e-15)
+    set L [list "option abstol=1e-18"]
+    set i 0
+    foreach s [leak_states $name] {
+        lassign $s w a
+        foreach p [dict get $c inputs] {
+            lappend L "alter vi_[string tolower $p] dc=[expr {[dict get $a $p] ? $vdd : 0}]"
+        }
+        lappend L "op"
+        set f {}
+        dict for {p info} [dict get $c pg] {append f " \$&i(vp_[string tolower $p])"}
+        lappend L "echo \"LEAK $i$f\""
+        lappend L "destroy all"
+        incr i
+    }
+    lappend L "option abstol=1e-15"
+    return $L
+}
+
+# Control lines of one timing point: two trans, each from the DC state: the
+# input PIN rises (edge 1), then falls (edge 2); side inputs are fixed by the
+# deck header; the output moves in direction D1 on edge 1, D2 on edge 2.
+# Prints `PT tag i j edge <fields>`; returns {lines fields}.
+proc ::char::point_lines {name cn tag pin d1 d2 i j slew load} {
+    set c [cell $name]; set vdd [dict get [corner $cn] vdd]
+    set w [window $name $slew $load]
+    set in [string tolower $pin]
+    set out [string tolower [dict get $c output]]
+    set vm [fmt [expr {$vdd * $::char::th_in / 100.0}]]
+    set vo [fmt [expr {$vdd * $::char::th_out / 100.0}]]
+    set vl [fmt [expr {$vdd * $::char::th_lo / 100.0}]]
+    set vh [fmt [expr {$vdd * $::char::th_hi / 100.0}]]
+    set td [fmt [dict get $w td]]; set tr [fmt [dict get $w tr]]
+    set wend [fmt [dict get $w wend]]; set wcap [fmt [dict get $w wcap]]
+    set L {}
+    lappend L "alter cload [fmt [expr {$load * 1e-12}]]"
+    set fields {dl tt}
+    foreach p [supply_pins $name] {lappend fields q[string tolower $p]}
+    lappend fields qin y0 ye
+    foreach e {1 2} d [list $d1 $d2] din {rise fall} v1 [list 0 $vdd] v2 [list $vdd 0] {
+        lappend L "alter @vi_$in\[pulse\] = \[ $v1 $v2 $td $tr $tr 1 2 \]"
+        lappend L "tran [fmt [expr {[dict get $w tmax] * 5}]] [fmt [dict get $w tstop]] 0 [fmt [dict get $w tmax]]"
+        lappend L "meas tran ti when v($in)=$vm $din=1"
+        lappend L "meas tran to when v($out)=$vo $d=1"
+        if {$d eq "rise"} {
+            lappend L "meas tran ta when v($out)=$vl rise=1"
+            lappend L "meas tran tb when v($out)=$vh rise=1"
+        } else {
+            lappend L "meas tran ta when v($out)=$vh fall=1"
+            lappend L "meas tran tb when v($out)=$vl fall=1"
+        }
+        lappend L "let dl = to - ti"
+        lappend L "let tt = tb - ta"
+        foreach p [supply_pins $name] {
+            set pl [string tolower $p]
+            lappend L "meas tran q$pl integ i(vp_$pl) from=$td to=$wend"
+        }
+        lappend L "meas tran qin integ i(vi_$in) from=$td to=$wcap"
+        lappend L "meas tran y0 find v($out) at=$td"
+        lappend L "meas tran ye find v($out) at=$wend"
+        lappend L "echo \"PT $tag $i $j $e[join [lmap f $fields {format { $&%s} $f}] {}]\""
+        lappend L "destroy all"
+    }
+    return [list $L $fields]
+}
+
+# ---------------------------------------------------------------- jobs
+
+# The decks of one cell at one corner. Returns list of job dicts
+# {name file kind ...}; leakage rides in the first deck.
+proc ::char::make_decks {name cn ext bdir} {
+    variable chunks
+    set c [cell $name]
+    set slews [dict get $c slews]; set loads [dict get $c loads]
+    set jobs {}
+    set first 1
+    set ai 0
+    foreach arc [arcs $name] {
+        set pin [dict get $arc pin]
+        set gi 0
+        foreach g [dict get $arc groups] {
+            set si 0
+            foreach st [dict get $g states] {
+                set dc [dict merge $st [dict create $pin 0]]
+                set f0 [fn_eval [dict get $c function] $dc]
+                set d1 [expr {$f0 ? "fall" : "rise"}]
+                set d2 [expr {$f0 ? "rise" : "fall"}]
+                set n [llength $slews]
+                set per [expr {int(ceil(double($n) / $chunks))}]
+                for {set k 0} {$k < $chunks} {incr k} {
+                    set lo [expr {$k * $per}]
+                    set hi [expr {min($n, $lo + $per) - 1}]
+                    if {$lo > $hi} continue
+                    set tag "a${ai}g${gi}s${si}"
+                    set jn "${name}__${cn}__${tag}k$k"
+                    set L [deck_header $name $cn $ext "$name $cn arc $pin state [when_string $st] slews $lo..$hi" $dc]
+                    lappend L ".control" "set noaskquit" "set filetype=ascii"
+                    if {$first} {
+                        lappend L {*}[leak_lines $name $cn]
+                        foreach p [dict get $c inputs] {
+                            lappend L "alter vi_[string tolower $p] dc=[expr {[dict get $dc $p] ? [dict get [corner $cn] vdd] : 0}]"
+                        }
+                        set first 0
+                    }
+                    for {set i $lo} {$i <= $hi} {incr i} {
+                        for {set j 0} {$j < [llength $loads]} {incr j} {
+                            lassign [point_lines $name $cn $tag $pin $d1 $d2 $i $j \
+                                         [lindex $slews $i] [lindex $loads $j]] pl fields
+                            lappend L {*}$pl
+                        }
+                    }
+                    lappend L "echo \"DONE $jn\"" "quit" ".endc" ".end"
+                    set f [file join $bdir decks $jn.sp]
+                    file mkdir [file dirname $f]
+                    set fh [open $f w]; puts $fh [join $L \n]; close $fh
+                    lappend jobs [dict create name $jn file $f cell $name corner $cn fields $fields]
+                }
+                incr si
+            }
+            incr gi
+        }
+        incr ai
+    }
+    return $jobs
+}
+
+# Run ngspice on every job, at most MAXPAR at a time (one thread each).
+# Returns dict jobname -> stdout.
+proc ::char::run_jobs {jobs {maxpar {}}} {
+    if {$maxpar eq ""} {set maxpar $::char::maxpar}
+    variable q $jobs
+    variable running 0
+    variable outs [dict create]
+    variable busy [dict create]
+    set ::env(OMP_NUM_THREADS) 1
+    set t0 [clock milliseconds]
+    while {[llength $q] || $running} {
+        while {[llength $q] && $running < $maxpar} {
+            set job [lindex $q 0]; set q [lrange $q 1 end]
+            set d [file dirname [dict get $job file]]
+            set ini [file join $d .spiceinit]
+            if {![file exists $ini]} {
+                set fh [open $ini w]
+                puts $fh "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+                close $fh
+            }
+            set here [pwd]; cd $d
+            set fh [open |[list ngspice -b [file tail [dict get $job file]] 2>@1] r]
+            cd $here
+            fconfigure $fh -blocking 0
+            dict set busy $fh [list [dict get $job name] ""]
+            fileevent $fh readable [list ::char::_readable $fh]
+            incr running
+        }
+        vwait ::char::running
+    }
+    log [format "ran %d decks in %.1f s" [llength $jobs] [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    return $outs
+}
+
+proc ::char::_readable {fh} {
+    variable busy; variable outs; variable running
+    lassign [dict get $busy $fh] jn txt
+    append txt [read $fh]
+    if {[eof $fh]} {
+        fconfigure $fh -blocking 1
+        set st [catch {close $fh} err]
+        dict unset busy $fh
+        if {$st} {append txt "\nEXIT $err"}
+        dict set outs $jn $txt
+        incr running -1
+    } else {
+        dict set busy $fh [list $jn $txt]
+    }
+}
+
+# ---------------------------------------------------------------- results
+
+# Parse PT/LEAK lines of a deck's output.
+proc ::char::parse_out {job txt} {
+    set fields [dict get $job fields]
+    set pts {}; set leak {}
+    set done 0
+    foreach l [split $txt \n] {
+        if {[string match "PT *" $l]} {
+            set v [lrange $l 1 end]
+            lassign $v tag i j e
+            set vals [lrange $v 4 end]
+            if {[llength $vals] != [llength $fields] || ![string is list $vals]} {
+                error "char: [dict get $job name]: bad point line: $l"
+            }
+            foreach x $vals {
+                if {![string is double -strict $x]} {
+                    error "char: [dict get $job name]: a measurement failed at point $i $j edge $e: $l\n(see [dict get $job file])"
+                }
+            }
+            set d {}
+            foreach f $fields x $vals {dict set d $f $x}
+            dict set pts $tag $i $j $e $d
+        } elseif {[string match "LEAK *" $l]} {
+            set vals [lrange $l 2 end]
+            foreach x $vals {
+                if {![string is double -strict $x]} {error "char: [dict get $job name]: leakage failed: $l"}
+            }
+            dict set leak [lindex $l 1] $vals
+        } elseif {[string match "DONE *" $l]} {
+            set done 1
+        }
+    }
+    if {!$done} {error "char: deck [dict get $job name] did not finish:\n[string range $txt end-2000 end]"}
+    return [list $pts $leak]
+}
+
+# Characterise NAME at corner CN from simulator outputs; returns the cell dict
+# the Liberty writer takes.
+proc ::char::assemble {name cn ext jobs outs} {
+    set c [cell $name]; set k [corner $cn]
+    set vdd [dict get $k vdd]
+    set slews [dict get $c slews]; set loads [dict get $c loads]
+    set pts {}; set leak {}
+    foreach job $jobs {
+        if {[dict get $job cell] ne $name || [dict get $job corner] ne $cn} continue
+        lassign [parse_out $job [dict get $outs [dict get $job name]]] p l
+        foreach tag [dict keys $p] {
+            foreach i [dict keys [dict get $p $tag]] {
+                foreach j [dict keys [dict get $p $tag $i]] {
+                    foreach e [dict keys [dict get $p $tag $i $j]] {
+                        dict set pts $tag $i $j $e [dict get $p $tag $i $j $e]
+                    }
+                }
+            }
+        }
+        set leak [dict merge $leak $l]
+    }
+    set supplies [supply_pins $name]
+    set res [dict create name $name corner $cn area [dict get $ext area] \
+                 footprint [dict get $c footprint] function [dict get $c function] \
+                 inputs [dict get $c inputs] output [dict get $c output] \
+                 pg [dict get $c pg] slews $slews loads $loads]
+    # leakage
+    set pgn [dict keys [dict get $c pg]]
+    set lk {}; set split {}
+    set sum 0.0
+    set si 0
+    foreach s [leak_states $name] {
+        set w [lindex $s 0]
+        if {![dict exists $leak $si]} {error "char: no leakage for state $w of $name at $cn"}
+        set cur [dict create]
+        foreach p $pgn x [dict get $leak $si] {dict set cur $p $x}
+        set tot 0.0
+        foreach p $supplies {set tot [expr {$tot - $vdd * [dict get $cur $p]}]}
+        # drain-body: current into the n-well tap plus current out of the p-well tap
+        set body 0.0
+        dict for {p info} [dict get $c pg] {
+            switch -- [lindex $info 0] {
+                nwell {set body [expr {$body - $vdd * [dict get $cur $p]}]}
+                pwell {set body [expr {$body + $vdd * [dict get $cur $p]}]}
+            }
+        }
+        dict set lk $w [expr {$tot * 1e9}]
+        dict set split $w [dict create total [expr {$tot * 1e9}] body [expr {$body * 1e9}] \
+                               channel [expr {($tot - $body) * 1e9}]]
+        set sum [expr {$sum + $tot * 1e9}]
+        incr si
+    }
+    dict set res leakage $lk
+    dict set res leakage_split $split
+    dict set res cell_leakage [expr {$sum / [llength [leak_states $name]]}]
+    # timing and power
+    set timing {}; set caps {}
+    set ai 0
+    set imid [expr {[llength $slews] / 2}]
+    foreach arc [arcs $name] {
+        set pin [dict get $arc pin]
+        set gi 0
+        foreach g [dict get $arc groups] {
+            set tabs [dict create]
+            set si 0
+            foreach st [dict get $g states] {
+                set tag "a${ai}g${gi}s${si}"
+                set f0 [fn_eval [dict get $c function] [dict merge $st [dict create $pin 0]]]
+                # edge 1 = rising input; output goes to !f0
+                set e1 [expr {$f0 ? "fall" : "rise"}]
+                set e2 [expr {$f0 ? "rise" : "fall"}]
+                for {set i 0} {$i < [llength $slews]} {incr i} {
+                    for {set j 0} {$j < [llength $loads]} {incr j} {
+                        set cl [expr {[lindex $loads $j] * 1e-12}]
+                        foreach e {1 2} dir [list $e1 $e2] {
+                            if {![dict exists $pts $tag $i $j $e]} {error "char: point $tag $i $j edge $e of $name at $cn missing"}
+                            set d [dict get $pts $tag $i $j $e]
+                            set ye [dict get $d ye]
+                            set rail [expr {$dir eq "rise" ? $vdd : 0.0}]
+                            if {abs($ye - $rail) > 0.01 * $vdd} {
+                                error "char: $name $cn $tag point $i $j edge $e: output not settled ($ye V) at the end of its window; raise rdrive in char/cells.tcl"
+                            }
+                            if {abs([dict get $d y0] - ($vdd - $rail)) > 0.01 * $vdd} {
+                                error "char: $name $cn $tag point $i $j edge $e: output not at its DC level ([dict get $d y0] V) before the edge"
+                            }
+                            set q 0.0
+                            foreach p $supplies {set q [expr {$q + [dict get $d q[string tolower $p]]}]}
+                            set en [expr {-$vdd * $q - 0.5 * $cl * $vdd * $vdd}]
+                            set vals [dict create cell_$dir [expr {[dict get $d dl] * 1e9}] \
+                                          ${dir}_transition [expr {[dict get $d tt] * 1e9}] \
+                                          ${dir}_power [expr {$en * 1e12}]]
+                            dict for {t x} $vals {dict lappend tabs $t,$i,$j $x}
+                        }
+                        if {$si == 0 && $i == $imid && $j == 0 && ![dict exists $caps $pin]} {
+                            set cr [expr {-[dict get $pts $tag $i $j 1 qin] / $vdd * 1e12}]
+                            set cf [expr {[dict get $pts $tag $i $j 2 qin] / $vdd * 1e12}]
+                            dict set caps $pin [dict create rise_capacitance $cr fall_capacitance $cf \
+                                                    capacitance [expr {($cr + $cf) / 2.0}]]
+                        }
+                    }
+                }
+                incr si
+            }
+            # reduce over states: worst (max) for timing, mean for power
+            set tg [dict create related_pin $pin sense [dict get $g sense] when [dict get $g when]]
+            foreach t {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+                set rows {}
+                for {set i 0} {$i < [llength $slews]} {incr i} {
+                    set row {}
+                    for {set j 0} {$j < [llength $loads]} {incr j} {
+                        set xs [dict get $tabs $t,$i,$j]
+                        if {[string match *power $t]} {
+                            set x [expr {[tcl::mathop::+ {*}$xs] / double([llength $xs])}]
+                        } else {
+                            set x [tcl::mathfunc::max {*}$xs]
+                        }
+                        lappend row $x
+                    }
+                    lappend rows $row
+                }
+                dict set tg $t $rows
+            }
+            lappend timing $tg
+            incr gi
+        }
+        incr ai
+    }
+    foreach p [dict get $c inputs] {
+        if {![dict exists $caps $p]} {error "char: no capacitance for pin $p of $name"}
+    }
+    dict set res caps $caps
+    dict set res timing $timing
+    return $res
+}
+
+# Characterise CELLS at CORNERS; returns dict corner -> cell -> data.
+# Every (cell, corner) deck runs in one pool, at most maxpar at a time.
+proc ::char::characterise {cellnames cornernames bdir} {
+    set bdir [file normalize $bdir]
+    file mkdir $bdir
+    set exts {}
+    foreach n $cellnames {dict set exts $n [extract $n $bdir]}
+    variable chunks
+    set saved $chunks
+    if {$chunks eq ""} {
+        set base 0
+        foreach n $cellnames {
+            foreach a [arcs $n] {foreach g [dict get $a groups] {incr base [llength [dict get $g states]]}}
+        }
+        set base [expr {$base * [llength $cornernames]}]
+        set chunks [expr {max(1, int(ceil(2.0 * $::char::maxpar / $base)))}]
+    }
+    set jobs {}
+    try {
+        foreach cn $cornernames {
+            file delete -force [file join $bdir $cn decks]
+            foreach n $cellnames {
+                lappend jobs {*}[make_decks $n $cn [dict get $exts $n] [file join $bdir $cn]]
+            }
+        }
+    } finally {
+        set chunks $saved
+    }
+    set outs [run_jobs $jobs]
+    foreach job $jobs {
+        set f [file rootname [dict get $job file]].out
+        set fh [open $f w]; puts -nonewline $fh [dict get $outs [dict get $job name]]; close $fh
+    }
+    set res {}
+    foreach cn $cornernames {
+        foreach n $cellnames {
+            dict set res $cn $n [assemble $n $cn [dict get $exts $n] $jobs $outs]
+        }
+    }
+    return $res
+}
+
+# Characterise and write one Liberty file per corner into OUTDIR; returns the files.
+proc ::char::make_libs {cellnames cornernames outdir bdir {library {}}} {
+    if {$library eq ""} {set library $::char::library}
+    set bdir [file normalize $bdir]; set outdir [file normalize $outdir]
+    set res [characterise $cellnames $cornernames $bdir]
+    file mkdir $outdir
+    set files {}
+    foreach cn $cornernames {
+        set f [file join $outdir ${library}__$cn.lib]
+        ::char::liberty::write $f ${library}__$cn $cn [corner $cn] [lmap n $cellnames {dict get $res $cn $n}]
+        # the raw results beside the build, for the datasheet and debugging
+        set fh [open [file join $bdir $cn.result.tcl] w]; puts $fh [dict get $res $cn]; close $fh
+        log "wrote $f"
+        lappend files $f
+    }
+    return $files
+}
+
+# ---------------------------------------------------------------- CLI
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    set opts [dict create -cells $::char::library_cells -corners $::char::ci_corners \
+                  -out [file join $::char::root views lib] \
+                  -build [file join $::char::root build char lib] -jobs 3 -library $::char::library -mag {}]
+    foreach {k v} $::argv {
+        if {![dict exists $opts $k]} {puts stderr "usage: char.tcl ?-cells L? ?-corners L? ?-out D? ?-build D? ?-jobs N? ?-library NAME? ?-mag {CELL FILE ...}?"; exit 2}
+        dict set opts $k $v
+    }
+    set ::char::maxpar [expr {max(1, min(3, [dict get $opts -jobs]))}]
+    set ::char::mag_override [dict get $opts -mag]
+    if {[catch {
+        set t0 [clock milliseconds]
+        foreach f [::char::make_libs [dict get $opts -cells] [dict get $opts -corners] \
+                       [file normalize [dict get $opts -out]] [file normalize [dict get $opts -build]] \
+                       [dict get $opts -library]] {
+            puts "LIB $f"
+        }
+        puts [format "CHARTIME %.1f" [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    } err]} {
+        puts stderr $err
+        exit 1
+    }
+}

@@ -1,0 +1,279 @@
+# Liberty comparator: committed Liberty vs regenerated Liberty.
+#
+#   tclsh char/libcompare.tcl COMMITTED.lib REGENERATED.lib
+#
+# prints one line per finding
+#   LIBDIFF <cell> <pin> <group> <index> <committed> <regenerated>
+# and a last line `LIBCOMPARE <figures> <findings>`; exits 1 on any finding.
+#
+# The rule (one rule for every figure):
+#   a number FAILS when |regenerated - committed| > 1 % of |committed|
+#   AND |regenerated - committed| > the floor of its kind:
+#      time (ns: delays, transitions, slew index, max_transition)   0.0005 ns (0.5 ps)
+#      capacitance (pF: pin caps, load index, max_capacitance)      0.00001 pF (0.01 fF)
+#      internal energy (pJ: rise_power/fall_power)                  0.00001 pJ (0.01 fJ)
+#      leakage (nW: leakage_power, cell_leakage_power)              1e-7 nW (0.1 fW)
+#      anything else (area, voltage, temperature, ...)              1e-9
+#   i.e. the tolerance is max(1 % of the committed figure, floor): a figure
+#   1.1 % off fails when 1.1 % of it is above the floor, a figure 0.9 % off
+#   never fails.  A string (function, timing_sense, when, ...) must be equal.
+#   A figure or group present on one side only is a finding ("-" on the
+#   missing side), so a swapped, lost or extra table is always reported.
+#
+# Keys: <cell> is "-" for library attributes; <pin> is "-" for cell-level
+# figures; <group> names the figure, with the timing arc in parentheses
+# (cell_rise(A), rise_power(A), timing(A) for timing_sense, leakage_power(!A));
+# <index> is "i,j" (1-based slew, load) for table values, index_1:i / index_2:j
+# for table indices (index_1:i, index_2:j), "-" for single figures.
+namespace eval ::libcmp {
+    variable floors {time 0.0005 cap 0.00001 energy 0.00001 leak 0.0000001 other 1e-9}
+    variable rel 0.01
+}
+
+# ---------------------------------------------------------------- parser
+
+# Tokens: strings, words (identifiers and numbers), punctuation.
+proc ::libcmp::tokens {txt} {
+    regsub -all {/\*.*?\*/} $txt " " txt
+    regsub -all {\\\n} $txt " " txt
+    return [regexp -all -inline {"[^"]*"|[^\s(){}:;,"]+|[(){}:;,]} $txt]
+}
+
+# Parse Liberty text into a list of statements:
+#   {attr NAME VALUE} | {complex NAME ARGS} | {group NAME ARGS BODY}
+proc ::libcmp::parse {txt} {
+    variable T [tokens $txt]
+    variable P 0
+    set r [stmts]
+    if {$P < [llength $T]} {error "libcmp: unexpected '[lindex $T $P]' at token $P"}
+    return $r
+}
+
+proc ::libcmp::unq {s} {
+    if {[string index $s 0] eq "\""} {return [string range $s 1 end-1]}
+    return $s
+}
+
+proc ::libcmp::stmts {} {
+    variable T; variable P
+    set r {}
+    while {$P < [llength $T] && [lindex $T $P] ne "\}"} {
+        set name [lindex $T $P]; incr P
+        set t [lindex $T $P]
+        if {$t eq ":"} {
+            incr P
+            set v {}
+            while {[lindex $T $P] ni {; \}} && $P < [llength $T]} {lappend v [unq [lindex $T $P]]; incr P}
+            if {[lindex $T $P] eq ";"} {incr P}
+            lappend r [list attr $name [join $v " "]]
+        } elseif {$t eq "("} {
+            incr P
+            set args {}
+            while {[lindex $T $P] ne ")"} {
+                if {$P >= [llength $T]} {error "libcmp: unclosed ( after $name"}
+                if {[lindex $T $P] ne ","} {lappend args [unq [lindex $T $P]]}
+                incr P
+            }
+            incr P
+            if {[lindex $T $P] eq "\{"} {
+                incr P
+                set body [stmts]
+                if {[lindex $T $P] ne "\}"} {error "libcmp: unclosed group $name"}
+                incr P
+                lappend r [list group $name $args $body]
+            } else {
+                if {[lindex $T $P] eq ";"} {incr P}
+                lappend r [list complex $name $args]
+            }
+        } elseif {$t eq ";"} {
+            incr P
+        } else {
+            error "libcmp: cannot read '$name $t' at token $P"
+        }
+    }
+    return $r
+}
+
+proc ::libcmp::read_file {path} {
+    set f [open $path]; set txt [read $f]; close $f
+    return [parse $txt]
+}
+
+# ---------------------------------------------------------------- flatten
+
+# Flatten a parsed library into a dict {cell pin group index} -> value.
+proc ::libcmp::flatten {tree} {
+    set d [dict create]
+    foreach s $tree {
+        if {[lindex $s 0] eq "group" && [lindex $s 1] eq "library"} {
+            foreach t [lindex $s 3] {
+                lassign $t kind name a3 a4
+                switch -- $kind {
+                    attr {dict set d [list - - library $name] $a3}
+                    complex {
+                        if {$name eq "voltage_map"} {
+                            dict set d [list - - voltage_map [lindex $a3 0]] [lindex $a3 1]
+                        }
+                    }
+                    group {
+                        if {$name eq "cell"} {
+                            flat_cell d [lindex $a3 0] $a4
+                        } elseif {$name eq "operating_conditions"} {
+                            foreach u $a4 {
+                                if {[lindex $u 0] eq "attr"} {
+                                    dict set d [list - - operating_conditions([lindex $a3 0]) [lindex $u 1]] [lindex $u 2]
+                                }
+                            }
+                        }
+                    }
+                }
+            }
+        }
+    }
+    return $d
+}
+
+proc ::libcmp::flat_cell {dv cell body} {
+    upvar 1 $dv d
+    foreach s $body {
+        lassign $s kind name a3 a4
+        if {$kind eq "attr"} {
+            dict set d [list $cell - $name -] $a3
+        } elseif {$kind eq "group"} {
+            switch -- $name {
+                leakage_power {
+                    set w ""; set v ""
+                    foreach u $a4 {
+                        if {[lindex $u 1] eq "when"} {set w [lindex $u 2]}
+                        if {[lindex $u 1] eq "value"} {set v [lindex $u 2]}
+                    }
+                    dict set d [list $cell - leakage_power($w) -] $v
+                }
+                pg_pin {
+                    foreach u $a4 {
+                        if {[lindex $u 0] eq "attr"} {dict set d [list $cell [lindex $a3 0] [lindex $u 1] -] [lindex $u 2]}
+                    }
+                }
+                pin {flat_pin d $cell [lindex $a3 0] $a4}
+            }
+        }
+    }
+}
+
+proc ::libcmp::flat_pin {dv cell pin body} {
+    upvar 1 $dv d
+    foreach s $body {
+        lassign $s kind name a3 a4
+        if {$kind eq "attr"} {
+            dict set d [list $cell $pin $name -] $a3
+        } elseif {$kind eq "group" && $name in {timing internal_power}} {
+            set rp ""; set w ""
+            foreach u $a4 {
+                if {[lindex $u 0] eq "attr" && [lindex $u 1] eq "related_pin"} {set rp [lindex $u 2]}
+                if {[lindex $u 0] eq "attr" && [lindex $u 1] eq "when"} {set w [lindex $u 2]}
+            }
+            set arc $rp
+            if {$w ne ""} {append arc ",when=$w"}
+            foreach u $a4 {
+                lassign $u k2 n2 b3 b4
+                if {$k2 eq "attr"} {
+                    if {$n2 ni {related_pin when}} {
+                        dict set d [list $cell $pin ${name}($arc) $n2] $b3
+                    }
+                } elseif {$k2 eq "group"} {
+                    flat_table d $cell $pin ${n2}($arc) $b4
+                }
+            }
+        }
+    }
+}
+
+proc ::libcmp::flat_table {dv cell pin grp body} {
+    upvar 1 $dv d
+    foreach u $body {
+        lassign $u k n args
+        if {$k ne "complex"} continue
+        switch -- $n {
+            index_1 - index_2 {
+                set i 0
+                foreach x [split [join $args ,] ,] {
+                    incr i
+                    dict set d [list $cell $pin $grp ${n}:$i] [string trim $x]
+                }
+            }
+            values {
+                set i 0
+                foreach row $args {
+                    incr i
+                    set j 0
+                    foreach x [split $row ,] {
+                        incr j
+                        dict set d [list $cell $pin $grp $i,$j] [string trim $x]
+                    }
+                }
+            }
+        }
+    }
+}
+
+# ---------------------------------------------------------------- compare
+
+# Kind of a figure from its key.
+proc ::libcmp::kind {key} {
+    lassign $key cell pin grp idx
+    set g [regsub {\(.*$} $grp ""]
+    if {$g in {cell_rise cell_fall rise_transition fall_transition}} {
+        return [expr {[string match index_2* $idx] ? "cap" : "time"}]
+    }
+    if {$g in {rise_power fall_power}} {
+        return [expr {[string match index_1* $idx] ? "time" : ([string match index_2* $idx] ? "cap" : "energy")}]
+    }
+    if {$g in {leakage_power cell_leakage_power default_cell_leakage_power}} {return leak}
+    if {$g in {capacitance rise_capacitance fall_capacitance max_capacitance}} {return cap}
+    if {$g eq "max_transition"} {return time}
+    return other
+}
+
+# Does a committed value C differ from the regenerated value R beyond the rule?
+proc ::libcmp::differs {key c r} {
+    variable floors; variable rel
+    if {[string is double -strict $c] && [string is double -strict $r]} {
+        set dlt [expr {abs(double($r) - double($c))}]
+        set fl [dict get $floors [kind $key]]
+        return [expr {$dlt > $rel * abs(double($c)) && $dlt > $fl}]
+    }
+    return [expr {$c ne $r}]
+}
+
+# Compare two flattened dicts; returns the LIBDIFF lines (committed first).
+proc ::libcmp::compare_dicts {com reg} {
+    set out {}
+    set keys [lsort -unique [concat [dict keys $com] [dict keys $reg]]]
+    foreach k $keys {
+        set c [expr {[dict exists $com $k] ? [dict get $com $k] : "-"}]
+        set r [expr {[dict exists $reg $k] ? [dict get $reg $k] : "-"}]
+        if {![dict exists $com $k] || ![dict exists $reg $k] || [differs $k $c $r]} {
+            lassign $k cell pin grp idx
+            lappend out [list LIBDIFF $cell $pin $grp $idx $c $r]
+        }
+    }
+    return $out
+}
+
+# Compare two Liberty files; returns {nfigures findings}.
+proc ::libcmp::compare {committed regenerated} {
+    set a [flatten [read_file $committed]]
+    set b [flatten [read_file $regenerated]]
+    return [list [dict size $a] [compare_dicts $a $b]]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[llength $::argv] != 2} {
+        puts stderr "usage: libcompare.tcl COMMITTED.lib REGENERATED.lib"
+        exit 2
+    }
+    lassign [::libcmp::compare {*}$::argv] n diffs
+    foreach l $diffs {puts $l}
+    puts "LIBCOMPARE $n [llength $diffs]"
+    exit [expr {[llength $diffs] ? 1 : 0}]
+}

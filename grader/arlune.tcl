@@ -1,0 +1,84 @@
+# Arlune grader: paths, the kit, and running the field's tools.
+namespace eval ::arlune {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable grader [file join $root grader]
+}
+
+# The kit under $PDK_ROOT.  Anything but sky130A stops with `nokit`.
+proc ::arlune::kit {} {
+    set root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set pdk [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]
+    set rc [file join $root $pdk libs.tech magic $pdk.magicrc]
+    if {$pdk ne "sky130A" || ![file readable $rc]} {
+        error "nokit: kit '$pdk' under '$root' is not a sky130A kit (Arlune grades SKY130 only)" {} NOKIT
+    }
+    set k [dict create root $root pdk $pdk magicrc $rc \
+        tech [file join $root $pdk libs.tech] \
+        hd [file join $root $pdk libs.ref sky130_fd_sc_hd]]
+    dict set k kitmag [file join [dict get $k hd] mag]
+    dict set k models [file join [dict get $k tech] combined sky130.lib.spice]
+    dict set k netgen [file join [dict get $k tech] netgen ${pdk}_setup.tcl]
+    dict set k klayout_drc [file join [dict get $k tech] klayout drc ${pdk}_mr.drc]
+    return $k
+}
+
+# Run a command in DIR with extra environment ENV (dict), output to LOG.
+# Returns the output; a tool that cannot start or exits non-zero raises
+# TOOLFAIL, which the grader reports as its own error, never the student's.
+proc ::arlune::run {dir log env args} {
+    set saved {}
+    dict for {k v} $env {
+        if {[info exists ::env($k)]} {dict set saved $k $::env($k)}
+        set ::env($k) $v
+    }
+    set here [pwd]
+    cd $dir
+    try {
+        set rc [catch {exec {*}$args </dev/null 2>@1} out opts]
+    } finally {
+        cd $here
+        dict for {k v} $env {
+            if {[dict exists $saved $k]} {set ::env($k) [dict get $saved $k]} else {unset ::env($k)}
+        }
+    }
+    set f [open [file join $dir $log] w]
+    puts $f $out
+    close $f
+    if {$rc} {
+        set code [dict get $opts -errorcode]
+        if {[lindex $code 0] ne "NONE"} {
+            error "[lindex $args 0] failed ($code); see [file join $dir $log]" {} TOOLFAIL
+        }
+    }
+    return $out
+}
+
+# Magic in batch on SCRIPT (a name under grader/magic) with ENV.
+proc ::arlune::magic {dir log script env} {
+    variable grader
+    set k [kit]
+    run $dir $log $env magic -dnull -noconsole -rcfile [dict get $k magicrc] \
+        [file join $grader magic $script]
+}
+
+# Lines of OUT that begin with WORD, each as a Tcl list (tool output is
+# machine-readable by construction of our scripts; console prose is ignored).
+proc ::arlune::lines {out word} {
+    set r {}
+    foreach l [split $out \n] {
+        if {[string match "$word *" $l] || $l eq $word} {
+            if {[catch {llength $l}]} continue
+            lappend r $l
+        }
+    }
+    return $r
+}
+
+# Netlist an xschem schematic in batch into DIR/NAME with the kit's symbols.
+# xschem exits 0 on errors: the caller reads the output.
+proc ::arlune::xschem {sch dir name} {
+    set k [kit]
+    run $dir xschem.log [dict create HOME $dir] xschem -n -s -q -x \
+        --rcfile [file join [dict get $k tech] xschem xschemrc] \
+        --tcl {set top_is_subckt 1} -o $dir --netlist_filename $name $sch
+}

@@ -1,0 +1,70 @@
+# A lab file is data.  It is read in a safe interpreter whose only
+# commands are the lab words below, with a command-count limit.
+namespace eval ::arlune::lab {}
+
+proc ::arlune::lab::read {labdir} {
+    set file [file join $labdir lab.tcl]
+    if {![file readable $file]} {error "no lab file $file" {} LAB}
+    set f [open $file]
+    set text [::read $f]
+    close $f
+    set i [interp create -safe]
+    try {
+        foreach c [$i eval {info commands}] {$i hide $c}
+        foreach w {lab cell peer schematic deck pin item corner} {
+            $i alias $w ::arlune::lab::word $w
+        }
+        interp limit $i command -value 10000
+        variable acc [dict create dir [file normalize $labdir] pins {} items {} corners {}]
+        if {[catch {$i eval $text} err]} {error "lab file $file: $err" {} LAB}
+    } finally {
+        interp delete $i
+    }
+    set lab $acc
+    foreach k {name cell peer schematic deck} {
+        if {![dict exists $lab $k]} {error "lab file $file: no '$k'" {} LAB}
+    }
+    return $lab
+}
+
+proc ::arlune::lab::word {w args} {
+    variable acc
+    switch -- $w {
+        lab {
+            lassign $args name title
+            dict set acc name $name
+            dict set acc title $title
+        }
+        cell - peer - schematic - deck {
+            if {[llength $args] != 1} {error "$w takes one value"}
+            dict set acc $w [lindex $args 0]
+        }
+        pin {
+            # pin NAME DIRECTION USE LAYER
+            if {[llength $args] != 4} {error "pin NAME DIRECTION USE LAYER"}
+            lassign $args name dir use layer
+            dict set acc pins $name [dict create dir $dir use $use layer $layer]
+        }
+        corner {
+            # corner NAME MODELS TEMP VDD
+            if {[llength $args] != 4} {error "corner NAME MODELS TEMP VDD"}
+            lassign $args name models temp vdd
+            dict set acc corners $name [dict create models $models temp $temp vdd $vdd]
+        }
+        item {
+            # item ID WEIGHT CHECK TITLE {{metric op limit} ...}
+            if {[llength $args] != 5} {error "item ID WEIGHT CHECK TITLE LIMITS"}
+            lassign $args id weight check title limits
+            if {![string is double -strict $weight]} {error "item $id: weight"}
+            foreach l $limits {
+                if {[llength $l] != 3 || [lindex $l 1] ni {< <= == >= > !=}
+                        || ![string is double -strict [lindex $l 2]]} {
+                    error "item $id: limit '$l' is not {metric op value}"
+                }
+            }
+            dict set acc items $id [dict create weight $weight check $check \
+                title $title limits $limits]
+        }
+    }
+    return
+}

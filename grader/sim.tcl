@@ -1,0 +1,145 @@
+# Simulation of the extracted cell: leakage against the kit's peer in both
+# input states, and the function, per corner of the lab.
+namespace eval ::arlune::check {}
+
+# The kit's peer cell extracted exactly as the student's (junction areas
+# and parasitics included), once per run.
+proc ::arlune::check::Peer {ctx} {
+    set dir [file join [dict get $ctx run] peer]
+    set peer [dict get $ctx lab peer]
+    set net [file join $dir $peer.spice]
+    if {![file exists $net]} {
+        file mkdir $dir
+        file copy -force [file join [dict get $ctx kit kitmag] $peer.mag] $dir
+        magic $dir extract.log extract.tcl [dict create ARLUNE_CELL $peer ARLUNE_MODE sim]
+        if {![file exists $net]} {error "extraction of $peer failed" {} TOOLFAIL}
+    }
+    return $net
+}
+
+# Port order of subcircuit CELL in NET.
+proc ::arlune::check::Ports {net cell} {
+    set f [open $net]
+    set t [read $f]
+    close $f
+    # join continuation lines
+    regsub -all {\n\+} $t { } t
+    foreach line [split $t \n] {
+        if {[string equal -nocase [lindex $line 0] .subckt] && [lindex $line 1] eq $cell} {
+            return [lrange $line 2 end]
+        }
+    }
+    return {}
+}
+
+# Expand "Xname PIN=net ... @DUT@" lines into port order.
+proc ::arlune::check::Expand {deck dutcell dutports peercell peerports} {
+    set out {}
+    foreach line [split $deck \n] {
+        set tag [lindex $line end]
+        if {$tag in {@DUT@ @PEER@}} {
+            if {$tag eq "@DUT@"} {set c $dutcell; set ports $dutports} else {set c $peercell; set ports $peerports}
+            set map {}
+            foreach pn [lrange $line 1 end-1] {
+                lassign [split $pn =] p n
+                dict set map $p $n
+            }
+            set nets {}
+            foreach p $ports {
+                if {![dict exists $map $p]} {error "port $p of $c is not one of the lab's pins" {} PORT}
+                lappend nets [dict get $map $p]
+            }
+            foreach p [dict keys $map] {
+                if {$p ni $ports} {error "the extracted $c has no port $p" {} PORT}
+            }
+            set line "[lindex $line 0] $nets $c"
+        }
+        lappend out $line
+    }
+    join $out \n
+}
+
+# Leakage ratios (cell / peer) per state and the function, at CORNER.
+proc ::arlune::check::sim {ctx corner} {
+    set m {}; set why {}
+    set cell [dict get $ctx cell]
+    set tag [string map {. _} $corner]
+    set k leak_${tag}
+    set wf func_${tag}_errors
+    # a device the models cannot simulate gets a reason, not a crash
+    foreach d [Devices [Extracted $ctx lvs]] {
+        lassign $d name model w l
+        if {$model eq "sky130_fd_pr__nfet_01v8" && $w ne "" && $w < 0.42} {
+            set r "nfet_01v8 $name has W = $w um; the kit's model has no bin below W = 0.42 um, so the cell cannot be simulated"
+            foreach x [list ${k}_a0_ratio ${k}_a1_ratio $wf] {dict set why $x $r}
+            return [dict create metrics $m why $why]
+        }
+    }
+    set net [Extracted $ctx sim]
+    set peer [Peer $ctx]
+    set pcell [dict get $ctx lab peer]
+    set dir [file join [dict get $ctx run] sim_$tag]
+    file mkdir $dir
+    file copy -force $net [file join $dir dut.spice]
+    file copy -force $peer [file join $dir peer.spice]
+    set c [dict get $ctx lab corners $corner]
+    set f [open [file join [dict get $ctx lab dir] [dict get $ctx lab deck]]]
+    set deck [read $f]
+    close $f
+    set deck [string map [list @MODELS@ [dict get $ctx kit models] @CORNER@ [dict get $c models] \
+        @TEMP@ [dict get $c temp] @VDD@ [dict get $c vdd]] $deck]
+    if {[catch {Expand $deck $cell [Ports $net $cell] $pcell [Ports $peer $pcell]} deck opts]} {
+        if {[lindex [dict get $opts -errorcode] 0] ne "PORT"} {return -options $opts $deck}
+        foreach x [list ${k}_a0_ratio ${k}_a1_ratio $wf] {dict set why $x "cannot simulate: $deck"}
+        return [dict create metrics $m why $why]
+    }
+    set f [open [file join $dir bench.spice] w]
+    puts $f $deck
+    close $f
+    catch {::arlune::run $dir ngspice.log [dict create OMP_NUM_THREADS 1] ngspice -b bench.spice} out
+    set leak {}
+    foreach l [::arlune::lines $out LEAK] {
+        lassign $l - who st v
+        if {[string is double -strict $v]} {dict set leak $who $st $v}
+    }
+    if {![dict exists $leak peer a0] || ![dict exists $leak peer a1]} {
+        error "ngspice gave no leakage for the kit's $pcell; see $dir/ngspice.log" {} TOOLFAIL
+    }
+    set vdd [dict get $c vdd]
+    set bad {}; set n 0
+    foreach l [::arlune::lines $out FUNC] {
+        lassign $l - a v
+        if {![string is double -strict $v]} continue
+        incr n
+        set ok [expr {$a ? $v < 0.1 * $vdd : $v > 0.9 * $vdd}]
+        if {!$ok} {lappend bad "A=$a: Y = [format %.3f $v] V, expected [expr {$a ? 0 : $vdd}]"}
+    }
+    if {$n > 0 && $n == [regexp -all {echo "FUNC } $deck]} {
+        dict set m $wf [llength $bad]
+        dict set why $wf "$corner: [join $bad {; }]"
+    } else {
+        dict set why $wf "$corner: the extracted cell did not simulate; [Excerpt $out]"
+    }
+    foreach st {a0 a1} {
+        set p [dict get $leak peer $st]
+        if {![dict exists $m $wf] || [dict get $m $wf] != 0} {
+            set why_ "leakage is judged only on a cell that works ($corner function fails)"
+        } elseif {[dict exists $leak dut $st]} {
+            set d [dict get $leak dut $st]
+            dict set m ${k}_${st}_ratio [expr {round($d / $p * 1000) / 1000.0}]
+            set why_ "$corner A=[string index $st 1]: [format %.3g [expr {$d * 1e12}]] pA vs $pcell [format %.3g [expr {$p * 1e12}]] pA"
+        } else {
+            set why_ "$corner A=[string index $st 1]: the extracted cell did not simulate; see [Excerpt $out]"
+        }
+        dict set why ${k}_${st}_ratio $why_
+    }
+    return [dict create metrics $m why $why]
+}
+
+# The first ngspice error line, for a reason a student can act on.
+proc ::arlune::check::Excerpt {out} {
+    foreach l [split $out \n] {
+        if {[regexp -nocase {error|singular|not found|unknown} $l]} {return [string trim $l]}
+    }
+    return "ngspice printed no result"
+}

@@ -1,0 +1,51 @@
+# Lab 1: a two-high stacked inverter that leaks less than the kit's inv_1.
+# Data only: the grader reads this file in a safe interpreter.
+lab       01_stkinv {Two-high stacked inverter}
+cell      sky130_ar_sc_hd__stkinv_1
+peer      sky130_fd_sc_hd__inv_1
+schematic xschem/sky130_ar_sc_hd__stkinv_1.sch
+deck      spice/check.spice
+
+#   name  direction use     layer
+pin A     input     signal  locali
+pin VGND  inout     ground  metal1
+pin VNB   inout     ground  pwell
+pin VPB   inout     power   nwell
+pin VPWR  inout     power   metal1
+pin Y     output    signal  locali
+
+#      name models temp vdd
+corner tt   tt     25   1.8
+corner ss   ss     100  1.6
+
+# item ID weight check title {{metric op limit} ...}
+item name        2 name        {file named after the lab's cell} {}
+item drc.magic  15 magic_drc   {Magic drc(full) in a tap sandwich and an abutment array} {
+    {drc_errors == 0}}
+item drc.klayout 10 klayout_drc {the kit's KLayout deck sky130A_mr.drc, front and back end} {
+    {drc_errors == 0}}
+item lvs        20 lvs         {netgen LVS against the xschem netlist} {
+    {lvs_pass == 1}}
+item height      3 geometry    {cell height 2.72 um} {
+    {height_um == 2.72}}
+item width       2 geometry    {width on the 0.46 um unithd site, origin at 0,0} {
+    {width_off_site_nm == 0} {width_um >= 0.46} {origin_um == 0}}
+item rails       4 geometry    {met1 rails 0.48 um wide on y = 0 and y = 2.72} {
+    {rail_VPWR_width_um == 0.48} {rail_VPWR_centre_um == 2.72} {rail_VPWR_rectangle == 1}
+    {rail_VGND_width_um == 0.48} {rail_VGND_centre_um == 0} {rail_VGND_rectangle == 1}}
+item pins        4 geometry    {every pin a port on its layer (A, Y on li1)} {
+    {pins_missing == 0} {pins_wrong_layer == 0}}
+item standardc   2 layers      {areaid.standardc covers the cell in the GDS} {
+    {standardc_cover == 1}}
+item taps        2 geometry    {no taps in the cell} {
+    {taps == 0}}
+item devices     6 devices     {nfet_01v8 pull-downs W >= 0.36 um, pfet_01v8_hvt pull-ups} {
+    {devices >= 1} {devices_other == 0} {nfet_min_w_um >= 0.36}}
+item access      6 access      {two or more legal via positions per signal pin} {
+    {access_min >= 2}}
+item leakage    12 sim:tt      {extracted leakage below inv_1's, A=0 and A=1, tt 25 C} {
+    {leak_tt_a0_ratio < 1} {leak_tt_a1_ratio < 1}}
+item function.tt 6 sim:tt      {function of the extracted cell, tt 25 C 1.8 V} {
+    {func_tt_errors == 0}}
+item function.ss 6 sim:ss      {function of the extracted cell, ss 100 C 1.6 V} {
+    {func_ss_errors == 0}}

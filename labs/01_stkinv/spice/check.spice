@@ -1,0 +1,48 @@
+* Lab 1 bench: leakage of the student's cell and of the kit's inv_1 (both
+* extracted the same way) in both input states, and the function of the
+* extracted cell.  Models are loaded once; all vectors run in this deck.
+* The grader fills @...@ and expands "X... PIN=net ... @DUT@" into the
+* extracted subcircuit's own port order.
+.lib @MODELS@ @CORNER@
+.include dut.spice
+.include peer.spice
+.temp @TEMP@
+* ngspice's default gmin (1e-12 S) sits across every junction and would add
+* 1.8 pA per reverse-biased junction at 1.8 V: more than the real leakage.
+.option gmin=1e-18
+
+* leakage: each cell on supplies of its own
+Va a 0 0
+Vpd vpwr_d 0 @VDD@
+Xd A=a VGND=0 VNB=0 VPB=vpwr_d VPWR=vpwr_d Y=yd @DUT@
+Vpp vpwr_p 0 @VDD@
+Xp A=a VGND=0 VNB=0 VPB=vpwr_p VPWR=vpwr_p Y=yp @PEER@
+
+* function: A toggles every ns into a 5 fF load
+Vpf vpwr_f 0 @VDD@
+Vaf af 0 pulse(0 @VDD@ 1n 20p 20p 980p 2n)
+Xf A=af VGND=0 VNB=0 VPB=vpwr_f VPWR=vpwr_f Y=yf @DUT@
+Cf yf 0 5f
+
+.control
+set noaskquit
+dc Va 0 @VDD@ @VDD@
+let d0 = -i(vpd)[0]
+let d1 = -i(vpd)[1]
+let p0 = -i(vpp)[0]
+let p1 = -i(vpp)[1]
+echo "LEAK dut a0 $&d0"
+echo "LEAK dut a1 $&d1"
+echo "LEAK peer a0 $&p0"
+echo "LEAK peer a1 $&p1"
+tran 2p 4n
+meas tran y0 find v(yf) at=0.95n
+meas tran y1 find v(yf) at=1.95n
+meas tran y2 find v(yf) at=2.95n
+meas tran y3 find v(yf) at=3.95n
+echo "FUNC 0 $&y0"
+echo "FUNC 1 $&y1"
+echo "FUNC 0 $&y2"
+echo "FUNC 1 $&y3"
+.endc
+.end

@@ -1,0 +1,112 @@
+#!/usr/bin/env tclsh
+# Leakage sizing sweep: sky130_ar_sc_hd__stkinv_1 candidates vs sky130_fd_sc_hd__inv_1.
+# usage: tclsh sweep.tcl [WORKDIR [extracted.spice ...]]
+#   Extra netlists (e.g. Magic extractions of both cells) are simulated too,
+#   one instance per .subckt found in them.
+# Every instance has its own VPWR/VPB/VGND/VNB sources, so at DC the
+# terminal currents split the leakage: for the off stack, the rail-side
+# source current is the channel part and the well current is the
+# drain-to-body part (junction + GIDL + ngspice GMIN across the junction).
+set work [file normalize [expr {[llength $argv] ? [lindex $argv 0] : "build/cell/sweep"}]]
+set extra [lrange $argv 1 end]
+file mkdir $work
+set lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice
+set corners {{tt 25 1.8} {ss 100 1.6} {ff 100 1.95}}
+# 1e-12 is ngspice's default GMIN: it adds 1e-12*V across every reverse-biased
+# junction (1.8 pA at tt), more than the real junction leakage; 1e-18 removes it.
+set gmins {1e-12 1e-18}
+# name WN LN WP LP (um); junction geometry follows ref/draw.tcl
+set cands {
+    n42_15 0.42 0.15 1.0 0.25   n42_17 0.42 0.17 1.0 0.25   n42_18 0.42 0.18 1.0 0.25
+    n42_19 0.42 0.19 1.0 0.25   n42_20 0.42 0.20 1.0 0.25   n42_25 0.42 0.25 1.0 0.25
+    n42_50 0.42 0.50 1.0 0.25   n50_18 0.50 0.18 1.0 0.25   n55_15 0.55 0.15 1.0 0.25
+    n55_18 0.55 0.18 1.0 0.25   n65_15 0.65 0.15 1.0 0.25   n65_25 0.65 0.25 1.0 0.25
+    p42_15 0.42 0.18 0.42 0.15  p42_25 0.42 0.18 0.42 0.25  p55_25 0.42 0.18 0.55 0.25
+    p84_15 0.42 0.18 0.84 0.15  p84_25 0.42 0.18 0.84 0.25  p100_15 0.42 0.18 1.0 0.15
+    p100_18 0.42 0.18 1.0 0.18  p100_22 0.42 0.18 1.0 0.22  p100_30 0.42 0.18 1.0 0.30
+    p100_35 0.42 0.18 1.0 0.35
+}
+
+# Stack with drawn junctions: contacted ends 0.265 long (licon + 2 spacings),
+# shared middle split between the two devices (as Magic's extraction does).
+proc stack {name wn ln wp lp} {
+    set gn [expr {2*$lp + 0.21 - 2*$ln}]
+    set gp 0.21
+    set s ".subckt $name A VGND VNB VPB VPWR Y\n"
+    foreach {d g b w l gap top} [list N VNB VNB $wn $ln $gn 0 P VPB VPB $wp $lp $gp 1] {
+        set rail [expr {$top ? "VPWR" : "VGND"}]
+        set end "[expr {$w*0.265}] [expr {2*($w+0.265)}]"
+        set mid "[expr {$w*$gap/2}] [expr {$gap+$w}]"
+        set m [expr {$top ? "pfet_01v8_hvt" : "nfet_01v8"}]
+        append s [format "X%s1 Y A %s1 %s sky130_fd_pr__%s w=%s l=%s ad=%s pd=%s as=%s ps=%s\n" \
+            $d $d $b $m $w $l {*}$end {*}$mid]
+        append s [format "X%s2 %s1 A %s %s sky130_fd_pr__%s w=%s l=%s ad=%s pd=%s as=%s ps=%s\n" \
+            $d $d $rail $b $m $w $l {*}$mid {*}$end]
+    }
+    return "$s.ends\n"
+}
+# inv_1: AD/PD as Magic extracts the kit's .mag (its SPICE netlist has none)
+set inv {.subckt inv1_ext A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.169 pd=1.82 as=0.169 ps=1.82
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.26 pd=2.52 as=0.26 ps=2.52
+.ends
+}
+set cells {inv1_ext}
+set subs $inv
+foreach {n wn ln wp lp} $cands { append subs [stack $n $wn $ln $wp $lp]; lappend cells $n }
+foreach f $extra {
+    set fh [open $f]; set t [read $fh]; close $fh
+    foreach {- c} [regexp -all -inline -line {^\.subckt\s+(\S+)} $t] { lappend cells $c }
+    append subs ".include [file normalize $f]\n"
+}
+
+proc run {work corner temp vdd gmin cells subs} {
+    set f [file join $work leak_${corner}_$gmin.spice]
+    set fh [open $f w]
+    puts $fh "* leakage $corner $temp C $vdd V gmin=$gmin\n.lib $::lib $corner"
+    puts $fh ".option temp=$temp tnom=25 gmin=$gmin\n$subs\nVA a 0 0"
+    set pr {}
+    foreach c $cells {
+        puts $fh "Vp_$c p_$c 0 $vdd\nVb_$c b_$c 0 $vdd\nVg_$c g_$c 0 0\nVn_$c n_$c 0 0"
+        puts $fh "X_$c a g_$c n_$c b_$c p_$c y_$c $c"
+        foreach s {p b g n} { append pr " i(v${s}_$c)" }
+    }
+    puts $fh ".control\nop\nprint$pr\nalter va dc=$vdd\nop\nprint$pr\n.endc\n.end"
+    close $fh
+    # run inside $work: ngspice drops bsim4v5.out into its cwd
+    set here [pwd]; cd $work
+    set out [exec env OMP_NUM_THREADS=1 ngspice -b [file tail $f] 2>@1]
+    cd $here
+    set res {}
+    foreach {- k v} [regexp -all -inline -line {^i\(v(\w+)\) = (\S+)} $out] { lappend res $k $v }
+    if {[llength $res] != 16 * [llength $cells]} { error "ngspice failed, see $f" }
+    # first half: A=0, second half: A=1
+    set n [expr {[llength $res] / 2}]
+    return [list [dict create {*}[lrange $res 0 $n-1]] [dict create {*}[lrange $res $n end]]]
+}
+
+proc pA {x} { format %.3g [expr {abs($x) * 1e12}] }
+puts "Leakage in pA (supply = I(VPWR)+I(VPB)). A=0: chan = I(VGND), d-b = I(VNB);"
+puts "A=1: chan = I(VPWR), d-b = I(VPB). ratio = supply / inv1_ext supply.\n"
+foreach cv $corners {
+    lassign $cv corner temp vdd
+    foreach gmin $gmins {
+        lassign [run $work $corner $temp $vdd $gmin $cells $subs] r0 r1
+        puts "### $corner ${temp}C ${vdd}V gmin=$gmin\n"
+        puts "| cell | A=0 supply | chan | d-b | ratio | A=1 supply | chan | d-b | ratio |"
+        puts "|---|---|---|---|---|---|---|---|---|"
+        foreach c $cells {
+            set row "| $c "
+            set c [string tolower $c]
+            foreach r [list $r0 $r1] st {0 1} {
+                set sup [expr {[dict get $r p_$c] + [dict get $r b_$c]}]
+                set ref [expr {[dict get $r p_inv1_ext] + [dict get $r b_inv1_ext]}]
+                set ch [dict get $r [expr {$st ? "p_$c" : "g_$c"}]]
+                set db [dict get $r [expr {$st ? "b_$c" : "n_$c"}]]
+                append row "| [pA $sup] | [pA $ch] | [pA $db] | [format %.3f [expr {$sup/$ref}]] "
+            }
+            puts "$row|"
+        }
+        puts ""
+    }
+}

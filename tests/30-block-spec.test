@@ -1,0 +1,92 @@
+# Block spec: the SDC, derates, limits and corner -> (Liberty, RC rules) pairs agree with
+# block/spec.tcl, and a drift of one step in any of them is caught. Needs no artifacts.
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] testlib.tcl]
+source [file join $::t::root block testlib.tcl]
+source [file join $::t::root block gen_sdc.tcl]
+
+test block-spec.1 {the committed SDC is the one block/gen_sdc.tcl writes from the spec} {
+    string equal [::blk::slurp [file join $::t::root block src arlune_block.sdc]] [::spec::sdc]
+} 1
+
+test block-spec.2 {the block SDC read command by command agrees with every spec value} {
+    ::blk::sdc_vs_spec [::blk::sdc_read [file join $::t::root block src arlune_block.sdc]]
+} {}
+
+test block-spec.3 {the SDC checker reads every value the spec holds (none silently skipped)} {
+    set rec [::blk::sdc_read [file join $::t::root block src arlune_block.sdc]]
+    set missing {}
+    foreach k {clock_name clock_port clock_period clock_uncertainty input_delay output_delay
+               driving_cell driving_pin output_load derate_early derate_late
+               max_transition max_capacitance max_fanout design} {
+        if {![dict exists $rec $k]} {lappend missing $k}
+    }
+    set missing
+} {}
+
+# Each damaged SDC changes one value by one step (or adds one command): the checker must
+# flag exactly that value.
+set n 0
+foreach f [lsort [glob -nocomplain [file join $::blk::t::cases sdc_*.sdc]]] {
+    incr n
+    set expect ""
+    regexp {(?n)^# expect: (\S+)} [::blk::slurp $f] -> expect
+    test block-spec.4.$n "drift caught: [file tail $f] ([::blk::t::breaks $f])" {
+        set bad [::blk::sdc_vs_spec [::blk::sdc_read $f]]
+        list [llength $bad] [string match "*$expect*" $bad]
+    } {1 1}
+}
+test block-spec.5 {there are damaged SDC cases for the period, derates and every limit} {
+    set n
+} 11
+
+test block-spec.6 {block.mk's corners and corner -> RC rules are the spec's} {
+    set mk [::blk::slurp [file join $::t::root block block.mk]]
+    regexp {(?n)^BLOCK_CORNERS\s*:=\s*(.*)$} $mk -> corners
+    set bad {}
+    if {[lsort $corners] ne [lsort [dict keys $::spec::corners]]} {lappend bad "corners $corners"}
+    foreach c [dict keys $::spec::corners] {
+        if {![regexp "(?n)^BLOCK_RC_$c\\s*:=\\s*(\\S+)" $mk -> rc] || $rc ne [dict get $::spec::corners $c rc]} {
+            lappend bad "BLOCK_RC_$c"
+        }
+    }
+    set bad
+} {}
+
+test block-spec.7 {the spec pairs tt with nominal and ss with max RC, each with its own Liberty} {
+    list [dict get $::spec::corners tt rc] [dict get $::spec::corners ss rc] \
+        [string match *tt_025C_1v80* [dict get $::spec::corners tt kit]] \
+        [string match *tt_025C_1v80* [dict get $::spec::corners tt ar]] \
+        [string match *ss_100C_1v60* [dict get $::spec::corners ss kit]] \
+        [string match *ss_100C_1v60* [dict get $::spec::corners ss ar]]
+} {nom max 1 1 1 1}
+
+# The STA step prints what OpenSTA really loaded per corner; a corner timed with the
+# wrong RC rules or clock is caught (damaged copies of real STA findings).
+test block-spec.8 {tt timed with the max RC rules is caught} {
+    ::blk::sta_corners_vs_spec [::blk::t::case sta_corner_rc_swap.findings]
+} {{tt rc rules rules.openrcx.sky130A.max.calibre spec=nom}}
+
+test block-spec.9 {a clock period one step off the spec in STA is caught} {
+    llength [::blk::sta_corners_vs_spec [::blk::t::case sta_clock_period.findings]]
+} 1
+
+test block-spec.10 {a spec corner that was not timed is caught} {
+    set t [::blk::t::case sta_clock_period.findings]
+    set f [file join [::t::run block-spec.10] sta.findings]
+    set h [open $f w]
+    foreach l [split [::blk::slurp $t] \n] {if {![string match "* ss *" $l]} {puts $h $l}}
+    close $h
+    lsort [::blk::sta_corners_vs_spec $f]
+} {{corner ss reported no clock} {spec corner ss was not timed}}
+
+test block-spec.11 {every damaged case says what it breaks} {
+    set silent {}
+    foreach f [glob [file join $::blk::t::cases *]] {
+        if {[::blk::t::breaks $f] eq ""} {lappend silent [file tail $f]}
+    }
+    set silent
+} {}
+
+cleanupTests

@@ -1,0 +1,194 @@
+# Block sign-off on the merged GDS: Magic full DRC = 0 (flattened), the kit's KLayout deck
+# = 0 items over > 0 rule categories, netgen LVS "Circuits match uniquely" with no
+# property errors and no empty cell, STA setup/hold >= 0 at tt and ss with nothing
+# unconstrained or unannotated. Each gate is also shown failing one step past its limit.
+# Runs `make block-gds block-drc-magic block-drc-klayout block-lvs block-sta`.
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] testlib.tcl]
+source [file join $::t::root block testlib.tcl]
+
+::blk::t::make block-gds block-drc-magic block-drc-klayout block-lvs block-sta
+set gds [::blk::t::out gds arlune_block.gds]
+set top arlune_block
+
+# a copy of the merged GDS with one met1 bar 5 nm under min width (shared by the DRC cases)
+proc damaged_gds {} {
+    set d [::t::run block-signoff-damaged]
+    exec klayout -b -r [::blk::t::case gds_met1_narrow.py] -rd input=$::gds -rd output=$d/damaged.gds
+    return $d/damaged.gds
+}
+
+# ---- merged GDS -----------------------------------------------------------------------
+test block-signoff.1 {the merged GDS has every master's layout (none made up empty)} {
+    set l [lindex [::blk::t::lines [::blk::t::out gds gds.findings] GDS] 0]
+    list [file exists $gds] [lindex $l 3] [lindex $l 4] [expr {[lindex $l 2] >= 4}]
+} {1 missing 0 1}
+
+# ---- Magic DRC ------------------------------------------------------------------------
+test block-signoff.2 {Magic full DRC on the flattened block: 0} {
+    set r [::blk::magic_drc [::blk::t::out drc magic.log]]
+    list [dict get $r count] [lindex [dict get $r cell] 0] \
+        [::blk::t::lines [::blk::t::out drc magic.findings] DRC_TOTAL]
+} {0 arlune_drc_flat {{DRC_TOTAL 0}}}
+
+test block-signoff.3 {Magic checked the whole block (flattened cell spans the die)} {
+    set bb [lindex [dict get [::blk::magic_drc [::blk::t::out drc magic.log]] cell] 1]
+    # Magic internal units of 5 nm: the die is ~50 um
+    expr {[lindex $bb 2] - [lindex $bb 0] > 5000 && [lindex $bb 3] - [lindex $bb 1] > 5000}
+} 1
+
+test block-signoff.4 {a Magic report with one rule line added is caught (total line ignored)} {
+    dict get [::blk::magic_drc [::blk::t::case magic_drc_one.txt]] count
+} 1
+
+test block-signoff.5 {Magic DRC of the block with a met1 bar 5 nm under min width: caught} {
+    set d [::t::run block-signoff.5]
+    set out [::t::magic $d [file join $::t::root block magic drc.tcl] \
+                 ARLUNE_GDS [damaged_gds] ARLUNE_TOP $top]
+    set f [file join $d magic.log]
+    set h [open $f w]; puts $h $out; close $h
+    set r [::blk::magic_drc $f]
+    list [expr {[dict get $r count] > 0}] [string match *met1.1* [dict get $r rules]]
+} {1 1}
+
+# ---- KLayout DRC ----------------------------------------------------------------------
+test block-signoff.6 {KLayout kit deck (FEOL+BEOL): 0 items over > 0 rule categories} {
+    set r [::blk::klayout_drc [::blk::t::out drc klayout.lyrdb]]
+    list [dict get $r items] [expr {[dict get $r categories] > 100}] [dict get $r top]
+} {0 1 arlune_block}
+
+test block-signoff.7 {the top-level pins were copied onto drawing before the deck} {
+    expr {[lindex [::blk::t::lines [::blk::t::out drc klayout.findings] PINCOPY] 0 1] > 0}
+} 1
+
+test block-signoff.8 {a real KLayout report with one item added is caught} {
+    set r [::blk::klayout_drc [::blk::t::case klayout_one_item.xml]]
+    list [dict get $r items] [dict get $r rules] \
+        [::blk::gate "KLAYOUT_DRC [dict get $r items] categories [dict get $r categories]"]
+} {1 {m1.1 1} {{KLAYOUT_DRC 1 categories 161}}}
+
+test block-signoff.9 {a KLayout report listing no rule categories (deck did not run) is caught} {
+    set r [::blk::klayout_drc [::blk::t::case klayout_no_categories.xml]]
+    ::blk::gate "KLAYOUT_DRC [dict get $r items] categories [dict get $r categories]"
+} {{KLAYOUT_DRC 0 categories 0}}
+
+test block-signoff.10 {KLayout deck on the block with a met1 bar 5 nm under min width: caught} {
+    set d [::t::run block-signoff.10]
+    exec klayout -b -r [file join $::t::root block klayout pins_to_drawing.py] \
+        -rd input=[damaged_gds] -rd output=$d/in.gds
+    exec klayout -b -r [::blk::t::var BLOCK_KLAYOUT_DECK] -rd input=$d/in.gds \
+        -rd top_cell=$top -rd report=$d/r.lyrdb -rd feol=1 -rd beol=1 -rd thr=4 > $d/log 2>@1
+    set r [::blk::klayout_drc $d/r.lyrdb]
+    list [dict get $r items] [dict keys [dict get $r rules]]
+} {1 m1.1}
+
+# ---- LVS ------------------------------------------------------------------------------
+set lvsdir [::blk::t::out lvs]
+test block-signoff.11 {LVS: circuits match uniquely, no property errors, no empty cell} {
+    list [::blk::lvs $lvsdir/lvs.rpt $lvsdir/netgen.log] [::blk::t::lines $lvsdir/lvs.findings LVS]
+} {{result match why {}} {{LVS match {}}}}
+
+test block-signoff.12 {LVS compared our cell's transistors (extracted, not a black box)} {
+    set n [lindex [::blk::t::lines $lvsdir/lvs.findings EXTRACT] 0 1]
+    set rpt [::blk::slurp $lvsdir/lvs.rpt]
+    list [expr {$n > 0}] [regexp {Circuit 1: sky130_ar_sc_hd__stkinv_1 } $rpt]
+} {1 1}
+
+# run netgen on the block's extracted netlist with a changed source list
+proc lvs_with {name sources} {
+    set d [::t::run $name]
+    set saved [array get ::env ARLUNE_*]
+    array set ::env [list ARLUNE_LAYOUT $::lvsdir/arlune_block.spice ARLUNE_TOP arlune_block \
+        ARLUNE_SOURCE $sources ARLUNE_SETUP [::blk::t::var BLOCK_NETGEN_SETUP] ARLUNE_REPORT $d/lvs.rpt]
+    try {
+        exec netgen -batch source [file join $::t::root block netgen lvs.tcl] </dev/null >$d/netgen.log 2>@1
+    } finally {
+        foreach k [array names ::env ARLUNE_*] {unset ::env($k)}
+        array set ::env $saved
+    }
+    ::blk::lvs $d/lvs.rpt $d/netgen.log
+}
+
+test block-signoff.13 {LVS with our SPICE left out of the source: the black box is caught} {
+    set r [lvs_with block-signoff.13 [list [::blk::t::var BLOCK_KIT_SPICE] \
+        [::blk::t::out route 6_final.cdl]]]
+    list [dict get $r result] [expr {"cell sky130_ar_sc_hd__stkinv_1 contains no devices" in [dict get $r why]}]
+} {mismatch 1}
+
+test block-signoff.14 {a report that says match but a log with an empty cell is caught} {
+    dict get [::blk::lvs $lvsdir/lvs.rpt [::blk::t::case lvs_black_box_netgen.txt]] why
+} {{cell sky130_ar_sc_hd__stkinv_1 contains no devices}}
+
+test block-signoff.15 {LVS with our first transistor's W one step (10 nm) wider in the source: property error caught} {
+    set d [::t::run block-signoff.15-src]
+    set sp [::blk::slurp [::blk::t::var BLOCK_AR_SPICE]]
+    # recipe in tests/cases/block/lvs_w_step.txt: the first w=<n>u of our subckt + one step
+    regexp {(?n)^w_step_u (\d+)$} [::blk::slurp [::blk::t::case lvs_w_step.txt]] -> step
+    regexp {w=(\d+)u} $sp -> w
+    set sp [regsub {w=\d+u} $sp "w=[expr {$w + $step}]u"]
+    set h [open $d/ar.spice w]; puts -nonewline $h $sp; close $h
+    set r [lvs_with block-signoff.15 [list [::blk::t::var BLOCK_KIT_SPICE] $d/ar.spice \
+        [::blk::t::out route 6_final.cdl]]]
+    list [dict get $r result] [dict get $r why]
+} {mismatch {{property errors sky130_ar_sc_hd__stkinv_1}}}
+
+test block-signoff.16 {a real netgen report with property errors is caught} {
+    dict get [::blk::lvs [::blk::t::case lvs_property.rpt] $lvsdir/netgen.log] why
+} {{property errors sky130_ar_sc_hd__stkinv_1}}
+
+# ---- STA ------------------------------------------------------------------------------
+set sta [::blk::t::out sta sta.findings]
+test block-signoff.17 {STA at every spec corner: setup and hold slack >= 0} {
+    set r {}
+    foreach l [::blk::t::lines $sta STA] {
+        lappend r [lindex $l 1] [expr {[lindex $l 3] >= 0 && [lindex $l 5] >= 0}]
+    }
+    set r
+} {tt 1 ss 1}
+
+test block-signoff.18 {STA: nothing unconstrained or unannotated, no slew/cap/fanout violation} {
+    set r {}
+    foreach l [::blk::t::lines $sta STA_CHECKS] {lappend r [lindex $l 1] [lrange $l 2 end]}
+    set r
+} {tt {slew 0 cap 0 fanout 0 unconstrained 0 unannotated 0} ss {slew 0 cap 0 fanout 0 unconstrained 0 unannotated 0}}
+
+test block-signoff.19 {STA timed each corner with the spec's Liberty files, RC rules and clock} {
+    ::blk::sta_corners_vs_spec $sta
+} {}
+
+test block-signoff.20 {the STA gate fails one step past each limit (real findings, one value changed)} {
+    set r {}
+    foreach c {sta_hold_negative sta_setup_negative sta_unannotated sta_slew} {
+        lappend r $c [llength [::blk::gate [::blk::slurp [::blk::t::case $c.findings]]]]
+    }
+    set r
+} {sta_hold_negative 1 sta_setup_negative 1 sta_unannotated 1 sta_slew 1}
+
+test block-signoff.21 {STA with one net's parasitics dropped from the tt SPEF: unannotated caught} {
+    set d [::t::run block-signoff.21]
+    # recipe in tests/cases/block/sta_spef_drop_net.txt: one net's *D_NET block removed
+    regexp {(?n)^drop_net (\S+)$} [::blk::slurp [::blk::t::case sta_spef_drop_net.txt]] -> net
+    set spef [::blk::slurp [::blk::t::out sta tt.spef]]
+    regexp "(?n)^\\*(\\d+) [string map {[ \\[ ] \\]} $net]$" $spef -> k
+    set spef [regsub "\n\\*D_NET \\*$k .*?\n\\*END\n" $spef "\n"]
+    set h [open $d/tt.spef w]; puts -nonewline $h $spef; close $h
+    set saved [array get ::env ARLUNE_*]
+    array set ::env [list ARLUNE_CORNER tt ARLUNE_VERILOG [::blk::t::out route 6_final.v] \
+        ARLUNE_SDC [file join $::t::root block src arlune_block.sdc] ARLUNE_SPEF $d/tt.spef \
+        ARLUNE_AR_LIBDIR [::blk::t::var BLOCK_AR_LIBDIR] ARLUNE_RC_RULES x]
+    try {
+        set out [exec sta -no_init -exit [file join $::t::root block sta.tcl] 2>@1]
+    } finally {
+        foreach k [array names ::env ARLUNE_*] {unset ::env($k)}
+        array set ::env $saved
+    }
+    regexp -inline {STA_CHECKS tt .*unannotated \d+} $out
+} {{STA_CHECKS tt slew 0 cap 0 fanout 0 unconstrained 0 unannotated 1}}
+
+test block-signoff.22 {all block gates pass together} {
+    ::blk::t::make block-gate
+    lindex [::blk::t::lines [::blk::t::out gate.findings] GATE] 0
+} {GATE pass 0}
+
+cleanupTests

@@ -1,0 +1,15 @@
+# breaks: the block SDC with max capacitance one step (0.001 pF) above the spec
+# expect: max_capacitance
+# Generated from block/spec.tcl by block/gen_sdc.tcl: do not edit.
+current_design arlune_block
+create_clock -name clk -period 10.0 [get_ports clk]
+set_clock_uncertainty 0.10 [get_clocks clk]
+set_input_delay 2.0 -clock clk [get_ports {din*}]
+set_output_delay 2.0 -clock clk [all_outputs]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {din*}]
+set_load 0.010 [all_outputs]
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+set_max_transition 1.50 [current_design]
+set_max_capacitance 0.201 [current_design]
+set_max_fanout 10 [current_design]

@@ -1,0 +1,211 @@
+# Damaged copies of committed char outputs, made at test time from a *.case file.
+#
+# A case file (tests/cases/char/*.case):
+#   # breaks: <one line: what the damage breaks>
+#   check  libcompare | bench | datasheet      which test reads it
+#   expect caught | pass                        what that check must say
+#   from   <corner>  (Liberty)  or  datasheet   the committed file it starts from
+#   edit   <op> <args...>                       one or more edits, in order
+#
+# Liberty edits (first table of that name in the file; row/col 1-based, * = all):
+#   scale GROUP ROW COL F     multiply values      add GROUP ROW COL D   add D (ns/pF/pJ)
+#   swap GROUP1 GROUP2        exchange two tables' values
+#   attr NAME VALUE           set the first attribute NAME (quoted if it was)
+#   scaleattr NAME F          multiply the first numeric attribute NAME
+#   leak WHEN F               multiply leakage_power of state WHEN
+#   swapleak W1 W2            exchange two states' leakage values
+#   cellleak min              cell_leakage_power := the smallest state
+#   corner CN                 keep this file's header, take the cells of corner CN
+# Datasheet edits:
+#   ds KEY CORNER COL F       multiply the figure (COL: us | peer; CORNER - for area)
+#   dsswap KEY CORNER         exchange our figure and the peer's
+namespace eval ::damage {}
+
+proc ::damage::slurp {f} {set h [open $f]; set t [read $h]; close $h; return $t}
+
+proc ::damage::load {file} {
+    set d [dict create breaks "" check "" expect "" from "" edits {} file $file]
+    foreach l [split [slurp $file] \n] {
+        set l [string trim $l]
+        if {[regexp {^#\s*breaks:\s*(.*)$} $l -> b]} {dict set d breaks $b; continue}
+        if {$l eq "" || [string index $l 0] eq "#"} continue
+        set w [lindex $l 0]
+        switch -- $w {
+            check - expect - from {dict set d $w [lindex $l 1]}
+            edit {dict lappend d edits [lrange $l 1 end]}
+            default {error "damage: $file: cannot read '$l'"}
+        }
+    }
+    foreach k {breaks check expect from} {
+        if {[dict get $d $k] eq ""} {error "damage: $file has no '$k' line"}
+    }
+    if {![llength [dict get $d edits]]} {error "damage: $file has no edit"}
+    return $d
+}
+
+# Location {start end} of the values(...) text of the first table GROUP.
+proc ::damage::values_range {txt group} {
+    set re [format {\m%s \("[^"]*"\) \{} $group]
+    if {![regexp -indices $re $txt m]} {error "damage: no table $group"}
+    set s [string first "values(" $txt [lindex $m 1]]
+    set e [string first ");" $txt $s]
+    return [list [expr {$s + 7}] [expr {$e - 1}]]
+}
+
+proc ::damage::get_rows {txt group} {
+    lassign [values_range $txt $group] s e
+    set rows {}
+    foreach q [regexp -all -inline {"[^"]*"} [string range $txt $s $e]] {
+        lappend rows [lmap x [split [string trim $q \"] ,] {string trim $x}]
+    }
+    return $rows
+}
+
+proc ::damage::put_rows {txt group rows} {
+    lassign [values_range $txt $group] s e
+    set new [join [lmap r $rows {format {"%s"} [join $r ", "]}] ", \\\n                        "]
+    return [string replace $txt $s $e $new]
+}
+
+proc ::damage::num {x} {return [format %.9g $x]}
+
+proc ::damage::map_table {txt group row col script} {
+    set rows [get_rows $txt $group]
+    set out {}
+    set i 0
+    foreach r $rows {
+        incr i
+        set j 0
+        set nr {}
+        foreach x $r {
+            incr j
+            if {($row eq "*" || $row == $i) && ($col eq "*" || $col == $j)} {
+                set x [num [apply [list v $script] $x]]
+            }
+            lappend nr $x
+        }
+        lappend out $nr
+    }
+    return [put_rows $txt $group $out]
+}
+
+proc ::damage::leak_re {when} {
+    return [format {(leakage_power \(\) \{\s*value : )([^;]+)(;\s*when : "%s";)} $when]
+}
+
+proc ::damage::leak_value {txt when} {
+    if {![regexp [leak_re $when] $txt -> a v]} {error "damage: no leakage state $when"}
+    return $v
+}
+
+proc ::damage::set_leak {txt when v} {
+    regsub [leak_re $when] $txt "\\1$v\\3" txt
+    return $txt
+}
+
+proc ::damage::edit_lib {txt e root} {
+    set args [lassign $e op]
+    switch -- $op {
+        scale {
+            lassign $args g r c f
+            return [map_table $txt $g $r $c "expr {\$v * $f}"]
+        }
+        add {
+            lassign $args g r c dl
+            return [map_table $txt $g $r $c "expr {\$v + $dl}"]
+        }
+        swap {
+            lassign $args g1 g2
+            set a [get_rows $txt $g1]; set b [get_rows $txt $g2]
+            return [put_rows [put_rows $txt $g1 $b] $g2 $a]
+        }
+        attr {
+            lassign $args n v
+            if {![regexp -indices "\\m$n : (\"?)\[^;\]*(\"?);" $txt m]} {error "damage: no attribute $n"}
+            set old [string range $txt {*}$m]
+            set q [expr {[string first \" $old] >= 0 ? "\"" : ""}]
+            return [string replace $txt {*}$m "$n : $q$v$q;"]
+        }
+        scaleattr {
+            lassign $args n f
+            if {![regexp -indices "\\m$n : (\[-0-9.eE+\]+);" $txt m vi]} {error "damage: no numeric attribute $n"}
+            set v [string range $txt {*}$vi]
+            return [string replace $txt {*}$vi [num [expr {$v * $f}]]]
+        }
+        leak {
+            lassign $args w f
+            return [set_leak $txt $w [num [expr {[leak_value $txt $w] * $f}]]]
+        }
+        swapleak {
+            lassign $args w1 w2
+            set a [leak_value $txt $w1]; set b [leak_value $txt $w2]
+            return [set_leak [set_leak $txt $w1 $b] $w2 $a]
+        }
+        cellleak {
+            set vs [lmap m [regexp -all -inline {leakage_power \(\) \{\s*value : ([^;]+);} $txt] {
+                if {[string match leakage* $m]} continue; set m}]
+            set mn [tcl::mathfunc::min {*}$vs]
+            regsub {\mcell_leakage_power : [^;]+;} $txt "cell_leakage_power : $mn;" txt
+            return $txt
+        }
+        corner {
+            set other [slurp [file join $root views lib sky130_ar_sc_hd__[lindex $args 0].lib]]
+            set a [string first "\n    cell (" $txt]
+            set b [string first "\n    cell (" $other]
+            return "[string range $txt 0 [expr {$a - 1}]][string range $other $b end]"
+        }
+        default {error "damage: unknown Liberty edit $op"}
+    }
+}
+
+# Row of the datasheet table for KEY at CORNER: {line index, cells}
+proc ::damage::ds_row {lines key corner} {
+    set i 0
+    foreach l $lines {
+        if {[string match "|*`$key`*" $l]} {
+            set cells [lmap x [split [string trim $l |] |] {string trim $x}]
+            if {[lindex $cells 2] eq $corner} {return [list $i $cells]}
+        }
+        incr i
+    }
+    error "damage: no datasheet row $key $corner"
+}
+
+proc ::damage::edit_ds {txt e} {
+    set args [lassign $e op]
+    set lines [split $txt \n]
+    lassign $args key corner
+    lassign [ds_row $lines $key $corner] i cells
+    switch -- $op {
+        ds {
+            set col [expr {[lindex $args 2] eq "us" ? 3 : 4}]
+            lset cells $col [num [expr {[lindex $cells $col] * [lindex $args 3]}]]
+        }
+        dsswap {
+            set a [lindex $cells 3]
+            lset cells 3 [lindex $cells 4]
+            lset cells 4 $a
+        }
+        default {error "damage: unknown datasheet edit $op"}
+    }
+    lset lines $i "| [join $cells { | }] |"
+    return [join $lines \n]
+}
+
+# Make the damaged copy of case C into DIR; returns its path.
+proc ::damage::make {c root dir} {
+    set from [dict get $c from]
+    if {$from eq "datasheet"} {
+        set src [file join $root views datasheets sky130_ar_sc_hd__stkinv_1.md]
+        set txt [slurp $src]
+        foreach e [dict get $c edits] {set txt [edit_ds $txt $e]}
+    } else {
+        set src [file join $root views lib sky130_ar_sc_hd__$from.lib]
+        set txt [slurp $src]
+        foreach e [dict get $c edits] {set txt [edit_lib $txt $e $root]}
+    }
+    if {$txt eq [slurp $src]} {error "damage: [dict get $c file] changed nothing"}
+    set out [file join $dir [file rootname [file tail [dict get $c file]]][file extension $src]]
+    set h [open $out w]; puts -nonewline $h $txt; close $h
+    return $out
+}

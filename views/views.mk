@@ -1,0 +1,135 @@
+# Library views of sky130_ar_sc_hd: LEF, GDS, Verilog, XOR against the kit, LVS netlist.
+# Included by the top Makefile (ROOT, BUILD, PDK_ROOT, PDK given there); also runs
+# alone: make -f views/views.mk TARGET.
+#
+#   make gds            build/views/sky130_ar_sc_hd.gds from the .mag cells; every cell must hold 81/4
+#   make lef            regenerate, shape-check, then write views/lef/sky130_ar_sc_hd.lef
+#   make lef-check      regenerate into build/views/lef-check/ and diff with the committed LEF,
+#                       and shape-check the committed LEF against the .mag (both always run)
+#   make verilog        views/verilog/sky130_ar_sc_hd.v from the Liberty (simulated before it is written)
+#   make verilog-check  regenerate and diff; simulate the committed Verilog against the Liberty
+#   make xor            diff/poly/met1 XOR of every cell against every kit cell of its width: no match allowed
+#   make lvs-spice      build/views/sky130_ar_sc_hd.spice: the cells' xschem netlists, concatenated
+#
+# Cell layouts come from labs/*/ref/CELL.mag. While a cell's ref does not exist the kit's
+# VIEWS_STANDIN is copied under the cell's name into build/views/mag/ (printed as
+# VIEWS_STANDIN): gds, lvs-spice and the checks run on it, but `make lef` refuses to write
+# the committed LEF from it, and `make xor` fails on it (it is a kit cell).
+# Liberty: views/lib/sky130_ar_sc_hd__tt_025C_1v80.lib; while it does not exist, the kit's tt
+# Liberty with every cell read as VIEWS_STANDIN (the Verilog header says STAND-IN).
+
+VIEWS_MK_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+ROOT       ?= $(abspath $(VIEWS_MK_DIR)/..)
+BUILD      ?= $(ROOT)/build
+PDK_ROOT   ?= /opt/pdk
+PDK        ?= sky130A
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+VIEWS_LIB   := sky130_ar_sc_hd
+# The library's cells, in LEF/Verilog/GDS order. A new cell is one more line:
+VIEWS_CELLS := sky130_ar_sc_hd__stkinv_1
+# VIEWS_CELLS += sky130_ar_sc_hd__<name>
+
+# absolute paths: recipes cd into $(VIEWS_B)/mag
+VIEWS_ROOT    := $(abspath $(ROOT))
+VIEWS_B       ?= $(abspath $(BUILD))/views
+VIEWS_KIT     := $(abspath $(PDK_ROOT))/$(PDK)/libs.ref/sky130_fd_sc_hd
+VIEWS_STANDIN := sky130_fd_sc_hd__inv_1
+VIEWS_LEF     := $(VIEWS_ROOT)/views/lef/$(VIEWS_LIB).lef
+VIEWS_V       := $(VIEWS_ROOT)/views/verilog/$(VIEWS_LIB).v
+VIEWS_LIBERTY := $(VIEWS_ROOT)/views/lib/$(VIEWS_LIB)__tt_025C_1v80.lib
+VIEWS_MAGIC   := magic -dnull -noconsole -rcfile $(abspath $(PDK_ROOT))/$(PDK)/libs.tech/magic/$(PDK).magicrc
+VIEWS_GRADER  := $(VIEWS_ROOT)/grader
+
+# Liberty and the cell arguments of the Verilog scripts (CELL or CELL=STANDIN)
+VIEWS_LIB_USED = $(if $(wildcard $(VIEWS_LIBERTY)),$(VIEWS_LIBERTY),$(VIEWS_KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib)
+VIEWS_VCELLS   = $(if $(wildcard $(VIEWS_LIBERTY)),$(VIEWS_CELLS),$(addsuffix =$(VIEWS_STANDIN),$(VIEWS_CELLS)))
+
+.PHONY: views-mag views-cells gds lef lef-check verilog verilog-check xor lvs-spice
+
+views-cells:
+	@echo $(VIEWS_CELLS)
+
+# .mag copies of every cell in $(VIEWS_B)/mag; stand-in cells listed in standin.txt
+views-mag:
+	@rm -rf $(VIEWS_B)/mag && mkdir -p $(VIEWS_B)/mag && : > $(VIEWS_B)/mag/standin.txt
+	@for c in $(VIEWS_CELLS); do \
+	  src=""; \
+	  for f in $(VIEWS_ROOT)/labs/*/ref/$$c.mag; do if [ -f "$$f" ]; then src=$$f; break; fi; done; \
+	  if [ -z "$$src" ]; then \
+	    src=$(VIEWS_KIT)/mag/$(VIEWS_STANDIN).mag; echo $$c >> $(VIEWS_B)/mag/standin.txt; \
+	    echo "VIEWS_STANDIN $$c <- $(VIEWS_STANDIN) (no labs/*/ref/$$c.mag)"; \
+	  fi; \
+	  cp "$$src" $(VIEWS_B)/mag/$$c.mag; \
+	done
+
+gds: views-mag
+	cd $(VIEWS_B)/mag && rm -f $(VIEWS_B)/$(VIEWS_LIB).gds && ARLUNE_CELLS="$(VIEWS_CELLS)" ARLUNE_GDS=$(VIEWS_B)/$(VIEWS_LIB).gds \
+	  $(VIEWS_MAGIC) $(VIEWS_GRADER)/magic/gds.tcl </dev/null 2>&1 | grep -E '^GDS' > $(VIEWS_B)/gds.txt && cat $(VIEWS_B)/gds.txt
+	$(PYTHON_EXE) $(VIEWS_GRADER)/klayout/xor.py mode=layers layers=81/4 \
+	  a=$(VIEWS_B)/$(VIEWS_LIB).gds cells="$(VIEWS_CELLS)" > $(VIEWS_B)/gds-layers.txt && \
+	  cat $(VIEWS_B)/gds-layers.txt && grep -qx 'GDS_LAYERS_FAIL 0' $(VIEWS_B)/gds-layers.txt
+
+# $(call views_lef_write,OUT.lef): regenerate the library LEF from $(VIEWS_B)/mag
+views_lef_write = cd $(VIEWS_B)/mag && rm -f $(1) && ARLUNE_CELLS="$(VIEWS_CELLS)" ARLUNE_MODE=write ARLUNE_LEF=$(1) $(VIEWS_MAGIC) $(VIEWS_GRADER)/magic/lef.tcl </dev/null 2>&1 | grep -E '^LEF' && test -s $(1)
+# $(call views_lef_shapes,LEF,REPORT): shape-check LEF against the .mag; fails unless LEFCHK_FAIL 0
+views_lef_shapes = cd $(VIEWS_B)/mag && ARLUNE_CELLS="$(VIEWS_CELLS)" ARLUNE_MODE=check ARLUNE_LEF=$(1) $(VIEWS_MAGIC) $(VIEWS_GRADER)/magic/lef.tcl </dev/null 2>&1 | grep -E '^LEFCHK' > $(2) && cat $(2) && grep -qx 'LEFCHK_FAIL 0' $(2)
+
+lef: views-mag
+	@mkdir -p $(VIEWS_B)/lef
+	$(call views_lef_write,$(VIEWS_B)/lef/$(VIEWS_LIB).lef)
+	$(call views_lef_shapes,$(VIEWS_B)/lef/$(VIEWS_LIB).lef,$(VIEWS_B)/lef/shapes.txt)
+	@if [ -s $(VIEWS_B)/mag/standin.txt ]; then \
+	  echo "lef: stand-in layout for: $$(cat $(VIEWS_B)/mag/standin.txt); not writing $(VIEWS_LEF) (kit cell)"; exit 1; fi
+	cp $(VIEWS_B)/lef/$(VIEWS_LIB).lef $(VIEWS_LEF)
+
+lef-check: views-mag
+	@mkdir -p $(VIEWS_B)/lef-check
+	$(call views_lef_write,$(VIEWS_B)/lef-check/$(VIEWS_LIB).lef)
+	@rc=0; \
+	diff -u $(VIEWS_LEF) $(VIEWS_B)/lef-check/$(VIEWS_LIB).lef > $(VIEWS_B)/lef-check/diff.txt || rc=1; \
+	if [ $$rc -ne 0 ]; then echo "lef-check: $(VIEWS_LEF) differs from the regenerated LEF:"; head -40 $(VIEWS_B)/lef-check/diff.txt; fi; \
+	( $(call views_lef_shapes,$(VIEWS_LEF),$(VIEWS_B)/lef-check/shapes.txt) ) || rc=1; \
+	exit $$rc
+
+verilog:
+	@mkdir -p $(VIEWS_B)/verilog
+	PDK_ROOT=$(PDK_ROOT) tclsh $(VIEWS_ROOT)/views/verilog/gen_verilog.tcl -lib $(VIEWS_LIB_USED) -o $(VIEWS_B)/verilog/$(VIEWS_LIB).v $(VIEWS_VCELLS)
+	tclsh $(VIEWS_ROOT)/views/verilog/check_verilog.tcl -v $(VIEWS_B)/verilog/$(VIEWS_LIB).v -lib $(VIEWS_LIB_USED) \
+	  -dir $(VIEWS_B)/verilog/sim $(VIEWS_VCELLS) > $(VIEWS_B)/verilog/sim.txt; \
+	  grep -v '^VDELAY' $(VIEWS_B)/verilog/sim.txt; grep -qx 'VCHK_FAIL 0' $(VIEWS_B)/verilog/sim.txt
+	cp $(VIEWS_B)/verilog/$(VIEWS_LIB).v $(VIEWS_V)
+
+verilog-check:
+	@mkdir -p $(VIEWS_B)/verilog-check
+	PDK_ROOT=$(PDK_ROOT) tclsh $(VIEWS_ROOT)/views/verilog/gen_verilog.tcl -lib $(VIEWS_LIB_USED) -o $(VIEWS_B)/verilog-check/$(VIEWS_LIB).v $(VIEWS_VCELLS)
+	@rc=0; \
+	diff -u $(VIEWS_V) $(VIEWS_B)/verilog-check/$(VIEWS_LIB).v > $(VIEWS_B)/verilog-check/diff.txt || rc=1; \
+	if [ $$rc -ne 0 ]; then echo "verilog-check: $(VIEWS_V) differs from the regenerated Verilog:"; head -40 $(VIEWS_B)/verilog-check/diff.txt; fi; \
+	tclsh $(VIEWS_ROOT)/views/verilog/check_verilog.tcl -v $(VIEWS_V) -lib $(VIEWS_LIB_USED) \
+	  -dir $(VIEWS_B)/verilog-check/sim $(VIEWS_VCELLS) > $(VIEWS_B)/verilog-check/sim.txt || rc=1; \
+	grep -v '^VDELAY' $(VIEWS_B)/verilog-check/sim.txt; \
+	grep -qx 'VCHK_FAIL 0' $(VIEWS_B)/verilog-check/sim.txt || rc=1; \
+	exit $$rc
+
+xor: gds
+	$(PYTHON_EXE) $(VIEWS_GRADER)/klayout/xor.py a=$(VIEWS_B)/$(VIEWS_LIB).gds \
+	  b=$(VIEWS_KIT)/gds/sky130_fd_sc_hd.gds cells="$(VIEWS_CELLS)" > $(VIEWS_B)/xor.txt; \
+	  grep -E '^XOR_(CELL|MATCH|MIN|EQUAL|ERROR)' $(VIEWS_B)/xor.txt; grep -qx 'XOR_EQUAL 0' $(VIEWS_B)/xor.txt
+
+# Each cell's labs/*/xschem/CELL.sch through the netlist.sh beside it; one .end at the end.
+lvs-spice:
+	@mkdir -p $(VIEWS_B)/xschem
+	@out=$(VIEWS_B)/xschem/$(VIEWS_LIB).spice.tmp; \
+	echo "* $(VIEWS_LIB) LVS netlist: the cells' xschem netlists (make lvs-spice)" > $$out; \
+	for c in $(VIEWS_CELLS); do \
+	  sch=""; \
+	  for f in $(VIEWS_ROOT)/labs/*/xschem/$$c.sch; do if [ -f "$$f" ]; then sch=$$f; break; fi; done; \
+	  if [ -z "$$sch" ]; then echo "lvs-spice: no labs/*/xschem/$$c.sch"; exit 1; fi; \
+	  rm -rf $(VIEWS_B)/xschem/$$c; \
+	  sh $$(dirname $$sch)/netlist.sh $$sch $(VIEWS_B)/xschem/$$c || exit 1; \
+	  grep -viE '^[.]end[[:space:]]*$$' $(VIEWS_B)/xschem/$$c/$$c.spice >> $$out; \
+	done; \
+	echo ".end" >> $$out; \
+	mv $$out $(VIEWS_B)/$(VIEWS_LIB).spice; \
+	echo "LVS_SPICE $$(grep -ci '^[.]subckt' $(VIEWS_B)/$(VIEWS_LIB).spice) $(VIEWS_B)/$(VIEWS_LIB).spice"
