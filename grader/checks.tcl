@@ -314,10 +314,10 @@ proc ::arlune::check::devices {ctx} {
     foreach d [Devices $net] {
         lassign $d name model w l
         incr n
-        switch -- $model {
-            sky130_fd_pr__nfet_01v8 {if {$w ne ""} {set nw [expr {min($nw, $w)}]}}
-            sky130_fd_pr__pfet_01v8_hvt {}
-            default {lappend other "$name $model"}
+        # Magic names a narrow nfet special_nfet_01v8: count its W too
+        if {[string match *nfet_01v8 $model] && $w ne ""} {set nw [expr {min($nw, $w)}]}
+        if {$model ni {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8_hvt}} {
+            lappend other "$name $model W=$w L=$l"
         }
     }
     dict set m devices $n
@@ -326,7 +326,7 @@ proc ::arlune::check::devices {ctx} {
     dict set why devices_other "only nfet_01v8 pull-downs and pfet_01v8_hvt pull-ups are allowed: [join $other {; }]"
     if {$nw ne "Inf"} {
         dict set m nfet_min_w_um $nw
-        dict set why nfet_min_w_um "the narrowest nfet_01v8 is W = $nw um"
+        dict set why nfet_min_w_um "the narrowest nfet is W = $nw um"
     } else {
         dict set why nfet_min_w_um "no nfet_01v8 in the layout"
     }

@@ -3,8 +3,9 @@ namespace eval ::arlune {}
 
 # Grade STUDENT (a .mag path) against LABDIR in the run folder RUN.
 # Returns a list of results: {id title score max output status}.
+# ONLY, when given, limits grading to those item ids (for tests and reruns).
 # The student's file is only read: everything happens on a copy in RUN.
-proc ::arlune::grade {labdir student run} {
+proc ::arlune::grade {labdir student run {only {}}} {
     set k [kit]
     set lab [lab::read $labdir]
     set cell [dict get $lab cell]
@@ -41,6 +42,7 @@ proc ::arlune::grade {labdir student run} {
     set cache [dict create]
     set results {}
     dict for {id it} [dict get $lab items] {
+        if {[llength $only] && $id ni $only} continue
         set max [dict get $it weight]
         set title [dict get $it title]
         set check [dict get $it check]

@@ -69,8 +69,13 @@ proc ::arlune::check::sim {ctx corner} {
     # a device the models cannot simulate gets a reason, not a crash
     foreach d [Devices [Extracted $ctx lvs]] {
         lassign $d name model w l
-        if {$model eq "sky130_fd_pr__nfet_01v8" && $w ne "" && $w < 0.42} {
-            set r "nfet_01v8 $name has W = $w um; the kit's model has no bin below W = 0.42 um, so the cell cannot be simulated"
+        set r ""
+        if {[string match *nfet_01v8 $model] && $w ne "" && $w < 0.42} {
+            set r "nfet $name has W = $w um; the kit's nfet_01v8 model has no bin below W = 0.42 um, so the cell cannot be simulated"
+        } elseif {$model ni {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8_hvt sky130_fd_pr__pfet_01v8}} {
+            set r "$name extracts as $model, which the bench cannot simulate"
+        }
+        if {$r ne ""} {
             foreach x [list ${k}_a0_ratio ${k}_a1_ratio $wf] {dict set why $x $r}
             return [dict create metrics $m why $why]
         }

@@ -60,12 +60,12 @@ library ("sky130_ar_sc_hd__ss_100C_1v60") {
             when : "!A";
         }
         leakage_power () {
-            value : 0.00275627;
+            value : 0.00275635;
             when : "A";
         }
         area : 5.00480;
         cell_footprint : "sky130_ar_sc_hd__stkinv";
-        cell_leakage_power : 0.00218615;
+        cell_leakage_power : 0.00218619;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";

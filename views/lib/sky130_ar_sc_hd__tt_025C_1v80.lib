@@ -56,16 +56,16 @@ library ("sky130_ar_sc_hd__tt_025C_1v80") {
 
     cell ("sky130_ar_sc_hd__stkinv_1") {
         leakage_power () {
-            value : 0.00000198746;
+            value : 0.00000198592;
             when : "!A";
         }
         leakage_power () {
-            value : 0.0000390937;
+            value : 0.0000390905;
             when : "A";
         }
         area : 5.00480;
         cell_footprint : "sky130_ar_sc_hd__stkinv";
-        cell_leakage_power : 0.0000205406;
+        cell_leakage_power : 0.0000205382;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";

@@ -1,0 +1,45 @@
+# Arlune: graded SKY130 layout labs and the sky130_ar_sc_hd library.
+#   make grade                  grade lab 1's reference (LAB=..., STUDENT=... to choose)
+#   make test                   the suite CI runs (tests/*.test, summed by tests/all.tcl)
+#   make views                  regenerate every committed view (LEF, Liberty, Verilog, datasheet)
+#   make block                  place, route and sign off the block with our views
+# One target per sign-off step; see views/views.mk, char/char.mk, block/block.mk.
+SHELL := bash
+.SHELLFLAGS := -eu -o pipefail -c
+.DEFAULT_GOAL := grade
+
+ROOT     := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+BUILD    := $(ROOT)/build
+PDK_ROOT ?= /opt/pdk
+PDK      ?= sky130A
+NPROC    ?= $(shell nproc)
+export PDK_ROOT PDK
+
+LAB     ?= labs/01_stkinv
+STUDENT ?= $(LAB)/ref/$(shell sed -n 's/^cell  *//p' $(LAB)/lab.tcl).mag
+
+# the block is built from our committed views, never a stand-in
+BLOCK_VIEWS := views
+BLOCK_THREADS ?= $(shell n=$(NPROC); echo $$(( n > 4 ? 4 : n )))
+
+include views/views.mk
+include char/char.mk
+include block/block.mk
+
+.PHONY: grade test views ff lab1-corners
+grade:
+	./arlune grade $(LAB) $(STUDENT) --json $(BUILD)/grade/results.json
+
+test:
+	tclsh tests/all.tcl
+
+views: lef lib verilog datasheet
+
+# the block's GDS and LVS netlist come from the views' make targets
+$(BUILD)/views/sky130_ar_sc_hd.gds: $(wildcard labs/*/ref/*.mag)
+	$(MAKE) gds
+$(BUILD)/views/sky130_ar_sc_hd.spice: $(wildcard labs/*/xschem/*.sch)
+	$(MAKE) lvs-spice
+
+# ff and the other temperatures, by hand (CI runs tt and ss)
+ff: lib-all-corners

@@ -1,0 +1,30 @@
+# Damaged and just-past copies of lab 1's reference (tests/cases/lab1/*.tcl):
+# each item named in a case's `lose:` line must lose points with a reason,
+# each in `keep:` must keep full marks.
+source [file join [file dirname [info script]] testlib.tcl]
+namespace import ::tcltest::*
+
+set n 0
+foreach file [lsort [glob [file join $::t::root tests cases lab1 *.tcl]]] {
+    set case [file rootname [file tail $file]]
+    set h [::t::casehead $file]
+    test lab1-dmg.[incr n] "$case: [dict get $h breaks]" -body {
+        set mag [::t::damage $case]
+        set items [concat [dict get $h lose] [dict get $h keep]]
+        set r [::t::grade $mag $items labs/01_stkinv $case]
+        set wrong {}
+        foreach id [dict get $h lose] {
+            if {![dict exists $r $id]} {lappend wrong "$id not graded"; continue}
+            lassign [dict get $r $id] s m why
+            if {$s eq "ERROR" || $s >= $m || [string length $why] < 10} {lappend wrong "$id kept: [dict get $r $id]"}
+        }
+        foreach id [dict get $h keep] {
+            if {![dict exists $r $id]} {lappend wrong "$id not graded"; continue}
+            lassign [dict get $r $id] s m why
+            if {$s ne $m} {lappend wrong "$id lost: [dict get $r $id]"}
+        }
+        list [dict get $r rc] $wrong
+    } -result {0 {}}
+}
+
+cleanupTests

@@ -1,0 +1,7 @@
+# breaks: a pfet_01v8 (not hvt) pull-up
+# lose: devices lvs
+tech unlock scpmoshvt
+tech unlock scpmos
+box 136 297 186 497
+erase scpmoshvt
+paint scpmos

@@ -1,0 +1,4 @@
+# breaks: VPWR rail 0.475 um wide (top edge one grid down)
+# lose: rails
+box 0 591 368 592
+erase metal1

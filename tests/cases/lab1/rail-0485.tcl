@@ -1,0 +1,4 @@
+# breaks: VPWR rail 0.485 um wide (top edge one grid up)
+# lose: rails
+box 0 592 368 593
+paint metal1

@@ -1,0 +1,3 @@
+# breaks: width 1.845 um, off the 0.46 um site grid
+# lose: width
+property FIXED_BBOX "0 0 369 544"
