@@ -10,7 +10,7 @@ proc ::arlune::kit {} {
     set pdk [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]
     set rc [file join $root $pdk libs.tech magic $pdk.magicrc]
     if {$pdk ne "sky130A" || ![file readable $rc]} {
-        error "nokit: kit '$pdk' under '$root' is not a sky130A kit (Arlune grades SKY130 only)" {} NOKIT
+        error "[kitmsg $pdk] (looked under '$root')" {} NOKIT
     }
     set k [dict create root $root pdk $pdk magicrc $rc \
         tech [file join $root $pdk libs.tech] \
@@ -81,4 +81,9 @@ proc ::arlune::xschem {sch dir name} {
     run $dir xschem.log [dict create HOME $dir] xschem -n -s -q -x \
         --rcfile [file join [dict get $k tech] xschem xschemrc] \
         --tcl {set top_is_subckt 1} -o $dir --netlist_filename $name $sch
+}
+
+# The message an unknown kit stops with (for tests and the CLI alike).
+proc ::arlune::kitmsg {pdk} {
+    return "nokit: kit '$pdk' is not a sky130A kit (Arlune grades SKY130 only)"
 }

@@ -3,18 +3,20 @@ namespace eval ::arlune {}
 
 proc ::arlune::text {results} {
     set lines {}
-    set sum 0; set max 0
+    set sum 0; set max 0; set errors 0
     foreach r $results {
         lassign $r id title score m out status
         if {$status eq "error"} {
             lappend lines "$id ERROR/[Fmt $m] $out"
+            incr errors
         } else {
             lappend lines "$id [Fmt $score]/[Fmt $m] [expr {$out eq "" ? "ok" : $out}]"
         }
         set sum [expr {$sum + $score}]
         set max [expr {$max + $m}]
     }
-    lappend lines "TOTAL [Fmt $sum]/[Fmt $max]"
+    set tail [expr {$errors ? " (incomplete: $errors grader errors, not the student's)" : ""}]
+    lappend lines "TOTAL [Fmt $sum]/[Fmt $max]$tail"
     join $lines \n
 }
 

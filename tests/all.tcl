@@ -10,6 +10,15 @@ set root [file dirname $here]
 set pats [expr {[llength $argv] ? $argv : "*"}]
 set ci [expr {[info exists env(CI)] && $env(CI) eq "true"}]
 
+# An unknown kit stops the whole run, before any test.
+lappend auto_path [file join $root grader]
+package require arlune
+if {[catch {::arlune::kit} err]} {
+    puts $err
+    puts "0 passed, 1 failed"
+    exit 1
+}
+
 set files {}
 foreach f [lsort [glob -directory $here *.test]] {
     foreach p $pats {

@@ -8,6 +8,13 @@ namespace eval ::t {
 }
 lappend ::auto_path [file join $::t::root grader]
 
+# Tests run against the sky130A kit only: any other stops here with `nokit`.
+package require arlune
+if {[catch {::arlune::kit} err]} {
+    puts stderr $err
+    exit 1
+}
+
 # A fresh run folder under build/tests/ for one test (one folder per worker).
 proc ::t::run {name} {
     set d [file join $::t::root build tests $name]

@@ -1,0 +1,90 @@
+# The kit and the lab file: an unknown kit stops with `nokit`; a lab file is
+# data read in a safe interpreter; limits are `actual op limit`.
+source [file join [file dirname [info script]] testlib.tcl]
+namespace import ::tcltest::*
+package require arlune
+
+set ref [file join $::t::root labs/01_stkinv/ref/sky130_ar_sc_hd__stkinv_1.mag]
+
+test kit.1 {grading against an unknown kit name stops with nokit and exit 2} -body {
+    set env(PDK) sky130Z
+    try {
+        lassign [::t::arlune grade [file join $::t::root labs/01_stkinv] $ref] rc out
+    } finally {
+        set env(PDK) $::t::pdk
+    }
+    list $rc [string match *nokit* $out]
+} -result {2 1}
+
+test kit.2 {a kit root with no sky130A stops with nokit} -body {
+    set env(PDK_ROOT) [::t::run kit-empty]
+    try {
+        lassign [::t::arlune grade [file join $::t::root labs/01_stkinv] $ref] rc out
+    } finally {
+        set env(PDK_ROOT) $::t::pdk_root
+    }
+    list $rc [string match *nokit* $out]
+} -result {2 1}
+
+test kit.3 {the test suite run against an unknown kit stops with nokit} -body {
+    set rc [catch {exec env PDK=sky130Z tclsh [file join $::t::root tests all.tcl] 00-* 2>@1} out]
+    list $rc [string match *nokit* $out] [string match "*0 passed, 1 failed*" $out]
+} -result {1 1 1}
+
+test kit.4 {a test file run alone against an unknown kit stops with nokit} -body {
+    set rc [catch {exec env PDK=sky130Z tclsh [file join $::t::root tests 10-lab1-grade.test] 2>@1} out]
+    list $rc [string match *nokit* $out]
+} -result {1 1}
+
+test lab.1 {lab 1's file reads as data with its items, pins and corners} -body {
+    set lab [::arlune::lab::read [file join $::t::root labs/01_stkinv]]
+    list [dict get $lab cell] [dict keys [dict get $lab pins]] [dict keys [dict get $lab corners]] \
+        [expr {[::tcl::mathop::+ {*}[lmap {k v} [dict get $lab items] {dict get $v weight}]]}]
+} -result {sky130_ar_sc_hd__stkinv_1 {A VGND VNB VPB VPWR Y} {tt ss} 100}
+
+test lab.2 {a lab file cannot run commands: exec is not there} -body {
+    set d [::t::run lab-exec]
+    set f [open [file join $d lab.tcl] w]
+    puts $f "lab x y\nexec touch [file join $d pwned]\ncell c"
+    close $f
+    list [catch {::arlune::lab::read $d} err] [string match {*invalid command name "exec"*} $err] \
+        [file exists [file join $d pwned]]
+} -result {1 1 0}
+
+test lab.3 {a lab file that loops forever is stopped by the command limit} -body {
+    set d [::t::run lab-loop]
+    set f [open [file join $d lab.tcl] w]
+    puts $f "lab x y\nwhile 1 {cell c}"
+    close $f
+    catch {::arlune::lab::read $d} err
+} -result 1
+
+test lab.4 {a limit whose value is not a number is refused} -body {
+    set d [::t::run lab-limit]
+    set f [open [file join $d lab.tcl] w]
+    puts $f {item a 1 geometry t {{height_um == {[exec ls]}}}}
+    close $f
+    list [catch {::arlune::lab::read $d} err] [string match *limit* $err]
+} -result {1 1}
+
+test judge.1 {limits compare actual op limit, each side of the limit} -body {
+    set r {metrics {h 2.72 n 2} why {}}
+    lmap l {{h == 2.72} {h == 2.715} {n >= 2} {n >= 3} {n < 2}} {
+        lindex [::arlune::Judge $r [list $l]] 0
+    }
+} -result {1 0 1 0 0}
+
+test judge.2 {a metric that could not be measured fails with the check's reason} -body {
+    lindex [::arlune::Judge {metrics {} why {x {no boundary}}} {{x == 1}}] 2
+} -result {{no boundary}}
+
+test geo.1 {coverage: a cut inside two abutting li1 tiles is covered, one grid out is not} -body {
+    set tiles {{0 0 10 10} {10 0 20 10}}
+    list [::arlune::geo::covered {5 2 15 8} $tiles] [::arlune::geo::covered {5 2 21 8} $tiles]
+} -result {1 0}
+
+test geo.2 {groups: edge-sharing rects join, corner-touching ones do not} -body {
+    llength [::arlune::geo::groups {{0 0 10 10} {10 0 20 10} {20 10 30 20}}]
+} -result 2
+
+cleanupTests
