@@ -3,7 +3,7 @@
 # env: ARLUNE_OUT      output folder (build/block/route)
 #      ARLUNE_AR_LEF   our LEF (macro only)    ARLUNE_AR_LIBDIR  folder of our Liberty files
 #      ARLUNE_AR_SPICE our LVS netlist         ARLUNE_VERILOG, ARLUNE_SDC  block sources
-#      ARLUNE_THREADS  (4)  ARLUNE_SEED (OR_SEED, 42)  ARLUNE_UTIL (85)  ARLUNE_DRT_ITERS (64)
+#      ARLUNE_THREADS  (4)  ARLUNE_SEED (OR_SEED, 42)  ARLUNE_UTIL (80: our 4-site cells do not legalise at 85 in this small core)  ARLUNE_DRT_ITERS (64)
 # Prints (and writes to $ARLUNE_OUT/flow.findings) one line per finding:
 #   ROUTE_DRV <n>, ANTENNA <nets> pins <pins>, UTIL <percent> CORE <w> <h>, CELLS <master> <n>
 # The netlist is not optimised: no repair_design/repair_timing/resizing; our cells are
@@ -22,7 +22,7 @@ set ar_libs  $::env(ARLUNE_AR_LIBDIR)
 set ar_spice $::env(ARLUNE_AR_SPICE)
 set threads  [env_or ARLUNE_THREADS 4]
 set seed     [env_or ARLUNE_SEED 42]
-set util     [env_or ARLUNE_UTIL 85]
+set util     [env_or ARLUNE_UTIL 80]
 set drt_iter [env_or ARLUNE_DRT_ITERS 64]
 set ar_cell  sky130_ar_sc_hd__stkinv_1
 set kit      sky130_fd_sc_hd

@@ -48,7 +48,10 @@ namespace eval ::char {
     # gmin: ngspice's default 1e-12 S across every junction adds vdd*1e-12 A
     # of fake leakage (1.8 pA at tt, more than a minimum cell's real
     # leakage); 1e-18 S keeps it below 1e-18 A.
-    variable options "reltol=1e-4 abstol=1e-15 chgtol=1e-18 gmin=1e-18"
+    # itl1/gminsteps: with gmin that small, the -40 C operating points need
+    # more DC iterations and finer gmin steps to converge (a deck whose output
+    # says a stepping failed is an error, see parse_out)
+    variable options "reltol=1e-4 abstol=1e-15 chgtol=1e-18 gmin=1e-18 itl1=1000 gminsteps=20"
     # layouts to use instead of the ones in cells.tcl: cell -> .mag (CLI -mag)
     variable mag_override {}
 }
@@ -510,6 +513,9 @@ proc ::char::parse_out {job txt} {
         }
     }
     if {!$done} {error "char: deck [dict get $job name] did not finish:\n[string range $txt end-2000 end]"}
+    if {[regexp -line {^Warning: source stepping failed} $txt]} {
+        error "char: deck [dict get $job name]: an operating point did not converge (see [file rootname [dict get $job file]].out)"
+    }
     return [list $pts $leak]
 }
 

@@ -196,22 +196,33 @@ proc ::arlune::check::Gds {ctx} {
     file join $run $cell.gds
 }
 
-# The kit's KLayout deck with front and back end on; a report that lists no
-# category means the deck checked nothing, which is the grader's fault.
+# The kit's KLayout deck with front and back end on, on the same tap
+# sandwich and abutment rows as Magic's DRC (written by drc.tcl), so that
+# implant and well slivers between neighbours are seen too.  A report that
+# lists no category means the deck checked nothing: the grader's fault.
 proc ::arlune::check::klayout_drc {ctx} {
-    set gds [Gds $ctx]
     set run [dict get $ctx run]
+    set gds [file join $run arlune_drc.gds]
+    if {![file exists $gds]} {
+        set out [magic $run drc.log drc.tcl [dict create \
+            ARLUNE_CELL [dict get $ctx cell] ARLUNE_KITMAG [dict get $ctx kit kitmag]]]
+        if {[llength [lines $out NOBBOX]]} {
+            return [dict create metrics {} why [dict create drc_errors \
+                "no FIXED_BBOX: the cell cannot be placed in rows"]]
+        }
+        if {![file exists $gds]} {error "Magic wrote no array GDS; see drc.log" {} TOOLFAIL}
+    }
     set rep [file join $run klayout_drc.xml]
     file delete $rep
     run $run klayout_drc.log {} klayout -b -r [dict get $ctx kit klayout_drc] \
-        -rd input=$gds -rd topcell=[dict get $ctx cell] -rd report=$rep \
+        -rd input=$gds -rd topcell=arlune_drc -rd report=$rep \
         -rd feol=1 -rd beol=1 -rd thr=1
     lassign [KlayoutReport $rep] cats items counts
     if {$cats == 0} {error "KLayout report lists no category: the deck checked nothing" {} TOOLFAIL}
     set m [dict create drc_errors $items]
     set l {}
     dict for {c n} $counts {lappend l "$c ($n)"}
-    set why [dict create drc_errors "KLayout sky130A_mr.drc: [join $l {; }]"]
+    set why [dict create drc_errors "KLayout sky130A_mr.drc on the tap sandwich and abutment rows: [join $l {; }]"]
     return [dict create metrics $m why $why]
 }
 

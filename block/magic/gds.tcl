@@ -21,6 +21,10 @@ foreach c [lsort -unique [cellname list children $env(ARLUNE_TOP)]] {
         incr missing
     }
 }
+# no top-level shapes of Magic's own: its hierarchical fix-ups between cells
+# (implant patches at row boundaries) made nsdm.1/psdm.1 slivers KLayout flags
+cif *hier write disable
+cif *array write disable
 gds write $env(ARLUNE_GDS_OUT)
 puts "GDS $env(ARLUNE_GDS_OUT) [llength [lsort -unique [cellname list children $env(ARLUNE_TOP)]]] missing $missing"
 quit -noprompt

@@ -206,6 +206,11 @@ proc ::bench::figures {cell cn txt ltxt} {
             error "bench: $cell $cn: measurement $k missing:\n[string range $txt end-3000 end]"
         }
     }
+    foreach {what t} [list arc.sp $txt leak.sp $ltxt] {
+        if {[regexp -line {^Warning: source stepping failed} $t]} {
+            error "bench: $cell $cn: an operating point of $what did not converge"
+        }
+    }
     set dc [dc_table $ltxt]
     foreach k {v(y1) v(y2) vdd1#branch vpb1#branch vss1#branch vnb1#branch vdd2#branch vpb2#branch vss2#branch vnb2#branch} {
         if {![dict exists $dc $k] || ![string is double -strict [dict get $dc $k]]} {

@@ -4,7 +4,8 @@
 #   and beside the kit's inv_1.  Counted on a flattened copy, because the
 #   hierarchical count hides errors inside children.
 # env: ARLUNE_CELL (CELL.mag in the current folder), ARLUNE_KITMAG (kit mag dir)
-# prints: BBOX w h (internal units), then DRC <count> {<why>} per rule, DRCTOTAL <n>
+# prints: BBOX w h (internal units), then DRC <count> {<why>} per rule, DRCTOTAL <n>;
+# writes arlune_drc.gds (the unflattened placements) for the KLayout deck
 set cell $env(ARLUNE_CELL)
 set tap sky130_fd_sc_hd__tapvpwrvgnd_1
 set peer sky130_fd_sc_hd__inv_1
@@ -29,29 +30,29 @@ set wid($cell) $w
 
 load arlune_drc -silent
 snap internal
-# place CELLS left to right in a row at y; flipped rows are mirrored about the
-# row's top edge so that two rows share the VPWR rail, as placed rows do.
+# place CELLS left to right in the row from y to y + h; a flipped row is
+# mirrored so that it shares its VPWR rail with the row below and its VGND
+# rail with the row above, as placed rows do.
 proc row {cells y flip} {
-    global h
-    global wid
+    global h wid
     set x 0
     foreach c $cells {
-        if {$flip} {
-            box $x [expr {$y + $h}] $x [expr {$y + $h}]
-            getcell $c v
-        } else {
-            box $x $y $x $y
-            getcell $c
-        }
+        # getcell puts the (mirrored) cell's lower left at the box
+        box $x $y $x $y
+        if {$flip} {getcell $c v} else {getcell $c}
+        puts "PLACED $c [expr {$flip ? "MX" : "R0"}] [box values]"
         incr x $wid($c)
     }
 }
-set sandwich [list $tap $cell $tap]
-set array [list $tap $cell $cell $peer $cell $tap]
-row $sandwich 0 0
-row $array [expr {2 * $h}] 0
-row $array [expr {2 * $h}] 1
+# row 0: the tap sandwich; rows 1-3: the cell beside itself and beside
+# inv_1, above and below both, across shared VPWR (0|1, 2|3) and VGND (1|2)
+row [list $tap $cell $tap] 0 0
+row [list $tap $cell $cell $peer $cell $tap] $h 1
+row [list $tap $peer $cell $cell $peer $cell $tap] [expr {2 * $h}] 0
+row [list $tap $cell $peer $cell $cell $tap] [expr {3 * $h}] 1
 select top cell
+# the same placements for the KLayout deck (kit cells stream their own GDS)
+gds write arlune_drc.gds
 flatten arlune_drc_flat
 load arlune_drc_flat
 select top cell
