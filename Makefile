@@ -43,3 +43,7 @@ $(BUILD)/views/sky130_ar_sc_hd.spice: $(wildcard labs/*/xschem/*.sch)
 
 # ff and the other temperatures, by hand (CI runs tt and ss)
 ff: lib-all-corners
+
+# lab 1's bench at every corner of its lab file (ff and temperatures too)
+lab1-corners:
+	./arlune corners labs/01_stkinv $(STUDENT) --run $(BUILD)/grade/corners

@@ -1,11 +1,10 @@
 # Grading one student's .mag against a lab.
 namespace eval ::arlune {}
 
-# Grade STUDENT (a .mag path) against LABDIR in the run folder RUN.
-# Returns a list of results: {id title score max output status}.
-# ONLY, when given, limits grading to those item ids (for tests and reruns).
-# The student's file is only read: everything happens on a copy in RUN.
-proc ::arlune::grade {labdir student run {only {}}} {
+# The run folder and the context every check reads: {ctx fatal namewhy}.
+# FATAL is why nothing can be graded (a file that is not a layout, no
+# transistors); NAMEWHY why the file name is wrong.
+proc ::arlune::Setup {labdir student run} {
     set k [kit]
     set lab [lab::read $labdir]
     set cell [dict get $lab cell]
@@ -31,14 +30,33 @@ proc ::arlune::grade {labdir student run {only {}}} {
         } else {
             dict set ctx flat [mag::parse [file join $run arlune_flat.mag]]
             # an untouched stub earns nothing for being clean
-            if {[catch {llength [check::Devices [check::Extracted $ctx lvs]]} n opts]} {
-                if {[lindex [dict get $opts -errorcode] 0] ne "TOOLFAIL"} {return -options $opts $n}
-                set fatal "grader error: $n"
-            } elseif {$n == 0} {
+            if {![llength [check::Devices [check::Extracted $ctx lvs]]]} {
                 set fatal "the layout has no transistors yet: draw the cell, then every item is graded"
             }
         }
     }
+    list $ctx $fatal $namewhy
+}
+
+# Leakage ratios and function of STUDENT at every corner of the lab (ff and
+# temperatures beyond CI's tt and ss): {corner metrics ...}.
+proc ::arlune::corners {labdir student run} {
+    lassign [Setup $labdir $student $run] ctx fatal
+    if {$fatal ne ""} {error $fatal {} STUDENT}
+    set r {}
+    foreach c [dict keys [dict get $ctx lab corners]] {
+        lappend r $c [dict get [check::sim $ctx $c] metrics]
+    }
+    return $r
+}
+
+# Grade STUDENT (a .mag path) against LABDIR in the run folder RUN.
+# Returns a list of results: {id title score max output status}.
+# ONLY, when given, limits grading to those item ids (for tests and reruns).
+# The student's file is only read: everything happens on a copy in RUN.
+proc ::arlune::grade {labdir student run {only {}}} {
+    lassign [Setup $labdir $student $run] ctx fatal namewhy
+    set lab [dict get $ctx lab]
     set cache [dict create]
     set results {}
     dict for {id it} [dict get $lab items] {

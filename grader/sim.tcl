@@ -129,6 +129,9 @@ proc ::arlune::check::sim {ctx corner} {
         set p [dict get $leak peer $st]
         if {![dict exists $m $wf] || [dict get $m $wf] != 0} {
             set why_ "leakage is judged only on a cell that works ($corner function fails)"
+        } elseif {[dict exists $leak dut $st] && min([dict get $leak dut $st], $p) < 1e-17} {
+            # below what ngspice resolves here (cold corners): no ratio to judge
+            set why_ "$corner A=[string index $st 1]: [format %.3g [expr {[dict get $leak dut $st] * 1e12}]] pA vs [format %.3g [expr {$p * 1e12}]] pA, below the bench's 1e-17 A resolution"
         } elseif {[dict exists $leak dut $st]} {
             set d [dict get $leak dut $st]
             dict set m ${k}_${st}_ratio [expr {round($d / $p * 1000) / 1000.0}]

@@ -14,9 +14,14 @@ pin VPB   inout     power   nwell
 pin VPWR  inout     power   metal1
 pin Y     output    signal  locali
 
-#      name models temp vdd
-corner tt   tt     25   1.8
-corner ss   ss     100  1.6
+# tt and ss are graded (and run in CI); the rest by `make lab1-corners`.
+#      name     models temp vdd
+corner tt       tt     25   1.8
+corner ss       ss     100  1.6
+corner ff_100C  ff     100  1.95
+corner ff_n40C  ff     -40  1.95
+corner tt_100C  tt     100  1.8
+corner ss_n40C  ss     -40  1.6
 
 # item ID weight check title {{metric op limit} ...}
 item name        2 name        {file named after the lab's cell} {}

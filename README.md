@@ -1,0 +1,84 @@
+# Arlune
+
+Graded layout labs for a course on the open SKY130 process, and the standard-cell library
+their reference cells form, `sky130_ar_sc_hd`, beside the kit's `sky130_fd_sc_hd`.
+
+Each lab gives a student an xschem schematic (the source of truth), a stub `.mag` and a lab
+file. The grader takes the student's `.mag` and prints a score per item with the reason for
+every lost point; `--json` writes the same as Gradescope's `results.json`.
+
+## Two commands
+
+On a fresh machine, from the top of this tree:
+
+    bash .ci/install && make grade     # grade lab 1's reference: full marks
+    bash .ci/install && make test      # the suite CI runs; ends with `N passed, N failed`
+
+`.ci/install` does all the set-up: `apt-get update`, then Debian's `tcl`, `tcllib` (tcltest,
+json), `make`, `git` and `python3`. The EDA tools come with the `chip` machine image under
+`/usr/local` and are used as they are: Magic 8.3, netgen 1.5, xschem, ngspice 45, KLayout 0.30
+(with its Python module), Icarus Verilog, OpenROAD and OpenSTA, and the sky130A kit under
+`$PDK_ROOT` (default `/opt/pdk`). Where one of them is missing, `.ci/install` takes Debian's
+package instead (`magic`, `netgen-lvs`, `xschem`, `ngspice`, `klayout`, `iverilog`); Debian
+serves no OpenROAD or OpenSTA, so without them it stops. Any kit other than sky130A stops with
+`nokit`.
+
+## Grading
+
+    ./arlune grade LABDIR STUDENT.mag [--json results.json] [--run DIR] [--items ID,ID]
+
+One line per item, `id score/max reason`, then `TOTAL`. Exit 0 whenever grading completed,
+whatever the score; 2 on bad usage or an unknown kit (`nokit`); 3 when the grader itself failed
+(a tool that did not run is reported as `ERROR`, never as the student's lost point). The
+student's file is only read: work happens on a copy in `build/grade/<lab>/`.
+
+`make grade LAB=labs/01_stkinv STUDENT=path/to/sky130_ar_sc_hd__stkinv_1.mag` grades a student.
+
+## Labs
+
+| lab | cell | what it teaches |
+|---|---|---|
+| `labs/01_stkinv` | `sky130_ar_sc_hd__stkinv_1` | two-high stacked inverter that leaks less than `sky130_fd_sc_hd__inv_1` in both input states |
+
+A lab folder: `lab.tcl` (data: cell, pins, corners, items with weight, check and limits, read
+in a safe interpreter), `xschem/` (schematic, netlisted in batch), `stub/` (the student's
+start), `ref/` (the reference that gets full marks), `spice/` (the bench deck, the sizing
+sweep and its report).
+
+Lab 1's items: Magic `drc(full)` and the kit's KLayout deck on a tap sandwich and abutment
+rows; netgen LVS against the xschem netlist; height, width, rails, pins, `areaid.standardc`,
+no taps, device types and sizes; pin access on the kit's met1 tracks; leakage of the extracted
+cell against the extracted `inv_1` in both states; function after extraction at tt and ss.
+Leakage is simulated with `gmin=1e-18`: ngspice's default gmin puts 1e-12 S across every
+junction, which adds 1.8 pA per reverse-biased junction at 1.8 V, more than the real leakage
+(see `labs/01_stkinv/spice/sizing.md`).
+
+## Library views
+
+`views/` is laid out like the kit's `libs.ref/<lib>/`:
+
+| view | file | made by |
+|---|---|---|
+| LEF | `views/lef/sky130_ar_sc_hd.lef` | `make lef` (Magic `lef write -toplayer`); `make lef-check` |
+| Liberty | `views/lib/sky130_ar_sc_hd__{tt_025C_1v80,ss_100C_1v60}.lib` | `make lib` (char/); `make lib-check`; ff and other temperatures: `make ff` |
+| Verilog | `views/verilog/sky130_ar_sc_hd.v` | `make verilog` (specify delays from the tt Liberty); `make verilog-check` |
+| datasheet | `views/datasheets/<cell>.md` | `make datasheet` (the cell beside its kit peer, both characterised here) |
+| GDS | `build/views/sky130_ar_sc_hd.gds` (never committed) | `make gds` |
+
+## Block
+
+`block/`: 256 of our cells between kit flops, placed and routed by a short OpenROAD script at
+80 % target utilisation, then Magic DRC, the KLayout deck and netgen LVS on the merged GDS,
+and OpenSTA at tt (nominal RC) and ss (max RC). `make block`; one target per step
+(`block-route`, `block-gds`, `block-drc-magic`, `block-drc-klayout`, `block-lvs`,
+`block-sta`, `block-census`).
+
+## Tests
+
+`tests/NN-*.test` are tcltest files in dependency order (0x kit and lab file, 1x the cell's
+gates, 2x views, 3x block). `tests/all.tcl` runs each in its own `tclsh`, sums tcltest's lines,
+counts a file that errors out as a failure, prints `UNMET.md`, and ends with
+`N passed, N failed`; under `CI=true` a skipped test is a failed test. Test inputs we write
+are in `tests/cases/`, files from elsewhere in `tests/fixtures/`.
+
+`UNMET.md` is the one list of figures not yet met. No release while it holds a row.
