@@ -40,7 +40,7 @@ test lab.1 {lab 1's file reads as data with its items, pins and corners} -body {
     set lab [::arlune::lab::read [file join $::t::root labs/01_stkinv]]
     list [dict get $lab cell] [dict keys [dict get $lab pins]] [dict keys [dict get $lab corners]] \
         [expr {[::tcl::mathop::+ {*}[lmap {k v} [dict get $lab items] {dict get $v weight}]]}]
-} -result {sky130_ar_sc_hd__stkinv_1 {A VGND VNB VPB VPWR Y} {tt ss} 100}
+} -result {sky130_ar_sc_hd__stkinv_1 {A VGND VNB VPB VPWR Y} {tt ss ff_100C ff_n40C tt_100C ss_n40C} 100}
 
 test lab.2 {a lab file cannot run commands: exec is not there} -body {
     set d [::t::run lab-exec]

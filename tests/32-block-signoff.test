@@ -120,13 +120,14 @@ test block-signoff.14 {a report that says match but a log with an empty cell is 
     dict get [::blk::lvs $lvsdir/lvs.rpt [::blk::t::case lvs_black_box_netgen.txt]] why
 } {{cell sky130_ar_sc_hd__stkinv_1 contains no devices}}
 
-test block-signoff.15 {LVS with our first transistor's W one step (10 nm) wider in the source: property error caught} {
+test block-signoff.15 {LVS with our first nfet's W one step (10 nm) wider in the source: property error caught} {
     set d [::t::run block-signoff.15-src]
     set sp [::blk::slurp [::blk::t::var BLOCK_AR_SPICE]]
-    # recipe in tests/cases/block/lvs_w_step.txt: the first w=<n>u of our subckt + one step
-    regexp {(?n)^w_step_u (\d+)$} [::blk::slurp [::blk::t::case lvs_w_step.txt]] -> step
-    regexp {w=(\d+)u} $sp -> w
-    set sp [regsub {w=\d+u} $sp "w=[expr {$w + $step}]u"]
+    # recipe in tests/cases/block/lvs_w_step.txt: the first nfet's W (um, as xschem
+    # writes it) + one step; W = 0.42 + 0.01 is 2.4 %, past netgen's tolerance
+    regexp {(?n)^w_step_um ([0-9.]+)$} [::blk::slurp [::blk::t::case lvs_w_step.txt]] -> step
+    regexp -nocase {(?n)^(X\S* [^\n]*nfet_01v8[^\n]* W=)([0-9.]+)} $sp all head w
+    set sp [regsub -nocase {(?n)^(X\S* [^\n]*nfet_01v8[^\n]* W=)[0-9.]+} $sp "\\1[expr {$w + $step}]"]
     set h [open $d/ar.spice w]; puts -nonewline $h $sp; close $h
     set r [lvs_with block-signoff.15 [list [::blk::t::var BLOCK_KIT_SPICE] $d/ar.spice \
         [::blk::t::out route 6_final.cdl]]]

@@ -37,12 +37,13 @@ namespace eval ::bench {
         sky130_ar_sc_hd__stkinv_1 {mag labs/01_stkinv/ref/sky130_ar_sc_hd__stkinv_1.mag window 10}
         sky130_fd_sc_hd__inv_1    {mag PDK:libs.ref/sky130_fd_sc_hd/mag/sky130_fd_sc_hd__inv_1.mag window 5}
     }
-    # Corners: model, temperature, vdd.
+    # Corners: model, temperature, vdd, gmin (1e-17 S at -40 C: with 1e-18 S
+    # the off stack's middle node leaves the DC matrix unsolvable there).
     variable corners {
-        tt_025C_1v80 {tt 25 1.8}
-        ss_100C_1v60 {ss 100 1.6}
-        ff_n40C_1v95 {ff -40 1.95}
-        ff_100C_1v95 {ff 100 1.95}
+        tt_025C_1v80 {tt 25 1.8 1e-18}
+        ss_100C_1v60 {ss 100 1.6 1e-18}
+        ff_n40C_1v95 {ff -40 1.95 1e-17}
+        ff_100C_1v95 {ff 100 1.95 1e-18}
     }
     # Points (ns, pF): the on-grid point must be on the Liberty grid; the
     # off-grid one lies between grid points (slew between 0.0531 and 0.1225,
@@ -109,7 +110,7 @@ proc ::bench::extract {cell bdir} {
 proc ::bench::write_inc {file cell corner spice ports} {
     variable corners; variable pdk_root; variable pdk; variable cells
     variable on_slew; variable on_load; variable off_slew; variable off_load; variable cap_slew; variable cap_load
-    lassign [dict get $corners $corner] model temp vdd
+    lassign [dict get $corners $corner] model temp vdd gmin
     set w [dict get $cells $cell window]
     set fh [open $file w]
     puts $fh "* bench parameters: $cell at $corner (written by char/bench/bench.tcl)"
@@ -122,6 +123,10 @@ proc ::bench::write_inc {file cell corner spice ports} {
     puts $fh ".subckt dut A VGND VNB VPB VPWR Y"
     puts $fh "xc $ports $cell"
     puts $fh ".ends"
+    close $fh
+    set fh [open [file join [file dirname $file] gmin.inc] w]
+    puts $fh "* the corner's gmin for the leakage deck (written by char/bench/bench.tcl)"
+    puts $fh ".option gmin=$gmin"
     close $fh
 }
 

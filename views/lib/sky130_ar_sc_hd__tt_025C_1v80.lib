@@ -87,7 +87,7 @@ library ("sky130_ar_sc_hd__tt_025C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.00506499;
+            capacitance : 0.00506498;
             clock : "false";
             direction : "input";
             fall_capacitance : 0.00509449;
@@ -107,9 +107,9 @@ library ("sky130_ar_sc_hd__tt_025C_1v80") {
                         "-0.00584723, -0.00703317, -0.0104685, -0.0200050, -0.0457141, -0.114485", \
                         "-0.00616593, -0.00730824, -0.0106384, -0.0200670, -0.0457127, -0.114451", \
                         "-0.00672570, -0.00783301, -0.0110429, -0.0202943, -0.0458143, -0.114490", \
-                        "-0.00729984, -0.00844238, -0.0116284, -0.0207064, -0.0460225, -0.114581", \
-                        "-0.00768120, -0.00890272, -0.0122074, -0.0212859, -0.0463982, -0.114754", \
-                        "-0.00783080, -0.00912141, -0.0125710, -0.0218427, -0.0469553, -0.115089");
+                        "-0.00729994, -0.00844238, -0.0116284, -0.0207064, -0.0460225, -0.114581", \
+                        "-0.00768131, -0.00890286, -0.0122077, -0.0212859, -0.0463982, -0.114754", \
+                        "-0.00783086, -0.00912141, -0.0125710, -0.0218427, -0.0469553, -0.115089");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_7_6") {
@@ -117,7 +117,7 @@ library ("sky130_ar_sc_hd__tt_025C_1v80") {
                     index_2("0.000500000, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883");
                     values("0.0142776, 0.0157453, 0.0194831, 0.0292174, 0.0550304, 0.123855", \
                         "0.0140158, 0.0155232, 0.0193367, 0.0291425, 0.0549971, 0.123842", \
-                        "0.0136856, 0.0152016, 0.0190815, 0.0289918, 0.0549239, 0.123808", \
+                        "0.0136857, 0.0152016, 0.0190815, 0.0289918, 0.0549239, 0.123808", \
                         "0.0134108, 0.0148941, 0.0187561, 0.0287429, 0.0547879, 0.123743", \
                         "0.0132383, 0.0146845, 0.0184752, 0.0284241, 0.0545557, 0.123624", \
                         "0.0131405, 0.0145556, 0.0182880, 0.0281437, 0.0542393, 0.123408", \
