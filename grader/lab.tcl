@@ -11,17 +11,18 @@ proc ::arlune::lab::read {labdir} {
     set i [interp create -safe]
     try {
         foreach c [$i eval {info commands}] {$i hide $c}
-        foreach w {lab cell peer schematic deck pin item corner} {
+        foreach w {lab cell peer schematic deck pin function item corner} {
             $i alias $w ::arlune::lab::word $w
         }
         interp limit $i command -value 10000
-        variable acc [dict create dir [file normalize $labdir] pins {} items {} corners {}]
+        variable acc [dict create dir [file normalize $labdir] pins {} functions {} items {} corners {}]
         if {[catch {$i eval $text} err]} {error "lab file $file: $err" {} LAB}
     } finally {
         interp delete $i
     }
     set lab $acc
-    foreach k {name cell peer schematic deck} {
+    if {![dict size [dict get $lab functions]]} {error "lab file $file: no 'function'" {} LAB}
+    foreach k {name cell peer schematic deck functions} {
         if {![dict exists $lab $k]} {error "lab file $file: no '$k'" {} LAB}
     }
     return $lab
@@ -45,6 +46,13 @@ proc ::arlune::lab::word {w args} {
             lassign $args name dir use layer
             dict set acc pins $name [dict create dir $dir use $use layer $layer]
         }
+        function {
+            # function OUTPUT EXPR: Liberty operators ! & | ^ and parentheses
+            if {[llength $args] != 2} {error "function OUTPUT EXPR"}
+            lassign $args out f
+            if {![regexp {^[A-Za-z0-9_!&|^() ]+$} $f]} {error "function $out: '$f' is not a Liberty expression"}
+            dict set acc functions $out $f
+        }
         corner {
             # corner NAME MODELS TEMP VDD
             if {[llength $args] != 4} {error "corner NAME MODELS TEMP VDD"}
@@ -67,4 +75,21 @@ proc ::arlune::lab::word {w args} {
         }
     }
     return
+}
+
+# Value (0/1) of the Liberty function F with pin values VALUES (dict pin -> 0/1).
+# F was checked to hold only names, ! & | ^ and parentheses; names are
+# replaced by digits before expr sees it.
+proc ::arlune::lab::eval {f values} {
+    set e [regsub -all {[A-Za-z_][A-Za-z0-9_]*} $f {[Pin \0]}]
+    set e [subst -nobackslashes -novariables $e]
+    set e [string map {& && | ||} $e]
+    if {![regexp {^[01!&|^() ]+$} $e]} {error "function '$f' did not reduce to 0/1 logic"}
+    # unbraced on purpose: E is only digits and logic operators here
+    expr "($e) ? 1 : 0"
+}
+proc ::arlune::lab::Pin {name} {
+    upvar 1 values v
+    if {![dict exists $v $name]} {error "function names pin $name, which the vector does not set"}
+    return [expr {[dict get $v $name] ? 1 : 0}]
 }

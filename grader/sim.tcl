@@ -101,6 +101,14 @@ proc ::arlune::check::sim {ctx corner} {
     set f [open [file join $dir bench.spice] w]
     puts $f $deck
     close $f
+    # the kit's ngspice start-up (ngbehavior=hsa: how nf and W are read, which
+    # moves the ss leakage by 5 %), one thread
+    set f [open [file join [dict get $ctx kit tech] ngspice spinit]]
+    set init [read $f]
+    close $f
+    set f [open [file join $dir .spiceinit] w]
+    puts $f "$init\nset num_threads=1"
+    close $f
     catch {::arlune::run $dir ngspice.log [dict create OMP_NUM_THREADS 1] ngspice -b bench.spice} out
     set leak {}
     foreach l [::arlune::lines $out LEAK] {
@@ -113,11 +121,17 @@ proc ::arlune::check::sim {ctx corner} {
     set vdd [dict get $c vdd]
     set bad {}; set n 0
     foreach l [::arlune::lines $out FUNC] {
-        lassign $l - a v
+        set pin [lindex $l 1]
+        set v [lindex $l end]
         if {![string is double -strict $v]} continue
+        set values {}
+        foreach a [lrange $l 2 end-1] {dict set values {*}[split $a =]}
         incr n
-        set ok [expr {$a ? $v < 0.1 * $vdd : $v > 0.9 * $vdd}]
-        if {!$ok} {lappend bad "A=$a: Y = [format %.3f $v] V, expected [expr {$a ? 0 : $vdd}]"}
+        set want [::arlune::lab::eval [dict get $ctx lab functions $pin] $values]
+        set ok [expr {$want ? $v > 0.9 * $vdd : $v < 0.1 * $vdd}]
+        if {!$ok} {
+            lappend bad "[join [lrange $l 2 end-1]]: $pin = [format %.3f $v] V, expected [expr {$want ? $vdd : 0}]"
+        }
     }
     if {$n > 0 && $n == [regexp -all {echo "FUNC } $deck]} {
         dict set m $wf [llength $bad]
@@ -135,6 +149,9 @@ proc ::arlune::check::sim {ctx corner} {
         } elseif {[dict exists $leak dut $st]} {
             set d [dict get $leak dut $st]
             dict set m ${k}_${st}_ratio [expr {round($d / $p * 1000) / 1000.0}]
+            # the figures themselves, for the datasheet cross-check
+            dict set m ${k}_${st}_A $d
+            dict set m ${k}_${st}_peer_A $p
             set why_ "$corner A=[string index $st 1]: [format %.3g [expr {$d * 1e12}]] pA vs $pcell [format %.3g [expr {$p * 1e12}]] pA"
         } else {
             set why_ "$corner A=[string index $st 1]: the extracted cell did not simulate; see [Excerpt $out]"

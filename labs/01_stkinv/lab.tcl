@@ -14,6 +14,9 @@ pin VPB   inout     power   nwell
 pin VPWR  inout     power   metal1
 pin Y     output    signal  locali
 
+# output function (Liberty syntax): the bench's vectors are judged against it
+function Y {!A}
+
 # tt and ss are graded (and run in CI); the rest by `make lab1-corners`.
 #      name     models temp vdd
 corner tt       tt     25   1.8

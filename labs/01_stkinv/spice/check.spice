@@ -9,7 +9,9 @@
 .temp @TEMP@
 * ngspice's default gmin (1e-12 S) sits across every junction and would add
 * 1.8 pA per reverse-biased junction at 1.8 V: more than the real leakage.
-.option gmin=1e-18
+* The currents are fA: abstol follows; with both, the operating point needs
+* more iterations than the default.
+.option gmin=1e-18 abstol=1e-18 reltol=1e-4 itl1=1000
 
 * leakage: each cell on supplies of its own
 Va a 0 0
@@ -18,7 +20,8 @@ Xd A=a VGND=0 VNB=0 VPB=vpwr_d VPWR=vpwr_d Y=yd @DUT@
 Vpp vpwr_p 0 @VDD@
 Xp A=a VGND=0 VNB=0 VPB=vpwr_p VPWR=vpwr_p Y=yp @PEER@
 
-* function: A toggles every ns into a 5 fF load
+* function: A toggles every ns into a 5 fF load; each "FUNC OUT PIN=v ... volts"
+* line is judged against the lab's function
 Vpf vpwr_f 0 @VDD@
 Vaf af 0 pulse(0 @VDD@ 1n 20p 20p 980p 2n)
 Xf A=af VGND=0 VNB=0 VPB=vpwr_f VPWR=vpwr_f Y=yf @DUT@
@@ -35,14 +38,16 @@ echo "LEAK dut a0 $&d0"
 echo "LEAK dut a1 $&d1"
 echo "LEAK peer a0 $&p0"
 echo "LEAK peer a1 $&p1"
+* the function needs no fA accuracy, and the transient would crawl with it
+option abstol=1e-12 reltol=1e-3
 tran 2p 4n
 meas tran y0 find v(yf) at=0.95n
 meas tran y1 find v(yf) at=1.95n
 meas tran y2 find v(yf) at=2.95n
 meas tran y3 find v(yf) at=3.95n
-echo "FUNC 0 $&y0"
-echo "FUNC 1 $&y1"
-echo "FUNC 0 $&y2"
-echo "FUNC 1 $&y3"
+echo "FUNC Y A=0 $&y0"
+echo "FUNC Y A=1 $&y1"
+echo "FUNC Y A=0 $&y2"
+echo "FUNC Y A=1 $&y3"
 .endc
 .end
