@@ -18,8 +18,6 @@ export PDK_ROOT PDK
 LAB     ?= labs/01_stkinv
 STUDENT ?= $(LAB)/ref/$(shell sed -n 's/^cell  *//p' $(LAB)/lab.tcl).mag
 
-# the block is built from our committed views, never a stand-in
-BLOCK_VIEWS := views
 BLOCK_THREADS ?= $(shell n=$(NPROC); echo $$(( n > 4 ? 4 : n )))
 
 include views/views.mk

@@ -16,20 +16,13 @@ PDK       ?= sky130A
 BUILD     ?= $(ROOT)/build
 
 # ---- our views --------------------------------------------------------------------------
-# "standin" = kit sky130_fd_sc_hd__inv_1 renamed (built in build/block/standin, never
-# committed) until the real views exist; then "views" (the one-line swap).
-BLOCK_VIEWS ?= standin
-ifeq ($(BLOCK_VIEWS),views)
+# Always our library's own views, never a substitute: the committed LEF and Liberty, and the
+# GDS / LVS netlist the top Makefile builds from the reference layouts and schematics
+# (`make gds`, `make lvs-spice` in views/views.mk). A missing LEF or Liberty stops the block.
 BLOCK_AR_LEF    := $(ROOT)/views/lef/sky130_ar_sc_hd.lef
 BLOCK_AR_LIBDIR := $(ROOT)/views/lib
 BLOCK_AR_GDS    := $(BUILD)/views/sky130_ar_sc_hd.gds
 BLOCK_AR_SPICE  := $(BUILD)/views/sky130_ar_sc_hd.spice
-else
-BLOCK_AR_LEF    := $(BUILD)/block/standin/sky130_ar_sc_hd.lef
-BLOCK_AR_LIBDIR := $(BUILD)/block/standin
-BLOCK_AR_GDS    := $(BUILD)/block/standin/sky130_ar_sc_hd.gds
-BLOCK_AR_SPICE  := $(BUILD)/block/standin/sky130_ar_sc_hd.spice
-endif
 BLOCK_AR_LIBS := $(BLOCK_AR_LIBDIR)/sky130_ar_sc_hd__tt_025C_1v80.lib \
                  $(BLOCK_AR_LIBDIR)/sky130_ar_sc_hd__ss_100C_1v60.lib
 
@@ -68,7 +61,7 @@ BLOCK_ROUTE := $(BLOCK_OUT)/route
 BLOCK_ODB   := $(BLOCK_ROUTE)/6_final.odb
 BLOCK_GDS   := $(BLOCK_OUT)/gds/$(BLOCK_TOP).gds
 
-.PHONY: block block-gate block-standin block-route block-gds block-drc-magic \
+.PHONY: block block-gate block-route block-gds block-drc-magic \
         block-drc-klayout block-lvs block-sta block-census block-sdc block-verilog block-clean \
         block-vars
 
@@ -98,14 +91,11 @@ $(BLOCK_OUT)/sdc.findings: $(BLOCK_SDC) $(BLOCK_SRC)/spec.tcl $(BLOCK_SRC)/check
 	@mkdir -p $(@D)
 	$(BLOCK_CHECK) sdc $(BLOCK_SDC) > $@.tmp && mv $@.tmp $@
 
-# ---- stand-in views (build/ only) -------------------------------------------------------
-block-standin: $(BLOCK_OUT)/standin/.done
-$(BLOCK_OUT)/standin/.done: $(BLOCK_SRC)/standin.tcl
-	$(BLOCK_TCLSH) $(BLOCK_SRC)/standin.tcl $(@D)
-	touch $@
-ifneq ($(BLOCK_VIEWS),views)
-$(BLOCK_AR_LEF) $(BLOCK_AR_LIBS) $(BLOCK_AR_GDS) $(BLOCK_AR_SPICE): $(BLOCK_OUT)/standin/.done
-endif
+# ---- committed views: never made here; a missing one is an error -----------------------
+$(BLOCK_AR_LEF):
+	@echo "block: no LEF view $@ (make lef writes it from the reference layouts)" >&2; exit 1
+$(BLOCK_AR_LIBS):
+	@echo "block: no Liberty view $@ (make lib writes it)" >&2; exit 1
 
 # ---- place and route --------------------------------------------------------------------
 block-route: $(BLOCK_ROUTE)/route.findings
@@ -206,7 +196,6 @@ block-clean:
 # paths for the tests (tests/3*-block*.test): one "NAME value" line each
 block-vars:
 	@echo "BLOCK_OUT $(BLOCK_OUT)"
-	@echo "BLOCK_VIEWS $(BLOCK_VIEWS)"
 	@echo "BLOCK_AR_LEF $(BLOCK_AR_LEF)"
 	@echo "BLOCK_AR_LIBDIR $(BLOCK_AR_LIBDIR)"
 	@echo "BLOCK_AR_GDS $(BLOCK_AR_GDS)"

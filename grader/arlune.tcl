@@ -22,6 +22,18 @@ proc ::arlune::kit {} {
     return $k
 }
 
+# The whole text of FILE (binary-safe: a student's file may be anything).
+proc ::arlune::slurp {file} {
+    set f [open $file rb]
+    try {return [read $f]} finally {close $f}
+}
+
+# Write TEXT to FILE.
+proc ::arlune::spit {file text} {
+    set f [open $file wb]
+    try {puts -nonewline $f $text} finally {close $f}
+}
+
 # Run a command in DIR with extra environment ENV (dict), output to LOG.
 # Returns the output; a tool that cannot start or exits non-zero raises
 # TOOLFAIL, which the grader reports as its own error, never the student's.
@@ -41,9 +53,7 @@ proc ::arlune::run {dir log env args} {
             if {[dict exists $saved $k]} {set ::env($k) [dict get $saved $k]} else {unset ::env($k)}
         }
     }
-    set f [open [file join $dir $log] w]
-    puts $f $out
-    close $f
+    spit [file join $dir $log] $out
     if {$rc} {
         set code [dict get $opts -errorcode]
         if {[lindex $code 0] ne "NONE"} {

@@ -229,9 +229,7 @@ proc ::arlune::check::klayout_drc {ctx} {
 # Categories, items, and items per category of a KLayout report database.
 proc ::arlune::check::KlayoutReport {file} {
     if {![file readable $file]} {error "no KLayout report $file" {} TOOLFAIL}
-    set f [open $file]
-    set x [read $f]
-    close $f
+    set x [::arlune::slurp $file]
     set cats 0
     if {[regexp {<categories>(.*)</categories>} $x -> c]} {
         set cats [regexp -all {<category>} $c]
@@ -287,9 +285,7 @@ proc ::arlune::check::Extracted {ctx mode} {
 
 # Devices of an extracted netlist: list of {name model w l} (um).
 proc ::arlune::check::Devices {net} {
-    set f [open $net]
-    set t [read $f]
-    close $f
+    set t [::arlune::slurp $net]
     set d {}
     foreach line [split $t \n] {
         if {![regexp -nocase {^\s*x\S*\s} $line]} continue
@@ -364,9 +360,7 @@ proc ::arlune::check::lvs {ctx} {
 # Parse netgen's report: {unique-match property-errors empty-circuits evidence}.
 proc ::arlune::check::LvsReport {file} {
     if {![file readable $file]} {error "netgen wrote no report" {} TOOLFAIL}
-    set f [open $file]
-    set t [read $f]
-    close $f
+    set t [::arlune::slurp $file]
     set final [regexp -all -inline {Final result:[^\n]*} $t]
     if {![llength $final]} {error "netgen report has no final result" {} TOOLFAIL}
     set match [expr {[lindex $final end] eq "Final result: Circuits match uniquely."}]
@@ -396,9 +390,7 @@ proc ::arlune::check::Schematic {ctx} {
     if {[string match "*IS MISSING*" $out] || ![file exists $net]} {
         error "xschem could not netlist $sch; see $dir/xschem.log" {} TOOLFAIL
     }
-    set f [open $net]
-    set t [read $f]
-    close $f
+    set t [::arlune::slurp $net]
     if {![regexp -line "^\\.subckt $cell " $t]} {error "xschem netlist has no .subckt $cell" {} TOOLFAIL}
     return $net
 }

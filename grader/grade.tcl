@@ -130,15 +130,11 @@ proc ::arlune::Judge {r limits} {
 # Copy the student's file, dropping GDS_* properties: with them Magic would
 # stream some other GDS instead of what the student drew.
 proc ::arlune::Copy {from to} {
-    set f [open $from rb]
-    set t [read $f]
-    close $f
+    set t [::arlune::slurp $from]
     set out {}
     foreach line [split $t \n] {
         if {[regexp {^\s*string\s+GDS_} $line]} continue
         lappend out $line
     }
-    set f [open $to wb]
-    puts -nonewline $f [join $out \n]
-    close $f
+    spit $to [join $out \n]
 }

@@ -5,9 +5,7 @@ namespace eval ::arlune::lab {}
 proc ::arlune::lab::read {labdir} {
     set file [file join $labdir lab.tcl]
     if {![file readable $file]} {error "no lab file $file" {} LAB}
-    set f [open $file]
-    set text [::read $f]
-    close $f
+    set text [::arlune::slurp $file]
     set i [interp create -safe]
     try {
         foreach c [$i eval {info commands}] {$i hide $c}

@@ -7,9 +7,7 @@ namespace eval ::arlune::mag {}
 proc ::arlune::mag::parse {file} {
     if {![file isfile $file]} {error "no file [file tail $file]" {} MAG}
     if {[file size $file] == 0} {error "[file tail $file] is empty" {} MAG}
-    set f [open $file rb]
-    set text [read $f]
-    close $f
+    set text [::arlune::slurp $file]
     if {[string first \0 $text] >= 0} {error "[file tail $file] is not text" {} MAG}
     set lines [split [string map {\r ""} $text] \n]
     set m [dict create tech "" unit 0.01 layers {} labels {} props {} uses {}]

@@ -19,9 +19,7 @@ proc ::arlune::check::Peer {ctx} {
 
 # Port order of subcircuit CELL in NET.
 proc ::arlune::check::Ports {net cell} {
-    set f [open $net]
-    set t [read $f]
-    close $f
+    set t [::arlune::slurp $net]
     # join continuation lines
     regsub -all {\n\+} $t { } t
     foreach line [split $t \n] {
@@ -88,9 +86,7 @@ proc ::arlune::check::sim {ctx corner} {
     file copy -force $net [file join $dir dut.spice]
     file copy -force $peer [file join $dir peer.spice]
     set c [dict get $ctx lab corners $corner]
-    set f [open [file join [dict get $ctx lab dir] [dict get $ctx lab deck]]]
-    set deck [read $f]
-    close $f
+    set deck [::arlune::slurp [file join [dict get $ctx lab dir] [dict get $ctx lab deck]]]
     set deck [string map [list @MODELS@ [dict get $ctx kit models] @CORNER@ [dict get $c models] \
         @TEMP@ [dict get $c temp] @VDD@ [dict get $c vdd]] $deck]
     if {[catch {Expand $deck $cell [Ports $net $cell] $pcell [Ports $peer $pcell]} deck opts]} {
@@ -98,17 +94,11 @@ proc ::arlune::check::sim {ctx corner} {
         foreach x [list ${k}_a0_ratio ${k}_a1_ratio $wf] {dict set why $x "cannot simulate: $deck"}
         return [dict create metrics $m why $why]
     }
-    set f [open [file join $dir bench.spice] w]
-    puts $f $deck
-    close $f
+    ::arlune::spit [file join $dir bench.spice] $deck
     # the kit's ngspice start-up (ngbehavior=hsa: how nf and W are read, which
     # moves the ss leakage by 5 %), one thread
-    set f [open [file join [dict get $ctx kit tech] ngspice spinit]]
-    set init [read $f]
-    close $f
-    set f [open [file join $dir .spiceinit] w]
-    puts $f "$init\nset num_threads=1"
-    close $f
+    ::arlune::spit [file join $dir .spiceinit] \
+        "[::arlune::slurp [file join [dict get $ctx kit tech] ngspice spinit]]\nset num_threads=1"
     catch {::arlune::run $dir ngspice.log [dict create OMP_NUM_THREADS 1] ngspice -b bench.spice} out
     set leak {}
     foreach l [::arlune::lines $out LEAK] {

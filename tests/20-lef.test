@@ -29,10 +29,8 @@ proc ::views::codes {out} {
 
 set d [::t::run views-lef]
 set cells [lindex [split [string trim [lindex [::views::make views-cells] 1]] \n] end]
-set ref [llength [glob -nocomplain [file join $::t::root labs * ref [lindex $cells 0].mag]]]
-# The committed LEF is only written from the real layout (never from the kit stand-in).
-testConstraint refLayout $ref
-lassign [::views::make VIEWS_B=$d views-mag] rc out
+# every cell's layout is its reference labs/*/ref/CELL.mag (there is no substitute)
+lassign [::views::make VIEWS_B=$d views-mag] magrc magout
 set mag [file join $d mag]
 proc ::views::lef {mode lef} {
     ::t::magic $::mag [file join $::views::root grader magic lef.tcl] \
@@ -40,8 +38,27 @@ proc ::views::lef {mode lef} {
 }
 ::views::lef write [file join $d a.lef]
 ::views::lef write [file join $d b.lef]
-# damaged cases start from the committed LEF (from the regenerated one while only the stand-in exists)
-set base [expr {$ref && [file exists $::views::lef] ? $::views::lef : [file join $d a.lef]}]
+# damaged cases start from the committed LEF
+set base $::views::lef
+
+test lef.0 {make views-mag copies every cell's reference layout labs/*/ref/CELL.mag, byte for byte} -body {
+    set r [list $magrc [llength $cells]]
+    foreach c $cells {
+        set src [glob -nocomplain [file join $::t::root labs * ref $c.mag]]
+        lappend r [expr {[llength $src] == 1 && [file exists [file join $mag $c.mag]] &&
+                         [::views::slurp [lindex $src 0]] eq [::views::slurp [file join $mag $c.mag]]}]
+    }
+    set r
+} -result [list 0 [llength $cells] {*}[lrepeat [llength $cells] 1]]
+
+test lef.0a {a cell without a reference layout stops views-mag and lef-check, naming it; nothing stands in} -body {
+    set e [file join $d nocell]
+    set nc sky130_ar_sc_hd__noref_1
+    lassign [::views::make VIEWS_B=$e "VIEWS_CELLS=$cells $nc" views-mag] rc1 out1
+    lassign [::views::make VIEWS_B=$e "VIEWS_CELLS=$cells $nc" lef-check] rc2 out2
+    list $rc1 [string match "*no reference layout labs/\*/ref/$nc.mag*" $out1] \
+        [file exists [file join $e mag $nc.mag]] $rc2 [file exists [file join $e lef-check]]
+} -result {1 1 0 1 0}
 
 test lef.1 {the LEF regenerates to the same bytes, with header and END LIBRARY once} -body {
     set a [::views::slurp [file join $d a.lef]]
@@ -56,8 +73,7 @@ test lef.2 {the regenerated LEF passes the shape check} -body {
     ::views::nfail [::views::lef check [file join $d a.lef]]
 } -result 0
 
-test lef.3 {make lef-check: the committed LEF equals the regenerated one and passes the shape check} \
-    -constraints refLayout -body {
+test lef.3 {make lef-check: the committed LEF equals the regenerated one and passes the shape check} -body {
     lassign [::views::make VIEWS_B=$d lef-check] rc out
     list $rc [::views::nfail $out]
 } -result {0 0}

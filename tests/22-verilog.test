@@ -18,7 +18,7 @@ proc ::views::damage {name in out} {
     ::views::case::${name}::damage $in $out
     return $out
 }
-# Liberty and cell arguments exactly as views.mk uses them
+# our Liberty and the library's cells, exactly as views.mk uses them
 proc ::views::mkvar {name} {
     set mk [file join $::views::root views views.mk]
     set rc [catch {exec make -s --no-print-directory -f $mk --eval "views-print-var: ; @echo \$($name)" views-print-var} out]
@@ -29,13 +29,14 @@ proc ::views::check {vfile dir} {
                        -lib $::lib -dir $dir {*}$::vcells 2>@1} out]
     return $out
 }
+proc ::views::slurp {f} {set h [open $f]; set x [read $h]; close $h; return $x}
 proc ::views::nfail {out} {lindex [::t::lines $out VCHK_FAIL] 0 1}
 proc ::views::codes {out} {lmap l [::t::lines $out VCHK] {lindex $l 2}}
 
 set d [::t::run views-verilog]
-set lib [::views::mkvar VIEWS_LIB_USED]
-set vcells [::views::mkvar VIEWS_VCELLS]
-set cell [lindex [split [lindex $vcells 0] =] 0]
+set lib [::views::mkvar VIEWS_LIBERTY]
+set vcells [::views::mkvar VIEWS_CELLS]
+set cell [lindex $vcells 0]
 
 test verilog.1 {make verilog-check: the committed Verilog equals the regenerated one and simulates to the Liberty} -body {
     lassign [::views::make VIEWS_B=$d verilog-check] rc out
@@ -75,6 +76,22 @@ test verilog.5 {a rise delay 1 ps over the Liberty is caught by the simulation} 
     set out [::views::check $bad [file join $d 1ps]]
     list [lsort -unique [::views::codes $out]] [::views::nfail $out]
 } -result {DELAY 1}
+
+test verilog.0 {the Verilog is made from our own Liberty, under the cells' own names} -body {
+    list [expr {$lib eq [file join $::views::root views lib sky130_ar_sc_hd__tt_025C_1v80.lib]}] \
+        [file exists $lib] [string match {sky130_ar_sc_hd__*} $cell] \
+        [regexp -line {^// from views/lib/sky130_ar_sc_hd__tt_025C_1v80\.lib; } [::views::slurp $::views::v]] \
+        [regexp -nocase {stand-?in} [::views::slurp $::views::v]]
+} -result {1 1 1 1 0}
+
+test verilog.0a {without our Liberty, verilog and verilog-check stop naming it and write nothing} -body {
+    set e [file join $d nolib]
+    set none [file join $e none.lib]
+    lassign [::views::make VIEWS_B=$e VIEWS_LIBERTY=$none VIEWS_V=[file join $e out.v] verilog] rc1 out1
+    lassign [::views::make VIEWS_B=$e VIEWS_LIBERTY=$none verilog-check] rc2 out2
+    list $rc1 [string match "*verilog: no Liberty $none*" $out1] [file exists [file join $e out.v]] \
+        [file exists [file join $e verilog]] $rc2 [string match "*verilog-check: no Liberty $none*" $out2]
+} -result {1 1 0 0 1 1}
 
 test verilog.6 {generator and checker read any Liberty cell: the kit's 3-input a21oi_1, every edge} -body {
     set kitlib [file join $::t::pdk_root $::t::pdk libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]

@@ -34,10 +34,6 @@ proc ::views::kitwidth {w} {
 
 set d [::t::run views-xor]
 set cells [lindex [split [string trim [lindex [::views::make views-cells] 1]] \n] end]
-set ref [llength [glob -nocomplain [file join $::t::root labs * ref [lindex $cells 0].mag]]]
-# Our cells are only ours once their reference layout exists (until then the kit's stand-in
-# is built, and it is, rightly, EQUAL to sky130_fd_sc_hd__inv_1).
-testConstraint refLayout $ref
 lassign [::views::make VIEWS_B=$d gds] gdsrc gdsout
 set ours [file join $d sky130_ar_sc_hd.gds]
 
@@ -52,8 +48,7 @@ test xor.2 {a GDS whose cells lost 81/4 fails the layer check} -body {
     list [lsort -unique [lmap l [::t::lines $out GDS_LAYER] {lindex $l 3}]] [::t::lines $out GDS_LAYERS_FAIL]
 } -result [list 0 [list "GDS_LAYERS_FAIL [llength $cells]"]]
 
-test xor.3 {make xor: our cells equal no kit cell; every kit cell of equal width compared in 4 orientations} \
-    -constraints refLayout -body {
+test xor.3 {make xor: our cells equal no kit cell; every kit cell of equal width compared in 4 orientations} -body {
     lassign [::views::make VIEWS_B=$d xor] rc out
     set x [::views::slurp [file join $d xor.txt]]
     set ok 1
@@ -93,5 +88,41 @@ test xor.6 {just past: the kit's inv_1 with one poly shape grown 5 nm equals no 
     set l [lsearch -inline [::t::lines $out XOR] {XOR sky130_fd_sc_hd__inv_1 R0 *}]
     list $n [expr {[lindex $l 3] > 0}]
 } -result {0 1}
+
+# grader/magic/gds.tcl on CELL.mag copies in DIR: {GDS lines, whether OUT.gds was written}
+proc ::views::gdstcl {dir cell} {
+    set g [file join $dir out.gds]
+    set out [::t::magic $dir [file join $::views::root grader magic gds.tcl] \
+                 ARLUNE_CELLS $cell ARLUNE_GDS $g]
+    list [::t::lines $out GDS_ERROR] [file exists $g]
+}
+proc ::views::damage {name in out} {
+    namespace eval ::views::case::$name [list source [file join $::views::cases $name.tcl]]
+    ::views::case::${name}::damage $in $out
+    return $out
+}
+
+test xor.7 {just past: the reference .mag with GDS_FILE added (kit GDS bytes instead of its paint) writes no GDS} -body {
+    set c [lindex $cells 0]
+    set ok [file join $d gdsfile-ok]
+    set bad [file join $d gdsfile-bad]
+    file mkdir $ok $bad
+    set src [lindex [glob [file join $::t::root labs * ref $c.mag]] 0]
+    file copy $src [file join $ok $c.mag]
+    ::views::damage mag_gds_file $src [file join $bad $c.mag]
+    lassign [::views::gdstcl $ok $c] okerr okgds
+    lassign [::views::gdstcl $bad $c] baderr badgds
+    list $okerr $okgds [llength $baderr] [string match "*$c.mag carries GDS_FILE*" $baderr] $badgds
+} -result {{} 1 1 1 0}
+
+test xor.8 {the kit's inv_1.mag saved under our cell's name writes no GDS (no kit cell stands in)} -body {
+    set c [lindex $cells 0]
+    set k [file join $d gdsfile-kit]
+    file mkdir $k
+    file copy [file join $::t::pdk_root $::t::pdk libs.ref sky130_fd_sc_hd mag sky130_fd_sc_hd__inv_1.mag] \
+        [file join $k $c.mag]
+    lassign [::views::gdstcl $k $c] err gds
+    list [llength $err] [string match "*carries GDS_FILE*sky130_fd_sc_hd.gds*" $err] $gds
+} -result {1 1 0}
 
 cleanupTests

@@ -89,4 +89,33 @@ test block-spec.11 {every damaged case says what it breaks} {
     set silent
 } {}
 
+# ---- our views: only the library's own, a missing one stops the block -----------------
+test block-spec.12 {the block reads our cell from the library's views (LEF, Liberty, GDS, LVS netlist)} {
+    list [expr {[::blk::t::var BLOCK_AR_LEF] eq [file join $::t::root views lef sky130_ar_sc_hd.lef]}] \
+        [expr {[::blk::t::var BLOCK_AR_LIBDIR] eq [file join $::t::root views lib]}] \
+        [expr {[::blk::t::var BLOCK_AR_GDS] eq [file join $::t::root build views sky130_ar_sc_hd.gds]}] \
+        [expr {[::blk::t::var BLOCK_AR_SPICE] eq [file join $::t::root build views sky130_ar_sc_hd.spice]}] \
+        [file exists [file join $::t::root block standin.tcl]] \
+        [regexp -nocase {stand-?in} [::blk::slurp [file join $::t::root block block.mk]]]
+} {1 1 1 1 0 0}
+
+# make ARGS... for the block in a run folder of its own: {failed? output}
+proc block_make_fails {name args} {
+    set d [::t::run $name]
+    set rc [catch {::blk::t::make BLOCK_OUT=$d {*}$args block-route} out]
+    list $rc $out [file exists [file join $d route route.findings]]
+}
+
+test block-spec.13 {without our LEF the block stops naming it (no substitute made)} {
+    set none [file join $::t::root build tests block-spec.13 none.lef]
+    lassign [block_make_fails block-spec.13 BLOCK_AR_LEF=$none] rc out routed
+    list $rc [string match "*block: no LEF view $none*" $out] $routed
+} {1 1 0}
+
+test block-spec.14 {without our Liberty the block stops naming it (no substitute made)} {
+    set none [file join $::t::root build tests block-spec.14 nolib]
+    lassign [block_make_fails block-spec.14 BLOCK_AR_LIBDIR=$none] rc out routed
+    list $rc [string match "*block: no Liberty view $none/sky130_ar_sc_hd__tt_025C_1v80.lib*" $out] $routed
+} {1 1 0}
+
 cleanupTests

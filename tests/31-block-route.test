@@ -37,7 +37,7 @@ test block-route.5 {core utilisation is at least 70 %} {
 
 test block-route.6 {utilisation one step under 70 % is caught} {
     ::blk::gate [::blk::slurp [::blk::t::case route_util_below.findings]]
-} {{UTIL 69.9 CORE 40.94 40.80}}
+} {{UTIL 69.9 CORE 46.92 46.24}}
 
 test block-route.7 {the routed block holds only our cell, kit flops, clock buffers, diodes, taps and fill} {
     ::blk::gate [::blk::slurp $findings]

@@ -11,12 +11,11 @@
 #   make xor            diff/poly/met1 XOR of every cell against every kit cell of its width: no match allowed
 #   make lvs-spice      build/views/sky130_ar_sc_hd.spice: the cells' xschem netlists, concatenated
 #
-# Cell layouts come from labs/*/ref/CELL.mag. While a cell's ref does not exist the kit's
-# VIEWS_STANDIN is copied under the cell's name into build/views/mag/ (printed as
-# VIEWS_STANDIN): gds, lvs-spice and the checks run on it, but `make lef` refuses to write
-# the committed LEF from it, and `make xor` fails on it (it is a kit cell).
-# Liberty: views/lib/sky130_ar_sc_hd__tt_025C_1v80.lib; while it does not exist, the kit's tt
-# Liberty with every cell read as VIEWS_STANDIN (the Verilog header says STAND-IN).
+# One source per view, no substitute: each cell's layout is its reference labs/*/ref/CELL.mag
+# (copied into build/views/mag/ for Magic), its schematic labs/*/xschem/CELL.sch, and the
+# Verilog reads our Liberty views/lib/sky130_ar_sc_hd__tt_025C_1v80.lib (`make lib` writes it).
+# A missing reference, schematic or Liberty stops the target with a message naming the file;
+# no kit cell is ever copied or renamed in its place.
 
 VIEWS_MK_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 ROOT       ?= $(abspath $(VIEWS_MK_DIR)/..)
@@ -34,31 +33,28 @@ VIEWS_CELLS := sky130_ar_sc_hd__stkinv_1
 VIEWS_ROOT    := $(abspath $(ROOT))
 VIEWS_B       ?= $(abspath $(BUILD))/views
 VIEWS_KIT     := $(abspath $(PDK_ROOT))/$(PDK)/libs.ref/sky130_fd_sc_hd
-VIEWS_STANDIN := sky130_fd_sc_hd__inv_1
 VIEWS_LEF     := $(VIEWS_ROOT)/views/lef/$(VIEWS_LIB).lef
 VIEWS_V       := $(VIEWS_ROOT)/views/verilog/$(VIEWS_LIB).v
 VIEWS_LIBERTY := $(VIEWS_ROOT)/views/lib/$(VIEWS_LIB)__tt_025C_1v80.lib
 VIEWS_MAGIC   := magic -dnull -noconsole -rcfile $(abspath $(PDK_ROOT))/$(PDK)/libs.tech/magic/$(PDK).magicrc
 VIEWS_GRADER  := $(VIEWS_ROOT)/grader
 
-# Liberty and the cell arguments of the Verilog scripts (CELL or CELL=STANDIN)
-VIEWS_LIB_USED = $(if $(wildcard $(VIEWS_LIBERTY)),$(VIEWS_LIBERTY),$(VIEWS_KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib)
-VIEWS_VCELLS   = $(if $(wildcard $(VIEWS_LIBERTY)),$(VIEWS_CELLS),$(addsuffix =$(VIEWS_STANDIN),$(VIEWS_CELLS)))
+# the Verilog targets stop here unless our Liberty exists
+views_need_liberty = test -f $(VIEWS_LIBERTY) || { echo "$(1): no Liberty $(VIEWS_LIBERTY) (make lib writes it)" >&2; exit 1; }
 
 .PHONY: views-mag views-cells gds lef lef-check verilog verilog-check xor lvs-spice
 
 views-cells:
 	@echo $(VIEWS_CELLS)
 
-# .mag copies of every cell in $(VIEWS_B)/mag; stand-in cells listed in standin.txt
+# .mag copies of every cell's reference layout in $(VIEWS_B)/mag; fails on a missing one
 views-mag:
-	@rm -rf $(VIEWS_B)/mag && mkdir -p $(VIEWS_B)/mag && : > $(VIEWS_B)/mag/standin.txt
+	@rm -rf $(VIEWS_B)/mag && mkdir -p $(VIEWS_B)/mag
 	@for c in $(VIEWS_CELLS); do \
 	  src=""; \
 	  for f in $(VIEWS_ROOT)/labs/*/ref/$$c.mag; do if [ -f "$$f" ]; then src=$$f; break; fi; done; \
 	  if [ -z "$$src" ]; then \
-	    src=$(VIEWS_KIT)/mag/$(VIEWS_STANDIN).mag; echo $$c >> $(VIEWS_B)/mag/standin.txt; \
-	    echo "VIEWS_STANDIN $$c <- $(VIEWS_STANDIN) (no labs/*/ref/$$c.mag)"; \
+	    echo "views-mag: no reference layout labs/*/ref/$$c.mag for cell $$c" >&2; exit 1; \
 	  fi; \
 	  cp "$$src" $(VIEWS_B)/mag/$$c.mag; \
 	done
@@ -66,6 +62,8 @@ views-mag:
 gds: views-mag
 	cd $(VIEWS_B)/mag && rm -f $(VIEWS_B)/$(VIEWS_LIB).gds && ARLUNE_CELLS="$(VIEWS_CELLS)" ARLUNE_GDS=$(VIEWS_B)/$(VIEWS_LIB).gds \
 	  $(VIEWS_MAGIC) $(VIEWS_GRADER)/magic/gds.tcl </dev/null 2>&1 | grep -E '^GDS' > $(VIEWS_B)/gds.txt && cat $(VIEWS_B)/gds.txt
+	@if grep -q '^GDS_ERROR' $(VIEWS_B)/gds.txt || [ ! -s $(VIEWS_B)/$(VIEWS_LIB).gds ]; then \
+	  echo "gds: $(VIEWS_B)/$(VIEWS_LIB).gds not written" >&2; exit 1; fi
 	$(PYTHON_EXE) $(VIEWS_GRADER)/klayout/xor.py mode=layers layers=81/4 \
 	  a=$(VIEWS_B)/$(VIEWS_LIB).gds cells="$(VIEWS_CELLS)" > $(VIEWS_B)/gds-layers.txt && \
 	  cat $(VIEWS_B)/gds-layers.txt && grep -qx 'GDS_LAYERS_FAIL 0' $(VIEWS_B)/gds-layers.txt
@@ -79,8 +77,6 @@ lef: views-mag
 	@mkdir -p $(VIEWS_B)/lef
 	$(call views_lef_write,$(VIEWS_B)/lef/$(VIEWS_LIB).lef)
 	$(call views_lef_shapes,$(VIEWS_B)/lef/$(VIEWS_LIB).lef,$(VIEWS_B)/lef/shapes.txt)
-	@if [ -s $(VIEWS_B)/mag/standin.txt ]; then \
-	  echo "lef: stand-in layout for: $$(cat $(VIEWS_B)/mag/standin.txt); not writing $(VIEWS_LEF) (kit cell)"; exit 1; fi
 	cp $(VIEWS_B)/lef/$(VIEWS_LIB).lef $(VIEWS_LEF)
 
 lef-check: views-mag
@@ -93,21 +89,23 @@ lef-check: views-mag
 	exit $$rc
 
 verilog:
+	@$(call views_need_liberty,verilog)
 	@mkdir -p $(VIEWS_B)/verilog
-	PDK_ROOT=$(PDK_ROOT) tclsh $(VIEWS_ROOT)/views/verilog/gen_verilog.tcl -lib $(VIEWS_LIB_USED) -o $(VIEWS_B)/verilog/$(VIEWS_LIB).v $(VIEWS_VCELLS)
-	tclsh $(VIEWS_ROOT)/views/verilog/check_verilog.tcl -v $(VIEWS_B)/verilog/$(VIEWS_LIB).v -lib $(VIEWS_LIB_USED) \
-	  -dir $(VIEWS_B)/verilog/sim $(VIEWS_VCELLS) > $(VIEWS_B)/verilog/sim.txt; \
+	PDK_ROOT=$(PDK_ROOT) tclsh $(VIEWS_ROOT)/views/verilog/gen_verilog.tcl -lib $(VIEWS_LIBERTY) -o $(VIEWS_B)/verilog/$(VIEWS_LIB).v $(VIEWS_CELLS)
+	tclsh $(VIEWS_ROOT)/views/verilog/check_verilog.tcl -v $(VIEWS_B)/verilog/$(VIEWS_LIB).v -lib $(VIEWS_LIBERTY) \
+	  -dir $(VIEWS_B)/verilog/sim $(VIEWS_CELLS) > $(VIEWS_B)/verilog/sim.txt; \
 	  grep -v '^VDELAY' $(VIEWS_B)/verilog/sim.txt; grep -qx 'VCHK_FAIL 0' $(VIEWS_B)/verilog/sim.txt
 	cp $(VIEWS_B)/verilog/$(VIEWS_LIB).v $(VIEWS_V)
 
 verilog-check:
+	@$(call views_need_liberty,verilog-check)
 	@mkdir -p $(VIEWS_B)/verilog-check
-	PDK_ROOT=$(PDK_ROOT) tclsh $(VIEWS_ROOT)/views/verilog/gen_verilog.tcl -lib $(VIEWS_LIB_USED) -o $(VIEWS_B)/verilog-check/$(VIEWS_LIB).v $(VIEWS_VCELLS)
+	PDK_ROOT=$(PDK_ROOT) tclsh $(VIEWS_ROOT)/views/verilog/gen_verilog.tcl -lib $(VIEWS_LIBERTY) -o $(VIEWS_B)/verilog-check/$(VIEWS_LIB).v $(VIEWS_CELLS)
 	@rc=0; \
 	diff -u $(VIEWS_V) $(VIEWS_B)/verilog-check/$(VIEWS_LIB).v > $(VIEWS_B)/verilog-check/diff.txt || rc=1; \
 	if [ $$rc -ne 0 ]; then echo "verilog-check: $(VIEWS_V) differs from the regenerated Verilog:"; head -40 $(VIEWS_B)/verilog-check/diff.txt; fi; \
-	tclsh $(VIEWS_ROOT)/views/verilog/check_verilog.tcl -v $(VIEWS_V) -lib $(VIEWS_LIB_USED) \
-	  -dir $(VIEWS_B)/verilog-check/sim $(VIEWS_VCELLS) > $(VIEWS_B)/verilog-check/sim.txt || rc=1; \
+	tclsh $(VIEWS_ROOT)/views/verilog/check_verilog.tcl -v $(VIEWS_V) -lib $(VIEWS_LIBERTY) \
+	  -dir $(VIEWS_B)/verilog-check/sim $(VIEWS_CELLS) > $(VIEWS_B)/verilog-check/sim.txt || rc=1; \
 	grep -v '^VDELAY' $(VIEWS_B)/verilog-check/sim.txt; \
 	grep -qx 'VCHK_FAIL 0' $(VIEWS_B)/verilog-check/sim.txt || rc=1; \
 	exit $$rc

@@ -1,14 +1,12 @@
 # Write one GDS holding every cell of the library, from the .mag copies.
 # env: ARLUNE_CELLS (cell names; each CELL.mag in the current folder),
 #      ARLUNE_GDS (output file), ARLUNE_LIB (GDS library name, default sky130_ar_sc_hd).
-# A copied kit cell carries GDS_FILE/GDS_START/GDS_END, which make Magic copy
-# bytes of the kit's GDS instead of writing the .mag's paint (for a renamed copy
-# the result is a GDS KLayout cannot read): they are dropped, so the GDS is
-# always what the .mag draws (printed as GDS_STRIP).
-# A missing CELL.mag prints GDS_ERROR and writes nothing.
+# The GDS is always what each .mag draws: a .mag carrying GDS_FILE (read from, or
+# copied out of, another GDS such as the kit's) would make Magic copy that file's
+# bytes instead, so it prints GDS_ERROR and nothing is written, as does a missing CELL.mag.
 # Magic stamps BGNLIB/BGNSTR "last modified" with the clock: those dates are
 # overwritten with the fixed creation date, so the same .mag gives the same bytes.
-# Output lines: GDS_STRIP <cell>, GDS_CELL <cell>, then GDS <ncells> <file>.
+# Output lines: GDS_CELL <cell>, then GDS <ncells> <file>; or GDS_ERROR <why>.
 set cells $env(ARLUNE_CELLS)
 set out [file normalize $env(ARLUNE_GDS)]
 gds datestamp 0
@@ -23,8 +21,8 @@ foreach cell $cells {
     }
     load $cell
     if {[property GDS_FILE] ne ""} {
-        foreach p {GDS_FILE GDS_START GDS_END} {property $p ""}
-        puts "GDS_STRIP $cell"
+        puts "GDS_ERROR $cell.mag carries GDS_FILE [property GDS_FILE]: not its own paint"
+        quit -noprompt
     }
 }
 load $top -silent

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Simulate the Verilog views with Icarus and compare them with the Liberty.
-# usage: tclsh views/verilog/check_verilog.tcl -v LIB.v -lib LIB.lib -dir WORKDIR CELL[=LIBCELL] ...
+# usage: tclsh views/verilog/check_verilog.tcl -v LIB.v -lib LIB.lib -dir WORKDIR CELL ...
 # Per cell, a generated testbench (iverilog -g2012 -gspecify) applies every input
 # vector (output must equal the Liberty function) and every single-input edge from
 # every vector: an output that must not move must not, one that must moves after the
@@ -23,7 +23,7 @@ for {set i 0} {$i < $argc} {incr i} {
     }
 }
 if {$vfile eq "" || $lib eq "" || $dir eq "" || ![llength $cells]} {
-    puts stderr "usage: check_verilog.tcl -v LIB.v -lib LIB.lib -dir WORKDIR CELL\[=LIBCELL\] ..."
+    puts stderr "usage: check_verilog.tcl -v LIB.v -lib LIB.lib -dir WORKDIR CELL ..."
     exit 2
 }
 file mkdir $dir
@@ -39,10 +39,8 @@ if {[catch {exec iverilog -g2012 -gspecify -DUSE_POWER_PINS -o [file join $dir p
     finding - COMPILE_POWER_PINS [string map {\n " | "} $msg]
 }
 
-foreach spec $cells {
-    lassign [split $spec =] cell libcell
-    if {$libcell eq ""} {set libcell $cell}
-    set c [::liberty::cell $lib $libcell]
+foreach cell $cells {
+    set c [::liberty::cell $lib $cell]
     set tns [dict get $c time_ns]
     set outs {}; set ins {}
     dict for {p d} [dict get $c pins] {

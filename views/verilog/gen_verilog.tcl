@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Behavioural Verilog of the library, with specify delays from a Liberty file.
-# usage: tclsh views/verilog/gen_verilog.tcl -lib LIB.lib [-o OUT.v] CELL[=LIBCELL] ...
-#   CELL=LIBCELL: model CELL with the Liberty data of LIBCELL (a stand-in).
+# usage: tclsh views/verilog/gen_verilog.tcl -lib LIB.lib [-o OUT.v] CELL ...
+#   every CELL is read from LIB under its own name (a cell LIB lacks is an error).
 # Function and pins come from the Liberty pin groups (function, direction, pg_pin);
 # combinational arcs only. Output is byte-stable: no date, paths as $PDK_ROOT/... or repo-relative.
 source [file join [file dirname [file normalize [info script]]] liberty.tcl]
@@ -16,7 +16,7 @@ for {set i 0} {$i < $argc} {incr i} {
     }
 }
 if {$lib eq "" || ![llength $cells]} {
-    puts stderr "usage: gen_verilog.tcl -lib LIB.lib \[-o OUT.v\] CELL\[=LIBCELL\] ..."
+    puts stderr "usage: gen_verilog.tcl -lib LIB.lib \[-o OUT.v\] CELL ..."
     exit 2
 }
 
@@ -46,10 +46,8 @@ append v "// Specify delays: each arc's cell_rise/cell_fall value at its table's
 append v "// (index_1\[0\], index_2\[0\]: smallest input transition, smallest load), in ns rounded to 1 ps.\n"
 append v "`timescale 1ns / 1ps\n"
 
-foreach spec $cells {
-    lassign [split $spec =] cell libcell
-    if {$libcell eq ""} {set libcell $cell}
-    set c [::liberty::cell $lib $libcell]
+foreach cell $cells {
+    set c [::liberty::cell $lib $cell]
     set tns [dict get $c time_ns]
     set outs {}; set ins {}
     dict for {p d} [dict get $c pins] {
@@ -72,7 +70,6 @@ foreach spec $cells {
 
     append v "\n// $cell:"
     foreach o $outs {append v " $o = [dict get $c pins $o function]"}
-    if {$libcell ne $cell} {append v " (STAND-IN: Liberty cell $libcell)"}
     append v "\n`celldefine\nmodule $cell ([join [concat $outs $ins] {, }]\n"
     append v "`ifdef USE_POWER_PINS\n    , [join $pwr {, }]\n`endif\n);\n"
     foreach o $outs {append v "    output $o;\n"}

@@ -10,8 +10,7 @@ netgen LVS, OpenSTA at tt/ss), outputs in `build/block/`.
 | `spec.tcl` | data: clock, uncertainty, I/O delays, derates, max transition/cap/fanout, corner -> (kit lib, our lib, RC rules) |
 | `gen_sdc.tcl` | writes `src/arlune_block.sdc` from the spec (`make block-sdc`) |
 | `gen_verilog.tcl` | writes `src/arlune_block.v` (`make block-verilog`) |
-| `standin.tcl` | stand-in views in `build/block/standin/` (kit `inv_1` renamed; never committed) |
-| `flow.tcl` | OpenROAD: floorplan 85 %, tracks, taps, PDN, gpl/dpl, CTS, grt, antennas, drt, fill, outputs |
+| `flow.tcl` | OpenROAD: floorplan 80 %, tracks, taps, PDN, gpl/dpl, CTS, grt, antennas, drt, fill, outputs |
 | `magic/gds.tcl` | merged GDS: kit + our cell GDS read-only, tech LEF, `def read`, `gds write` |
 | `magic/drc.tcl` | Magic `drc(full)` on the flattened block |
 | `klayout/pins_to_drawing.py` | top-level pin shapes x/16 -> x/20 before the kit KLayout deck |
@@ -25,5 +24,9 @@ Targets (`block/block.mk`): `block` (all + gate), `block-route`, `block-gds`,
 `block-drc-magic`, `block-drc-klayout`, `block-lvs`, `block-sta`, `block-census`,
 `block-gate`, `block-clean`. Each step writes `<step>.findings` (one line per finding).
 
-Swapping the stand-in for the real views is one line in `block/block.mk`:
-`BLOCK_VIEWS ?= views` (or `make block BLOCK_VIEWS=views`).
+Our cell comes only from the library's own views (`BLOCK_AR_*` in `block/block.mk`):
+LEF `views/lef/sky130_ar_sc_hd.lef`, Liberty `views/lib/sky130_ar_sc_hd__{tt_025C_1v80,ss_100C_1v60}.lib`
+(committed), GDS `build/views/sky130_ar_sc_hd.gds` and LVS netlist `build/views/sky130_ar_sc_hd.spice`
+(built by the top Makefile through `make gds` / `make lvs-spice` from `labs/*/ref/CELL.mag` and
+`labs/*/xschem/CELL.sch`). There is no stand-in: a missing view stops the block with a message
+naming it, and no kit cell is ever copied or renamed in its place.
