@@ -84,13 +84,13 @@ proc ::arlune::lines {out word} {
     return $r
 }
 
-# Netlist an xschem schematic in batch into DIR/NAME with the kit's symbols.
-# xschem exits 0 on errors: the caller reads the output.
+# Netlist an xschem schematic in batch into DIR/NAME with the kit's symbols
+# (grader/xschem/netlist.sh, which the views' make targets use too).  The
+# schematic is ours: any failure is the grader's.
 proc ::arlune::xschem {sch dir name} {
-    set k [kit]
-    run $dir xschem.log [dict create HOME $dir] xschem -n -s -q -x \
-        --rcfile [file join [dict get $k tech] xschem xschemrc] \
-        --tcl {set top_is_subckt 1} -o $dir --netlist_filename $name $sch
+    variable grader
+    if {[file rootname $name] ne [file rootname [file tail $sch]]} {error "netlist name $name for $sch"}
+    run $dir xschem.log [dict create HOME $dir] sh [file join $grader xschem netlist.sh] $sch $dir
 }
 
 # The message an unknown kit stops with (for tests and the CLI alike).

@@ -386,10 +386,8 @@ proc ::arlune::check::Schematic {ctx} {
     if {[file exists $net]} {return $net}
     file mkdir $dir
     set sch [file join [dict get $ctx lab dir] [dict get $ctx lab schematic]]
-    set out [::arlune::xschem $sch $dir $cell.spice]
-    if {[string match "*IS MISSING*" $out] || ![file exists $net]} {
-        error "xschem could not netlist $sch; see $dir/xschem.log" {} TOOLFAIL
-    }
+    ::arlune::xschem $sch $dir $cell.spice
+    if {![file exists $net]} {error "xschem wrote no netlist of $sch; see $dir" {} TOOLFAIL}
     set t [::arlune::slurp $net]
     if {![regexp -line "^\\.subckt $cell " $t]} {error "xschem netlist has no .subckt $cell" {} TOOLFAIL}
     return $net

@@ -87,4 +87,23 @@ test geo.2 {groups: edge-sharing rects join, corner-touching ones do not} -body 
     llength [::arlune::geo::groups {{0 0 10 10} {10 0 20 10} {20 10 30 20}}]
 } -result 2
 
+set sch [file join $::t::root labs/01_stkinv/xschem/sky130_ar_sc_hd__stkinv_1.sch]
+set netlister [file join $::t::root grader/xschem/netlist.sh]
+
+test xschem.1 {the lab schematic netlists in batch as a .subckt with the kit's devices} -body {
+    set d [::t::run xschem-ok]
+    exec sh $netlister $sch $d
+    set t [::arlune::slurp [file join $d sky130_ar_sc_hd__stkinv_1.spice]]
+    list [regexp -line {^\.subckt sky130_ar_sc_hd__stkinv_1 A VGND VNB VPB VPWR Y$} $t] \
+        [regexp -all {sky130_fd_pr__nfet_01v8 } $t] [regexp -all {sky130_fd_pr__pfet_01v8_hvt } $t]
+} -result {1 2 2}
+
+test xschem.2 {a schematic with an unknown symbol fails (xschem itself exits 0)} -body {
+    set d [::t::run xschem-missing]
+    set bad [file join $d sky130_ar_sc_hd__stkinv_1.sch]
+    ::arlune::spit $bad [string map {sky130_fd_pr/nfet_01v8.sym sky130_fd_pr/nfet_01v8_nosuch.sym} \
+        [::arlune::slurp $sch]]
+    list [catch {exec sh $netlister $bad [file join $d out] 2>@1} out] [string match *FAILED* $out]
+} -result {1 1}
+
 cleanupTests

@@ -115,7 +115,7 @@ xor: gds
 	  b=$(VIEWS_KIT)/gds/sky130_fd_sc_hd.gds cells="$(VIEWS_CELLS)" > $(VIEWS_B)/xor.txt; \
 	  grep -E '^XOR_(CELL|MATCH|MIN|EQUAL|ERROR)' $(VIEWS_B)/xor.txt; grep -qx 'XOR_EQUAL 0' $(VIEWS_B)/xor.txt
 
-# Each cell's labs/*/xschem/CELL.sch through the netlist.sh beside it; one .end at the end.
+# Each cell's labs/*/xschem/CELL.sch through grader/xschem/netlist.sh; one .end at the end.
 lvs-spice:
 	@mkdir -p $(VIEWS_B)/xschem
 	@out=$(VIEWS_B)/xschem/$(VIEWS_LIB).spice.tmp; \
@@ -125,7 +125,7 @@ lvs-spice:
 	  for f in $(VIEWS_ROOT)/labs/*/xschem/$$c.sch; do if [ -f "$$f" ]; then sch=$$f; break; fi; done; \
 	  if [ -z "$$sch" ]; then echo "lvs-spice: no labs/*/xschem/$$c.sch"; exit 1; fi; \
 	  rm -rf $(VIEWS_B)/xschem/$$c; \
-	  sh $$(dirname $$sch)/netlist.sh $$sch $(VIEWS_B)/xschem/$$c || exit 1; \
+	  sh $(VIEWS_GRADER)/xschem/netlist.sh $$sch $(VIEWS_B)/xschem/$$c || exit 1; \
 	  grep -viE '^[.]end[[:space:]]*$$' $(VIEWS_B)/xschem/$$c/$$c.spice >> $$out; \
 	done; \
 	echo ".end" >> $$out; \

@@ -41,7 +41,7 @@ student's file is only read: work happens on a copy in `build/grade/<lab>/`.
 | `labs/01_stkinv` | `sky130_ar_sc_hd__stkinv_1` | two-high stacked inverter that leaks less than `sky130_fd_sc_hd__inv_1` in both input states |
 
 A lab folder: `lab.tcl` (data: cell, pins, corners, items with weight, check and limits, read
-in a safe interpreter), `xschem/` (schematic, netlisted in batch), `stub/` (the student's
+in a safe interpreter), `xschem/` (schematic, netlisted in batch by `grader/xschem/netlist.sh`), `stub/` (the student's
 start), `ref/` (the reference that gets full marks), `spice/` (the bench deck, the sizing
 sweep and its report).
 
