@@ -6,8 +6,13 @@ namespace eval ::arlune::check {
     namespace path ::arlune
 }
 
-proc ::arlune::check::um {ctx v} {
-    expr {round($v * [dict get $ctx flat unit] * 1000) / 1000.0}
+# The student's cell boundary (FIXED_BBOX, internal units), or {} without one.
+proc ::arlune::check::Bbox {ctx} {
+    set s [dict get $ctx student]
+    if {![dict exists $s props FIXED_BBOX]} {return {}}
+    set bb [dict get $s props FIXED_BBOX]
+    if {[llength $bb] != 4 || ![mag::isints $bb]} {return {}}
+    return $bb
 }
 
 # Height, width, rails, pins, taps, the standard-cell marker's layers.
@@ -16,9 +21,8 @@ proc ::arlune::check::geometry {ctx} {
     set s [dict get $ctx student]
     set f [dict get $ctx flat]
     set unit [dict get $s unit]
-    set bb {}
-    if {[dict exists $s props FIXED_BBOX]} {set bb [dict get $s props FIXED_BBOX]}
-    if {[llength $bb] != 4 || ![mag::isints $bb]} {
+    set bb [Bbox $ctx]
+    if {![llength $bb]} {
         dict set why height_um "no FIXED_BBOX property: the cell has no boundary (see the stub)"
     } else {
         lassign $bb x0 y0 x1 y1
@@ -97,11 +101,9 @@ proc ::arlune::check::Rail {f rail yc w mv whyv} {
 proc ::arlune::check::access {ctx} {
     set m {}; set why {}
     set f [dict get $ctx flat]
-    set s [dict get $ctx student]
     set unit [dict get $f unit]
-    set bb {}
-    if {[dict exists $s props FIXED_BBOX]} {set bb [dict get $s props FIXED_BBOX]}
-    if {[llength $bb] != 4 || ![mag::isints $bb]} {
+    set bb [Bbox $ctx]
+    if {![llength $bb]} {
         dict set why access_min "no FIXED_BBOX: pin access is measured inside the cell boundary"
         return [dict create metrics $m why $why]
     }
@@ -257,8 +259,8 @@ proc ::arlune::check::layers {ctx} {
     set s [dict get $ctx student]
     set a [lindex [lines $out LAYER] 0 2]
     if {$a eq ""} {error "layers.py printed nothing; see layers.log" {} TOOLFAIL}
-    if {[dict exists $s props FIXED_BBOX] && [mag::isints [dict get $s props FIXED_BBOX]]} {
-        lassign [dict get $s props FIXED_BBOX] x0 y0 x1 y1
+    if {[llength [set bb [Bbox $ctx]]]} {
+        lassign $bb x0 y0 x1 y1
         set u [dict get $s unit]
         set cellarea [expr {($x1 - $x0) * ($y1 - $y0) * $u * $u}]
         dict set m standardc_cover [expr {round($a / $cellarea * 1000) / 1000.0}]

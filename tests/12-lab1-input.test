@@ -69,6 +69,16 @@ test lab1-input.6 {a missing pin Y: pins lose it by name, simulation says why, n
         [lindex [dict get $r function.tt] 0] [string match "*no port Y*" [dict get $r function.tt]]
 } -result {0 1 1 0 1}
 
+test lab1-input.6b {no boundary (FIXED_BBOX removed): the items that need it say so, no crash} -body {
+    regsub -line {^string FIXED_BBOX .*$} [refText] {} t
+    set r [::t::grade [student nobbox $t] {height width access drc.magic drc.klayout lvs}]
+    set said {}
+    foreach id {height access drc.magic drc.klayout} {
+        lappend said [string match "*no FIXED_BBOX*" [lindex [dict get $r $id] 2]]
+    }
+    list [dict get $r rc] $said [lindex [dict get $r lvs] 0]
+} -result {0 {1 1 1 1} 20}
+
 test lab1-input.7 {a file with the wrong cell name loses the name item and is still graded} -body {
     set r [::t::grade [student wrongname [refText] inverter.mag] {name height drc.magic}]
     list [dict get $r rc] [lindex [dict get $r name] 0] [string match "*must be $cell.mag*" [dict get $r name]] \
