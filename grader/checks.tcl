@@ -180,10 +180,10 @@ proc ::arlune::check::magic_drc {ctx} {
     set rules {}
     foreach l [lines $out DRC] {
         # "DRC style is now ..." is Magic's prose, not a finding
-        if {[string is integer -strict [lindex $l 1]]} {lappend rules "[lindex $l 2] ([lindex $l 1])"}
+        if {[string is integer -strict [lindex $l 1]]} {lappend rules "[lindex $l 2]: [lindex $l 1] areas"}
     }
     dict set m drc_errors [lindex $tot end 1]
-    dict set why drc_errors "Magic drc(full) in a tap sandwich and an abutment array: [join $rules {; }]"
+    dict set why drc_errors "Magic drc(full), the cell between taps and in abutment rows (it appears 11 times): [join $rules {; }]"
     return [dict create metrics $m why $why]
 }
 

@@ -114,7 +114,8 @@ proc ::arlune::Judge {r limits} {
         set why ""
         if {[dict exists $r why $metric]} {set why [dict get $r why $metric]}
         if {![dict exists $r metrics $metric]} {
-            lappend reasons [expr {$why ne "" ? $why : "$metric could not be measured"}]
+            set reason [expr {$why ne "" ? $why : "$metric could not be measured"}]
+            if {$reason ni $reasons} {lappend reasons $reason}
             continue
         }
         set actual [dict get $r metrics $metric]

@@ -125,7 +125,7 @@ proc ::arlune::check::sim {ctx corner} {
     }
     if {$n > 0 && $n == [regexp -all {echo "FUNC } $deck]} {
         dict set m $wf [llength $bad]
-        dict set why $wf "$corner: [join $bad {; }]"
+        dict set why $wf "$corner: [join [lsort -unique $bad] {; }]"
     } else {
         dict set why $wf "$corner: the extracted cell did not simulate; [Excerpt $out]"
     }

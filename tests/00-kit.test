@@ -78,6 +78,10 @@ test judge.2 {a metric that could not be measured fails with the check's reason}
     lindex [::arlune::Judge {metrics {} why {x {no boundary}}} {{x == 1}}] 2
 } -result {{no boundary}}
 
+test judge.3 {two limits that cannot be measured for one reason say it once, and fail both} -body {
+    ::arlune::Judge {metrics {} why {a {no cell} b {no cell}}} {{a < 1} {b < 1}}
+} -result {0 2 {{no cell}}}
+
 test geo.1 {coverage: a cut inside two abutting li1 tiles is covered, one grid out is not} -body {
     set tiles {{0 0 10 10} {10 0 20 10}}
     list [::arlune::geo::covered {5 2 15 8} $tiles] [::arlune::geo::covered {5 2 21 8} $tiles]

@@ -59,6 +59,8 @@ select top cell
 drc style drc(full)
 drc check
 drc catchup
+# rule distances in the reasons in microns, as the rule deck states them
+units microns
 set total 0
 foreach {why boxes} [drc listall why] {
     set n [llength $boxes]
