@@ -323,9 +323,12 @@ proc ::arlune::check::devices {ctx} {
     foreach d [Devices $net] {
         lassign $d name model w l
         incr n
-        # Magic names a narrow nfet special_nfet_01v8: count its W too
+        # Magic's sky130 tech names a std-cell nfet (pfet_hvt) narrower than
+        # 0.42 um special_nfet_01v8 (special_pfet_01v8_hvt): the same device,
+        # which the W rule then judges
         if {[string match *nfet_01v8 $model] && $w ne ""} {set nw [expr {min($nw, $w)}]}
-        if {$model ni {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8_hvt}} {
+        if {$model ni {sky130_fd_pr__nfet_01v8 sky130_fd_pr__special_nfet_01v8
+                sky130_fd_pr__pfet_01v8_hvt sky130_fd_pr__special_pfet_01v8_hvt}} {
             lappend other "$name $model W=$w L=$l"
         }
     }
@@ -354,6 +357,11 @@ proc ::arlune::check::lvs {ctx} {
         netgen -batch source [file join $::arlune::grader netgen lvs.tcl]
     lassign [LvsReport [file join $dir lvs.out]] match props empty ev
     set pass [expr {$match && !$props && !$empty}]
+    foreach d [Devices $lay] {
+        if {[string match *special_* [lindex $d 1]]} {
+            lappend ev "Magic extracts [lindex $d 0] (W = [lindex $d 2] um < 0.42) as [lindex $d 1], which the schematic does not have"
+        }
+    }
     set m [dict create lvs_pass $pass]
     set why [dict create lvs_pass "netgen LVS against the xschem netlist: [join $ev {; }]"]
     return [dict create metrics $m why $why]
