@@ -82,14 +82,14 @@ proc chosen {tabs} {
     error "sizing.md has no table with gmin 1e-18 corner columns"
 }
 
-# The final-layout table's gmin 1e-18 rows: {corner {a0 {ours peer ratio} a1 {...}}}.
-proc final {tabs} {
+# The final-layout table's rows at GMIN: {corner {a0 {ours peer ratio} a1 {...}}}.
+proc final {tabs {gmin 1e-18}} {
     foreach tab $tabs {
         set h [lindex $tab 0]
         if {[lrange $h 0 1] ne {corner gmin}} continue
         set out {}
         foreach r [lrange $tab 1 end] {
-            if {[lindex $r 1] ne "1e-18"} continue
+            if {[lindex $r 1] ne $gmin} continue
             if {![regexp {^(tt|ss|ff) (-?\d+)C ([\d.]+)V$} [lindex $r 0] -> m temp vdd]} {
                 error "final table: corner '[lindex $r 0]'"
             }
@@ -146,6 +146,61 @@ dict for {c st} $fin {
 test lab1-sizing.[incr n] {every corner of the lab's leakage columns is checked: tt, ss and ff_100C} -body {
     list [lsort [dict keys [lindex $rows 1]]] [lsort [dict keys $fin]]
 } -result {{ff_100C ss tt} {ff_100C ss tt}}
+
+# gmin 1e-12 rows: the grader's bench deck with ngspice's default gmin, on a
+# copy of the lab (the deck is the only change).
+set lab12 [::t::run lab1-sizing-gmin12-lab]
+foreach f [glob -directory $labdir *] {file copy $f $lab12}
+set deck [file join $lab12 spice check.spice]
+::arlune::spit $deck [regsub {gmin=1e-18} [::arlune::slurp $deck] {gmin=1e-12}]
+lassign [::arlune::Setup $lab12 [file join $labdir ref $cell.mag] [::t::run lab1-sizing-gmin12]] ctx12
+foreach c {tt ss ff_100C} {
+    set m [dict get [::arlune::check::sim $ctx12 $c] metrics]
+    foreach st {a0 a1} {
+        set d [dict get $m leak_${c}_${st}_A]
+        set p [dict get $m leak_${c}_${st}_peer_A]
+        dict set bench12 $c $st [list [expr {$d * 1e12}] [expr {$p * 1e12}] [expr {$d / $p}]]
+    }
+}
+dict for {c st} [final $tabs 1e-12] {
+    test lab1-sizing.[incr n] "final-layout table, $c gmin 1e-12 (the artefact): ours, inv_1 and ratio within rounding + 2 % of the grader's bench at that gmin" -body {
+        concat [agrees [dict get $st a0] [dict get $bench12 $c a0]] [agrees [dict get $st a1] [dict get $bench12 $c a1]]
+    } -result {1 1 1 1 1 1}
+}
+
+# The final-layout table's row for CORNER (as printed) at GMIN.
+proc finalrow {tabs corner gmin} {
+    foreach tab $tabs {
+        if {[lrange [lindex $tab 0] 0 1] ne {corner gmin}} continue
+        foreach r $tab {
+            if {[lindex $r 0] eq $corner && [lindex $r 1] eq $gmin} {return $r}
+        }
+    }
+    error "no final-layout row $corner $gmin"
+}
+
+# The channel / drain-body split of the gmin 1e-18 rows against the datasheet's
+# split (pW, tt and ss), which tests/23-datasheet.test checks against the bench.
+proc sheet {figure corner} {
+    set t [::arlune::slurp [file join $::t::root views datasheets $::cell.md]]
+    foreach l [split $t \n] {
+        set c [lmap x [split $l |] {string trim $x}]
+        if {[string match "*`$figure`*" [lindex $c 1]] && [lindex $c 3] eq $corner} {return [lindex $c 4]}
+    }
+    error "no datasheet row $figure $corner"
+}
+foreach {c lib vdd} {tt tt_025C_1v80 1.8 ss ss_100C_1v60 1.6} {
+    test lab1-sizing.[incr n] "final-layout table, $c: the channel / drain-body split (A=0, A=1) agrees with the datasheet" -body {
+        set row [finalrow $tabs [dict get {tt {tt 25C 1.8V} ss {ss 100C 1.6V}} $c] 1e-18]
+        set r {}
+        foreach {col when} {2 !A 5 A} {
+            regexp {\(([^ ]+) / ([^ ]+)\)} [lindex $row $col] -> chan db
+            lappend r [agree $chan [expr {[sheet "leakage_channel($when)" $lib] / $vdd}]] \
+                      [agree $db [expr {[sheet "leakage_body($when)" $lib] / $vdd}]]
+        }
+        set r
+    } -result {1 1 1 1}
+}
 
 # Not blind.
 set fig [lindex $rows 1]

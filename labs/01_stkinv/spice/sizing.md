@@ -134,12 +134,6 @@ same total as the supply, to within the simulator's noise (under 0.0001 pA).
 - Physical (gmin 1e-18): A=0 leaks about 100x less than inv_1 and A=1 69x less.
 - Default GMIN: 5.8 % lower at A=0 (the floor allows at most 6.0 %) and 45 % lower at A=1.
 
-**Cost:** the stack is slower than inv_1. Extracted cells (R and C) driving 5 fF at tt,
-input edges 20 ps, delays 50 % to 50 %:
-
-| cell | tpHL | tpLH | VM |
-|---|---|---|---|
-| stkinv | 95 ps | 216 ps | 0.76 V |
-| inv_1 | 33 ps | 67 ps | 0.80 V |
-
-The sweep prints this table too. Extracted without R, the delays are 88, 205, 29 and 60 ps.
+**Cost:** the stack is slower than inv_1: about 2.6x on the rising output and 2.1x on the
+falling one at tt (the datasheet `views/datasheets/sky130_ar_sc_hd__stkinv_1.md` has the
+delays, both cells characterised the same way and checked against the independent bench).
