@@ -64,6 +64,9 @@ if {!$STUB} {
     set yn0 47;  set yn1 [expr {$yn0 + $WN}]
     set yp1 497; set yp0 [expr {$yp1 - $WP}]
     r [expr {$d0-26}] 21 [expr {$d1+26}] [expr {$yn1+26}] pwell
+    # join VNB's labelled pwell square to the devices' pwell, as the kit's
+    # cells do, so that VNB's pin is that pwell and the LEF lists no pwell OBS
+    r [expr {$d0-26}] 17 63 21 pwell
     r $d0 $yn0 $d1 $yn1 ndiff
     r $d0 $yp0 $d1 $yp1 pdiff
     # poly: two gates per strip, joined by a bar at y=1.19um carrying the contact

@@ -1,11 +1,12 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797442700
+timestamp 1797446449
 << nwell >>
 rect -38 261 406 582
 << pwell >>
 rect 57 21 357 157
+rect 57 17 63 21
 rect 29 -17 63 17
 << scnmos >>
 rect 136 47 172 131
