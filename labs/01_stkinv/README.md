@@ -1,0 +1,26 @@
+# Lab 1: a two-high stacked inverter
+
+Draw `sky130_ar_sc_hd__stkinv_1`, Y = !A, with two `nfet_01v8` in series from Y to VGND and two
+`pfet_01v8_hvt` in series from Y to VPWR, all four gates on A, so that it leaks less than the
+kit's `sky130_fd_sc_hd__inv_1` with A = 0 and with A = 1. The schematic
+`xschem/sky130_ar_sc_hd__stkinv_1.sch` is the source of truth: your layout is compared with it.
+
+Start from `stub/sky130_ar_sc_hd__stkinv_1.mag` (boundary, rails and pin labels) and keep:
+
+- the height 2.72 um, the width a whole number of 0.46 um sites, the origin at 0,0;
+- the met1 rails VPWR and VGND 0.48 um wide on y = 2.72 and y = 0, across the whole cell;
+- A and Y as ports on li1, each with at least two places where a router can drop an mcon on the
+  met1 tracks (x = 0.17 + 0.34 i, y = 0.17 + 0.34 j um) without coming within 0.14 um of other met1;
+- std-cell devices (`scnmos`, `scpmoshvt` in Magic), so that the GDS carries areaid.standardc;
+- no taps: `sky130_fd_sc_hd__tapvpwrvgnd_1` provides them next to your cell.
+
+Grade yourself (from the top of the repository):
+
+    ./arlune grade labs/01_stkinv path/to/sky130_ar_sc_hd__stkinv_1.mag
+
+Each line is one item of `lab.tcl`, `id score/max reason`. The grader places your cell between
+taps and in abutting rows beside itself and beside inv_1 for Magic's and KLayout's DRC, extracts
+it for netgen LVS against the schematic, and simulates the extracted cell (with its parasitics)
+at tt and ss for the function and at tt for the leakage against inv_1 extracted the same way.
+Read `spice/sizing.md` before choosing sizes: the model bins decide more than W and L do, and
+ngspice's default gmin hides the leakage you are trying to cut.
