@@ -22,5 +22,9 @@ Each line is one item of `lab.tcl`, `id score/max reason`. The grader places you
 taps and in abutting rows beside itself and beside inv_1 for Magic's and KLayout's DRC, extracts
 it for netgen LVS against the schematic, and simulates the extracted cell (with its parasitics)
 at tt and ss for the function and at tt for the leakage against inv_1 extracted the same way.
-Read `spice/sizing.md` before choosing sizes: the model bins decide more than W and L do, and
-ngspice's default gmin hides the leakage you are trying to cut.
+Two hints for the sizing. The kit's models are binned: the leakage of a device moves more with
+the bin its W and L fall in than with W and L themselves, so sweep. And ngspice's default gmin
+(1e-12 S) sits across every junction, adding 1.8 pA per reverse-biased junction at 1.8 V, more
+than the leakage you are trying to cut: simulate leakage with `.option gmin=1e-18`, and start
+ngspice with the kit's `libs.tech/ngspice/spinit` as `.spiceinit`, as the grader does.
+(`spice/sizing.md` is the reference's sizing report: instructors' material.)
