@@ -110,7 +110,8 @@ proc ::arlune::check::access {ctx} {
     lassign $bb bx0 by0 bx1 by1
     set u [expr {1.0 / $unit}]
     set lig [geo::groups [mag::rects $f $::arlune::geo::li1]]
-    set met [mag::rects $f $::arlune::geo::met1]
+    # triangles count as their whole box here: never a false legal position
+    set met [concat [mag::rects $f $::arlune::geo::met1] [mag::tris $f $::arlune::geo::met1]]
     set counts {}
     set min Inf
     dict for {pin p} [dict get $ctx lab pins] {

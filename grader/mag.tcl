@@ -3,6 +3,7 @@
 namespace eval ::arlune::mag {}
 
 # Returns a dict: tech, unit (um per internal unit), layers (type -> rects),
+# tris (type -> boxes of triangles),
 # labels (list of dicts: layer text rect port dir use), props, uses.
 proc ::arlune::mag::parse {file} {
     if {![file isfile $file]} {error "no file [file tail $file]" {} MAG}
@@ -13,6 +14,7 @@ proc ::arlune::mag::parse {file} {
     set m [dict create tech "" unit 0.01 layers {} labels {} props {} uses {}]
     set section ""
     set layers [dict create]
+    set tris [dict create]
     set n 0
     foreach line $lines {
         incr n
@@ -44,6 +46,14 @@ proc ::arlune::mag::parse {file} {
                 lassign $r x1 y1 x2 y2
                 if {$x2 < $x1 || $y2 < $y1} {error "line $n: inverted rect: $line" {} MAG}
                 dict lappend layers $section $r
+            }
+            tri {
+                # a 45-degree half of its box (Magic's non-Manhattan paint)
+                set r [lrange $line 1 4]
+                if {[llength $line] != 6 || ![isints $r] || $section eq ""} {
+                    error "line $n: bad tri: $line" {} MAG
+                }
+                dict lappend tris $section $r
             }
             rlabel - flabel {
                 if {$section ne "labels"} {error "line $n: label outside labels" {} MAG}
@@ -77,6 +87,7 @@ proc ::arlune::mag::parse {file} {
     }
     if {[dict get $m tech] eq ""} {error "no 'tech' line" {} MAG}
     dict set m layers $layers
+    dict set m tris $tris
     return $m
 }
 
@@ -90,6 +101,15 @@ proc ::arlune::mag::rects {m types} {
     set r {}
     foreach t $types {
         if {[dict exists $m layers $t]} {lappend r {*}[dict get $m layers $t]}
+    }
+    return $r
+}
+
+# Boxes of the triangles of all TYPES in M.
+proc ::arlune::mag::tris {m types} {
+    set r {}
+    foreach t $types {
+        if {[dict exists $m tris $t]} {lappend r {*}[dict get $m tris $t]}
     }
     return $r
 }

@@ -82,6 +82,14 @@ test judge.3 {two limits that cannot be measured for one reason say it once, and
     ::arlune::Judge {metrics {} why {a {no cell} b {no cell}}} {{a < 1} {b < 1}}
 } -result {0 2 {{no cell}}}
 
+test mag.1 {every .mag the kit ships (cells, devices with triangles) reads as a layout, none "broken"} -body {
+    set bad {}
+    foreach f [glob [file join $::t::pdk_root $::t::pdk libs.ref * mag *.mag]] {
+        if {[catch {::arlune::mag::parse $f} e]} {lappend bad "[file tail $f]: $e"}
+    }
+    lrange $bad 0 4
+} -result {}
+
 test geo.1 {coverage: a cut inside two abutting li1 tiles is covered, one grid out is not} -body {
     set tiles {{0 0 10 10} {10 0 20 10}}
     list [::arlune::geo::covered {5 2 15 8} $tiles] [::arlune::geo::covered {5 2 21 8} $tiles]
