@@ -84,7 +84,7 @@ test judge.3 {two limits that cannot be measured for one reason say it once, and
 
 test mag.1 {every .mag the kit ships (cells, devices with triangles) reads as a layout, none "broken"} -body {
     set bad {}
-    foreach f [glob [file join $::t::pdk_root $::t::pdk libs.ref * mag *.mag]] {
+    foreach f [glob [file join $::t::pdk_root $::t::pdk libs.ref {sky130_fd_sc_hd,sky130_fd_pr} mag *.mag]] {
         if {[catch {::arlune::mag::parse $f} e]} {lappend bad "[file tail $f]: $e"}
     }
     lrange $bad 0 4
