@@ -82,9 +82,10 @@ test judge.3 {two limits that cannot be measured for one reason say it once, and
     ::arlune::Judge {metrics {} why {a {no cell} b {no cell}}} {{a < 1} {b < 1}}
 } -result {0 2 {{no cell}}}
 
-test mag.1 {every .mag the kit ships (cells, devices with triangles) reads as a layout, none "broken"} -body {
+test mag.1 {every standard cell and device .mag of the kit (triangles too) reads as a layout, none "broken"} -body {
     set bad {}
-    foreach f [glob [file join $::t::pdk_root $::t::pdk libs.ref {sky130_fd_sc_hd,sky130_fd_pr} mag *.mag]] {
+    set ref [file join $::t::pdk_root $::t::pdk libs.ref]
+    foreach f [glob [file join $ref sky130_fd_sc_hd mag *.mag] [file join $ref sky130_fd_pr mag *.mag]] {
         if {[catch {::arlune::mag::parse $f} e]} {lappend bad "[file tail $f]: $e"}
     }
     lrange $bad 0 4
