@@ -131,7 +131,8 @@ proc ::arlune::Judge {r limits} {
 # Copy the student's file, dropping GDS_* properties: with them Magic would
 # stream some other GDS instead of what the student drew.
 proc ::arlune::Copy {from to} {
-    set t [::arlune::slurp $from]
+    # a file saved on Windows: Magic wants plain newlines
+    set t [string map {\r ""} [::arlune::slurp $from]]
     set out {}
     foreach line [split $t \n] {
         if {[regexp {^\s*string\s+GDS_} $line]} continue

@@ -79,6 +79,11 @@ test lab1-input.6b {no boundary (FIXED_BBOX removed): the items that need it say
     list [dict get $r rc] $said [lindex [dict get $r lvs] 0]
 } -result {0 {1 1 1 1} 20}
 
+test lab1-input.6c {a .mag saved with Windows line ends grades as the same layout} -body {
+    set r [::t::grade [student crlf [string map {\n \r\n} [refText]]] {drc.magic lvs access}]
+    list [dict get $r rc] [lindex [dict get $r drc.magic] 0] [lindex [dict get $r lvs] 0] [lindex [dict get $r access] 0]
+} -result {0 15 20 6}
+
 test lab1-input.7 {a file with the wrong cell name loses the name item and is still graded} -body {
     set r [::t::grade [student wrongname [refText] inverter.mag] {name height drc.magic}]
     list [dict get $r rc] [lindex [dict get $r name] 0] [string match "*must be $cell.mag*" [dict get $r name]] \
