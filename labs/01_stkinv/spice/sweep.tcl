@@ -9,6 +9,15 @@
 # terminal currents split the leakage: for the off stack, the rail-side
 # source current is the channel part and the well current is the
 # drain-to-body part (junction + GIDL + ngspice GMIN across the junction).
+#    or: tclsh sweep.tcl -netlist FILE
+#   Only writes the candidates' subcircuits (one .subckt each, ports A VGND
+#   VNB VPB VPWR Y) to FILE and stops: nothing is simulated (for tests/15;
+#   the folder of FILE gets the sweep's .spiceinit, as WORKDIR does).
+set netlist ""
+if {[lindex $argv 0] eq "-netlist" && [llength $argv] == 2} {
+    set netlist [file normalize [lindex $argv 1]]
+    set argv [list [file dirname $netlist]]
+}
 set work [file normalize [expr {[llength $argv] ? [lindex $argv 0] : "build/cell/sweep"}]]
 set extra [lrange $argv 1 end]
 file mkdir $work
@@ -53,6 +62,12 @@ proc stack {name wn ln wp lp} {
             $d $d $rail $b $m $w $l {*}$mid {*}$end]
     }
     return "$s.ends\n"
+}
+if {$netlist ne ""} {
+    set fh [open $netlist w]
+    foreach {n wn ln wp lp} $cands { puts -nonewline $fh [stack $n $wn $ln $wp $lp] }
+    close $fh
+    exit 0
 }
 # inv_1: AD/PD as Magic extracts the kit's .mag (its SPICE netlist has none)
 set inv {.subckt inv1_ext A VGND VNB VPB VPWR Y
