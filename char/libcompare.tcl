@@ -30,74 +30,10 @@ namespace eval ::libcmp {
     variable rel 0.01
 }
 
-# ---------------------------------------------------------------- parser
+source [file join [file dirname [file normalize [info script]]] libread.tcl]
 
-# Tokens: strings, words (identifiers and numbers), punctuation.
-proc ::libcmp::tokens {txt} {
-    regsub -all {/\*.*?\*/} $txt " " txt
-    regsub -all {\\\n} $txt " " txt
-    return [regexp -all -inline {"[^"]*"|[^\s(){}:;,"]+|[(){}:;,]} $txt]
-}
-
-# Parse Liberty text into a list of statements:
-#   {attr NAME VALUE} | {complex NAME ARGS} | {group NAME ARGS BODY}
-proc ::libcmp::parse {txt} {
-    variable T [tokens $txt]
-    variable P 0
-    set r [stmts]
-    if {$P < [llength $T]} {error "libcmp: unexpected '[lindex $T $P]' at token $P"}
-    return $r
-}
-
-proc ::libcmp::unq {s} {
-    if {[string index $s 0] eq "\""} {return [string range $s 1 end-1]}
-    return $s
-}
-
-proc ::libcmp::stmts {} {
-    variable T; variable P
-    set r {}
-    while {$P < [llength $T] && [lindex $T $P] ne "\}"} {
-        set name [lindex $T $P]; incr P
-        set t [lindex $T $P]
-        if {$t eq ":"} {
-            incr P
-            set v {}
-            while {[lindex $T $P] ni {; \}} && $P < [llength $T]} {lappend v [unq [lindex $T $P]]; incr P}
-            if {[lindex $T $P] eq ";"} {incr P}
-            lappend r [list attr $name [join $v " "]]
-        } elseif {$t eq "("} {
-            incr P
-            set args {}
-            while {[lindex $T $P] ne ")"} {
-                if {$P >= [llength $T]} {error "libcmp: unclosed ( after $name"}
-                if {[lindex $T $P] ne ","} {lappend args [unq [lindex $T $P]]}
-                incr P
-            }
-            incr P
-            if {[lindex $T $P] eq "\{"} {
-                incr P
-                set body [stmts]
-                if {[lindex $T $P] ne "\}"} {error "libcmp: unclosed group $name"}
-                incr P
-                lappend r [list group $name $args $body]
-            } else {
-                if {[lindex $T $P] eq ";"} {incr P}
-                lappend r [list complex $name $args]
-            }
-        } elseif {$t eq ";"} {
-            incr P
-        } else {
-            error "libcmp: cannot read '$name $t' at token $P"
-        }
-    }
-    return $r
-}
-
-proc ::libcmp::read_file {path} {
-    set f [open $path]; set txt [read $f]; close $f
-    return [parse $txt]
-}
+# The parsed statements of a Liberty file (char/libread.tcl).
+proc ::libcmp::read_file {path} {::libread::read_file $path}
 
 # ---------------------------------------------------------------- flatten
 

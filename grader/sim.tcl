@@ -100,13 +100,9 @@ proc ::arlune::check::sim {ctx corner} {
     ::arlune::spit [file join $dir .spiceinit] \
         "[::arlune::slurp [file join [dict get $ctx kit tech] ngspice spinit]]\nset num_threads=1"
     catch {::arlune::run $dir ngspice.log [dict create OMP_NUM_THREADS 1] ngspice -b bench.spice} out
-    set leak {}
-    foreach l [::arlune::lines $out LEAK] {
-        lassign $l - who st v
-        if {[string is double -strict $v]} {dict set leak $who $st $v}
-    }
+    set leak [Leak $out]
     if {![dict exists $leak peer a0] || ![dict exists $leak peer a1]} {
-        error "ngspice gave no leakage for the kit's $pcell; see $dir/ngspice.log" {} TOOLFAIL
+        error "ngspice gave no plain-Newton leakage for the kit's $pcell; see $dir/ngspice.log" {} TOOLFAIL
     }
     set vdd [dict get $c vdd]
     set bad {}; set n 0
@@ -144,17 +140,36 @@ proc ::arlune::check::sim {ctx corner} {
             dict set m ${k}_${st}_peer_A $p
             set why_ "$corner A=[string index $st 1]: [format %.3g [expr {$d * 1e12}]] pA vs $pcell [format %.3g [expr {$p * 1e12}]] pA"
         } else {
-            set why_ "$corner A=[string index $st 1]: the extracted cell did not simulate; see [Excerpt $out]"
+            set why_ "$corner A=[string index $st 1]: no operating point by plain Newton iteration for the extracted cell (ngspice: [Excerpt $out])"
         }
         dict set why ${k}_${st}_ratio $why_
     }
     return [dict create metrics $m why $why]
 }
 
+# Leakage currents in ngspice output OUT: {who {state amps}}.  Kept only for
+# operating points found by plain Newton iteration: a note of gmin or source
+# stepping or a transient op after "OP who state" discards that point.
+# (Sign: ngspice's current flows into the source's + terminal.)
+proc ::arlune::check::Leak {out} {
+    set leak {}
+    set op ""
+    set stepped {}
+    foreach l [split $out \n] {
+        if {[regexp {^OP (\S+ ?\S*)} $l -> op]} continue
+        if {[regexp -nocase {gmin stepping|source stepping|transient op} $l]} {dict set stepped $op 1}
+        if {[regexp {^LEAK (\S+) (\S+) (\S+)$} $l -> who st v] && [string is double -strict $v]
+                && ![dict exists $stepped "$who $st"]} {
+            dict set leak $who $st [expr {-$v}]
+        }
+    }
+    return $leak
+}
+
 # The first ngspice error line, for a reason a student can act on.
 proc ::arlune::check::Excerpt {out} {
     foreach l [split $out \n] {
-        if {[regexp -nocase {error|singular|not found|unknown} $l]} {return [string trim $l]}
+        if {[regexp -nocase {error|singular|not found|unknown|stepping|transient op} $l]} {return [string trim $l]}
     }
     return "ngspice printed no result"
 }

@@ -91,6 +91,15 @@ test mag.1 {every standard cell and device .mag of the kit (triangles too) reads
     lrange $bad 0 4
 } -result {}
 
+test sim.1 {a leakage whose operating point needed gmin stepping is refused, the others kept} -body {
+    ::arlune::check::Leak [join {
+        {OP dut a0} {LEAK dut a0 -1.1E-15}
+        {OP dut a1} {Note: Starting dynamic gmin stepping} {LEAK dut a1 -7.4E-08}
+        {OP peer a0} {LEAK peer a0 -1.1E-13}
+        {OP peer a1} {Note: Transient op started} {LEAK peer a1 -1.5E-12}
+    } \n]
+} -result {dut {a0 1.1e-15} peer {a0 1.1e-13}}
+
 test geo.1 {coverage: a cut inside two abutting li1 tiles is covered, one grid out is not} -body {
     set tiles {{0 0 10 10} {10 0 20 10}}
     list [::arlune::geo::covered {5 2 15 8} $tiles] [::arlune::geo::covered {5 2 21 8} $tiles]

@@ -32,9 +32,19 @@ set cells [lindex [split [string trim [lindex [::views::make views-cells] 1]] \n
 # every cell's layout is its reference labs/*/ref/CELL.mag (there is no substitute)
 lassign [::views::make VIEWS_B=$d views-mag] magrc magout
 set mag [file join $d mag]
+# write: grader/magic/lefwrite.tcl; check: grader/magic/lefshapes.tcl dumps the
+# layouts, views/lef/check_lef.tcl checks LEF against the dump (as views.mk runs them)
 proc ::views::lef {mode lef} {
-    ::t::magic $::mag [file join $::views::root grader magic lef.tcl] \
-        ARLUNE_CELLS $::cells ARLUNE_MODE $mode ARLUNE_LEF $lef
+    if {$mode eq "write"} {
+        return [::t::magic $::mag [file join $::views::root grader magic lefwrite.tcl] \
+                    ARLUNE_CELLS $::cells ARLUNE_LEF $lef]
+    }
+    set dump [file join [file dirname $::mag] layout-[file rootname [file tail $lef]].txt]
+    set h [open $dump w]
+    puts $h [::t::magic $::mag [file join $::views::root grader magic lefshapes.tcl] ARLUNE_CELLS $::cells]
+    close $h
+    catch {exec tclsh [file join $::views::root views lef check_lef.tcl] -lef $lef -layout $dump {*}$::cells 2>@1} out
+    return $out
 }
 ::views::lef write [file join $d a.lef]
 ::views::lef write [file join $d b.lef]

@@ -49,11 +49,11 @@ test independent-4 {the bench shares no code with the characteriser and its deck
     set r {}
     set f [open [file join $::it::root char bench bench.tcl]]; set t [read $f]; close $f
     regsub -all -line {^\s*#.*$} $t "" code
-    foreach w {::char:: ::libcmp:: char.tcl liberty.tcl libcompare.tcl cells.tcl} {
+    foreach w {::char:: ::libcmp:: ::libread:: char.tcl liberty.tcl libcompare.tcl libread.tcl cells.tcl} {
         if {[string first $w $code] >= 0} {lappend r "bench.tcl uses $w"}
     }
     if {[regexp -line {^\s*source\s} $code]} {lappend r "bench.tcl sources a file"}
-    foreach s {char.tcl liberty.tcl libcompare.tcl} {
+    foreach s {char.tcl liberty.tcl libcompare.tcl libread.tcl} {
         set f [open [file join $::it::root char $s]]; set t [read $f]; close $f
         foreach d {arc.sp leak.sp bench/} {
             if {[string first $d $t] >= 0} {lappend r "$s mentions $d"}

@@ -69,9 +69,11 @@ gds: views-mag
 	  cat $(VIEWS_B)/gds-layers.txt && grep -qx 'GDS_LAYERS_FAIL 0' $(VIEWS_B)/gds-layers.txt
 
 # $(call views_lef_write,OUT.lef): regenerate the library LEF from $(VIEWS_B)/mag
-views_lef_write = cd $(VIEWS_B)/mag && rm -f $(1) && ARLUNE_CELLS="$(VIEWS_CELLS)" ARLUNE_MODE=write ARLUNE_LEF=$(1) $(VIEWS_MAGIC) $(VIEWS_GRADER)/magic/lef.tcl </dev/null 2>&1 | grep -E '^LEF' && test -s $(1)
-# $(call views_lef_shapes,LEF,REPORT): shape-check LEF against the .mag; fails unless LEFCHK_FAIL 0
-views_lef_shapes = cd $(VIEWS_B)/mag && ARLUNE_CELLS="$(VIEWS_CELLS)" ARLUNE_MODE=check ARLUNE_LEF=$(1) $(VIEWS_MAGIC) $(VIEWS_GRADER)/magic/lef.tcl </dev/null 2>&1 | grep -E '^LEFCHK' > $(2) && cat $(2) && grep -qx 'LEFCHK_FAIL 0' $(2)
+views_lef_write = cd $(VIEWS_B)/mag && rm -f $(1) && ARLUNE_CELLS="$(VIEWS_CELLS)" ARLUNE_LEF=$(1) $(VIEWS_MAGIC) $(VIEWS_GRADER)/magic/lefwrite.tcl </dev/null 2>&1 | grep -E '^LEF' && test -s $(1)
+# $(call views_lef_shapes,LEF,REPORT): shape-check LEF against the .mag; fails unless LEFCHK_FAIL 0.
+# Magic dumps the cells' ports and paint (layout.txt beside REPORT), views/lef/check_lef.tcl compares.
+views_lef_shapes = cd $(VIEWS_B)/mag && ARLUNE_CELLS="$(VIEWS_CELLS)" $(VIEWS_MAGIC) $(VIEWS_GRADER)/magic/lefshapes.tcl </dev/null > $(dir $(2))layout.txt 2>&1 && \
+  tclsh $(VIEWS_ROOT)/views/lef/check_lef.tcl -lef $(1) -layout $(dir $(2))layout.txt $(VIEWS_CELLS) > $(2) && cat $(2) && grep -qx 'LEFCHK_FAIL 0' $(2)
 
 lef: views-mag
 	@mkdir -p $(VIEWS_B)/lef

@@ -10,7 +10,8 @@
 # Lines: VDELAY <cell> <out> <in> <r|f> <vector> <out r|f|none> <ps> <expected-ps>
 #        VCHK <cell> <code> <details>   (one per finding)
 #        VCHK_CELL <cell> <vectors> <edges>,  VCHK_FAIL <n>
-source [file join [file dirname [file normalize [info script]]] liberty.tcl]
+# the Liberty reader (char/libread.tcl)
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] char libread.tcl]
 
 set vfile ""; set lib ""; set dir ""; set cells {}
 for {set i 0} {$i < $argc} {incr i} {
@@ -40,7 +41,7 @@ if {[catch {exec iverilog -g2012 -gspecify -DUSE_POWER_PINS -o [file join $dir p
 }
 
 foreach cell $cells {
-    set c [::liberty::cell $lib $cell]
+    set c [::libread::cell $lib $cell]
     set tns [dict get $c time_ns]
     set outs {}; set ins {}
     dict for {p d} [dict get $c pins] {
@@ -66,7 +67,7 @@ foreach cell $cells {
         array set v {}
         set k 0
         foreach p $ins {set v($p) [expr {($vec >> $k) & 1}]; incr k}
-        expr [::liberty::fexpr $f tcl]
+        expr [::libread::fexpr $f tcl]
     }
     set tb "`timescale 1ns / 1ps\nmodule tb;\n    reg \[[expr {max($n,1) - 1}]:0\] in;\n    realtime t0;\n"
     foreach o $outs {append tb "    wire $o;\n"}

@@ -4,7 +4,8 @@
 #   every CELL is read from LIB under its own name (a cell LIB lacks is an error).
 # Function and pins come from the Liberty pin groups (function, direction, pg_pin);
 # combinational arcs only. Output is byte-stable: no date, paths as $PDK_ROOT/... or repo-relative.
-source [file join [file dirname [file normalize [info script]]] liberty.tcl]
+# the Liberty reader (char/libread.tcl)
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] char libread.tcl]
 
 set lib ""; set out ""; set cells {}
 for {set i 0} {$i < $argc} {incr i} {
@@ -47,7 +48,7 @@ append v "// (index_1\[0\], index_2\[0\]: smallest input transition, smallest lo
 append v "`timescale 1ns / 1ps\n"
 
 foreach cell $cells {
-    set c [::liberty::cell $lib $cell]
+    set c [::libread::cell $lib $cell]
     set tns [dict get $c time_ns]
     set outs {}; set ins {}
     dict for {p d} [dict get $c pins] {
@@ -79,7 +80,7 @@ foreach cell $cells {
     if {[llength $s0]} {append v "    supply0 [join $s0 {, }];\n"}
     append v "`endif\n"
     foreach o $outs {
-        append v "    assign $o = [::liberty::fexpr [dict get $c pins $o function] v];\n"
+        append v "    assign $o = [::libread::fexpr [dict get $c pins $o function] v];\n"
     }
     append v "`ifndef FUNCTIONAL\n    specify\n"
     foreach o $outs {

@@ -1,18 +1,9 @@
-# LEF views of the library: write them, or check a LEF against the layouts.
-# Run with the current folder holding a copy CELL.mag of each cell.
-# env: ARLUNE_CELLS  cell names, in library order
-#      ARLUNE_MODE   write | check
-#      ARLUNE_LEF    write: the library LEF to write; check: the LEF to check
-#      ARLUNE_TLEF   (check, optional) tech LEF holding the SITE; default the kit's nom.tlef
-#
-# write: `lef write -toplayer` per cell (pins on their top layer, OBS for the
-#   rest, like the kit's sky130_fd_sc_hd.lef), then one file: the header once,
-#   the macros in ARLUNE_CELLS order, END LIBRARY. Magic's LEF has no date or
-#   path in it, so the same .mag gives the same bytes.
-#   Lines: LEF_CELL <cell> <npins>, then LEF <ncells> <file>.
-# check: every finding is one line `LEFCHK <cell|-> <code> <details>`; then
-#   `LEFCHK_CELL <cell> <pins> <rects>` per cell checked and `LEFCHK_FAIL <n>`.
-#   The LEF is compared with the .mag, not with a regenerated LEF:
+#!/usr/bin/env tclsh
+# Check a library LEF against the layouts it was written from.
+# usage: tclsh views/lef/check_lef.tcl -lef LIB.lef -layout SHAPES.txt ?-tlef TECH.tlef? CELL ...
+#   SHAPES.txt: the output of grader/magic/lefshapes.tcl on the cells' .mag (ports,
+#   FIXED_BBOX, paint per LEF layer); TECH.tlef holds the SITE (default the kit's nom.tlef
+#   under $PDK_ROOT/$PDK). The LEF is compared with the layout, not with a regenerated LEF:
 #   - header statements once each, END LIBRARY last, one MACRO per cell, no other;
 #   - CLASS CORE, SITE unithd, SYMMETRY X Y R90, FOREIGN = name at 0 0, ORIGIN 0 0;
 #   - SIZE = the .mag's FIXED_BBOX, height = the site height, width a whole number of sites;
@@ -22,138 +13,71 @@
 #   - every label of the port on a layer the pin uses is covered by the pin's RECTs,
 #     and every layer a pin uses carries a label of that port;
 #   - every OBS RECT lies inside paint of its layer; all numbers on the 0.005 um grid.
-
-set cells $env(ARLUNE_CELLS)
-set mode  $env(ARLUNE_MODE)
-set lef   [file normalize $env(ARLUNE_LEF)]
-
-proc slurp {f} {set h [open $f r]; set d [read $h]; close $h; return $d}
-
-foreach cell $cells {
-    if {![file exists $cell.mag]} {
-        puts "LEF_ERROR no $cell.mag in [pwd]"
-        if {$mode eq "check"} {puts "LEFCHK - NO_MAG $cell"; puts "LEFCHK_FAIL 1"}
-        quit -noprompt
-    }
+# Lines: one per finding `LEFCHK <cell|-> <code> <details>`; then
+#   `LEFCHK_CELL <cell> <pins> <rects>` per cell checked and `LEFCHK_FAIL <n>`.
+namespace eval ::lefchk {
+    variable nfail 0
+    variable upm 0
+    array set dirmap {input INPUT output OUTPUT tristate {OUTPUT TRISTATE} bidirectional INOUT inout INOUT feedthrough FEEDTHRU}
+    array set usemap {signal SIGNAL analog ANALOG power POWER ground GROUND clock CLOCK}
 }
 
-if {$mode eq "write"} {
-    set header ""
-    set macros ""
-    foreach cell $cells {
-        load $cell
-        file delete -force $cell.lef
-        lef write $cell.lef -toplayer
-        set text [slurp $cell.lef]
-        set i [string first "\nMACRO $cell\n" $text]
-        set j [string first "\nEND $cell\n" $text]
-        if {$i < 0 || $j < 0} {
-            puts "LEF_ERROR $cell no MACRO in $cell.lef"
-            quit -noprompt
-        }
-        if {$header eq ""} {set header [string range $text 0 $i]}
-        append macros [string range $text [expr {$i + 1}] [expr {$j + [string length "\nEND $cell\n"] - 1}]]
-        puts "LEF_CELL $cell [regexp -all -line {^  PIN } $text]"
-    }
-    set h [open $lef w]
-    fconfigure $h -translation lf
-    puts -nonewline $h "${header}${macros}END LIBRARY\n"
-    close $h
-    puts "LEF [llength $cells] $lef"
-    quit -noprompt
-}
-
-# ------------------------------------------------------------------ check
-set nfail 0
-proc finding {cell code args} {
-    global nfail
+proc ::lefchk::slurp {f} {set h [open $f r]; set d [read $h]; close $h; return $d}
+proc ::lefchk::finding {cell code args} {
+    variable nfail
     incr nfail
     puts "LEFCHK $cell $code [join $args]"
 }
-
-# LEF layer -> Magic type classes (pin geometry, extra OBS-only types)
-array set magclass {
-    li1 allli  met1 allm1  met2 allm2  met3 allm3  met4 allm4  met5 allm5
-    nwell allnwell  pwell pwell
-}
-array set obsclass {li1 obsli met1 obsm1 met2 obsm2 met3 obsm3 met4 obsm4 met5 obsm5}
-
-# Internal units per micron (magscale 1 2: 200).
-set upm [expr {round(1.0 / [cif scale out])}]
-proc um2int {v} {
-    global upm
+# microns -> internal units; "" when off the internal grid
+proc ::lefchk::um2int {v} {
+    variable upm
     set x [expr {$v * $upm}]
     set r [expr {round($x)}]
     if {abs($x - $r) > 1e-6} {return ""}
     return $r
 }
+proc ::lefchk::int2um {ir} {
+    variable upm
+    lmap v $ir {format %.3f [expr {double($v) / $upm}]}
+}
 
-# Paint rects of a saved .mag (all sections but checkpaint, labels, properties).
-proc magrects {file} {
-    set rects {}
-    set sec ""
+# ---------------------------------------------------------------- layout
+
+# lefshapes.tcl's output: dict units, nomag, cells {CELL {magscale bbox ports layers done}}
+# with layers {L {pin {magscale types rects} obs {...}}} in the order Magic gave them.
+proc ::lefchk::layout {file cells} {
+    set d [dict create units 0 nomag "" cells {}]
     foreach line [split [slurp $file] \n] {
-        if {[regexp {^<< (\S+) >>} $line -> sec]} continue
-        if {$sec in {checkpaint labels properties end ""}} continue
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
-            lappend rects [list $a $b $c $d]
-        }
-    }
-    return $rects
-}
-proc magscale {file} {
-    if {[regexp -line {^magscale (\d+) (\d+)} [slurp $file] -> a b]} {return "$a $b"}
-    return ""
-}
-# Types that appear in a saved .mag.
-proc magtypes {file} {
-    set t {}
-    foreach {- s} [regexp -all -inline -line {^<< (\S+) >>} [slurp $file]] {
-        if {$s ni {checkpaint labels properties end}} {lappend t $s}
-    }
-    return $t
-}
-
-# Labels of the top cell with their ports: list of {text type x1 y1 x2 y2 index class use shape}.
-proc maglabels {file} {
-    set out {}
-    set lines [split [slurp $file] \n]
-    set sec ""
-    for {set i 0} {$i < [llength $lines]} {incr i} {
-        set line [lindex $lines $i]
-        if {[regexp {^<< (\S+) >>} $line -> sec]} continue
-        if {$sec ne "labels"} continue
-        set w [regexp -all -inline {\S+} $line]
-        set kind [lindex $w 0]
-        if {$kind ni {rlabel flabel label}} continue
-        set type [lindex $w 1]
-        set k 2
-        if {[lindex $w $k] eq "s"} {incr k}
-        lassign [lrange $w $k [expr {$k + 3}]] x1 y1 x2 y2
-        if {$kind eq "flabel"} {set text [join [lrange $w [expr {$k + 10}] end]]} \
-        else {set text [join [lrange $w [expr {$k + 5}] end]]}
-        set port {}
-        set nxt [regexp -all -inline {\S+} [lindex $lines [expr {$i + 1}]]]
-        if {[lindex $nxt 0] eq "port"} {
-            set cls ""; set use ""; set shape ""
-            foreach t [lrange $nxt 3 end] {
-                if {$t in {input output tristate bidirectional inout feedthrough}} {set cls $t} \
-                elseif {$t in {signal analog power ground clock}} {set use $t} \
-                elseif {$t in {abutment ring}} {set shape $t}
+        if {[catch {llength $line}] || [lindex $line 0] ni {UNITS NO_MAG CELL FIXED_BBOX PORT LAYER RECT END}} continue
+        set rest [lassign $line key cell]
+        if {$key eq "UNITS"} {dict set d units $cell; continue}
+        if {$cell ni $cells} continue
+        switch -- $key {
+            NO_MAG {if {[dict get $d nomag] eq ""} {dict set d nomag $cell}}
+            CELL {dict set d cells $cell [dict create magscale [lindex $rest 0] bbox {} ports {} layers {} done 0]}
+            FIXED_BBOX {dict set d cells $cell bbox [lindex $rest 0]}
+            PORT {dict with d cells $cell {lappend ports $rest}}
+            LAYER {
+                lassign $rest what L ms types
+                dict set d cells $cell layers $L $what [dict create magscale $ms types $types rects {}]
             }
-            lappend out [list $text $type $x1 $y1 $x2 $y2 [lindex $nxt 1] $cls $use $shape]
+            RECT {
+                lassign $rest what L
+                dict with d cells $cell layers $L $what {lappend rects [lrange $rest 2 5]}
+            }
+            END {dict set d cells $cell done 1}
         }
     }
-    return $out
+    return $d
 }
 
 # --- geometry on integer rects {x1 y1 x2 y2}
-proc touches {a b} {
+proc ::lefchk::touches {a b} {
     # closed intersection
     lassign $a ax1 ay1 ax2 ay2; lassign $b bx1 by1 bx2 by2
     expr {$ax1 <= $bx2 && $bx1 <= $ax2 && $ay1 <= $by2 && $by1 <= $ay2}
 }
-proc connects {a b} {
+proc ::lefchk::connects {a b} {
     # overlap, or a shared edge of positive length (corners do not connect)
     lassign $a ax1 ay1 ax2 ay2; lassign $b bx1 by1 bx2 by2
     set w [expr {min($ax2, $bx2) - max($ax1, $bx1)}]
@@ -161,7 +85,7 @@ proc connects {a b} {
     expr {$w >= 0 && $h >= 0 && ($w > 0 || $h > 0)}
 }
 # Is rect r inside the union of rects? (elementary cells of the grid of all edges)
-proc covered {r rects} {
+proc ::lefchk::covered {r rects} {
     lassign $r x1 y1 x2 y2
     set xs [list $x1 $x2]; set ys [list $y1 $y2]
     set near {}
@@ -194,8 +118,8 @@ proc covered {r rects} {
     return 1
 }
 # Connected groups of rects: list of lists of rects.
-proc uf_root {arr i} {upvar $arr p; while {$p($i) != $i} {set i $p($i)}; return $i}
-proc components {rects} {
+proc ::lefchk::uf_root {arr i} {upvar $arr p; while {$p($i) != $i} {set i $p($i)}; return $i}
+proc ::lefchk::components {rects} {
     set n [llength $rects]
     for {set i 0} {$i < $n} {incr i} {set p($i) $i}
     for {set i 0} {$i < $n} {incr i} {
@@ -212,20 +136,23 @@ proc components {rects} {
     return $groups
 }
 
-# --- LEF reader: macros as dicts
-proc lefparse {file} {
+# ---------------------------------------------------------------- LEF
+
+# statement = tokens up to ';'
+proc ::lefchk::stmt {toksv iv} {
+    upvar $toksv toks $iv i
+    set s {}
+    while {$i < [llength $toks] && [lindex $toks $i] ne ";"} {lappend s [lindex $toks $i]; incr i}
+    incr i
+    return $s
+}
+# The LEF as a dict: head (statements), macros {NAME {pins pinorder obs stmts}},
+# endlib (count), trailing, order, dup.
+proc ::lefchk::lefparse {file} {
     set text [slurp $file]
     regsub -all -line {#.*$} $text "" text
     set toks [regexp -all -inline {\S+} [string map {";" " ; "} $text]]
     set i 0; set n [llength $toks]
-    # statement = tokens up to ';'
-    proc stmt {toksv iv} {
-        upvar $toksv toks $iv i
-        set s {}
-        while {$i < [llength $toks] && [lindex $toks $i] ne ";"} {lappend s [lindex $toks $i]; incr i}
-        incr i
-        return $s
-    }
     set lib [dict create head {} macros {} endlib 0 trailing 0 order {}]
     while {$i < $n} {
         set t [lindex $toks $i]
@@ -288,77 +215,82 @@ proc lefparse {file} {
     return $lib
 }
 
-proc stmtval {stmts key} {
+proc ::lefchk::stmtval {stmts key} {
     set r {}
     foreach s $stmts {if {[lindex $s 0] eq $key} {lappend r [lrange $s 1 end]}}
     return $r
 }
 
-# Site from the tech LEF.
-set pdkdir [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] \
-                      [expr {[info exists env(PDK)] ? $env(PDK) : "sky130A"}]]
-set tlef [expr {[info exists env(ARLUNE_TLEF)] ? $env(ARLUNE_TLEF) : \
-    [file join $pdkdir libs.ref sky130_fd_sc_hd techlef sky130_fd_sc_hd__nom.tlef]}]
-if {![regexp {SITE unithd\s.*?SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} [slurp $tlef] -> sitew siteh]} {
-    finding - NO_SITE $tlef
-    set sitew 0.46; set siteh 2.72
+# ---------------------------------------------------------------- check
+
+# Check LEF against the layout dump LAYOUT of CELLS with the site of TLEF; prints the lines.
+proc ::lefchk::check {lef layout tlef cells} {
+    variable upm
+    variable nfail 0
+    set lay [layout $layout $cells]
+    if {[dict get $lay nomag] ne ""} {
+        finding - NO_MAG [dict get $lay nomag]
+        puts "LEFCHK_FAIL $nfail"
+        return $nfail
+    }
+    set upm [dict get $lay units]
+
+    if {![regexp {SITE unithd\s.*?SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} [slurp $tlef] -> sitew siteh]} {
+        finding - NO_SITE $tlef
+        set sitew 0.46; set siteh 2.72
+    }
+    set lib [lefparse $lef]
+
+    # header: each statement once, END LIBRARY once and last
+    foreach kw {VERSION BUSBITCHARS DIVIDERCHAR} {
+        set k [llength [stmtval [dict get $lib head] $kw]]
+        if {$k != 1} {finding - HEADER_COUNT $kw $k}
+    }
+    foreach s [dict get $lib head] {
+        if {[lindex $s 0] ni {VERSION BUSBITCHARS DIVIDERCHAR NOWIREEXTENSIONATPIN}} {finding - HEADER_UNKNOWN [lindex $s 0]}
+    }
+    if {[dict get $lib endlib] != 1} {finding - END_LIBRARY count [dict get $lib endlib]}
+    if {[dict get $lib trailing]} {finding - END_LIBRARY not_last}
+    if {[dict exists $lib dup]} {foreach c [dict keys [dict get $lib dup]] {finding $c MACRO_DUP}}
+    foreach c [dict keys [dict get $lib macros]] {
+        if {$c ni $cells} {finding $c MACRO_EXTRA}
+    }
+    # macros in CELLS order
+    set lo [lmap c [dict get $lib order] {if {$c in $cells} {set c} else continue}]
+    if {$lo ne [lmap c $cells {if {$c in $lo} {set c} else continue}]} {finding - MACRO_ORDER $lo}
+
+    foreach cell $cells {
+        if {![dict exists $lib macros $cell]} {finding $cell MACRO_MISSING; continue}
+        if {![dict exists $lay cells $cell done] || ![dict get $lay cells $cell done]} {
+            finding $cell NO_LAYOUT $layout
+            continue
+        }
+        check_cell $cell [dict get $lib macros $cell] [dict get $lay cells $cell] $sitew $siteh
+    }
+    puts "LEFCHK_FAIL $nfail"
+    return $nfail
 }
 
-set lib [lefparse $lef]
-
-# header: each statement once, END LIBRARY once and last
-foreach kw {VERSION BUSBITCHARS DIVIDERCHAR} {
-    set k [llength [stmtval [dict get $lib head] $kw]]
-    if {$k != 1} {finding - HEADER_COUNT $kw $k}
-}
-foreach s [dict get $lib head] {
-    if {[lindex $s 0] ni {VERSION BUSBITCHARS DIVIDERCHAR NOWIREEXTENSIONATPIN}} {finding - HEADER_UNKNOWN [lindex $s 0]}
-}
-if {[dict get $lib endlib] != 1} {finding - END_LIBRARY count [dict get $lib endlib]}
-if {[dict get $lib trailing]} {finding - END_LIBRARY not_last}
-if {[dict exists $lib dup]} {foreach c [dict keys [dict get $lib dup]] {finding $c MACRO_DUP}}
-foreach c [dict keys [dict get $lib macros]] {
-    if {$c ni $cells} {finding $c MACRO_EXTRA}
-}
-# macros in ARLUNE_CELLS order
-set lo [lmap c [dict get $lib order] {if {$c in $cells} {set c} else continue}]
-if {$lo ne [lmap c $cells {if {$c in $lo} {set c} else continue}]} {finding - MACRO_ORDER $lo}
-
-array set dirmap {input INPUT output OUTPUT tristate {OUTPUT TRISTATE} bidirectional INOUT inout INOUT feedthrough FEEDTHRU}
-array set usemap {signal SIGNAL analog ANALOG power POWER ground GROUND clock CLOCK}
-
-box values -100000 -100000 100000 100000
-foreach cell $cells {
-    if {![dict exists $lib macros $cell]} {finding $cell MACRO_MISSING; continue}
-    set m [dict get $lib macros $cell]
-    load $cell
-    set fb [property FIXED_BBOX]
+# Check macro M against the cell's layout C.
+proc ::lefchk::check_cell {cell m c sitew siteh} {
+    variable upm; variable dirmap; variable usemap
+    set fb [dict get $c bbox]
     if {[llength $fb] != 4} {finding $cell NO_FIXED_BBOX; set fb {0 0 0 0}}
-    set labels [maglabels $cell.mag]
-    set scale [magscale $cell.mag]
+    set labels [dict get $c ports]
+    set scale [dict get $c magscale]
 
-    # paint per LEF layer, from a flattened copy
-    set flat ${cell}__lefchk
-    flatten $flat
-    load $flat
-    box values -100000 -100000 100000 100000
-    foreach L [array names magclass] {
-        foreach {what expr} [list pin $magclass($L) obs [expr {[info exists obsclass($L)] ? $obsclass($L) : ""}]] {
+    # paint per LEF layer
+    dict for {L sel} [dict get $c layers] {
+        foreach what {pin obs} {
             set paint($what,$L) {}
-            if {$expr eq ""} continue
-            select clear
-            select area $expr
-            set f ${cell}__lefchk_${what}_$L
-            select save $f
-            set paint($what,$L) [magrects $f.mag]
-            if {$what eq "pin"} {set types($L) [magtypes $f.mag]}
-            set fs [magscale $f.mag]
+            if {![dict exists $sel $what]} continue
+            set paint($what,$L) [dict get $sel $what rects]
+            if {$what eq "pin"} {set types($L) [dict get $sel $what types]}
+            set fs [dict get $sel $what magscale]
             if {[llength $paint($what,$L)] && $fs ne $scale} {finding $cell MAGSCALE $scale vs $fs}
-            file delete -force $f.mag
         }
         set comps($L) [components $paint(pin,$L)]
     }
-    select clear
 
     # statements of the macro
     set st [dict get $m stmts]
@@ -388,8 +320,7 @@ foreach cell $cells {
     # ports of the .mag
     set ports {}
     foreach lab $labels {
-        lassign $lab text type x1 y1 x2 y2 idx cls use shape
-        dict lappend ports $text $lab
+        dict lappend ports [lindex $lab 0] $lab
     }
     set pins [dict get $m pins]
     foreach p [dict keys $ports] {if {![dict exists $pins $p]} {finding $cell PIN_MISSING $p}}
@@ -413,7 +344,7 @@ foreach cell $cells {
             incr nrect
             set L [lindex $r 0]
             set ir [lmap v [lrange $r 1 4] {um2int $v}]
-            if {![info exists magclass($L)]} {finding $cell UNKNOWN_LAYER $p $L; continue}
+            if {![info exists comps($L)]} {finding $cell UNKNOWN_LAYER $p $L; continue}
             if {"" in $ir} {finding $cell OFF_GRID $p $r; continue}
             lassign $ir x1 y1 x2 y2
             if {$x1 >= $x2 || $y1 >= $y2} {finding $cell BAD_RECT $p $r; continue}
@@ -421,7 +352,6 @@ foreach cell $cells {
         }
         foreach L [lsort [array names byl]] {
             # the port's own shapes on L: groups touching one of its labels on L
-            set own {}
             set labsL {}
             foreach lab $plabs {
                 lassign $lab - type lx1 ly1 lx2 ly2
@@ -439,14 +369,10 @@ foreach cell $cells {
                 if {$hit} {lappend ownrects {*}$g}
             }
             foreach ir $byl($L) {
-                if {![covered $ir $ownrects]} {
-                    finding $cell PIN_OFF_SHAPE $p $L [lmap v $ir {format %.3f [expr {double($v) / $upm}]}]
-                }
+                if {![covered $ir $ownrects]} {finding $cell PIN_OFF_SHAPE $p $L [int2um $ir]}
             }
             foreach lr $labsL {
-                if {![covered $lr $byl($L)]} {
-                    finding $cell LABEL_UNCOVERED $p $L [lmap v $lr {format %.3f [expr {double($v) / $upm}]}]
-                }
+                if {![covered $lr $byl($L)]} {finding $cell LABEL_UNCOVERED $p $L [int2um $lr]}
             }
         }
     }
@@ -454,11 +380,30 @@ foreach cell $cells {
         incr nrect
         set L [lindex $r 0]
         set ir [lmap v [lrange $r 1 4] {um2int $v}]
-        if {![info exists magclass($L)]} {finding $cell UNKNOWN_LAYER OBS $L; continue}
+        if {![info exists comps($L)]} {finding $cell UNKNOWN_LAYER OBS $L; continue}
         if {"" in $ir} {finding $cell OFF_GRID OBS $r; continue}
         if {![covered $ir [concat $paint(pin,$L) $paint(obs,$L)]]} {finding $cell OBS_OFF_SHAPE $L [lrange $r 1 4]}
     }
     puts "LEFCHK_CELL $cell [dict size $pins] $nrect"
 }
-puts "LEFCHK_FAIL $nfail"
-quit -noprompt
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    set pdk [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] \
+                       [expr {[info exists env(PDK)] ? $env(PDK) : "sky130A"}]]
+    set lef ""; set layout ""; set cells {}
+    set tlef [file join $pdk libs.ref sky130_fd_sc_hd techlef sky130_fd_sc_hd__nom.tlef]
+    for {set i 0} {$i < $argc} {incr i} {
+        set a [lindex $argv $i]
+        switch -- $a {
+            -lef    {set lef [lindex $argv [incr i]]}
+            -layout {set layout [lindex $argv [incr i]]}
+            -tlef   {set tlef [lindex $argv [incr i]]}
+            default {lappend cells $a}
+        }
+    }
+    if {$lef eq "" || $layout eq "" || ![llength $cells]} {
+        puts stderr "usage: check_lef.tcl -lef LIB.lef -layout SHAPES.txt ?-tlef TECH.tlef? CELL ..."
+        exit 2
+    }
+    ::lefchk::check $lef $layout $tlef $cells
+}

@@ -5,6 +5,7 @@
 | `cells.tcl` | data: one dict per cell (layout, pins, function, `when` states, grid, peer) and the corners |
 | `char.tcl` | characteriser: extract (grader/magic/extract.tcl, `ARLUNE_MODE=sim`), ngspice decks, NLDM tables |
 | `liberty.tcl` | Liberty writer (`::char::liberty::write`) |
+| `libread.tcl` | Liberty reader (`::libread::`): the parser libcompare.tcl and views/verilog/ use |
 | `libcompare.tcl` | committed vs regenerated comparator, prints `LIBDIFF <cell> <pin> <group> <index> <committed> <regenerated>` |
 | `magic/area.tcl` | placement area from the layout's `FIXED_BBOX` |
 | `bench/arc.sp`, `bench/leak.sp` | hand-written decks of the independent bench |
