@@ -1,6 +1,7 @@
 # Arlune: graded SKY130 layout labs and the sky130_ar_sc_hd library.
 #   make grade                  grade lab 1's reference (LAB=..., STUDENT=... to choose)
 #   make test                   the suite CI runs (tests/*.test, summed by tests/all.tcl)
+# Both first do the set-up of a fresh machine once (.ci/install, `make install`).
 #   make views                  regenerate every committed view (LEF, Liberty, Verilog, datasheet)
 #   make block                  place, route and sign off the block with our views
 # One target per sign-off step; see views/views.mk, char/char.mk, block/block.mk.
@@ -24,11 +25,16 @@ include views/views.mk
 include char/char.mk
 include block/block.mk
 
-.PHONY: grade test views ff lab1-corners
-grade:
+.PHONY: install grade test views ff lab1-corners
+install: $(BUILD)/.installed
+$(BUILD)/.installed: .ci/install
+	bash .ci/install
+	@mkdir -p $(@D) && touch $@
+
+grade: | $(BUILD)/.installed
 	./arlune grade $(LAB) $(STUDENT) --json $(BUILD)/grade/results.json
 
-test:
+test: | $(BUILD)/.installed
 	tclsh tests/all.tcl
 
 views: lef lib verilog datasheet

@@ -11,10 +11,10 @@ every lost point; `--json` writes the same as Gradescope's `results.json`.
 
 On a fresh machine, from the top of this tree:
 
-    bash .ci/install && make grade     # grade lab 1's reference: full marks
-    bash .ci/install && make test      # the suite CI runs; ends with `N passed, N failed`
+    make grade     # grade lab 1's reference: full marks
+    make test      # the suite CI runs; ends with `N passed, N failed`
 
-`.ci/install` does all the set-up: `apt-get update`, then Debian's `tcl`, `tcllib` (tcltest,
+Each first does the set-up once (`make install`, which runs `.ci/install`): `apt-get update`, then Debian's `tcl`, `tcllib` (tcltest,
 json), `make`, `git` and `python3`. The EDA tools come with the `chip` machine image under
 `/usr/local` and are used as they are: Magic 8.3, netgen 1.5, xschem, ngspice 45, KLayout 0.30
 (with its Python module), Icarus Verilog, OpenROAD and OpenSTA, and the sky130A kit under
