@@ -14,8 +14,8 @@ On a fresh machine, from the top of this tree:
     make grade     # grade lab 1's reference: full marks
     make test      # the suite CI runs; ends with `N passed, N failed`
 
-Each first does the set-up once (`make install`, which runs `.ci/install`): `apt-get update`, then Debian's `tcl`, `tcllib` (tcltest,
-json), `make`, `git` and `python3`. The EDA tools come with the `chip` machine image under
+Each first does the set-up once (`make install`, which runs `.ci/install`): `apt-get update`,
+then Debian's `tcl`, `tcllib` (tcltest, json), `make`, `git` and `python3`. The EDA tools come with the `chip` machine image under
 `/usr/local` and are used as they are: Magic 8.3, netgen 1.5, xschem, ngspice 45, KLayout 0.30
 (with its Python module), Icarus Verilog, OpenROAD and OpenSTA, and the sky130A kit under
 `$PDK_ROOT` (default `/opt/pdk`). Where one of them is missing, `.ci/install` takes Debian's
@@ -32,7 +32,8 @@ whatever the score; 2 on bad usage or an unknown kit (`nokit`); 3 when the grade
 (a tool that did not run is reported as `ERROR`, never as the student's lost point). The
 student's file is only read: work happens on a copy in `build/grade/<lab>/`.
 
-`make grade LAB=labs/01_stkinv STUDENT=path/to/sky130_ar_sc_hd__stkinv_1.mag` grades a student.
+`make grade LAB=labs/01_stkinv STUDENT=path/to/sky130_ar_sc_hd__stkinv_1.mag` grades a student;
+`make lab1-corners` runs lab 1's bench at ff and other temperatures too.
 
 ## Labs
 
