@@ -32,7 +32,6 @@ proc ::arlune::json {results} {
     set sum 0
     foreach r $results {
         lassign $r id title score m out status
-        if {$status eq "error"} {set out "grader error (not the student's fault): $out"}
         lappend tests [json::write object \
             name [json::write string "$id: $title"] \
             score [Fmt $score] max_score [Fmt $m] \

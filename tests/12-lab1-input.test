@@ -129,7 +129,7 @@ test lab1-input.11 {a tool that cannot run is a grader error (exit 3), not a los
     list $rc [string match "*grader error*" $out] [regexp -line {^\S+ 0/} $out]
 } -result {3 1 0}
 
-test lab1-input.12 {a tool failing inside one item marks that item ERROR, others graded} -body {
+test lab1-input.12 {a tool failing inside one item marks that item ERROR, others graded, and no results.json is written} -body {
     set d [::t::run input-noklayout]
     set bin [file join $d bin]
     file mkdir $bin
@@ -138,11 +138,13 @@ test lab1-input.12 {a tool failing inside one item marks that item ERROR, others
     set saved $env(PATH)
     set env(PATH) $bin:$saved
     try {
-        lassign [::t::arlune grade $lab $ref --run [file join $d run] --items drc.klayout,height] rc out
+        lassign [::t::arlune grade $lab $ref --run [file join $d run] --items drc.klayout,height \
+            --json [file join $d results.json]] rc out
     } finally {
         set env(PATH) $saved
     }
-    list $rc [regexp -line {^drc.klayout ERROR/10 grader error: klayout failed} $out] [regexp -line {^height 3/3 ok$} $out]
-} -result {3 1 1}
+    list $rc [regexp -line {^drc.klayout ERROR/10 grader error: klayout failed} $out] [regexp -line {^height 3/3 ok$} $out] \
+        [file exists [file join $d results.json]]
+} -result {3 1 1 0}
 
 cleanupTests

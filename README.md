@@ -29,7 +29,7 @@ serves no OpenROAD or OpenSTA, so without them it stops. Any kit other than sky1
 
 One line per item, `id score/max reason`, then `TOTAL`. Exit 0 whenever grading completed,
 whatever the score; 2 on bad usage or an unknown kit (`nokit`); 3 when the grader itself failed
-(a tool that did not run is reported as `ERROR`, never as the student's lost point). The
+(a tool that did not run is reported as `ERROR`, never as the student's lost point, and no `results.json` is written then). The
 student's file is only read: work happens on a copy in `build/grade/<lab>/`.
 
 `make grade LAB=labs/01_stkinv STUDENT=path/to/sky130_ar_sc_hd__stkinv_1.mag` grades a student;
