@@ -9,43 +9,11 @@ namespace eval ::blk::t {
     variable vars {}
 }
 
-# make TARGET... for the block, through the top Makefile when it includes block/block.mk,
-# else through block/block.mk alone (same shell settings as the top Makefile).
-# Serialised between test files by an exclusive lock file (count-limited wait).
+# make TARGET... for the block, through the top Makefile (tests run one file
+# at a time, so one make at a time).
 proc ::blk::t::make {args} {
     variable root
-    set top [file join $root Makefile]
-    if {[file exists $top] && [string match *block/block.mk* [::blk::slurp $top]]} {
-        set cmd [list make -C $root {*}$args]
-    } else {
-        set cmd [list make -C $root -f [file join $root block block.mk] ROOT=$root \
-                     SHELL=bash {.SHELLFLAGS=-eu -o pipefail -c} {*}$args]
-    }
-    file mkdir [file join $root build block]
-    set lock [file join $root build block .make.lock]
-    set fh ""
-    for {set i 0} {$i < 1800 && $fh eq ""} {incr i} {
-        if {[catch {open $lock {WRONLY CREAT EXCL}} ch]} {
-            # a lock left by a dead process is stale
-            if {![catch {string trim [::blk::slurp $lock]} pid] && $pid ne "" &&
-                ![file exists /proc/$pid]} {
-                file delete $lock
-            } else {
-                after 1000
-            }
-        } else {
-            set fh $ch
-        }
-    }
-    if {$fh eq ""} {error "block make lock $lock is held"}
-    puts $fh [pid]
-    close $fh
-    try {
-        set out [exec {*}$cmd 2>@1]
-    } finally {
-        file delete $lock
-    }
-    return $out
+    exec make -C $root {*}$args 2>@1
 }
 
 # Variables of block/block.mk (paths of our views, kit files, corners) as a dict.
