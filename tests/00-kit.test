@@ -84,8 +84,8 @@ test judge.3 {two limits that cannot be measured for one reason say it once, and
 
 test mag.1 {every standard cell and device .mag of the kit (triangles too) reads as a layout, none "broken"} -body {
     set bad {}
-    set ref [file join $::t::pdk_root $::t::pdk libs.ref]
-    foreach f [glob [file join $ref sky130_fd_sc_hd mag *.mag] [file join $ref sky130_fd_pr mag *.mag]] {
+    set kitref [file join $::t::pdk_root $::t::pdk libs.ref]
+    foreach f [glob [file join $kitref sky130_fd_sc_hd mag *.mag] [file join $kitref sky130_fd_pr mag *.mag]] {
         if {[catch {::arlune::mag::parse $f} e]} {lappend bad "[file tail $f]: $e"}
     }
     lrange $bad 0 4
@@ -99,6 +99,18 @@ test sim.1 {a leakage whose operating point needed gmin stepping is refused, the
         {OP peer a1} {Note: Transient op started} {LEAK peer a1 -1.5E-12}
     } \n]
 } -result {dut {a0 1.1e-15} peer {a0 1.1e-13}}
+
+test extract.1 {one layout gives one netlist: two sim extractions are byte-identical (parasitics sorted)} -body {
+    set nets {}
+    foreach i {1 2} {
+        set d [::t::run extract-$i]
+        file copy $ref $d
+        ::t::magic $d [file join $::t::root grader magic extract.tcl] \
+            ARLUNE_CELL sky130_ar_sc_hd__stkinv_1 ARLUNE_MODE sim
+        lappend nets [::arlune::slurp [file join $d sky130_ar_sc_hd__stkinv_1.spice]]
+    }
+    list [expr {[lindex $nets 0] eq [lindex $nets 1]}] [expr {[regexp -all -line {^C\d+ } [lindex $nets 0]] > 10}]
+} -result {1 1}
 
 test geo.1 {coverage: a cut inside two abutting li1 tiles is covered, one grid out is not} -body {
     set tiles {{0 0 10 10} {10 0 20 10}}

@@ -24,11 +24,36 @@ if {$mode eq "sim"} {
     ext2spice lvs
 }
 ext2spice -o $cell.spice
-set n 0
+
+# ext2spice writes parasitics in hash order, which changes run to run and
+# with it the simulator's rounding: sort R and C lines by their nodes and
+# renumber them, so one layout gives one netlist.
 set f [open $cell.spice]
-foreach line [split [read $f] \n] {
+set lines [split [read $f] \n]
+close $f
+set out {}
+set rc {R {} C {}}
+set n 0
+foreach line $lines {
+    if {[regexp {^([RC])\d+ (.*)$} $line -> kind rest]} {
+        dict lappend rc $kind $rest
+        continue
+    }
+    if {[string match -nocase .ends* $line]} {
+        foreach kind {R C} {
+            set i 0
+            foreach rest [lsort [dict get $rc $kind]] {
+                lappend out "$kind$i $rest"
+                incr i
+            }
+        }
+        set rc {R {} C {}}
+    }
     if {[regexp -nocase {^\s*[xm]\S*\s} $line]} {incr n}
+    lappend out $line
 }
+set f [open $cell.spice w]
+puts -nonewline $f [join $out \n]
 close $f
 puts "EXTRACT $n $cell.spice"
 quit -noprompt

@@ -56,16 +56,16 @@ library ("sky130_ar_sc_hd__ss_100C_1v60") {
 
     cell ("sky130_ar_sc_hd__stkinv_1") {
         leakage_power () {
-            value : 0.00161604;
+            value : 0.00161605;
             when : "!A";
         }
         leakage_power () {
-            value : 0.00275635;
+            value : 0.00275630;
             when : "A";
         }
         area : 5.00480;
         cell_footprint : "sky130_ar_sc_hd__stkinv";
-        cell_leakage_power : 0.00218619;
+        cell_leakage_power : 0.00218617;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -103,13 +103,13 @@ library ("sky130_ar_sc_hd__ss_100C_1v60") {
                 fall_power ("power_outputs_7_6") {
                     index_1("0.0100000, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.50000");
                     index_2("0.000500000, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883");
-                    values("-0.00456971, -0.00557219, -0.00838898, -0.0160024, -0.0363666, -0.0907375", \
+                    values("-0.00456974, -0.00557219, -0.00838900, -0.0160024, -0.0363666, -0.0907375", \
                         "-0.00454122, -0.00549673, -0.00826045, -0.0158409, -0.0361899, -0.0905551", \
                         "-0.00462958, -0.00553983, -0.00822111, -0.0157350, -0.0360502, -0.0904008", \
-                        "-0.00488560, -0.00576100, -0.00835107, -0.0157512, -0.0359943, -0.0903112", \
-                        "-0.00526093, -0.00614205, -0.00866785, -0.0159273, -0.0360419, -0.0902893", \
-                        "-0.00561792, -0.00654819, -0.00910884, -0.0162802, -0.0362241, -0.0903446", \
-                        "-0.00584580, -0.00683267, -0.00949487, -0.0167371, -0.0365728, -0.0905144");
+                        "-0.00488559, -0.00576100, -0.00835107, -0.0157512, -0.0359943, -0.0903112", \
+                        "-0.00526089, -0.00614205, -0.00866785, -0.0159273, -0.0360419, -0.0902893", \
+                        "-0.00561797, -0.00654819, -0.00910890, -0.0162802, -0.0362241, -0.0903446", \
+                        "-0.00584579, -0.00683265, -0.00949487, -0.0167372, -0.0365728, -0.0905144");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_7_6") {

@@ -56,16 +56,16 @@ library ("sky130_ar_sc_hd__tt_025C_1v80") {
 
     cell ("sky130_ar_sc_hd__stkinv_1") {
         leakage_power () {
-            value : 0.00000198592;
+            value : 0.00000198747;
             when : "!A";
         }
         leakage_power () {
-            value : 0.0000390905;
+            value : 0.0000391577;
             when : "A";
         }
         area : 5.00480;
         cell_footprint : "sky130_ar_sc_hd__stkinv";
-        cell_leakage_power : 0.0000205382;
+        cell_leakage_power : 0.0000205726;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -90,7 +90,7 @@ library ("sky130_ar_sc_hd__tt_025C_1v80") {
             capacitance : 0.00506498;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.00509449;
+            fall_capacitance : 0.00509448;
             max_transition : 1.50000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -103,25 +103,25 @@ library ("sky130_ar_sc_hd__tt_025C_1v80") {
                 fall_power ("power_outputs_7_6") {
                     index_1("0.0100000, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.50000");
                     index_2("0.000500000, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883");
-                    values("-0.00578129, -0.00701803, -0.0105250, -0.0201126, -0.0458474, -0.114629", \
+                    values("-0.00578129, -0.00701804, -0.0105250, -0.0201126, -0.0458474, -0.114629", \
                         "-0.00584723, -0.00703317, -0.0104685, -0.0200050, -0.0457141, -0.114485", \
                         "-0.00616593, -0.00730824, -0.0106384, -0.0200670, -0.0457127, -0.114451", \
                         "-0.00672570, -0.00783301, -0.0110429, -0.0202943, -0.0458143, -0.114490", \
-                        "-0.00729994, -0.00844238, -0.0116284, -0.0207064, -0.0460225, -0.114581", \
-                        "-0.00768131, -0.00890286, -0.0122077, -0.0212859, -0.0463982, -0.114754", \
-                        "-0.00783086, -0.00912141, -0.0125710, -0.0218427, -0.0469553, -0.115089");
+                        "-0.00729994, -0.00844237, -0.0116284, -0.0207064, -0.0460225, -0.114581", \
+                        "-0.00768131, -0.00890272, -0.0122077, -0.0212859, -0.0463982, -0.114754", \
+                        "-0.00783086, -0.00912134, -0.0125709, -0.0218427, -0.0469553, -0.115089");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_7_6") {
                     index_1("0.0100000, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.50000");
                     index_2("0.000500000, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883");
-                    values("0.0142776, 0.0157453, 0.0194831, 0.0292174, 0.0550304, 0.123855", \
-                        "0.0140158, 0.0155232, 0.0193367, 0.0291425, 0.0549971, 0.123842", \
-                        "0.0136857, 0.0152016, 0.0190815, 0.0289918, 0.0549239, 0.123808", \
-                        "0.0134108, 0.0148941, 0.0187561, 0.0287429, 0.0547879, 0.123743", \
-                        "0.0132383, 0.0146845, 0.0184752, 0.0284241, 0.0545557, 0.123624", \
-                        "0.0131405, 0.0145556, 0.0182880, 0.0281437, 0.0542393, 0.123408", \
-                        "0.0131165, 0.0145012, 0.0181844, 0.0279637, 0.0539527, 0.123104");
+                    values("0.0142775, 0.0157453, 0.0194830, 0.0292173, 0.0550304, 0.123855", \
+                        "0.0140158, 0.0155232, 0.0193366, 0.0291426, 0.0549970, 0.123842", \
+                        "0.0136856, 0.0152015, 0.0190814, 0.0289917, 0.0549238, 0.123808", \
+                        "0.0134108, 0.0148940, 0.0187562, 0.0287428, 0.0547878, 0.123743", \
+                        "0.0132382, 0.0146845, 0.0184751, 0.0284242, 0.0545556, 0.123624", \
+                        "0.0131405, 0.0145555, 0.0182880, 0.0281436, 0.0542392, 0.123408", \
+                        "0.0131165, 0.0145012, 0.0181843, 0.0279639, 0.0539528, 0.123104");
                 }
             }
             max_capacitance : 0.0678883;
@@ -144,13 +144,13 @@ library ("sky130_ar_sc_hd__tt_025C_1v80") {
                 cell_rise ("del_1_7_6") {
                     index_1("0.0100000, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.50000");
                     index_2("0.000500000, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883");
-                    values("0.104540, 0.128890, 0.189804, 0.347578, 0.765253, 1.87838", \
-                        "0.107847, 0.132803, 0.194902, 0.353717, 0.771899, 1.88523", \
-                        "0.119802, 0.144761, 0.207774, 0.368155, 0.787450, 1.90124", \
-                        "0.153898, 0.178188, 0.240804, 0.402312, 0.823380, 1.93827", \
-                        "0.237538, 0.261947, 0.323463, 0.484341, 0.906791, 2.02352", \
-                        "0.392901, 0.434847, 0.517761, 0.680198, 1.10204, 2.22038", \
-                        "0.660278, 0.733402, 0.876882, 1.12370, 1.55880, 2.67677");
+                    values("0.104539, 0.128889, 0.189803, 0.347577, 0.765252, 1.87838", \
+                        "0.107846, 0.132801, 0.194901, 0.353716, 0.771898, 1.88523", \
+                        "0.119800, 0.144760, 0.207772, 0.368154, 0.787449, 1.90124", \
+                        "0.153897, 0.178187, 0.240803, 0.402311, 0.823379, 1.93827", \
+                        "0.237537, 0.261946, 0.323462, 0.484340, 0.906790, 2.02352", \
+                        "0.392899, 0.434845, 0.517760, 0.680197, 1.10204, 2.22038", \
+                        "0.660275, 0.733398, 0.876879, 1.12370, 1.55880, 2.67677");
                 }
                 fall_transition ("del_1_7_6") {
                     index_1("0.0100000, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.50000");
@@ -168,12 +168,12 @@ library ("sky130_ar_sc_hd__tt_025C_1v80") {
                     index_1("0.0100000, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.50000");
                     index_2("0.000500000, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883");
                     values("0.0735086, 0.102430, 0.179599, 0.384793, 0.931409, 2.39013", \
-                        "0.0731706, 0.102075, 0.179179, 0.384348, 0.931052, 2.38992", \
+                        "0.0731706, 0.102075, 0.179179, 0.384348, 0.931051, 2.38992", \
                         "0.0727882, 0.101717, 0.178848, 0.383986, 0.930639, 2.38954", \
-                        "0.0728580, 0.101665, 0.178742, 0.383864, 0.930460, 2.38927", \
-                        "0.0836662, 0.107195, 0.179177, 0.383855, 0.930427, 2.38919", \
-                        "0.135318, 0.163425, 0.216846, 0.389332, 0.930472, 2.38920", \
-                        "0.228176, 0.270833, 0.354592, 0.501759, 0.946426, 2.38919");
+                        "0.0728581, 0.101665, 0.178742, 0.383864, 0.930460, 2.38927", \
+                        "0.0836671, 0.107196, 0.179177, 0.383855, 0.930427, 2.38919", \
+                        "0.135319, 0.163426, 0.216848, 0.389332, 0.930472, 2.38920", \
+                        "0.228179, 0.270836, 0.354594, 0.501761, 0.946426, 2.38919");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";

@@ -25,19 +25,19 @@ against the hand-written bench char/bench/ by tests/23-datasheet.test.
 | Y fall transition `fall_transition` | ps | ss_100C_1v60 | 266.3 | 82.53 | 3.23 |
 | Switching energy per cycle (both edges, load included) `cycle_energy` | fJ | tt_025C_1v80 | 39.30 | 37.83 | 1.04 |
 | Switching energy per cycle (both edges, load included) `cycle_energy` | fJ | ss_100C_1v60 | 31.26 | 30.31 | 1.03 |
-| Leakage A=0 total `leakage_total(!A)` | pW | tt_025C_1v80 | 0.001986 | 0.2055 | 0.00966 |
+| Leakage A=0 total `leakage_total(!A)` | pW | tt_025C_1v80 | 0.001987 | 0.2048 | 0.00971 |
 | Leakage A=0 total `leakage_total(!A)` | pW | ss_100C_1v60 | 1.616 | 6.552 | 0.247 |
-| ... channel `leakage_channel(!A)` | pW | tt_025C_1v80 | 0.0005009 | 0.2041 | 0.00245 |
-| ... channel `leakage_channel(!A)` | pW | ss_100C_1v60 | 0.001184 | 4.505 | 0.000263 |
-| ... drain-body `leakage_body(!A)` | pW | tt_025C_1v80 | 0.001485 | 0.001368 | 1.09 |
+| ... channel `leakage_channel(!A)` | pW | tt_025C_1v80 | 0.0004994 | 0.2034 | 0.00246 |
+| ... channel `leakage_channel(!A)` | pW | ss_100C_1v60 | 0.001200 | 4.504 | 0.000266 |
+| ... drain-body `leakage_body(!A)` | pW | tt_025C_1v80 | 0.001488 | 0.001368 | 1.09 |
 | ... drain-body `leakage_body(!A)` | pW | ss_100C_1v60 | 1.615 | 2.047 | 0.789 |
-| Leakage A=1 total `leakage_total(A)` | pW | tt_025C_1v80 | 0.03909 | 2.708 | 0.0144 |
+| Leakage A=1 total `leakage_total(A)` | pW | tt_025C_1v80 | 0.03916 | 2.708 | 0.0145 |
 | Leakage A=1 total `leakage_total(A)` | pW | ss_100C_1v60 | 2.756 | 3.788 | 0.728 |
 | ... channel `leakage_channel(A)` | pW | tt_025C_1v80 | 0.00001093 | 0.008229 | 0.00133 |
-| ... channel `leakage_channel(A)` | pW | ss_100C_1v60 | 0.0008915 | 0.6937 | 0.00129 |
-| ... drain-body `leakage_body(A)` | pW | tt_025C_1v80 | 0.03908 | 2.700 | 0.0145 |
+| ... channel `leakage_channel(A)` | pW | ss_100C_1v60 | 0.0008901 | 0.6937 | 0.00128 |
+| ... drain-body `leakage_body(A)` | pW | tt_025C_1v80 | 0.03915 | 2.700 | 0.0145 |
 | ... drain-body `leakage_body(A)` | pW | ss_100C_1v60 | 2.755 | 3.095 | 0.89 |
-| Leakage, mean of states `cell_leakage` | pW | tt_025C_1v80 | 0.02054 | 1.457 | 0.0141 |
+| Leakage, mean of states `cell_leakage` | pW | tt_025C_1v80 | 0.02057 | 1.456 | 0.0141 |
 | Leakage, mean of states `cell_leakage` | pW | ss_100C_1v60 | 2.186 | 5.170 | 0.423 |
 
 Leakage split: channel = through the off transistors' channels; drain-body = reverse
