@@ -26,6 +26,8 @@
 #  * pin capacitance = charge the input source delivers over the full rising
 #    (falling) edge / vdd, at the grid's middle slew with its smallest load.
 package require Tcl 8.6
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] grader]
+package require arlune
 
 namespace eval ::char {
     variable dir  [file dirname [file normalize [info script]]]
@@ -33,7 +35,6 @@ namespace eval ::char {
     variable pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     variable pdk      [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]
     variable lib_spice [file join $pdk_root $pdk libs.tech combined sky130.lib.spice]
-    variable magicrc   [file join $pdk_root $pdk libs.tech magic $pdk.magicrc]
     variable maxpar 3
     variable chunks {}      ;# slew chunks per (arc, state); {} = enough decks for 2 rounds of maxpar
     variable verbose 1
@@ -186,20 +187,9 @@ proc ::char::leak_states {name} {
 
 # ---------------------------------------------------------------- extraction
 
+# Run a Magic batch script in DIR with env vars ARLUNE_* (the grader's runner).
 proc ::char::run_magic {dir script args} {
-    variable magicrc
-    set saved [array get ::env ARLUNE_*]
-    foreach {k v} $args {set ::env($k) $v}
-    set here [pwd]
-    cd $dir
-    try {
-        catch {exec magic -dnull -noconsole -rcfile $magicrc $script </dev/null 2>@1} out
-    } finally {
-        cd $here
-        foreach k [array names ::env ARLUNE_*] {unset ::env($k)}
-        array set ::env $saved
-    }
-    return $out
+    ::arlune::magic $dir magic.log [file normalize $script] $args
 }
 
 # Extract NAME into BDIR/extract/NAME; returns dict {spice FILE area A ports {...} ndev N}.

@@ -63,12 +63,13 @@ proc ::arlune::run {dir log env args} {
     return $out
 }
 
-# Magic in batch on SCRIPT (a name under grader/magic) with ENV.
+# Magic in batch in DIR on SCRIPT (a name under grader/magic, or a path)
+# with the environment ENV; the output is also kept in DIR/LOG.
 proc ::arlune::magic {dir log script env} {
     variable grader
     set k [kit]
-    run $dir $log $env magic -dnull -noconsole -rcfile [dict get $k magicrc] \
-        [file join $grader magic $script]
+    if {[file pathtype $script] ne "absolute"} {set script [file join $grader magic $script]}
+    run $dir $log $env magic -dnull -noconsole -rcfile [dict get $k magicrc] $script
 }
 
 # Lines of OUT that begin with WORD, each as a Tcl list (tool output is
