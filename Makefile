@@ -17,13 +17,14 @@ NPROC    ?= $(shell nproc)
 export PDK_ROOT PDK
 
 LAB     ?= labs/01_stkinv
-STUDENT ?= $(LAB)/ref/$(shell sed -n 's/^cell  *//p' $(LAB)/lab.tcl).mag
+STUDENT ?= $(LAB)/ref
 
 BLOCK_THREADS ?= $(shell n=$(NPROC); echo $$(( n > 4 ? 4 : n )))
 
 include views/views.mk
 include char/char.mk
 include block/block.mk
+include block/orfs/orfs.mk
 
 .PHONY: install grade test views ff lab1-corners
 install: $(BUILD)/.installed

@@ -169,8 +169,7 @@ proc ::arlune::check::Via {cx cy u shape met cell} {
 
 # Magic full DRC: tap sandwich and abutment array, flattened.
 proc ::arlune::check::magic_drc {ctx} {
-    set out [magic [dict get $ctx run] drc.log drc.tcl [dict create \
-        ARLUNE_CELL [dict get $ctx cell] ARLUNE_KITMAG [dict get $ctx kit kitmag]]]
+    set out [DrcRows $ctx]
     set m {}; set why {}
     if {[llength [lines $out NOBBOX]]} {
         dict set why drc_errors "no FIXED_BBOX: the cell cannot be placed in rows"
@@ -184,8 +183,16 @@ proc ::arlune::check::magic_drc {ctx} {
         if {[string is integer -strict [lindex $l 1]]} {lappend rules "[lindex $l 2]: [lindex $l 1] areas"}
     }
     dict set m drc_errors [lindex $tot end 1]
-    dict set why drc_errors "Magic drc(full), the cell between taps and in abutment rows (it appears 11 times): [join $rules {; }]"
+    set n [llength [lsearch -all -index 1 [lines $out PLACED] [dict get $ctx cell]]]
+    set nb [lmap p [dict get $ctx neighbours] {file rootname [file tail $p]}]
+    dict set why drc_errors "Magic drc(full), the cell between taps and in abutment rows beside itself and [join $nb {, }] (it appears $n times): [join $rules {; }]"
     return [dict create metrics $m why $why]
+}
+
+# Magic's drc.tcl on the cell's rows (it also writes arlune_drc.gds).
+proc ::arlune::check::DrcRows {ctx} {
+    magic [dict get $ctx run] drc.log drc.tcl [dict create \
+        ARLUNE_CELL [dict get $ctx cell] ARLUNE_NEIGHBOURS [dict get $ctx neighbours]]
 }
 
 # The cell's GDS, written by Magic (once per run).
@@ -207,8 +214,7 @@ proc ::arlune::check::klayout_drc {ctx} {
     set run [dict get $ctx run]
     set gds [file join $run arlune_drc.gds]
     if {![file exists $gds]} {
-        set out [magic $run drc.log drc.tcl [dict create \
-            ARLUNE_CELL [dict get $ctx cell] ARLUNE_KITMAG [dict get $ctx kit kitmag]]]
+        set out [DrcRows $ctx]
         if {[llength [lines $out NOBBOX]]} {
             return [dict create metrics {} why [dict create drc_errors \
                 "no FIXED_BBOX: the cell cannot be placed in rows"]]
@@ -396,7 +402,7 @@ proc ::arlune::check::Schematic {ctx} {
     set net [file join $dir $cell.spice]
     if {[file exists $net]} {return $net}
     file mkdir $dir
-    set sch [file join [dict get $ctx lab dir] [dict get $ctx lab schematic]]
+    set sch [dict get $ctx schematic]
     ::arlune::xschem $sch $dir $cell.spice
     if {![file exists $net]} {error "xschem wrote no netlist of $sch; see $dir" {} TOOLFAIL}
     set t [::arlune::slurp $net]

@@ -9,18 +9,17 @@ proc ::arlune::lab::read {labdir} {
     set i [interp create -safe]
     try {
         foreach c [$i eval {info commands}] {$i hide $c}
-        foreach w {lab cell peer schematic deck pin function item corner} {
+        foreach w {lab peer deck pin item corner} {
             $i alias $w ::arlune::lab::word $w
         }
         interp limit $i command -value 10000
-        variable acc [dict create dir [file normalize $labdir] pins {} functions {} items {} corners {}]
+        variable acc [dict create dir [file normalize $labdir] pins {} items {} corners {}]
         if {[catch {$i eval $text} err]} {error "lab file $file: $err" {} LAB}
     } finally {
         interp delete $i
     }
     set lab $acc
-    if {![dict size [dict get $lab functions]]} {error "lab file $file: no 'function'" {} LAB}
-    foreach k {name cell peer schematic deck functions} {
+    foreach k {name peer deck} {
         if {![dict exists $lab $k]} {error "lab file $file: no '$k'" {} LAB}
     }
     return $lab
@@ -34,7 +33,7 @@ proc ::arlune::lab::word {w args} {
             dict set acc name $name
             dict set acc title $title
         }
-        cell - peer - schematic - deck {
+        peer - deck {
             if {[llength $args] != 1} {error "$w takes one value"}
             dict set acc $w [lindex $args 0]
         }
@@ -43,13 +42,6 @@ proc ::arlune::lab::word {w args} {
             if {[llength $args] != 4} {error "pin NAME DIRECTION USE LAYER"}
             lassign $args name dir use layer
             dict set acc pins $name [dict create dir $dir use $use layer $layer]
-        }
-        function {
-            # function OUTPUT EXPR: Liberty operators ! & | ^ and parentheses
-            if {[llength $args] != 2} {error "function OUTPUT EXPR"}
-            lassign $args out f
-            if {![regexp {^[A-Za-z0-9_!&|^() ]+$} $f]} {error "function $out: '$f' is not a Liberty expression"}
-            dict set acc functions $out $f
         }
         corner {
             # corner NAME MODELS TEMP VDD

@@ -10,7 +10,7 @@ proc ::arlune::check::Peer {ctx} {
     set net [file join $dir $peer.spice]
     if {![file exists $net]} {
         file mkdir $dir
-        file copy -force [file join [dict get $ctx kit kitmag] $peer.mag] $dir
+        file copy -force [::arlune::cells::layout $peer] $dir
         magic $dir extract.log extract.tcl [dict create ARLUNE_CELL $peer ARLUNE_MODE sim]
         if {![file exists $net]} {error "extraction of $peer failed" {} TOOLFAIL}
     }
@@ -113,7 +113,7 @@ proc ::arlune::check::sim {ctx corner} {
         set values {}
         foreach a [lrange $l 2 end-1] {dict set values {*}[split $a =]}
         incr n
-        set want [::arlune::lab::eval [dict get $ctx lab functions $pin] $values]
+        set want [::arlune::lab::eval [dict get $ctx functions $pin] $values]
         set ok [expr {$want ? $v > 0.9 * $vdd : $v < 0.1 * $vdd}]
         if {!$ok} {
             lappend bad "[join [lrange $l 2 end-1]]: $pin = [format %.3f $v] V, expected [expr {$want ? $vdd : 0}]"

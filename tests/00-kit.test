@@ -38,14 +38,14 @@ test kit.4 {a test file run alone against an unknown kit stops with nokit} -body
 
 test lab.1 {lab 1's file reads as data with its items, pins and corners} -body {
     set lab [::arlune::lab::read [file join $::t::root labs/01_stkinv]]
-    list [dict get $lab cell] [dict keys [dict get $lab pins]] [dict keys [dict get $lab corners]] \
+    list [::arlune::cells::oflab [dict get $lab name]] [dict keys [dict get $lab pins]] [dict keys [dict get $lab corners]] \
         [expr {[::tcl::mathop::+ {*}[lmap {k v} [dict get $lab items] {dict get $v weight}]]}]
-} -result {sky130_ar_sc_hd__stkinv_1 {A VGND VNB VPB VPWR Y} {tt ss ff_100C ff_n40C tt_100C ss_n40C} 100}
+} -result {{sky130_ar_sc_hd__stkinv_1 sky130_ar_sc_hd__stkinv_2} {A VGND VNB VPB VPWR Y} {tt ss ff_100C ff_n40C tt_100C ss_n40C} 100}
 
 test lab.2 {a lab file cannot run commands: exec is not there} -body {
     set d [::t::run lab-exec]
     set f [open [file join $d lab.tcl] w]
-    puts $f "lab x y\nexec touch [file join $d pwned]\ncell c"
+    puts $f "lab x y\nexec touch [file join $d pwned]\npeer c"
     close $f
     list [catch {::arlune::lab::read $d} err] [string match {*invalid command name "exec"*} $err] \
         [file exists [file join $d pwned]]
@@ -54,7 +54,7 @@ test lab.2 {a lab file cannot run commands: exec is not there} -body {
 test lab.3 {a lab file that loops forever is stopped by the command limit} -body {
     set d [::t::run lab-loop]
     set f [open [file join $d lab.tcl] w]
-    puts $f "lab x y\nwhile 1 {cell c}"
+    puts $f "lab x y\nwhile 1 {peer c}"
     close $f
     catch {::arlune::lab::read $d} err
 } -result 1

@@ -1,17 +1,19 @@
-# Damaged and just-past copies of lab 1's reference (tests/cases/lab1/*.tcl):
+# Damaged and just-past copies of lab 1's references (tests/cases/lab1/*.tcl
+# on stkinv_1, tests/cases/lab1_2/*.tcl on stkinv_2, each naming its cell):
 # each item named in a case's `lose:` line must lose points with a reason,
 # each in `keep:` must keep full marks.
 source [file join [file dirname [info script]] testlib.tcl]
 namespace import ::tcltest::*
 
 set n 0
-foreach file [lsort [glob [file join $::t::root tests cases lab1 *.tcl]]] {
+foreach file [lsort [glob [file join $::t::root tests cases lab1* *.tcl]]] {
+    set casedir [file tail [file dirname $file]]
     set case [file rootname [file tail $file]]
     set h [::t::casehead $file]
-    test lab1-dmg.[incr n] "$case: [dict get $h breaks]" -body {
-        set mag [::t::damage $case]
+    test lab1-dmg.[incr n] "$casedir/$case: [dict get $h breaks]" -body {
+        set mag [::t::damage $case [dict get $h cell] labs/01_stkinv $casedir]
         set items [concat [dict get $h lose] [dict get $h keep]]
-        set r [::t::grade $mag $items labs/01_stkinv $case]
+        set r [::t::grade $mag $items labs/01_stkinv $casedir-$case [dict get $h cell]]
         set wrong {}
         foreach id [dict get $h lose] {
             if {![dict exists $r $id]} {lappend wrong "$id not graded"; continue}

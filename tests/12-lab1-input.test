@@ -53,7 +53,7 @@ test lab1-input.3 {a truncated .mag (a rect cut short) names the bad line} -body
 } -result {0 18 {}}
 
 test lab1-input.4 {a .mag for another tech loses every item saying so} -body {
-    allLost [student othertech [string map {"tech sky130A" "tech gf180mcuD"} [refText]]] "*not sky130A*"
+    allLost [student othertech [string map {"tech sky130A" "tech nokit"} [refText]]] "*not sky130A*"
 } -result {0 18 {}}
 
 test lab1-input.5 {a missing file loses every item with "no file"} -body {
@@ -77,18 +77,18 @@ test lab1-input.6b {no boundary (FIXED_BBOX removed): the items that need it say
         lappend said [string match "*no FIXED_BBOX*" [lindex [dict get $r $id] 2]]
     }
     list [dict get $r rc] $said [lindex [dict get $r lvs] 0]
-} -result {0 {1 1 1 1} 20}
+} -result {0 {1 1 1 1} 10}
 
 test lab1-input.6c {a .mag saved with Windows line ends grades as the same layout} -body {
     set r [::t::grade [student crlf [string map {\n \r\n} [refText]]] {drc.magic lvs access}]
     list [dict get $r rc] [lindex [dict get $r drc.magic] 0] [lindex [dict get $r lvs] 0] [lindex [dict get $r access] 0]
-} -result {0 15 20 6}
+} -result {0 7.50 10 3}
 
 test lab1-input.7 {a file with the wrong cell name loses the name item and is still graded} -body {
     set r [::t::grade [student wrongname [refText] inverter.mag] {name height drc.magic}]
     list [dict get $r rc] [lindex [dict get $r name] 0] [string match "*must be $cell.mag*" [dict get $r name]] \
         [lindex [dict get $r height] 0] [lindex [dict get $r drc.magic] 0]
-} -result {0 0 1 3 15}
+} -result {0 0 1 1.50 7.50}
 
 test lab1-input.8 {label text that looks like Tcl is never evaluated} -body {
     set marker [file join [::t::run input-inject-marker] pwned]
@@ -122,7 +122,7 @@ test lab1-input.11 {a tool that cannot run is a grader error (exit 3), not a los
     set saved $env(PATH)
     set env(PATH) $bin:$saved
     try {
-        lassign [::t::arlune grade $lab $ref --run [file join $d run]] rc out
+        lassign [::t::arlune grade $lab $ref --run [file join $d run] --items stkinv_1] rc out
     } finally {
         set env(PATH) $saved
     }
@@ -138,12 +138,12 @@ test lab1-input.12 {a tool failing inside one item marks that item ERROR, others
     set saved $env(PATH)
     set env(PATH) $bin:$saved
     try {
-        lassign [::t::arlune grade $lab $ref --run [file join $d run] --items drc.klayout,height \
+        lassign [::t::arlune grade $lab $ref --run [file join $d run] --items stkinv_1.drc.klayout,stkinv_1.height \
             --json [file join $d results.json]] rc out
     } finally {
         set env(PATH) $saved
     }
-    list $rc [regexp -line {^drc.klayout ERROR/10 grader error: klayout failed} $out] [regexp -line {^height 3/3 ok$} $out] \
+    list $rc [regexp -line {^stkinv_1.drc.klayout ERROR/5 grader error: klayout failed} $out] [regexp -line {^stkinv_1.height 1.50/1.50 ok$} $out] \
         [file exists [file join $d results.json]]
 } -result {3 1 1 0}
 

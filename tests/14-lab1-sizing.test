@@ -102,7 +102,7 @@ proc final {tabs {gmin 1e-18}} {
     error "sizing.md has no final-layout table"
 }
 
-lassign [::arlune::Setup $labdir [file join $labdir ref $cell.mag] [::t::run lab1-sizing]] ctx
+lassign [::arlune::Setup [lindex [::arlune::Lab $labdir] 0] $cell [file join $labdir ref $cell.mag] [::t::run lab1-sizing]] ctx
 set tabs [tables $md]
 set rows [chosen $tabs]
 set fin [final $tabs]
@@ -153,7 +153,7 @@ set lab12 [::t::run lab1-sizing-gmin12-lab]
 foreach f [glob -directory $labdir *] {file copy $f $lab12}
 set deck [file join $lab12 spice check.spice]
 ::arlune::spit $deck [regsub {gmin=1e-18} [::arlune::slurp $deck] {gmin=1e-12}]
-lassign [::arlune::Setup $lab12 [file join $labdir ref $cell.mag] [::t::run lab1-sizing-gmin12]] ctx12
+lassign [::arlune::Setup [lindex [::arlune::Lab $lab12] 0] $cell [file join $labdir ref $cell.mag] [::t::run lab1-sizing-gmin12]] ctx12
 foreach c {tt ss ff_100C} {
     set m [dict get [::arlune::check::sim $ctx12 $c] metrics]
     foreach st {a0 a1} {

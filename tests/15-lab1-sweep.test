@@ -19,7 +19,8 @@ package require arlune
 set labdir [file join $::t::root labs/01_stkinv]
 set md [file join $labdir spice sizing.md]
 set lab [::arlune::lab::read $labdir]
-set cell [dict get $lab cell]
+# the sizing report is stkinv_1's, the lab's first cell
+set cell [lindex [::arlune::cells::oflab [dict get $lab name]] 0]
 set peer [dict get $lab peer]
 set pdkdir [file join $::t::pdk_root $::t::pdk]
 

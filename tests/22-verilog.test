@@ -1,7 +1,10 @@
-# Verilog view: regenerated from the Liberty, simulates to the Liberty's function and delays.
+# Verilog view: regenerated from the Liberty, simulates to the Liberty's function and to its
+# min:typ:max delays (min = tt first point, typ = tt middle point, max = ss middle point).
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
+# the Liberty reader, to read the stated points independently of the generator and checker
+source [file join $::t::root char libread.tcl]
 
 namespace eval ::views {
     variable root $::t::root
@@ -26,81 +29,180 @@ proc ::views::mkvar {name} {
 }
 proc ::views::check {vfile dir} {
     set rc [catch {exec tclsh [file join $::views::root views verilog check_verilog.tcl] -v $vfile \
-                       -lib $::lib -dir $dir {*}$::vcells 2>@1} out]
+                       -lib $::lib -ss $::libss -dir $dir {*}$::vcells 2>@1} out]
     return $out
 }
 proc ::views::slurp {f} {set h [open $f]; set x [read $h]; close $h; return $x}
 proc ::views::nfail {out} {lindex [::t::lines $out VCHK_FAIL] 0 1}
 proc ::views::codes {out} {lmap l [::t::lines $out VCHK] {lindex $l 2}}
+# DELAY findings as {mode output-edge}, sorted unique
+proc ::views::delays {out} {
+    set r {}
+    foreach l [::t::lines $out VCHK] {
+        if {[lindex $l 2] eq "DELAY"} {lappend r [list [lindex $l 3] [lindex $l 10]]}
+    }
+    lsort -unique $r
+}
+# a damaged copy of the committed Verilog through verilog-check: {rc differs codes delays}
+proc ::views::mkcheck {name} {
+    set bad [::views::damage $name $::views::v [file join $::d $name.v]]
+    lassign [::views::make VIEWS_B=$::d VIEWS_V=$bad verilog-check] rc out
+    list $rc [string match "*differs from the regenerated Verilog*" $out] \
+        [lsort -unique [::views::codes $out]] [::views::delays $out]
+}
+# a damaged copy through the checker alone: {codes delays nfail}
+proc ::views::simcheck {name} {
+    set bad [::views::damage $name $::views::v [file join $::d $name.v]]
+    set out [::views::check $bad [file join $::d $name]]
+    list [lsort -unique [::views::codes $out]] [::views::delays $out] [::views::nfail $out]
+}
+# index of value X in Liberty index list L (the Liberty prints 6 significant digits)
+proc ::views::at {l x} {
+    set k 0
+    foreach y $l {
+        if {abs($y - $x) <= 1e-6 * abs($x)} {return $k}
+        incr k
+    }
+    return -1
+}
 
 set d [::t::run views-verilog]
 set lib [::views::mkvar VIEWS_LIBERTY]
+set libss [::views::mkvar VIEWS_LIBERTY_SS]
 set vcells [::views::mkvar VIEWS_CELLS]
-set cell [lindex $vcells 0]
+
+test verilog.0 {the Verilog is made from our own tt and ss Liberty, under the cells' own names, and says so} -body {
+    set text [::views::slurp $::views::v]
+    list [expr {$lib eq [file join $::views::root views lib sky130_ar_sc_hd__tt_025C_1v80.lib]}] \
+        [expr {$libss eq [file join $::views::root views lib sky130_ar_sc_hd__ss_100C_1v60.lib]}] \
+        [file exists $lib] [file exists $libss] \
+        [llength [lsearch -all -inline -not -glob $vcells sky130_ar_sc_hd__*]] [expr {[llength $vcells] > 0}] \
+        [regexp -line {^// from views/lib/sky130_ar_sc_hd__tt_025C_1v80\.lib \(tt\) and views/lib/sky130_ar_sc_hd__ss_100C_1v60\.lib \(ss\);$} $text] \
+        [regexp -line {^//   min = tt at the table's first point \(index_1\[0\], index_2\[0\]} $text] \
+        [regexp -line {^//   typ = tt at the table's middle point \(index_1\[\(n1-1\)/2\], index_2\[\(n2-1\)/2\]} $text] \
+        [regexp -line {^//   max = ss at the middle point} $text] \
+        [regexp -nocase {stand-?in|/work/|/home/|/tmp/|20[0-9][0-9]-[0-9][0-9]-[0-9][0-9]} $text]
+} -result {1 1 1 1 0 1 1 1 1 1 0}
+
+test verilog.0a {without either Liberty, verilog and verilog-check stop naming it and write nothing} -body {
+    set e [file join $d nolib]
+    set none [file join $e none.lib]
+    set r {}
+    foreach var {VIEWS_LIBERTY VIEWS_LIBERTY_SS} {
+        lassign [::views::make VIEWS_B=$e $var=$none VIEWS_V=[file join $e out.v] verilog] rc1 out1
+        lassign [::views::make VIEWS_B=$e $var=$none verilog-check] rc2 out2
+        lappend r [list $rc1 [string match "*verilog: no Liberty $none*" $out1] [file exists [file join $e out.v]] \
+            [file exists [file join $e verilog]] $rc2 [string match "*verilog-check: no Liberty $none*" $out2]]
+    }
+    set r
+} -result {{1 1 0 0 1 1} {1 1 0 0 1 1}}
 
 test verilog.1 {make verilog-check: the committed Verilog equals the regenerated one and simulates to the Liberty} -body {
     lassign [::views::make VIEWS_B=$d verilog-check] rc out
     list $rc [::views::nfail $out]
 } -result {0 0}
 
-test verilog.2 {stkinv model under iverilog -gspecify: Y = !A, and the Liberty's rise and fall delays appear} -body {
+test verilog.2 {every cell under iverilog -Tmin/-Ttyp/-Tmax: each edge at its point's delay, min < typ < max, rise != fall} -body {
     set out [::views::check $::views::v [file join $d ok]]
-    # VDELAY cell out in inedge vector outedge ps expected
-    set e {}
-    foreach l [::t::lines $out VDELAY] {
-        if {[lindex $l 1] eq $cell} {lappend e [lrange $l 2 8]}
+    set bad {}
+    foreach cell $vcells {
+        # VDELAY cell mode out in inedge vector outedge ps expected
+        array unset ps
+        foreach l [::t::lines $out VDELAY] {
+            lassign $l - c m o p - vec oe got want
+            if {$c ne $cell || $oe eq "none"} continue
+            if {$got != $want || $got <= 0} {lappend bad [list $cell $m $o $p $vec $oe $got $want]}
+            set ps($m,$o,$p,$oe) $got
+        }
+        foreach m {min typ max} {
+            if {![llength [array names ps $m,*]]} {lappend bad [list $cell $m nomove]}
+        }
+        foreach k [array names ps min,*] {
+            set k [string range $k 4 end]
+            if {![info exists ps(typ,$k)] || ![info exists ps(max,$k)] ||
+                !($ps(min,$k) < $ps(typ,$k) && $ps(typ,$k) < $ps(max,$k))} {lappend bad [list $cell order $k]}
+            lassign [split $k ,] o p oe
+            set other $o,$p,[expr {$oe eq "r" ? "f" : "r"}]
+            foreach m {min typ max} {
+                if {[info exists ps($m,$other)] && $ps($m,$k) == $ps($m,$other)} {lappend bad [list $cell $m $k rise=fall]}
+            }
+        }
     }
-    # {out in inedge vector outedge ps expected-ps}
-    lassign [lsearch -inline -index 2 $e r] - - - - - fall wfall
-    lassign [lsearch -inline -index 2 $e f] - - - - - rise wrise
-    list [::views::nfail $out] [lmap x [lsort $e] {lrange $x 0 4}] \
-        [expr {$rise > 0 && $fall > 0 && $rise != $fall}] [expr {$rise == $wrise && $fall == $wfall}]
-} -result {0 {{Y A f 1 r} {Y A r 0 f}} 1 1}
+    list [::views::nfail $out] [llength [::t::lines $out VCHK_CELL]] $bad
+} -result [list 0 [expr {3 * [llength $vcells]}] {}]
 
-test verilog.3 {specify rise/fall swapped: verilog-check fails on the diff and on the simulated delays} -body {
-    set bad [::views::damage verilog_swap $::views::v [file join $d swap.v]]
-    lassign [::views::make VIEWS_B=$d VIEWS_V=$bad verilog-check] rc out
-    list $rc [string match "*differs from the regenerated Verilog*" $out] \
-        [lsort -unique [::views::codes $out]] [expr {[::views::nfail $out] > 0}]
-} -result {1 1 DELAY 1}
+test verilog.3 {rise and fall triples swapped: verilog-check fails on the diff and on every mode's delays} -body {
+    ::views::mkcheck verilog_swap
+} -result {1 1 DELAY {{max f} {max r} {min f} {min r} {typ f} {typ r}}}
 
-test verilog.4 {specify rise/fall halved: verilog-check fails on the diff and on the simulated delays} -body {
-    set bad [::views::damage verilog_half $::views::v [file join $d half.v]]
-    lassign [::views::make VIEWS_B=$d VIEWS_V=$bad verilog-check] rc out
-    list $rc [string match "*differs from the regenerated Verilog*" $out] \
-        [lsort -unique [::views::codes $out]] [expr {[::views::nfail $out] > 0}]
-} -result {1 1 DELAY 1}
+test verilog.4 {one value halved (max fall): verilog-check fails on the diff and on that delay only} -body {
+    ::views::mkcheck verilog_half
+} -result {1 1 DELAY {{max f}}}
 
-test verilog.5 {a rise delay 1 ps over the Liberty is caught by the simulation} -body {
-    set bad [::views::damage verilog_1ps $::views::v [file join $d 1ps.v]]
-    set out [::views::check $bad [file join $d 1ps]]
-    list [lsort -unique [::views::codes $out]] [::views::nfail $out]
-} -result {DELAY 1}
+test verilog.5 {min rise 1 ps over the Liberty is caught by the -Tmin simulation} -body {
+    ::views::simcheck verilog_1ps
+} -result {DELAY {{min r}} 1}
 
-test verilog.0 {the Verilog is made from our own Liberty, under the cells' own names} -body {
-    list [expr {$lib eq [file join $::views::root views lib sky130_ar_sc_hd__tt_025C_1v80.lib]}] \
-        [file exists $lib] [string match {sky130_ar_sc_hd__*} $cell] \
-        [regexp -line {^// from views/lib/sky130_ar_sc_hd__tt_025C_1v80\.lib; } [::views::slurp $::views::v]] \
-        [regexp -nocase {stand-?in} [::views::slurp $::views::v]]
-} -result {1 1 1 1 0}
+test verilog.5a {typ fall 1 ps under the Liberty is caught by the -Ttyp simulation} -body {
+    ::views::simcheck verilog_1ps_typ
+} -result {DELAY {{typ f}} 1}
 
-test verilog.0a {without our Liberty, verilog and verilog-check stop naming it and write nothing} -body {
-    set e [file join $d nolib]
-    set none [file join $e none.lib]
-    lassign [::views::make VIEWS_B=$e VIEWS_LIBERTY=$none VIEWS_V=[file join $e out.v] verilog] rc1 out1
-    lassign [::views::make VIEWS_B=$e VIEWS_LIBERTY=$none verilog-check] rc2 out2
-    list $rc1 [string match "*verilog: no Liberty $none*" $out1] [file exists [file join $e out.v]] \
-        [file exists [file join $e verilog]] $rc2 [string match "*verilog-check: no Liberty $none*" $out2]
-} -result {1 1 0 0 1 1}
+test verilog.5b {max rise 1 ps over the Liberty is caught by the -Tmax simulation} -body {
+    ::views::simcheck verilog_1ps_max
+} -result {DELAY {{max r}} 1}
 
-test verilog.6 {generator and checker read any Liberty cell: the kit's 3-input a21oi_1, every edge} -body {
+test verilog.8 {min and max swapped in every triple: verilog-check fails at min and max, typ still holds} -body {
+    ::views::mkcheck verilog_minmax
+} -result {1 1 DELAY {{max f} {max r} {min f} {min r}}}
+
+test verilog.7 {each triple is tt at the grid's first point, tt and ss at its middle slew and load (cells.tcl grid)} -body {
+    set text [::views::slurp $::views::v]
+    set bad {}
+    set n 0
+    foreach cell $vcells {
+        lassign [::arlune::cells::grid $cell] slews loads
+        set first [list [lindex $slews 0] [lindex $loads 0]]
+        set mid [list [lindex $slews [expr {([llength $slews] - 1) / 2}]] [lindex $loads [expr {([llength $loads] - 1) / 2}]]]
+        set tt [::libread::cell $lib $cell]
+        set ss [::libread::cell $libss $cell]
+        if {![regexp "module $cell \\(.*?endmodule" $text body]} {lappend bad [list $cell nomodule]; continue}
+        dict for {o pd} [dict get $tt pins] {
+            foreach arc [dict get $pd timing] {
+                set p [dict get $arc related_pin]
+                set want {}
+                foreach k {cell_rise cell_fall} {
+                    set t {}
+                    foreach {c pt} [list $tt $first $tt $mid $ss $mid] {
+                        set a [lsearch -inline -index 1 [dict get $c pins $o timing] $p]
+                        set tbl [dict get $a $k]
+                        set i [::views::at [dict get $tbl index_1] [lindex $pt 0]]
+                        set j [::views::at [dict get $tbl index_2] [lindex $pt 1]]
+                        if {$i < 0 || $j < 0} {lappend bad [list $cell $p $o $k nopoint $pt]; continue}
+                        lappend t [format %.3f [expr {round([lindex [dict get $tbl values] $i $j] * [dict get $c time_ns] * 1000.0) / 1000.0}]]
+                    }
+                    lappend want [join $t :]
+                }
+                incr n
+                set line "($p => $o) = ([join $want {, }]);"
+                if {[string first $line $body] < 0} {lappend bad [list $cell $line]}
+            }
+        }
+    }
+    list [expr {$n > 0}] $bad
+} -result {1 {}}
+
+test verilog.6 {generator and checker read any Liberty cell: the kit's 3-input a21oi_1, every edge, every mode} -body {
     set kitlib [file join $::t::pdk_root $::t::pdk libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
+    set kitss [file join $::t::pdk_root $::t::pdk libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__ss_100C_1v60.lib]
     set vf [file join $d a21oi.v]
-    exec tclsh [file join $::views::root views verilog gen_verilog.tcl] -lib $kitlib -o $vf sky130_fd_sc_hd__a21oi_1
-    set out [exec tclsh [file join $::views::root views verilog check_verilog.tcl] -v $vf -lib $kitlib \
+    exec tclsh [file join $::views::root views verilog gen_verilog.tcl] -lib $kitlib -ss $kitss -o $vf sky130_fd_sc_hd__a21oi_1
+    set out [exec tclsh [file join $::views::root views verilog check_verilog.tcl] -v $vf -lib $kitlib -ss $kitss \
                  -dir [file join $d a21oi] sky130_fd_sc_hd__a21oi_1]
-    set moved [llength [lsearch -all -inline -not -index 6 [::t::lines $out VDELAY] none]]
+    set moved {}
+    foreach m {min typ max} {
+        lappend moved [llength [lsearch -all -inline -not -index 7 [lsearch -all -inline -index 2 [::t::lines $out VDELAY] $m] none]]
+    }
     list [::t::lines $out VCHK_CELL] $moved [::views::nfail $out]
-} -result {{{VCHK_CELL sky130_fd_sc_hd__a21oi_1 8 24}} 10 0}
+} -result {{{VCHK_CELL sky130_fd_sc_hd__a21oi_1 min 8 24} {VCHK_CELL sky130_fd_sc_hd__a21oi_1 typ 8 24} {VCHK_CELL sky130_fd_sc_hd__a21oi_1 max 8 24}} {10 10 10} 0}
 
 cleanupTests

@@ -41,29 +41,47 @@ proc ::t::arlune {args} {
     list $code $out
 }
 
-# Grade MAG against LAB (default lab 1), only ITEMS if given, in a run folder
-# of its own.  Returns a dict: id -> {score max reason}, plus rc and TOTAL.
-proc ::t::grade {mag {items {}} {lab labs/01_stkinv} {name ""}} {
-    if {$name eq ""} {set name [file tail [file dirname $mag]]}
+# Grade the hand-in HANDIN (a .mag, a folder, or a list of them) against LAB
+# (default lab 1), in a run folder of its own.  Only CELL's items are graded
+# (default: the cell the file is named after, else the lab's first cell),
+# ITEMS of them if given, and the result is keyed by the plain item id.
+# Returns a dict: id -> {score max reason}, plus rc, out and TOTAL.  With CELL
+# "*" every cell is graded and the keys are the full ids (stkinv_2.lvs).
+proc ::t::grade {handin {items {}} {lab labs/01_stkinv} {name ""} {cell ""}} {
+    if {$name eq ""} {set name [file tail [file dirname [lindex $handin 0]]]}
     set run [file join $::t::root build tests grade-$name]
-    set a [list grade [file join $::t::root $lab] $mag --run $run]
+    set labcells [::arlune::cells::oflab [file tail $lab]]
+    if {$cell eq ""} {
+        set cell [file rootname [file tail [lindex $handin 0]]]
+        if {$cell ni $labcells} {set cell [lindex $labcells 0]}
+    }
+    set a [list grade [file join $::t::root $lab] {*}$handin --run $run]
+    set pre ""
+    if {$cell ne "*"} {
+        set pre "[::arlune::Short $cell]."
+        set items [expr {[llength $items] ? [lmap i $items {string cat $pre $i}] : [list [::arlune::Short $cell]]}]
+    }
     if {[llength $items]} {lappend a --items [join $items ,]}
     lassign [::t::arlune {*}$a] rc out
     set r [dict create rc $rc out $out]
     foreach l [split $out \n] {
         if {[regexp {^(\S+) (ERROR|[0-9.]+)/([0-9.]+) ?(.*)$} $l -> id s m why]} {
+            if {$pre ne "" && [string first $pre $id] == 0} {set id [string range $id [string length $pre] end]}
             dict set r $id [list $s $m $why]
         }
     }
     return $r
 }
 
-# Lab 1's reference with the Magic edit of tests/cases/lab1/CASE.tcl applied,
-# saved under the cell's own name in a fresh folder.  Returns its path.
-proc ::t::damage {case {cell sky130_ar_sc_hd__stkinv_1} {labdir labs/01_stkinv} {casedir lab1}} {
-    set d [::t::run case-$case]
+# A lab's reference cell with the Magic edit of tests/cases/CASEDIR/CASE.tcl
+# applied, saved under the cell's own name in a fresh folder.  The case's
+# `# cell:` line names the cell (default: stkinv_1).  Returns its path.
+proc ::t::damage {case {cell ""} {labdir labs/01_stkinv} {casedir lab1}} {
+    set file [file join $::t::root tests cases $casedir $case.tcl]
+    if {$cell eq ""} {set cell [dict get [::t::casehead $file] cell]}
+    set d [::t::run case-$casedir-$case]
     file copy [file join $::t::root $labdir ref $cell.mag] $d
-    set f [open [file join $::t::root tests cases $casedir $case.tcl]]
+    set f [open $file]
     set edit [read $f]
     close $f
     set s [open [file join $d edit.tcl] w]
@@ -76,10 +94,10 @@ proc ::t::damage {case {cell sky130_ar_sc_hd__stkinv_1} {labdir labs/01_stkinv} 
 
 # Header fields of a case file: breaks, lose, keep.
 proc ::t::casehead {file} {
-    set h [dict create breaks "" lose {} keep {}]
+    set h [dict create breaks "" lose {} keep {} cell sky130_ar_sc_hd__stkinv_1]
     set f [open $file]
     foreach l [split [read $f] \n] {
-        if {[regexp {^# (breaks|lose|keep): (.*)$} $l -> k v]} {dict set h $k $v}
+        if {[regexp {^# (breaks|lose|keep|cell): (.*)$} $l -> k v]} {dict set h $k $v}
     }
     close $f
     return $h

@@ -6,14 +6,16 @@
 #   make lef            regenerate, shape-check, then write views/lef/sky130_ar_sc_hd.lef
 #   make lef-check      regenerate into build/views/lef-check/ and diff with the committed LEF,
 #                       and shape-check the committed LEF against the .mag (both always run)
-#   make verilog        views/verilog/sky130_ar_sc_hd.v from the Liberty (simulated before it is written)
-#   make verilog-check  regenerate and diff; simulate the committed Verilog against the Liberty
+#   make verilog        views/verilog/sky130_ar_sc_hd.v from the tt and ss Liberty (simulated at min, typ
+#                       and max before it is written)
+#   make verilog-check  regenerate and diff; simulate the committed Verilog against the Liberty at min, typ, max
 #   make xor            diff/poly/met1 XOR of every cell against every kit cell of its width: no match allowed
 #   make lvs-spice      build/views/sky130_ar_sc_hd.spice: the cells' xschem netlists, concatenated
 #
 # One source per view, no substitute: each cell's layout is its reference labs/*/ref/CELL.mag
 # (copied into build/views/mag/ for Magic), its schematic labs/*/xschem/CELL.sch, and the
-# Verilog reads our Liberty views/lib/sky130_ar_sc_hd__tt_025C_1v80.lib (`make lib` writes it).
+# Verilog reads our Liberty views/lib/sky130_ar_sc_hd__{tt_025C_1v80,ss_100C_1v60}.lib (`make lib` writes
+# them): min and typ delays from tt, max from ss.
 # A missing reference, schematic or Liberty stops the target with a message naming the file;
 # no kit cell is ever copied or renamed in its place.
 
@@ -25,9 +27,10 @@ PDK        ?= sky130A
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 VIEWS_LIB   := sky130_ar_sc_hd
-# The library's cells, in LEF/Verilog/GDS order. A new cell is one more line:
-VIEWS_CELLS := sky130_ar_sc_hd__stkinv_1
-# VIEWS_CELLS += sky130_ar_sc_hd__<name>
+# The library's cells, in LEF/Verilog/GDS order, from the one cell table (cells.tcl);
+# VIEWS_CELLS=... on the command line narrows a run to some of them.
+VIEWS_CELLS := $(shell tclsh $(ROOT)/grader/cells.tcl names)
+$(if $(strip $(VIEWS_CELLS)),,$(error views.mk: no cells from `tclsh grader/cells.tcl names`))
 
 # absolute paths: recipes cd into $(VIEWS_B)/mag
 VIEWS_ROOT    := $(abspath $(ROOT))
@@ -36,11 +39,13 @@ VIEWS_KIT     := $(abspath $(PDK_ROOT))/$(PDK)/libs.ref/sky130_fd_sc_hd
 VIEWS_LEF     := $(VIEWS_ROOT)/views/lef/$(VIEWS_LIB).lef
 VIEWS_V       := $(VIEWS_ROOT)/views/verilog/$(VIEWS_LIB).v
 VIEWS_LIBERTY := $(VIEWS_ROOT)/views/lib/$(VIEWS_LIB)__tt_025C_1v80.lib
+VIEWS_LIBERTY_SS := $(VIEWS_ROOT)/views/lib/$(VIEWS_LIB)__ss_100C_1v60.lib
 VIEWS_MAGIC   := magic -dnull -noconsole -rcfile $(abspath $(PDK_ROOT))/$(PDK)/libs.tech/magic/$(PDK).magicrc
 VIEWS_GRADER  := $(VIEWS_ROOT)/grader
 
-# the Verilog targets stop here unless our Liberty exists
-views_need_liberty = test -f $(VIEWS_LIBERTY) || { echo "$(1): no Liberty $(VIEWS_LIBERTY) (make lib writes it)" >&2; exit 1; }
+# the Verilog targets stop here unless both our Liberty files exist
+views_need_liberty = for f in $(VIEWS_LIBERTY) $(VIEWS_LIBERTY_SS); do \
+  test -f $$f || { echo "$(1): no Liberty $$f (make lib writes it)" >&2; exit 1; }; done
 
 .PHONY: views-mag views-cells gds lef lef-check verilog verilog-check xor lvs-spice
 
@@ -93,8 +98,9 @@ lef-check: views-mag
 verilog:
 	@$(call views_need_liberty,verilog)
 	@mkdir -p $(VIEWS_B)/verilog
-	PDK_ROOT=$(PDK_ROOT) tclsh $(VIEWS_ROOT)/views/verilog/gen_verilog.tcl -lib $(VIEWS_LIBERTY) -o $(VIEWS_B)/verilog/$(VIEWS_LIB).v $(VIEWS_CELLS)
-	tclsh $(VIEWS_ROOT)/views/verilog/check_verilog.tcl -v $(VIEWS_B)/verilog/$(VIEWS_LIB).v -lib $(VIEWS_LIBERTY) \
+	PDK_ROOT=$(PDK_ROOT) tclsh $(VIEWS_ROOT)/views/verilog/gen_verilog.tcl -lib $(VIEWS_LIBERTY) -ss $(VIEWS_LIBERTY_SS) \
+	  -o $(VIEWS_B)/verilog/$(VIEWS_LIB).v $(VIEWS_CELLS)
+	tclsh $(VIEWS_ROOT)/views/verilog/check_verilog.tcl -v $(VIEWS_B)/verilog/$(VIEWS_LIB).v -lib $(VIEWS_LIBERTY) -ss $(VIEWS_LIBERTY_SS) \
 	  -dir $(VIEWS_B)/verilog/sim $(VIEWS_CELLS) > $(VIEWS_B)/verilog/sim.txt; \
 	  grep -v '^VDELAY' $(VIEWS_B)/verilog/sim.txt; grep -qx 'VCHK_FAIL 0' $(VIEWS_B)/verilog/sim.txt
 	cp $(VIEWS_B)/verilog/$(VIEWS_LIB).v $(VIEWS_V)
@@ -102,11 +108,12 @@ verilog:
 verilog-check:
 	@$(call views_need_liberty,verilog-check)
 	@mkdir -p $(VIEWS_B)/verilog-check
-	PDK_ROOT=$(PDK_ROOT) tclsh $(VIEWS_ROOT)/views/verilog/gen_verilog.tcl -lib $(VIEWS_LIBERTY) -o $(VIEWS_B)/verilog-check/$(VIEWS_LIB).v $(VIEWS_CELLS)
+	PDK_ROOT=$(PDK_ROOT) tclsh $(VIEWS_ROOT)/views/verilog/gen_verilog.tcl -lib $(VIEWS_LIBERTY) -ss $(VIEWS_LIBERTY_SS) \
+	  -o $(VIEWS_B)/verilog-check/$(VIEWS_LIB).v $(VIEWS_CELLS)
 	@rc=0; \
 	diff -u $(VIEWS_V) $(VIEWS_B)/verilog-check/$(VIEWS_LIB).v > $(VIEWS_B)/verilog-check/diff.txt || rc=1; \
 	if [ $$rc -ne 0 ]; then echo "verilog-check: $(VIEWS_V) differs from the regenerated Verilog:"; head -40 $(VIEWS_B)/verilog-check/diff.txt; fi; \
-	tclsh $(VIEWS_ROOT)/views/verilog/check_verilog.tcl -v $(VIEWS_V) -lib $(VIEWS_LIBERTY) \
+	tclsh $(VIEWS_ROOT)/views/verilog/check_verilog.tcl -v $(VIEWS_V) -lib $(VIEWS_LIBERTY) -ss $(VIEWS_LIBERTY_SS) \
 	  -dir $(VIEWS_B)/verilog-check/sim $(VIEWS_CELLS) > $(VIEWS_B)/verilog-check/sim.txt || rc=1; \
 	grep -v '^VDELAY' $(VIEWS_B)/verilog-check/sim.txt; \
 	grep -qx 'VCHK_FAIL 0' $(VIEWS_B)/verilog-check/sim.txt || rc=1; \

@@ -1,15 +1,20 @@
 # Magic full DRC of a cell in the places a library cell lives:
 #   a tap sandwich (a lone cell shows nwell/latch-up tap errors), and an
-#   abutment array of two rows (second flipped) with the cell beside itself
-#   and beside the kit's inv_1.  Counted on a flattened copy, because the
-#   hierarchical count hides errors inside children.
-# env: ARLUNE_CELL (CELL.mag in the current folder), ARLUNE_KITMAG (kit mag dir)
-# prints: BBOX w h (internal units), then DRC <count> {<why>} per rule, DRCTOTAL <n>;
+#   abutment array of rows (every other one flipped) with the cell beside
+#   itself and beside each neighbour, above and below both.  Counted on a
+#   flattened copy, because the hierarchical count hides errors inside children.
+# env: ARLUNE_CELL (CELL.mag in the current folder),
+#      ARLUNE_NEIGHBOURS (.mag paths: the kit peers, the lab's other references)
+# prints: BBOX w h (internal units), PLACED <cell> <orient> <box> per instance,
+# then DRC <count> {<why>} per rule, DRCTOTAL <n>;
 # writes arlune_drc.gds (the unflattened placements) for the KLayout deck
 set cell $env(ARLUNE_CELL)
 set tap sky130_fd_sc_hd__tapvpwrvgnd_1
-set peer sky130_fd_sc_hd__inv_1
-addpath $env(ARLUNE_KITMAG)
+set nbs {}
+foreach p $env(ARLUNE_NEIGHBOURS) {
+    addpath [file dirname $p]
+    lappend nbs [file rootname [file tail $p]]
+}
 snap internal
 load $cell
 set bb [property FIXED_BBOX]
@@ -21,7 +26,7 @@ lassign $bb x0 y0 x1 y1
 set w [expr {$x1 - $x0}]
 set h [expr {$y1 - $y0}]
 puts "BBOX $w $h"
-foreach c [list $tap $peer] {
+foreach c [concat [list $tap] $nbs] {
     load $c -silent
     lassign [property FIXED_BBOX] a b c2 d
     set wid($c) [expr {$c2 - $a}]
@@ -44,12 +49,14 @@ proc row {cells y flip} {
         incr x $wid($c)
     }
 }
-# row 0: the tap sandwich; rows 1-3: the cell beside itself and beside
-# inv_1, above and below both, across shared VPWR (0|1, 2|3) and VGND (1|2)
+# row 0: the tap sandwich; rows 1-3: the cell beside itself and on both sides
+# of every neighbour, across shared VPWR (0|1, 2|3) and VGND (1|2)
+set pairs {}
+foreach n $nbs {lappend pairs $n $cell}
 row [list $tap $cell $tap] 0 0
-row [list $tap $cell $cell $peer $cell $tap] $h 1
-row [list $tap $peer $cell $cell $peer $cell $tap] [expr {2 * $h}] 0
-row [list $tap $cell $peer $cell $cell $tap] [expr {3 * $h}] 1
+row [concat [list $tap $cell $cell] $pairs [list $tap]] $h 1
+row [concat [list $tap] $pairs [list $cell $cell $tap]] [expr {2 * $h}] 0
+row [concat [list $tap $cell] [lreverse $pairs] [list $cell $tap]] [expr {3 * $h}] 1
 select top cell
 # the same placements for the KLayout deck (kit cells stream their own GDS)
 gds write arlune_drc.gds

@@ -1,9 +1,10 @@
-# Lab 1: a two-high stacked inverter that leaks less than the kit's inv_1.
-# Data only: the grader reads this file in a safe interpreter.
-lab       01_stkinv {Two-high stacked inverter}
-cell      sky130_ar_sc_hd__stkinv_1
+# Lab 1: two-high stacked inverters, _1 and _2, that leak less than the kit's
+# inv_1.  Data only: the grader reads this file in a safe interpreter.  The
+# cells, their schematics and functions come from the cell table (cells.tcl,
+# lab 01_stkinv); every item is graded per cell, its weight shared between them.
+lab       01_stkinv {Two-high stacked inverters}
+# the kit cell whose leakage each cell must beat
 peer      sky130_fd_sc_hd__inv_1
-schematic xschem/sky130_ar_sc_hd__stkinv_1.sch
 deck      spice/check.spice
 
 #   name  direction use     layer
@@ -13,9 +14,6 @@ pin VNB   inout     ground  pwell
 pin VPB   inout     power   nwell
 pin VPWR  inout     power   metal1
 pin Y     output    signal  locali
-
-# output function (Liberty syntax): the bench's vectors are judged against it
-function Y {!A}
 
 # tt and ss are graded (and run in CI); the rest by `make lab1-corners`.
 #      name     models temp vdd
@@ -27,7 +25,7 @@ corner tt_100C  tt     100  1.8
 corner ss_n40C  ss     -40  1.6
 
 # item ID weight check title {{metric op limit} ...}
-item name        2 name        {file named after the lab's cell} {}
+item name        2 name        {file named after the cell} {}
 item drc.magic  15 magic_drc   {Magic drc(full) in a tap sandwich and an abutment array} {
     {drc_errors == 0}}
 item drc.klayout 10 klayout_drc {the kit's KLayout deck sky130A_mr.drc, front and back end} {

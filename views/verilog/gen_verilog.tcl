@@ -1,37 +1,90 @@
 #!/usr/bin/env tclsh
-# Behavioural Verilog of the library, with specify delays from a Liberty file.
-# usage: tclsh views/verilog/gen_verilog.tcl -lib LIB.lib [-o OUT.v] CELL ...
-#   every CELL is read from LIB under its own name (a cell LIB lacks is an error).
-# Function and pins come from the Liberty pin groups (function, direction, pg_pin);
-# combinational arcs only. Output is byte-stable: no date, paths as $PDK_ROOT/... or repo-relative.
+# Behavioural Verilog of the library, with min:typ:max specify delays from two Liberty files.
+# usage: tclsh views/verilog/gen_verilog.tcl -lib TT.lib -ss SS.lib [-o OUT.v] CELL ...
+#   every CELL is read from both files under its own name (a cell or arc either lacks is an error).
+# Function and pins come from the tt Liberty's pin groups (function, direction, pg_pin);
+# combinational arcs only. Each arc's rise and fall delay is a triple of stated Liberty points:
+#   min = tt at the table's first point, typ = tt at its middle point, max = ss at its middle point
+# (middle = index (n-1)/2 rounded down of each index of the table's own grid).
+# Output is byte-stable: no date, paths as $PDK_ROOT/... or repo-relative.
 # the Liberty reader (char/libread.tcl)
 source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] char libread.tcl]
 
-set lib ""; set out ""; set cells {}
-for {set i 0} {$i < $argc} {incr i} {
-    set a [lindex $argv $i]
-    switch -- $a {
-        -lib {set lib [lindex $argv [incr i]]}
-        -o   {set out [lindex $argv [incr i]]}
-        default {lappend cells $a}
-    }
-}
-if {$lib eq "" || ![llength $cells]} {
-    puts stderr "usage: gen_verilog.tcl -lib LIB.lib \[-o OUT.v\] CELL ..."
-    exit 2
+namespace eval ::genv {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    # mode -> {corner point}: the one statement of where each of min, typ, max is read
+    variable modes {min {tt first} typ {tt middle} max {ss middle}}
 }
 
-# The point of every cell_rise/cell_fall table that gives the specify delay.
-proc ::specify_ns {arc key tns} {
-    set v [lindex [dict get $arc $key values] 0 0]
-    if {$v eq ""} {error "no $key values"}
-    return [format %.3f [expr {$v * $tns}]]
+# {i j} of POINT (first | middle) in table TBL; middle takes the lower of two middles.
+proc ::genv::point {tbl point} {
+    if {$point eq "first"} {return {0 0}}
+    set n1 [llength [dict get $tbl values]]
+    set n2 [llength [lindex [dict get $tbl values] 0]]
+    list [expr {($n1 - 1) / 2}] [expr {($n2 - 1) / 2}]
+}
+
+# Delay of table TBL at POINT in ns, rounded to 1 ps (the checker rounds the same way).
+proc ::genv::delay {tbl point tns} {
+    lassign [point $tbl $point] i j
+    set v [lindex [dict get $tbl values] $i $j]
+    if {![string is double -strict $v]} {error "no value at \[$i\]\[$j\]"}
+    format %.3f [expr {round($v * $tns * 1000.0) / 1000.0}]
+}
+
+# The index values of TBL at POINT, as "(index_1, index_2)" from the Liberty text.
+proc ::genv::where {tbl point} {
+    lassign [point $tbl $point] i j
+    set x [lindex [dict get $tbl index_1] $i]
+    set y [lindex [dict get $tbl index_2] $j]
+    if {$x eq "" || $y eq ""} {error "table index shorter than its values"}
+    return "($x, $y)"
+}
+
+# The arc of cell dict C driving OUT from pin IN (combinational only).
+proc ::genv::arc {c out in what} {
+    foreach a [dict get $c pins $out timing] {
+        if {[dict get $a related_pin] ne $in} continue
+        if {[dict get $a timing_type] ne "combinational"} {
+            error "arc $in -> $out is [dict get $a timing_type] in $what: not supported"
+        }
+        foreach k {cell_rise cell_fall} {
+            if {![dict exists $a $k]} {error "arc $in -> $out has no $k in $what"}
+        }
+        return $a
+    }
+    error "no arc $in -> $out in $what"
+}
+
+# The specify line (and the comment stating its points) of arc IN -> OUT.
+proc ::genv::path {cells out in} {
+    variable modes
+    set tri {cell_rise {} cell_fall {}}
+    set pts {cell_rise {} cell_fall {}}
+    foreach {m cp} $modes {
+        lassign $cp corner point
+        set c [dict get $cells $corner]
+        set a [arc $c $out $in $corner]
+        foreach k {cell_rise cell_fall} {
+            dict lappend tri $k [delay [dict get $a $k] $point [dict get $c time_ns]]
+            dict lappend pts $k "$m $corner [where [dict get $a $k] $point]"
+        }
+    }
+    set r [join [dict get $pts cell_rise] ", "]
+    set f [join [dict get $pts cell_fall] ", "]
+    if {$r eq $f} {
+        set s "        // $in => $out at (index_1, index_2): $r\n"
+    } else {
+        set s "        // $in => $out rise at (index_1, index_2): $r\n"
+        append s "        // $in => $out fall at (index_1, index_2): $f\n"
+    }
+    append s "        ($in => $out) = ([join [dict get $tri cell_rise] :], [join [dict get $tri cell_fall] :]);\n"
 }
 
 # A path that reads the same on every machine.
-proc ::showpath {p} {
+proc ::genv::showpath {p} {
+    variable root
     set p [file normalize $p]
-    set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     set pdk [file normalize [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]]
     if {[string first $pdk/ $p] == 0} {
         return "\$PDK_ROOT/[string range $p [string length $pdk/] end]"
@@ -40,16 +93,23 @@ proc ::showpath {p} {
     return [file tail $p]
 }
 
-set v ""
-append v "// sky130_ar_sc_hd behavioural models. Generated by views/verilog/gen_verilog.tcl\n"
-append v "// from [showpath $lib]; do not edit, run `make verilog`.\n"
-append v "// Specify delays: each arc's cell_rise/cell_fall value at its table's first point\n"
-append v "// (index_1\[0\], index_2\[0\]: smallest input transition, smallest load), in ns rounded to 1 ps.\n"
-append v "`timescale 1ns / 1ps\n"
+proc ::genv::header {tt ss} {
+    set v "// sky130_ar_sc_hd behavioural models. Generated by views/verilog/gen_verilog.tcl\n"
+    append v "// from [showpath $tt] (tt) and [showpath $ss] (ss);\n"
+    append v "// do not edit, run `make verilog`.\n"
+    append v "// Specify delays: each arc's cell_rise and cell_fall as min:typ:max, in ns rounded to 1 ps:\n"
+    append v "//   min = tt at the table's first point (index_1\[0\], index_2\[0\]: smallest input transition, smallest load)\n"
+    append v "//   typ = tt at the table's middle point (index_1\[(n1-1)/2\], index_2\[(n2-1)/2\], rounded down,\n"
+    append v "//         of the cell's own n1 x n2 grid: middle input transition, middle load)\n"
+    append v "//   max = ss at the middle point of its own table.\n"
+    append v "// Each path states its points above it. Icarus takes one of the three with iverilog -Tmin|-Ttyp|-Tmax.\n"
+    append v "`timescale 1ns / 1ps\n"
+}
 
-foreach cell $cells {
-    set c [::libread::cell $lib $cell]
-    set tns [dict get $c time_ns]
+# One cell's module: function and pins from the tt cell, specify from both corners.
+proc ::genv::module {cell tt ss} {
+    set c [::libread::cell $tt $cell]
+    set cells [dict create tt $c ss [::libread::cell $ss $cell]]
     set outs {}; set ins {}
     dict for {p d} [dict get $c pins] {
         switch -- [dict get $d direction] {
@@ -69,7 +129,7 @@ foreach cell $cells {
     }
     if {![llength $pwr]} {set pwr {VPWR VGND VPB VNB}; set s1 {VPWR VPB}; set s0 {VGND VNB}}
 
-    append v "\n// $cell:"
+    set v "\n// $cell:"
     foreach o $outs {append v " $o = [dict get $c pins $o function]"}
     append v "\n`celldefine\nmodule $cell ([join [concat $outs $ins] {, }]\n"
     append v "`ifdef USE_POWER_PINS\n    , [join $pwr {, }]\n`endif\n);\n"
@@ -84,24 +144,44 @@ foreach cell $cells {
     }
     append v "`ifndef FUNCTIONAL\n    specify\n"
     foreach o $outs {
-        foreach arc [dict get $c pins $o timing] {
-            if {[dict get $arc timing_type] ne "combinational"} {
-                error "$cell: arc [dict get $arc related_pin] -> $o is [dict get $arc timing_type]: not supported"
-            }
-            set r [specify_ns $arc cell_rise $tns]
-            set f [specify_ns $arc cell_fall $tns]
-            append v "        ([dict get $arc related_pin] => $o) = ($r, $f);\n"
+        foreach a [dict get $c pins $o timing] {
+            if {[catch {path $cells $o [dict get $a related_pin]} s]} {error "$cell: $s"}
+            append v $s
         }
     }
     append v "    endspecify\n`endif\nendmodule\n`endcelldefine\n"
 }
 
-if {$out eq ""} {
-    puts -nonewline $v
-} else {
+proc ::genv::main {argv} {
+    set tt ""; set ss ""; set out ""; set cells {}
+    for {set i 0} {$i < [llength $argv]} {incr i} {
+        set a [lindex $argv $i]
+        switch -- $a {
+            -lib {set tt [lindex $argv [incr i]]}
+            -ss  {set ss [lindex $argv [incr i]]}
+            -o   {set out [lindex $argv [incr i]]}
+            default {lappend cells $a}
+        }
+    }
+    if {$tt eq "" || $ss eq "" || ![llength $cells]} {
+        puts stderr "usage: gen_verilog.tcl -lib TT.lib -ss SS.lib \[-o OUT.v\] CELL ..."
+        exit 2
+    }
+    set v [header $tt $ss]
+    foreach cell $cells {append v [module $cell $tt $ss]}
+    if {$out eq ""} {
+        puts -nonewline $v
+        return
+    }
     set h [open $out w]
     fconfigure $h -translation lf
     puts -nonewline $h $v
     close $h
     puts "VERILOG [llength $cells] $out"
+}
+
+# a cell or arc either Liberty lacks stops with one line naming it, and writes nothing
+if {[catch {::genv::main $argv} err]} {
+    puts stderr "gen_verilog: $err"
+    exit 1
 }

@@ -15,41 +15,61 @@ On a fresh machine, from the top of this tree:
     make test      # the suite CI runs; ends with `N passed, N failed`
 
 Each first does the set-up once (`make install`, which runs `.ci/install`): `apt-get update`,
-then Debian's `tcl`, `tcllib` (tcltest, json), `make`, `git` and `python3`. The EDA tools come with the `chip` machine image under
-`/usr/local` and are used as they are: Magic 8.3, netgen 1.5, xschem, ngspice 45, KLayout 0.30
-(with its Python module), Icarus Verilog, OpenROAD and OpenSTA, and the sky130A kit under
-`$PDK_ROOT` (default `/opt/pdk`). Where one of them is missing, `.ci/install` takes Debian's
-package instead (`magic`, `netgen-lvs`, `xschem`, `ngspice`, `klayout`, `iverilog`); Debian
-serves no OpenROAD or OpenSTA, so without them it stops. Any kit other than sky130A stops with
-`nokit`.
+then Debian's `tcl`, `tcllib` (tcltest, json), `make`, `git` and `python3`. The EDA tools come
+with the `chip` machine image under `/usr/local` and are used as they are: Magic 8.3, netgen
+1.5, xschem, ngspice 45, KLayout 0.30 (and its Python module in `$PYTHON_EXE`), Icarus Verilog
+13, OpenROAD and OpenSTA, and the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`). Where
+one of them is missing, `.ci/install` takes Debian's package where Debian serves one here
+(`netgen-lvs`, `xschem`, `ngspice`, `klayout`, `iverilog`, each an older release than the
+image's); Debian serves no `magic`, OpenROAD or OpenSTA here, so without them it stops. Any kit
+other than sky130A stops with `nokit`.
 
 ## Grading
 
-    ./arlune grade LABDIR STUDENT.mag [--json results.json] [--run DIR] [--items ID,ID]
+    ./arlune grade LABDIR HANDIN... [--json results.json] [--run DIR] [--items ID,ID]
+
+HANDIN is the student's folder, or the `.mag` files, one per cell of the lab. A lab grades every
+cell the cell table gives it (`cells.tcl`, column `lab`); each item is graded per cell, ids
+`CELL.ITEM` with the cell's short name (`stkinv_2.lvs`), and an item's weight is shared
+equally between the cells, so a lab totals 100. A cell missing from the hand-in loses its
+items with a reason naming the file. `--items` takes item ids (every cell), short cell names,
+or both (`stkinv_2.lvs`).
 
 One line per item, `id score/max reason`, then `TOTAL`. Exit 0 whenever grading completed,
 whatever the score; 2 on bad usage or an unknown kit (`nokit`); 3 when the grader itself failed
-(a tool that did not run is reported as `ERROR`, never as the student's lost point, and no `results.json` is written then). The
-student's file is only read: work happens on a copy in `build/grade/<lab>/`.
+(a tool that did not run is reported as `ERROR`, never as the student's lost point, and no
+`results.json` is written then). The student's files are only read: work happens on copies in
+`build/grade/<lab>/<cell>/`.
 
-`make grade LAB=labs/01_stkinv STUDENT=path/to/sky130_ar_sc_hd__stkinv_1.mag` grades a student;
+`make grade` grades lab 1's references (the folder `labs/01_stkinv/ref`);
+`make grade LAB=labs/01_stkinv STUDENT=path/to/folder` grades a student;
 `make lab1-corners` runs lab 1's bench at ff and other temperatures too.
+
+## Cells
+
+`cells.tcl` is the one list of the library's cells (name, lab, layout, schematic, function,
+pins, grid, peer, footprint), and of the kit cells characterised beside them. The grader, the
+characteriser, the views, the bench, the datasheets, the block and the tests read it through
+`grader/cells.tcl` (`tclsh grader/cells.tcl names`). Adding a cell is a row there plus its
+layout and schematic.
 
 ## Labs
 
-| lab | cell | what it teaches |
+| lab | cells | what it teaches |
 |---|---|---|
-| `labs/01_stkinv` | `sky130_ar_sc_hd__stkinv_1` | two-high stacked inverter that leaks less than `sky130_fd_sc_hd__inv_1` in both input states |
+| `labs/01_stkinv` | `sky130_ar_sc_hd__stkinv_1`, `sky130_ar_sc_hd__stkinv_2` | two-high stacked inverters, one and two fingers, that leak less than `sky130_fd_sc_hd__inv_1` in both input states |
 
-A lab folder: `lab.tcl` (data: cell, pins, corners, items with weight, check and limits, read
-in a safe interpreter), `xschem/` (schematic, netlisted in batch by `grader/xschem/netlist.sh`), `stub/` (the student's
-start), `ref/` (the reference that gets full marks), `spice/` (the bench deck, the sizing
-sweep and its report).
+A lab folder: `lab.tcl` (data: the peer to beat, pins, corners, items with weight, check and
+limits, read in a safe interpreter), `xschem/` (one schematic per cell, netlisted in batch by
+`grader/xschem/netlist.sh`), `stub/` (the student's start), `ref/` (the references that get
+full marks, drawn by `ref/draw.tcl` with the shared procedures of `labs/draw.tcl`), `spice/`
+(the bench deck, the sizing sweep and its report).
 
-Lab 1's items: Magic `drc(full)` and the kit's KLayout deck on a tap sandwich and abutment
-rows; netgen LVS against the xschem netlist; height, width, rails, pins, `areaid.standardc`,
-no taps, device types and sizes; pin access on the kit's met1 tracks; leakage of the extracted
-cell against the extracted `inv_1` in both states; function after extraction at tt and ss.
+Lab 1's items, per cell: Magic `drc(full)` and the kit's KLayout deck on a tap sandwich and
+abutment rows (beside itself, the kit's inv_1 and inv_2 and the lab's other reference); netgen
+LVS against the xschem netlist; height, width, rails, pins, `areaid.standardc`, no taps,
+device types and sizes; pin access on the kit's met1 tracks; leakage of the extracted cell
+against the extracted `inv_1` in both states; function after extraction at tt and ss.
 Leakage is simulated with `gmin=1e-18`: ngspice's default gmin puts 1e-12 S across every
 junction, which adds 1.8 pA per reverse-biased junction at 1.8 V, more than the real leakage
 (see `labs/01_stkinv/spice/sizing.md`).
@@ -62,7 +82,7 @@ junction, which adds 1.8 pA per reverse-biased junction at 1.8 V, more than the 
 |---|---|---|
 | LEF | `views/lef/sky130_ar_sc_hd.lef` | `make lef` (Magic `lef write -toplayer`); `make lef-check` |
 | Liberty | `views/lib/sky130_ar_sc_hd__{tt_025C_1v80,ss_100C_1v60}.lib` | `make lib` (char/); `make lib-check`; ff and other temperatures: `make ff` |
-| Verilog | `views/verilog/sky130_ar_sc_hd.v` | `make verilog` (specify delays from the tt Liberty); `make verilog-check` |
+| Verilog | `views/verilog/sky130_ar_sc_hd.v` | `make verilog` (specify delays min:typ:max of each arc's cell_rise/cell_fall: min = tt at the table's first point, index_1[0] and index_2[0]; typ = tt at its middle point, index (n-1)/2 rounded down of each index of the cell's own grid; max = ss at that middle point); `make verilog-check` (Icarus `-Tmin`, `-Ttyp`, `-Tmax`, each to 1 ps of its Liberty point) |
 | datasheet | `views/datasheets/<cell>.md` | `make datasheet` (the cell beside its kit peer, both characterised here) |
 | GDS | `build/views/sky130_ar_sc_hd.gds` (never committed) | `make gds` |
 
