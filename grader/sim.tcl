@@ -3,18 +3,27 @@
 namespace eval ::arlune::check {}
 
 # The kit's peer cell extracted exactly as the student's (junction areas
-# and parasitics included), once per run.
-proc ::arlune::check::Peer {ctx} {
-    set dir [file join [dict get $ctx run] peer]
+# and parasitics included), once per run and MODE (sim: R and C; lvs: the
+# devices alone, for DC).
+proc ::arlune::check::Peer {ctx {mode sim}} {
+    set dir [file join [dict get $ctx run] peer_$mode]
     set peer [dict get $ctx lab peer]
     set net [file join $dir $peer.spice]
     if {![file exists $net]} {
         file mkdir $dir
         file copy -force [::arlune::cells::layout $peer] $dir
-        magic $dir extract.log extract.tcl [dict create ARLUNE_CELL $peer ARLUNE_MODE sim]
+        magic $dir extract.log extract.tcl [dict create ARLUNE_CELL $peer ARLUNE_MODE $mode]
         if {![file exists $net]} {error "extraction of $peer failed" {} TOOLFAIL}
     }
     return $net
+}
+
+# NET's subcircuit CELL renamed CELL__dc into FILE: the DC copy sits in the
+# deck beside the one with parasitics.
+proc ::arlune::check::DcCopy {net cell file} {
+    set t [::arlune::slurp $net]
+    regsub -all -line -nocase [string cat {^(\.subckt\s+)} $cell {(\s)}] $t [string cat {\1} $cell {__dc\2}] t
+    ::arlune::spit $file $t
 }
 
 # Port order of subcircuit CELL in NET.
@@ -30,13 +39,14 @@ proc ::arlune::check::Ports {net cell} {
     return {}
 }
 
-# Expand "Xname PIN=net ... @DUT@" lines into port order.
-proc ::arlune::check::Expand {deck dutcell dutports peercell peerports} {
+# Expand "Xname PIN=net ... @TAG@" lines into port order; TAGS maps each
+# tag to {subcircuit ports}.
+proc ::arlune::check::Expand {deck tags} {
     set out {}
     foreach line [split $deck \n] {
         set tag [lindex $line end]
-        if {$tag in {@DUT@ @PEER@}} {
-            if {$tag eq "@DUT@"} {set c $dutcell; set ports $dutports} else {set c $peercell; set ports $peerports}
+        if {[dict exists $tags $tag]} {
+            lassign [dict get $tags $tag] c ports
             set map {}
             foreach pn [lrange $line 1 end-1] {
                 lassign [split $pn =] p n
@@ -85,11 +95,16 @@ proc ::arlune::check::sim {ctx corner} {
     file mkdir $dir
     file copy -force $net [file join $dir dut.spice]
     file copy -force $peer [file join $dir peer.spice]
+    DcCopy [Extracted $ctx lvs] $cell [file join $dir dutdc.spice]
+    DcCopy [Peer $ctx lvs] $pcell [file join $dir peerdc.spice]
     set c [dict get $ctx lab corners $corner]
     set deck [::arlune::slurp [file join [dict get $ctx lab dir] [dict get $ctx lab deck]]]
     set deck [string map [list @MODELS@ [dict get $ctx kit models] @CORNER@ [dict get $c models] \
         @TEMP@ [dict get $c temp] @VDD@ [dict get $c vdd]] $deck]
-    if {[catch {Expand $deck $cell [Ports $net $cell] $pcell [Ports $peer $pcell]} deck opts]} {
+    set tags [dict create @DUT@ [list $cell [Ports $net $cell]] @PEER@ [list $pcell [Ports $peer $pcell]] \
+        @DUTDC@ [list ${cell}__dc [Ports [Extracted $ctx lvs] $cell]] \
+        @PEERDC@ [list ${pcell}__dc [Ports [Peer $ctx lvs] $pcell]]]
+    if {[catch {Expand $deck $tags} deck opts]} {
         if {[lindex [dict get $opts -errorcode] 0] ne "PORT"} {return -options $opts $deck}
         foreach x [list ${k}_a0_ratio ${k}_a1_ratio $wf] {dict set why $x "cannot simulate: $deck"}
         return [dict create metrics $m why $why]

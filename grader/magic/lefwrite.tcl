@@ -6,6 +6,8 @@
 # the kit's sky130_fd_sc_hd.lef), then one file: the header once, the macros in
 # ARLUNE_CELLS order, END LIBRARY. Magic's LEF has no date or path in it, so the
 # same .mag gives the same bytes. views/lef/check_lef.tcl checks the result.
+# Magic's header says NOWIREEXTENSIONATPIN, obsolete since LEF 5.6 (we write 5.7):
+# OpenROAD's reader warns on it (LEFPARS-2008) and ignores it, so it is dropped.
 # Lines: LEF_CELL <cell> <npins>, then LEF <ncells> <file>; or LEF_ERROR <why>.
 set cells $env(ARLUNE_CELLS)
 set lef   [file normalize $env(ARLUNE_LEF)]
@@ -28,7 +30,9 @@ foreach cell $cells {
         puts "LEF_ERROR $cell no MACRO in $cell.lef"
         quit -noprompt
     }
-    if {$header eq ""} {set header [string range $text 0 $i]}
+    if {$header eq ""} {
+        set header [regsub -all -line {^\s*NOWIREEXTENSIONATPIN\M[^\n]*\n} [string range $text 0 $i] ""]
+    }
     append macros [string range $text [expr {$i + 1}] [expr {$j + [string length "\nEND $cell\n"] - 1}]]
     puts "LEF_CELL $cell [regexp -all -line {^  PIN } $text]"
 }

@@ -2,10 +2,16 @@
 * extracted the same way) in both input states, and the function of the
 * extracted cell.  Models are loaded once; all vectors run in this deck.
 * The grader fills @...@ and expands "X... PIN=net ... @DUT@" into the
-* extracted subcircuit's own port order.
+* extracted subcircuit's own port order: @DUT@ and @PEER@ are the cells with
+* their R and C parasitics (for the function), @DUTDC@ and @PEERDC@ the same
+* devices with no R or C (for the leakage: at fA the parasitic R drops less
+* than a pV, but a sub-ohm resistor in series with a supply quantises the
+* current ngspice solves to about eps*VDD/R, 3 fA for 0.13 ohm).
 .lib @MODELS@ @CORNER@
 .include dut.spice
 .include peer.spice
+.include dutdc.spice
+.include peerdc.spice
 .temp @TEMP@
 * ngspice's default gmin (1e-12 S) sits across every junction and would add
 * 1.8 pA per reverse-biased junction at 1.8 V: more than the real leakage.
@@ -19,9 +25,9 @@
 * the grader refuses: it reads the notes between the OP lines)
 Va a 0 0
 Vpd vpwr_d 0 0
-Xd A=a VGND=0 VNB=0 VPB=vpwr_d VPWR=vpwr_d Y=yd @DUT@
+Xd A=a VGND=0 VNB=0 VPB=vpwr_d VPWR=vpwr_d Y=yd @DUTDC@
 Vpp vpwr_p 0 0
-Xp A=a VGND=0 VNB=0 VPB=vpwr_p VPWR=vpwr_p Y=yp @PEER@
+Xp A=a VGND=0 VNB=0 VPB=vpwr_p VPWR=vpwr_p Y=yp @PEERDC@
 
 * function: A toggles every ns into a 5 fF load; each "FUNC OUT PIN=v ... volts"
 * line is judged against the lab's function

@@ -1,0 +1,237 @@
+# Simulation netlist with the right capacitances (grader/magic/extract.tcl,
+# ARLUNE_MODE=sim).  Magic's extresist keeps every coupling capacitor and adds
+# it again to the substrate (Magic issue #550), so its netlist is kept only for
+# the devices and the R network; every capacitance comes from the C-only
+# extraction, spread over the R network's nodes of its net.  Also the check
+# that a netlist's per-net and per-pair capacitance equals the C-only one.
+# Loaded by the arlune package and sourced by Magic's own Tcl: plain Tcl only.
+namespace eval ::arlune::rc {
+    # each net's and each pair's total: the C-only figure within this fraction
+    variable tol 0.01
+}
+
+# Lines of a SPICE netlist with continuation lines joined.
+proc ::arlune::rc::Lines {text} {
+    regsub -all {\n\+} $text { } text
+    split $text \n
+}
+
+# A SPICE value in fF ("0.07942f", "0", "1e-16").
+proc ::arlune::rc::Value {s} {
+    set mult {t 1e27 g 1e24 meg 1e21 k 1e18 m 1e12 u 1e9 n 1e6 p 1e3 f 1 a 1e-3}
+    if {![regexp -nocase {^([-+0-9.eE]+?)(meg|[tgkmunpfa])?$} $s -> num sfx] || ![string is double -strict $num]} {
+        error "not a SPICE value: $s"
+    }
+    if {$sfx eq ""} {return [expr {$num * 1e15}]}
+    expr {$num * [dict get $mult [string tolower $sfx]]}
+}
+
+# fF as written back: fixed point (no exponent next to the suffix) to 1e-9 fF,
+# so that a pair split into many pieces still sums to its C-only figure.
+proc ::arlune::rc::Fmt {v} {
+    set s [string trimright [format %.9f $v] 0]
+    string trimright $s .
+}
+
+# Netlist TEXT as a dict: cell, ports, nodes (every node name), caps (list of
+# {a b fF}), rs (R lines).
+proc ::arlune::rc::Parse {text} {
+    set d [dict create cell "" ports {} nodes {} caps {} rs {}]
+    foreach l [Lines $text] {
+        set w [split [string trim $l]]
+        set w [lsearch -all -inline -not -exact $w ""]
+        if {![llength $w]} continue
+        set k [string toupper [string index [lindex $w 0] 0]]
+        if {[string equal -nocase [lindex $w 0] .subckt]} {
+            dict set d cell [lindex $w 1]
+            dict set d ports [lmap p [lrange $w 2 end] {if {[string match *=* $p]} break; set p}]
+            foreach p [dict get $d ports] {dict set d nodes $p 1}
+        } elseif {$k eq "C"} {
+            lassign $w - a b v
+            dict lappend d caps [list $a $b [Value $v]]
+            dict set d nodes $a 1
+            dict set d nodes $b 1
+        } elseif {$k eq "R"} {
+            dict lappend d rs $l
+            dict set d nodes [lindex $w 1] 1
+            dict set d nodes [lindex $w 2] 1
+        } elseif {$k eq "X"} {
+            # terminals: up to the model, the word before the first parameter
+            set e [lsearch -glob $w *=*]
+            if {$e < 0} {set e [llength $w]}
+            foreach n [lrange $w 1 [expr {$e - 2}]] {dict set d nodes $n 1}
+        } elseif {$k eq "M"} {
+            foreach n [lrange $w 1 4] {dict set d nodes $n 1}
+        }
+    }
+    dict set d nodes [dict keys [dict get $d nodes]]
+    return $d
+}
+
+# The net (a node of the C-only netlist) that node NODE of an extresist
+# netlist belongs to, or "".  extresist names a net's nodes NET.tK (device
+# terminals) and NET.nK (branch points); a net it replaced whole (Magic's
+# generated a_X_Y# names) loses its "#".
+proc ::arlune::rc::Netof {node nets} {
+    if {[dict exists $nets $node]} {return $node}
+    if {[regexp {^(.*)\.[tn][0-9]+$} $node -> base]} {
+        if {[dict exists $nets $base]} {return $base}
+        if {[dict exists $nets $base#]} {return $base#}
+    }
+    return ""
+}
+
+# The C-only netlist's nets as a dict (name -> 1).
+proc ::arlune::rc::Nets {conly} {
+    set nets {}
+    foreach n [dict get $conly nodes] {dict set nets $n 1}
+    return $nets
+}
+
+# The capacitance extresist put on each of its nodes (rnode lines of
+# CELL.res.ext, aF; a node drawn twice, as a port with two labels, adds up).
+proc ::arlune::rc::Weights {resext} {
+    set w {}
+    set f [open $resext]
+    try {set t [read $f]} finally {close $f}
+    foreach l [split $t \n] {
+        if {[lindex $l 0] ne "rnode"} continue
+        set n [lindex $l 1]
+        dict set w $n [expr {([dict exists $w $n] ? [dict get $w $n] : 0.0) + [lindex $l 3]}]
+    }
+    return $w
+}
+
+# The substrate node named in a .ext file ("substrate NAME ...").
+proc ::arlune::rc::Substrate {ext} {
+    set f [open $ext]
+    try {set t [read $f]} finally {close $f}
+    if {![regexp -line {^substrate "?([^" ]+)"?} $t -> s]} {error "no substrate line in $ext"}
+    return $s
+}
+
+# How each net's capacitance is split over its nodes of the R network: dict
+# net -> {node share ...}, shares summing to 1.  The share of a node is the
+# capacitance extresist put on it over the net's: extresist spreads a net's C
+# over its nodes by each node's share of the net's area, which is where the
+# C really is; only its total is wrong.  A net whose nodes carry none of it
+# is split evenly.  The substrate is ground: its side stays on its one node,
+# where the C-only netlist has it.
+proc ::arlune::rc::Shares {rx nets weights substrate} {
+    set members {}
+    foreach n [dict get $rx nodes] {
+        set net [Netof $n $nets]
+        if {$net eq ""} {error "extresist node $n belongs to no net of the C-only extraction"}
+        if {$net ne $substrate} {dict lappend members $net $n}
+    }
+    set shares [dict create $substrate [list $substrate 1.0]]
+    foreach net [dict keys $nets] {
+        if {$net eq $substrate} continue
+        set ns [expr {[dict exists $members $net] ? [lsort [dict get $members $net]] : [list $net]}]
+        set sum 0.0
+        foreach n $ns {set sum [expr {$sum + ([dict exists $weights $n] ? [dict get $weights $n] : 0.0)}]}
+        set s {}
+        foreach n $ns {
+            set w [expr {[dict exists $weights $n] ? [dict get $weights $n] : 0.0}]
+            lappend s $n [expr {$sum > 0 ? $w / $sum : 1.0 / [llength $ns]}]
+        }
+        dict set shares $net $s
+    }
+    return $shares
+}
+
+# The simulation netlist: RXTEXT (extresist) with its C lines replaced by
+# CONLYTEXT's capacitors, each split over the nodes of both its nets by the
+# product of their shares, so each net's total and each pair's total stay the
+# C-only ones.  R and C lines sorted and renumbered: one layout, one netlist.
+proc ::arlune::rc::merge {rxtext conlytext weights substrate} {
+    # one R network and one set of caps per subcircuit: a layout with
+    # subcells (one .subckt each) is not merged
+    foreach t [list $rxtext $conlytext] {
+        if {[regexp -all -line -nocase {^\.subckt } $t] != 1} {error "the extraction has subcells, which the R-C merge does not handle: flatten the layout"}
+    }
+    set rx [Parse $rxtext]
+    set conly [Parse $conlytext]
+    if {[dict get $rx cell] ne [dict get $conly cell] || [dict get $rx ports] ne [dict get $conly ports]} {
+        error "the R and the C-only extraction disagree on the subcircuit: [dict get $rx cell] {[dict get $rx ports]} vs [dict get $conly cell] {[dict get $conly ports]}"
+    }
+    set shares [Shares $rx [Nets $conly] $weights $substrate]
+    set c {}
+    foreach cap [dict get $conly caps] {
+        lassign $cap a b v
+        foreach {na sa} [dict get $shares $a] {
+            foreach {nb sb} [dict get $shares $b] {
+                set key [lsort [list $na $nb]]
+                dict set c $key [expr {([dict exists $c $key] ? [dict get $c $key] : 0.0) + $v * $sa * $sb}]
+            }
+        }
+    }
+    set clines {}
+    dict for {key v} $c {
+        if {[Fmt $v] in {0 ""}} continue
+        lappend clines "[join $key] [Fmt $v]f"
+    }
+    set out {}
+    foreach l [split $rxtext \n] {
+        if {[regexp {^[RC]\d+ } $l]} continue
+        if {[string match -nocase .ends* $l]} {
+            set i 0
+            foreach rest [lsort [lmap r [dict get $rx rs] {regsub {^R\d+ } $r {}}]] {lappend out "R$i $rest"; incr i}
+            set i 0
+            foreach rest [lsort $clines] {lappend out "C$i $rest"; incr i}
+        }
+        lappend out $l
+    }
+    join $out \n
+}
+
+# Capacitance per net and per net pair of netlist P (parsed), nodes mapped
+# to NETS: dict {net {NET fF} pair {{A B} fF} stray {NODE ...}}.
+proc ::arlune::rc::Totals {p nets} {
+    set r [dict create net {} pair {} stray {}]
+    foreach n [dict keys $nets] {dict set r net $n 0.0}
+    foreach cap [dict get $p caps] {
+        lassign $cap a b v
+        set na [Netof $a $nets]; set nb [Netof $b $nets]
+        foreach x [list $a $b] y [list $na $nb] {
+            if {$y eq "" && $x ni [dict get $r stray]} {dict lappend r stray $x}
+        }
+        if {$na eq "" || $nb eq ""} continue
+        dict set r net $na [expr {[dict get $r net $na] + $v}]
+        if {$nb ne $na} {dict set r net $nb [expr {[dict get $r net $nb] + $v}]}
+        set key [lsort [list $na $nb]]
+        dict set r pair $key [expr {([dict exists $r pair $key] ? [dict get $r pair $key] : 0.0) + $v}]
+    }
+    return $r
+}
+
+# Check netlist SIMTEXT against the C-only CONLYTEXT: per net the total
+# (ground + all coupling), per pair of nets the coupling, within tol.  One
+# line per finding: RCNET NET SIM CONLY PASS|FAIL, RCPAIR A B SIM CONLY
+# PASS|FAIL, RCNODE NODE FAIL (a capacitor on no C-only net), and last
+# RCTOTAL SIM CONLY NFAIL PASS|FAIL (fF).
+proc ::arlune::rc::check {simtext conlytext} {
+    variable tol
+    set conly [Parse $conlytext]
+    set nets [Nets $conly]
+    set sim [Parse $simtext]
+    set s [Totals $sim $nets]
+    set c [Totals $conly $nets]
+    set out {}; set nfail 0
+    foreach kind {net pair} word {RCNET RCPAIR} {
+        set keys [lsort -unique [concat [dict keys [dict get $s $kind]] [dict keys [dict get $c $kind]]]]
+        foreach k $keys {
+            set sv [expr {[dict exists $s $kind $k] ? [dict get $s $kind $k] : 0.0}]
+            set cv [expr {[dict exists $c $kind $k] ? [dict get $c $kind $k] : 0.0}]
+            set ok [expr {abs($sv - $cv) <= $tol * abs($cv)}]
+            if {!$ok} {incr nfail}
+            lappend out [list $word {*}$k [format %.5f $sv] [format %.5f $cv] [expr {$ok ? "PASS" : "FAIL"}]]
+        }
+    }
+    foreach n [dict get $s stray] {lappend out [list RCNODE $n FAIL]; incr nfail}
+    set ts 0.0; set tc 0.0
+    foreach cap [dict get $sim caps] {set ts [expr {$ts + [lindex $cap 2]}]}
+    foreach cap [dict get $conly caps] {set tc [expr {$tc + [lindex $cap 2]}]}
+    lappend out [list RCTOTAL [format %.5f $ts] [format %.5f $tc] $nfail [expr {$nfail ? "FAIL" : "PASS"}]]
+    return $out
+}

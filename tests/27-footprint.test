@@ -1,0 +1,74 @@
+# One footprint per function: a resizer swaps cells of one cell_footprint, so
+# stkinv_1 and stkinv_2 share theirs (the table's), the committed Liberty
+# states the table's footprint for every cell, and no cell of ours shares a
+# footprint with a kit cell (the stack must never be swapped for the kit's
+# leakier inverter).  tests/cases/views/lib_footprint_*.tcl damage a copy.
+source [file join [file dirname [info script]] testlib.tcl]
+namespace import ::tcltest::*
+source [file join $::t::root char libread.tcl]
+
+namespace eval ::fp {
+    variable lib [dict get [::arlune::cells::table] library]
+    variable corners {tt_025C_1v80 ss_100C_1v60}
+}
+
+# cell_footprint of every cell in Liberty FILE: {cell footprint ...}.
+proc ::fp::footprints {file} {
+    set r {}
+    foreach g [::libread::groups [::libread::read_file $file] library] {
+        foreach c [::libread::groups [lindex $g 3] cell] {
+            dict set r [lindex $c 2 0] [::libread::attr [lindex $c 3] cell_footprint]
+        }
+    }
+    return $r
+}
+
+# Findings of Liberty FILE against the table: one line per fault.
+proc ::fp::check {file} {
+    set fp [footprints $file]
+    set bad {}
+    set byfunc {}
+    foreach c [::arlune::cells::names] {
+        set want [::arlune::cells::get $c footprint]
+        if {![dict exists $fp $c]} {lappend bad "$c: not in [file tail $file]"; continue}
+        if {[dict get $fp $c] ne $want} {lappend bad "$c: footprint [dict get $fp $c], table $want"}
+        dict lappend byfunc [::arlune::cells::get $c function] [dict get $fp $c]
+    }
+    dict for {f fps} $byfunc {
+        if {[llength [lsort -unique $fps]] > 1} {lappend bad "function $f: footprints [lsort -unique $fps]"}
+    }
+    dict for {k row} [dict get [::arlune::cells::table] kit] {
+        if {[dict get $row footprint] in [dict values $fp]} {lappend bad "kit $k shares footprint [dict get $row footprint]"}
+    }
+    return $bad
+}
+
+# A copy of the tt Liberty with the Tcl edit of CASE applied to its text.
+proc ::fp::damaged {case} {
+    set f [file join $::t::root views lib ${::fp::lib}__tt_025C_1v80.lib]
+    set text [::arlune::slurp $f]
+    set edit [::arlune::slurp [file join $::t::root tests cases views $case.tcl]]
+    set text [apply [list text $edit] $text]
+    set out [file join [::t::run footprint-$case] [file tail $f]]
+    ::arlune::spit $out $text
+    return $out
+}
+
+test footprint.1 {the table gives the stacked inverters one footprint and the kit's inverters another} -body {
+    lsort -unique [lmap c [::arlune::cells::names] {::arlune::cells::get $c footprint}]
+} -result sky130_ar_sc_hd__stkinv
+
+foreach cn $::fp::corners {
+    test footprint.2.$cn "the committed $cn Liberty states the table's footprint for every cell" -body {
+        ::fp::check [file join $::t::root views lib ${::fp::lib}__$cn.lib]
+    } -result {}
+}
+
+foreach case {lib_footprint_2_changed lib_footprint_2_kit} {
+    set breaks [dict get [::t::casehead [file join $::t::root tests cases views $case.tcl]] breaks]
+    test footprint.3.$case "$breaks: caught" -body {
+        expr {[llength [::fp::check [::fp::damaged $case]]] > 0}
+    } -result 1
+}
+
+cleanupTests

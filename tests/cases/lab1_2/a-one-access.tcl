@@ -1,0 +1,11 @@
+# breaks: pin access: A's li1 narrowed to one legal mcon position (x = 0.85 um)
+# lose: access
+# keep: lvs drc.magic
+box 17 214 144 262
+erase locali
+erase labels
+box 160 221 194 255
+label A FreeSans 25 0 0 0 c locali
+port make 1
+port class input
+port use signal

@@ -1,0 +1,6 @@
+# breaks: pin access: Y's li1 widening onto the x = 1.53 um track cut back to one legal mcon position (y = 2.21 um)
+# lose: access
+# keep: lvs drc.magic
+box 293 289 323 425
+erase locali
+erase labels

@@ -1,0 +1,4 @@
+# breaks: nothing: Y's li1 widening cut back to exactly two legal mcon positions (y = 1.87, 2.21 um)
+# keep: access lvs drc.magic
+box 293 289 323 357
+erase locali

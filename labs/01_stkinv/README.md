@@ -1,11 +1,19 @@
-# Lab 1: a two-high stacked inverter
+# Lab 1: two-high stacked inverters, `_1` and `_2`
 
-Draw `sky130_ar_sc_hd__stkinv_1`, Y = !A, with two `nfet_01v8` in series from Y to VGND and two
-`pfet_01v8_hvt` in series from Y to VPWR, all four gates on A, so that it leaks less than the
-kit's `sky130_fd_sc_hd__inv_1` with A = 0 and with A = 1. The schematic
-`xschem/sky130_ar_sc_hd__stkinv_1.sch` is the source of truth: your layout is compared with it.
+Draw two cells, Y = !A:
 
-Start from `stub/sky130_ar_sc_hd__stkinv_1.mag` (boundary, rails and pin labels) and keep:
+- `sky130_ar_sc_hd__stkinv_1`: two `nfet_01v8` in series from Y to VGND and two `pfet_01v8_hvt`
+  in series from Y to VPWR, all four gates on A;
+- `sky130_ar_sc_hd__stkinv_2`: about twice the drive, two such stacks side by side (eight
+  devices; the two stacks may share their Y drain),
+
+so that each leaks less than the kit's `sky130_fd_sc_hd__inv_1` with A = 0 and with A = 1. The
+schematics `xschem/sky130_ar_sc_hd__stkinv_1.sch` and `xschem/sky130_ar_sc_hd__stkinv_2.sch`
+are the source of truth: each layout is compared with its own. Hand in both `.mag` files in one
+folder; each item is graded per cell, each cell worth half the lab. A missing cell loses its
+items.
+
+Start from the stubs in `stub/` (boundary, rails and pin labels) and keep:
 
 - the height 2.72 um, the width a whole number of 0.46 um sites, the origin at 0,0;
 - the met1 rails VPWR and VGND 0.48 um wide on y = 2.72 and y = 0, across the whole cell;
@@ -16,10 +24,11 @@ Start from `stub/sky130_ar_sc_hd__stkinv_1.mag` (boundary, rails and pin labels)
 
 Grade yourself (from the top of the repository):
 
-    ./arlune grade labs/01_stkinv path/to/sky130_ar_sc_hd__stkinv_1.mag
+    ./arlune grade labs/01_stkinv path/to/your/folder
 
-Each line is one item of `lab.tcl`, `id score/max reason`. The grader places your cell between
-taps and in abutting rows beside itself and beside inv_1 for Magic's and KLayout's DRC, extracts
+Each line is one item of `lab.tcl` for one cell, `cell.id score/max reason`. The grader places
+each cell between taps and in abutting rows beside itself, the kit's inv_1 and inv_2 and the
+lab's reference of the other cell for Magic's and KLayout's DRC, extracts
 it for netgen LVS against the schematic, and simulates the extracted cell (with its parasitics)
 at tt and ss for the function and at tt for the leakage against inv_1 extracted the same way.
 Two hints for the sizing. The kit's models are binned: the leakage of a device moves more with
@@ -27,4 +36,6 @@ the bin its W and L fall in than with W and L themselves, so sweep. And ngspice'
 (1e-12 S) sits across every junction, adding 1.8 pA per reverse-biased junction at 1.8 V, more
 than the leakage you are trying to cut: simulate leakage with `.option gmin=1e-18`, and start
 ngspice with the kit's `libs.tech/ngspice/spinit` as `.spiceinit`, as the grader does.
-(`spice/sizing.md` is the reference's sizing report: instructors' material.)
+At 100 C the drains' junctions leak more than the channels: keep the drain area on Y small
+(`_2`'s two stacks can share one Y drain). (`spice/sizing.md` is the reference's sizing
+report: instructors' material.)
