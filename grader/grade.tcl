@@ -126,6 +126,7 @@ proc ::arlune::corners {labdir students run} {
     lassign [Lab $labdir] lab cells
     set r {}
     dict for {cell student} [Handin $cells $students] {
+        if {$student eq ""} continue
         lassign [Setup $lab $cell $student [file join $run [Short $cell]]] ctx fatal
         if {$fatal ne ""} {error "$cell: $fatal" {} STUDENT}
         foreach c [dict keys [dict get $ctx lab corners]] {

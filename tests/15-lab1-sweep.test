@@ -131,9 +131,12 @@ exec tclsh [file join $labdir spice sweep.tcl] -netlist [file join $run cand can
 set cands [subckts [file join $run cand candidates.spice]]
 file copy [file join $pdkdir libs.ref sky130_fd_sc_hd mag $peer.mag] [file join $labdir ref $cell.mag] \
     [file join $run ext]
+# the devices alone (LVS extraction: junction areas, no R or C), as the
+# grader's leakage bench: DC leakage does not see C, and a sub-ohm supply
+# resistor only quantises the solved fA current
 foreach c [list $peer $cell] {
     set out [::t::magic [file join $run ext] [file join $::t::root grader magic extract.tcl] \
-        ARLUNE_CELL $c ARLUNE_MODE sim]
+        ARLUNE_CELL $c ARLUNE_MODE lvs]
     if {![llength [::t::lines $out EXTRACT]]} {error "extraction of $c failed: $out"}
 }
 set ext [dict merge [subckts [file join $run ext $peer.spice]] [subckts [file join $run ext $cell.spice]]]

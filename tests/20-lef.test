@@ -1,4 +1,5 @@
-# LEF view: reproducible, equal to the committed file, pins on their shapes.
+# LEF view: reproducible, equal to the committed file, pins on their shapes, read by
+# OpenROAD beside the kit's LEFs without a warning naming it.
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
@@ -114,5 +115,38 @@ test lef.7 {pin A's RECT on another net's li1 (Y) is off A's shape, A's label un
     set c [::views::codes [::views::lef check $bad]]
     list [expr {{PIN_OFF_SHAPE A} in $c}] [expr {{LABEL_UNCOVERED A} in $c}]
 } -result {1 1}
+
+# OpenROAD's read_lef of the kit's tech LEF, the kit's cell LEF, then LEF; the output's
+# warnings and errors as block/orfs/check.tcl sees them (the reader ORFS's gate uses).
+proc ::views::readlef {lef name} {
+    set kit [file join $::t::pdk_root $::t::pdk libs.ref sky130_fd_sc_hd]
+    set tcl [file join $::d readlef-$name.tcl]
+    set h [open $tcl w]
+    foreach f [list [file join $kit techlef sky130_fd_sc_hd__nom.tlef] [file join $kit lef sky130_fd_sc_hd.lef] $lef] {
+        puts $h [list read_lef $f]
+    }
+    close $h
+    catch {exec openroad -no_init -no_splash -exit $tcl 2>@1} out
+    set log [file join $::d readlef-$name.log]
+    set h [open $log w]; puts $h $out; close $h
+    catch {exec tclsh [file join $::views::root block orfs check.tcl] $log 2>@1} chk
+    list $out $chk
+}
+
+test lef.8 {OpenROAD reads the kit's tech and cell LEFs and ours: our cells created, no warning names our file or cells} -body {
+    lassign [::views::readlef $base ok] out chk
+    # the kit's own LEF draws LEFPARS-2008 (its NOWIREEXTENSIONATPIN): seen, and not ours
+    list [string match "*LEF file: $base, created [llength $cells] library cells*" $out] \
+        [::t::lines $chk ORFS_FAIL] [regexp -all -line {^ORFS_MSG ours } $chk] \
+        [expr {[regexp -all -line {^ORFS_MSG other warning \S+ .*\(LEFPARS-2008\)} $chk] >= 1}]
+} -result {1 {{ORFS_FAIL 0}} 0 1}
+
+test lef.9 {our LEF with NOWIREEXTENSIONATPIN put back: OpenROAD's warning names our file, check_lef flags the header} -body {
+    file mkdir [file join $d nowireext]
+    set bad [::views::damage lef_nowireext $base [file join $d nowireext sky130_ar_sc_hd.lef]]
+    lassign [::views::readlef $bad nowireext] out chk
+    list [::t::lines $chk ORFS_FAIL] [regexp -all -line {^ORFS_MSG ours warning \S+ .*\(LEFPARS-2008\)} $chk] \
+        [expr {{HEADER_UNKNOWN NOWIREEXTENSIONATPIN} in [::views::codes [::views::lef check $bad]]}]
+} -result {{{ORFS_FAIL 1}} 1 1}
 
 cleanupTests

@@ -5,6 +5,8 @@
 #   FIXED_BBOX, paint per LEF layer); TECH.tlef holds the SITE (default the kit's nom.tlef
 #   under $PDK_ROOT/$PDK). The LEF is compared with the layout, not with a regenerated LEF:
 #   - header statements once each, END LIBRARY last, one MACRO per cell, no other;
+#     no header statement beyond VERSION, BUSBITCHARS, DIVIDERCHAR (NOWIREEXTENSIONATPIN
+#     is obsolete since LEF 5.6 and draws OpenROAD's LEFPARS-2008 warning);
 #   - CLASS CORE, SITE unithd, SYMMETRY X Y R90, FOREIGN = name at 0 0, ORIGIN 0 0;
 #   - SIZE = the .mag's FIXED_BBOX, height = the site height, width a whole number of sites;
 #   - PINs = the .mag's ports, DIRECTION/USE/SHAPE from the port's class/use/shape;
@@ -247,7 +249,7 @@ proc ::lefchk::check {lef layout tlef cells} {
         if {$k != 1} {finding - HEADER_COUNT $kw $k}
     }
     foreach s [dict get $lib head] {
-        if {[lindex $s 0] ni {VERSION BUSBITCHARS DIVIDERCHAR NOWIREEXTENSIONATPIN}} {finding - HEADER_UNKNOWN [lindex $s 0]}
+        if {[lindex $s 0] ni {VERSION BUSBITCHARS DIVIDERCHAR}} {finding - HEADER_UNKNOWN [lindex $s 0]}
     }
     if {[dict get $lib endlib] != 1} {finding - END_LIBRARY count [dict get $lib endlib]}
     if {[dict get $lib trailing]} {finding - END_LIBRARY not_last}

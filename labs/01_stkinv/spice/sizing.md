@@ -4,13 +4,14 @@
 The cell is 1.84 um wide (4 unithd sites).
 
 Reproduce the tables (about 30 s, one ngspice thread). First extract both cells with the
-grader's Magic script (R and C, as the grader's bench does), then run the sweep:
+grader's Magic script (the devices with their junction areas, as the grader's leakage bench
+uses them), then run the sweep:
 
     mkdir -p build/sizing/ext && cd build/sizing/ext
     cp $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/mag/sky130_fd_sc_hd__inv_1.mag \
        ../../../labs/01_stkinv/ref/sky130_ar_sc_hd__stkinv_1.mag .
     for c in sky130_fd_sc_hd__inv_1 sky130_ar_sc_hd__stkinv_1; do
-        ARLUNE_CELL=$c ARLUNE_MODE=sim magic -dnull -noconsole -rcfile \
+        ARLUNE_CELL=$c ARLUNE_MODE=lvs magic -dnull -noconsole -rcfile \
             $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../../grader/magic/extract.tcl </dev/null
     done
     cd ../../.. && tclsh labs/01_stkinv/spice/sweep.tcl build/sizing/sweep \
@@ -61,15 +62,16 @@ The NMOS rows keep the PMOS at 2x 1.0/0.25. The PMOS rows keep the NMOS at 2x 0.
 
 The bold rows (the chosen size) are the extracted layout against the extracted inv_1,
 as the grader measures them, not the sweep's candidate. The candidate has the same
-devices and gives the same figures except tt A=0: 0.009 instead of 0.010. At tt A=0 the
-cell leaks only 0.001 pA, and the VPB current carries about 0.00005 pA (5 %) of
-simulator noise; the grader's bench gives 0.0097.
+devices and gives the same figures. The grader simulates leakage on the extracted devices
+without their parasitic R: at fA the R network drops less than a pV, but ngspice solves
+the current through a sub-ohm supply resistor only to about eps x VDD / R (3 fA for 0.13 ohm),
+which at tt A=0 (0.001 pA) moved the ratio to 0.010.
 
 | cand (W/L um) | tt 25C gmin 1e-12 | tt 25C gmin 1e-18 | ss 100C gmin 1e-18 | ff 100C gmin 1e-18 |
 |---|---|---|---|---|
 | N 0.42/0.15 | 0.952 / 0.551 | 0.027 / 0.014 | 0.255 / 0.728 | 0.095 / 0.010 |
 | N 0.42/0.17 | 0.944 / 0.551 | 0.012 / 0.014 | 0.236 / 0.728 | 0.080 / 0.010 |
-| **N 0.42/0.18 (layout)** | **0.942 / 0.551** | **0.010 / 0.014** | **0.247 / 0.728** | **0.050 / 0.010** |
+| **N 0.42/0.18 (layout)** | **0.942 / 0.551** | **0.009 / 0.014** | **0.247 / 0.728** | **0.050 / 0.010** |
 | N 0.42/0.19 | 0.945 / 0.551 | 0.017 / 0.014 | 0.270 / 0.728 | 0.063 / 0.010 |
 | N 0.42/0.20 | 0.949 / 0.551 | 0.034 / 0.014 | 0.305 / 0.728 | 0.081 / 0.010 |
 | N 0.42/0.25 | 0.986 / 0.551 | 0.413 / 0.014 | 0.613 / 0.728 | 0.234 / 0.010 |
@@ -87,7 +89,7 @@ simulator noise; the grader's bench gives 0.0097.
 | P 1.0/0.15 | 0.942 / 1.000 | 0.008 / 0.997 | 0.246 / 0.922 | 0.043 / 0.073 |
 | P 1.0/0.18 | 0.942 / 0.645 | 0.008 / 0.219 | 0.246 / 0.781 | 0.045 / 0.024 |
 | P 1.0/0.22 | 0.942 / 0.563 | 0.009 / 0.041 | 0.246 / 0.737 | 0.048 / 0.012 |
-| **P 1.0/0.25 (layout)** | **0.942 / 0.551** | **0.010 / 0.014** | **0.247 / 0.728** | **0.050 / 0.010** |
+| **P 1.0/0.25 (layout)** | **0.942 / 0.551** | **0.009 / 0.014** | **0.247 / 0.728** | **0.050 / 0.010** |
 | P 1.0/0.30 | 0.942 / 0.560 | 0.010 / 0.034 | 0.247 / 0.725 | 0.052 / 0.010 |
 | P 1.0/0.35 | 0.942 / 0.574 | 0.010 / 0.063 | 0.247 / 0.729 | 0.055 / 0.010 |
 
@@ -119,7 +121,7 @@ tt 25 C is the graded corner: there no other candidate leaks less in both states
 
 | corner | gmin | A=0 stkinv (chan / d-b) | A=0 inv_1 | ratio | A=1 stkinv (chan / d-b) | A=1 inv_1 | ratio |
 |---|---|---|---|---|---|---|---|
-| tt 25C 1.8V | 1e-18 | 0.0011 (0.0003 / 0.0008) | 0.114 | 0.010 | 0.0217 (0.00001 / 0.0217) | 1.50 | 0.014 |
+| tt 25C 1.8V | 1e-18 | 0.0011 (0.0003 / 0.0008) | 0.114 | 0.009 | 0.0217 (0.00001 / 0.0217) | 1.50 | 0.014 |
 | tt 25C 1.8V | 1e-12 | 1.80 (0.00002 / 1.80) | 1.91 | 0.942 | 1.82 (0 / 1.82) | 3.30 | 0.551 |
 | ss 100C 1.6V | 1e-18 | 1.01 (0.0008 / 1.01) | 4.10 | 0.247 | 1.72 (0.0006 / 1.72) | 2.37 | 0.728 |
 | ss 100C 1.6V | 1e-12 | 2.61 | 5.70 | 0.458 | 3.32 | 3.97 | 0.837 |
