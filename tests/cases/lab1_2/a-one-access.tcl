@@ -1,4 +1,5 @@
 # breaks: pin access: A's li1 narrowed to one legal mcon position (x = 0.85 um)
+# cell: sky130_ar_sc_hd__stkinv_2
 # lose: access
 # keep: lvs drc.magic
 box 17 214 144 262

@@ -1,4 +1,5 @@
 # breaks: nothing: A's li1 narrowed to exactly two legal mcon positions (x = 0.51, 0.85 um)
+# cell: sky130_ar_sc_hd__stkinv_2
 # keep: access lvs drc.magic
 box 85 221 119 255
 erase labels

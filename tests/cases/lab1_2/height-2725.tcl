@@ -1,3 +1,4 @@
 # breaks: cell height 2.725 um (one grid above 2.72)
+# cell: sky130_ar_sc_hd__stkinv_2
 # lose: height
 property FIXED_BBOX "0 0 552 545"
