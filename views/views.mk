@@ -12,8 +12,8 @@
 #   make xor            diff/poly/met1 XOR of every cell against every kit cell of its width: no match allowed
 #   make lvs-spice      build/views/sky130_ar_sc_hd.spice: the cells' xschem netlists, concatenated
 #
-# One source per view, no substitute: each cell's layout is its reference labs/*/ref/CELL.mag
-# (copied into build/views/mag/ for Magic), its schematic labs/*/xschem/CELL.sch, and the
+# One source per view, no substitute: each cell's layout and schematic are the cell table's
+# (cells.tcl: its lab's ref/CELL.mag, copied into build/views/mag/ for Magic, and xschem/CELL.sch), and the
 # Verilog reads our Liberty views/lib/sky130_ar_sc_hd__{tt_025C_1v80,ss_100C_1v60}.lib (`make lib` writes
 # them): min and typ delays from tt, max from ss.
 # A missing reference, schematic or Liberty stops the target with a message naming the file;
@@ -56,10 +56,9 @@ views-cells:
 views-mag:
 	@rm -rf $(VIEWS_B)/mag && mkdir -p $(VIEWS_B)/mag
 	@for c in $(VIEWS_CELLS); do \
-	  src=""; \
-	  for f in $(VIEWS_ROOT)/labs/*/ref/$$c.mag; do if [ -f "$$f" ]; then src=$$f; break; fi; done; \
-	  if [ -z "$$src" ]; then \
-	    echo "views-mag: no reference layout labs/*/ref/$$c.mag for cell $$c" >&2; exit 1; \
+	  src=$(VIEWS_ROOT)/$$(tclsh $(VIEWS_ROOT)/grader/cells.tcl get $$c layout); \
+	  if [ ! -f "$$src" ]; then \
+	    echo "views-mag: no reference layout $$src for cell $$c" >&2; exit 1; \
 	  fi; \
 	  cp "$$src" $(VIEWS_B)/mag/$$c.mag; \
 	done
@@ -124,15 +123,14 @@ xor: gds
 	  b=$(VIEWS_KIT)/gds/sky130_fd_sc_hd.gds cells="$(VIEWS_CELLS)" > $(VIEWS_B)/xor.txt; \
 	  grep -E '^XOR_(CELL|MATCH|MIN|EQUAL|ERROR)' $(VIEWS_B)/xor.txt; grep -qx 'XOR_EQUAL 0' $(VIEWS_B)/xor.txt
 
-# Each cell's labs/*/xschem/CELL.sch through grader/xschem/netlist.sh; one .end at the end.
+# Each cell's schematic (the cell table's) through grader/xschem/netlist.sh; one .end at the end.
 lvs-spice:
 	@mkdir -p $(VIEWS_B)/xschem
 	@out=$(VIEWS_B)/xschem/$(VIEWS_LIB).spice.tmp; \
 	echo "* $(VIEWS_LIB) LVS netlist: the cells' xschem netlists (make lvs-spice)" > $$out; \
 	for c in $(VIEWS_CELLS); do \
-	  sch=""; \
-	  for f in $(VIEWS_ROOT)/labs/*/xschem/$$c.sch; do if [ -f "$$f" ]; then sch=$$f; break; fi; done; \
-	  if [ -z "$$sch" ]; then echo "lvs-spice: no labs/*/xschem/$$c.sch"; exit 1; fi; \
+	  sch=$(VIEWS_ROOT)/$$(tclsh $(VIEWS_ROOT)/grader/cells.tcl get $$c schematic); \
+	  if [ ! -f "$$sch" ]; then echo "lvs-spice: no schematic $$sch for cell $$c"; exit 1; fi; \
 	  rm -rf $(VIEWS_B)/xschem/$$c; \
 	  sh $(VIEWS_GRADER)/xschem/netlist.sh $$sch $(VIEWS_B)/xschem/$$c || exit 1; \
 	  grep -viE '^[.]end[[:space:]]*$$' $(VIEWS_B)/xschem/$$c/$$c.spice >> $$out; \
