@@ -5,10 +5,10 @@
 #   make lib              characterise tt_025C_1v80 + ss_100C_1v60 into views/lib/
 #   make lib-check        regenerate both into build/char/check/ and compare with the
 #                         committed files (char/libcompare.tcl); fails on any LIBDIFF
-#   make lib-all-corners  every corner of char/cells.tcl (ff, other temperatures) into
+#   make lib-all-corners  every corner of char/corners.tcl (ff, other temperatures) into
 #                         build/char/lib-all/ (not committed)
-#   make datasheet        views/datasheets/<cell>.md (our cell beside the kit peer,
-#                         both characterised here)
+#   make datasheet        views/datasheets/<cell>.md (each cell beside its kit peer from
+#                         the cell table, both characterised here)
 #   make bench            independent bench (char/bench/) against the committed Liberty
 #
 # ngspice runs one thread each, at most CHAR_JOBS (<= 3) at a time.
@@ -25,7 +25,8 @@ CHAR_BUILD   := $(BUILD)/char
 CHAR_TCLSH   ?= tclsh
 CHAR_JOBS    ?= $(if $(NPROC),$(shell n=$(NPROC); echo $$(( n < 3 ? n : 3 ))),3)
 CHAR_LIBRARY := sky130_ar_sc_hd
-CHAR_CELLS   ?= sky130_ar_sc_hd__stkinv_1
+# the cells: every one of the cell table (cells.tcl), in library order
+CHAR_CELLS   ?= $(shell $(CHAR_TCLSH) $(ROOT)/grader/cells.tcl names)
 CHAR_CORNERS := tt_025C_1v80 ss_100C_1v60
 CHAR_ALL_CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 ff_100C_1v95 tt_100C_1v80 tt_n40C_1v80 ss_n40C_1v60
 CHAR_RUN = $(CHAR_TCLSH) $(CHAR_DIR)/char.tcl -library $(CHAR_LIBRARY) -cells "$(CHAR_CELLS)" -jobs $(CHAR_JOBS)

@@ -20,9 +20,10 @@
 #  * internal energy per edge = energy drawn from the supply pins (VPWR, VPB)
 #    over the edge's window minus C_load*vdd^2/2 (switching_power_split_model,
 #    as the kit's tables);
-#  * leakage per `when` state from an operating point: sum over supply pins of
+#  * leakage per `when` state from operating points: sum over supply pins of
 #    vdd * current; split into drain-body (current entering VPB plus current
-#    leaving VNB, times vdd) and channel (the rest);
+#    leaving VNB, times vdd) and channel (the rest); each pin's current is
+#    read where that pin is the 0 V reference (see leak_lines);
 #  * pin capacitance = charge the input source delivers over the full rising
 #    (falling) edge / vdd, at the grid's middle slew with its smallest load.
 package require Tcl 8.6
@@ -46,16 +47,18 @@ namespace eval ::char {
     # plus this (a stacked cell's floating mid node keeps pulling a little
     # charge for ns; the window is part of the definition)
     variable cap_after 1e-9
-    # gmin comes from the corner (cells.tcl): ngspice's default 1e-12 S across
+    # gmin comes from the corner (corners.tcl): ngspice's default 1e-12 S across
     # every junction would add vdd*1e-12 A of fake leakage (1.8 pA at tt, more
     # than a minimum cell's real leakage). itl1: with gmin that small the
     # operating points need more DC iterations (a deck whose output says a
     # source stepping failed is an error, see parse_out).
     variable options "reltol=1e-4 abstol=1e-15 chgtol=1e-18 itl1=1000"
-    # layouts to use instead of the ones in cells.tcl: cell -> .mag (CLI -mag)
+    # layouts to use instead of the table's: cell -> .mag (CLI -mag)
     variable mag_override {}
+    # cell dicts made from the table's rows (::char::cell)
+    variable cellcache {}
 }
-source [file join $::char::dir cells.tcl]
+source [file join $::char::dir corners.tcl]
 source [file join $::char::dir liberty.tcl]
 
 proc ::char::log {msg} {
@@ -65,26 +68,66 @@ proc ::char::log {msg} {
 
 # ---------------------------------------------------------------- cell data
 
+# The library's name and its cells, from the cell table (cells.tcl).
+proc ::char::library {} {dict get [::arlune::cells::table] library}
+proc ::char::library_cells {} {::arlune::cells::names}
+
+# The characteriser's dict of one cell, ours or a kit peer, made from its row
+# of the cell table:
+#   mag       layout (absolute)          pins   ports in the table's order
+#   inputs    logic input pins           output the single output pin
+#   function  Liberty function of the output ("!A", "!(A&B)", ...)
+#   when      leakage states ({} = every input combination)
+#   pg        pg pins: name {pg_type rail related-bias-pin} (corners.tcl's pg_roles)
+#   slews loads  the table grid          footprint, peer
+#   rdrive    rough output resistance (ohm) that only sizes the simulation
+#             windows (too small a value is caught by the settle check)
 proc ::char::cell {name} {
-    variable cells
-    if {![dict exists $cells $name]} {error "char: unknown cell $name (see char/cells.tcl)"}
-    return [dict get $cells $name]
+    variable cellcache
+    if {[dict exists $cellcache $name]} {return [dict get $cellcache $name]}
+    if {[catch {::arlune::cells::get $name} row]} {error "char: unknown cell $name (not in the cell table cells.tcl)"}
+    lassign [dict get $row function] out func
+    if {[llength [dict get $row outputs]] != 1} {error "char: $name has outputs {[dict get $row outputs]}; one output only"}
+    lassign [::arlune::cells::grid $name] slews loads
+    set c [dict create mag [::arlune::cells::layout $name] \
+               pins [dict keys [dict get $row pins]] \
+               inputs [dict get $row inputs] output $out function $func when {} \
+               pg [pg_of $name [dict get $row pins]] footprint [dict get $row footprint] \
+               slews $slews loads $loads rdrive [dict get $row rdrive] \
+               peer [expr {[dict exists $row peer] ? [dict get $row peer] : ""}]]
+    dict set cellcache $name $c
+    return $c
+}
+
+# pg pins of a cell from its pin roles (ROLES: {pin role ...}), in port order.
+proc ::char::pg_of {name roles} {
+    variable pg_roles
+    set byrole {}
+    foreach {p r} $roles {dict lappend byrole $r $p}
+    set pg {}
+    foreach {p r} $roles {
+        if {![dict exists $pg_roles $r]} continue
+        lassign [dict get $pg_roles $r] type rail brole
+        set bias {}
+        if {$brole ne "" && [dict exists $byrole $brole]} {
+            set bias [dict get $byrole $brole]
+            if {[llength $bias] != 1} {error "char: $name has $brole pins {$bias}: which biases $p?"}
+        }
+        dict set pg $p [list $type $rail [lindex $bias 0]]
+    }
+    return $pg
 }
 
 proc ::char::corner {name} {
     variable corners
-    if {![dict exists $corners $name]} {error "char: unknown corner $name (see char/cells.tcl)"}
+    if {![dict exists $corners $name]} {error "char: unknown corner $name (see char/corners.tcl)"}
     return [dict get $corners $name]
 }
 
 proc ::char::magfile {name} {
-    variable root; variable pdk_root; variable pdk; variable mag_override
+    variable mag_override
     if {[dict exists $mag_override $name]} {return [file normalize [dict get $mag_override $name]]}
-    set m [dict get [cell $name] mag]
-    if {[string match PDK:* $m]} {
-        return [file join $pdk_root $pdk [string range $m 4 end]]
-    }
-    return [file join $root $m]
+    return [dict get [cell $name] mag]
 }
 
 # Evaluate a Liberty function (! & * | + ^ parentheses) for ASSIGN (pin -> 0/1).
@@ -270,8 +313,9 @@ proc ::char::supply_pins {name} {
 }
 
 # Timing of one edge: the window plan. Every edge starts from the DC state
-# (its own tran), so no history of an earlier edge (a half-settled stack
-# node) leaks into the figure. Returns dict td tr tstop tmax wend wcap.
+# (its own tran): with no earlier edge the stack's floating node is at its
+# settled level, the slower history, so the tables bound the delay from above
+# (char/README.md, History). Returns dict td tr tstop tmax wend wcap.
 #   td    start of the input ramp            tr    full ramp (slew / 0.6)
 #   wend  end of the energy window (8 output RC after the ramp, at least
 #         the capacitance window)
@@ -289,23 +333,37 @@ proc ::char::window {name slew load} {
     return [dict create td $td tr $tr tstop [expr {$wend + 0.02e-9}] tmax $tmax wend $wend wcap $wcap]
 }
 
-# Control lines for the leakage of every state.
+# Control lines for the leakage of every state.  Two operating points per
+# state: ground at 0 V (ref g), then every source lowered by vdd (ref s, the
+# supplies at 0 V).  A pin's current is exact to the last place only where its
+# node sits near 0 V: at 1.8 V, double precision resolves the current through
+# a rail's sub-ohm extracted resistance to ~2 fA, more than some states' whole
+# leakage.  Prints `LEAK state ref <current of every pg pin>`.
 proc ::char::leak_lines {name cn} {
     set c [cell $name]; set vdd [dict get [corner $cn] vdd]
     # fA currents: converge them to 1e-18 A (the transients keep abstol 1e-15)
     set L [list "option abstol=1e-18"]
+    set f {}
+    dict for {p info} [dict get $c pg] {append f " \$&i(vp_[string tolower $p])"}
     set i 0
     foreach s [leak_states $name] {
         lassign $s w a
-        foreach p [dict get $c inputs] {
-            lappend L "alter vi_[string tolower $p] dc=[expr {[dict get $a $p] ? $vdd : 0}]"
+        foreach ref {g s} shift [list 0 $vdd] {
+            dict for {p info} [dict get $c pg] {
+                set v [expr {([lindex $info 1] eq "vdd" ? $vdd : 0) - $shift}]
+                lappend L "alter vp_[string tolower $p] dc=$v"
+            }
+            foreach p [dict get $c inputs] {
+                lappend L "alter vi_[string tolower $p] dc=[expr {([dict get $a $p] ? $vdd : 0) - $shift}]"
+            }
+            lappend L "op"
+            lappend L "echo \"LEAK $i $ref$f\""
+            lappend L "destroy all"
         }
-        lappend L "op"
-        set f {}
-        dict for {p info} [dict get $c pg] {append f " \$&i(vp_[string tolower $p])"}
-        lappend L "echo \"LEAK $i$f\""
-        lappend L "destroy all"
         incr i
+    }
+    dict for {p info} [dict get $c pg] {
+        lappend L "alter vp_[string tolower $p] dc=[expr {[lindex $info 1] eq "vdd" ? $vdd : 0}]"
     }
     lappend L "option abstol=1e-15"
     return $L
@@ -492,11 +550,11 @@ proc ::char::parse_out {job txt} {
             foreach f $fields x $vals {dict set d $f $x}
             dict set pts $tag $i $j $e $d
         } elseif {[string match "LEAK *" $l]} {
-            set vals [lrange $l 2 end]
+            set vals [lrange $l 3 end]
             foreach x $vals {
                 if {![string is double -strict $x]} {error "char: [dict get $job name]: leakage failed: $l"}
             }
-            dict set leak [lindex $l 1] $vals
+            dict set leak [lindex $l 1] [lindex $l 2] $vals
         } elseif {[string match "DONE *" $l]} {
             set done 1
         }
@@ -541,9 +599,12 @@ proc ::char::assemble {name cn ext jobs outs} {
     set si 0
     foreach s [leak_states $name] {
         set w [lindex $s 0]
-        if {![dict exists $leak $si]} {error "char: no leakage for state $w of $name at $cn"}
+        if {![dict exists $leak $si g] || ![dict exists $leak $si s]} {error "char: no leakage for state $w of $name at $cn"}
+        # each pin's current from the point where it sits at 0 V
         set cur [dict create]
-        foreach p $pgn x [dict get $leak $si] {dict set cur $p $x}
+        foreach p $pgn xg [dict get $leak $si g] xs [dict get $leak $si s] {
+            dict set cur $p [expr {[lindex [dict get $c pg $p] 1] eq "vdd" ? $xs : $xg}]
+        }
         set tot 0.0
         foreach p $supplies {set tot [expr {$tot - $vdd * [dict get $cur $p]}]}
         # drain-body: current into the n-well tap plus current out of the p-well tap
@@ -588,7 +649,7 @@ proc ::char::assemble {name cn ext jobs outs} {
                             set ye [dict get $d ye]
                             set rail [expr {$dir eq "rise" ? $vdd : 0.0}]
                             if {abs($ye - $rail) > 0.01 * $vdd} {
-                                error "char: $name $cn $tag point $i $j edge $e: output not settled ($ye V) at the end of its window; raise rdrive in char/cells.tcl"
+                                error "char: $name $cn $tag point $i $j edge $e: output not settled ($ye V) at the end of its window; raise its rdrive in cells.tcl"
                             }
                             if {abs([dict get $d y0] - ($vdd - $rail)) > 0.01 * $vdd} {
                                 error "char: $name $cn $tag point $i $j edge $e: output not at its DC level ([dict get $d y0] V) before the edge"
@@ -640,7 +701,48 @@ proc ::char::assemble {name cn ext jobs outs} {
     }
     dict set res caps $caps
     dict set res timing $timing
+    dict set res max_capacitance [max_capacitance $name $timing $slews $loads]
     return $res
+}
+
+# The output's max_capacitance (char/README.md): the load where its
+# transition at the table's largest input transition reaches the library's
+# max_transition, edge by edge (the smaller of the rise and fall loads: the
+# larger transition decides), on the tables as written and interpolated as
+# OpenSTA does (linear between load points).  A limit beyond the last load is
+# clamped to the last load: past it nothing was simulated.  Written rounded
+# down, 1 ppm below the limit, so that a reader that keeps the tables in
+# single precision still finds the slew at max_capacitance within the limit.
+proc ::char::max_capacitance {name timing slews loads} {
+    variable max_transition
+    set lim $max_transition
+    set cmax [lindex $loads end]
+    foreach t $timing {
+        foreach k {rise_transition fall_transition} {
+            set row [lmap x [lindex [dict get $t $k] end] {::char::liberty::num $x}]
+            set c [crossing $loads $row $lim]
+            if {$c eq ""} {
+                error "char: $name: $k at the largest slew is [lindex $row 0] ns at the smallest load, past max_transition $lim ns"
+            }
+            set cmax [expr {min($cmax, $c)}]
+        }
+    }
+    if {$cmax < [lindex $loads end]} {set cmax [expr {$cmax * (1.0 - 1e-6)}]}
+    return [::char::liberty::num_down $cmax]
+}
+
+# The first X where the piecewise-linear Y(XS) reaches LIM; "" when Y starts
+# above it, the last X when it never gets there.
+proc ::char::crossing {xs ys lim} {
+    if {[lindex $ys 0] > $lim} {return ""}
+    for {set j 0} {$j < [llength $xs] - 1} {incr j} {
+        set y0 [lindex $ys $j]; set y1 [lindex $ys $j+1]
+        if {$y1 >= $lim} {
+            set x0 [lindex $xs $j]; set x1 [lindex $xs $j+1]
+            return [expr {$x0 + ($lim - $y0) * ($x1 - $x0) / double($y1 - $y0)}]
+        }
+    }
+    return [lindex $xs end]
 }
 
 # Characterise CELLS at CORNERS; returns dict corner -> cell -> data.
@@ -687,7 +789,7 @@ proc ::char::characterise {cellnames cornernames bdir} {
 
 # Characterise and write one Liberty file per corner into OUTDIR; returns the files.
 proc ::char::make_libs {cellnames cornernames outdir bdir {library {}}} {
-    if {$library eq ""} {set library $::char::library}
+    if {$library eq ""} {set library [library]}
     set bdir [file normalize $bdir]; set outdir [file normalize $outdir]
     set res [characterise $cellnames $cornernames $bdir]
     file mkdir $outdir
@@ -706,9 +808,9 @@ proc ::char::make_libs {cellnames cornernames outdir bdir {library {}}} {
 # ---------------------------------------------------------------- CLI
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    set opts [dict create -cells $::char::library_cells -corners $::char::ci_corners \
+    set opts [dict create -cells [::char::library_cells] -corners $::char::ci_corners \
                   -out [file join $::char::root views lib] \
-                  -build [file join $::char::root build char lib] -jobs 3 -library $::char::library -mag {}]
+                  -build [file join $::char::root build char lib] -jobs 3 -library [::char::library] -mag {}]
     foreach {k v} $::argv {
         if {![dict exists $opts $k]} {puts stderr "usage: char.tcl ?-cells L? ?-corners L? ?-out D? ?-build D? ?-jobs N? ?-library NAME? ?-mag {CELL FILE ...}?"; exit 2}
         dict set opts $k $v

@@ -10,10 +10,18 @@ package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] char.tcl]
 
 namespace eval ::datasheet {
-    # the stated point (on the x1 grid of both cells; the bench's on-grid point)
-    variable slew 0.1224740000
-    variable load 0.0095206200
     variable corners {tt_025C_1v80 ss_100C_1v60}
+}
+
+# The stated point {slew load} of CELL: its grid's 4th slew and 4th load (the
+# middle of the kit's 7x7 grid, the bench's on-grid point), which the peer's
+# grid must share.
+proc ::datasheet::point {cell peer} {
+    set c [::char::cell $cell]; set p [::char::cell $peer]
+    set s [lindex [dict get $c slews] 3]; set l [lindex [dict get $c loads] 3]
+    gridindex [dict get $p slews] $s
+    gridindex [dict get $p loads] $l
+    list $s $l
 }
 
 proc ::datasheet::sig {x {n 4}} {
@@ -32,17 +40,16 @@ proc ::datasheet::gridindex {xs x} {
     error "datasheet: $x is not on the grid {$xs}"
 }
 
-# Figures of one characterised cell dict (char units: ns pF pJ nW) in
-# datasheet units (ps fF fJ pW).
-proc ::datasheet::figures {c} {
-    variable slew; variable load
+# Figures of one characterised cell dict (char units: ns pF pJ nW) at the
+# point {SLEW LOAD}, in datasheet units (ps fF fJ pW).
+proc ::datasheet::figures {c slew load} {
     set i [gridindex [dict get $c slews] $slew]
     set j [gridindex [dict get $c loads] $load]
     set t [lindex [dict get $c timing] 0]
     set vdd [dict get [::char::corner [dict get $c corner]] vdd]
     set f [dict create]
     dict set f area [dict get $c area]
-    dict set f capacitance [expr {[dict get $c caps A capacitance] * 1e3}]
+    dict set f capacitance [expr {[dict get $c caps [lindex [dict get $c inputs] 0] capacitance] * 1e3}]
     foreach k {cell_rise cell_fall rise_transition fall_transition} {
         dict set f $k [expr {[lindex [dict get $t $k] $i $j] * 1e3}]
     }
@@ -51,54 +58,60 @@ proc ::datasheet::figures {c} {
     dict set f rise_power [expr {$er * 1e3}]
     dict set f fall_power [expr {$ef * 1e3}]
     dict set f cycle_energy [expr {($er + $ef + $load * $vdd * $vdd) * 1e3}]
-    foreach w {!A A} {
-        dict set f leakage_total($w) [expr {[dict get $c leakage_split $w total] * 1e3}]
-        dict set f leakage_channel($w) [expr {[dict get $c leakage_split $w channel] * 1e3}]
-        dict set f leakage_body($w) [expr {[dict get $c leakage_split $w body] * 1e3}]
+    dict for {w sp} [dict get $c leakage_split] {
+        dict set f leakage_total($w) [expr {[dict get $sp total] * 1e3}]
+        dict set f leakage_channel($w) [expr {[dict get $sp channel] * 1e3}]
+        dict set f leakage_body($w) [expr {[dict get $sp body] * 1e3}]
     }
     dict set f cell_leakage [expr {[dict get $c cell_leakage] * 1e3}]
     return $f
 }
 
 proc ::datasheet::write {file cell peer res} {
-    variable slew; variable load; variable corners
+    variable corners
+    lassign [point $cell $peer] slew load
     set F {}
     foreach cn $corners {
-        dict set F $cn us [figures [dict get $res $cn $cell]]
-        dict set F $cn peer [figures [dict get $res $cn $peer]]
+        dict set F $cn us [figures [dict get $res $cn $cell] $slew $load]
+        dict set F $cn peer [figures [dict get $res $cn $peer] $slew $load]
     }
-    set cc [dict get [::char::cell $cell] function]
+    set c [::char::cell $cell]
+    if {[llength [dict get $c inputs]] != 1} {error "datasheet: $cell: one-input cells only"}
+    set in [lindex [dict get $c inputs] 0]; set out [dict get $c output]
+    set cc [dict get $c function]
+    set pgs [join [dict keys [dict get $c pg]] ", "]
     set L {}
     lappend L "# $cell"
     lappend L ""
-    lappend L "Stacked (two-high) inverter, Y = $cc; pins A, Y, VPWR, VGND, VPB, VNB."
+    lappend L "Y = $cc (lab [::arlune::cells::get $cell lab]); pins $in, $out, $pgs; footprint `[dict get $c footprint]`."
     lappend L "Beside it, the kit peer `$peer` **characterised the same way here** (its own"
     lappend L "layout extracted with R and C, the same ngspice decks); no figure is taken from the kit's Liberty."
     lappend L ""
     lappend L "Conditions: extracted layout (grader/magic/extract.tcl, ARLUNE_MODE=sim), ngspice with the"
     lappend L "sky130 models; corners tt_025C_1v80 (tt, 25 C, 1.80 V) and ss_100C_1v60 (ss, 100 C, 1.60 V)."
-    lappend L "Timing and energy at input slew [sig [expr {$slew * 1e3}]] ps (20-80 %) and load [sig [expr {$load * 1e3}]] fF;"
-    lappend L "delay 50 % to 50 %, transition 20-80 %. Figures are generated (make datasheet) and checked"
+    lappend L "Timing and energy at input slew [sig [expr {$slew * 1e3}]] ps (20-80 %) and load [sig [expr {$load * 1e3}]] fF"
+    lappend L "(the grid's 4th slew and load); delay 50 % to 50 %, transition 20-80 %, each edge from the DC state"
+    lappend L "(char/README.md). Figures are generated (make datasheet) and checked"
     lappend L "against the hand-written bench char/bench/ by tests/23-datasheet.test."
     lappend L ""
     lappend L "| figure | unit | corner | $cell | $peer | ratio |"
     lappend L "|---|---|---|---:|---:|---:|"
-    set rows {
-        {"Area `area`" um2 area {tt_025C_1v80}}
-        {"Input capacitance A `capacitance`" fF capacitance all}
-        {"Delay A fall to Y rise `cell_rise`" ps cell_rise all}
-        {"Delay A rise to Y fall `cell_fall`" ps cell_fall all}
-        {"Y rise transition `rise_transition`" ps rise_transition all}
-        {"Y fall transition `fall_transition`" ps fall_transition all}
-        {"Switching energy per cycle (both edges, load included) `cycle_energy`" fJ cycle_energy all}
-        {"Leakage A=0 total `leakage_total(!A)`" pW leakage_total(!A) all}
-        {"... channel `leakage_channel(!A)`" pW leakage_channel(!A) all}
-        {"... drain-body `leakage_body(!A)`" pW leakage_body(!A) all}
-        {"Leakage A=1 total `leakage_total(A)`" pW leakage_total(A) all}
-        {"... channel `leakage_channel(A)`" pW leakage_channel(A) all}
-        {"... drain-body `leakage_body(A)`" pW leakage_body(A) all}
-        {"Leakage, mean of states `cell_leakage`" pW cell_leakage all}
+    set rows [list \
+        [list "Area `area`" um2 area {tt_025C_1v80}] \
+        [list "Input capacitance $in `capacitance`" fF capacitance all] \
+        [list "Delay $in fall to $out rise `cell_rise`" ps cell_rise all] \
+        [list "Delay $in rise to $out fall `cell_fall`" ps cell_fall all] \
+        [list "$out rise transition `rise_transition`" ps rise_transition all] \
+        [list "$out fall transition `fall_transition`" ps fall_transition all] \
+        [list "Switching energy per cycle (both edges, load included) `cycle_energy`" fJ cycle_energy all]]
+    foreach s [::char::leak_states $cell] {
+        lassign $s w a
+        set st [join [lmap p [dict keys $a] {format %s=%s $p [dict get $a $p]}] ,]
+        lappend rows [list "Leakage $st total `leakage_total($w)`" pW leakage_total($w) all] \
+            [list "... channel `leakage_channel($w)`" pW leakage_channel($w) all] \
+            [list "... drain-body `leakage_body($w)`" pW leakage_body($w) all]
     }
+    lappend rows [list "Leakage, mean of states `cell_leakage`" pW cell_leakage all]
     foreach r $rows {
         lassign $r label unit key cs
         if {$cs eq "all"} {set cs $corners}
@@ -124,7 +137,7 @@ proc ::datasheet::write {file cell peer res} {
 proc ::datasheet::make {cell file bdir} {
     variable corners
     set peer [dict get [::char::cell $cell] peer]
-    if {$peer eq ""} {error "datasheet: $cell has no peer in char/cells.tcl"}
+    if {$peer eq ""} {error "datasheet: $cell has no peer in the cell table (cells.tcl)"}
     set res [::char::characterise [list $cell $peer] $corners $bdir]
     file mkdir [file dirname $file]
     write $file $cell $peer $res
@@ -132,7 +145,7 @@ proc ::datasheet::make {cell file bdir} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    set cell [lindex $::char::library_cells 0]
+    set cell [lindex [::char::library_cells] 0]
     set opts [dict create -cell $cell -out {} -build [file join $::char::root build char datasheet] -mag {} -jobs 3]
     foreach {k v} $::argv {
         if {![dict exists $opts $k]} {puts stderr "usage: datasheet.tcl ?-cell NAME? ?-out FILE? ?-build DIR? ?-mag {CELL FILE}? ?-jobs N?"; exit 2}

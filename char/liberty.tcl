@@ -4,7 +4,7 @@
 #
 # CORNER is {model M temp T vdd V process P}; CELLS is a list of cell dicts as
 # made by ::char::assemble (name area footprint function inputs output pg
-# slews loads leakage cell_leakage caps timing).  Units are the kit's:
+# slews loads leakage cell_leakage caps timing max_capacitance).  Units are the kit's:
 # ns, pF, V, mA, kohm, nW; internal energy in pJ (pF*V^2).
 namespace eval ::char::liberty {}
 
@@ -16,6 +16,16 @@ proc ::char::liberty::num {x} {
     set dec [expr {max(1, 5 - $e)}]
     if {$dec > 16} {return [format %.6e $x]}
     return [format %.${dec}f $x]
+}
+
+# X rounded down to the digits num writes (a limit must not grow in print).
+proc ::char::liberty::num_down {x} {
+    set x [expr {double($x)}]
+    if {$x <= 0.0} {return [num $x]}
+    set e [expr {int(floor(log10($x)))}]
+    set dec [expr {max(1, 5 - $e)}]
+    set f [expr {10.0 ** $dec}]
+    return [format %.${dec}f [expr {floor($x * $f) / $f}]]
 }
 
 proc ::char::liberty::q {s} {return "\"$s\""}
@@ -42,6 +52,7 @@ proc ::char::liberty::write {file libname cname corner cells} {
     lappend L "/* $libname: characterised by Arlune char/char.tcl from extracted layout"
     lappend L "   (ngspice, sky130 [dict get $corner model] models, [dict get $corner temp] C, $vdd V). Do not edit: make lib. */"
     lappend L "library ([q $libname]) \{"
+    lappend L "    define(switching_power_split_model,library,string);"
     lappend L "    technology(\"cmos\");"
     lappend L "    delay_model : \"table_lookup\";"
     lappend L "    bus_naming_style : \"%s\[%d\]\";"
@@ -56,7 +67,7 @@ proc ::char::liberty::write {file libname cname corner cells} {
     lappend L "    default_fanout_load : 1.0000000000;"
     lappend L "    default_inout_pin_cap : 0.0000000000;"
     lappend L "    default_input_pin_cap : 0.0000000000;"
-    lappend L "    default_max_transition : 1.5000000000;"
+    lappend L "    default_max_transition : [num $::char::max_transition];"
     lappend L "    default_output_pin_cap : 0.0000000000;"
     lappend L "    default_leakage_power_density : 0.0000000000;"
     lappend L "    default_operating_conditions : [q $cname];"
@@ -85,10 +96,15 @@ proc ::char::liberty::write {file libname cname corner cells} {
         lappend L "        index_2([q [join [lseq1 $b] {, }]]);"
         lappend L "    \}"
     }
-    lappend L "    voltage_map(\"VGND\", 0.0000000000);"
-    lappend L "    voltage_map(\"VNB\", 0.0000000000);"
-    lappend L "    voltage_map(\"VPB\", [num $vdd]);"
-    lappend L "    voltage_map(\"VPWR\", [num $vdd]);"
+    set rails {}
+    foreach c $cells {
+        dict for {p info} [dict get $c pg] {dict set rails $p [expr {[lindex $info 1] eq "vdd" ? $vdd : 0.0}]}
+    }
+    foreach p [lsort [dict keys $rails]] {
+        lappend L "    voltage_map([q $p], [num [dict get $rails $p]]);"
+    }
+    # cells that share a cell_footprint swap in place (a resizer may), as the kit's
+    lappend L "    in_place_swap_mode : \"match_footprint\";"
     lappend L "    input_threshold_pct_fall : [num $::char::th_in];"
     lappend L "    input_threshold_pct_rise : [num $::char::th_in];"
     lappend L "    nom_process : [num [dict get $corner process]];"
@@ -101,6 +117,8 @@ proc ::char::liberty::write {file libname cname corner cells} {
     lappend L "    slew_lower_threshold_pct_rise : [num $::char::th_lo];"
     lappend L "    slew_upper_threshold_pct_fall : [num $::char::th_hi];"
     lappend L "    slew_upper_threshold_pct_rise : [num $::char::th_hi];"
+    # internal_power excludes the load's C*V^2/2 (char/README.md), as the kit's
+    lappend L "    switching_power_split_model : \"true\";"
     foreach c $cells {
         set a [llength [dict get $c slews]]; set b [llength [dict get $c loads]]
         cell L $c [dtmpl $a $b] [ptmpl $a $b]
@@ -166,12 +184,6 @@ proc ::char::liberty::cell {Lname c dtmpl ptmpl} {
         lappend L "            rise_capacitance : [num [dict get $cp rise_capacitance]];"
         lappend L "        \}"
     }
-    set maxtr 0.0
-    foreach t [dict get $c timing] {
-        foreach k {rise_transition fall_transition} {
-            foreach r [dict get $t $k] {set maxtr [tcl::mathfunc::max $maxtr {*}$r]}
-        }
-    }
     lappend L "        pin ([q [dict get $c output]]) \{"
     lappend L "            direction : \"output\";"
     lappend L "            function : [q ([dict get $c function])];"
@@ -183,8 +195,8 @@ proc ::char::liberty::cell {Lname c dtmpl ptmpl} {
         if {[dict get $t when] ne ""} {lappend L "                when : [q [dict get $t when]];"}
         lappend L "            \}"
     }
-    lappend L "            max_capacitance : [num [lindex $loads end]];"
-    lappend L "            max_transition : [num $maxtr];"
+    lappend L "            max_capacitance : [dict get $c max_capacitance];"
+    lappend L "            max_transition : [num $::char::max_transition];"
     lappend L "            power_down_function : [q "(!$pwr + $gnd)"];"
     lappend L "            related_ground_pin : [q $gnd];"
     lappend L "            related_power_pin : [q $pwr];"

@@ -2,16 +2,25 @@
 #
 # A case file (tests/cases/char/*.case):
 #   # breaks: <one line: what the damage breaks>
-#   check  libcompare | bench | datasheet      which test reads it
+#   check  libcompare | bench | datasheet | history   which test reads it
 #   expect caught | pass                        what that check must say
 #   from   <corner>  (Liberty)  or  datasheet   the committed file it starts from
+#                                               (the datasheet of the table's first cell)
+#   item   <glob>                               optional: only the check lines of items
+#                                               matching it count (caught: one fails;
+#                                               pass: none fails)
 #   edit   <op> <args...>                       one or more edits, in order
+#
+# The committed files are under views/, or under $ARLUNE_VIEWS when set (a
+# regenerated set laid out like views/, checked before it is committed).
 #
 # Liberty edits (first table of that name in the file; row/col 1-based, * = all):
 #   scale GROUP ROW COL F     multiply values      add GROUP ROW COL D   add D (ns/pF/pJ)
 #   swap GROUP1 GROUP2        exchange two tables' values
 #   attr NAME VALUE           set the first attribute NAME (quoted if it was)
 #   scaleattr NAME F          multiply the first numeric attribute NAME
+#   pinattr PIN NAME F        multiply the first numeric attribute NAME of pin PIN
+#   put GROUP ROW COL V       set one table value to V
 #   leak WHEN F               multiply leakage_power of state WHEN
 #   swapleak W1 W2            exchange two states' leakage values
 #   cellleak min              cell_leakage_power := the smallest state
@@ -19,19 +28,26 @@
 # Datasheet edits:
 #   ds KEY CORNER COL F       multiply the figure (COL: us | peer; CORNER - for area)
 #   dsswap KEY CORNER         exchange our figure and the peer's
+#   dspoint slew|load F       multiply the stated point's slew (ps) or load (fF)
 namespace eval ::damage {}
 
 proc ::damage::slurp {f} {set h [open $f]; set t [read $h]; close $h; return $t}
 
+# The folder of the committed views (views/, or $ARLUNE_VIEWS).
+proc ::damage::views {root} {
+    if {[info exists ::env(ARLUNE_VIEWS)] && $::env(ARLUNE_VIEWS) ne ""} {return [file normalize $::env(ARLUNE_VIEWS)]}
+    file join $root views
+}
+
 proc ::damage::load {file} {
-    set d [dict create breaks "" check "" expect "" from "" edits {} file $file]
+    set d [dict create breaks "" check "" expect "" from "" item "" edits {} file $file]
     foreach l [split [slurp $file] \n] {
         set l [string trim $l]
         if {[regexp {^#\s*breaks:\s*(.*)$} $l -> b]} {dict set d breaks $b; continue}
         if {$l eq "" || [string index $l 0] eq "#"} continue
         set w [lindex $l 0]
         switch -- $w {
-            check - expect - from {dict set d $w [lindex $l 1]}
+            check - expect - from - item {dict set d $w [lindex $l 1]}
             edit {dict lappend d edits [lrange $l 1 end]}
             default {error "damage: $file: cannot read '$l'"}
         }
@@ -132,6 +148,17 @@ proc ::damage::edit_lib {txt e root} {
             set v [string range $txt {*}$vi]
             return [string replace $txt {*}$vi [num [expr {$v * $f}]]]
         }
+        pinattr {
+            lassign $args pin n f
+            if {![regexp -indices [format {\mpin \("%s"\) \{} $pin] $txt pm]} {error "damage: no pin $pin"}
+            if {![regexp -start [lindex $pm 1] -indices "\\m$n : (\[-0-9.eE+\]+);" $txt m vi]} {error "damage: no numeric attribute $n in pin $pin"}
+            set v [string range $txt {*}$vi]
+            return [string replace $txt {*}$vi [num [expr {$v * $f}]]]
+        }
+        put {
+            lassign $args g r c v
+            return [map_table $txt $g $r $c "expr {$v}"]
+        }
         leak {
             lassign $args w f
             return [set_leak $txt $w [num [expr {[leak_value $txt $w] * $f}]]]
@@ -149,7 +176,7 @@ proc ::damage::edit_lib {txt e root} {
             return $txt
         }
         corner {
-            set other [slurp [file join $root views lib sky130_ar_sc_hd__[lindex $args 0].lib]]
+            set other [slurp [file join [views $root] lib [library]__[lindex $args 0].lib]]
             set a [string first "\n    cell (" $txt]
             set b [string first "\n    cell (" $other]
             return "[string range $txt 0 [expr {$a - 1}]][string range $other $b end]"
@@ -173,6 +200,12 @@ proc ::damage::ds_row {lines key corner} {
 
 proc ::damage::edit_ds {txt e} {
     set args [lassign $e op]
+    if {$op eq "dspoint"} {
+        lassign $args what f
+        set re [expr {$what eq "slew" ? {(input slew )([0-9.]+)( ps)} : {(and load )([0-9.]+)( fF)}}]
+        if {![regexp -indices $re $txt -> a v b]} {error "damage: no stated $what"}
+        return [string replace $txt {*}$v [num [expr {[string range $txt {*}$v] * $f}]]]
+    }
     set lines [split $txt \n]
     lassign $args key corner
     lassign [ds_row $lines $key $corner] i cells
@@ -192,15 +225,27 @@ proc ::damage::edit_ds {txt e} {
     return [join $lines \n]
 }
 
+proc ::damage::library {} {dict get [::arlune::cells::table] library}
+
+# Does a check's list of BENCH-like lines ({... item ... PASS|FAIL}, item at
+# index ITEMAT) say "caught" or "pass" for case C?
+proc ::damage::verdict {c lines {itemat 3}} {
+    set pat [expr {[dict get $c item] eq "" ? "*" : [dict get $c item]}]
+    foreach l $lines {
+        if {[lindex $l end] ne "PASS" && [string match $pat [lindex $l $itemat]]} {return caught}
+    }
+    return pass
+}
+
 # Make the damaged copy of case C into DIR; returns its path.
 proc ::damage::make {c root dir} {
     set from [dict get $c from]
     if {$from eq "datasheet"} {
-        set src [file join $root views datasheets sky130_ar_sc_hd__stkinv_1.md]
+        set src [file join [views $root] datasheets [lindex [::arlune::cells::names] 0].md]
         set txt [slurp $src]
         foreach e [dict get $c edits] {set txt [edit_ds $txt $e]}
     } else {
-        set src [file join $root views lib sky130_ar_sc_hd__$from.lib]
+        set src [file join [views $root] lib [library]__$from.lib]
         set txt [slurp $src]
         foreach e [dict get $c edits] {set txt [edit_lib $txt $e $root]}
     }
