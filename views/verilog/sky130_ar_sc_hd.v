@@ -28,7 +28,32 @@ module sky130_ar_sc_hd__stkinv_1 (Y, A
 `ifndef FUNCTIONAL
     specify
         // A => Y at (index_1, index_2): min tt (0.0100000, 0.000500000), typ tt (0.122474, 0.00356533), max ss (0.122474, 0.00356533)
-        (A => Y) = (0.105:0.241:0.340, 0.045:0.126:0.186);
+        (A => Y) = (0.100:0.237:0.334, 0.043:0.125:0.183);
+    endspecify
+`endif
+endmodule
+`endcelldefine
+
+// sky130_ar_sc_hd__stkinv_2: Y = (!A)
+`celldefine
+module sky130_ar_sc_hd__stkinv_2 (Y, A
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output Y;
+    input  A;
+`ifdef USE_POWER_PINS
+    inout  VPWR, VGND, VPB, VNB;
+`else
+    supply1 VPWR, VPB;
+    supply0 VGND, VNB;
+`endif
+    assign Y = (~A);
+`ifndef FUNCTIONAL
+    specify
+        // A => Y at (index_1, index_2): min tt (0.0100000, 0.000500000), typ tt (0.122474, 0.00435958), max ss (0.122474, 0.00435958)
+        (A => Y) = (0.080:0.190:0.260, 0.036:0.106:0.149);
     endspecify
 `endif
 endmodule
