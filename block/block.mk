@@ -1,11 +1,12 @@
-# Arlune block (block engineer): OpenROAD place & route of our stkinv cell plus sign-off.
+# Arlune block (block engineer): OpenROAD place & route of our cells (every cell of the
+# table, cells.tcl) plus sign-off.
 # Included by the top Makefile (SHELL bash, pipefail). One target per step, so one step
 # can be rerun alone; every step writes its report and a <step>.findings file (one
 # machine-readable line per finding) under build/block/.
 #   make block            all steps, then block-gate (fails unless every gate passes)
 #   make block-route block-gds block-drc-magic block-drc-klayout block-lvs block-sta block-census
 #   make block-sdc        regenerate block/src/arlune_block.sdc from block/spec.tcl
-#   make block-verilog    regenerate block/src/arlune_block.v
+#   make block-verilog    regenerate block/src/arlune_block.v from the cell table
 #   make block-clean
 # Standalone (no top Makefile): make -f block/block.mk SHELL=bash .SHELLFLAGS='-eu -o pipefail -c' block
 

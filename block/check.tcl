@@ -5,16 +5,28 @@
 #     route-drv RPT | antenna RPT | magic-drc LOG | klayout-drc LYRDB | lvs REPORT LOG |
 #     sdc SDC | census SOURCE.v DBDUMP | gate FINDINGS...
 # Lines of a report starting with '#' are comments (our damaged cases say what they break).
-source [file join [file dirname [file normalize [info script]]] spec.tcl]
+set ::blk_dir [file dirname [file normalize [info script]]]
+source [file join $::blk_dir spec.tcl]
+# the library's cells come only from the cell table (cells.tcl at the top)
+source [file join [file dirname $::blk_dir] grader arlune.tcl]
+source [file join [file dirname $::blk_dir] grader cells.tcl]
 
 namespace eval ::blk {
-    variable ar_cell sky130_ar_sc_hd__stkinv_1
     variable min_ours 200      ;# the issue asks for >= 200 of our cells
+    variable min_per_cell 100  ;# and every cell of the table routed, each this many times
     variable min_util 70.0     ;# and >= 70 % core utilisation
-    # masters allowed in the routed block: ours, the source's kit flops, and what the flow
-    # may add (CTS clock buffers, antenna diodes, taps, fill/decap); anything else means
-    # the netlist was optimised (buffering, resizing)
-    variable allowed_masters {^(sky130_ar_sc_hd__stkinv_1|sky130_fd_sc_hd__(dfxtp_1|clkbuf_\d+|diode_2|tapvpwrvgnd_1|fill_\d+|decap_\d+))$}
+    # kit masters allowed in the routed block beside ours: the source's flops and what the
+    # flow may add (CTS clock buffers, antenna diodes, taps, fill/decap); anything else
+    # means the netlist was optimised (buffering, resizing)
+    variable kit_masters {^sky130_fd_sc_hd__(dfxtp_1|clkbuf_\d+|diode_2|tapvpwrvgnd_1|fill_\d+|decap_\d+)$}
+}
+
+# Our cells, every one of the table's, in library order.
+proc ::blk::cells {} {::arlune::cells::names}
+proc ::blk::ours {master} {expr {$master in [cells]}}
+proc ::blk::allowed {master} {
+    variable kit_masters
+    expr {[ours $master] || [regexp $kit_masters $master]}
 }
 
 proc ::blk::slurp {file} {
@@ -315,8 +327,11 @@ proc ::blk::census_dump {file} {
     return [dict create insts $insts nets $nets]
 }
 
+# Source vs routed database. Our instances (any master of the table) must be routed with
+# their source master and connections, each input driven and each output loaded; the
+# source's kit instances (flops) must be there with their master. `cells` counts the
+# routed instances per master of the table (0 for a cell not routed at all).
 proc ::blk::census {source dump} {
-    variable ar_cell
     set src [verilog_instances $source]
     set db [census_dump $dump]
     set dbi [dict get $db insts]
@@ -325,8 +340,7 @@ proc ::blk::census {source dump} {
     set bad {}
     dict for {inst d} $src {
         set m [dict get $d master]
-        if {$m ne $ar_cell} {
-            # kit cells (flops): must still be there with the same master
+        if {![ours $m]} {
             if {![dict exists $dbi $inst] || [dict get $dbi $inst master] ne $m} {
                 dict incr c kit_missing
                 lappend bad "$inst ($m) missing or changed in the routed database"
@@ -340,6 +354,7 @@ proc ::blk::census {source dump} {
             continue
         }
         set r [dict get $dbi $inst]
+        # a swap to another of our own cells is still a changed netlist
         if {[dict get $r master] ne $m} {
             dict incr c master
             lappend bad "$inst master [dict get $r master], source $m"
@@ -351,39 +366,66 @@ proc ::blk::census {source dump} {
             dict incr c conn
             lappend bad "$inst connections $rp, source $sp"
         }
-        # every input driven, every output loaded (on the routed database)
-        if {[dict exists $rp A]} {
-            set n [dict get $rp A]
-            if {![dict exists $nets $n] || [lindex [dict get $nets $n] 0] < 1} {
-                dict incr c undriven
-                lappend bad "$inst/A net $n has no driver"
-            }
-        }
-        if {[dict exists $rp Y]} {
-            set n [dict get $rp Y]
-            if {![dict exists $nets $n] || [lindex [dict get $nets $n] 1] < 1} {
-                dict incr c unloaded
-                lappend bad "$inst/Y net $n has no load"
+        foreach {k col what} {inputs 0 driver outputs 1 load} {
+            foreach p [::arlune::cells::get $m $k] {
+                if {![dict exists $rp $p]} continue
+                set n [dict get $rp $p]
+                if {![dict exists $nets $n] || [lindex [dict get $nets $n] $col] < 1} {
+                    dict incr c [expr {$col ? "unloaded" : "undriven"}]
+                    lappend bad "$inst/$p net $n has no $what"
+                }
             }
         }
     }
+    set cells {}
+    foreach m [cells] {dict set cells $m 0}
     dict for {inst r} $dbi {
-        if {[dict get $r master] eq $ar_cell} {
-            dict incr c routed
-            if {![dict exists $src $inst]} {
-                dict incr c extra
-                lappend bad "$inst ($ar_cell) in the routed database but not in the source"
-            }
+        set m [dict get $r master]
+        if {![ours $m]} continue
+        dict incr c routed
+        dict incr cells $m
+        if {![dict exists $src $inst]} {
+            dict incr c extra
+            lappend bad "$inst ($m) in the routed database but not in the source"
         }
     }
+    dict set c cells $cells
     dict set c bad $bad
     return $c
+}
+
+# The census line's keys, in print order.
+proc ::blk::census_keys {} {
+    list source routed missing master conn extra undriven unloaded kit_missing cells
+}
+
+# Why a census (dict of a CENSUS line) fails its gate: empty when it passes.
+proc ::blk::census_short {d} {
+    variable min_ours
+    variable min_per_cell
+    set why {}
+    foreach k [census_keys] {
+        if {![dict exists $d $k]} {lappend why "no $k"}
+    }
+    if {[llength $why]} {return $why}
+    if {[dict get $d source] < $min_ours} {lappend why "source [dict get $d source] < $min_ours"}
+    if {[dict get $d routed] != [dict get $d source]} {
+        lappend why "routed [dict get $d routed] != source [dict get $d source]"
+    }
+    foreach k {missing master conn extra undriven unloaded kit_missing} {
+        if {[dict get $d $k] != 0} {lappend why "$k [dict get $d $k]"}
+    }
+    # every cell of the table, not only those the run happened to hold
+    foreach m [cells] {
+        set n [expr {[dict exists $d cells $m] ? [dict get $d cells $m] : 0}]
+        if {$n < $min_per_cell} {lappend why "$m $n < $min_per_cell"}
+    }
+    return $why
 }
 
 # ---- findings -> failures (what each gate requires) ------------------------------------
 # FINDINGS: text of one or more findings files. Returns a list of failures.
 proc ::blk::gate {text} {
-    variable min_ours
     variable min_util
     set fail {}
     set seen {}
@@ -393,7 +435,7 @@ proc ::blk::gate {text} {
         dict set seen $w 1
         switch -- $w {
             UTIL       {if {[lindex $l 1] < $min_util} {lappend fail $l}}
-            CELLS      {if {![regexp $::blk::allowed_masters [lindex $l 1]]} {lappend fail $l}}
+            CELLS      {if {![allowed [lindex $l 1]]} {lappend fail $l}}
             ROUTE_DRV  {if {[lindex $l 1] != 0} {lappend fail $l}}
             ANTENNA    {if {[lindex $l 1] != 0} {lappend fail $l}}
             DRC_TOTAL  {if {[lindex $l 1] != 0} {lappend fail "Magic $l"}}
@@ -411,15 +453,8 @@ proc ::blk::gate {text} {
                 foreach {k v} [lrange $l 2 end] {if {$v != 0} {lappend fail $l; break}}
             }
             CENSUS     {
-                # CENSUS source <n> routed <n> missing <n> master <n> conn <n> extra <n> ...
-                set d [lrange $l 1 end]
-                if {[dict get $d source] < $min_ours || [dict get $d routed] != [dict get $d source]} {
-                    lappend fail $l
-                } else {
-                    foreach k {missing master conn extra undriven unloaded kit_missing} {
-                        if {[dict get $d $k] != 0} {lappend fail $l; break}
-                    }
-                }
+                # CENSUS source <n> routed <n> missing <n> ... cells {<master> <n> ...}
+                if {[llength [census_short [lrange $l 1 end]]]} {lappend fail $l}
             }
             SPEC       {lappend fail $l}
         }
@@ -464,10 +499,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         census {
             set r [::blk::census {*}$args]
             set line CENSUS
-            foreach k {source routed missing master conn extra undriven unloaded kit_missing} {
-                lappend line $k [dict get $r $k]
-            }
-            puts [join $line]
+            foreach k [::blk::census_keys] {lappend line $k [dict get $r $k]}
+            puts $line
             foreach b [lrange [dict get $r bad] 0 19] {puts "CENSUS_BAD {$b}"}
         }
         gate {

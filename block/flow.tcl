@@ -6,8 +6,9 @@
 #      ARLUNE_THREADS  (4)  ARLUNE_SEED (OR_SEED, 42)  ARLUNE_UTIL (80: our 4-site cells do not legalise at 85 in this small core)  ARLUNE_DRT_ITERS (64)
 # Prints (and writes to $ARLUNE_OUT/flow.findings) one line per finding:
 #   ROUTE_DRV <n>, ANTENNA <nets> pins <pins>, UTIL <percent> CORE <w> <h>, CELLS <master> <n>
-# The netlist is not optimised: no repair_design/repair_timing/resizing; our cells are
-# dont_touch; only CTS (kit clock buffers) and, if needed, antenna diodes are added.
+# The netlist is not optimised: no repair_design/repair_timing/resizing; our cells (every
+# cell of the table, cells.tcl) are dont_touch; only CTS (kit clock buffers) and, if needed,
+# antenna diodes are added.
 source [file join [file dirname [file normalize [info script]]] check.tcl]
 
 proc env_or {name default} {
@@ -24,7 +25,6 @@ set threads  [env_or ARLUNE_THREADS 4]
 set seed     [env_or ARLUNE_SEED 42]
 set util     [env_or ARLUNE_UTIL 80]
 set drt_iter [env_or ARLUNE_DRT_ITERS 64]
-set ar_cell  sky130_ar_sc_hd__stkinv_1
 set kit      sky130_fd_sc_hd
 file mkdir $out
 
@@ -76,8 +76,10 @@ add_pdn_connect -grid grid -layers {met1 met4}
 add_pdn_connect -grid grid -layers {met4 met5}
 pdngen
 # our cells are never resized, buffered or removed (after global_connect: it skips dont_touch)
-set ours [get_cells -filter "ref_name == $ar_cell"]
+set ours {}
+foreach m [::blk::cells] {lappend ours {*}[get_cells -quiet -filter "ref_name == $m"]}
 set_dont_touch $ours
+puts "DONT_TOUCH [llength $ours]"
 # global_connect skips dont_touch instances: lift it for the power hook-up of added cells
 proc connect_power {} {
     unset_dont_touch $::ours

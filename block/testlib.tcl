@@ -49,3 +49,61 @@ proc ::blk::t::breaks {file} {
 
 # Gate result of finding TEXT: list of failures.
 proc ::blk::t::gate_text {text} {::blk::gate $text}
+
+# ---- damaged copies of real reports, made at test time ------------------------------
+# A case in tests/cases/block/ is a `# breaks:` line plus a few edits of the block's own
+# report (the census dump or a findings file), one per line, each a Tcl list:
+#   drop INST                 remove our instance's INST line (census dump)
+#   master INST MASTER        change its master
+#   pin INST PIN NET          connect its PIN to NET
+#   net NET DRIVERS LOADS     change a net's driver and load counts
+#   sub REGEXP REPLACEMENT    regsub on the one line it matches (findings)
+#   add LINE...               append a line
+# Every edit must hit exactly one line: a stale case stops the test rather than passing.
+proc ::blk::t::edit {lines ed} {
+    set args [lassign $ed verb]
+    if {$verb eq "add"} {return [linsert $lines end [join $args]]}
+    set hit {}
+    set i 0
+    foreach l $lines {
+        switch -- $verb {
+            drop - master - pin {if {[lindex $l 0] eq "INST" && [lindex $l 1] eq [lindex $args 0]} {lappend hit $i}}
+            net {if {[lindex $l 0] eq "NET" && [lindex $l 1] eq [lindex $args 0]} {lappend hit $i}}
+            sub {if {[regexp -- [lindex $args 0] $l]} {lappend hit $i}}
+            default {error "case edit: unknown verb $verb"}
+        }
+        incr i
+    }
+    if {[llength $hit] != 1} {error "case edit {$ed} hits [llength $hit] lines, not 1"}
+    set l [lindex $lines $hit]
+    switch -- $verb {
+        drop   {return [lreplace $lines $hit $hit]}
+        master {lset l 2 [lindex $args 1]}
+        pin {
+            set k [lsearch -exact [lrange $l 3 end] [lindex $args 1]]
+            if {$k < 0 || $k % 2} {error "case edit {$ed}: no pin [lindex $args 1]"}
+            lset l [expr {$k + 4}] [lindex $args 2]
+        }
+        net {set l [list NET {*}$args]}
+        sub {return [lreplace $lines $hit $hit [regsub -- [lindex $args 0] $l [lindex $args 1]]]}
+    }
+    lset lines $hit [join $l]
+    return $lines
+}
+
+# The real report REAL with case CASE's edits applied, written to a run folder (the
+# `# breaks:` line kept on top as a comment); returns its path.
+proc ::blk::t::damaged {case real} {
+    set lines [split [string trimright [::blk::slurp $real] \n] \n]
+    set head {}
+    foreach ed [split [::blk::slurp [::blk::t::case $case]] \n] {
+        if {[string trim $ed] eq ""} continue
+        if {[string match "#*" $ed]} {lappend head $ed; continue}
+        set lines [edit $lines $ed]
+    }
+    set f [file join [::t::run block-case-[file rootname $case]] $case]
+    set h [open $f w]
+    puts $h [join [concat $head $lines] \n]
+    close $h
+    return $f
+}

@@ -118,4 +118,44 @@ test block-spec.14 {without our Liberty the block stops naming it (no substitute
     list $rc [string match "*block: no Liberty view $none/sky130_ar_sc_hd__tt_025C_1v80.lib*" $out] $routed
 } {1 1 0}
 
+# ---- the source: every cell of the table, mixed in every chain ---------------------------
+set srcv [::blk::verilog_instances [file join $::t::root block src arlune_block.v]]
+
+test block-spec.15 {the source holds >= 200 of our cells, each cell of the table >= 100 times} {
+    set n {}
+    foreach m [::blk::cells] {dict set n $m 0}
+    dict for {i d} $srcv {
+        if {[::blk::ours [dict get $d master]]} {dict incr n [dict get $d master]}
+    }
+    set total [tcl::mathop::+ {*}[dict values $n]]
+    set low [dict filter $n script {m k} {expr {$k < $::blk::min_per_cell}}]
+    list [expr {$total >= $::blk::min_ours}] $low
+} {1 {}}
+
+test block-spec.16 {every chain mixes every cell of the table; each cell drives and loads a flop or port} {
+    set chains {}
+    set starts {}
+    set ends {}
+    # nets a flop D or an output port loads
+    set sinks {}
+    dict for {i d} $srcv {
+        if {[dict exists $d pins D]} {dict set sinks [dict get $d pins D] 1}
+    }
+    dict for {i d} $srcv {
+        set m [dict get $d master]
+        if {![::blk::ours $m] || ![regexp {^u_l(\d+)_c(\d+)_\d+$} $i -> l c]} continue
+        dict lappend chains $l,$c $m
+        set a [dict get $d pins [lindex [::arlune::cells::get $m inputs] 0]]
+        set y [dict get $d pins [lindex [::arlune::cells::get $m outputs] 0]]
+        if {[regexp {^(q_|din\[)} $a]} {dict set starts $m 1}
+        if {[dict exists $sinks $y] || [string match {dout\[*} $y]} {dict set ends $m 1}
+    }
+    set short {}
+    dict for {k ms} $chains {
+        if {[lsort -unique $ms] ne [lsort [::blk::cells]]} {lappend short $k}
+    }
+    list [expr {[dict size $chains] > 0}] $short \
+        [lsort [dict keys $starts]] [lsort [dict keys $ends]]
+} [list 1 {} [lsort [::blk::cells]] [lsort [::blk::cells]]]
+
 cleanupTests

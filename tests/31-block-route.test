@@ -1,6 +1,8 @@
 # Block place & route: 0 DRVs after detailed route, 0 antenna violations, utilisation
 # >= 70 %, only allowed masters, and the census (our instances unchanged in the routed
-# database). Runs `make block-route block-census` (a no-op when up to date).
+# database, every cell of the table routed >= 100 times). Our cells come from the cell
+# table (cells.tcl); no cell is named here but in the damaged cases.
+# Runs `make block-route block-census` (a no-op when up to date).
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
@@ -36,15 +38,16 @@ test block-route.5 {core utilisation is at least 70 %} {
 } 1
 
 test block-route.6 {utilisation one step under 70 % is caught} {
-    ::blk::gate [::blk::slurp [::blk::t::case route_util_below.findings]]
-} {{UTIL 69.9 CORE 46.92 46.24}}
+    set f [::blk::gate [::blk::slurp [::blk::t::damaged route_util_below.findings $findings]]]
+    list [llength $f] [lrange [lindex $f 0] 0 1]
+} {1 {UTIL 69.9}}
 
-test block-route.7 {the routed block holds only our cell, kit flops, clock buffers, diodes, taps and fill} {
+test block-route.7 {the routed block holds only our cells, kit flops, clock buffers, diodes, taps and fill} {
     ::blk::gate [::blk::slurp $findings]
 } {}
 
 test block-route.8 {a buffer added by an optimisation step is caught} {
-    ::blk::gate [::blk::slurp [::blk::t::case route_cells_buffer.findings]]
+    ::blk::gate [::blk::slurp [::blk::t::damaged route_cells_buffer.findings $findings]]
 } {{CELLS sky130_fd_sc_hd__buf_4 1}}
 
 test block-route.9 {taps and fill are in the routed block} {
@@ -58,6 +61,10 @@ test block-route.9 {taps and fill are in the routed block} {
 # ---- census -------------------------------------------------------------------------
 set src [file join $::t::root block src arlune_block.v]
 set dump [::blk::t::out census db.txt]
+set census [::blk::t::out census census.findings]
+
+# the census of the real dump with case CASE's edits applied
+proc damaged_census {case} {::blk::census $::src [::blk::t::damaged $case $::dump]}
 
 test block-route.10 {census: every one of our >= 200 source instances is routed with the same master and connections} {
     set c [::blk::census $src $dump]
@@ -67,29 +74,73 @@ test block-route.10 {census: every one of our >= 200 source instances is routed 
 } {1 1 0 0 0 0 0 0 0}
 
 test block-route.11 {census finding line passes the gate} {
-    ::blk::gate [::blk::slurp [::blk::t::out census census.findings]]
+    ::blk::gate [::blk::slurp $census]
 } {}
 
 test block-route.12 {census: one of our instances removed from the routed database is caught} {
-    set c [::blk::census $src [::blk::t::case census_missing_one.txt]]
+    set c [damaged_census census_missing_one.txt]
     list [dict get $c missing] [dict get $c bad]
 } {1 {{u_l3_c1_4 missing from the routed database}}}
 
-test block-route.13 {census: one of our instances with its master swapped is caught} {
-    set c [::blk::census $src [::blk::t::case census_master_swap.txt]]
-    list [dict get $c master] [dict get $c bad]
-} {1 {{u_l5_c2_3 master sky130_fd_sc_hd__inv_1, source sky130_ar_sc_hd__stkinv_1}}}
+test block-route.13 {census: one of our instances swapped to a kit master is caught} {
+    set c [damaged_census census_master_swap.txt]
+    set was [dict get [::blk::verilog_instances $src] u_l5_c2_3 master]
+    list [dict get $c master] [expr {[dict get $c bad] eq [list "u_l5_c2_3 master sky130_fd_sc_hd__inv_1, source $was"]}]
+} {1 1}
 
 test block-route.14 {census: one connection moved is caught} {
-    dict get [::blk::census $src [::blk::t::case census_conn_moved.txt]] conn
+    dict get [damaged_census census_conn_moved.txt] conn
 } 1
 
 test block-route.15 {census: an input of ours left undriven is caught} {
-    dict get [::blk::census $src [::blk::t::case census_undriven.txt]] undriven
+    dict get [damaged_census census_undriven.txt] undriven
 } 1
 
 test block-route.16 {census: 199 of our cells (one under the issue's 200) is caught} {
-    llength [::blk::gate [::blk::slurp [::blk::t::case census_199.findings]]]
+    set f [::blk::t::damaged census_199.findings $census]
+    list [llength [::blk::gate [::blk::slurp $f]]] \
+        [::blk::census_short [lrange [lindex [::blk::t::lines $f CENSUS] 0] 1 end]]
+} {1 {{source 199 < 200}}}
+
+test block-route.19 {census: one of our instances swapped to another of our cells is caught} {
+    set c [damaged_census census_master_ours.txt]
+    set was [dict get [::blk::verilog_instances $src] u_l0_c0_0 master]
+    set now [lindex [::blk::t::lines [::blk::t::case census_master_ours.txt] master] 0 2]
+    list [dict get $c master] [::blk::ours $was] [::blk::ours $now] [expr {$was ne $now}] \
+        [expr {[dict get $c bad] eq [list "u_l0_c0_0 master $now, source $was"]}]
+} {1 1 1 1 1}
+
+test block-route.20 {census: every cell of the table is routed at least 100 times} {
+    set d [lrange [lindex [::blk::t::lines $census CENSUS] 0] 1 end]
+    set r {}
+    foreach m [::blk::cells] {
+        lappend r [expr {[dict exists $d cells $m] && [dict get $d cells $m] >= $::blk::min_per_cell}]
+    }
+    list $::blk::min_per_cell [lsort -unique $r] [llength [::blk::cells]] [dict size [dict get $d cells]]
+} [list 100 1 [llength [::blk::cells]] [llength [::blk::cells]]]
+
+test block-route.21 {census: a cell of the table routed 99 times (one under 100) is caught} {
+    set f [::blk::t::damaged census_cell_99.findings $census]
+    set why [::blk::census_short [lrange [lindex [::blk::t::lines $f CENSUS] 0] 1 end]]
+    list [llength [::blk::gate [::blk::slurp $f]]] [llength $why] [string match "* 99 < 100" [lindex $why 0]]
+} {1 1 1}
+
+test block-route.22 {census: a cell of the table missing from the census line is caught} {
+    set d [lrange [lindex [::blk::t::lines $census CENSUS] 0] 1 end]
+    set last [lindex [::blk::cells] end]
+    dict unset d cells $last
+    ::blk::census_short $d
+} [list "[lindex [::blk::cells] end] 0 < 100"]
+
+test block-route.23 {the route findings count every cell of the table as the census does} {
+    set d [lrange [lindex [::blk::t::lines $census CENSUS] 0] 1 end]
+    set r {}
+    foreach m [::blk::cells] {
+        set n 0
+        foreach l [::blk::t::lines $findings CELLS] {if {[lindex $l 1] eq $m} {set n [lindex $l 2]}}
+        lappend r [expr {$n == [dict get $d cells $m]}]
+    }
+    lsort -unique $r
 } 1
 
 test block-route.17 {the source Verilog is what block/gen_verilog.tcl writes} {
@@ -98,12 +149,13 @@ test block-route.17 {the source Verilog is what block/gen_verilog.tcl writes} {
     string equal [::blk::slurp $d/v.v] [::blk::slurp $src]
 } 1
 
-test block-route.18 {the routed block's LVS netlist (write_cdl) holds every one of our instances} {
-    set n 0
+test block-route.18 {the routed block's LVS netlist (write_cdl) holds every one of our instances, per cell} {
+    set n {}
     foreach l [split [::blk::slurp [file join $route 6_final.cdl]] \n] {
-        if {[regexp {^\+?.*\ssky130_ar_sc_hd__stkinv_1\s*$} $l]} {incr n}
+        if {[regexp {^\+?.*\s(\S+)\s*$} $l -> m] && [::blk::ours $m]} {dict incr n $m}
     }
-    expr {$n == [dict get [::blk::census $src $dump] source]}
-} 1
+    set want [dict get [::blk::census $src $dump] cells]
+    list [expr {[lsort -stride 2 $n] eq [lsort -stride 2 $want]}] [dict size $want]
+} [list 1 [llength [::blk::cells]]]
 
 cleanupTests

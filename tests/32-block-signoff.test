@@ -2,6 +2,7 @@
 # = 0 items over > 0 rule categories, netgen LVS "Circuits match uniquely" with no
 # property errors and no empty cell, STA setup/hold >= 0 at tt and ss with nothing
 # unconstrained or unannotated. Each gate is also shown failing one step past its limit.
+# Our cells come from the cell table (cells.tcl): every one is in the block.
 # Runs `make block-gds block-drc-magic block-drc-klayout block-lvs block-sta`.
 package require tcltest
 namespace import ::tcltest::*
@@ -89,10 +90,12 @@ test block-signoff.11 {LVS: circuits match uniquely, no property errors, no empt
     list [::blk::lvs $lvsdir/lvs.rpt $lvsdir/netgen.log] [::blk::t::lines $lvsdir/lvs.findings LVS]
 } {{result match why {}} {{LVS match {}}}}
 
-test block-signoff.12 {LVS compared our cell's transistors (extracted, not a black box)} {
+test block-signoff.12 {LVS compared every cell of the table's transistors (extracted, not a black box)} {
     set n [lindex [::blk::t::lines $lvsdir/lvs.findings EXTRACT] 0 1]
     set rpt [::blk::slurp $lvsdir/lvs.rpt]
-    list [expr {$n > 0}] [regexp {Circuit 1: sky130_ar_sc_hd__stkinv_1 } $rpt]
+    set compared {}
+    foreach m [::blk::cells] {lappend compared [regexp "Circuit 1: $m " $rpt]}
+    list [expr {$n > 0}] [lsort -unique $compared]
 } {1 1}
 
 # run netgen on the block's extracted netlist with a changed source list
@@ -110,15 +113,27 @@ proc lvs_with {name sources} {
     ::blk::lvs $d/lvs.rpt $d/netgen.log
 }
 
-test block-signoff.13 {LVS with our SPICE left out of the source: the black box is caught} {
+test block-signoff.13 {LVS with our SPICE left out of the source: every cell of ours a black box, caught} {
     set r [lvs_with block-signoff.13 [list [::blk::t::var BLOCK_KIT_SPICE] \
         [::blk::t::out route 6_final.cdl]]]
-    list [dict get $r result] [expr {"cell sky130_ar_sc_hd__stkinv_1 contains no devices" in [dict get $r why]}]
+    set empty {}
+    foreach m [::blk::cells] {lappend empty [expr {"cell $m contains no devices" in [dict get $r why]}]}
+    list [dict get $r result] [lsort -unique $empty]
 } {mismatch 1}
 
-test block-signoff.14 {a report that says match but a log with an empty cell is caught} {
+test block-signoff.14 {a report that says match but a log with empty cells is caught} {
     dict get [::blk::lvs $lvsdir/lvs.rpt [::blk::t::case lvs_black_box_netgen.txt]] why
-} {{cell sky130_ar_sc_hd__stkinv_1 contains no devices}}
+} [lsort [lmap m [::blk::cells] {string cat "cell $m contains no devices"}]]
+
+# The cell whose subcircuit holds the first nfet of our LVS netlist (the table's first).
+proc first_nfet_cell {sp} {
+    set cell ""
+    foreach l [split $sp \n] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $l -> cell]} continue
+        if {[regexp -nocase {^X\S* .*nfet_01v8.* W=} $l]} {return $cell}
+    }
+    return ""
+}
 
 test block-signoff.15 {LVS with our first nfet's W one step (10 nm) wider in the source: property error caught} {
     set d [::t::run block-signoff.15-src]
@@ -131,12 +146,14 @@ test block-signoff.15 {LVS with our first nfet's W one step (10 nm) wider in the
     set h [open $d/ar.spice w]; puts -nonewline $h $sp; close $h
     set r [lvs_with block-signoff.15 [list [::blk::t::var BLOCK_KIT_SPICE] $d/ar.spice \
         [::blk::t::out route 6_final.cdl]]]
-    list [dict get $r result] [dict get $r why]
-} {mismatch {{property errors sky130_ar_sc_hd__stkinv_1}}}
+    set cell [first_nfet_cell $sp]
+    list [expr {$cell eq [lindex [::blk::cells] 0]}] [dict get $r result] \
+        [expr {[dict get $r why] eq [list "property errors $cell"]}]
+} {1 mismatch 1}
 
-test block-signoff.16 {a real netgen report with property errors is caught} {
+test block-signoff.16 {a real netgen report with property errors (in the table's first cell) is caught} {
     dict get [::blk::lvs [::blk::t::case lvs_property.rpt] $lvsdir/netgen.log] why
-} {{property errors sky130_ar_sc_hd__stkinv_1}}
+} [list "property errors [lindex [::blk::cells] 0]"]
 
 # ---- STA ------------------------------------------------------------------------------
 set sta [::blk::t::out sta sta.findings]

@@ -6,8 +6,8 @@
 #   make orfs-check       gate on the logs and netlist of what ran: no warning names our
 #                         views or cells, our cells are in the netlist, no kit inverter is
 #   make orfs-clean
-# ORFS_WORK (default build/orfs) holds everything ORFS writes; ORFS_CORES (default 2:
-# the machine is shared) is ORFS's NUM_CORES; ORFS_LEF, ORFS_LIB, ORFS_GDS our views (default
+# ORFS_WORK (default build/orfs) holds everything ORFS writes; ORFS_CORES (default the
+# block's BLOCK_THREADS, up to 4 of the machine's cores, else 2) is ORFS's NUM_CORES; ORFS_LEF, ORFS_LIB, ORFS_GDS our views (default
 # the committed LEF and tt Liberty, and `make gds`'s GDS, read by the final step).
 # Standalone: make -f block/orfs/orfs.mk SHELL=bash .SHELLFLAGS='-eu -o pipefail -c' TARGET
 
@@ -16,7 +16,7 @@ ROOT        ?= $(abspath $(ORFS_MK_DIR)/../..)
 BUILD       ?= $(ROOT)/build
 FLOW_HOME   ?= /opt/orfs/flow
 ORFS_WORK   ?= $(abspath $(BUILD))/orfs
-ORFS_CORES  ?= 2
+ORFS_CORES  ?= $(or $(BLOCK_THREADS),2)
 ORFS_LEF    ?= $(abspath $(ROOT))/views/lef/sky130_ar_sc_hd.lef
 ORFS_LIB    ?= $(abspath $(ROOT))/views/lib/sky130_ar_sc_hd__tt_025C_1v80.lib
 ORFS_GDS    ?= $(abspath $(BUILD))/views/sky130_ar_sc_hd.gds
