@@ -81,18 +81,23 @@ junction, which adds 1.8 pA per reverse-biased junction at 1.8 V, more than the 
 | view | file | made by |
 |---|---|---|
 | LEF | `views/lef/sky130_ar_sc_hd.lef` | `make lef` (Magic `lef write -toplayer`); `make lef-check` |
-| Liberty | `views/lib/sky130_ar_sc_hd__{tt_025C_1v80,ss_100C_1v60}.lib` | `make lib` (char/); `make lib-check`; ff and other temperatures: `make ff` |
+| Liberty | `views/lib/sky130_ar_sc_hd__{tt_025C_1v80,ss_100C_1v60}.lib` | `make lib` (char/: the extracted layout, R from extresist and C from the C-only extraction; `max_capacitance` where the output transition at 1.5 ns input reaches 1.5 ns; tables from the DC state, see `char/README.md`); `make lib-check`; ff and other temperatures: `make ff` |
 | Verilog | `views/verilog/sky130_ar_sc_hd.v` | `make verilog` (specify delays min:typ:max of each arc's cell_rise/cell_fall: min = tt at the table's first point, index_1[0] and index_2[0]; typ = tt at its middle point, index (n-1)/2 rounded down of each index of the cell's own grid; max = ss at that middle point); `make verilog-check` (Icarus `-Tmin`, `-Ttyp`, `-Tmax`, each to 1 ps of its Liberty point) |
 | datasheet | `views/datasheets/<cell>.md` | `make datasheet` (the cell beside its kit peer, both characterised here) |
 | GDS | `build/views/sky130_ar_sc_hd.gds` (never committed) | `make gds` |
 
 ## Block
 
-`block/`: 256 of our cells between kit flops, placed and routed by a short OpenROAD script at
-80 % target utilisation, then Magic DRC, the KLayout deck and netgen LVS on the merged GDS,
-and OpenSTA at tt (nominal RC) and ss (max RC). `make block`; one target per step
-(`block-route`, `block-gds`, `block-drc-magic`, `block-drc-klayout`, `block-lvs`,
-`block-sta`, `block-census`).
+`block/`: 256 of our cells (every cell of the table, mixed in every chain: 128 `stkinv_1`, 128
+`stkinv_2`) between kit flops, placed and routed by a short OpenROAD script at 80 % target
+utilisation, then Magic DRC, the KLayout deck and netgen LVS on the merged GDS, and OpenSTA at
+tt (nominal RC) and ss (max RC). `make block`; one target per step (`block-route`,
+`block-gds`, `block-drc-magic`, `block-drc-klayout`, `block-lvs`, `block-sta`,
+`block-census`).
+
+`block/orfs/`: the ORFS drop-in. ORFS's own gcd on its sky130hd platform with our LEF, Liberty
+and GDS added through `ADDITIONAL_LEFS/LIBS/GDS` and the kit's inverters don't-use, through the
+whole flow (`make orfs`, `make orfs-check`: no warning names our views, our cells are used).
 
 ## Tests
 
