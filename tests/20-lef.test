@@ -67,7 +67,7 @@ test lef.0a {a cell without a reference layout stops views-mag and lef-check, na
     set nc sky130_ar_sc_hd__noref_1
     lassign [::views::make VIEWS_B=$e "VIEWS_CELLS=$cells $nc" views-mag] rc1 out1
     lassign [::views::make VIEWS_B=$e "VIEWS_CELLS=$cells $nc" lef-check] rc2 out2
-    list $rc1 [string match "*no reference layout labs/\*/ref/$nc.mag*" $out1] \
+    list $rc1 [string match "*no reference layout for cell $nc: it is not in the cell table*" $out1] \
         [file exists [file join $e mag $nc.mag]] $rc2 [file exists [file join $e lef-check]]
 } -result {1 1 0 1 0}
 

@@ -106,13 +106,14 @@ foreach cell $::dt::cells {
 set n 0
 foreach f $::dt::cases {
     set c [::damage::load $f]
-    incr n
-    test datasheet-6.$n "[file rootname [file tail $f]]: [dict get $c breaks] ([dict get $c expect])" -body {
-        set d [::t::run datasheet-case-$n]
-        set bad [::damage::make $c $::dt::root $d]
-        set cell [lindex $::dt::cells 0]
-        ::damage::verdict $c [::bench::check_datasheet $bad $cell [::dt::peer $cell] $::dt::res]
-    } -result [dict get $c expect]
+    foreach cell [::damage::cells $f] {
+        incr n
+        test datasheet-6.$n "[file rootname [file tail $f]] on $cell: [dict get $c breaks] ([dict get $c expect])" -body {
+            set d [::t::run datasheet-case-$n]
+            set bad [::damage::make $c $::dt::root $d $cell]
+            ::damage::verdict $c [::bench::check_datasheet $bad $cell [::dt::peer $cell] $::dt::res]
+        } -result [dict get $c expect]
+    }
 }
 
 cleanupTests

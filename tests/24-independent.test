@@ -75,18 +75,20 @@ test independent-4 {the bench shares no code with the characteriser and its deck
     join $r \n
 } -result {}
 
-# A case damages the first table of its name in the file: the table's first cell.
+# A case damages the first table of its name in one cell's group: the table's
+# first cell, or every cell for the factor-2, swap, sense and min-for-max cases.
 set n 0
 foreach f $::it::cases {
     set c [::damage::load $f]
-    incr n
-    test independent-5.$n "[file rootname [file tail $f]]: [dict get $c breaks] ([dict get $c expect])" -body {
-        set d [::t::run independent-case-$n]
-        set bad [::damage::make $c $::it::root $d]
-        set cn [dict get $c from]
-        set cell [lindex $::it::cells 0]
-        ::damage::verdict $c [::bench::check_lib $bad $cell $cn [dict get $::it::res $cell $cn]]
-    } -result [dict get $c expect]
+    foreach cell [::damage::cells $f] {
+        incr n
+        test independent-5.$n "[file rootname [file tail $f]] on $cell: [dict get $c breaks] ([dict get $c expect])" -body {
+            set d [::t::run independent-case-$n]
+            set bad [::damage::make $c $::it::root $d $cell]
+            set cn [dict get $c from]
+            ::damage::verdict $c [::bench::check_lib $bad $cell $cn [dict get $::it::res $cell $cn]]
+        } -result [dict get $c expect]
+    }
 }
 
 cleanupTests

@@ -29,6 +29,7 @@ set passed 0; set failed 0; set skipped 0
 foreach f $files {
     puts "== [file tail $f]"
     flush stdout
+    set t0 [clock milliseconds]
     set ch [open |[list [info nameofexecutable] $f 2>@1] r]
     set sum ""
     while {[gets $ch line] >= 0} {
@@ -39,6 +40,8 @@ foreach f $files {
         }
     }
     set rc [catch {close $ch}]
+    # how long each file took, for planning CI's time (never a test)
+    puts [format "== %s: %.0f s" [file tail $f] [expr {([clock milliseconds] - $t0) / 1000.0}]]
     if {$sum eq ""} {
         puts "== [file tail $f]: no tcltest summary (the file errored out): 1 failure"
         incr failed

@@ -56,10 +56,12 @@ views-cells:
 views-mag:
 	@rm -rf $(VIEWS_B)/mag && mkdir -p $(VIEWS_B)/mag
 	@for c in $(VIEWS_CELLS); do \
-	  src=$(VIEWS_ROOT)/$$(tclsh $(VIEWS_ROOT)/grader/cells.tcl get $$c layout); \
-	  if [ ! -f "$$src" ]; then \
+	  src=$$(tclsh $(VIEWS_ROOT)/grader/cells.tcl get $$c layout 2>/dev/null) || { \
+	    echo "views-mag: no reference layout for cell $$c: it is not in the cell table cells.tcl" >&2; exit 1; }; \
+	  if [ ! -f "$(VIEWS_ROOT)/$$src" ]; then \
 	    echo "views-mag: no reference layout $$src for cell $$c" >&2; exit 1; \
 	  fi; \
+	  src=$(VIEWS_ROOT)/$$src; \
 	  cp "$$src" $(VIEWS_B)/mag/$$c.mag; \
 	done
 
@@ -129,7 +131,9 @@ lvs-spice:
 	@out=$(VIEWS_B)/xschem/$(VIEWS_LIB).spice.tmp; \
 	echo "* $(VIEWS_LIB) LVS netlist: the cells' xschem netlists (make lvs-spice)" > $$out; \
 	for c in $(VIEWS_CELLS); do \
-	  sch=$(VIEWS_ROOT)/$$(tclsh $(VIEWS_ROOT)/grader/cells.tcl get $$c schematic); \
+	  sch=$$(tclsh $(VIEWS_ROOT)/grader/cells.tcl get $$c schematic 2>/dev/null) || { \
+	    echo "lvs-spice: no schematic for cell $$c: it is not in the cell table cells.tcl"; exit 1; }; \
+	  sch=$(VIEWS_ROOT)/$$sch; \
 	  if [ ! -f "$$sch" ]; then echo "lvs-spice: no schematic $$sch for cell $$c"; exit 1; fi; \
 	  rm -rf $(VIEWS_B)/xschem/$$c; \
 	  sh $(VIEWS_GRADER)/xschem/netlist.sh $$sch $(VIEWS_B)/xschem/$$c || exit 1; \

@@ -237,20 +237,55 @@ proc ::damage::verdict {c lines {itemat 3}} {
     return pass
 }
 
-# Make the damaged copy of case C into DIR; returns its path.
-proc ::damage::make {c root dir} {
+# Make the damaged copy of case C into DIR; returns its path.  CELL (default
+# the table's first cell) is the cell whose datasheet, or whose group in the
+# Liberty, the edits apply to: "the first table GROUP" is then that cell's.
+# A `corner` edit takes the whole file's cells, whatever CELL.
+proc ::damage::make {c root dir {cell ""}} {
+    if {$cell eq ""} {set cell [lindex [::arlune::cells::names] 0]}
     set from [dict get $c from]
     if {$from eq "datasheet"} {
-        set src [file join [views $root] datasheets [lindex [::arlune::cells::names] 0].md]
+        set src [file join [views $root] datasheets $cell.md]
         set txt [slurp $src]
         foreach e [dict get $c edits] {set txt [edit_ds $txt $e]}
     } else {
         set src [file join [views $root] lib [library]__$from.lib]
         set txt [slurp $src]
-        foreach e [dict get $c edits] {set txt [edit_lib $txt $e $root]}
+        foreach e [dict get $c edits] {
+            # whole-file edits: another corner's cells, a library attribute
+            # (operating conditions) that no cell group holds
+            if {[lindex $e 0] eq "corner" || ([lindex $e 0] in {attr scaleattr}
+                    && ![regexp "\\m[lindex $e 1] :" [string range $txt {*}[cellspan $txt $cell]]])} {
+                set txt [edit_lib $txt $e $root]
+                continue
+            }
+            lassign [cellspan $txt $cell] a b
+            set blk [edit_lib [string range $txt $a $b] $e $root]
+            set txt [string cat [string range $txt 0 [expr {$a - 1}]] $blk [string range $txt [expr {$b + 1}] end]]
+        }
     }
     if {$txt eq [slurp $src]} {error "damage: [dict get $c file] changed nothing"}
-    set out [file join $dir [file rootname [file tail [dict get $c file]]][file extension $src]]
+    set tag [expr {$cell eq [lindex [::arlune::cells::names] 0] ? "" : "-$cell"}]
+    set out [file join $dir [file rootname [file tail [dict get $c file]]]$tag[file extension $src]]
     set h [open $out w]; puts -nonewline $h $txt; close $h
     return $out
+}
+
+# {first last} character of CELL's group in Liberty text TXT (to the next
+# cell group or the library's closing brace).
+proc ::damage::cellspan {txt cell} {
+    set a [string first "\n    cell (\"$cell\")" $txt]
+    if {$a < 0} {error "damage: no cell $cell"}
+    set b [string first "\n    cell (" $txt [expr {$a + 1}]]
+    if {$b < 0} {set b [string last "\n\}" $txt]}
+    list $a [expr {$b - 1}]
+}
+
+# The cells case file FILE is run on: the table's first cell; every cell for
+# the cases the brief names for every figure of every cell (a factor of 2, a
+# swapped edge, state or column, a wrong sense, min for max).
+proc ::damage::cells {file} {
+    set all [::arlune::cells::names]
+    if {[regexp {factor2|swap|sense|min-for-max} [file tail $file]]} {return $all}
+    lrange $all 0 0
 }
