@@ -37,6 +37,20 @@ proc ::arlune::Handin {cells students} {
     return $r
 }
 
+# The .mag files of the hand-in STUDENTS, by name (what a reason for a missing
+# cell can point at: a file named otherwise).
+proc ::arlune::Seen {students} {
+    set r {}
+    foreach s $students {
+        if {[file isdirectory $s]} {
+            lappend r {*}[lmap f [lsort [glob -nocomplain -directory $s -types f *.mag]] {file tail $f}]
+        } else {
+            lappend r [file tail $s]
+        }
+    }
+    lrange [lsort -unique $r] 0 9
+}
+
 # The lab and its cells: {lab cells}.  A lab the cell table gives no cell
 # is the lab author's mistake, not the student's.
 proc ::arlune::Lab {labdir} {
@@ -49,7 +63,7 @@ proc ::arlune::Lab {labdir} {
 # The run folder of one cell and the context every check reads:
 # {ctx fatal namewhy}.  FATAL is why nothing can be graded (no file, a file
 # that is not a layout, no transistors); NAMEWHY why the file name is wrong.
-proc ::arlune::Setup {lab cell student run} {
+proc ::arlune::Setup {lab cell student run {seen {}}} {
     variable root
     set k [kit]
     file delete -force $run
@@ -63,6 +77,7 @@ proc ::arlune::Setup {lab cell student run} {
     set namewhy ""
     if {$student eq ""} {
         set fatal "no $cell.mag in the hand-in: this cell is not graded"
+        if {[llength $seen]} {append fatal " (the hand-in holds [join $seen {, }])"}
         return [list $ctx $fatal $fatal]
     }
     if {[file tail $student] ne "$cell.mag"} {
@@ -145,13 +160,14 @@ proc ::arlune::grade {labdir students run {only {}}} {
     lassign [Lab $labdir] lab cells
     set share [expr {1.0 / [llength $cells]}]
     set results {}
+    set seen [Seen $students]
     dict for {cell student} [Handin $cells $students] {
         set want {}
         dict for {id it} [dict get $lab items] {
             if {[Wanted $only $cell $id]} {lappend want $id}
         }
         if {![llength $want]} continue
-        lassign [Setup $lab $cell $student [file join $run [Short $cell]]] ctx fatal namewhy
+        lassign [Setup $lab $cell $student [file join $run [Short $cell]] $seen] ctx fatal namewhy
         lappend results {*}[GradeCell $ctx $want $fatal $namewhy $share]
     }
     if {[llength $only] && ![llength $results]} {error "--items [join $only ,] names no item of this lab" {} USAGE}
