@@ -68,9 +68,8 @@ proc ::char::log {msg} {
 
 # ---------------------------------------------------------------- cell data
 
-# The library's name and its cells, from the cell table (cells.tcl).
+# The library's name, from the cell table (cells.tcl).
 proc ::char::library {} {dict get [::arlune::cells::table] library}
-proc ::char::library_cells {} {::arlune::cells::names}
 
 # The characteriser's dict of one cell, ours or a kit peer, made from its row
 # of the cell table:
@@ -808,7 +807,7 @@ proc ::char::make_libs {cellnames cornernames outdir bdir {library {}}} {
 # ---------------------------------------------------------------- CLI
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    set opts [dict create -cells [::char::library_cells] -corners $::char::ci_corners \
+    set opts [dict create -cells [::arlune::cells::names] -corners $::char::ci_corners \
                   -out [file join $::char::root views lib] \
                   -build [file join $::char::root build char lib] -jobs 3 -library [::char::library] -mag {}]
     foreach {k v} $::argv {

@@ -145,7 +145,7 @@ proc ::datasheet::make {cell file bdir} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    set cell [lindex [::char::library_cells] 0]
+    set cell [lindex [::arlune::cells::names] 0]
     set opts [dict create -cell $cell -out {} -build [file join $::char::root build char datasheet] -mag {} -jobs 3]
     foreach {k v} $::argv {
         if {![dict exists $opts $k]} {puts stderr "usage: datasheet.tcl ?-cell NAME? ?-out FILE? ?-build DIR? ?-mag {CELL FILE}? ?-jobs N?"; exit 2}

@@ -63,8 +63,8 @@ test orfs.4 {the kit's inverters are don't-use in the run} -body {
 } -result {1 1 1 1}
 
 test orfs.5 {OpenROAD's LEF warning naming our LEF on its second line, beside the run's logs, is caught} -body {
-    set out [::orfs::check {*}$logs [file join $::orfs::cases warn_ours.log]]
-    list [regexp -all -line {^ORFS_MSG ours warning warn_ours\.log } $out] [::t::lines $out ORFS_FAIL]
+    set out [::orfs::check {*}$logs [file join $::orfs::cases warn_ours.txt]]
+    list [regexp -all -line {^ORFS_MSG ours warning warn_ours\.txt } $out] [::t::lines $out ORFS_FAIL]
 } -result {1 {{ORFS_FAIL 1}}}
 
 test orfs.6 {one kit inv_1 added to the final database's masters is caught} -body {
