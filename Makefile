@@ -25,6 +25,7 @@ include views/views.mk
 include char/char.mk
 include block/block.mk
 include block/orfs/orfs.mk
+include grader/course.mk
 
 .PHONY: install grade test views ff lab1-corners
 install: $(BUILD)/.installed

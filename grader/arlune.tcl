@@ -98,3 +98,26 @@ proc ::arlune::xschem {sch dir name} {
 proc ::arlune::kitmsg {pdk} {
     return "nokit: kit '$pdk' is not a sky130A kit (Arlune grades SKY130 only)"
 }
+
+# TEXT with every character outside printable ASCII written as \xNN (a
+# student's file may hold any byte; results.json must be valid UTF-8).
+proc ::arlune::printable {text} {
+    if {[regexp {^[\x20-\x7e]*$} $text]} {return $text}
+    set out ""
+    foreach c [split $text ""] {
+        scan $c %c v
+        if {$v >= 0x20 && $v <= 0x7e} {
+            append out $c
+        } elseif {$v <= 0xff} {
+            append out [format {\x%02x} $v]
+        } else {
+            append out [format {\u%04x} $v]
+        }
+    }
+    return $out
+}
+
+# The Python that has KLayout's module (the machine's $PYTHON_EXE).
+proc ::arlune::python {} {
+    expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "/opt/eda/bin/python3"}
+}

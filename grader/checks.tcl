@@ -8,11 +8,7 @@ namespace eval ::arlune::check {
 
 # The student's cell boundary (FIXED_BBOX, internal units), or {} without one.
 proc ::arlune::check::Bbox {ctx} {
-    set s [dict get $ctx student]
-    if {![dict exists $s props FIXED_BBOX]} {return {}}
-    set bb [dict get $s props FIXED_BBOX]
-    if {[llength $bb] != 4 || ![mag::isints $bb]} {return {}}
-    return $bb
+    mag::bbox [dict get $ctx student]
 }
 
 # Height, width, rails, pins, taps, the standard-cell marker's layers.
@@ -23,7 +19,12 @@ proc ::arlune::check::geometry {ctx} {
     set unit [dict get $s unit]
     set bb [Bbox $ctx]
     if {![llength $bb]} {
-        dict set why height_um "no FIXED_BBOX property: the cell has no boundary (see the stub)"
+        foreach x {height_um width_um width_off_site_nm origin_um width_sites_over_ref} {
+            dict set why $x [NoBbox $ctx]
+        }
+        foreach rail {VPWR VGND} {
+            foreach x {width_um centre_um rectangle} {dict set why rail_${rail}_$x [NoBbox $ctx]}
+        }
     } else {
         lassign $bb x0 y0 x1 y1
         set w [expr {($x1 - $x0) * $unit}]
@@ -33,7 +34,11 @@ proc ::arlune::check::geometry {ctx} {
         # width off the 0.46 um site grid, in nm
         dict set m width_off_site_nm [expr {round($w * 1000) % 460}]
         dict set m origin_um [expr {round(hypot($x0, $y0) * $unit * 1000) / 1000.0}]
-        foreach {rail yc} [list VPWR $h VGND 0.0] {Rail $f $rail $yc $w m why}
+        # sites beyond the reference's: a cell three times too wide is no answer
+        set rw [RefSites [dict get $ctx cell]]
+        dict set m width_sites_over_ref [expr {int(ceil($w / 0.46 - 1e-9)) - $rw}]
+        dict set why width_sites_over_ref "the cell is [expr {int(ceil($w / 0.46 - 1e-9))}] sites wide; the reference is $rw"
+        foreach rail {VPWR VGND} {Rail $ctx $rail m why}
     }
     # pins: each lab pin is a port label on its layer
     set missing {}; set wrong {}
@@ -58,6 +63,13 @@ proc ::arlune::check::geometry {ctx} {
     return [dict create metrics $m why $why]
 }
 
+# The reference cell's width in unithd sites (its FIXED_BBOX).
+proc ::arlune::check::RefSites {cell} {
+    set r [mag::parse [::arlune::cells::layout $cell]]
+    lassign [mag::bbox $r] x0 y0 x1 y1
+    expr {int(round(($x1 - $x0) * [dict get $r unit] / 0.46))}
+}
+
 proc ::arlune::check::TypesOf {f types} {
     set r {}
     foreach t $types {if {[dict exists $f layers $t]} {lappend r $t}}
@@ -65,9 +77,10 @@ proc ::arlune::check::TypesOf {f types} {
 }
 
 # A rail: the met1 shape under the port label RAIL must be one rectangle
-# 0.48 um tall centred on YC um, from x = 0 to the cell's width.
-proc ::arlune::check::Rail {f rail yc w mv whyv} {
+# 0.48 um tall centred on the rail's y, from x = 0 to the cell's width.
+proc ::arlune::check::Rail {ctx rail mv whyv} {
     upvar 1 $mv m $whyv why
+    set f [dict get $ctx flat]
     set unit [dict get $f unit]
     set ls {}
     foreach l [mag::ports $f $rail] {
@@ -77,18 +90,16 @@ proc ::arlune::check::Rail {f rail yc w mv whyv} {
         dict set why rail_${rail}_width_um "no $rail port label on metal1"
         return
     }
-    set g [geo::under [geo::groups [mag::rects $f $::arlune::geo::met1]] [dict get [lindex $ls 0] rect]]
-    if {![llength $g]} {
+    lassign [Found [Shapes $ctx] RAIL $rail] - - wu cu full
+    if {$wu eq "NONE"} {
         dict set why rail_${rail}_width_um "the $rail label is on no metal1 shape"
         return
     }
-    lassign [geo::bbox $g] x1 y1 x2 y2
-    set a 0
-    foreach r $g {incr a [geo::area $r]}
-    dict set m rail_${rail}_width_um [expr {round(($y2 - $y1) * $unit * 1000) / 1000.0}]
-    dict set m rail_${rail}_centre_um [expr {round(($y1 + $y2) / 2.0 * $unit * 1000) / 1000.0}]
-    set full [expr {$a == [geo::area [list $x1 $y1 $x2 $y2]] && $x1 == 0 \
-        && abs($x2 * $unit - $w) < 1e-6}]
+    # back on the internal grid, so that the figures round as they always have
+    set wi [expr {round($wu / $unit)}]
+    set si [expr {round(2 * $cu / $unit)}]
+    dict set m rail_${rail}_width_um [expr {round($wi * $unit * 1000) / 1000.0}]
+    dict set m rail_${rail}_centre_um [expr {round($si / 2.0 * $unit * 1000) / 1000.0}]
     dict set m rail_${rail}_rectangle $full
     dict set why rail_${rail}_rectangle "the $rail met1 is not one rectangle from x = 0 to the cell's width"
 }
@@ -97,102 +108,106 @@ proc ::arlune::check::Rail {f rail yc w mv whyv} {
 # (x = 0.17 + 0.34 i, y = 0.17 + 0.34 j um).  Legal: the 0.17 um mcon lies
 # inside the pin's li1, and a met1 pad on it (mcon + 0.03 um one way, +0.06 um
 # the other, either orientation) keeps met1 spacing (0.14 um) from every
-# met1 shape of the cell that is not the pin's, and stays inside the cell.
+# met1 shape of the cell, the pin's own too, and stays inside the cell.
+# Measured by klayout/geometry.py (see Shapes).
 proc ::arlune::check::access {ctx} {
     set m {}; set why {}
-    set f [dict get $ctx flat]
-    set unit [dict get $f unit]
-    set bb [Bbox $ctx]
-    if {![llength $bb]} {
+    if {![llength [Bbox $ctx]]} {
         dict set why access_min "no FIXED_BBOX: pin access is measured inside the cell boundary"
         return [dict create metrics $m why $why]
     }
-    lassign $bb bx0 by0 bx1 by1
-    set u [expr {1.0 / $unit}]
-    set lig [geo::groups [mag::rects $f $::arlune::geo::li1]]
-    # triangles count as their whole box here: never a false legal position
-    set met [concat [mag::rects $f $::arlune::geo::met1] [mag::tris $f $::arlune::geo::met1]]
+    set out [Shapes $ctx]
     set counts {}
     set min Inf
     dict for {pin p} [dict get $ctx lab pins] {
         if {[dict get $p use] ne "signal"} continue
-        set shape {}
-        foreach l [mag::ports $f $pin] {
-            set g [geo::under $lig [dict get $l rect]]
-            if {[llength $g]} {set shape $g; break}
-        }
-        set pts {}
-        if {[llength $shape]} {
-            lassign [geo::bbox $shape] sx1 sy1 sx2 sy2
-            for {set i 0} {0.17 + 0.34 * $i <= $sx2 * $unit} {incr i} {
-                set cx [expr {round((0.17 + 0.34 * $i) * $u)}]
-                if {$cx < $sx1} continue
-                for {set j 0} {0.17 + 0.34 * $j <= $sy2 * $unit} {incr j} {
-                    set cy [expr {round((0.17 + 0.34 * $j) * $u)}]
-                    if {$cy < $sy1} continue
-                    if {[Via $cx $cy $u $shape $met [list $bx0 $by0 $bx1 $by1]]} {
-                        lappend pts [format "(%.2f,%.2f)" [expr {$cx * $unit}] [expr {$cy * $unit}]]
-                    }
-                }
-            }
-        }
-        dict set m access_$pin [llength $pts]
-        lappend counts "$pin [llength $pts] [join $pts {}]"
-        set min [expr {min($min, [llength $pts])}]
+        lassign [Found $out ACCESS $pin] - - n pts
+        dict set m access_$pin $n
+        lappend counts "$pin $n $pts"
+        set min [expr {min($min, $n)}]
     }
     if {$min ne "Inf"} {dict set m access_min $min}
     dict set why access_min "legal mcon positions on the met1 tracks per pin: [join $counts {; }]"
     return [dict create metrics $m why $why]
 }
 
-proc ::arlune::check::Via {cx cy u shape met cell} {
-    set h [expr {round(0.085 * $u)}]
-    set cut [list [expr {$cx - $h}] [expr {$cy - $h}] [expr {$cx + $h}] [expr {$cy + $h}]]
-    if {![geo::covered $cut $shape]} {return 0}
-    set e1 [expr {round(0.03 * $u)}]
-    set e2 [expr {round(0.06 * $u)}]
-    set sp [expr {0.14 * $u}]
-    lassign $cut x1 y1 x2 y2
-    foreach {ex ey} [list $e2 $e1 $e1 $e2] {
-        set pad [list [expr {$x1 - $ex}] [expr {$y1 - $ey}] [expr {$x2 + $ex}] [expr {$y2 + $ey}]]
-        lassign $pad p1 q1 p2 q2
-        lassign $cell c1 d1 c2 d2
-        if {$p1 < $c1 || $p2 > $c2 || $q1 < $d1 || $q2 > $d2} continue
-        set ok 1
-        foreach r $met {
-            if {[geo::gap $pad $r] < $sp} {set ok 0; break}
+# The rails' and signal pins' lines of klayout/geometry.py on the cell's GDS
+# (once per run).  KLayout's regions scale as n log n: the Tcl geometry this
+# replaces was quadratic, and a hand-in of thousands of tiny boxes ran for
+# many minutes.  Labels come from the flattened .mag, in um.
+proc ::arlune::check::Shapes {ctx} {
+    set run [dict get $ctx run]
+    set cached [file join $run shapes.out]
+    if {[file exists $cached]} {return [::arlune::slurp $cached]}
+    set f [dict get $ctx flat]
+    set u [dict get $f unit]
+    set su [dict get $ctx student unit]
+    set spec [list "CELL [lmap v [Bbox $ctx] {format %.6f [expr {$v * $su}]}]"]
+    set want {}
+    # the rails check::geometry measures, by their first metal1 port label
+    foreach rail {VPWR VGND} {
+        foreach l [mag::ports $f $rail] {
+            if {[dict get $l layer] ni {metal1 m1 met1}} continue
+            lappend spec "RAIL $rail [lmap v [dict get $l rect] {format %.6f [expr {$v * $u}]}]"
+            lappend want RAIL $rail
+            break
         }
-        if {$ok} {return 1}
     }
-    return 0
+    dict for {pin p} [dict get $ctx lab pins] {
+        if {[dict get $p use] ne "signal"} continue
+        set line "PIN $pin"
+        foreach l [mag::ports $f $pin] {
+            append line " " [lmap v [dict get $l rect] {format %.6f [expr {$v * $u}]}]
+        }
+        lappend spec $line
+        lappend want ACCESS $pin
+    }
+    set sf [file join $run shapes.spec]
+    spit $sf [join $spec \n]\n
+    set out [run $run shapes.log {} klayout -b -r [file join $::arlune::grader klayout geometry.py] \
+        -rd input=[Gds $ctx] -rd topcell=[dict get $ctx cell] -rd spec=$sf]
+    foreach {word name} $want {
+        if {[lsearch -exact -index 1 [lines $out $word] $name] < 0} {
+            error "geometry.py printed no $word line for $name; see shapes.log" {} TOOLFAIL
+        }
+    }
+    spit $cached $out
+    return $out
 }
 
-# Magic full DRC: tap sandwich and abutment array, flattened.
+# The line of Shapes' output OUT for WORD NAME (Shapes made sure there is one).
+proc ::arlune::check::Found {out word name} {
+    lsearch -inline -exact -index 1 [lines $out $word] $name
+}
+
+# Magic full DRC: the cell between taps, then (once clean there) the
+# abutment rows; flattened.
 proc ::arlune::check::magic_drc {ctx} {
-    set out [DrcRows $ctx]
     set m {}; set why {}
+    set out [DrcStage $ctx sandwich]
     if {[llength [lines $out NOBBOX]]} {
-        dict set why drc_errors "no FIXED_BBOX: the cell cannot be placed in rows"
+        dict set why drc_errors "[NoBbox $ctx]: the cell cannot be placed in rows"
         return [dict create metrics $m why $why]
     }
-    set tot [lines $out DRCTOTAL]
-    if {![llength $tot]} {error "Magic DRC printed no total; see drc.log" {} TOOLFAIL}
+    set stage sandwich
+    if {[DrcTotal $out] == 0} {
+        set out [DrcStage $ctx rows]
+        set stage rows
+    }
     set rules {}
     foreach l [lines $out DRC] {
         # "DRC style is now ..." is Magic's prose, not a finding
         if {[string is integer -strict [lindex $l 1]]} {lappend rules "[lindex $l 2]: [lindex $l 1] areas"}
     }
-    dict set m drc_errors [lindex $tot end 1]
-    set n [llength [lsearch -all -index 1 [lines $out PLACED] [dict get $ctx cell]]]
-    set nb [lmap p [dict get $ctx neighbours] {file rootname [file tail $p]}]
-    dict set why drc_errors "Magic drc(full), the cell between taps and in abutment rows beside itself and [join $nb {, }] (it appears $n times): [join $rules {; }]"
+    dict set m drc_errors [DrcTotal $out]
+    if {$stage eq "sandwich"} {
+        dict set why drc_errors "Magic drc(full), the cell between two taps: [join $rules {; }] (the abutment rows are checked once the cell is clean between taps)"
+    } else {
+        set n [llength [lsearch -all -index 1 [lines $out PLACED] [dict get $ctx cell]]]
+        set nb [lmap p [dict get $ctx neighbours] {file rootname [file tail $p]}]
+        dict set why drc_errors "Magic drc(full), the cell between taps and in abutment rows beside itself and [join $nb {, }] (it appears $n times): [join $rules {; }]"
+    }
     return [dict create metrics $m why $why]
-}
-
-# Magic's drc.tcl on the cell's rows (it also writes arlune_drc.gds).
-proc ::arlune::check::DrcRows {ctx} {
-    magic [dict get $ctx run] drc.log drc.tcl [dict create \
-        ARLUNE_CELL [dict get $ctx cell] ARLUNE_NEIGHBOURS [dict get $ctx neighbours]]
 }
 
 # The cell's GDS, written by Magic (once per run).
@@ -208,30 +223,37 @@ proc ::arlune::check::Gds {ctx} {
 
 # The kit's KLayout deck with front and back end on, on the same tap
 # sandwich and abutment rows as Magic's DRC (written by drc.tcl), so that
-# implant and well slivers between neighbours are seen too.  A report that
-# lists no category means the deck checked nothing: the grader's fault.
+# implant and well slivers between neighbours are seen too: the sandwich
+# first, the rows once it is clean.  A cell on which Magic already finds
+# more error areas than the lab's limit is not given to the deck, which
+# would spend many minutes listing them.
 proc ::arlune::check::klayout_drc {ctx} {
-    set run [dict get $ctx run]
-    set gds [file join $run arlune_drc.gds]
-    if {![file exists $gds]} {
-        set out [DrcRows $ctx]
-        if {[llength [lines $out NOBBOX]]} {
-            return [dict create metrics {} why [dict create drc_errors \
-                "no FIXED_BBOX: the cell cannot be placed in rows"]]
-        }
-        if {![file exists $gds]} {error "Magic wrote no array GDS; see drc.log" {} TOOLFAIL}
+    set m {}; set why {}
+    set out [DrcStage $ctx sandwich]
+    if {[llength [lines $out NOBBOX]]} {
+        dict set why drc_errors "[NoBbox $ctx]: the cell cannot be placed in rows"
+        return [dict create metrics $m why $why]
     }
-    set rep [file join $run klayout_drc.xml]
-    file delete $rep
-    run $run klayout_drc.log {} klayout -b -r [dict get $ctx kit klayout_drc] \
-        -rd input=$gds -rd topcell=arlune_drc -rd report=$rep \
-        -rd feol=1 -rd beol=1 -rd thr=1
-    lassign [KlayoutReport $rep] cats items counts
-    if {$cats == 0} {error "KLayout report lists no category: the deck checked nothing" {} TOOLFAIL}
-    set m [dict create drc_errors $items]
+    set lab [dict get $ctx lab]
+    set areas [DrcTotal $out]
+    if {![::arlune::lab::within $lab magic_drc_areas $areas]} {
+        dict set why drc_errors "Magic's DRC finds $areas error areas in the cell between two taps, more than the [::arlune::lab::limit $lab magic_drc_areas] the KLayout deck is run on: fix those first"
+        return [dict create metrics $m why $why]
+    }
+    set stage sandwich
+    lassign [Deck $ctx $stage] items counts
+    if {$items == 0} {
+        DrcStage $ctx rows
+        set stage rows
+        lassign [Deck $ctx $stage] items counts
+    }
+    dict set m drc_errors $items
     set l {}
     dict for {c n} $counts {lappend l "$c ($n)"}
-    set why [dict create drc_errors "KLayout sky130A_mr.drc on the tap sandwich and abutment rows: [join $l {; }]"]
+    set where [expr {$stage eq "rows" ? "the tap sandwich and abutment rows" : "the cell between two taps (the abutment rows are checked once it is clean)"}]
+    set w "KLayout sky130A_mr.drc on $where: [join $l {; }]"
+    append w [MaskHints $ctx [dict keys $counts]]
+    dict set why drc_errors $w
     return [dict create metrics $m why $why]
 }
 
@@ -272,7 +294,8 @@ proc ::arlune::check::layers {ctx} {
         set cellarea [expr {($x1 - $x0) * ($y1 - $y0) * $u * $u}]
         dict set m standardc_cover [expr {round($a / $cellarea * 1000) / 1000.0}]
     }
-    dict set why standardc_cover "areaid.standardc (81/4) covers [format %.3f $a] um2 of the cell in the GDS; Magic writes it only for scnmos/scpmoshvt devices in a cell with FIXED_BBOX"
+    set nb [expr {[llength $bb] ? "" : "[NoBbox $ctx]; "}]
+    dict set why standardc_cover "${nb}areaid.standardc (81/4) covers [format %.3f $a] um2 of the cell in the GDS; Magic writes it only for scnmos/scpmoshvt devices in a cell with FIXED_BBOX"
     return [dict create metrics $m why $why]
 }
 
@@ -364,6 +387,7 @@ proc ::arlune::check::lvs {ctx} {
         netgen -batch source [file join $::arlune::grader netgen lvs.tcl]
     lassign [LvsReport [file join $dir lvs.out]] match props empty ev
     set pass [expr {$match && !$props && !$empty}]
+    foreach s [Shorts $ctx] {lappend ev "pins [join $s { and }] are one net in the layout"}
     foreach d [Devices $lay] {
         if {[string match *special_* [lindex $d 1]]} {
             lappend ev "Magic extracts [lindex $d 0] (W = [lindex $d 2] um < 0.42) as [lindex $d 1], which the schematic does not have"
@@ -408,4 +432,178 @@ proc ::arlune::check::Schematic {ctx} {
     set t [::arlune::slurp $net]
     if {![regexp -line "^\\.subckt $cell " $t]} {error "xschem netlist has no .subckt $cell" {} TOOLFAIL}
     return $net
+}
+
+# Why the cell has no boundary (none, or not four integers).
+proc ::arlune::check::NoBbox {ctx} {
+    mag::bbox [dict get $ctx student] why
+    return $why
+}
+
+# Magic's drc.tcl at STAGE (sandwich|rows), once per run; it also writes
+# arlune_drc_STAGE.gds.
+proc ::arlune::check::DrcStage {ctx stage} {
+    set run [dict get $ctx run]
+    set log [file join $run drc_$stage.log]
+    if {[file exists $log]} {return [::arlune::slurp $log]}
+    magic $run drc_$stage.log drc.tcl [dict create ARLUNE_CELL [dict get $ctx cell] \
+        ARLUNE_STAGE $stage ARLUNE_NEIGHBOURS [dict get $ctx neighbours] \
+        ARLUNE_MAXBOX [::arlune::lab::limit [dict get $ctx lab] drc_markers]]
+}
+
+# The error-area count of a drc.tcl output.
+proc ::arlune::check::DrcTotal {out} {
+    set tot [lines $out DRCTOTAL]
+    if {![llength $tot]} {error "Magic DRC printed no total; see drc_*.log" {} TOOLFAIL}
+    lindex $tot end 1
+}
+
+# The kit's deck on arlune_drc_STAGE.gds (once per run): {items counts}.  A
+# report that lists no category means the deck checked nothing: the
+# grader's fault.
+proc ::arlune::check::Deck {ctx stage} {
+    set run [dict get $ctx run]
+    set rep [file join $run klayout_$stage.xml]
+    if {![file exists $rep]} {
+        set gds [file join $run arlune_drc_$stage.gds]
+        if {![file exists $gds]} {error "Magic wrote no $stage GDS; see drc_$stage.log" {} TOOLFAIL}
+        run $run klayout_$stage.log {} klayout -b -r [dict get $ctx kit klayout_drc] \
+            -rd input=$gds -rd topcell=arlune_drc -rd report=$rep \
+            -rd feol=1 -rd beol=1 -rd thr=1
+    }
+    lassign [KlayoutReport $rep] cats items counts
+    if {$cats == 0} {error "KLayout report lists no category: the deck checked nothing" {} TOOLFAIL}
+    list $items $counts
+}
+
+# Why implant rules fail in KLayout while Magic is clean, when the cell
+# carries no MASKHINTS: "" when that is not the case.
+proc ::arlune::check::MaskHints {ctx rules} {
+    set implant [lsearch -all -inline -regexp $rules {^(hvtp|nsd|psd|nsdm|psdm|hvi|hvntm)\.}]
+    if {![llength $implant]} {return ""}
+    set have [lsearch -all -inline [dict keys [dict get $ctx student props]] MASKHINTS_*]
+    if {[llength $have] >= 3} {return ""}
+    return ". [join $implant {, }]: without MASKHINTS_HVTP, _NSDM and _PSDM properties Magic draws each implant only around each device, and the gaps fail these rules, which Magic's DRC does not check; each property is x1 y1 x2 y2 (internal units), a rectangle Magic fills with that implant in the GDS: keep the stub's (this cell has [expr {[llength $have] ? [join $have {, }] : {none}}])"
+}
+
+# DRC error areas in the cell's own frame (um): {x1 y1 x2 y2 source rule}
+# per area, from the stage each DRC item reported (Magic's boxes and the
+# KLayout report's shapes, mapped back from every placement of the cell in
+# the rows and merged), at most the lab's drc_markers of each source.
+proc ::arlune::check::Markers {ctx} {
+    set run [dict get $ctx run]
+    set out [DrcStage $ctx sandwich]
+    if {[llength [lines $out NOBBOX]]} {return {}}
+    set max [::arlune::lab::limit [dict get $ctx lab] drc_markers]
+    set r {}
+    set stage [expr {[DrcTotal $out] > 0 ? "sandwich" : "rows"}]
+    set out [DrcStage $ctx $stage]
+    set boxes {}
+    foreach l [lines $out DRCBOX] {lappend boxes [list {*}[lrange $l 1 4] magic [lindex $l 5]]}
+    lappend r {*}[Frame $ctx $out $boxes $max]
+    foreach stage {sandwich rows} {
+        set rep [file join $run klayout_$stage.xml]
+        if {![file exists $rep]} continue
+        set kout [DrcStage $ctx $stage]
+        # the deck reports an error in the cell where it lies: in our cell's
+        # own frame already, or in the rows' top cell (then mapped back)
+        set own {}; set boxes {}
+        set cell [dict get $ctx cell]
+        foreach {- cat where vals} [regexp -all -inline {<item>.*?<category>([^<]*)</category>\s*<cell>([^<]*)</cell>.*?<values>(.*?)</values>} [::arlune::slurp $rep]] {
+            if {$where ni [list $cell arlune_drc]} continue
+            set xs {}; set ys {}
+            foreach {- x y} [regexp -all -inline {(-?[0-9.]+(?:e-?[0-9]+)?),(-?[0-9.]+(?:e-?[0-9]+)?)} $vals] {
+                lappend xs $x; lappend ys $y
+            }
+            if {![llength $xs]} continue
+            set b [list {*}[lmap v [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+                [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]] {format %.3f $v}] klayout [string trim $cat ']]
+            if {$where eq $cell} {
+                if {$b ni $own} {lappend own $b}
+            } else {
+                lappend boxes $b
+            }
+            if {[llength $own] + [llength $boxes] >= $max} break
+        }
+        set k [concat $own [Frame $ctx $kout $boxes $max]]
+        # the rows' report holds the sandwich's placements too: the later stage wins
+        if {[llength $k]} {set kr [lrange $k 0 $max-1]}
+    }
+    if {[info exists kr]} {lappend r {*}$kr}
+    return $r
+}
+
+# BOXES (um, the rows' frame) mapped into the cell's frame through the
+# placements of the cell in the DRC output OUT, each area once, at most MAX.
+proc ::arlune::check::Frame {ctx out boxes max} {
+    set cell [dict get $ctx cell]
+    set u [dict get $ctx student unit]
+    lassign [lindex [lines $out BBOX] 0] - w h
+    set seen [dict create]
+    set r {}
+    foreach b $boxes {
+        lassign $b x1 y1 x2 y2 src rule
+        foreach p [lines $out PLACED] {
+            lassign $p - c o px1 py1 px2 py2 ox oy
+            if {$c ne $cell} continue
+            set ox [expr {$ox * $u}]; set oy [expr {$oy * $u}]
+            set ch [expr {$h * $u}]
+            # errors within 0.2 um of the placement's shapes belong to it (abutment ones too)
+            if {$x2 < $px1 * $u - 0.2 || $x1 > $px2 * $u + 0.2 || $y2 < $py1 * $u - 0.2 || $y1 > $py2 * $u + 0.2} continue
+            if {$o eq "MX"} {
+                set m [list [expr {$x1 - $ox}] [expr {$oy + $ch - $y2}] [expr {$x2 - $ox}] [expr {$oy + $ch - $y1}]]
+            } else {
+                set m [list [expr {$x1 - $ox}] [expr {$y1 - $oy}] [expr {$x2 - $ox}] [expr {$y2 - $oy}]]
+            }
+            set m [lmap v $m {format %.3f $v}]
+            if {[dict exists $seen $m]} continue
+            dict set seen $m 1
+            lappend r [list {*}$m $src $rule]
+            if {[llength $r] >= $max} {return $r}
+        }
+    }
+    return $r
+}
+
+# The legal pin-access positions the access check found: {pin x y ...}.
+proc ::arlune::check::AccessPoints {ctx} {
+    set a [access $ctx]
+    set r {}
+    if {![dict exists $a why access_min]} {return $r}
+    foreach part [split [dict get $a why access_min] ";"] {
+        if {![regexp {(\S+) \d+ ((?:\([-0-9.]+,[-0-9.]+\))*)\s*$} $part -> pin pts]} continue
+        foreach {- x y} [regexp -all -inline {\(([-0-9.]+),([-0-9.]+)\)} $pts] {lappend r $pin $x $y}
+    }
+    return $r
+}
+
+# A picture of the cell (grader/klayout/picture.py) into FILE: the layout in
+# the kit's colours, every DRC marker and every legal pin-access position.
+proc ::arlune::check::picture {ctx file} {
+    set run [dict get $ctx run]
+    set u [dict get $ctx student unit]
+    set marks {}
+    set box [Bbox $ctx]
+    # the view: the boundary and every drawn shape (errors lie on them too)
+    set bb [expr {[llength $box] ? $box : {Inf Inf -Inf -Inf}}]
+    set f [dict get $ctx flat]
+    foreach r [concat [mag::rects $f [dict keys [dict get $f layers]]] [mag::tris $f [dict keys [dict get $f tris]]]] {
+        lassign $bb a b c d
+        lassign $r x1 y1 x2 y2
+        set bb [list [expr {min($a, $x1)}] [expr {min($b, $y1)}] [expr {max($c, $x2)}] [expr {max($d, $y2)}]]
+    }
+    if {![llength $box]} {set box $bb}
+    lappend marks "BOX [lmap v $box {format %.3f [expr {$v * $u}]}]"
+    lappend marks "VIEW [lmap v $bb {format %.3f [expr {$v * $u}]}]"
+    foreach m [Markers $ctx] {
+        lassign $m x1 y1 x2 y2 src rule
+        lappend marks "DRC $x1 $y1 $x2 $y2 $src [::arlune::printable $rule]"
+    }
+    foreach {pin x y} [AccessPoints $ctx] {lappend marks "ACCESS $pin $x $y"}
+    set mf [file join $run picture.marks]
+    ::arlune::spit $mf "[join $marks \n]\n"
+    set out [run $run picture.log {} klayout -b -r [file join $::arlune::grader klayout picture.py] \
+        -rd input=[Gds $ctx] -rd topcell=[dict get $ctx cell] -rd marks=$mf -rd png=[file normalize $file]]
+    if {![llength [lines $out PNG]]} {error "picture.py drew nothing; see picture.log" {} TOOLFAIL}
+    return [lindex [lines $out PNG] 0]
 }

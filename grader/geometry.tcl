@@ -1,10 +1,5 @@
 # Plain-rectangle geometry on Magic's internal grid (integers).
 namespace eval ::arlune::geo {
-    # Magic types whose shape includes li1 (contacts from below and above).
-    variable li1 {locali corelocali rlocali viali ndiffc pdiffc polycont psubdiffcont
-        nsubdiffcont mvndiffc mvpdiffc mvpsubdiffcont mvnsubdiffcont xpolycontact}
-    # Magic types whose shape includes met1.
-    variable met1 {metal1 rmetal1 viali via1}
     # Taps: the tap cell provides them, a library cell must not.
     variable taps {psubdiff nsubdiff psubdiffcont nsubdiffcont mvpsubdiff mvnsubdiff
         mvpsubdiffcont mvnsubdiffcont}
@@ -32,15 +27,6 @@ proc ::arlune::geo::touch {a b} {
     set ox [expr {min($ax2, $bx2) - max($ax1, $bx1)}]
     set oy [expr {min($ay2, $by2) - max($ay1, $by1)}]
     expr {($ox >= 0 && $oy > 0) || ($ox > 0 && $oy >= 0)}
-}
-
-# Euclidean gap between two rects (0 when they touch or overlap).
-proc ::arlune::geo::gap {a b} {
-    lassign $a ax1 ay1 ax2 ay2
-    lassign $b bx1 by1 bx2 by2
-    set dx [expr {max(0, max($bx1 - $ax2, $ax1 - $bx2))}]
-    set dy [expr {max(0, max($by1 - $ay2, $ay1 - $by2))}]
-    expr {hypot($dx, $dy)}
 }
 
 # Connected groups of RECTS, as lists of rects (union-find over touching pairs).
@@ -76,27 +62,4 @@ proc ::arlune::geo::covered {r rects} {
         if {$i ne {}} {incr a [area $i]}
     }
     expr {$a >= [area $r]}
-}
-
-# Bounding box of RECTS.
-proc ::arlune::geo::bbox {rects} {
-    set x1 Inf; set y1 Inf; set x2 -Inf; set y2 -Inf
-    foreach r $rects {
-        lassign $r a b c d
-        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
-        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
-    }
-    list $x1 $y1 $x2 $y2
-}
-
-# The group of GROUPS that a label rect L touches (point labels included).
-proc ::arlune::geo::under {groups l} {
-    lassign $l lx1 ly1 lx2 ly2
-    foreach g $groups {
-        foreach r $g {
-            lassign $r x1 y1 x2 y2
-            if {$lx1 <= $x2 && $lx2 >= $x1 && $ly1 <= $y2 && $ly2 >= $y1} {return $g}
-        }
-    }
-    return {}
 }

@@ -4,7 +4,8 @@
 namespace eval ::arlune {}
 
 # The .mag of each of the lab's CELLS in a hand-in: STUDENTS are files and
-# folders.  A folder gives the files named after the cells; files given one
+# folders.  A folder gives the files named after the cells (in it, or in a
+# folder inside it, as an uploaded folder arrives); files given one
 # by one that are named after no cell stand for the cells still missing, in
 # the lab's order (they then lose the name item).  Returns {cell path ...};
 # a cell that is nowhere in the hand-in maps to {}.
@@ -14,8 +15,10 @@ proc ::arlune::Handin {cells students} {
     foreach s $students {
         if {[file isdirectory $s]} {
             foreach c $cells {
-                set f [file join $s $c.mag]
-                if {[file exists $f] && ![dict exists $found $c]} {dict set found $c $f}
+                # an uploaded folder unpacks one level down: look there too
+                set f [lindex [concat [glob -nocomplain -types f -directory $s $c.mag] \
+                    [lsort [glob -nocomplain -types f -directory $s */$c.mag]]] 0]
+                if {$f ne "" && ![dict exists $found $c]} {dict set found $c $f}
             }
             continue
         }
@@ -43,7 +46,10 @@ proc ::arlune::Seen {students} {
     set r {}
     foreach s $students {
         if {[file isdirectory $s]} {
-            lappend r {*}[lmap f [lsort [glob -nocomplain -directory $s -types f *.mag]] {file tail $f}]
+            set s [file join $s]
+            lappend r {*}[lmap f [lsort [glob -nocomplain -directory $s -types f *.mag */*.mag]] {
+                string range $f [string length $s/] end
+            }]
         } else {
             lappend r [file tail $s]
         }
@@ -61,8 +67,9 @@ proc ::arlune::Lab {labdir} {
 }
 
 # The run folder of one cell and the context every check reads:
-# {ctx fatal namewhy}.  FATAL is why nothing can be graded (no file, a file
-# that is not a layout, no transistors); NAMEWHY why the file name is wrong.
+# {ctx fatal namewhy}.  FATAL is why no layout item can be graded (no file,
+# a file that is not a layout or is past a limit of the lab, a kit cell, no
+# transistors); NAMEWHY why the file name item is lost.
 proc ::arlune::Setup {lab cell student run {seen {}}} {
     variable root
     set k [kit]
@@ -73,36 +80,39 @@ proc ::arlune::Setup {lab cell student run {seen {}}} {
         schematic [file join $root [dict get $row schematic]] \
         functions [dict create {*}[dict get $row function]] \
         neighbours [Neighbours $lab $cell]]
-    set fatal ""
-    set namewhy ""
     if {$student eq ""} {
         set fatal "no $cell.mag in the hand-in: this cell is not graded"
-        if {[llength $seen]} {append fatal " (the hand-in holds [join $seen {, }])"}
+        if {[llength $seen]} {append fatal " (the hand-in holds [join [lmap s $seen {mag::Show $s 40}] {, }])"}
         return [list $ctx $fatal $fatal]
     }
+    if {![file isfile $student]} {
+        set fatal "no file [mag::Show [file tail $student] 60] in the hand-in: this cell is not graded"
+        return [list $ctx $fatal $fatal]
+    }
+    set namewhy ""
     if {[file tail $student] ne "$cell.mag"} {
-        set namewhy "the file is named [file tail $student]; the lab's cell is $cell, so it must be $cell.mag"
+        set namewhy "the file is named [mag::Show [file tail $student] 60]; the lab's cell is $cell, so it must be $cell.mag"
     }
-    if {[catch {mag::parse $student} s opts]} {
-        if {[lindex [dict get $opts -errorcode] 0] ne "MAG"} {return -options $opts $s}
-        set fatal "the .mag could not be read: $s"
-    } elseif {[dict get $s tech] ne "sky130A"} {
-        set fatal "the .mag is for tech '[dict get $s tech]', not sky130A"
-    } else {
-        dict set ctx student $s
-        Copy $student [file join $run $cell.mag]
-        set out [magic $run flat.log flat.tcl [dict create ARLUNE_CELL $cell]]
-        if {![llength [lines $out FLAT]]} {
-            set fatal "Magic could not read the cell: [lindex [lines $out NOCELL] 0 1]"
-        } else {
-            dict set ctx flat [mag::parse [file join $run arlune_flat.mag]]
-            # an untouched stub earns nothing for being clean
-            if {![llength [check::Devices [check::Extracted $ctx lvs]]]} {
-                set fatal "the layout has no transistors yet: draw the cell, then every item is graded"
-            }
-        }
+    lassign [Tree $lab $cell $student] cells files fatal
+    if {$fatal ne ""} {return [list $ctx $fatal $namewhy]}
+    dict set ctx student [dict get $cells $cell]
+    dict set ctx tree [dict keys $cells]
+    dict for {name path} $files {Copy $path [file join $run $name.mag]}
+    set out [magic $run flat.log flat.tcl [dict create ARLUNE_CELL $cell]]
+    if {![llength [lines $out FLAT]]} {
+        return [list $ctx "Magic could not read the cell: [mag::Show [lindex [lines $out NOCELL] 0 1] 200]" $namewhy]
     }
-    list $ctx $fatal $namewhy
+    dict set ctx flat [mag::parse [file join $run arlune_flat.mag]]
+    if {![dict size [dict get $ctx flat layers]] && ![dict size [dict get $ctx flat tris]]} {
+        return [list $ctx "the layout is empty: start from the stub, draw the cell, then every item is graded" $namewhy]
+    }
+    # an untouched stub earns nothing for being clean
+    if {![llength [check::Devices [check::Extracted $ctx lvs]]]} {
+        return [list $ctx "the layout has no transistors yet: draw the cell, then every item is graded" $namewhy]
+    }
+    set copy [KitCopy $ctx]
+    if {$copy ne ""} {return [list $ctx $copy $namewhy]}
+    list $ctx "" $namewhy
 }
 
 # The cells a student's cell must abut cleanly in the DRC rows: the kit
@@ -154,10 +164,23 @@ proc ::arlune::corners {labdir students run} {
 # Grade the hand-in STUDENTS (.mag files and folders) against LABDIR in the
 # run folder RUN (one subfolder per cell).  Returns a list of results:
 # {id title score max output status}, ids CELL.ITEM with the cell's short
-# name.  ONLY, when given, limits grading (see Wanted).  The student's files
-# are only read: everything happens on copies in RUN.
-proc ::arlune::grade {labdir students run {only {}}} {
+# name.  ONLY, when given, limits grading (see Wanted); an entry of it that
+# names nothing of the lab is bad usage.  PNG, when given, is the picture's
+# file (with .<cell> before its extension when the lab has several cells).
+# The student's files are only read: everything happens on copies in RUN.
+proc ::arlune::grade {labdir students run {only {}} {png ""}} {
     lassign [Lab $labdir] lab cells
+    foreach o $only {
+        set known 0
+        foreach cell $cells {
+            foreach id [dict keys [dict get $lab items]] {
+                if {[Wanted [list $o] $cell $id]} {set known 1}
+            }
+        }
+        if {!$known} {
+            error "--items: '$o' names no item of this lab (ids: [join [dict keys [dict get $lab items]] {, }]; cells: [join [lmap c $cells {Short $c}] {, }])" {} USAGE
+        }
+    }
     set share [expr {1.0 / [llength $cells]}]
     set results {}
     set seen [Seen $students]
@@ -169,8 +192,15 @@ proc ::arlune::grade {labdir students run {only {}}} {
         if {![llength $want]} continue
         lassign [Setup $lab $cell $student [file join $run [Short $cell]] $seen] ctx fatal namewhy
         lappend results {*}[GradeCell $ctx $want $fatal $namewhy $share]
+        if {$png eq ""} continue
+        set f [expr {[llength $cells] > 1 ? "[file rootname $png].[Short $cell][file extension $png]" : $png}]
+        if {$fatal ne ""} {
+            puts stderr "arlune: no picture of $cell: [Reason $fatal]"
+        } elseif {[catch {check::picture $ctx $f} r opts]} {
+            if {[lindex [dict get $opts -errorcode] 0] ne "TOOLFAIL"} {return -options $opts $r}
+            lappend results [list [Short $cell].picture "picture of the cell" 0 0 "grader error: $r" error]
+        }
     }
-    if {[llength $only] && ![llength $results]} {error "--items [join $only ,] names no item of this lab" {} USAGE}
     return $results
 }
 
@@ -249,15 +279,197 @@ proc ::arlune::Judge {r limits} {
     list $pass [llength $limits] $reasons
 }
 
-# Copy the student's file, dropping GDS_* properties: with them Magic would
-# stream some other GDS instead of what the student drew.
+# Copy one .mag of the hand-in (already read by mag::parse) into the run
+# folder: without GDS_* properties (Magic would stream some other GDS
+# instead of what the student drew), without LEFview (Magic would take the
+# cell for an abstract view and extract nothing), without a FIXED_BBOX that
+# is not four integers (Magic's scripts would fail on it; the items that
+# need a boundary say why), and with each use's path dropped (the children
+# are copied beside it).
 proc ::arlune::Copy {from to} {
-    # a file saved on Windows: Magic wants plain newlines
-    set t [string map {\r ""} [::arlune::slurp $from]]
     set out {}
-    foreach line [split $t \n] {
-        if {[regexp {^\s*string\s+GDS_} $line]} continue
-        lappend out $line
+    set ch [open $from rb]
+    try {
+        while {[gets $ch line] >= 0} {
+            # a file saved on Windows: Magic wants plain newlines
+            set line [string trimright $line \r]
+            if {[regexp {^\s*(?:string|property)\s+(?:GDS_\S*|LEFview)(?:\s|$)} $line]} continue
+            if {[regexp {^\s*(?:string|property)\s+FIXED_BBOX(?:\s+(.*))?$} $line -> v]} {
+                set t [regexp -all -inline {\S+} $v]
+                if {[llength $t] != 4 || ![mag::isints $t]} continue
+            }
+            regsub {^(\s*use\s+\S+\s+\S+)\s+\S+\s*$} $line {\1} line
+            lappend out $line
+        }
+    } finally {
+        close $ch
     }
     spit $to [join $out \n]
+}
+
+# The cell CELL of a hand-in: its file TOP and every cell it uses, each a
+# .mag beside TOP, read and measured against the lab's limits before any
+# tool sees them.  Returns {cells files why}: cells maps each name to its
+# parsed .mag, files to its path (the top under CELL); WHY is "" or the
+# reason no layout item can be graded.
+proc ::arlune::Tree {lab cell top} {
+    set dir [file dirname [file normalize $top]]
+    set cells [dict create]
+    set files [dict create]
+    set todo [list $cell $top]
+    while {[llength $todo]} {
+        set todo [lassign $todo name path]
+        if {[dict exists $files $name]} continue
+        set shown [mag::Show [file tail $path] 60]
+        if {![lab::within $lab cells [expr {[dict size $files] + 1}]]} {
+            return [list {} {} "the layout's hierarchy holds more than [lab::limit $lab cells] cells, the lab's limit"]
+        }
+        set bytes [file size $path]
+        if {![lab::within $lab file_bytes $bytes]} {
+            return [list {} {} "$shown is $bytes bytes, more than the [lab::limit $lab file_bytes] the lab allows a .mag file"]
+        }
+        if {[catch {mag::parse $path} s opts]} {
+            if {[lindex [dict get $opts -errorcode] 0] ne "MAG"} {return -options $opts $s}
+            return [list {} {} "$shown could not be read: $s"]
+        }
+        if {[dict get $s tech] ne "sky130A"} {
+            return [list {} {} "$shown is for tech '[mag::Show [dict get $s tech] 30]', not sky130A"]
+        }
+        set why [Labels $lab $s $shown]
+        if {$why ne ""} {return [list {} {} $why]}
+        set reach [expr {[dict get $s reach] * [dict get $s unit]}]
+        if {![lab::within $lab extent_um $reach]} {
+            return [list {} {} "$shown reaches [format %.4g $reach] um from the origin, beyond the [lab::limit $lab extent_um] um the lab allows (a cell is 2.72 um high and a few sites wide)"]
+        }
+        dict set cells $name $s
+        dict set files $name $path
+        foreach u [dict get $s uses] {
+            set c [dict get $u cell]
+            set at "line [dict get $u line] of $shown"
+            if {[Kit $c]} {
+                return [list {} {} "$at uses the kit cell $c: a kit cell placed in your layout is not your layout; draw the devices yourself"]
+            }
+            if {![regexp {^[A-Za-z0-9_][A-Za-z0-9_.-]{0,99}$} $c] || [string match arlune_* $c]} {
+                return [list {} {} "$at uses a cell named '[mag::Show $c 40]': name child cells with letters, digits and _"]
+            }
+            set p [dict get $u path]
+            if {$p ne "" && [file normalize [file join $dir $p]] ne $dir} {
+                return [list {} {} "$at uses $c from [mag::Show $p 60], outside the hand-in: hand in every cell you use beside $shown"]
+            }
+            if {![file isfile [file join $dir $c.mag]]} {
+                return [list {} {} "$at uses $c, which is not in the hand-in: hand in $c.mag beside $shown"]
+            }
+            lappend todo $c [file join $dir $c.mag]
+        }
+    }
+    set flat [dict create]
+    set why [Count $cells $cell {} flat]
+    if {$why ne ""} {return [list {} {} $why]}
+    dict for {layer n} $flat {
+        if {![lab::within $lab shapes_per_layer $n]} {
+            return [list {} {} "the layout holds $n shapes on [mag::Show $layer 30] once flattened, more than the [lab::limit $lab shapes_per_layer] per layer the lab allows"]
+        }
+    }
+    list $cells $files ""
+}
+
+# Shapes per layer of NAME flattened, added to the dict in COUNTSV; PATH is
+# the chain of cells above NAME (a cell that uses itself is refused).
+proc ::arlune::Count {cells name path countsv {times 1}} {
+    upvar 1 $countsv counts
+    if {$name in $path} {return "$name uses itself (through [join [concat $path [list $name]] { > }])"}
+    set s [dict get $cells $name]
+    dict for {layer n} [dict get $s counts] {dict incr counts $layer [expr {$n * $times}]}
+    foreach u [dict get $s uses] {
+        set k [expr {$times * [dict get $u nx] * [dict get $u ny]}]
+        # a bound on the work itself, before any number can grow unbounded
+        if {$k > 1000000} {return "[dict get $u cell] is placed $k times"}
+        set why [Count $cells [dict get $u cell] [concat $path [list $name]] counts $k]
+        if {$why ne ""} {return $why}
+    }
+    return ""
+}
+
+# Why the labels of the parsed .mag S (shown as SHOWN) cannot be read as
+# node names, or "".
+proc ::arlune::Labels {lab s shown} {
+    set max [lab::limit $lab label_chars]
+    foreach l [dict get $s labels] {
+        set t [dict get $l text]
+        set at "line [dict get $l line] of $shown"
+        if {![lab::within $lab label_chars [string length $t]]} {
+            return "$at: a label of [string length $t] characters, more than the $max the lab allows"
+        }
+        if {![regexp $mag::labelchars $t]} {
+            return "$at: the label '[mag::Show $t 40]' holds a space, a quote or another character a netlist cannot carry in a node name (use letters, digits and _ \[ \] < > . : / ! # + -)"
+        }
+    }
+    return ""
+}
+
+# Is NAME a cell of the kit's libraries?
+proc ::arlune::Kit {name} {
+    set k [kit]
+    expr {[llength [glob -nocomplain -types f [file join [dict get $k root] [dict get $k pdk] libs.ref * mag $name.mag]]] > 0}
+}
+
+# Why a cell of the hand-in is a kit cell copied (equal in diff, poly and
+# met1 to a kit cell of its width, in any orientation: the views' XOR), or "".
+proc ::arlune::KitCopy {ctx} {
+    variable grader
+    set run [dict get $ctx run]
+    set out [run $run xor.log {} [python] [file join $grader klayout xor.py] \
+        a=[file join $run arlune_tree.gds] cells=[join [dict get $ctx tree] " "] \
+        b=[file join [dict get $ctx kit hd] gds sky130_fd_sc_hd.gds]]
+    if {![llength [lines $out XOR_EQUAL]]} {error "xor.py printed no XOR_EQUAL; see xor.log" {} TOOLFAIL}
+    set m [lindex [lines $out XOR_MATCH] 0]
+    if {![llength $m]} {return ""}
+    lassign $m - c kc o
+    set how [dict get {R0 {as drawn} MX {mirrored top to bottom} MY {mirrored left to right} R180 {turned 180 degrees}} $o]
+    return "$c equals the kit's $kc ($how) in diff, poly and met1: a kit cell copied or renamed is not your layout"
+}
+
+# The run folder for a grading: RUN if given, else a fresh one under
+# build/grade/<lab>/ (two graders at once never share one).  A given folder
+# is used only when it is missing, empty or made by the grader (its
+# marker), and never when it holds the hand-in STUDENTS or lies inside a
+# hand-in folder: the grader empties it first.  Returns the normalized
+# folder, marked; an unusable one is an error (the CLI's usage).
+proc ::arlune::rundir {run labdir students} {
+    variable root
+    set marker .arlune-run
+    if {$run eq ""} {
+        set base [file join $root build grade [file tail [file normalize $labdir]]]
+        file mkdir $base
+        # a folder of its own, made atomically: mkdir of an existing name fails
+        for {set i 0} {$i < 100} {incr i} {
+            set d [file join $base [clock format [clock seconds] -format %Y%m%d-%H%M%S]-[pid]-$i]
+            if {![catch {exec mkdir $d}]} break
+        }
+        set run $d
+    } else {
+        set run [file normalize $run]
+        foreach s $students {
+            set s [file normalize $s]
+            if {$s eq $run || [string first "$run/" $s] == 0} {
+                error "--run $run holds the hand-in $s: choose another folder"
+            }
+            set sd [expr {[file isdirectory $s] ? $s : [file dirname $s]}]
+            if {[string first "$sd/" "$run/"] == 0} {
+                error "--run $run lies inside the hand-in folder $sd: choose another folder"
+            }
+        }
+        if {[file exists $run] && ![file isdirectory $run]} {error "--run $run is a file, not a folder"}
+        set held [lmap f [concat [glob -nocomplain -directory $run *] [glob -nocomplain -types hidden -directory $run *]] {
+            if {[file tail $f] in {. ..}} continue
+            set f
+        }]
+        if {[llength $held] && ![file exists [file join $run $marker]]} {
+            error "--run $run is not empty and was not made by the grader: give a missing or empty folder"
+        }
+        file delete -force $run
+        file mkdir $run
+    }
+    spit [file join $run $marker] "made by arlune grade: emptied at each grading\n"
+    return $run
 }

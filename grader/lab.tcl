@@ -9,11 +9,11 @@ proc ::arlune::lab::read {labdir} {
     set i [interp create -safe]
     try {
         foreach c [$i eval {info commands}] {$i hide $c}
-        foreach w {lab peer deck pin item corner} {
+        foreach w {lab peer deck pin item corner limit} {
             $i alias $w ::arlune::lab::word $w
         }
         interp limit $i command -value 10000
-        variable acc [dict create dir [file normalize $labdir] pins {} items {} corners {}]
+        variable acc [dict create dir [file normalize $labdir] pins {} items {} corners {} limits {}]
         if {[catch {$i eval $text} err]} {error "lab file $file: $err" {} LAB}
     } finally {
         interp delete $i
@@ -21,6 +21,9 @@ proc ::arlune::lab::read {labdir} {
     set lab $acc
     foreach k {name peer deck} {
         if {![dict exists $lab $k]} {error "lab file $file: no '$k'" {} LAB}
+    }
+    foreach k {file_bytes cells shapes_per_layer label_chars extent_um nets magic_drc_areas drc_markers} {
+        if {![dict exists $lab limits $k]} {error "lab file $file: no limit '$k'" {} LAB}
     }
     return $lab
 }
@@ -49,6 +52,15 @@ proc ::arlune::lab::word {w args} {
             lassign $args name models temp vdd
             dict set acc corners $name [dict create models $models temp $temp vdd $vdd]
         }
+        limit {
+            # limit NAME OP VALUE: what a hand-in may hold (by count)
+            if {[llength $args] != 3 || [lindex $args 1] ni {< <= == >= >}
+                    || ![string is double -strict [lindex $args 2]]} {
+                error "limit NAME OP VALUE"
+            }
+            lassign $args name op value
+            dict set acc limits $name [list $op $value]
+        }
         item {
             # item ID WEIGHT CHECK TITLE {{metric op limit} ...}
             if {[llength $args] != 5} {error "item ID WEIGHT CHECK TITLE LIMITS"}
@@ -65,6 +77,17 @@ proc ::arlune::lab::word {w args} {
         }
     }
     return
+}
+
+# The value of LAB's limit NAME.
+proc ::arlune::lab::limit {lab name} {
+    lindex [dict get $lab limits $name] 1
+}
+
+# Is ACTUAL within LAB's limit NAME (`actual op value`)?
+proc ::arlune::lab::within {lab name actual} {
+    lassign [dict get $lab limits $name] op value
+    expr [list $actual] $op [list $value]
 }
 
 # Value (0/1) of the Liberty function F with pin values VALUES (dict pin -> 0/1).

@@ -1,99 +1,183 @@
-# Reading Magic .mag text.  Nothing in it is ever evaluated: every line
-# must be one of the forms Magic writes, else the file is called broken.
-namespace eval ::arlune::mag {}
+# Reading Magic .mag text.  Nothing in it is ever evaluated, and no line of
+# it is ever parsed as a Tcl list (a student's brace or quote would break
+# that): every line is matched against one of the forms Magic writes, else
+# the file is called broken.  The file is read line by line, so a huge file
+# costs no more memory than its longest line.
+namespace eval ::arlune::mag {
+    # label text a netlist can carry as a node name (Magic's bus brackets,
+    # global ! and the like; no space, quote, brace or backslash)
+    variable labelchars {^[A-Za-z0-9_.:/<>\[\]!#+-]+$}
+}
 
 # Returns a dict: tech, unit (um per internal unit), layers (type -> rects),
-# tris (type -> boxes of triangles),
-# labels (list of dicts: layer text rect port dir use), props, uses.
+# tris (type -> boxes of triangles), labels (list of dicts: layer text rect
+# port dir use line), props (key -> value text), uses (list of dicts: cell
+# inst path line tx ty nx ny sx sy), counts (section -> shapes), reach
+# (largest |coordinate|, internal units), lines.
 proc ::arlune::mag::parse {file} {
     if {![file isfile $file]} {error "no file [file tail $file]" {} MAG}
     if {[file size $file] == 0} {error "[file tail $file] is empty" {} MAG}
-    set text [::arlune::slurp $file]
-    if {[string first \0 $text] >= 0} {error "[file tail $file] is not text" {} MAG}
-    set lines [split [string map {\r ""} $text] \n]
-    set m [dict create tech "" unit 0.01 layers {} labels {} props {} uses {}]
+    set ch [open $file rb]
+    try {
+        return [Read $ch [file tail $file]]
+    } finally {
+        close $ch
+    }
+}
+
+proc ::arlune::mag::Read {ch name} {
+    set m [dict create tech "" unit 0.01 labels {} props {} uses {} counts {} reach 0]
     set section ""
     set layers [dict create]
     set tris [dict create]
+    set counts [dict create]
     set n 0
-    foreach line $lines {
+    set int {(-?\d{1,12})}
+    while {[gets $ch line] >= 0} {
         incr n
-        set line [string trim $line]
-        if {$line eq ""} continue
+        if {[string first \0 $line] >= 0} {error "$name is not text" {} MAG}
+        set line [string trimleft [string trimright $line \r]]
+        if {[string trim $line] eq ""} continue
         if {$n == 1} {
-            if {$line ne "magic"} {error "[file tail $file] does not start with 'magic': not a Magic layout" {} MAG}
+            if {[string trim $line] ne "magic"} {error "$name does not start with 'magic': not a Magic layout" {} MAG}
             continue
         }
-        if {[catch {llength $line}]} {error "line $n: cannot be read: $line" {} MAG}
-        set w [lindex $line 0]
-        if {[regexp {^<< (\S+) >>$} $line -> section]} continue
+        if {[regexp {^<< (\S+) >>$} $line -> section]} {
+            if {$section eq "end"} break
+            continue
+        }
+        set w [lindex [regexp -inline {^\S+} $line] 0]
         switch -- $w {
-            tech {dict set m tech [lindex $line 1]}
+            tech {
+                if {![regexp {^tech\s+(\S+)\s*$} $line -> t]} {Bad $n "bad tech line" $line}
+                dict set m tech $t
+            }
             magscale {
-                lassign [lrange $line 1 2] a b
-                if {![string is integer -strict $a] || ![string is integer -strict $b] || $a <= 0 || $b <= 0} {
-                    error "line $n: bad magscale" {} MAG
+                if {![regexp {^magscale\s+(\d{1,6})\s+(\d{1,6})\s*$} $line -> a b] || $a == 0 || $b == 0} {
+                    Bad $n "bad magscale" $line
                 }
                 dict set m unit [expr {0.01 * $a / $b}]
             }
-            timestamp - box - transform - array - parameters {}
-            use {dict lappend m uses [lindex $line 1]}
-            rect {
-                set r [lrange $line 1 4]
-                if {[llength $line] != 5 || ![isints $r] || $section eq ""} {
-                    error "line $n: bad rect: $line" {} MAG
+            timestamp - box - parameters {}
+            transform {
+                set re "^transform\\s+[join [lrepeat 6 $int] {\s+}]\\s*\$"
+                if {![regexp $re $line -> a b c d e f] || ![llength [dict get $m uses]]} {
+                    Bad $n "bad transform" $line
                 }
-                lassign $r x1 y1 x2 y2
-                if {$x2 < $x1 || $y2 < $y1} {error "line $n: inverted rect: $line" {} MAG}
-                dict lappend layers $section $r
+                Reach m $c $f
+                SetUse m tx $c ty $f
             }
-            tri {
-                # a 45-degree half of its box (Magic's non-Manhattan paint)
-                set r [lrange $line 1 4]
-                if {[llength $line] != 6 || ![isints $r] || $section eq ""} {
-                    error "line $n: bad tri: $line" {} MAG
+            array {
+                set re "^array\\s+[join [lrepeat 6 $int] {\s+}]\\s*\$"
+                if {![regexp $re $line -> xl xh xs yl yh ys] || ![llength [dict get $m uses]]} {
+                    Bad $n "bad array" $line
                 }
-                dict lappend tris $section $r
+                SetUse m nx [expr {abs($xh - $xl) + 1}] ny [expr {abs($yh - $yl) + 1}] \
+                    sx [expr {abs($xh - $xl) * $xs}] sy [expr {abs($yh - $yl) * $ys}]
+                Reach m [expr {abs($xh - $xl) * $xs}] [expr {abs($yh - $yl) * $ys}]
+            }
+            use {
+                if {![regexp {^use\s+(\S+)\s+(\S+)(?:\s+(\S+))?\s*$} $line -> c i p]} {Bad $n "bad use" $line}
+                dict lappend m uses [dict create cell $c inst $i path $p line $n \
+                    tx 0 ty 0 nx 1 ny 1 sx 0 sy 0]
+            }
+            rect - tri {
+                set re "^$w\\s+[join [lrepeat 4 $int] {\s+}][expr {$w eq {tri} ? {\s+\S+} : {}}]\\s*\$"
+                if {![regexp $re $line -> x1 y1 x2 y2] || $section eq ""} {Bad $n "bad $w" $line}
+                if {$x2 < $x1 || $y2 < $y1} {Bad $n "inverted $w" $line}
+                Reach m $x1 $y1 $x2 $y2
+                if {$w eq "rect"} {dict lappend layers $section [list $x1 $y1 $x2 $y2]} else {dict lappend tris $section [list $x1 $y1 $x2 $y2]}
+                dict incr counts $section
             }
             rlabel - flabel {
-                if {$section ne "labels"} {error "line $n: label outside labels" {} MAG}
-                set t [lrange $line 1 end]
-                set layer [lindex $t 0]
-                set t [lrange $t 1 end]
-                if {[lindex $t 0] eq "s"} {set t [lrange $t 1 end]}
-                set r [lrange $t 0 3]
-                if {![isints $r] || [llength $t] < 6} {error "line $n: bad label: $line" {} MAG}
-                dict lappend m labels [dict create layer $layer text [lindex $t end] rect $r \
-                    port "" use "" dir ""]
+                if {$section ne "labels"} {Bad $n "label outside the labels section" $line}
+                # rlabel LAYER [s] X1 Y1 X2 Y2 POS TEXT
+                # flabel LAYER [s] X1 Y1 X2 Y2 POS FONT SIZE ROT OFFX OFFY TEXT
+                set re "^$w\\s+(\\S+)\\s+(?:s\\s+)?[join [lrepeat 5 $int] {\s+}]\\s+"
+                if {$w eq "flabel"} {append re "\\S+\\s+[join [lrepeat 4 $int] {\s+}]\\s+"}
+                append re {(.*)$}
+                set g [regexp -inline $re $line]
+                if {![llength $g]} {Bad $n "bad label" $line}
+                lassign [lrange $g 1 5] layer x1 y1 x2 y2
+                Reach m $x1 $y1 $x2 $y2
+                dict lappend m labels [dict create layer $layer text [lindex $g end] \
+                    rect [list $x1 $y1 $x2 $y2] port "" use "" dir "" line $n]
+                dict incr counts labels
             }
             port {
                 set labels [dict get $m labels]
-                if {![llength $labels]} {error "line $n: port without label" {} MAG}
+                if {![regexp {^port\s+(\d{1,6})\s+(\S+)(?:\s+(\S+))?(?:\s+(\S+))?(?:\s+\S+)?\s*$} $line -> p - use dir] || ![llength $labels]} {
+                    Bad $n "bad port" $line
+                }
                 set l [lindex $labels end]
-                dict set l port [lindex $line 1]
-                dict set l use [lindex $line 3]
-                dict set l dir [lindex $line 4]
+                dict set l port $p
+                dict set l use $use
+                dict set l dir $dir
                 lset labels end $l
                 dict set m labels $labels
             }
             string - property {
-                dict set m props [lindex $line 1] [lrange $line 2 end]
+                if {![regexp {^\S+\s+(\S+)\s*(.*)$} $line -> k v]} {Bad $n "bad property" $line}
+                dict set m props $k $v
             }
-            default {
-                if {$section eq "end"} break
-                error "line $n: unexpected '$w'" {} MAG
-            }
+            default {Bad $n "unexpected '[Show $w]'" $line}
         }
     }
+    dict set m lines $n
     if {[dict get $m tech] eq ""} {error "no 'tech' line" {} MAG}
     dict set m layers $layers
     dict set m tris $tris
+    dict set m counts $counts
     return $m
+}
+
+# A broken line: its number and a short, printable excerpt.
+proc ::arlune::mag::Bad {n what line} {
+    error "line $n: $what: [Show $line]" {} MAG
+}
+
+# TEXT as a student can read it in a reason: bytes outside printable ASCII
+# as \xNN, and no longer than MAX characters.
+proc ::arlune::mag::Show {text {max 60}} {
+    set s [::arlune::printable $text]
+    if {[string length $s] > $max} {set s "[string range $s 0 $max-1]... ([string length $text] characters)"}
+    return $s
+}
+
+proc ::arlune::mag::Reach {mv args} {
+    upvar 1 $mv m
+    set r [dict get $m reach]
+    foreach v $args {if {abs($v) > $r} {set r [expr {abs($v)}]}}
+    dict set m reach $r
+}
+
+proc ::arlune::mag::SetUse {mv args} {
+    upvar 1 $mv m
+    set uses [dict get $m uses]
+    set u [lindex $uses end]
+    foreach {k v} $args {dict set u $k $v}
+    lset uses end $u
+    dict set m uses $uses
 }
 
 proc ::arlune::mag::isints {l} {
     foreach v $l {if {![string is integer -strict $v]} {return 0}}
     return [expr {[llength $l] > 0}]
+}
+
+# The FIXED_BBOX of M as four integers, or {} when it has none or it is not
+# four integers (WHYV then says why).
+proc ::arlune::mag::bbox {m {whyv ""}} {
+    if {$whyv ne ""} {upvar 1 $whyv why}
+    set why "no FIXED_BBOX property: the cell has no boundary (see the stub)"
+    if {![dict exists $m props FIXED_BBOX]} {return {}}
+    set v [dict get $m props FIXED_BBOX]
+    set t [regexp -all -inline {\S+} $v]
+    if {[llength $t] != 4 || ![isints $t]} {
+        set why "FIXED_BBOX '[Show $v 40]' is not four integers (internal units, as the stub has it): the cell has no boundary"
+        return {}
+    }
+    return $t
 }
 
 # Rectangles of all TYPES in M.

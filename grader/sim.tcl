@@ -74,6 +74,23 @@ proc ::arlune::check::sim {ctx corner} {
     set tag [string map {. _} $corner]
     set k leak_${tag}
     set wf func_${tag}_errors
+    set sims [list ${k}_a0_ratio ${k}_a1_ratio $wf]
+    # two pins on one net crash Magic's resistance extraction, and every
+    # floating shape is a net of its own that ngspice must solve: both get
+    # a reason before any simulation
+    set shorts [Shorts $ctx]
+    set nets [Nets $ctx]
+    set lab [dict get $ctx lab]
+    set r ""
+    if {[llength $shorts]} {
+        set r "pins [join [lindex $shorts 0] { and }] are one net in the layout: the cell cannot be simulated until each pin has a net of its own"
+    } elseif {![::arlune::lab::within $lab nets $nets]} {
+        set r "the extracted cell has $nets nets, more than the [::arlune::lab::limit $lab nets] the bench simulates: every shape that connects to nothing is a net of its own; remove them"
+    }
+    if {$r ne ""} {
+        foreach x $sims {dict set why $x $r}
+        return [dict create metrics $m why $why]
+    }
     # a device the models cannot simulate gets a reason, not a crash
     foreach d [Devices [Extracted $ctx lvs]] {
         lassign $d name model w l
@@ -160,6 +177,24 @@ proc ::arlune::check::sim {ctx corner} {
         dict set why ${k}_${st}_ratio $why_
     }
     return [dict create metrics $m why $why]
+}
+
+# Port pairs Magic's LVS extraction found shorted: {{A B} ...}.
+proc ::arlune::check::Shorts {ctx} {
+    Extracted $ctx lvs
+    set log [::arlune::slurp [file join [dict get $ctx run] lvs extract.log]]
+    set r {}
+    foreach {- a b} [regexp -all -inline {Ports "([^"]*)" and "([^"]*)" are electrically shorted} $log] {
+        lappend r [list $a $b]
+    }
+    return $r
+}
+
+# Nets of the cell as Magic's LVS extraction found them (floating ones too).
+proc ::arlune::check::Nets {ctx} {
+    Extracted $ctx lvs
+    set ext [file join [dict get $ctx run] lvs [dict get $ctx cell].ext]
+    regexp -all -line {^node } [::arlune::slurp $ext]
 }
 
 # Leakage currents in ngspice output OUT: {who {state amps}}.  Kept only for

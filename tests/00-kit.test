@@ -67,6 +67,32 @@ test lab.4 {a limit whose value is not a number is refused} -body {
     list [catch {::arlune::lab::read $d} err] [string match *limit* $err]
 } -result {1 1}
 
+test lab.5 {lab 1's hand-in limits are data, and a lab file without one of them is refused} -body {
+    set lab [::arlune::lab::read [file join $::t::root labs/01_stkinv]]
+    set d [::t::run lab-nolimit]
+    set f [open [file join $::t::root labs/01_stkinv/lab.tcl]]
+    set text [read $f]
+    close $f
+    regsub -line {^limit\s+nets\s.*$} $text {} text
+    set f [open [file join $d lab.tcl] w]
+    puts $f $text
+    close $f
+    list [dict get $lab limits] [catch {::arlune::lab::read $d} err] [string match "*no limit 'nets'*" $err] \
+        [::arlune::lab::within $lab cells 16] [::arlune::lab::within $lab cells 17]
+} -result {{file_bytes {<= 1000000} cells {<= 16} shapes_per_layer {<= 20000} label_chars {<= 32} extent_um {<= 50} nets {<= 200} magic_drc_areas {<= 1000} drc_markers {<= 1000}} 1 1 1 0}
+
+test lab.6 {a limit whose value is not a number, or whose operator is unknown, is refused} -body {
+    set r {}
+    foreach l {{limit cells <= {[exec ls]}} {limit cells ~ 3} {limit cells 3}} {
+        set d [::t::run lab-badlimit]
+        set f [open [file join $d lab.tcl] w]
+        puts $f "lab x y\n$l"
+        close $f
+        lappend r [catch {::arlune::lab::read $d} err] [string match "*limit NAME OP VALUE*" $err]
+    }
+    set r
+} -result {1 1 1 1 1 1}
+
 test judge.1 {limits compare actual op limit, each side of the limit} -body {
     set r {metrics {h 2.72 n 2} why {}}
     lmap l {{h == 2.72} {h == 2.715} {n >= 2} {n >= 3} {n < 2}} {

@@ -87,7 +87,7 @@ test lab1-grade.6 {a hand-in with _2 missing: every _2 item lost with a reason n
         }
     }
     list [dict get $r rc] [lsort -unique $two] [llength $two] [lsort -unique $one] [lindex [dict get $r TOTAL] 0]
-} -result {0 1 15 1 50}
+} -result {0 1 16 1 50}
 
 test lab1-grade.7 {_2 whose leakage equals inv_1's (the kit's inv_1 as _2): _2's leakage is lost} -body {
     set d [::t::run lab1-inv1as2]

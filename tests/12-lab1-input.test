@@ -40,25 +40,25 @@ proc allLost {mag pattern} {
 
 test lab1-input.1 {an empty file loses every item with "is empty"} -body {
     allLost [student empty ""] "*is empty*"
-} -result {0 18 {}}
+} -result {0 19 {}}
 
 test lab1-input.2 {a file that is not Magic layout loses every item with a reason} -body {
     allLost [student garbage "GDSII\x00\x01 not a layout"] "*could not be read*"
-} -result {0 18 {}}
+} -result {0 19 {}}
 
 test lab1-input.3 {a truncated .mag (a rect cut short) names the bad line} -body {
     set t [refText]
     set t [string range $t 0 [expr {[string first "rect 136 47 172 131" $t] + 12}]]
     allLost [student truncated $t] "*line *bad rect*"
-} -result {0 18 {}}
+} -result {0 19 {}}
 
 test lab1-input.4 {a .mag for another tech loses every item saying so} -body {
     allLost [student othertech [string map {"tech sky130A" "tech nokit"} [refText]]] "*not sky130A*"
-} -result {0 18 {}}
+} -result {0 19 {}}
 
 test lab1-input.5 {a missing file loses every item with "no file"} -body {
     allLost [file join [::t::run input-missing] $cell.mag] "*no file*"
-} -result {0 18 {}}
+} -result {0 19 {}}
 
 test lab1-input.6 {a missing pin Y: pins lose it by name, simulation says why, no crash} -body {
     set t [refText]
@@ -88,7 +88,7 @@ test lab1-input.7 {a file with the wrong cell name loses the name item and is st
     set r [::t::grade [student wrongname [refText] inverter.mag] {name height drc.magic}]
     list [dict get $r rc] [lindex [dict get $r name] 0] [string match "*must be $cell.mag*" [dict get $r name]] \
         [lindex [dict get $r height] 0] [lindex [dict get $r drc.magic] 0]
-} -result {0 0 1 1.50 7.50}
+} -result {0 0 1 1 7.50}
 
 test lab1-input.8 {label text that looks like Tcl is never evaluated} -body {
     set marker [file join [::t::run input-inject-marker] pwned]
@@ -143,7 +143,7 @@ test lab1-input.12 {a tool failing inside one item marks that item ERROR, others
     } finally {
         set env(PATH) $saved
     }
-    list $rc [regexp -line {^stkinv_1.drc.klayout ERROR/5 grader error: klayout failed} $out] [regexp -line {^stkinv_1.height 1.50/1.50 ok$} $out] \
+    list $rc [regexp -line {^stkinv_1.drc.klayout ERROR/5 grader error: klayout failed} $out] [regexp -line {^stkinv_1.height 1/1 ok$} $out] \
         [file exists [file join $d results.json]]
 } -result {3 1 1 0}
 

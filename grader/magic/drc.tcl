@@ -1,14 +1,23 @@
-# Magic full DRC of a cell in the places a library cell lives:
-#   a tap sandwich (a lone cell shows nwell/latch-up tap errors), and an
-#   abutment array of rows (every other one flipped) with the cell beside
-#   itself and beside each neighbour, above and below both.  Counted on a
-#   flattened copy, because the hierarchical count hides errors inside children.
-# env: ARLUNE_CELL (CELL.mag in the current folder),
-#      ARLUNE_NEIGHBOURS (.mag paths: the kit peers, the lab's other references)
-# prints: BBOX w h (internal units), PLACED <cell> <orient> <box> per instance,
-# then DRC <count> {<why>} per rule, DRCTOTAL <n>;
-# writes arlune_drc.gds (the unflattened placements) for the KLayout deck
+# Magic full DRC of a cell in the places a library cell lives, in two stages:
+#   sandwich: the cell between two taps (a lone cell shows nwell/latch-up tap
+#     errors); a cell with errors here is reported from this stage alone, so
+#     that a broken cell is not checked sixteen times over;
+#   rows: the sandwich and an abutment array of rows (every other one
+#     flipped) with the cell beside itself and beside each neighbour, above
+#     and below both.
+# Counted on a flattened copy, because the hierarchical count hides errors
+# inside children.
+# env: ARLUNE_CELL (CELL.mag in the current folder), ARLUNE_STAGE (sandwich|rows),
+#      ARLUNE_NEIGHBOURS (.mag paths: the kit peers, the lab's other references),
+#      ARLUNE_MAXBOX (error boxes printed at most)
+# prints: BBOX w h (internal units), PLACED <cell> <orient> <box> <x> <y> per
+# instance (its bounding box, and the origin, MX mirrored about y + h/2),
+# then DRC <count> {<why>} per rule, DRCBOX x1 y1 x2 y2 {<why>} per error box
+# (um, at most ARLUNE_MAXBOX), DRCTOTAL <n>;
+# writes arlune_drc_STAGE.gds (the unflattened placements) for the KLayout deck
 set cell $env(ARLUNE_CELL)
+set stage $env(ARLUNE_STAGE)
+set maxbox $env(ARLUNE_MAXBOX)
 set tap sky130_fd_sc_hd__tapvpwrvgnd_1
 set nbs {}
 foreach p $env(ARLUNE_NEIGHBOURS) {
@@ -45,7 +54,7 @@ proc row {cells y flip} {
         # getcell puts the (mirrored) cell's lower left at the box
         box $x $y $x $y
         if {$flip} {getcell $c v} else {getcell $c}
-        puts "PLACED $c [expr {$flip ? "MX" : "R0"}] [box values]"
+        puts "PLACED $c [expr {$flip ? "MX" : "R0"}] [box values] $x $y"
         incr x $wid($c)
     }
 }
@@ -54,12 +63,14 @@ proc row {cells y flip} {
 set pairs {}
 foreach n $nbs {lappend pairs $n $cell}
 row [list $tap $cell $tap] 0 0
+if {$stage eq "rows"} {
 row [concat [list $tap $cell $cell] $pairs [list $tap]] $h 1
 row [concat [list $tap] $pairs [list $cell $cell $tap]] [expr {2 * $h}] 0
 row [concat [list $tap $cell] [lreverse $pairs] [list $cell $tap]] [expr {3 * $h}] 1
+}
 select top cell
 # the same placements for the KLayout deck (kit cells stream their own GDS)
-gds write arlune_drc.gds
+gds write arlune_drc_$stage.gds
 flatten arlune_drc_flat
 load arlune_drc_flat
 select top cell
@@ -69,10 +80,15 @@ drc catchup
 # rule distances in the reasons in microns, as the rule deck states them
 units microns
 set total 0
+set shown 0
 foreach {why boxes} [drc listall why] {
     set n [llength $boxes]
     incr total $n
     puts "DRC $n [list $why]"
+    foreach b $boxes {
+        if {[incr shown] > $maxbox} break
+        puts "DRCBOX $b [list $why]"
+    }
 }
 puts "DRCTOTAL $total"
 quit -noprompt

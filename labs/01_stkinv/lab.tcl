@@ -24,6 +24,21 @@ corner ff_n40C  ff     -40  1.95
 corner tt_100C  tt     100  1.8
 corner ss_n40C  ss     -40  1.6
 
+# What a hand-in may hold, by count, checked before any tool runs; past a
+# limit the cell's layout items are lost with the limit's reason.
+#      name             op  value
+limit  file_bytes       <=  1000000   ;# each .mag file of the hand-in
+limit  cells            <=  16        ;# cells in the hierarchy, the top one included
+limit  shapes_per_layer <=  20000     ;# rectangles per Magic layer once flattened (labels count as one layer)
+limit  label_chars      <=  32        ;# characters of a label's text
+limit  extent_um        <=  50        ;# every coordinate within 50 um of the origin
+limit  nets             <=  200       ;# nets of the extracted cell, for simulation
+# Magic's error areas in the cell between taps beyond which the KLayout deck
+# is not run (it would spend minutes listing them), and the error boxes a
+# picture or a log shows at most
+limit  magic_drc_areas  <=  1000
+limit  drc_markers      <=  1000
+
 # item ID weight check title {{metric op limit} ...}
 item name        2 name        {file named after the cell} {}
 item drc.magic  15 magic_drc   {Magic drc(full) in a tap sandwich and an abutment array} {
@@ -32,13 +47,15 @@ item drc.klayout 10 klayout_drc {the kit's KLayout deck sky130A_mr.drc, front an
     {drc_errors == 0}}
 item lvs        20 lvs         {netgen LVS against the xschem netlist} {
     {lvs_pass == 1}}
-item height      3 geometry    {cell height 2.72 um} {
+item height      2 geometry    {cell height 2.72 um} {
     {height_um == 2.72}}
 item width       2 geometry    {width on the 0.46 um unithd site, origin at 0,0} {
     {width_off_site_nm == 0} {width_um >= 0.46} {origin_um == 0}}
-item rails       4 geometry    {met1 rails 0.48 um wide on y = 0 and y = 2.72} {
+item rails       3 geometry    {met1 rails 0.48 um wide on y = 0 and y = 2.72} {
     {rail_VPWR_width_um == 0.48} {rail_VPWR_centre_um == 2.72} {rail_VPWR_rectangle == 1}
     {rail_VGND_width_um == 0.48} {rail_VGND_centre_um == 0} {rail_VGND_rectangle == 1}}
+item area        2 geometry    {no wider than the reference cell plus one site} {
+    {width_sites_over_ref <= 1}}
 item pins        4 geometry    {every pin a port on its layer (A, Y on li1)} {
     {pins_missing == 0} {pins_wrong_layer == 0}}
 item standardc   2 layers      {areaid.standardc covers the cell in the GDS} {

@@ -128,10 +128,10 @@ proc ::stkinv::make {cell stub dir} {
     dict with c {}
     ::draw::begin $cell
     rails $W
-    if {!$stub} {
-        $body $W $xd
-        implants $W
-    }
+    if {!$stub} {$body $W $xd}
+    # the stub carries the MASKHINTS too: without them Magic's GDS leaves
+    # implant gaps between devices that the kit's KLayout deck rejects
+    implants $W
     ports $W $xd
     props $W
     save [file join $dir $cell]

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797442701
+timestamp 1797471997
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
@@ -57,4 +57,7 @@ string FIXED_BBOX 0 0 368 544
 string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y R90
+string MASKHINTS_HVTP 0 250 368 544
+string MASKHINTS_NSDM 0 -38 368 203
+string MASKHINTS_PSDM 0 271 368 582
 << end >>

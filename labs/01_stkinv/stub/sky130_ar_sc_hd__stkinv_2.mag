@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797456325
+timestamp 1797471997
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
@@ -69,4 +69,7 @@ string FIXED_BBOX 0 0 552 544
 string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y R90
+string MASKHINTS_HVTP 0 250 552 544
+string MASKHINTS_NSDM 0 -38 552 203
+string MASKHINTS_PSDM 0 271 552 582
 << end >>

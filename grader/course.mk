@@ -1,0 +1,59 @@
+# The course hand-in: what a student gets, and grading a whole class.
+# Included by the top Makefile (ROOT, BUILD, NPROC, LAB given there).
+#
+#   make handout LAB=labs/01_stkinv    build/handout/<lab>.tar.gz, checked
+#       handout-stage   copy the student's files into build/handout/<lab>/
+#       handout-tar     pack them as <lab>/... (sorted, owner 0, no gzip timestamp)
+#       handout-check   fail if the tarball holds a reference, the sizing report or
+#                       the sweep, by name or by content (same bytes as any of them),
+#                       and then remove it
+#   make grade-all LAB=... DIR=folder [JOBS=n] [ITEMS=id,id]
+#       every subfolder of DIR is one hand-in; grader/gradeall.tcl grades them, at most
+#       JOBS at once, into $(GRADE_ALL)/<lab>/<handin>/ and the CSV $(GRADE_ALL)/<lab>.csv
+# Neither runs `make install`: both only read the tree (grade-all needs the tools).
+
+JOBS      ?= $(NPROC)
+ITEMS     ?=
+DIR       ?=
+GRADE_ALL ?= $(BUILD)/grade-all
+
+COURSE_LAB   := $(patsubst %/,%,$(LAB))
+COURSE_NAME  := $(notdir $(COURSE_LAB))
+COURSE_STAGE := $(BUILD)/handout/$(COURSE_NAME)
+COURSE_TGZ   := $(BUILD)/handout/$(COURSE_NAME).tar.gz
+# what a student gets; never ref/ (the references), spice/sizing.md or spice/sweep.tcl
+COURSE_GIVE  := lab.tcl README.md spice/check.spice \
+                $(patsubst $(COURSE_LAB)/%,%,$(wildcard $(COURSE_LAB)/xschem/*.sch $(COURSE_LAB)/xschem/*.sym $(COURSE_LAB)/stub/*.mag))
+COURSE_KEEP  := $(wildcard $(COURSE_LAB)/ref/* $(COURSE_LAB)/spice/sizing.md $(COURSE_LAB)/spice/sweep.tcl)
+
+.PHONY: handout handout-stage handout-tar handout-check grade-all
+handout: handout-check
+
+handout-stage:
+	test -f $(COURSE_LAB)/lab.tcl || { echo "handout: $(COURSE_LAB) is no lab folder" >&2; exit 1; }
+	rm -rf $(COURSE_STAGE) && mkdir -p $(COURSE_STAGE)
+	cd $(COURSE_LAB) && cp -p --parents $(COURSE_GIVE) $(COURSE_STAGE)/
+
+handout-tar: handout-stage
+	tar -C $(dir $(COURSE_STAGE)) --sort=name --owner=0 --group=0 --numeric-owner \
+	  -cf - $(COURSE_NAME) | gzip -n > $(COURSE_TGZ).tmp
+	mv $(COURSE_TGZ).tmp $(COURSE_TGZ)
+	tar -tzf $(COURSE_TGZ)
+
+# by name, then by bytes: a reference renamed into stub/ would pass the first
+handout-check: handout-tar
+	if tar -tzf $(COURSE_TGZ) | grep -E '(^|/)(ref/|sizing\.md$$|sweep\.tcl$$)'; then \
+	  echo "handout: $(COURSE_TGZ) holds instructors' files (above): removed" >&2; \
+	  rm -f $(COURSE_TGZ); exit 1; fi
+	d=$$(mktemp -d) && trap 'rm -rf "$$d"' EXIT && tar -C "$$d" -xzf $(COURSE_TGZ) && \
+	  same=$$(comm -12 <(find "$$d" -type f -exec sha256sum {} + | cut -c1-64 | sort -u) \
+	                   <($(if $(strip $(COURSE_KEEP)),sha256sum $(COURSE_KEEP),true) | cut -c1-64 | sort -u)) && \
+	  if [ -n "$$same" ]; then \
+	    echo "handout: $(COURSE_TGZ) holds a file with the bytes of one of: $(COURSE_KEEP): removed" >&2; \
+	    rm -f $(COURSE_TGZ); exit 1; fi
+	@echo "handout: $(COURSE_TGZ)"
+
+grade-all:
+	$(if $(DIR),,$(error grade-all: DIR=folder of hand-ins (one subfolder each) is needed))
+	tclsh $(ROOT)/grader/gradeall.tcl $(COURSE_LAB) '$(DIR)' --jobs $(JOBS) \
+	  --out $(GRADE_ALL) $(if $(ITEMS),--items '$(ITEMS)')

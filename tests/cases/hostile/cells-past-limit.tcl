@@ -1,0 +1,4 @@
+# breaks: a chain of 17 cells, one past the limit
+# items: height
+# expect: height zero *hierarchy holds more than 16 cells*
+chain 16

@@ -1,0 +1,5 @@
+# breaks: a quote in a label's text (a netlist cannot carry it)
+# items: lvs function.tt
+# expect: lvs zero *the label 'a"b' holds a space, a quote*
+# expect: function.tt zero *the label 'a"b'*
+put $cell.mag [string map [list "<< labels >>\n" "<< labels >>\nrlabel locali 289 221 323 255 0 a\"b\n"] [ref]]

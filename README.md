@@ -26,24 +26,91 @@ other than sky130A stops with `nokit`.
 
 ## Grading
 
-    ./arlune grade LABDIR HANDIN... [--json results.json] [--run DIR] [--items ID,ID]
+    ./arlune grade LABDIR HANDIN... [--json results.json] [--run DIR] [--items ID,ID] [--png FILE]
 
-HANDIN is the student's folder, or the `.mag` files, one per cell of the lab. A lab grades every
-cell the cell table gives it (`cells.tcl`, column `lab`); each item is graded per cell, ids
-`CELL.ITEM` with the cell's short name (`stkinv_2.lvs`), and an item's weight is shared
-equally between the cells, so a lab totals 100. A cell missing from the hand-in loses its
-items with a reason naming the file. `--items` takes item ids (every cell), short cell names,
-or both (`stkinv_2.lvs`).
+HANDIN is the student's folder (or a folder inside it, as an uploaded folder arrives), or the
+`.mag` files, one per cell of the lab. A lab grades every cell the cell table gives it
+(`cells.tcl`, column `lab`); each item is graded per cell, ids `CELL.ITEM` with the cell's
+short name (`stkinv_2.lvs`), and an item's weight is shared equally between the cells, so a lab
+totals 100. A cell missing from the hand-in loses its items, the name item too, with a reason
+naming the file. `--items` takes item ids (every cell), short cell names, or both
+(`stkinv_2.lvs`); one that names nothing of the lab is bad usage.
 
 One line per item, `id score/max reason`, then `TOTAL`. Exit 0 whenever grading completed,
-whatever the score; 2 on bad usage or an unknown kit (`nokit`); 3 when the grader itself failed
-(a tool that did not run is reported as `ERROR`, never as the student's lost point, and no
-`results.json` is written then). The student's files are only read: work happens on copies in
-`build/grade/<lab>/<cell>/`.
+whatever the score; 2 on bad usage (an option without its value, a missing lab or `--json`
+folder, an unusable `--run`) or an unknown kit (`nokit`); 3 when the grader itself failed (a
+tool that did not run is reported as `ERROR`, never as the student's lost point, and no
+`results.json` is written then). Every student input gets a score and reasons: a file Magic
+would crash on is refused first, with the reason. Reasons are printable ASCII (a student's
+non-UTF-8 bytes as `\xNN`) and at most 600 characters; `results.json` has Gradescope's
+`score`, `execution_time` and `tests`.
+
+The student's files are only read: work happens on copies in a run folder, one subfolder per
+cell. Without `--run`, each grading gets a fresh `build/grade/<lab>/<time>-<pid>-<n>/`, so
+graders running at once never share one. `--run DIR` is used only when DIR is missing, empty or
+made by the grader (it holds `.arlune-run`), and never when it holds the hand-in or lies inside
+a hand-in folder; the grader empties it first.
+
+What a hand-in may hold is a limit of the lab file (`limit NAME OP VALUE`, compared as
+`actual op value`), checked on the `.mag` text before any tool runs; past one, every item but
+the name is lost with the limit's reason. Lab 1's:
+
+| limit | value | what |
+|---|---|---|
+| `file_bytes` | <= 1000000 | each `.mag` file |
+| `cells` | <= 16 | cells in the hierarchy, the top one included |
+| `shapes_per_layer` | <= 20000 | rectangles per Magic layer once flattened (arrays counted; labels count as a layer) |
+| `label_chars` | <= 32 | a label's text; the text must also be a node name (letters, digits, `_ [ ] < > . : / ! # + -`, no space or quote) |
+| `extent_um` | <= 50 | every coordinate, from the origin |
+| `nets` | <= 200 | nets of the extracted cell, before it is simulated |
+| `magic_drc_areas` | <= 1000 | Magic's error areas between taps beyond which the KLayout deck is not run |
+| `drc_markers` | <= 1000 | error boxes a picture shows, per tool |
+
+The `area` item holds the cell to the reference's width plus one site. Hierarchy is the same in
+every lab: child cells handed in beside the top cell (`CHILD.mag`) are read, checked against the
+limits and flattened into it; a `use` of a kit cell, of a cell from a path outside the hand-in,
+or of a cell not handed in loses every item but the name, with a reason naming it. A cell of
+the hand-in equal to a kit cell in diff, poly and met1 (any orientation: the views' XOR) scores
+0 on every item but the name. `GDS_*` and `LEFview` properties are ignored (Magic would stream
+another file, or extract nothing), and so is a `FIXED_BBOX` that is not four integers (the items
+that need a boundary say why). DRC runs first on the cell between two taps; the abutment rows
+follow once that is clean.
+
+`--png FILE` draws each graded cell (`FILE` with `.<cell>` before the extension when the lab has
+several): the layout in the kit's layer colours (KLayout, `grader/klayout/picture.py`), every
+DRC marker of the stage that was reported (Magic's and KLayout's, `#ff0080`) and every legal
+pin-access position (`#0080ff`). `grader/klayout/pixel.py` reads a picture's pixels back.
+
+Cost: lab 1's references take about 20 s of CPU and 0.4 GB each; `grader/bench/shapes.md`
+gives time and peak memory against the number of shapes (`make bench-grader`).
 
 `make grade` grades lab 1's references (the folder `labs/01_stkinv/ref`);
 `make grade LAB=labs/01_stkinv STUDENT=path/to/folder` grades a student;
 `make lab1-corners` runs lab 1's bench at ff and other temperatures too.
+
+## Course hand-in
+
+`run_autograder` is Gradescope's entry point. It grades `$ROOT/submission` into
+`$ROOT/results/results.json`, with `ROOT=${AUTOGRADER_ROOT:-/autograder}`, and exits with the
+grader's code: on 3 no `results.json` is written, so Gradescope shows the failure. The repository
+is the script's own folder when that holds `arlune`, else `$ROOT/source` (where Gradescope
+unpacks the autograder zip, copying `run_autograder` up to `$ROOT`). The lab is `$ARLUNE_LAB`
+(`labs/01_stkinv`), else the first line of a file `lab` beside the script or at the top of the
+zip. The submission is only read; each grading runs in a fresh `$ROOT/arlune-run.*`.
+
+`make handout LAB=labs/01_stkinv` writes `build/handout/01_stkinv.tar.gz`: the lab's `xschem/`
+schematics, `stub/`, `lab.tcl`, `README.md` and `spice/check.spice`. It then fails, and
+removes the tarball, if any file in it has a reference's name or bytes (`ref/`,
+`spice/sizing.md`, `spice/sweep.tcl`). Steps: `handout-stage`, `handout-tar`, `handout-check`.
+
+`make grade-all LAB=labs/01_stkinv DIR=folder [JOBS=n] [ITEMS=id,id]` grades each subfolder of
+DIR as one hand-in (hidden ones skipped). It runs at most JOBS gradings at once (default: every
+core), each in `build/grade-all/<lab>/<handin>/`, which holds `run/`, `out.txt`,
+`results.json`, and `handin.txt`. A name holding anything but letters, digits and `._+-` gets
+a folder with `_` in its place, because netgen fails in a path with a space. The result is one
+CSV, `build/grade-all/<lab>.csv`: `handin,exit,total,max,<item id>...`, one row per hand-in in
+name order. A hand-in whose grading failed keeps its exit code and has empty scores, and then
+the target fails after writing the CSV. `GRADE_ALL=dir` moves the output.
 
 ## Cells
 
@@ -102,7 +169,7 @@ whole flow (`make orfs`, `make orfs-check`: no warning names our views, our cell
 ## Tests
 
 `tests/NN-*.test` are tcltest files in dependency order (0x kit and lab file, 1x the cell's
-gates, 2x views, 3x block). `tests/all.tcl` runs each in its own `tclsh`, sums tcltest's lines,
+gates and the grader, 2x views, 3x block, 4x the course hand-in). `tests/all.tcl` runs each in its own `tclsh`, sums tcltest's lines,
 counts a file that errors out as a failure, prints `UNMET.md`, and ends with
 `N passed, N failed`; under `CI=true` a skipped test is a failed test. Test inputs we write
 are in `tests/cases/`, files from elsewhere in `tests/fixtures/`.

@@ -20,11 +20,28 @@ Start from the stubs in `stub/` (boundary, rails and pin labels) and keep:
 - A and Y as ports on li1, each with at least two places where a router can drop an mcon on the
   met1 tracks (x = 0.17 + 0.34 i, y = 0.17 + 0.34 j um) without coming within 0.14 um of other met1;
 - std-cell devices (`scnmos`, `scpmoshvt` in Magic), so that the GDS carries areaid.standardc;
-- no taps: `sky130_fd_sc_hd__tapvpwrvgnd_1` provides them next to your cell.
+- no taps: `sky130_fd_sc_hd__tapvpwrvgnd_1` provides them next to your cell;
+- the stub's `MASKHINTS_HVTP`, `MASKHINTS_NSDM` and `MASKHINTS_PSDM` properties. Magic draws
+  the implants (hvtp, nsdm, psdm) in the GDS only around each device; each MASKHINTS property
+  is a rectangle (x1 y1 x2 y2, internal units of 5 nm) that Magic fills with that implant when
+  it writes GDS, so the implants run edge to edge like the kit's cells. Without them the gaps
+  between devices fail the kit's KLayout rules hvtp.2, nsdm.1 and psdm.1, which Magic's own DRC
+  does not check. If you change the cell's width, set them again, e.g.
+  `property MASKHINTS_HVTP {0 250 460 544}` for a 5-site cell.
+
+You may draw a cell with child cells: hand them in beside it (`CHILD.mag` in the same folder);
+the grader flattens them. A cell of the kit placed in yours (`getcell`), or copied and renamed,
+is not your layout and scores nothing. Keep within the lab's limits (`lab.tcl`, `limit`
+lines): at most 1 MB per file, 20,000 shapes per layer, labels of at most 32 characters that
+are plain node names (no spaces or quotes), everything within 50 um of the origin, and no
+wider than the reference plus one site for the `area` item.
 
 Grade yourself (from the top of the repository):
 
-    ./arlune grade labs/01_stkinv path/to/your/folder
+    ./arlune grade labs/01_stkinv path/to/your/folder --png cell.png
+
+`--png` draws each cell with every DRC marker (pink) and every place a router can drop an mcon
+on its pins (blue).
 
 Each line is one item of `lab.tcl` for one cell, `cell.id score/max reason`. The grader places
 each cell between taps and in abutting rows beside itself, the kit's inv_1 and inv_2 and the
@@ -38,4 +55,4 @@ than the leakage you are trying to cut: simulate leakage with `.option gmin=1e-1
 ngspice with the kit's `libs.tech/ngspice/spinit` as `.spiceinit`, as the grader does.
 At 100 C the drains' junctions leak more than the channels: keep the drain area on Y small
 (`_2`'s two stacks can share one Y drain). (`spice/sizing.md` is the reference's sizing
-report: instructors' material.)
+report: instructors' material, not in the handout.)
