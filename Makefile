@@ -27,13 +27,14 @@ include block/block.mk
 include block/orfs/orfs.mk
 include grader/course.mk
 
-.PHONY: install grade test views ff lab1-corners
+.PHONY: install grade test views ff lab1-corners bench-shapes
 install: $(BUILD)/.installed
 $(BUILD)/.installed: .ci/install
 	bash .ci/install
 	@mkdir -p $(@D) && touch $@
 
 grade: | $(BUILD)/.installed
+	mkdir -p $(BUILD)/grade
 	./arlune grade $(LAB) $(STUDENT) --json $(BUILD)/grade/results.json
 
 test: | $(BUILD)/.installed
@@ -46,6 +47,10 @@ $(BUILD)/views/sky130_ar_sc_hd.gds: $(wildcard labs/*/ref/*.mag)
 	$(MAKE) gds
 $(BUILD)/views/sky130_ar_sc_hd.spice: $(wildcard labs/*/xschem/*.sch)
 	$(MAKE) lvs-spice
+
+# the grader's time and memory against the number of shapes (a benchmark, not a test)
+bench-shapes: | $(BUILD)/.installed
+	tclsh grader/bench/shapes.tcl $(BUILD)/bench/shapes 1000 10000 100000
 
 # ff and the other temperatures, by hand (CI runs tt and ss)
 ff: lib-all-corners

@@ -4,6 +4,9 @@
 # points with the check's reason.  A fault of a tool raises TOOLFAIL instead.
 namespace eval ::arlune::check {
     namespace path ::arlune
+    # Taps: the tap cell provides them, a library cell must not.
+    variable taps {psubdiff nsubdiff psubdiffcont nsubdiffcont mvpsubdiff mvnsubdiff
+        mvpsubdiffcont mvnsubdiffcont}
 }
 
 # The student's cell boundary (FIXED_BBOX, internal units), or {} without one.
@@ -57,9 +60,9 @@ proc ::arlune::check::geometry {ctx} {
     dict set why pins_missing "pins with no port label: $missing"
     dict set m pins_wrong_layer [llength $wrong]
     dict set why pins_wrong_layer [join $wrong {; }]
-    set t [mag::rects $f $::arlune::geo::taps]
+    set t [mag::rects $f $::arlune::check::taps]
     dict set m taps [llength $t]
-    dict set why taps "tap diffusion drawn in the cell ([lsort -unique [TypesOf $f $::arlune::geo::taps]]): the tap cell provides taps"
+    dict set why taps "tap diffusion drawn in the cell ([lsort -unique [TypesOf $f $::arlune::check::taps]]): the tap cell provides taps"
     return [dict create metrics $m why $why]
 }
 
@@ -113,7 +116,7 @@ proc ::arlune::check::Rail {ctx rail mv whyv} {
 proc ::arlune::check::access {ctx} {
     set m {}; set why {}
     if {![llength [Bbox $ctx]]} {
-        dict set why access_min "no FIXED_BBOX: pin access is measured inside the cell boundary"
+        dict set why access_min "[NoBbox $ctx]: pin access is measured inside the cell boundary"
         return [dict create metrics $m why $why]
     }
     set out [Shapes $ctx]
@@ -164,8 +167,9 @@ proc ::arlune::check::Shapes {ctx} {
     }
     set sf [file join $run shapes.spec]
     spit $sf [join $spec \n]\n
-    set out [run $run shapes.log {} klayout -b -r [file join $::arlune::grader klayout geometry.py] \
-        -rd input=[Gds $ctx] -rd topcell=[dict get $ctx cell] -rd spec=$sf]
+    # KLayout's Python module: 0.2 s where `klayout -b` takes 2 s to start
+    set out [run $run shapes.log {} [::arlune::python] [file join $::arlune::grader klayout geometry.py] \
+        input=[Gds $ctx] topcell=[dict get $ctx cell] spec=$sf]
     foreach {word name} $want {
         if {[lsearch -exact -index 1 [lines $out $word] $name] < 0} {
             error "geometry.py printed no $word line for $name; see shapes.log" {} TOOLFAIL
@@ -200,6 +204,7 @@ proc ::arlune::check::magic_drc {ctx} {
         if {[string is integer -strict [lindex $l 1]]} {lappend rules "[lindex $l 2]: [lindex $l 1] areas"}
     }
     dict set m drc_errors [DrcTotal $out]
+    if {[llength [lines $out DRCWINDOW]]} {lappend rules "counted in 1 um windows, as the cell has [dict get $ctx shapes] shapes"}
     if {$stage eq "sandwich"} {
         dict set why drc_errors "Magic drc(full), the cell between two taps: [join $rules {; }] (the abutment rows are checked once the cell is clean between taps)"
     } else {
@@ -446,9 +451,12 @@ proc ::arlune::check::DrcStage {ctx stage} {
     set run [dict get $ctx run]
     set log [file join $run drc_$stage.log]
     if {[file exists $log]} {return [::arlune::slurp $log]}
+    # past 5,000 shapes Magic lists its errors in 1 um windows (see drc.tcl):
+    # 10,000 touching tiny boxes make 1.1 million error boxes, 0.5 GB at once
+    set win [expr {[dict exists $ctx shapes] && [dict get $ctx shapes] > 5000 ? 1 : 0}]
     magic $run drc_$stage.log drc.tcl [dict create ARLUNE_CELL [dict get $ctx cell] \
         ARLUNE_STAGE $stage ARLUNE_NEIGHBOURS [dict get $ctx neighbours] \
-        ARLUNE_MAXBOX [::arlune::lab::limit [dict get $ctx lab] drc_markers]]
+        ARLUNE_MAXBOX [::arlune::lab::limit [dict get $ctx lab] drc_markers] ARLUNE_WINDOW $win]
 }
 
 # The error-area count of a drc.tcl output.

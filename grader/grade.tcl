@@ -93,9 +93,10 @@ proc ::arlune::Setup {lab cell student run {seen {}}} {
     if {[file tail $student] ne "$cell.mag"} {
         set namewhy "the file is named [mag::Show [file tail $student] 60]; the lab's cell is $cell, so it must be $cell.mag"
     }
-    lassign [Tree $lab $cell $student] cells files fatal
+    lassign [Tree $lab $cell $student] cells files fatal flat
     if {$fatal ne ""} {return [list $ctx $fatal $namewhy]}
     dict set ctx student [dict get $cells $cell]
+    dict set ctx shapes [tcl::mathop::+ 0 {*}[dict values $flat]]
     dict set ctx tree [dict keys $cells]
     dict for {name path} $files {Copy $path [file join $run $name.mag]}
     set out [magic $run flat.log flat.tcl [dict create ARLUNE_CELL $cell]]
@@ -311,7 +312,7 @@ proc ::arlune::Copy {from to} {
 # .mag beside TOP, read and measured against the lab's limits before any
 # tool sees them.  Returns {cells files why}: cells maps each name to its
 # parsed .mag, files to its path (the top under CELL); WHY is "" or the
-# reason no layout item can be graded.
+# reason no layout item can be graded; FLAT the shapes per layer once flattened.
 proc ::arlune::Tree {lab cell top} {
     set dir [file dirname [file normalize $top]]
     set cells [dict create]
@@ -370,7 +371,7 @@ proc ::arlune::Tree {lab cell top} {
             return [list {} {} "the layout holds $n shapes on [mag::Show $layer 30] once flattened, more than the [lab::limit $lab shapes_per_layer] per layer the lab allows"]
         }
     }
-    list $cells $files ""
+    list $cells $files "" $flat
 }
 
 # Shapes per layer of NAME flattened, added to the dict in COUNTSV; PATH is

@@ -235,3 +235,52 @@ proc ::arlune::rc::check {simtext conlytext} {
     lappend out [list RCTOTAL [format %.5f $ts] [format %.5f $tc] $nfail [expr {$nfail ? "FAIL" : "PASS"}]]
     return $out
 }
+
+# Netlist TEXT with each floating net (R-connected nodes that reach no device
+# terminal and no port: a shape drawn apart) tied to ground by 1 Pohm, one
+# line "RFLOAT<i> NODE 0 1e15" per net before .ends.  Its nodes connect only
+# through capacitors, so the DC matrix is singular and ngspice's operating
+# point fails for the whole bench; at DC such a net then sits at 0 V and the
+# resistor carries no current, and its RC (1e15 x 1e-15 F = 1 s) leaves the
+# net floating over a transient of nanoseconds.
+proc ::arlune::rc::tie {text} {
+    set d [Parse $text]
+    set parent [dict create]
+    foreach n [dict get $d nodes] {dict set parent $n $n}
+    set find {{parent n} {
+        while {[dict get $parent $n] ne $n} {set n [dict get $parent $n]}
+        return $n
+    }}
+    foreach l [dict get $d rs] {
+        set w [lsearch -all -inline -not -exact [split [string trim $l]] ""]
+        set a [apply $find $parent [lindex $w 1]]
+        set b [apply $find $parent [lindex $w 2]]
+        if {$a ne $b} {dict set parent $a $b}
+    }
+    set live [dict create]
+    foreach p [dict get $d ports] {dict set live [apply $find $parent $p] 1}
+    foreach l [Lines $text] {
+        set w [lsearch -all -inline -not -exact [split [string trim $l]] ""]
+        set k [string toupper [string index [lindex $w 0] 0]]
+        if {$k eq "X"} {
+            set e [lsearch -glob $w *=*]
+            if {$e < 0} {set e [llength $w]}
+            set terms [lrange $w 1 [expr {$e - 2}]]
+        } elseif {$k eq "M"} {
+            set terms [lrange $w 1 4]
+        } else continue
+        foreach n $terms {dict set live [apply $find $parent $n] 1}
+    }
+    set ties {}
+    set done [dict create]
+    foreach n [lsort [dict get $d nodes]] {
+        set r [apply $find $parent $n]
+        if {[dict exists $live $r] || [dict exists $done $r] || $n eq "0"} continue
+        dict set done $r 1
+        lappend ties "RFLOAT[llength $ties] $n 0 1e15"
+    }
+    if {![llength $ties]} {return $text}
+    set i [string last "\n.ends" $text]
+    if {$i < 0} {error "no .ends in the simulation netlist"}
+    string cat [string range $text 0 $i] [join $ties \n] [string range $text $i end]
+}

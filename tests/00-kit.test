@@ -138,14 +138,28 @@ test extract.1 {one layout gives one netlist: two sim extractions are byte-ident
     list [expr {[lindex $nets 0] eq [lindex $nets 1]}] [expr {[regexp -all -line {^C\d+ } [lindex $nets 0]] > 10}]
 } -result {1 1}
 
-test geo.1 {coverage: a cut inside two abutting li1 tiles is covered, one grid out is not} -body {
-    set tiles {{0 0 10 10} {10 0 20 10}}
-    list [::arlune::geo::covered {5 2 15 8} $tiles] [::arlune::geo::covered {5 2 21 8} $tiles]
-} -result {1 0}
+# A GDS of li1 boxes (um) and the pin-access count geometry.py gives for a
+# label at (0.1, 0.1) inside a 2 um cell.
+proc access_of {name boxes} {
+    set d [::t::run geo-$name]
+    set py [::arlune::python]
+    set mk [join [list "import klayout.db as db" "ly = db.Layout(); ly.dbu = 0.001" \
+        "c = ly.create_cell('T'); l = ly.layer(67, 20)" \
+        {*}[lmap b $boxes {string cat "c.shapes(l).insert(db.DBox(" [join $b ,] "))"}] \
+        "ly.write('[file join $d t.gds]')"] \n]
+    exec $py -c $mk
+    ::arlune::spit [file join $d spec] "CELL 0 0 2 2\nPIN A 0.1 0.1 0.1 0.1\n"
+    set out [exec $py [file join $::t::root grader klayout geometry.py] input=[file join $d t.gds] topcell=T spec=[file join $d spec]]
+    lindex [::arlune::lines $out ACCESS] 0 2
+}
 
-test geo.2 {groups: edge-sharing rects join, corner-touching ones do not} -body {
-    llength [::arlune::geo::groups {{0 0 10 10} {10 0 20 10} {20 10 30 20}}]
-} -result 2
+test geo.1 {access: a cut across two abutting li1 boxes is covered; one grid apart, neither cut is} -body {
+    list [access_of abut {{0 0 0.2 0.34} {0.2 0 0.68 0.34}}] [access_of apart {{0 0 0.2 0.34} {0.205 0 0.68 0.34}}]
+} -result {2 0}
+
+test geo.2 {access: edge-sharing boxes join the pin, a box touching it at a corner alone does not} -body {
+    list [access_of edge {{0 0 0.34 0.34} {0.34 0 0.68 0.34}}] [access_of corner {{0 0 0.34 0.34} {0.34 0.34 0.68 0.68}}]
+} -result {2 1}
 
 set sch [file join $::t::root labs/01_stkinv/xschem/sky130_ar_sc_hd__stkinv_1.sch]
 set netlister [file join $::t::root grader/xschem/netlist.sh]

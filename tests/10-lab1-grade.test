@@ -64,10 +64,21 @@ test lab1-grade.4 {the stubs exit 0, lose points and say why on every lost item}
     list [dict get $r rc] [expr {$lost >= 20}] $silent [lsort -unique $cellslost]
 } -result {0 1 {} {stkinv_1 stkinv_2}}
 
-test lab1-grade.5 {the kit's inv_1 submitted as the cell leaks as much as inv_1: leakage is lost} -body {
+# The kit's inv_1 with one floating met1 square added: no longer the kit cell
+# to the views' XOR (a plain copy scores 0, tests/cases/hostile/kit-renamed),
+# but a cell that leaks exactly as inv_1 does.
+proc inv1plus {file} {
+    set f [open [file join $::t::pdk_root $::t::pdk libs.ref/sky130_fd_sc_hd/mag/sky130_fd_sc_hd__inv_1.mag]]
+    set t [read $f]
+    close $f
+    set f [open $file w]
+    puts -nonewline $f [string map [list "<< metal1 >>\n" "<< metal1 >>\nrect 100 250 160 310\n"] $t]
+    close $f
+}
+
+test lab1-grade.5 {the kit's inv_1 (plus a floating met1 square) as the cell leaks as much as inv_1: leakage is lost} -body {
     set d [::t::run lab1-inv1]
-    file copy [file join $::t::pdk_root $::t::pdk libs.ref/sky130_fd_sc_hd/mag/sky130_fd_sc_hd__inv_1.mag] \
-        [file join $d sky130_ar_sc_hd__stkinv_1.mag]
+    inv1plus [file join $d sky130_ar_sc_hd__stkinv_1.mag]
     set r [::t::grade [file join $d sky130_ar_sc_hd__stkinv_1.mag] {leakage function.tt lvs}]
     list [lindex [dict get $r leakage] 0] [lindex [dict get $r function.tt] 0] [lindex [dict get $r lvs] 0] \
         [regexp {leak_tt_a0_ratio = 1.0, needs < 1} [dict get $r leakage]]
@@ -89,10 +100,9 @@ test lab1-grade.6 {a hand-in with _2 missing: every _2 item lost with a reason n
     list [dict get $r rc] [lsort -unique $two] [llength $two] [lsort -unique $one] [lindex [dict get $r TOTAL] 0]
 } -result {0 1 16 1 50}
 
-test lab1-grade.7 {_2 whose leakage equals inv_1's (the kit's inv_1 as _2): _2's leakage is lost} -body {
+test lab1-grade.7 {_2 whose leakage equals inv_1's (inv_1 plus a met1 square as _2): _2's leakage is lost} -body {
     set d [::t::run lab1-inv1as2]
-    file copy [file join $::t::pdk_root $::t::pdk libs.ref/sky130_fd_sc_hd/mag/sky130_fd_sc_hd__inv_1.mag] \
-        [file join $d sky130_ar_sc_hd__stkinv_2.mag]
+    inv1plus [file join $d sky130_ar_sc_hd__stkinv_2.mag]
     set r [::t::grade [file join $d sky130_ar_sc_hd__stkinv_2.mag] {leakage function.tt}]
     list [lindex [dict get $r leakage] 0] [lindex [dict get $r function.tt] 0] \
         [regexp {leak_tt_a0_ratio = 1.0, needs < 1} [dict get $r leakage]] \

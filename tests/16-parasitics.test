@@ -157,4 +157,11 @@ foreach f $::rct::cases {
     } -result [expr {$want eq "pass" ? 1 : {1 FAIL FAIL}}]
 }
 
+test rc.7 {a floating net (R pieces, caps, no device, no port) is tied to ground once; a real net's inner R nodes never} -body {
+    set text ".subckt c A Y VGND\nX0 Y.t0 A.t0 VGND VGND sky130_fd_pr__nfet_01v8 w=1 l=0.15\nR0 A A.n0 10\nR1 A.n0 A.t0 10\nR2 Y Y.t0 5\nR3 f f.n0 3\nC0 A f 0.1f\nC1 f.n0 Y 0.1f\nC2 g A 0.1f\n.ends\n"
+    set out [::arlune::rc::tie $text]
+    list [regexp -all -line {^RFLOAT} $out] [regexp -line {^RFLOAT\d+ (f|f\.n0) 0 1e15$} $out] [regexp -line {^RFLOAT\d+ g 0 1e15$} $out] \
+        [regexp -line {^RFLOAT\d+ (A|A\.n0|Y|Y\.t0)} $out] [expr {[::arlune::rc::tie [string map {"C0 A f" "C0 A x" "C1 f.n0 Y" "C1 x Y" "C2 g A" "C2 x A" "R3 f f.n0 3" ""} $text]] ne $text}]
+} -result {2 1 1 0 1}
+
 cleanupTests

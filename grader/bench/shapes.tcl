@@ -3,10 +3,7 @@
 # hostile hand-ins, lab 1's stkinv_1 reference plus N tiny li1 boxes.  The
 # Tcl geometry it replaced was quadratic: 8,000 boxes ran past 15 minutes.
 #
-# Make target it is meant for (not wired into the Makefile yet):
-#   .PHONY: bench-shapes
-#   bench-shapes: | $(BUILD)/.installed
-#   	tclsh grader/bench/shapes.tcl $(BUILD)/bench/shapes 1000 10000 100000
+# make bench-shapes (build/bench/shapes/); the figures go to grader/bench/shapes.md.
 #
 # usage: tclsh grader/bench/shapes.tcl DIR [N ...]   (default N: 1000 10000 100000)
 # Variants, boxes 0.03 x 0.03 um:
@@ -16,16 +13,17 @@
 #   touch  zigzag chains left of the cell, each box sharing a 0.015 um edge with
 #          the next (Magic cannot merge them into a few tiles), all joined to
 #          pin A's li1: one pin shape of about 2N vertices
-# Each run is bounded (timeout); a run cut short says so in its status.
+# Every run is bounded by the lab's limits: past them a hand-in is refused in
+# milliseconds, which is what the 100,000-box rows show for the grader.
 # Lines:
-#   BENCH <variant> <n> gds|geometry|grade <wall_s> <user_s> <sys_s> <maxrss_kb> <status>
+#   BENCH <variant> <n> gds|geometry|grade|full <wall_s> <user_s> <sys_s> <maxrss_kb> <status>
+#   (grade: the access and rails items; full: every item of the cell)
 #   RESULT <variant> <n> <a line of geometry.py's or the grader's output>
 lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] grader]
 package require arlune
 
 set cell sky130_ar_sc_hd__stkinv_1
 set root $::arlune::root
-set limit [dict create gds 600 geometry 600 grade 1500]
 
 # The reference's li1 rects (internal units): the apart grid keeps off them.
 proc li1rects {m} {
@@ -86,23 +84,18 @@ proc handin {dir boxes} {
     ::arlune::spit [file join $dir $::cell.mag] $t
 }
 
-# Run ARGS in DIR under /usr/bin/time and a timeout; prints a BENCH line.
+# Run ARGS in DIR under /usr/bin/time; prints a BENCH line.
 proc timed {variant n what dir args} {
     set tf [file join $dir $what.time]
-    set lim [dict get $::limit $what]
     set here [pwd]
     cd $dir
     try {
         set rc [catch {exec /usr/bin/time -o $tf -f {%e %U %S %M} \
-            timeout -k 10 $lim {*}$args >[file join $dir $what.out] 2>[file join $dir $what.err]} err opts]
+            {*}$args >[file join $dir $what.out] 2>[file join $dir $what.err]} err opts]
     } finally {
         cd $here
     }
-    set st ok
-    if {$rc} {
-        set code [dict get $opts -errorcode]
-        set st [expr {[lindex $code 0] eq "CHILDSTATUS" && [lindex $code 2] == 124 ? "timeout_${lim}s" : "failed"}]
-    }
+    set st [expr {$rc ? "failed" : "ok"}]
     set tl [lindex [split [string trim [::arlune::slurp $tf]] \n] end]
     puts "BENCH $variant $n $what $tl $st"
     flush stdout
@@ -151,13 +144,16 @@ foreach n $ns {
         ::arlune::spit [file join $g shapes.spec] [spec [::arlune::mag::parse [file join $g $cell.mag]] $lab]\n
         timed $variant [llength $boxes] gds $g env ARLUNE_CELL=$cell magic -dnull -noconsole \
             -rcfile [dict get $kit magicrc] [file join $root grader magic cellgds.tcl]
-        set out [timed $variant [llength $boxes] geometry $g klayout -b -r \
-            [file join $root grader klayout geometry.py] -rd input=[file join $g $cell.gds] \
-            -rd topcell=$cell -rd spec=[file join $g shapes.spec]]
+        set out [timed $variant [llength $boxes] geometry $g [::arlune::python] \
+            [file join $root grader klayout geometry.py] input=[file join $g $cell.gds] \
+            topcell=$cell spec=[file join $g shapes.spec]]
         foreach l [split [string trim $out] \n] {puts "RESULT $variant [llength $boxes] $l"}
         set out [timed $variant [llength $boxes] grade $d tclsh [file join $root arlune] grade \
             [file join $root labs 01_stkinv] [file join $d handin] --run [file join $d run] \
             --items stkinv_1.access,stkinv_1.rails]
         foreach l [split [string trim $out] \n] {puts "RESULT $variant [llength $boxes] $l"}
+        set out [timed $variant [llength $boxes] full $d tclsh [file join $root arlune] grade \
+            [file join $root labs 01_stkinv] [file join $d handin] --run [file join $d run] --items stkinv_1]
+        puts "RESULT $variant [llength $boxes] [lindex [split [string trim $out] \n] end]"
     }
 }

@@ -77,16 +77,17 @@ def near_met1(ly, top, li, box):
         return
     it = top.begin_shapes_rec_touching(li, box)
     while not it.at_end():
-        s = it.shape()
-        if s.is_box() or s.is_polygon() or s.is_path() or s.is_simple_polygon():
-            yield s.polygon.transformed(it.trans())
+        p = it.shape().polygon  # None for a text
+        if p is not None:
+            yield p.transformed(it.trans())
         it.next()
 
 
 def too_near(pad, poly, sp):
-    # Trapezoid boxes: exact on Manhattan shapes, never nearer than a slanted
-    # edge really is, so no false legal position.  A gap of exactly SP is too
-    # near, as the old check's 0.14 * u (a float just above the integer) had it.
+    # The boxes of its trapezoids: exact on Manhattan shapes, and never
+    # farther than a slanted edge really is, so never a false legal position.
+    # A gap of exactly SP is too near, as the old Tcl check had it (its
+    # 0.14 * u, in floating point, lay just above the integer).
     pieces = [poly.bbox()] if poly.is_box() else [q.bbox() for q in db.Region(poly).decompose_trapezoids()]
     for q in pieces:
         dx = max(0, q.left - pad.right, pad.left - q.right)

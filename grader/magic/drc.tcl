@@ -9,7 +9,7 @@
 # inside children.
 # env: ARLUNE_CELL (CELL.mag in the current folder), ARLUNE_STAGE (sandwich|rows),
 #      ARLUNE_NEIGHBOURS (.mag paths: the kit peers, the lab's other references),
-#      ARLUNE_MAXBOX (error boxes printed at most)
+#      ARLUNE_MAXBOX (error boxes printed at most), ARLUNE_WINDOW (um, 0: one listing)
 # prints: BBOX w h (internal units), PLACED <cell> <orient> <box> <x> <y> per
 # instance (its bounding box, and the origin, MX mirrored about y + h/2),
 # then DRC <count> {<why>} per rule, DRCBOX x1 y1 x2 y2 {<why>} per error box
@@ -79,16 +79,39 @@ drc check
 drc catchup
 # rule distances in the reasons in microns, as the rule deck states them
 units microns
-set total 0
+# Magic lists every error box at once, about 450 bytes a box: a dense cell
+# of tiny shapes has millions.  With ARLUNE_WINDOW (um) set, the listing goes
+# window by window (Magic clips each box to the window, so a box across a
+# window's edge counts once per window), and memory stays that of a window.
+set win $env(ARLUNE_WINDOW)
+set count [dict create]
 set shown 0
-foreach {why boxes} [drc listall why] {
-    set n [llength $boxes]
+if {$win > 0} {
+    puts "DRCWINDOW $win"
+    lassign [box values] bx1 by1 bx2 by2
+    set wins {}
+    for {set x $bx1} {$x < $bx2} {set x [expr {$x + $win}]} {
+        for {set y $by1} {$y < $by2} {set y [expr {$y + $win}]} {
+            lappend wins [list $x $y [expr {$x + $win}] [expr {$y + $win}]]
+        }
+    }
+} else {
+    set wins [list [box values]]
+}
+foreach w $wins {
+    box values {*}$w
+    foreach {why boxes} [drc listall why] {
+        dict incr count $why [llength $boxes]
+        foreach b $boxes {
+            if {[incr shown] > $maxbox} break
+            puts "DRCBOX $b [list $why]"
+        }
+    }
+}
+set total 0
+dict for {why n} $count {
     incr total $n
     puts "DRC $n [list $why]"
-    foreach b $boxes {
-        if {[incr shown] > $maxbox} break
-        puts "DRCBOX $b [list $why]"
-    }
 }
 puts "DRCTOTAL $total"
 quit -noprompt

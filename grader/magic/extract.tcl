@@ -91,7 +91,7 @@ if {$mode eq "sim"} {
         quit -noprompt
     }
     set f [open $cell.spice w]
-    puts -nonewline $f $sim
+    puts -nonewline $f [::arlune::rc::tie $sim]
     close $f
 } else {
     extract do capacitance

@@ -82,7 +82,7 @@ DRC marker of the stage that was reported (Magic's and KLayout's, `#ff0080`) and
 pin-access position (`#0080ff`). `grader/klayout/pixel.py` reads a picture's pixels back.
 
 Cost: lab 1's references take about 20 s of CPU and 0.4 GB each; `grader/bench/shapes.md`
-gives time and peak memory against the number of shapes (`make bench-grader`).
+gives time and peak memory against the number of shapes (`make bench-shapes`).
 
 `make grade` grades lab 1's references (the folder `labs/01_stkinv/ref`);
 `make grade LAB=labs/01_stkinv STUDENT=path/to/folder` grades a student;
