@@ -13,6 +13,7 @@
 # at a corner alone, as Magic connects them.  A label (a rect, a line or a
 # point) is on a shape when it touches it, edges included.
 import math
+import os
 import sys
 
 try:
@@ -20,20 +21,13 @@ try:
 except ImportError:
     import klayout.db as db
 
+# the shared parameter reader beside this script (no __pycache__ in the tree)
+sys.dont_write_bytecode = True
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from arlune_args import params  # noqa: E402
+
 LI1 = (67, 20)
 MET1 = (68, 20)
-
-
-def params():
-    p = {}
-    for k in ("input", "topcell", "spec"):
-        if k in globals() and isinstance(globals()[k], str):
-            p[k] = globals()[k]
-    for arg in sys.argv[1:]:
-        if "=" in arg:
-            k, v = arg.split("=", 1)
-            p[k] = v
-    return p
 
 
 def tround(x):
@@ -186,4 +180,4 @@ def main(p):
             print(access(l[1], labels, lig, ly, top, mli, cell, dbu))
 
 
-main(params())
+main(params(globals(), ("input", "topcell", "spec")))

@@ -30,23 +30,15 @@ except ImportError:
     import klayout.db as db
     import klayout.lay as lay
 
+# the shared parameter reader beside this script (no __pycache__ in the tree)
+sys.dont_write_bytecode = True
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from arlune_args import params  # noqa: E402
+
 DRC_RGB, ACCESS_RGB, BOX_RGB, BACK = 0xFF0080, 0x0080FF, 0xFFFFFF, "#000000"
 MARGIN = 0.25   # um around BOX: the rails' and wells' overhang stay in view
 MIN_PX = 8      # a zero-width edge pair still shows as a square this big
 ACCESS = 0.17   # mcon size
-
-
-def params():
-    p = {}
-    for k in ("input", "topcell", "marks", "png", "width"):
-        if k in globals() and isinstance(globals()[k], str):
-            p[k] = globals()[k]
-    for arg in sys.argv[1:]:
-        if "=" in arg:
-            k, v = arg.split("=", 1)
-            p[k] = v
-    p.setdefault("width", "1000")
-    return p
 
 
 def fail(why):
@@ -90,7 +82,7 @@ def layer_node(name, rgb, dither):
     return lp
 
 
-P = params()
+P = params(globals(), ("input", "topcell", "marks", "png", "width"), width="1000")
 for k in ("input", "topcell", "marks", "png"):
     if k not in P:
         fail("usage: %s= required" % k)

@@ -12,6 +12,7 @@
 # The kind is by exact colour: drc #ff0080, access #0080ff (picture.py draws
 # them solid, without oversampling; no kit layer uses either, so any
 # tolerance would only admit pixels picture.py never writes).
+import os
 import sys
 
 try:
@@ -19,19 +20,12 @@ try:
 except ImportError:
     import klayout.lay as lay
 
+# the shared parameter reader beside this script (no __pycache__ in the tree)
+sys.dont_write_bytecode = True
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from arlune_args import params  # noqa: E402
+
 KINDS = {0xFF0080: "drc", 0x0080FF: "access"}
-
-
-def params():
-    p = {}
-    for k in ("png", "view", "points", "same"):
-        if k in globals() and isinstance(globals()[k], str):
-            p[k] = globals()[k]
-    for arg in sys.argv[1:]:
-        if "=" in arg:
-            k, v = arg.split("=", 1)
-            p[k] = v
-    return p
 
 
 def compare(a, path):
@@ -44,7 +38,7 @@ def compare(a, path):
     print("SAME %d %dx%d %dx%d" % (n, a.width(), a.height(), b.width(), b.height()))
 
 
-P = params()
+P = params(globals(), ("png", "view", "points", "same"))
 if "same" in P:
     try:
         compare(lay.PixelBuffer.read_png(P.get("png", "")), P["same"])

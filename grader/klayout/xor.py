@@ -26,24 +26,13 @@ try:
 except ImportError:
     import klayout.db as db
 
+# the shared parameter reader beside this script (no __pycache__ in the tree)
+sys.dont_write_bytecode = True
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from arlune_args import params  # noqa: E402
+
 XOR_LAYERS = [(65, 20), (66, 20), (68, 20)]
 ORIENTS = ["R0", "MX", "MY", "R180"]
-
-
-def params():
-    p = {}
-    for k in ("a", "b", "cells", "mode", "layers"):
-        if k in globals() and isinstance(globals()[k], str):
-            p[k] = globals()[k]
-    for arg in sys.argv[1:]:
-        if "=" in arg:
-            k, v = arg.split("=", 1)
-            p[k] = v
-    pdk = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"))
-    p.setdefault("b", os.path.join(pdk, "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"))
-    p.setdefault("mode", "xor")
-    p.setdefault("layers", "81/4")
-    return p
 
 
 def region(layout, cell, ld):
@@ -156,7 +145,9 @@ def mode_layers(p):
     print("GDS_LAYERS_FAIL %d" % fail)
 
 
-P = params()
+PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"))
+P = params(globals(), ("a", "b", "cells", "mode", "layers"), b=os.path.join(PDK, "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"),
+           mode="xor", layers="81/4")
 if "a" not in P:
     print("XOR_ERROR usage: a=OUR.gds required")
     sys.exit(2)
