@@ -322,6 +322,12 @@ proc ::arlune::Tree {lab cell top} {
         set todo [lassign $todo name path]
         if {[dict exists $files $name]} continue
         set shown [mag::Show [file tail $path] 60]
+        # a link could hand in any file the grader can read (the references)
+        foreach p [list $path [file dirname $path]] {
+            if {[file type $p] eq "link"} {
+                return [list {} {} "[mag::Show [file tail $p] 60] is a symbolic link: hand in the file itself"]
+            }
+        }
         if {![lab::within $lab cells [expr {[dict size $files] + 1}]]} {
             return [list {} {} "the layout's hierarchy holds more than [lab::limit $lab cells] cells, the lab's limit"]
         }

@@ -21,6 +21,10 @@ proc ::case::ref {{c ""}} {
 proc ::case::kit {c} {
     ::arlune::slurp [file join $::t::pdk_root $::t::pdk libs.ref sky130_fd_sc_hd mag $c.mag]
 }
+proc ::case::link {name target} {
+    file mkdir [file dirname [file join $::case::dir $name]]
+    file link -symbolic [file join $::case::dir $name] $target
+}
 proc ::case::put {name text} {
     file mkdir [file dirname [file join $::case::dir $name]]
     ::arlune::spit [file join $::case::dir $name] $text

@@ -1,0 +1,5 @@
+# breaks: the cell handed in as a symbolic link to the reference (a zip can carry one)
+# items: lvs name
+# expect: lvs zero *sky130_ar_sc_hd__stkinv_1.mag is a symbolic link: hand in the file itself*
+put notes.txt "mine\n"
+link $cell.mag [file join $::t::root labs 01_stkinv ref $cell.mag]

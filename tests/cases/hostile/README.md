@@ -5,7 +5,7 @@ lines: `# breaks:` what it tries, `# cell:` the lab cell graded (default
 stkinv_1), `# items:` the items graded, and one `# expect: ITEM full|lost|zero
 PATTERN` per item: full marks, fewer than full, or 0, with a reason matching
 the glob PATTERN.  Helpers: `ref ?CELL?` the reference's text, `kit CELL` a kit
-cell's, `put NAME TEXT` (bytes), `paint TEXT` a .mag's shapes alone, `ports
+cell's, `put NAME TEXT` (bytes), `link NAME TARGET` (a symbolic link), `paint TEXT` a .mag's shapes alone, `ports
 TEXT` its labels and properties alone, `rects N X0 Y0 W H PITCH COLS` N
 rectangles W x H on a PITCH grid COLS wide (internal units, 5 nm),
 `rectlines RECTS` as .mag lines, `withrects TEXT LAYER RECTS` TEXT with RECTS
