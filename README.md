@@ -125,6 +125,7 @@ layout and schematic.
 | lab | cells | what it teaches |
 |---|---|---|
 | `labs/01_stkinv` | `sky130_ar_sc_hd__stkinv_1`, `sky130_ar_sc_hd__stkinv_2` | two-high stacked inverters, one and two fingers, that leak less than `sky130_fd_sc_hd__inv_1` in both input states |
+| `labs/02_coregate` (in preparation: no `lab.tcl` yet) | schematic-level netlists only | a five-input function as primitive gates and as one CoreGate, and c17, with their leakage paths counted by `grader/paths.tcl` (`tclsh grader/paths.tcl count FILE`) |
 
 A lab folder: `lab.tcl` (data: the peer to beat, pins, corners, items with weight, check and
 limits, read in a safe interpreter), `xschem/` (one schematic per cell, netlisted in batch by
