@@ -124,8 +124,13 @@ so T = 10 + 8 + 4 x 2 = 26, and T2 = 34 with stacked inverters.
   `OUT = !(EXPR)`, or a `.bench` file) and the generator: `tclsh labs/02_coregate/spice/gates.tcl`
   rewrites every `.spice` here. Devices `sky130_fd_pr__nfet_01v8` W 0.42 um and
   `sky130_fd_pr__pfet_01v8_hvt` W 0.84 um, L 0.15 um; pins `A B C D E VGND VNB VPB VPWR Y` (the kit's order)
-  (c17: `N1 N2 N3 N6 N7 N22 N23 VGND VPWR VNB VPB`). Do not edit the `.spice` files: the test
+  (c17: `N1 N2 N3 N6 N7 VGND VNB VPB VPWR N22 N23`). Do not edit the `.spice` files: the test
   regenerates them and compares.
 - `spice/*.spice`: one `.subckt` each.
 - `grader/paths.tcl`: the counter and the switch-level evaluator
   (`tclsh grader/paths.tcl eval FILE A=0 B=1 ...` prints `NET name 0|1|X` for every net).
+- `xschem/sky130_ar_sc_hd__prim5_1.sch`, `xschem/sky130_ar_sc_hd__core5_1.sch`: the two cells'
+  schematics, the source of truth (drawn once by `xschem/draw.tcl` from the gate-level
+  descriptions; edit them in xschem from now on). `tests/18-lab2-xschem.test` netlists them in
+  batch and holds them to the generated netlists by netgen LVS, the path count and the 32
+  patterns.
