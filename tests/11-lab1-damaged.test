@@ -5,15 +5,24 @@
 source [file join [file dirname [info script]] testlib.tcl]
 namespace import ::tcltest::*
 
-set n 0
+# every damaged copy first, then their gradings side by side
+set cases {}
+set cmds {}
 foreach file [lsort [glob [file join $::t::root tests cases lab1* *.tcl]]] {
     set casedir [file tail [file dirname $file]]
     set case [file rootname [file tail $file]]
     set h [::t::casehead $file]
+    set mag [::t::damage $case [dict get $h cell] labs/01_stkinv $casedir]
+    lassign [::t::gradecmd $mag [concat [dict get $h lose] [dict get $h keep]] labs/01_stkinv \
+        $casedir-$case [dict get $h cell]] cmd pre
+    lappend cases [list $casedir $case $h $pre]
+    lappend cmds $cmd
+}
+set n 0
+foreach c $cases g [::t::parallel $cmds] {
+    lassign $c casedir case h pre
     test lab1-dmg.[incr n] "$casedir/$case: [dict get $h breaks]" -body {
-        set mag [::t::damage $case [dict get $h cell] labs/01_stkinv $casedir]
-        set items [concat [dict get $h lose] [dict get $h keep]]
-        set r [::t::grade $mag $items labs/01_stkinv $casedir-$case [dict get $h cell]]
+        set r [::t::graded {*}$g $pre]
         set wrong {}
         foreach id [dict get $h lose] {
             if {![dict exists $r $id]} {lappend wrong "$id not graded"; continue}

@@ -86,26 +86,46 @@ proc build {file} {
     return $d
 }
 
-# Grade hand-in folder D's CELL on ITEMS; {rc out {id {score max reason}}}.
-proc gradeitems {d cell items args} {
+# The command grading hand-in folder D's CELL on ITEMS.
+proc gradecmd {d cell items args} {
     set s [::arlune::Short $cell]
-    lassign [::t::arlune grade $::lab $d --run [file join [file dirname $d] run] \
-        --items [join [lmap i $items {string cat $s . $i}] ,] {*}$args] rc out
+    list tclsh [file join $::t::root arlune] grade $::lab $d --run [file join [file dirname $d] run] \
+        --items [join [lmap i $items {string cat $s . $i}] ,] {*}$args
+}
+
+# A grading's output as {id {score max reason}} for CELL's items.
+proc parse {cell out} {
+    set s [::arlune::Short $cell]
     set r {}
     foreach l [split $out \n] {
         if {[regexp "^$s\\.(\\S+) (ERROR|\[0-9.\]+)/(\[0-9.\]+) ?(.*)\$" $l -> id sc m why]} {
             dict set r $id [list $sc $m $why]
         }
     }
-    list $rc $out $r
+    return $r
 }
 
+# Grade hand-in folder D's CELL on ITEMS; {rc out {id {score max reason}}}.
+proc gradeitems {d cell items args} {
+    lassign [lindex [::t::parallel [list [gradecmd $d $cell $items {*}$args]] 1] 0] rc out
+    list $rc $out [parse $cell $out]
+}
+
+# Every case's hand-in first, then their gradings side by side.
+set files [lsort [glob -directory $cases *.tcl]]
+set cmds {}
+foreach file $files {
+    set h [casehead $file]
+    lappend cmds [gradecmd [build $file] [dict get $h cell] [dict get $h items]]
+}
+set graded [::t::parallel $cmds]
+
 set n 0
-foreach file [lsort [glob -directory $cases *.tcl]] {
+foreach file $files g $graded {
     set h [casehead $file]
     test hostile.[incr n] "[file rootname [file tail $file]]: [dict get $h breaks]" -body {
-        set d [build $file]
-        lassign [gradeitems $d [dict get $h cell] [dict get $h items]] rc out r
+        lassign $g rc out
+        set r [parse [dict get $h cell] $out]
         set wrong {}
         foreach e [dict get $h expect] {
             lassign $e id how pat

@@ -48,6 +48,15 @@ proc ::t::arlune {args} {
 # Returns a dict: id -> {score max reason}, plus rc, out and TOTAL.  With CELL
 # "*" every cell is graded and the keys are the full ids (stkinv_2.lvs).
 proc ::t::grade {handin {items {}} {lab labs/01_stkinv} {name ""} {cell ""}} {
+    lassign [::t::gradecmd $handin $items $lab $name $cell] cmd pre
+    lassign [lindex [::t::parallel [list $cmd] 1] 0] rc out
+    ::t::graded $rc $out $pre
+}
+
+# ::t::grade in two halves, so that many gradings can run side by side
+# (::t::parallel): the command and the prefix of its item ids, then the
+# result dict from the command's exit code and output.
+proc ::t::gradecmd {handin {items {}} {lab labs/01_stkinv} {name ""} {cell ""}} {
     if {$name eq ""} {set name [file tail [file dirname [lindex $handin 0]]]}
     set run [file join $::t::root build tests grade-$name]
     set labcells [::arlune::cells::oflab [file tail $lab]]
@@ -62,7 +71,9 @@ proc ::t::grade {handin {items {}} {lab labs/01_stkinv} {name ""} {cell ""}} {
         set items [expr {[llength $items] ? [lmap i $items {string cat $pre $i}] : [list [::arlune::Short $cell]]}]
     }
     if {[llength $items]} {lappend a --items [join $items ,]}
-    lassign [::t::arlune {*}$a] rc out
+    list [list tclsh [file join $::t::root arlune] {*}$a] $pre
+}
+proc ::t::graded {rc out pre} {
     set r [dict create rc $rc out $out]
     foreach l [split $out \n] {
         if {[regexp {^(\S+) (ERROR|[0-9.]+)/([0-9.]+) ?(.*)$} $l -> id s m why]} {
@@ -101,4 +112,44 @@ proc ::t::casehead {file} {
     }
     close $f
     return $h
+}
+
+# Run the commands CMDS (each an exec list) at most N at a time (default:
+# the cores this process may use), each its own process; returns
+# {exitcode output} per command, in order.  Gradings are single-core runs of
+# their own folders: on two cores two at once halve a test file's time.
+proc ::t::parallel {cmds {n ""}} {
+    if {$n eq ""} {set n [exec nproc]}
+    variable pres
+    array unset pres
+    set next 0
+    set running 0
+    while {$next < [llength $cmds] || $running} {
+        while {$running < $n && $next < [llength $cmds]} {
+            set ch [open "|[concat [lindex $cmds $next] [list </dev/null 2>@1]]" r]
+            fconfigure $ch -blocking 0
+            fileevent $ch readable [list ::t::Pread $ch $next]
+            incr next
+            incr running
+        }
+        vwait ::t::pdone
+        incr running -1
+    }
+    set r {}
+    for {set i 0} {$i < [llength $cmds]} {incr i} {lappend r $pres($i)}
+    return $r
+}
+proc ::t::Pread {ch i} {
+    variable pbuf
+    append pbuf($ch) [read $ch]
+    if {![eof $ch]} return
+    fconfigure $ch -blocking 1
+    set code 0
+    if {[catch {close $ch} err opts]} {
+        set ec [dict get $opts -errorcode]
+        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
+    }
+    set ::t::pres($i) [list $code $pbuf($ch)]
+    unset pbuf($ch)
+    set ::t::pdone $i
 }
