@@ -134,3 +134,13 @@ so T = 10 + 8 + 4 x 2 = 26, and T2 = 34 with stacked inverters.
   descriptions; edit them in xschem from now on). `tests/18-lab2-xschem.test` netlists them in
   batch and holds them to the generated netlists by netgen LVS, the path count and the 32
   patterns.
+- `ref/draw_prim5.tcl`, `ref/draw_core5.tcl` (Magic Tcl on `labs/draw.tcl`) and the references
+  they draw: `sky130_ar_sc_hd__prim5_1` (14 sites: six separate gates in three diffusion
+  strips) and `sky130_ar_sc_hd__core5_1` (12 sites: the two stacked inverters either side of the
+  CoreGate). Both are Magic and KLayout DRC clean in the tap sandwich and in rows beside
+  themselves and inv_1, LVS clean against their schematics, with at least two legal mcon
+  positions on every signal pin; `tests/18-lab2-prim5.test` and `tests/18-lab2-core5.test` hold
+  them there, with the damaged copies the lab names (inputs swapped, n1 cut, an inner node's
+  only contact removed, a spacing one grid below its rule, a pin narrowed to one access point,
+  a transistor across a series pair). They are not in `cells.tcl` yet: the lab file, the
+  leakage bench over the 32 patterns and the views come next.
