@@ -14,20 +14,21 @@ CPU is user + system seconds; memory is the peak RSS of the largest process
 
 | variant | N | geometry.py alone | grader, access + rails | grader, every item of the cell |
 |---|---|---|---|---|
-| apart | 1,000 | 0.17 s, 90 MB | 1.4 s, 96 MB | 4.4 s, 381 MB |
-| touch | 995 | 0.19 s, 90 MB | 1.5 s, 96 MB | 13.1 s, 381 MB |
-| apart | 10,000 | 0.20 s, 91 MB | 2.6 s, 96 MB | 7.8 s, 382 MB |
-| touch | 9,945 | 0.24 s, 93 MB | 2.3 s, 96 MB | 17.5 s, 556 MB |
-| apart | 100,000 | 0.45 s, 116 MB | 0.04 s, 6 MB | 0.03 s, 6 MB |
-| touch | 99,909 | 0.90 s, 131 MB | 0.02 s, 6 MB | 0.03 s, 6 MB |
+| apart | 1,000 | 0.18 s, 90 MB | 1.8 s, 96 MB | 4.6 s, 381 MB |
+| touch | 995 | 0.17 s, 90 MB | 1.5 s, 96 MB | 14.6 s, 381 MB |
+| apart | 10,000 | 0.19 s, 91 MB | 2.4 s, 96 MB | 15.7 s, 382 MB |
+| touch | 9,945 | 0.24 s, 95 MB | 2.1 s, 96 MB | 28.4 s, 382 MB |
+| apart | 100,000 | 0.49 s, 116 MB | 0.02 s, 6 MB | 0.03 s, 6 MB |
+| touch | 99,909 | 0.92 s, 131 MB | 0.02 s, 6 MB | 0.03 s, 6 MB |
 
 At 100,000 boxes the lab's limits (`file_bytes` 1 MB, `shapes_per_layer` 20,000) refuse the
 hand-in before any tool runs, with the limit's reason; geometry.py alone still shows how the
 geometry scales. Below the limits the grader's whole run is bounded by what the limits let
 through: the apart hand-ins have more nets than the bench simulates (`nets` 200) and more Magic
 error areas than the KLayout deck is given (`magic_drc_areas` 1000), both lost with their
-reasons; the touch hand-ins are simulated and checked by the deck in full. The largest
-process is KLayout's DRC deck. The references themselves take about 20 s of CPU and 0.4 GB per
+reasons; the touch hand-ins are simulated. Past 5,000 shapes Magic lists its DRC errors in
+1 um windows: the 10,000 touching boxes make 1.1 million error boxes, which listed at once took
+556 MB and now take no more than a window's (the 381 MB is KLayout's start-up, `klayout -b`). The references themselves take about 20 s of CPU and 0.4 GB per
 cell, so every hand-in stays inside Gradescope's defaults (768 MB, 10 minutes on half a vCPU).
 
 The Tcl geometry this replaced (union-find over every pair of shapes, every via pad against
