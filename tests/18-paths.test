@@ -376,7 +376,7 @@ test paths.12.cli {the command line: PATHS and one GROUP line per path; NET line
 # and committed netlists DIR lacks.
 proc ::pt::stale {dir} {
     set made [lsort [glob -nocomplain -tails -directory $dir *.spice]]
-    set have [lsort [glob -tails -directory $::pt::spice *.spice]]
+    set have [lsort [glob -tails -directory $::pt::spice sky130_ar_sc_hd__*.spice]]
     set r [lmap f $have {if {$f in $made} continue; set f}]
     foreach f $made {
         if {$f ni $have || [slurp [file join $dir $f]] ne [slurp [file join $::pt::spice $f]]} {lappend r $f}

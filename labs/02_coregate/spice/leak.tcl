@@ -1,0 +1,197 @@
+#!/usr/bin/env tclsh
+# Lab 2's leakage bench (issue 7): the reference cells sky130_ar_sc_hd__core5_1
+# (one CoreGate, lab 1's stacked inverters on B and E) and
+# sky130_ar_sc_hd__prim5_1 (primitive gates), extracted as the grader extracts
+# a cell for its leakage bench (grader/magic/extract.tcl, ARLUNE_MODE=lvs: the
+# devices with their junction areas, no R or C), simulated in all 32 input
+# patterns at tt (25 C, 1.8 V) and ss (100 C, 1.6 V) by spice/leak.spice.
+#
+# usage: tclsh labs/02_coregate/spice/leak.tcl RUNDIR ?DECK?
+#
+# DECK (default: leak.spice beside this script) is another deck in its form,
+# for tests that check the bench is not blind.
+# RUNDIR gets ext/ (the extraction) and one folder per corner (the filled
+# deck, the kit's spinit as .spiceinit with one thread, ngspice.log).  Prints
+#   LEAK2 <corner> <pattern ABCDE> <core5_1 A> <prim5_1 A> <core/prim>
+#   SPLIT2 <corner> <pattern> <CoreGate A> <inverters A>   (core5_1's own split)
+#   FUNC2 <corner> <cell> <errors>       (patterns whose output is not f)
+#   SUMMARY2 <corner> <mean core A> <mean prim A> <mean ratio> <worst ratio> <worst pattern> <patterns with ratio >= 1>
+# A point ngspice reached only by gmin or source stepping (or a transient
+# op) is refused, as grader/sim.tcl's Leak refuses it: its figures print as
+# "-", and it counts as a function error.  Exit 1 when a LEAK2 point is
+# refused or a tool failed (a refused SPLIT2 point only prints "- -").
+set here [file dirname [file normalize [info script]]]
+set root [file dirname [file dirname [file dirname $here]]]
+lappend auto_path [file join $root grader]
+package require arlune
+
+if {[llength $argv] ni {1 2}} {
+    puts stderr "usage: tclsh labs/02_coregate/spice/leak.tcl RUNDIR ?DECK?"
+    exit 2
+}
+set run [file normalize [lindex $argv 0]]
+set deckfile [expr {[llength $argv] == 2 ? [file normalize [lindex $argv 1]] : [file join $here leak.spice]}]
+
+set core sky130_ar_sc_hd__core5_1
+set prim sky130_ar_sc_hd__prim5_1
+set labdir [file dirname $here]
+#      corner models temp vdd   (lab 1's tt and ss)
+set corners {tt {tt 25 1.8} ss {ss 100 1.6}}
+set k [::arlune::kit]
+
+# f = a'(b + c') + d'e for PATTERN "ABCDE"
+proc f {pattern} {
+    lassign [split $pattern ""] a b c d e
+    expr {(!$a && ($b || !$c)) || (!$d && $e)}
+}
+
+# The devices of NET (Magic's LVS extraction of CELL) whose gate is B or E
+# (core5_1's two stacked inverters: B and E drive nothing else) moved onto
+# rails of their own, VPWRI VPBI VGNDI VNBI: the subcircuit CELL__split.
+# Error unless they are 8 devices whose inner nets no other device touches.
+proc splitnet {net cell} {
+    set t [::arlune::slurp $net]
+    regsub -all {\n\+} $t { } t
+    set out {}; set inv {}; set other {}; set ndev 0
+    set rails {VPWR VPWRI VPB VPBI VGND VGNDI VNB VNBI}
+    foreach line [split $t \n] {
+        if {[string equal -nocase [lindex $line 0] .subckt] && [lindex $line 1] eq $cell} {
+            set line "[lreplace $line 1 1 ${cell}__split] VGNDI VNBI VPBI VPWRI"
+        } elseif {[regexp -nocase {^x} $line] && [lindex $line 2] in {B E}} {
+            lassign $line name d g s b
+            incr ndev
+            foreach n [list $d $s] {if {$n ni {VPWR VGND}} {dict set inv $n 1}}
+            set line [lreplace $line 1 4 [string map $rails $d] $g [string map $rails $s] [string map $rails $b]]
+            lappend out [join $line]
+            continue
+        } elseif {[regexp -nocase {^x} $line]} {
+            foreach n [list [lindex $line 1] [lindex $line 3]] {dict set other $n 1}
+        }
+        lappend out $line
+    }
+    set shared [lmap x [dict keys $inv] {expr {[dict exists $other $x] ? $x : [continue]}}]
+    if {$ndev != 8 || [llength $shared]} {
+        error "cannot split $cell: $ndev devices gated by B or E, their nets [dict keys $inv], shared with the CoreGate: $shared"
+    }
+    return [join $out \n]
+}
+
+# Leakage of a SPLIT line's op, refused as Leak refuses (stepping notes after
+# "OP split PATTERN"): {pattern {gate inv}} in amps into the cell.
+proc splits {out} {
+    set r {}; set op ""; set stepped {}
+    foreach l [split $out \n] {
+        if {[regexp {^OP (\S+ ?\S*)} $l -> op]} continue
+        if {[regexp -nocase {gmin stepping|source stepping|transient op} $l]} {dict set stepped $op 1}
+        if {[regexp {^SPLIT core (\S+) (\S+) (\S+)$} $l -> p g i]
+                && [string is double -strict $g] && [string is double -strict $i]
+                && ![dict exists $stepped "split $p"]} {
+            dict set r $p [list [expr {-$g}] [expr {-$i}]]
+        }
+    }
+    return $r
+}
+
+# ---- the run folder: emptied only when missing, empty or made here (it
+# holds .arlune-leak), and never when it holds the deck
+set held [lmap f [glob -nocomplain -directory $run * .*] {
+    expr {[file tail $f] in {. ..} ? [continue] : $f}}]
+if {[file exists $run] && (![file isdirectory $run]
+        || ([llength $held] && ![file exists [file join $run .arlune-leak]]))} {
+    puts stderr "RUNDIR $run is not a folder this runner made (no .arlune-leak): not emptied"
+    exit 2
+}
+if {[string first $run/ $deckfile] == 0} {
+    puts stderr "the deck $deckfile lies in RUNDIR $run, which is emptied first"
+    exit 2
+}
+file delete -force $run
+file mkdir $run
+::arlune::spit [file join $run .arlune-leak] ""
+# ---- extraction, once for both corners
+set ext [file join $run ext]
+file mkdir $ext
+foreach c [list $core $prim] {
+    file copy [file join $labdir ref $c.mag] $ext
+    ::arlune::magic $ext extract_$c.log extract.tcl [dict create ARLUNE_CELL $c ARLUNE_MODE lvs]
+    if {![file exists [file join $ext $c.spice]]} {
+        puts stderr "extraction of $c failed: see $ext/extract_$c.log"
+        exit 1
+    }
+}
+set corenet [file join $ext $core.spice]
+set primnet [file join $ext $prim.spice]
+::arlune::spit [file join $ext $core.split.spice] [splitnet $corenet $core]
+set tags [dict create \
+    @CORE@ [list $core [::arlune::check::Ports $corenet $core]] \
+    @PRIM@ [list $prim [::arlune::check::Ports $primnet $prim]] \
+    @SPLIT@ [list ${core}__split [::arlune::check::Ports [file join $ext $core.split.spice] ${core}__split]]]
+
+set patterns {}
+for {set i 0} {$i < 32} {incr i} {lappend patterns [format %05b $i]}
+
+set failed 0
+set deck0 [::arlune::slurp $deckfile]
+foreach {corner c} $corners {
+    lassign $c models temp vdd
+    set dir [file join $run $corner]
+    file mkdir $dir
+    file copy -force $corenet [file join $dir core.spice]
+    file copy -force $primnet [file join $dir prim.spice]
+    file copy -force [file join $ext $core.split.spice] [file join $dir split.spice]
+    set deck [string map [list @MODELS@ [dict get $k models] @CORNER@ $models @TEMP@ $temp @VDD@ $vdd] $deck0]
+    ::arlune::spit [file join $dir leak.spice] [::arlune::check::Expand $deck $tags]
+    ::arlune::spit [file join $dir .spiceinit] \
+        "[::arlune::slurp [file join [dict get $k tech] ngspice spinit]]\nset num_threads=1"
+    if {[catch {::arlune::run $dir ngspice.log [dict create OMP_NUM_THREADS 1] ngspice -b leak.spice} out]} {
+        puts stderr $out
+        set failed 1
+        continue
+    }
+    set leak [::arlune::check::Leak $out]
+    set sp [splits $out]
+    set outv {}
+    foreach l [::arlune::lines $out OUT] {
+        lassign $l - who p v
+        if {[string is double -strict $v]} {dict set outv $who $p $v}
+    }
+    set sums {core 0 prim 0}; set rs {}; set worst {}; set bad {}
+    foreach p $patterns {
+        set have [expr {[dict exists $leak core $p] && [dict exists $leak prim $p]}]
+        if {$have} {
+            set ic [dict get $leak core $p]
+            set ip [dict get $leak prim $p]
+            set r [expr {$ic / $ip}]
+            puts [format "LEAK2 %s %s %.4e %.4e %.4f" $corner $p $ic $ip $r]
+            dict set sums core [expr {[dict get $sums core] + $ic}]
+            dict set sums prim [expr {[dict get $sums prim] + $ip}]
+            lappend rs $r
+            if {$worst eq "" || $r > [lindex $worst 0]} {set worst [list $r $p]}
+            if {$r >= 1} {lappend bad $p}
+        } else {
+            puts "LEAK2 $corner $p [expr {[dict exists $leak core $p] ? [format %.4e [dict get $leak core $p]] : "-"}] [expr {[dict exists $leak prim $p] ? [format %.4e [dict get $leak prim $p]] : "-"}] -"
+            set failed 1
+        }
+        if {[dict exists $sp $p]} {
+            puts [format "SPLIT2 %s %s %.4e %.4e" $corner $p {*}[dict get $sp $p]]
+        } else {
+            puts "SPLIT2 $corner $p - -"
+        }
+    }
+    foreach {who cell} [list core $core prim $prim] {
+        set err 0
+        foreach p $patterns {
+            if {![dict exists $outv $who $p] || ![dict exists $leak $who $p]} {incr err; continue}
+            set v [dict get $outv $who $p]
+            if {[f $p] ? $v <= 0.9 * $vdd : $v >= 0.1 * $vdd} {incr err}
+        }
+        puts "FUNC2 $corner $cell $err"
+    }
+    set n [llength $rs]
+    if {$n} {
+        puts [format "SUMMARY2 %s %.4e %.4e %.4f %.4f %s %d" $corner \
+            [expr {[dict get $sums core] / $n}] [expr {[dict get $sums prim] / $n}] \
+            [expr {[::tcl::mathop::+ {*}$rs] / $n}] [lindex $worst 0] [lindex $worst 1] [llength $bad]]
+    }
+}
+exit $failed

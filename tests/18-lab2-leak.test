@@ -1,0 +1,324 @@
+# Lab 2's leakage bench (issue 7): labs/02_coregate/spice/leak.tcl extracts
+# both references (core5_1, the CoreGate; prim5_1, the primitive gates) and
+# simulates them in all 32 input patterns at tt and ss.  Checked here: the
+# runner's output against ngspice's own lines, both functions, the figures
+# of labs/02_coregate/spice/leakage.md against the runner (the rounding the
+# report prints plus 1 %: a factor of 2, a swapped column or the other
+# corner fail), and the lesson: core5_1 leaks less than prim5_1 in every
+# pattern at both corners, with a deck whose prim5_1 leakage is halved
+# failing in exactly the patterns whose ratio is above 0.5.
+source [file join [file dirname [info script]] testlib.tcl]
+namespace import ::tcltest::*
+
+namespace eval ::l2 {
+    variable lab [file join $::t::root labs 02_coregate]
+    variable runner [file join $lab spice leak.tcl]
+    variable deck [file join $lab spice leak.spice]
+    variable md [file join $lab spice leakage.md]
+    variable cells {core sky130_ar_sc_hd__core5_1 prim sky130_ar_sc_hd__prim5_1}
+    variable corners {tt ss}
+    variable vdd {tt 1.8 ss 1.6}
+}
+
+# The runner's output OUT as a dict: leak {corner {pattern {core prim ratio}}},
+# split {corner {pattern {gate inv}}}, func {corner {cell errors}},
+# summary {corner {meancore meanprim meanratio worst pattern nbad}}.
+proc ::l2::parse {out} {
+    set r [dict create leak {} split {} func {} summary {}]
+    foreach l [split $out \n] {
+        switch -- [lindex $l 0] {
+            LEAK2 {dict set r leak [lindex $l 1] [lindex $l 2] [lrange $l 3 5]}
+            SPLIT2 {dict set r split [lindex $l 1] [lindex $l 2] [lrange $l 3 4]}
+            FUNC2 {dict set r func [lindex $l 1] [lindex $l 2] [lindex $l 3]}
+            SUMMARY2 {dict set r summary [lindex $l 1] [lrange $l 2 7]}
+        }
+    }
+    return $r
+}
+
+# The 32 patterns ABCDE, A first.
+proc ::l2::patterns {} {
+    set p {}
+    for {set i 0} {$i < 32} {incr i} {lappend p [format %05b $i]}
+    return $p
+}
+
+# The test's own reading of the function: the CoreGate form, Eq. (3),
+# f = !((a + b'c)(d + e')); and the literal reading a(b + c) + de.
+proc ::l2::f {p} {
+    lassign [split $p ""] a b c d e
+    expr {!(($a || (!$b && $c)) && ($d || !$e))}
+}
+proc ::l2::literal {p} {
+    lassign [split $p ""] a b c d e
+    expr {($a && ($b || $c)) || ($d && $e)}
+}
+
+# Patterns of corner C where the core5_1 figure is not below the prim5_1
+# figure times SCALE, from the runner's LEAK2 columns (not its ratio).
+proc ::l2::failing {leak c {scale 1.0} {swap 0}} {
+    set bad {}
+    dict for {p v} [dict get $leak $c] {
+        lassign $v ic ip
+        if {$swap} {lassign [list $ip $ic] ic ip}
+        if {!($ic < $ip * $scale)} {lappend bad $p}
+    }
+    return $bad
+}
+
+# Markdown tables of FILE: a list of {heading rows}, rows a list of lists of
+# trimmed cells (the header first); heading is the last "#" line above.
+proc ::l2::tables {file} {
+    set all {}; set cur {}; set head ""
+    foreach l [split [::arlune::slurp $file] \n] {
+        if {[string match |* $l]} {
+            if {![regexp {^\|[-| ]+\|$} $l]} {
+                lappend cur [lmap x [lrange [split $l |] 1 end-1] {string trim $x}]
+            }
+            continue
+        }
+        if {[llength $cur]} {lappend all [list $head $cur]; set cur {}}
+        if {[regexp {^#+ (.*)$} $l -> h]} {set head $h}
+    }
+    if {[llength $cur]} {lappend all [list $head $cur]}
+    return $all
+}
+
+# The report's table whose header starts with FIRST (and whose heading
+# starts with HEAD, if given): its rows without the header.
+proc ::l2::table {tabs first {head ""}} {
+    foreach t $tabs {
+        lassign $t h rows
+        if {[lindex $rows 0 0] eq $first && [string match "$head*" $h]} {return [lrange $rows 1 end]}
+    }
+    error "leakage.md has no table '$first' under '$head'"
+}
+
+# PRINTED agrees with VALUE: within half a unit of its last printed digit
+# plus 1 % of it.
+proc ::l2::agree {printed value} {
+    set printed [string trim [string map {% ""} $printed]]
+    if {![string is double -strict $printed]} {error "not a figure: '$printed'"}
+    set d [expr {[regexp {\.(\d+)$} $printed -> f] ? [string length $f] : 0}]
+    expr {abs($value - $printed) <= 0.5 * 10.0**(-$d) + 0.01 * abs($printed)}
+}
+
+# The 32-pattern table of corner C against LEAK: the patterns whose row
+# disagrees (Y with f; prim5_1, core5_1 in pA and the ratio with the runner).
+# SWAP compares the columns crossed, SCALE scales the printed pA figures.
+proc ::l2::rowsbad {c leak {swap 0} {scale 1.0} {corner ""}} {
+    if {$corner eq ""} {set corner $c}
+    set rows [table $::l2::tabs {pattern ABCDE} $c]
+    set bad {}
+    if {[llength $rows] != 32} {return "[llength $rows] rows"}
+    foreach row $rows want [patterns] {
+        lassign $row p y prim core ratio
+        if {$p ne $want} {lappend bad "$p!=$want"; continue}
+        lassign [dict get $leak $corner $p] ic ip r
+        if {$swap} {lassign [list $ip $ic [expr {1 / $r}]] ic ip r}
+        set ok [expr {$y == [f $p]
+            && [agree [expr {$prim * $scale}] [expr {$ip * 1e12}]]
+            && [agree [expr {$core * $scale}] [expr {$ic * 1e12}]]
+            && [agree $ratio $r]}]
+        if {!$ok} {lappend bad $p}
+    }
+    return $bad
+}
+
+# ---- the runner, twice side by side: on the lab's deck, and on a copy of
+# the deck whose prim5_1 leakage line prints half the current
+set run [::t::run lab2-leak]
+set runh [::t::run lab2-leak-half]
+set deckh [file join [::t::run lab2-leak-halfdeck] leak.spice]
+set nhalf [regsub -all {echo "LEAK prim (\S+) \$&i\(vpp\)"} [::arlune::slurp $::l2::deck] \
+    "let hp = i(vpp)/2\necho \"LEAK prim \\1 \$\\&hp\"" half]
+::arlune::spit $deckh $half
+lassign [::t::parallel [list [list tclsh $::l2::runner $run] [list tclsh $::l2::runner $runh $deckh]] 2] r1 r2
+lassign $r1 rc out
+lassign $r2 rch outh
+set R [::l2::parse $out]
+set H [::l2::parse $outh]
+set leak [dict get $R leak]
+set ::l2::tabs [::l2::tables $::l2::md]
+
+set n 0
+test lab2-leak.[incr n] {the runner exits 0 and prints 32 LEAK2 and SPLIT2 lines, two FUNC2 and one SUMMARY2 per corner} -body {
+    if {$rc != 0} {puts "runner: $out"}
+    list $rc {*}[lmap c $::l2::corners {
+        list $c [dict size [dict get $leak $c]] [dict size [dict get $R split $c]] \
+            [dict size [dict get $R func $c]] [llength [dict get $R summary $c]] \
+            [expr {[lsort [dict keys [dict get $leak $c]]] eq [::l2::patterns]}]
+    }]
+} -result {0 {tt 32 32 2 6 1} {ss 32 32 2 6 1}}
+
+test lab2-leak.[incr n] {every operating point by plain Newton: 96 per corner, no stepping or transient op in ngspice's log} -body {
+    lmap c $::l2::corners {
+        set log [::arlune::slurp [file join $run $c ngspice.log]]
+        list $c [regexp -all -line {^OP (core|prim|split) [01]{5}$} $log] \
+            [regexp -all -nocase {stepping|transient op} $log]
+    }
+} -result {{tt 96 0} {ss 96 0}}
+
+test lab2-leak.[incr n] {the runner's LEAK2 columns are ngspice's own LEAK lines, sign turned, core5_1 then prim5_1, and the ratio their quotient} -body {
+    set bad {}
+    foreach c $::l2::corners {
+        set log [::arlune::slurp [file join $run $c ngspice.log]]
+        foreach l [::arlune::lines $log LEAK] {
+            lassign $l - who p v
+            set i [expr {$who eq "core" ? 0 : 1}]
+            set got [lindex [dict get $leak $c $p] $i]
+            if {abs($got + $v) > 1e-4 * abs($v)} {lappend bad "$c $who $p"}
+        }
+        dict for {p v} [dict get $leak $c] {
+            lassign $v ic ip r
+            # the ratio is printed to 4 decimals, the currents to 5 digits
+            if {abs($r - $ic / $ip) > 5e-5 + 2e-4 * $r || $ic <= 0 || $ip <= 0} {lappend bad "$c ratio $p"}
+        }
+    }
+    set bad
+} -result {}
+
+test lab2-leak.[incr n] {both cells compute f = a'(b + c') + d'e after extraction: 0 errors at tt and at ss (the runner)} -body {
+    dict get $R func
+} -result {tt {sky130_ar_sc_hd__core5_1 0 sky130_ar_sc_hd__prim5_1 0} ss {sky130_ar_sc_hd__core5_1 0 sky130_ar_sc_hd__prim5_1 0}}
+
+test lab2-leak.[incr n] {both cells, independently: ngspice's OUT lines against the CoreGate form of f (0 errors), and against the literal reading a(b + c) + de (not blind: errors)} -body {
+    set r {}
+    foreach c $::l2::corners {
+        set vdd [dict get $::l2::vdd $c]
+        set log [::arlune::slurp [file join $run $c ngspice.log]]
+        foreach who {core prim} {
+            set e 0; set el 0; set k 0
+            foreach l [::arlune::lines $log "OUT $who"] {
+                lassign $l - - p v
+                incr k
+                set hi [expr {$v > 0.9 * $vdd}]
+                set lo [expr {$v < 0.1 * $vdd}]
+                if {!([::l2::f $p] ? $hi : $lo)} {incr e}
+                if {!([::l2::literal $p] ? $hi : $lo)} {incr el}
+            }
+            lappend r "$c $who $k $e [expr {$el > 0}]"
+        }
+    }
+    set r
+} -result {{tt core 32 0 1} {tt prim 32 0 1} {ss core 32 0 1} {ss prim 32 0 1}}
+
+foreach c $::l2::corners {
+    test lab2-leak.[incr n] "leakage.md's $c table: every row's Y, prim5_1, core5_1 and ratio agree with the runner (rounding + 1 %)" -body {
+        ::l2::rowsbad $c $leak
+    } -result {}
+}
+
+test lab2-leak.[incr n] {not blind: the tables with prim5_1 and core5_1 swapped fail, doubled fail in every row, and each corner's table against the other corner's run fails} -body {
+    lmap c $::l2::corners other {ss tt} {
+        list [expr {[llength [::l2::rowsbad $c $leak 1]] > 0}] [llength [::l2::rowsbad $c $leak 0 2.0]] \
+            [expr {[llength [::l2::rowsbad $c $leak 0 1.0 $other]] > 0}]
+    }
+} -result {{1 32 1} {1 32 1}}
+
+test lab2-leak.[incr n] {leakage.md's summary: means, ratio of means, mean ratio, worst ratio, its pattern and the margin agree with the runner} -body {
+    set r {}
+    foreach row [::l2::table $::l2::tabs corner Summary] {
+        lassign $row corner mp mc rom mr worst wp margin
+        set c [lindex $corner 0]
+        lassign [dict get $R summary $c] smc smp smr sw swp
+        lappend r $c [::l2::agree $mp [expr {$smp * 1e12}]] [::l2::agree $mc [expr {$smc * 1e12}]] \
+            [::l2::agree $rom [expr {$smc / $smp}]] [::l2::agree $mr $smr] [::l2::agree $worst $sw] \
+            [expr {$wp eq $swp}] [::l2::agree $margin [expr {100 * (1 - $sw)}]]
+    }
+    set r
+} -result {tt 1 1 1 1 1 1 1 ss 1 1 1 1 1 1 1}
+
+test lab2-leak.[incr n] {the runner's worst pattern and mean ratio are those of its own LEAK2 lines} -body {
+    lmap c $::l2::corners {
+        set w 0; set wp ""; set s 0
+        dict for {p v} [dict get $leak $c] {
+            set q [expr {[lindex $v 0] / [lindex $v 1]}]
+            set s [expr {$s + $q}]
+            if {$q > $w} {set w $q; set wp $p}
+        }
+        lassign [dict get $R summary $c] - - smr sw swp
+        list [expr {abs($smr - $s / 32) < 1e-4}] [expr {abs($sw - $w) < 1e-4}] [expr {$swp eq $wp}]
+    }
+} -result {{1 1 1} {1 1 1}}
+
+test lab2-leak.[incr n] {core5_1's split: the CoreGate and the inverters add up to the cell's own figure within 1 % in every pattern, and leakage.md's split table agrees with the runner} -body {
+    set bad {}
+    foreach c $::l2::corners {
+        dict for {p v} [dict get $R split $c] {
+            lassign $v g i
+            set t [lindex [dict get $leak $c $p] 0]
+            if {abs($g + $i - $t) > 0.01 * $t || $g <= 0 || $i <= 0} {lappend bad "sum $c $p"}
+        }
+    }
+    set rows [::l2::table $::l2::tabs corner Where]
+    foreach row $rows {
+        lassign $row c p - total g i share
+        if {$p eq "mean"} {
+            set sg 0; set si 0; set st 0
+            dict for {q v} [dict get $R split $c] {
+                set sg [expr {$sg + [lindex $v 0]}]; set si [expr {$si + [lindex $v 1]}]
+                set st [expr {$st + [lindex [dict get $leak $c $q] 0]}]
+            }
+            set want [list [expr {$st / 32}] [expr {$sg / 32}] [expr {$si / 32}]]
+        } else {
+            set want [list [lindex [dict get $leak $c $p] 0] {*}[dict get $R split $c $p]]
+        }
+        lassign $want wt wg wi
+        if {!([::l2::agree $total [expr {$wt * 1e12}]] && [::l2::agree $g [expr {$wg * 1e12}]]
+              && [::l2::agree $i [expr {$wi * 1e12}]] && [::l2::agree $share [expr {$wi / ($wg + $wi)}]])} {
+            lappend bad "table $c $p"
+        }
+    }
+    list $bad [llength $rows] [lsort -unique [lmap row $rows {lindex $row 0}]]
+} -result {{} 5 {ss tt}}
+
+test lab2-leak.[incr n] {the split table names each corner's worst-ratio pattern} -body {
+    set rows [::l2::table $::l2::tabs corner Where]
+    lmap c $::l2::corners {
+        set wp [lindex [dict get $R summary $c] 4]
+        # (no expr on the patterns: 00101 would read as an octal number)
+        set named {}
+        foreach row $rows {if {[lindex $row 0] eq $c} {lappend named [lindex $row 1]}}
+        expr {$wp in $named}
+    }
+} -result {1 1}
+
+# ---- the lesson
+test lab2-leak.[incr n] {the lesson: core5_1 leaks less than prim5_1 in every one of the 32 patterns, at tt and at ss (the failing patterns, none)} -body {
+    lmap c $::l2::corners {list $c [::l2::failing $leak $c]}
+} -result {{tt {}} {ss {}}}
+
+test lab2-leak.[incr n] {just past it: the two cells swapped fail, in every pattern at both corners} -body {
+    lmap c $::l2::corners {llength [::l2::failing $leak $c 1.0 1]}
+} -result {32 32}
+
+test lab2-leak.[incr n] {just past it: prim5_1 scaled by 1 - margin - 0.5 % fails in the worst pattern alone; by 1 - margin + 0.5 % it passes (the report's margin)} -body {
+    lmap row [::l2::table $::l2::tabs corner Summary] {
+        lassign $row corner - - - - - wp margin
+        set c [lindex $corner 0]
+        set m [expr {[string trim [string map {% ""} $margin]] / 100.0}]
+        list $c [expr {[::l2::failing $leak $c [expr {1 - $m - 0.005}]] eq [list $wp]}] \
+            [::l2::failing $leak $c [expr {1 - $m + 0.005}]]
+    }
+} -result {{tt 1 {}} {ss 1 {}}}
+
+test lab2-leak.[incr n] {just past it, end to end: the deck with prim5_1's leakage halved fails in exactly the patterns whose measured ratio is above 0.5, at both corners, and leaves core5_1 as it was} -body {
+    set hl [dict get $H leak]
+    lmap c $::l2::corners {
+        set want {}
+        set same 1
+        dict for {p v} [dict get $leak $c] {
+            lassign $v ic ip r
+            if {$r > 0.5} {lappend want $p}
+            lassign [dict get $hl $c $p] hc hp
+            if {abs($hc - $ic) > 1e-6 * $ic || abs($hp - $ip / 2) > 1e-4 * $ip} {set same 0}
+        }
+        set got [::l2::failing $hl $c]
+        list $c [expr {$got eq $want}] [expr {[llength $got] > 0}] $same
+    }
+} -result {{tt 1 1 1} {ss 1 1 1}} -setup {
+    if {$nhalf != 1 || $rch != 0} {puts "halved deck: $nhalf substitutions, runner exit $rch: $outh"}
+}
+
+cleanupTests

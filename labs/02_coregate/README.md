@@ -62,7 +62,7 @@ against it, and that each netlist computes its function for all 32 input pattern
 
 The first netlist of a row gives P, Pinv and T, the second T2. The lab's two cells are
 `sky130_ar_sc_hd__prim5_1` (primitive gates, plain inverters as in Fig. 1(b)) and
-`sky130_ar_sc_hd__core5_1` (the CoreGate with lab 1's stacked inverters); the others are
+`sky130_ar_sc_hd__core5_1` (the CoreGate with two-high stacked inverters: lab 1's topology at lab 2's sizes); the others are
 comparisons. Stacking adds two transistors per inverter and no path; in Pinv the paper counts
 only the converted circuit's input inverters, and the primitive circuit's inverters on `a`,
 `c`, `d` are counted here the same way.
@@ -144,3 +144,11 @@ so T = 10 + 8 + 4 x 2 = 26, and T2 = 34 with stacked inverters.
   only contact removed, a spacing one grid below its rule, a pin narrowed to one access point,
   a transistor across a series pair). They are not in `cells.tcl` yet: the lab file, the
   leakage bench over the 32 patterns and the views come next.
+- `spice/leak.spice`, `spice/leak.tcl`, `spice/leakage.md` (instructors' material, like lab 1's
+  sizing report): both references extracted (devices with their junctions) and simulated over
+  the 32 input patterns at tt and ss; `tests/18-lab2-leak.test` checks the function, that the
+  report's figures are the runner's, and the lesson. As drawn, the CoreGate cell leaks less
+  than the primitive-gates cell in every pattern: ratio 0.019-0.984 at tt (worst 11011: a 1.6 %
+  margin, where both cells have four off pfets whose drain leakage stacking does not cut) and
+  0.347-0.871 at ss. Lab 1's stacked-inverter sizes and L 0.25 pfets in the CoreGate would widen
+  the tt margin (a sweep in the report); the layouts are not resized yet.
