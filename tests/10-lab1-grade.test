@@ -9,7 +9,13 @@ set lab [file join $::t::root labs/01_stkinv]
 set cells [::arlune::cells::oflab 01_stkinv]
 set refdir [file join $lab ref]
 set json [file join [::t::run lab1-json] results.json]
-lassign [::t::arlune grade $lab $refdir --run [file join $::t::root build tests grade-ref] --json $json] refrc refout
+# the references graded twice side by side: as a folder, and as two files
+set arl [list tclsh [file join $::t::root arlune] grade $lab]
+lassign [::t::parallel [list \
+    [concat $arl [list $refdir --run [file join $::t::root build tests grade-ref] --json $json]] \
+    [concat $arl [lmap c $cells {file join $refdir $c.mag}] [list --run [file join $::t::root build tests grade-ref-files]]]]] \
+    refgraded filesgraded
+lassign $refgraded refrc refout
 
 test lab1-grade.0 {the cell table gives lab 1 its two cells, _1 and _2} -body {
     set cells
@@ -44,8 +50,7 @@ test lab1-grade.3 {the references' results.json has Gradescope's fields and sums
 } -result {{{max_score name output score}} 100.0 100.0 100}
 
 test lab1-grade.3b {the two reference files handed in one by one grade as the folder} -body {
-    lassign [::t::arlune grade $lab {*}[lmap c $cells {file join $refdir $c.mag}] \
-        --run [file join $::t::root build tests grade-ref-files]] rc out
+    lassign $filesgraded rc out
     list $rc [lindex [split $out \n] end]
 } -result {0 {TOTAL 100/100}}
 

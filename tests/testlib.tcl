@@ -149,7 +149,8 @@ proc ::t::Pread {ch i} {
         set ec [dict get $opts -errorcode]
         set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
     }
-    set ::t::pres($i) [list $code $pbuf($ch)]
+    # as exec gives it: without the last newline
+    set ::t::pres($i) [list $code [regsub {\n$} $pbuf($ch) ""]]
     unset pbuf($ch)
     set ::t::pdone $i
 }
