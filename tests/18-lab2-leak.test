@@ -6,7 +6,10 @@
 # report prints plus 1 %: a factor of 2, a swapped column or the other
 # corner fail), and the lesson: core5_1 leaks less than prim5_1 in every
 # pattern at both corners, with a deck whose prim5_1 leakage is halved
-# failing in exactly the patterns whose ratio is above 0.5.
+# failing in exactly the patterns whose ratio is above 0.5.  And the same
+# function from kit cells (inv_1, o21ai_1, nand2_1), the circuit "kit": its
+# function, the report's kit figures against the runner's LEAK3, SUMMARY3 and
+# KITCMP lines, and core5_1 below it in every pattern.
 source [file join [file dirname [info script]] testlib.tcl]
 namespace import ::tcltest::*
 
@@ -22,15 +25,22 @@ namespace eval ::l2 {
 
 # The runner's output OUT as a dict: leak {corner {pattern {core prim ratio}}},
 # split {corner {pattern {gate inv}}}, func {corner {cell errors}},
-# summary {corner {meancore meanprim meanratio worst pattern nbad}}.
+# summary {corner {meancore meanprim meanratio worst pattern nbad}};
+# leak3 {corner {pattern {core prim kit}}}, func3 {corner errors},
+# summary3 {corner {core|prim|kit {mean highest pattern}}},
+# kitcmp {corner {meanratio worst pattern nbad}}.
 proc ::l2::parse {out} {
-    set r [dict create leak {} split {} func {} summary {}]
+    set r [dict create leak {} split {} func {} summary {} leak3 {} func3 {} summary3 {} kitcmp {}]
     foreach l [split $out \n] {
         switch -- [lindex $l 0] {
             LEAK2 {dict set r leak [lindex $l 1] [lindex $l 2] [lrange $l 3 5]}
             SPLIT2 {dict set r split [lindex $l 1] [lindex $l 2] [lrange $l 3 4]}
             FUNC2 {dict set r func [lindex $l 1] [lindex $l 2] [lindex $l 3]}
             SUMMARY2 {dict set r summary [lindex $l 1] [lrange $l 2 7]}
+            LEAK3 {dict set r leak3 [lindex $l 1] [lindex $l 2] [lrange $l 3 5]}
+            FUNC3 {if {[lindex $l 2] eq "kit"} {dict set r func3 [lindex $l 1] [lindex $l 3]}}
+            SUMMARY3 {dict set r summary3 [lindex $l 1] [lindex $l 2] [lrange $l 3 5]}
+            KITCMP {dict set r kitcmp [lindex $l 1] [lrange $l 2 5]}
         }
     }
     return $r
@@ -165,6 +175,7 @@ test lab2-leak.[incr n] {the runner's LEAK2 columns are ngspice's own LEAK lines
         set log [::arlune::slurp [file join $run $c ngspice.log]]
         foreach l [::arlune::lines $log LEAK] {
             lassign $l - who p v
+            if {$who eq "kit"} continue
             set i [expr {$who eq "core" ? 0 : 1}]
             set got [lindex [dict get $leak $c $p] $i]
             if {abs($got + $v) > 1e-4 * abs($v)} {lappend bad "$c $who $p"}
@@ -320,5 +331,144 @@ test lab2-leak.[incr n] {just past it, end to end: the deck with prim5_1's leaka
 } -result {{tt 1 1 1} {ss 1 1 1}} -setup {
     if {$nhalf != 1 || $rch != 0} {puts "halved deck: $nhalf substitutions, runner exit $rch: $outh"}
 }
+
+# ---- the same function from kit cells (the circuit "kit")
+set leak3 [dict get $R leak3]
+
+# Patterns of corner C where core5_1 is not below the kit circuit times
+# SCALE (from LEAK3's columns); SWAP crosses the two.
+proc ::l2::kitfailing {leak3 c {scale 1.0} {swap 0}} {
+    set bad {}
+    dict for {p v} [dict get $leak3 $c] {
+        lassign $v ic - ik
+        if {$swap} {lassign [list $ik $ic] ic ik}
+        if {!($ic < $ik * $scale)} {lappend bad $p}
+    }
+    return $bad
+}
+
+test lab2-leak.[incr n] {the kit circuit: 32 LEAK3 lines per corner whose core5_1 and prim5_1 columns are LEAK2's, whose kit column is ngspice's LEAK kit line (sign turned), from 32 plain-Newton points} -body {
+    set bad {}
+    foreach c $::l2::corners {
+        set log [::arlune::slurp [file join $run $c ngspice.log]]
+        if {[lsort [dict keys [dict get $leak3 $c]]] ne [::l2::patterns]} {lappend bad "$c patterns"}
+        if {[regexp -all -line {^OP kit [01]{5}$} $log] != 32} {lappend bad "$c ops"}
+        set k 0
+        foreach l [::arlune::lines $log "LEAK kit"] {
+            lassign $l - - p v
+            incr k
+            lassign [dict get $leak3 $c $p] ic ip ik
+            if {abs($ik + $v) > 1e-4 * abs($v) || $ik <= 0} {lappend bad "$c kit $p"}
+            lassign [dict get $leak $c $p] lc lp
+            if {$ic != $lc || $ip != $lp} {lappend bad "$c columns $p"}
+        }
+        if {$k != 32} {lappend bad "$c $k LEAK kit lines"}
+    }
+    set bad
+} -result {}
+
+test lab2-leak.[incr n] {the kit circuit computes f = a'(b + c') + d'e: the runner's FUNC3 (0 errors at tt and ss) and, independently, ngspice's 32 OUT kit lines against f (0 errors) and against the literal reading (not blind: errors)} -body {
+    set r [list [dict get $R func3]]
+    foreach c $::l2::corners {
+        set vdd [dict get $::l2::vdd $c]
+        set log [::arlune::slurp [file join $run $c ngspice.log]]
+        set e 0; set el 0; set k 0
+        foreach l [::arlune::lines $log "OUT kit"] {
+            lassign $l - - p v
+            incr k
+            set hi [expr {$v > 0.9 * $vdd}]
+            set lo [expr {$v < 0.1 * $vdd}]
+            if {!([::l2::f $p] ? $hi : $lo)} {incr e}
+            if {!([::l2::literal $p] ? $hi : $lo)} {incr el}
+        }
+        lappend r "$c $k $e [expr {$el > 0}]"
+    }
+    set r
+} -result {{tt 0 ss 0} {tt 32 0 1} {ss 32 0 1}}
+
+test lab2-leak.[incr n] {the runner's SUMMARY3 and KITCMP are those of its own LEAK3 lines} -body {
+    set bad {}
+    foreach c $::l2::corners {
+        foreach who {core prim kit} i {0 1 2} {
+            set s 0; set hi 0; set hp ""
+            dict for {p v} [dict get $leak3 $c] {
+                set x [lindex $v $i]
+                set s [expr {$s + $x}]
+                if {$x > $hi} {set hi $x; set hp $p}
+            }
+            lassign [dict get $R summary3 $c $who] m h p
+            if {abs($m - $s / 32) > 1e-4 * $m || abs($h - $hi) > 1e-4 * $h || $p ne $hp} {lappend bad "$c $who"}
+        }
+        set s 0; set w 0; set wp ""; set nb 0
+        dict for {p v} [dict get $leak3 $c] {
+            set q [expr {[lindex $v 0] / [lindex $v 2]}]
+            set s [expr {$s + $q}]
+            if {$q > $w} {set w $q; set wp $p}
+            if {$q >= 1} {incr nb}
+        }
+        lassign [dict get $R kitcmp $c] m wr p b
+        if {abs($m - $s / 32) > 1e-4 || abs($wr - $w) > 1e-4 || $p ne $wp || $b != $nb} {lappend bad "$c kitcmp"}
+    }
+    set bad
+} -result {}
+
+# The kit columns of corner C's 32-pattern table against LEAK3: the patterns
+# whose kit figure or core5_1 / kit disagrees; SCALE scales the printed kit.
+proc ::l2::kitrowsbad {c leak3 {scale 1.0} {corner ""}} {
+    if {$corner eq ""} {set corner $c}
+    set rows [table $::l2::tabs {pattern ABCDE} $c]
+    if {[llength $rows] != 32} {return "[llength $rows] rows"}
+    set bad {}
+    foreach row $rows {
+        lassign $row p - - - - kit q
+        lassign [dict get $leak3 $corner $p] ic - ik
+        if {!([agree [expr {$kit * $scale}] [expr {$ik * 1e12}]] && [agree $q [expr {$ic / $ik}]])} {lappend bad $p}
+    }
+    return $bad
+}
+
+test lab2-leak.[incr n] {leakage.md's tt and ss tables: every row's kit and core5_1 / kit columns agree with the runner; not blind: the kit column doubled fails in every row, and against the other corner's run it fails} -body {
+    lmap c $::l2::corners other {ss tt} {
+        list $c [::l2::kitrowsbad $c $leak3] [llength [::l2::kitrowsbad $c $leak3 2.0]] \
+            [expr {[llength [::l2::kitrowsbad $c $leak3 1.0 $other]] > 0}]
+    }
+} -result {{tt {} 32 1} {ss {} 32 1}}
+
+test lab2-leak.[incr n] {leakage.md's kit section: the means and highest figures of all three circuits, and core5_1 / kit's mean, worst, its pattern, the margin and the patterns where prim5_1 is not below the kit, agree with the runner} -body {
+    set r {}
+    set names {core5_1 core prim5_1 prim kit kit}
+    foreach row [::l2::table $::l2::tabs corner Kit] {
+        lassign $row c who m h p
+        lassign [dict get $R summary3 $c [dict get $names $who]] sm sh sp
+        lappend r "$c $who [::l2::agree $m [expr {$sm * 1e12}]] [::l2::agree $h [expr {$sh * 1e12}]] [expr {$p eq $sp}]"
+    }
+    set cmp {}
+    foreach tb $::l2::tabs {
+        lassign $tb h rows
+        if {[string match Kit* $h] && [lindex $rows 0 1] eq "mean core5_1 / kit"} {set cmp [lrange $rows 1 end]}
+    }
+    if {[llength $cmp] != 2} {lappend r "[llength $cmp] core5_1 / kit rows"}
+    foreach row $cmp {
+        lassign $row c m w wp margin pk
+        lassign [dict get $R kitcmp $c] sm sw swp
+        set want {}
+        dict for {p v} [dict get $leak3 $c] {if {[lindex $v 1] >= [lindex $v 2]} {lappend want $p}}
+        if {$want eq ""} {set want none}
+        lappend r "$c [::l2::agree $m $sm] [::l2::agree $w $sw] [expr {$wp eq $swp}] [::l2::agree $margin [expr {100 * (1 - $sw)}]] [expr {$pk eq $want}]"
+    }
+    set r
+} -result {{tt core5_1 1 1 1} {tt prim5_1 1 1 1} {tt kit 1 1 1} {ss core5_1 1 1 1} {ss prim5_1 1 1 1} {ss kit 1 1 1} {tt 1 1 1 1 1} {ss 1 1 1 1 1}}
+
+test lab2-leak.[incr n] {core5_1 leaks less than the kit circuit in every one of the 32 patterns at tt and ss (the failing patterns, none; the runner's KITCMP count agrees)} -body {
+    lmap c $::l2::corners {list $c [::l2::kitfailing $leak3 $c] [lindex [dict get $R kitcmp $c] 3]}
+} -result {{tt {} 0} {ss {} 0}}
+
+test lab2-leak.[incr n] {just past it: core5_1 and the kit circuit swapped fail in every pattern; the kit scaled by the worst core5_1 / kit less 0.5 % fails in the worst pattern alone} -body {
+    lmap c $::l2::corners {
+        lassign [dict get $R kitcmp $c] - w wp
+        list [llength [::l2::kitfailing $leak3 $c 1.0 1]] \
+            [expr {[::l2::kitfailing $leak3 $c [expr {$w - 0.005}]] eq [list $wp]}]
+    }
+} -result {{32 1} {32 1}}
 
 cleanupTests

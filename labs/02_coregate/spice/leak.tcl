@@ -5,6 +5,10 @@
 # a cell for its leakage bench (grader/magic/extract.tcl, ARLUNE_MODE=lvs: the
 # devices with their junction areas, no R or C), simulated in all 32 input
 # patterns at tt (25 C, 1.8 V) and ss (100 C, 1.6 V) by spice/leak.spice.
+# Beside them, for the datasheet comparison, the same function from kit cells
+# (the circuit "kit": three sky130_fd_sc_hd__inv_1, one o21ai_1, two nand2_1,
+# Fig. 1(b) gate for gate), each kit cell extracted once from the kit's .mag
+# by the same script, in the run folder only.
 #
 # usage: tclsh labs/02_coregate/spice/leak.tcl RUNDIR ?DECK?
 #
@@ -16,10 +20,15 @@
 #   SPLIT2 <corner> <pattern> <CoreGate A> <inverters A>   (core5_1's own split)
 #   FUNC2 <corner> <cell> <errors>       (patterns whose output is not f)
 #   SUMMARY2 <corner> <mean core A> <mean prim A> <mean ratio> <worst ratio> <worst pattern> <patterns with ratio >= 1>
+#   LEAK3 <corner> <pattern> <core5_1 A> <prim5_1 A> <kit A>
+#   FUNC3 <corner> kit <errors>
+#   SUMMARY3 <corner> <cell> <mean A> <highest A> <its pattern>   (cell: core prim kit)
+#   KITCMP <corner> <mean core/kit> <worst core/kit> <its pattern> <patterns with core/kit >= 1>
 # A point ngspice reached only by gmin or source stepping (or a transient
 # op) is refused, as grader/sim.tcl's Leak refuses it: its figures print as
 # "-", and it counts as a function error.  Exit 1 when a LEAK2 point is
-# refused or a tool failed (a refused SPLIT2 point only prints "- -").
+# refused or a tool failed (a refused SPLIT2 point only prints "- -"), and
+# when a kit point of LEAK3 is refused.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname [file dirname $here]]]
 lappend auto_path [file join $root grader]
@@ -34,6 +43,8 @@ set deckfile [expr {[llength $argv] == 2 ? [file normalize [lindex $argv 1]] : [
 
 set core sky130_ar_sc_hd__core5_1
 set prim sky130_ar_sc_hd__prim5_1
+# the kit's cells of the kit circuit: tag in the deck, cell
+set kitcells {@INV@ sky130_fd_sc_hd__inv_1 @O21AI@ sky130_fd_sc_hd__o21ai_1 @NAND2@ sky130_fd_sc_hd__nand2_1}
 set labdir [file dirname $here]
 #      corner models temp vdd   (lab 1's tt and ss)
 set corners {tt {tt 25 1.8} ss {ss 100 1.6}}
@@ -119,6 +130,17 @@ foreach c [list $core $prim] {
         exit 1
     }
 }
+# the kit cells from the kit's own .mag, copied into the run folder only
+foreach c [dict values $kitcells] {
+    file copy [file join [dict get $k kitmag] $c.mag] $ext
+    ::arlune::magic $ext extract_$c.log extract.tcl [dict create ARLUNE_CELL $c ARLUNE_MODE lvs]
+    if {![file exists [file join $ext $c.spice]]} {
+        puts stderr "extraction of $c failed: see $ext/extract_$c.log"
+        exit 1
+    }
+}
+::arlune::spit [file join $ext kit.spice] [join [lmap c [dict values $kitcells] {
+    ::arlune::slurp [file join $ext $c.spice]}] \n]
 set corenet [file join $ext $core.spice]
 set primnet [file join $ext $prim.spice]
 ::arlune::spit [file join $ext $core.split.spice] [splitnet $corenet $core]
@@ -126,6 +148,9 @@ set tags [dict create \
     @CORE@ [list $core [::arlune::check::Ports $corenet $core]] \
     @PRIM@ [list $prim [::arlune::check::Ports $primnet $prim]] \
     @SPLIT@ [list ${core}__split [::arlune::check::Ports [file join $ext $core.split.spice] ${core}__split]]]
+dict for {tag c} $kitcells {
+    dict set tags $tag [list $c [::arlune::check::Ports [file join $ext $c.spice] $c]]
+}
 
 set patterns {}
 for {set i 0} {$i < 32} {incr i} {lappend patterns [format %05b $i]}
@@ -139,6 +164,7 @@ foreach {corner c} $corners {
     file copy -force $corenet [file join $dir core.spice]
     file copy -force $primnet [file join $dir prim.spice]
     file copy -force [file join $ext $core.split.spice] [file join $dir split.spice]
+    file copy -force [file join $ext kit.spice] [file join $dir kit.spice]
     set deck [string map [list @MODELS@ [dict get $k models] @CORNER@ $models @TEMP@ $temp @VDD@ $vdd] $deck0]
     ::arlune::spit [file join $dir leak.spice] [::arlune::check::Expand $deck $tags]
     ::arlune::spit [file join $dir .spiceinit] \
@@ -192,6 +218,47 @@ foreach {corner c} $corners {
         puts [format "SUMMARY2 %s %.4e %.4e %.4f %.4f %s %d" $corner \
             [expr {[dict get $sums core] / $n}] [expr {[dict get $sums prim] / $n}] \
             [expr {[::tcl::mathop::+ {*}$rs] / $n}] [lindex $worst 0] [lindex $worst 1] [llength $bad]]
+    }
+    # ---- the kit circuit: its leakage beside the two cells', its function,
+    # and the CoreGate cell against it
+    set all 1
+    set kr {}; set kworst {}; set kbad {}
+    foreach p $patterns {
+        set row {}
+        foreach who {core prim kit} {
+            if {[dict exists $leak $who $p]} {
+                lappend row [format %.4e [dict get $leak $who $p]]
+            } else {
+                lappend row -
+            }
+        }
+        puts "LEAK3 $corner $p [join $row]"
+        if {![dict exists $leak kit $p]} {set failed 1}
+        if {"-" in $row} {set all 0; continue}
+        set q [expr {[dict get $leak core $p] / [dict get $leak kit $p]}]
+        lappend kr $q
+        if {$kworst eq "" || $q > [lindex $kworst 0]} {set kworst [list $q $p]}
+        if {$q >= 1} {lappend kbad $p}
+    }
+    set err 0
+    foreach p $patterns {
+        if {![dict exists $outv kit $p] || ![dict exists $leak kit $p]} {incr err; continue}
+        set v [dict get $outv kit $p]
+        if {[f $p] ? $v <= 0.9 * $vdd : $v >= 0.1 * $vdd} {incr err}
+    }
+    puts "FUNC3 $corner kit $err"
+    if {$all} {
+        foreach who {core prim kit} {
+            set s 0; set hi {}
+            foreach p $patterns {
+                set v [dict get $leak $who $p]
+                set s [expr {$s + $v}]
+                if {$hi eq "" || $v > [lindex $hi 0]} {set hi [list $v $p]}
+            }
+            puts [format "SUMMARY3 %s %s %.4e %.4e %s" $corner $who [expr {$s / 32}] {*}$hi]
+        }
+        puts [format "KITCMP %s %.4f %.4f %s %d" $corner [expr {[::tcl::mathop::+ {*}$kr] / 32}] \
+            {*}$kworst [llength $kbad]]
     }
 }
 exit $failed

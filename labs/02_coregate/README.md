@@ -151,4 +151,7 @@ so T = 10 + 8 + 4 x 2 = 26, and T2 = 34 with stacked inverters.
   than the primitive-gates cell in every pattern: ratio 0.019-0.984 at tt (worst 11011: a 1.6 %
   margin, where both cells have four off pfets whose drain leakage stacking does not cut) and
   0.347-0.871 at ss. Lab 1's stacked-inverter sizes and L 0.25 pfets in the CoreGate would widen
-  the tt margin (a sweep in the report); the layouts are not resized yet.
+  the tt margin (a sweep in the report); the layouts are not resized yet. The same function
+  built from kit cells (three `inv_1`, `o21ai_1`, two `nand2_1`, extracted from the kit's own
+  layouts in the run folder) is simulated beside them: the CoreGate cell leaks less than it in
+  every pattern too (worst 0.924 at tt, 0.468 at ss).
