@@ -9,7 +9,9 @@
 #   cell NAME {KEY VALUE ...}  one of our cells, in library (LEF, Liberty) order
 #   kit  NAME {KEY VALUE ...}  a kit cell characterised here as a peer
 # Keys: lab (labs/<lab>), layout, schematic (repo paths; a kit cell's layout
-# is under $PDK_ROOT/$PDK), function {OUTPUT EXPR} (Liberty syntax), pins
+# is under $PDK_ROOT/$PDK), or instead of a layout, for a kit row, net {KITCELL
+# {PIN NET ...} ...}: kit cells joined by ideal wires, their supply and well
+# pins on the row's own; function {OUTPUT EXPR} (Liberty syntax), pins
 # {NAME ROLE ...} in port order (roles: input output power ground nwell
 # pwell), grid {GRID NLOADS}: the grid's first NLOADS loads, peer (the kit
 # cell of the same function and drive its datasheet sets beside it),
@@ -49,6 +51,31 @@ cell sky130_ar_sc_hd__stkinv_2 {
     rdrive    15e3
 }
 
+# Lab 2: f = a'(b + c') + d'e as primitive gates (three inverters, OAI21,
+# two NAND2) and as one CoreGate with stacked inverters on B and E.
+cell sky130_ar_sc_hd__prim5_1 {
+    lab       02_coregate
+    layout    labs/02_coregate/ref/sky130_ar_sc_hd__prim5_1.mag
+    schematic labs/02_coregate/xschem/sky130_ar_sc_hd__prim5_1.sch
+    function  {Y (!A&(B|!C))|(!D&E)}
+    pins      {A input B input C input D input E input VGND ground VNB pwell VPB nwell VPWR power Y output}
+    grid      {x1 7}
+    peer      kitcells__f5
+    footprint sky130_ar_sc_hd__prim5
+    rdrive    20e3
+}
+cell sky130_ar_sc_hd__core5_1 {
+    lab       02_coregate
+    layout    labs/02_coregate/ref/sky130_ar_sc_hd__core5_1.mag
+    schematic labs/02_coregate/xschem/sky130_ar_sc_hd__core5_1.sch
+    function  {Y (!A&(B|!C))|(!D&E)}
+    pins      {A input B input C input D input E input VGND ground VNB pwell VPB nwell VPWR power Y output}
+    grid      {x1 7}
+    peer      kitcells__f5
+    footprint sky130_ar_sc_hd__core5
+    rdrive    30e3
+}
+
 kit sky130_fd_sc_hd__inv_1 {
     layout    libs.ref/sky130_fd_sc_hd/mag/sky130_fd_sc_hd__inv_1.mag
     function  {Y !A}
@@ -64,4 +91,25 @@ kit sky130_fd_sc_hd__inv_2 {
     grid      {x2 7}
     footprint sky130_fd_sc_hd__inv
     rdrive    7.5e3
+}
+
+# Lab 2's function from kit cells, Fig. 1(b) gate for gate (three inv_1,
+# o21ai_1, two nand2_1): the datasheet's peer of prim5_1 and core5_1.  Each
+# kit cell is extracted from its own layout as ours are; the wires between
+# them are ideal, so the figures are the cells' alone (no routing), and the
+# area is the six cells' sum.
+kit kitcells__f5 {
+    net {
+        sky130_fd_sc_hd__inv_1   {A A Y an}
+        sky130_fd_sc_hd__inv_1   {A C Y cn}
+        sky130_fd_sc_hd__inv_1   {A D Y dn}
+        sky130_fd_sc_hd__o21ai_1 {A1 B A2 cn B1 an Y n1}
+        sky130_fd_sc_hd__nand2_1 {A dn B E Y n2}
+        sky130_fd_sc_hd__nand2_1 {A n1 B n2 Y Y}
+    }
+    function  {Y (!A&(B|!C))|(!D&E)}
+    pins      {A input B input C input D input E input VGND ground VNB pwell VPB nwell VPWR power Y output}
+    grid      {x1 7}
+    footprint kitcells__f5
+    rdrive    15e3
 }

@@ -39,10 +39,11 @@ namespace eval ::char {
     variable maxpar 3
     variable chunks {}      ;# slew chunks per (arc, state); {} = enough decks for 2 rounds of maxpar
     variable verbose 1
-    # simulator accuracy: max time step = min(input ramp, output RC) / tmax_div,
-    # never above tmax_cap; tolerances in the deck's .option line
+    # simulator accuracy: max time step = output RC / tmax_div, never above
+    # tmax_cap (the ramp's corners are breakpoints; char/README.md, Time
+    # step); tolerances in the deck's .option line
     variable tmax_div 50.0
-    variable tmax_cap 20e-12
+    variable tmax_cap 200e-12
     # pin capacitance window: from the start of the input ramp to its end
     # plus this (a stacked cell's floating mid node keeps pulling a little
     # charge for ns; the window is part of the definition)
@@ -53,10 +54,22 @@ namespace eval ::char {
     # operating points need more DC iterations (a deck whose output says a
     # source stepping failed is an error, see parse_out).
     variable options "reltol=1e-4 abstol=1e-15 chgtol=1e-18 itl1=1000"
+    # the timing decks' linear solver: KLU takes half the time of the
+    # default on an R-C extraction (tables equal to 0.1 %), but at gmin
+    # 1e-18 it let a six-cell circuit's operating points fail where the
+    # default found them: the leakage deck keeps the default
+    variable tran_options "klu"
+    # points per timing deck (about 2 minutes of a lab 2 cell)
+    variable pack_points 100
+    variable packlim 100
     # layouts to use instead of the table's: cell -> .mag (CLI -mag)
     variable mag_override {}
     # cell dicts made from the table's rows (::char::cell)
     variable cellcache {}
+    # grid points {i j} to simulate ({} = all): a datasheet needs its stated
+    # point and the capacitance point only; the Liberty writer refuses a
+    # result that lacks any point
+    variable points {}
 }
 source [file join $::char::dir corners.tcl]
 source [file join $::char::dir liberty.tcl]
@@ -88,7 +101,8 @@ proc ::char::cell {name} {
     lassign [dict get $row function] out func
     if {[llength [dict get $row outputs]] != 1} {error "char: $name has outputs {[dict get $row outputs]}; one output only"}
     lassign [::arlune::cells::grid $name] slews loads
-    set c [dict create mag [::arlune::cells::layout $name] \
+    set net [::arlune::cells::net $name]
+    set c [dict create mag [expr {[llength $net] ? "" : [::arlune::cells::layout $name]}] net $net \
                pins [dict keys [dict get $row pins]] \
                inputs [dict get $row inputs] output $out function $func when {} \
                pg [pg_of $name [dict get $row pins]] footprint [dict get $row footprint] \
@@ -237,6 +251,7 @@ proc ::char::run_magic {dir script args} {
 # Extract NAME into BDIR/extract/NAME; returns dict {spice FILE area A ports {...} ndev N}.
 proc ::char::extract {name bdir} {
     variable root; variable dir
+    if {[llength [dict get [cell $name] net]]} {return [extract_net $name $bdir]}
     set src [magfile $name]
     if {![file exists $src]} {error "char: layout of $name not found: $src"}
     set d [file join $bdir extract $name]
@@ -262,6 +277,56 @@ proc ::char::extract {name bdir} {
     return [dict create spice $spice area [format %.4f $area] ports $ports ndev $ndev]
 }
 
+# A row made of kit cells (the table's net): each kit cell extracted from
+# its own layout as ours are (extract.tcl, sim), and a subcircuit NAME that
+# joins them by ideal wires, the supply and well pins on NAME's own.  Area:
+# the kit cells' summed.
+proc ::char::extract_net {name bdir} {
+    variable root; variable dir
+    set c [cell $name]
+    set d [file join $bdir extract $name]
+    file delete -force $d
+    file mkdir $d
+    set subs {}; set area 0.0; set ndev 0; set text {}
+    set pg [dict keys [dict get $c pg]]
+    set body {}
+    set k 0
+    foreach {kc pins} [dict get $c net] {
+        if {![dict exists $subs $kc]} {
+            set kd [file join $d $kc]
+            file mkdir $kd
+            file copy [::arlune::cells::kitlayout $kc] [file join $kd $kc.mag]
+            set out [run_magic $kd [file join $root grader magic extract.tcl] ARLUNE_CELL $kc ARLUNE_MODE sim]
+            if {![regexp -line {^EXTRACT (\d+) (\S+)$} $out -> n sp]} {error "char: extraction of $kc (in $name) failed:\n$out"}
+            set out [run_magic $kd [file join $dir magic area.tcl] ARLUNE_CELL $kc]
+            if {![regexp -line {^AREA (\S+) \S+ \S+ FIXED_BBOX$} $out -> a]} {error "char: no FIXED_BBOX area of $kc:\n$out"}
+            set f [file join $kd $sp]
+            dict set subs $kc [list [subckt_ports $f $kc] $n $a]
+            append text [::arlune::slurp $f] \n
+        }
+        lassign [dict get $subs $kc] ports n a
+        set area [expr {$area + $a}]
+        incr ndev $n
+        set nets {}
+        foreach p $ports {
+            if {[dict exists $pins $p]} {
+                lappend nets [dict get $pins $p]
+            } elseif {$p in $pg} {
+                lappend nets $p
+            } else {
+                error "char: $name: pin $p of $kc is not wired in the table's net"
+            }
+        }
+        lappend body "X$k [join $nets] $kc"
+        incr k
+    }
+    set ports [dict get $c pins]
+    append text ".subckt $name [join $ports]\n[join $body \n]\n.ends\n"
+    set spice [file join $d $name.spice]
+    ::arlune::spit $spice $text
+    return [dict create spice $spice area [format %.4f $area] ports $ports ndev $ndev]
+}
+
 proc ::char::subckt_ports {spice name} {
     set f [open $spice]; set txt [read $f]; close $f
     regsub -all {\n\+} $txt " " txt
@@ -278,7 +343,7 @@ proc ::char::subckt_ports {spice name} {
 proc ::char::fmt {x} {return [format %.6g $x]}
 
 # Header of a deck: models, temperature, supplies, inputs, DUT, load.
-proc ::char::deck_header {name cn ext title inputs_dc} {
+proc ::char::deck_header {name cn ext title inputs_dc {extra ""}} {
     variable lib_spice
     set c [cell $name]; set k [corner $cn]
     set vdd [dict get $k vdd]
@@ -286,7 +351,7 @@ proc ::char::deck_header {name cn ext title inputs_dc} {
     lappend L "* $title -- generated by char/char.tcl"
     lappend L ".lib $lib_spice [dict get $k model]"
     lappend L ".temp [dict get $k temp]"
-    lappend L ".option $::char::options gmin=[dict get $k gmin]"
+    lappend L ".option [string trim "$extra $::char::options"] gmin=[dict get $k gmin]"
     lappend L ".include [dict get $ext spice]"
     dict for {p info} [dict get $c pg] {
         set v [expr {[lindex $info 1] eq "vdd" ? $vdd : 0}]
@@ -327,7 +392,7 @@ proc ::char::window {name slew load} {
     set td 0.05e-9
     set wcap [expr {$td + $tr + $cap_after}]
     set wend [expr {max($td + $tr + 8.0 * $tau + 0.2e-9, $wcap)}]
-    set tmax [expr {min($tr, $tau) / $::char::tmax_div}]
+    set tmax [expr {$tau / $::char::tmax_div}]
     if {$tmax > $::char::tmax_cap} {set tmax $::char::tmax_cap}
     return [dict create td $td tr $tr tstop [expr {$wend + 0.02e-9}] tmax $tmax wend $wend wcap $wcap]
 }
@@ -368,6 +433,19 @@ proc ::char::leak_lines {name cn} {
     return $L
 }
 
+# Whether grid point I J is simulated (the points variable; {} = every one).
+proc ::char::wanted {i j} {
+    variable points
+    expr {![llength $points] || [list $i $j] in $points}
+}
+
+# The fields of a PT line (point_lines prints them in this order).
+proc ::char::point_fields {name} {
+    set fields {dl tt}
+    foreach p [supply_pins $name] {lappend fields q[string tolower $p]}
+    lappend fields qin y0 ye
+}
+
 # Control lines of one timing point: two trans, each from the DC state: the
 # input PIN rises (edge 1), then falls (edge 2); side inputs are fixed by the
 # deck header; the output moves in direction D1 on edge 1, D2 on edge 2.
@@ -385,9 +463,7 @@ proc ::char::point_lines {name cn tag pin d1 d2 i j slew load} {
     set wend [fmt [dict get $w wend]]; set wcap [fmt [dict get $w wcap]]
     set L {}
     lappend L "alter cload [fmt [expr {$load * 1e-12}]]"
-    set fields {dl tt}
-    foreach p [supply_pins $name] {lappend fields q[string tolower $p]}
-    lappend fields qin y0 ye
+    set fields [point_fields $name]
     foreach e {1 2} d [list $d1 $d2] din {rise fall} v1 [list 0 $vdd] v2 [list $vdd 0] {
         lappend L "alter @vi_$in\[pulse\] = \[ $v1 $v2 $td $tr $tr 1 2 \]"
         lappend L "tran [fmt [expr {[dict get $w tmax] * 5}]] [fmt [dict get $w tstop]] 0 [fmt [dict get $w tmax]]"
@@ -424,7 +500,21 @@ proc ::char::make_decks {name cn ext bdir} {
     set c [cell $name]
     set slews [dict get $c slews]; set loads [dict get $c loads]
     set jobs {}
-    set first 1
+    # the leakage of every state: a deck of its own (the default solver)
+    set jn "${name}__${cn}__leak"
+    set dc0 [lindex [leak_states $name] 0 1]
+    set L [deck_header $name $cn $ext "$name $cn leakage" $dc0]
+    lappend L ".control" "set noaskquit" {*}[leak_lines $name $cn]
+    lappend L "echo \"DONE $jn\"" "quit" ".endc" ".end"
+    set f [file join $bdir decks $jn.sp]
+    file mkdir [file dirname $f]
+    set fh [open $f w]; puts $fh [join $L \n]; close $fh
+    lappend jobs [dict create name $jn file $f cell $name corner $cn fields [point_fields $name]]
+    # timing: one segment per (arc, side-input state, slew chunk), packed
+    # into decks of at most pack_points points (a deck loads the models
+    # once, 6 s, so a few points per state must not cost a deck each)
+    set vdd [dict get [corner $cn] vdd]
+    set segs {}
     set ai 0
     foreach arc [arcs $name] {
         set pin [dict get $arc pin]
@@ -443,34 +533,51 @@ proc ::char::make_decks {name cn ext bdir} {
                     set hi [expr {min($n, $lo + $per) - 1}]
                     if {$lo > $hi} continue
                     set tag "a${ai}g${gi}s${si}"
-                    set jn "${name}__${cn}__${tag}k$k"
-                    set L [deck_header $name $cn $ext "$name $cn arc $pin state [when_string $st] slews $lo..$hi" $dc]
-                    lappend L ".control" "set noaskquit" "set filetype=ascii"
-                    if {$first} {
-                        lappend L {*}[leak_lines $name $cn]
-                        foreach p [dict get $c inputs] {
-                            lappend L "alter vi_[string tolower $p] dc=[expr {[dict get $dc $p] ? [dict get [corner $cn] vdd] : 0}]"
-                        }
-                        set first 0
+                    # the state's input levels, whatever the segment before left
+                    set L [list "* arc $pin state [when_string $st] slews $lo..$hi"]
+                    foreach p [dict get $c inputs] {
+                        set v [expr {[dict get $dc $p] ? $vdd : 0}]
+                        lappend L "alter vi_[string tolower $p] dc=$v" \
+                            "alter @vi_[string tolower $p]\[pulse\] = \[ $v $v 0 1p 1p 1n 2n \]"
                     }
+                    set npts 0
                     for {set i $lo} {$i <= $hi} {incr i} {
                         for {set j 0} {$j < [llength $loads]} {incr j} {
+                            if {![wanted $i $j]} continue
+                            incr npts
                             lassign [point_lines $name $cn $tag $pin $d1 $d2 $i $j \
                                          [lindex $slews $i] [lindex $loads $j]] pl fields
                             lappend L {*}$pl
                         }
                     }
-                    lappend L "echo \"DONE $jn\"" "quit" ".endc" ".end"
-                    set f [file join $bdir decks $jn.sp]
-                    file mkdir [file dirname $f]
-                    set fh [open $f w]; puts $fh [join $L \n]; close $fh
-                    lappend jobs [dict create name $jn file $f cell $name corner $cn fields $fields]
+                    if {$npts} {lappend segs [list $dc $npts $L]}
                 }
                 incr si
             }
             incr gi
         }
         incr ai
+    }
+    set decks {}; set cur {}; set curn 0
+    foreach sg $segs {
+        if {[llength $cur] && $curn + [lindex $sg 1] > $::char::packlim} {
+            lappend decks $cur; set cur {}; set curn 0
+        }
+        lappend cur $sg; incr curn [lindex $sg 1]
+    }
+    if {[llength $cur]} {lappend decks $cur}
+    set t 0
+    foreach dk $decks {
+        set jn "${name}__${cn}__t$t"
+        set L [deck_header $name $cn $ext "$name $cn timing, [llength $dk] segments" [lindex $dk 0 0] $::char::tran_options]
+        lappend L ".control" "set noaskquit" "set filetype=ascii"
+        foreach sg $dk {lappend L {*}[lindex $sg 2]}
+        lappend L "echo \"DONE $jn\"" "quit" ".endc" ".end"
+        set f [file join $bdir decks $jn.sp]
+        file mkdir [file dirname $f]
+        set fh [open $f w]; puts $fh [join $L \n]; close $fh
+        lappend jobs [dict create name $jn file $f cell $name corner $cn fields [point_fields $name]]
+        incr t
     }
     return $jobs
 }
@@ -641,6 +748,7 @@ proc ::char::assemble {name cn ext jobs outs} {
                 set e2 [expr {$f0 ? "rise" : "fall"}]
                 for {set i 0} {$i < [llength $slews]} {incr i} {
                     for {set j 0} {$j < [llength $loads]} {incr j} {
+                        if {![wanted $i $j]} continue
                         set cl [expr {[lindex $loads $j] * 1e-12}]
                         foreach e {1 2} dir [list $e1 $e2] {
                             if {![dict exists $pts $tag $i $j $e]} {error "char: point $tag $i $j edge $e of $name at $cn missing"}
@@ -661,9 +769,15 @@ proc ::char::assemble {name cn ext jobs outs} {
                                           ${dir}_power [expr {$en * 1e12}]]
                             dict for {t x} $vals {dict lappend tabs $t,$i,$j $x}
                         }
-                        if {$si == 0 && $i == $imid && $j == 0 && ![dict exists $caps $pin]} {
+                        # pin capacitance: the largest over the states that
+                        # sensitise the pin (its first timing group's)
+                        if {$gi == 0 && $i == $imid && $j == 0} {
                             set cr [expr {-[dict get $pts $tag $i $j 1 qin] / $vdd * 1e12}]
                             set cf [expr {[dict get $pts $tag $i $j 2 qin] / $vdd * 1e12}]
+                            if {[dict exists $caps $pin]} {
+                                set cr [expr {max($cr, [dict get $caps $pin rise_capacitance])}]
+                                set cf [expr {max($cf, [dict get $caps $pin fall_capacitance])}]
+                            }
                             dict set caps $pin [dict create rise_capacitance $cr fall_capacitance $cf \
                                                     capacitance [expr {($cr + $cf) / 2.0}]]
                         }
@@ -678,6 +792,8 @@ proc ::char::assemble {name cn ext jobs outs} {
                 for {set i 0} {$i < [llength $slews]} {incr i} {
                     set row {}
                     for {set j 0} {$j < [llength $loads]} {incr j} {
+                        # a point not simulated (points) stays empty
+                        if {![wanted $i $j]} {lappend row ""; continue}
                         set xs [dict get $tabs $t,$i,$j]
                         if {[string match *power $t]} {
                             set x [expr {[tcl::mathop::+ {*}$xs] / double([llength $xs])}]
@@ -700,7 +816,9 @@ proc ::char::assemble {name cn ext jobs outs} {
     }
     dict set res caps $caps
     dict set res timing $timing
-    dict set res max_capacitance [max_capacitance $name $timing $slews $loads]
+    # max_capacitance reads the last slew row: only with every point
+    variable points
+    dict set res max_capacitance [expr {[llength $points] ? "" : [max_capacitance $name $timing $slews $loads]}]
     return $res
 }
 
@@ -761,6 +879,17 @@ proc ::char::characterise {cellnames cornernames bdir} {
         set base [expr {$base * [llength $cornernames]}]
         set chunks [expr {max(1, int(ceil(2.0 * $::char::maxpar / $base)))}]
     }
+    # at least two rounds of maxpar timing decks, none above pack_points
+    variable packlim
+    set total 0
+    foreach n $cellnames {
+        set np 0
+        lassign [::arlune::cells::grid $n] sl ld
+        for {set i 0} {$i < [llength $sl]} {incr i} {for {set j 0} {$j < [llength $ld]} {incr j} {if {[wanted $i $j]} {incr np}}}
+        foreach a [arcs $n] {foreach g [dict get $a groups] {incr total [expr {$np * [llength [dict get $g states]]}]}}
+    }
+    set total [expr {$total * [llength $cornernames]}]
+    set packlim [expr {max(1, min($::char::pack_points, int(ceil($total / (2.0 * $::char::maxpar)))))}]
     set jobs {}
     try {
         foreach cn $cornernames {
@@ -788,6 +917,8 @@ proc ::char::characterise {cellnames cornernames bdir} {
 
 # Characterise and write one Liberty file per corner into OUTDIR; returns the files.
 proc ::char::make_libs {cellnames cornernames outdir bdir {library {}}} {
+    variable points
+    if {[llength $points]} {error "char: a Liberty needs every grid point (points is {$points})"}
     if {$library eq ""} {set library [library]}
     set bdir [file normalize $bdir]; set outdir [file normalize $outdir]
     set res [characterise $cellnames $cornernames $bdir]
@@ -804,18 +935,72 @@ proc ::char::make_libs {cellnames cornernames outdir bdir {library {}}} {
     return $files
 }
 
+# The figures of characterised cell dicts CELLS at the simulated points, one
+# line each as `{CELL PIN GROUP INDEX} VALUE`, keyed as libcompare.tcl's
+# flatten keys a Liberty file and valued as the Liberty writer writes them:
+# a regeneration at some grid points set against the committed Liberty
+# (tests/21-liberty.test).  Table indices are 1-based, slew row first.
+proc ::char::point_figures {cells} {
+    variable points
+    set L {}
+    foreach c $cells {
+        set n [dict get $c name]
+        set out [dict get $c output]
+        dict for {w v} [dict get $c leakage] {lappend L [list [list $n - leakage_power($w) -] [liberty::num $v]]}
+        lappend L [list [list $n - cell_leakage_power -] [liberty::num [dict get $c cell_leakage]]]
+        dict for {p cp} [dict get $c caps] {
+            foreach k {capacitance rise_capacitance fall_capacitance} {
+                lappend L [list [list $n $p $k -] [liberty::num [dict get $cp $k]]]
+            }
+        }
+        foreach t [dict get $c timing] {
+            set arc [dict get $t related_pin]
+            if {[dict get $t when] ne ""} {append arc ",when=[dict get $t when]"}
+            lappend L [list [list $n $out timing($arc) timing_sense] [dict get $t sense]]
+            foreach {k grp} {cell_rise timing cell_fall timing rise_transition timing fall_transition timing
+                             rise_power internal_power fall_power internal_power} {
+                foreach ij $points {
+                    lassign $ij i j
+                    lappend L [list [list $n $out $k($arc) [expr {$i + 1}],[expr {$j + 1}]] \
+                                   [liberty::num [lindex [dict get $t $k] $i $j]]]
+                }
+            }
+        }
+    }
+    return $L
+}
+
 # ---------------------------------------------------------------- CLI
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     set opts [dict create -cells [::arlune::cells::names] -corners $::char::ci_corners \
                   -out [file join $::char::root views lib] \
-                  -build [file join $::char::root build char lib] -jobs 3 -library [::char::library] -mag {}]
+                  -build [file join $::char::root build char lib] -jobs 3 -library [::char::library] -mag {} -points {}]
     foreach {k v} $::argv {
-        if {![dict exists $opts $k]} {puts stderr "usage: char.tcl ?-cells L? ?-corners L? ?-out D? ?-build D? ?-jobs N? ?-library NAME? ?-mag {CELL FILE ...}?"; exit 2}
+        if {![dict exists $opts $k]} {puts stderr "usage: char.tcl ?-cells L? ?-corners L? ?-out D? ?-build D? ?-jobs N? ?-library NAME? ?-mag {CELL FILE ...}? ?-points {{I J} ...}?"; exit 2}
         dict set opts $k $v
     }
     set ::char::maxpar [expr {max(1, min(3, [dict get $opts -jobs]))}]
     set ::char::mag_override [dict get $opts -mag]
+    set ::char::points [dict get $opts -points]
+    if {[llength $::char::points]} {
+        # some grid points only: no Liberty, the figures as lines per corner
+        if {[catch {
+            set res [::char::characterise [dict get $opts -cells] [dict get $opts -corners] [file normalize [dict get $opts -build]]]
+            file mkdir [dict get $opts -out]
+            foreach cn [dict get $opts -corners] {
+                set f [file join [file normalize [dict get $opts -out]] [dict get $opts -library]__$cn.points]
+                set fh [open $f w]
+                foreach l [::char::point_figures [lmap n [dict get $opts -cells] {dict get $res $cn $n}]] {puts $fh $l}
+                close $fh
+                puts "POINTS $f"
+            }
+        } err]} {
+            puts stderr $err
+            exit 1
+        }
+        exit 0
+    }
     if {[catch {
         set t0 [clock milliseconds]
         foreach f [::char::make_libs [dict get $opts -cells] [dict get $opts -corners] \

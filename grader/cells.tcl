@@ -40,10 +40,19 @@ proc ::arlune::cells::Word {w args} {
         cell - kit {
             if {[llength $args] != 2 || [llength [lindex $args 1]] % 2} {error "$w NAME {KEY VALUE ...}"}
             lassign $args name row
-            set need {layout function pins grid footprint rdrive}
-            if {$w eq "cell"} {lappend need lab schematic peer}
+            set need {function pins grid footprint rdrive}
+            if {$w eq "cell"} {lappend need lab schematic peer layout}
             foreach k $need {
                 if {![dict exists $row $k]} {error "$w $name: no $k"}
+            }
+            if {$w eq "kit" && [dict exists $row layout] == [dict exists $row net]} {
+                error "kit $name: a layout or a net, one of them"
+            }
+            if {[dict exists $row net]} {
+                if {[llength [dict get $row net]] % 2} {error "kit $name: net {KITCELL {PIN NET ...} ...}"}
+                foreach {k pn} [dict get $row net] {
+                    if {![string match sky130_fd_sc_hd__* $k] || [llength $pn] % 2} {error "kit $name: net entry $k {$pn}"}
+                }
             }
             set ins {}; set outs {}
             foreach {p role} [dict get $row pins] {
@@ -62,6 +71,18 @@ proc ::arlune::cells::Word {w args} {
         }
     }
     return
+}
+
+# The kit cells of a row made of them: {KITCELL {PIN NET ...} ...}, or {}.
+proc ::arlune::cells::net {name} {
+    set row [get $name]
+    expr {[dict exists $row net] ? [dict get $row net] : {}}
+}
+
+# The layout of kit cell KITCELL (a kit cell by name) under the kit.
+proc ::arlune::cells::kitlayout {kitcell} {
+    set k [::arlune::kit]
+    file join [dict get $k kitmag] $kitcell.mag
 }
 
 # Our cells in library order.
@@ -96,9 +117,11 @@ proc ::arlune::cells::grid {name} {
     list [dict get $d slews] [lrange [dict get $d loads] 0 [expr {$n - 1}]]
 }
 
-# The layout of NAME as an absolute path (a kit cell's under the kit).
+# The layout of NAME as an absolute path (a kit cell's under the kit); a
+# row made of kit cells (net) has none: an error.
 proc ::arlune::cells::layout {name} {
     set row [get $name]
+    if {[dict exists $row net]} {error "$name is made of kit cells (net): it has no layout" {} CELLS}
     if {[dict get $row kind] eq "kit"} {
         set k [::arlune::kit]
         return [file join [dict get $k root] [dict get $k pdk] [dict get $row layout]]

@@ -8,6 +8,13 @@
 namespace eval ::arlune::rc {
     # each net's and each pair's total: the C-only figure within this fraction
     variable tol 0.01
+    # Supply and well nets (the kit's pg pin names): their side of every
+    # capacitor sits on the port node.  A rail is held there by its source;
+    # its inner R (up to a few hundred ohm of li1 strap) times a few fF is
+    # under a ps.  Spread over the rail's 30-odd nodes, lab 2's capacitors
+    # made the matrix dense (1,600 capacitors on 150 nodes, 10 times the
+    # C-only netlist's time per step).
+    variable rails {VPWR VGND VPB VNB}
 }
 
 # Lines of a SPICE netlist with continuation lines joined.
@@ -140,9 +147,47 @@ proc ::arlune::rc::Shares {rx nets weights substrate} {
     return $shares
 }
 
+# How one capacitor between nets with node shares SA and SB ({node share
+# ...}) is split: {nodeA nodeB fraction ...}.  Each node of either net gets
+# its share of the capacitor, as the product split (every node of A to every
+# node of B) gives it, but in at most |A| + |B| - 1 pieces, matched in node
+# order (the north-west corner of the transport table).  The product split
+# made a dense matrix: lab 2's cells had 6,000 capacitors on 150 nodes and
+# ngspice spent 30 times longer per time step than on the C-only netlist.
+proc ::arlune::rc::Pieces {sa sb} {
+    set r {}
+    set i 0; set j 0
+    set ra [lindex $sa 1]; set rb [lindex $sb 1]
+    while 1 {
+        set lasta [expr {$i + 2 == [llength $sa]}]
+        set lastb [expr {$j + 2 == [llength $sb]}]
+        # a net's last node takes all the other net has left: the shares sum
+        # to 1 only to rounding, and no node may lose its part
+        if {$lasta && $lastb} {
+            set f [expr {max($ra, $rb)}]
+        } elseif {$lasta} {
+            set f $rb
+        } elseif {$lastb} {
+            set f $ra
+        } else {
+            set f [expr {min($ra, $rb)}]
+        }
+        if {$f > 0} {lappend r [lindex $sa $i] [lindex $sb $j] $f}
+        if {$lasta && $lastb} break
+        set ra [expr {$ra - $f}]; set rb [expr {$rb - $f}]
+        if {!$lasta && ($lastb || $ra <= $rb)} {
+            incr i 2; set ra [lindex $sa $i+1]
+            if {$rb <= 0 && !$lastb} {incr j 2; set rb [lindex $sb $j+1]}
+        } else {
+            incr j 2; set rb [lindex $sb $j+1]
+        }
+    }
+    return $r
+}
+
 # The simulation netlist: RXTEXT (extresist) with its C lines replaced by
-# CONLYTEXT's capacitors, each split over the nodes of both its nets by the
-# product of their shares, so each net's total and each pair's total stay the
+# CONLYTEXT's capacitors, each split over the nodes of both its nets (Pieces),
+# so each net's total, each pair's total and each node's share stay the
 # C-only ones.  R and C lines sorted and renumbered: one layout, one netlist.
 proc ::arlune::rc::merge {rxtext conlytext weights substrate} {
     # one R network and one set of caps per subcircuit: a layout with
@@ -155,15 +200,17 @@ proc ::arlune::rc::merge {rxtext conlytext weights substrate} {
     if {[dict get $rx cell] ne [dict get $conly cell] || [dict get $rx ports] ne [dict get $conly ports]} {
         error "the R and the C-only extraction disagree on the subcircuit: [dict get $rx cell] {[dict get $rx ports]} vs [dict get $conly cell] {[dict get $conly ports]}"
     }
+    variable rails
     set shares [Shares $rx [Nets $conly] $weights $substrate]
+    foreach net $rails {
+        if {[dict exists $shares $net]} {dict set shares $net [list $net 1.0]}
+    }
     set c {}
     foreach cap [dict get $conly caps] {
         lassign $cap a b v
-        foreach {na sa} [dict get $shares $a] {
-            foreach {nb sb} [dict get $shares $b] {
-                set key [lsort [list $na $nb]]
-                dict set c $key [expr {([dict exists $c $key] ? [dict get $c $key] : 0.0) + $v * $sa * $sb}]
-            }
+        foreach {na nb f} [Pieces [dict get $shares $a] [dict get $shares $b]] {
+            set key [lsort [list $na $nb]]
+            dict set c $key [expr {([dict exists $c $key] ? [dict get $c $key] : 0.0) + $v * $f}]
         }
     }
     set clines {}

@@ -15,7 +15,8 @@ proc ::rct::slurp {f} {set h [open $f]; set x [read $h]; close $h; return $x}
 # Sim extraction of CELL in a fresh folder NAME: {dir output}.
 proc ::rct::extract {cell name {script ""}} {
     set d [::t::run $name]
-    file copy [::arlune::cells::layout $cell] $d
+    if {[catch {::arlune::cells::layout $cell} mag]} {set mag [::arlune::cells::kitlayout $cell]}
+    file copy $mag $d
     if {$script eq ""} {set script [file join $::t::root grader magic extract.tcl]}
     list $d [::t::magic $d $script ARLUNE_CELL $cell ARLUNE_MODE sim]
 }
@@ -80,8 +81,16 @@ proc ::rct::load {file} {
     return $d
 }
 
-# Every cell of the table, ours and the kit's peers.
-set cells [concat [::arlune::cells::names] [dict keys [dict get [::arlune::cells::table] kit]]]
+# Every cell of the table, ours and the kit's peers (a peer made of kit
+# cells by its kit cells).
+set cells [::arlune::cells::names]
+dict for {k row} [dict get [::arlune::cells::table] kit] {
+    if {[dict exists $row net]} {
+        foreach {kc -} [dict get $row net] {if {$kc ni $cells} {lappend cells $kc}}
+    } elseif {$k ni $cells} {
+        lappend cells $k
+    }
+}
 set ext {}
 foreach c $cells {
     if {[catch {::rct::extract $c rc-$c} r]} {set r [list "" $r]}
@@ -102,8 +111,10 @@ foreach c $cells {
         set sim [::rct::slurp [file join $d $c.spice]]
         set rx [::rct::slurp [file join $d $c.rx.spice]]
         set ports [dict get [::arlune::rc::Parse $sim] ports]
+        # a kit cell of a peer made of kit cells is in the table only by name
+        if {[catch {dict keys [::arlune::cells::get $c pins]} want]} {set want [dict get [::arlune::rc::Parse $rx] ports]}
         set nc {t {join [lsearch -all -inline -not -regexp [split $t \n] {^C\d+ }] \n}}
-        list [expr {$ports eq [dict keys [::arlune::cells::get $c pins]]}] \
+        list [expr {$ports eq $want}] \
             [expr {[apply $nc $sim] eq [apply $nc $rx]}] \
             [regexp -line "^EXTRACT \[1-9\]\\d* $c.spice$" $out] \
             [regexp -all -line {^C\d+ } $sim] [regexp -all -line {^R\d+ } $sim]
@@ -163,5 +174,42 @@ test rc.7 {a floating net (R pieces, caps, no device, no port) is tied to ground
     list [regexp -all -line {^RFLOAT} $out] [regexp -line {^RFLOAT\d+ (f|f\.n0) 0 1e15$} $out] [regexp -line {^RFLOAT\d+ g 0 1e15$} $out] \
         [regexp -line {^RFLOAT\d+ (A|A\.n0|Y|Y\.t0)} $out] [expr {[::arlune::rc::tie [string map {"C0 A f" "C0 A x" "C1 f.n0 Y" "C1 x Y" "C2 g A" "C2 x A" "R3 f f.n0 3" ""} $text]] ne $text}]
 } -result {2 1 1 0 1}
+
+test rc.8 {each capacitor is split so that every node of both nets keeps its share, in at most n_a + n_b - 1 pieces (2,000 random share sets)} -body {
+    expr {srand(7)}
+    set bad {}
+    for {set t 0} {$t < 2000 && [llength $bad] < 3} {incr t} {
+        foreach v {sa sb} {
+            set w [lmap k [lrepeat [expr {1 + int(rand() * 6)}] 0] {expr {rand() < 0.2 ? 0.0 : rand()}}]
+            set sum [::tcl::mathop::+ 0.0 {*}$w]
+            if {$sum == 0} {set w [lrepeat [llength $w] 1.0]; set sum [llength $w]}
+            set $v {}
+            set k 0
+            foreach x $w {lappend $v $v$k [expr {$x / $sum}]; incr k}
+        }
+        set p [::arlune::rc::Pieces $sa $sb]
+        foreach s [list $sa $sb] {
+            foreach {n sh} $s {
+                set got 0.0
+                foreach {x y f} $p {if {$x eq $n || $y eq $n} {set got [expr {$got + $f}]}}
+                if {abs($got - $sh) > 1e-12} {lappend bad "$sa | $sb: $n has $got of $sh"}
+            }
+        }
+        if {[llength $p] / 3 > [llength $sa] / 2 + [llength $sb] / 2 - 1} {lappend bad "$sa | $sb: [expr {[llength $p] / 3}] pieces"}
+    }
+    join $bad \n
+} -result {}
+
+test rc.9 "the supply and well nets' side of every capacitor sits on their port node ($::rct::cell; a node of the net's R network carries none)" -body {
+    lassign [dict get $ext $::rct::cell] d out
+    set bad {}
+    foreach l [split [::rct::slurp [file join $d $::rct::cell.spice]] \n] {
+        if {![regexp {^C\d+ (\S+) (\S+) } $l -> a b]} continue
+        foreach n [list $a $b] {
+            if {[regexp {^(VPWR|VGND|VPB|VNB)\.[tn][0-9]+$} $n]} {lappend bad $l}
+        }
+    }
+    list [llength $bad] [regexp -all -line {^C\d+ \S* ?VPWR |^C\d+ \S+ VPWR } [::rct::slurp [file join $d $::rct::cell.spice]]]
+} -match glob -result {0 [1-9]*}
 
 cleanupTests

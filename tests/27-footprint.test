@@ -1,8 +1,12 @@
-# One footprint per function: a resizer swaps cells of one cell_footprint, so
-# stkinv_1 and stkinv_2 share theirs (the table's), the committed Liberty
+# One footprint per circuit: a resizer swaps cells of one cell_footprint, so
+# the drives of one circuit (stkinv_1 and stkinv_2) share theirs (the
+# table's), cells that share one share their function, the committed Liberty
 # states the table's footprint for every cell, and no cell of ours shares a
-# footprint with a kit cell (the stack must never be swapped for the kit's
-# leakier inverter).  tests/cases/views/lib_footprint_*.tcl damage a copy.
+# footprint with a kit cell or with a cell of another circuit: the stack must
+# never be swapped for the kit's leakier inverter, nor lab 2's CoreGate
+# (core5_1) for the primitive gates of the same function (prim5_1), which
+# leak more in every input state.  tests/cases/views/lib_footprint_*.tcl
+# damage a copy.
 source [file join [file dirname [info script]] testlib.tcl]
 namespace import ::tcltest::*
 source [file join $::t::root char libread.tcl]
@@ -27,15 +31,24 @@ proc ::fp::footprints {file} {
 proc ::fp::check {file} {
     set fp [footprints $file]
     set bad {}
-    set byfunc {}
+    set bystem {}; set byfp {}; set circuits {}
     foreach c [::arlune::cells::names] {
         set want [::arlune::cells::get $c footprint]
         if {![dict exists $fp $c]} {lappend bad "$c: not in [file tail $file]"; continue}
         if {[dict get $fp $c] ne $want} {lappend bad "$c: footprint [dict get $fp $c], table $want"}
-        dict lappend byfunc [::arlune::cells::get $c function] [dict get $fp $c]
+        # the drives of one circuit: the name without its _N drive suffix
+        dict lappend bystem [regsub {_[0-9]+$} $c ""] [dict get $fp $c]
+        dict lappend byfp [dict get $fp $c] [::arlune::cells::get $c function]
+        dict lappend circuits [dict get $fp $c] [regsub {_[0-9]+$} $c ""]
     }
-    dict for {f fps} $byfunc {
-        if {[llength [lsort -unique $fps]] > 1} {lappend bad "function $f: footprints [lsort -unique $fps]"}
+    dict for {f ss} $circuits {
+        if {[llength [lsort -unique $ss]] > 1} {lappend bad "footprint $f: circuits [lsort -unique $ss]"}
+    }
+    dict for {s fps} $bystem {
+        if {[llength [lsort -unique $fps]] > 1} {lappend bad "drives of $s: footprints [lsort -unique $fps]"}
+    }
+    dict for {f fns} $byfp {
+        if {[llength [lsort -unique $fns]] > 1} {lappend bad "footprint $f: functions [lsort -unique $fns]"}
     }
     dict for {k row} [dict get [::arlune::cells::table] kit] {
         if {[dict get $row footprint] in [dict values $fp]} {lappend bad "kit $k shares footprint [dict get $row footprint]"}
@@ -54,9 +67,9 @@ proc ::fp::damaged {case} {
     return $out
 }
 
-test footprint.1 {the table gives the stacked inverters one footprint and the kit's inverters another} -body {
+test footprint.1 {the table gives the stacked inverters one footprint, lab 2's two circuits one each} -body {
     lsort -unique [lmap c [::arlune::cells::names] {::arlune::cells::get $c footprint}]
-} -result sky130_ar_sc_hd__stkinv
+} -result {sky130_ar_sc_hd__core5 sky130_ar_sc_hd__prim5 sky130_ar_sc_hd__stkinv}
 
 foreach cn $::fp::corners {
     test footprint.2.$cn "the committed $cn Liberty states the table's footprint for every cell" -body {
@@ -64,7 +77,7 @@ foreach cn $::fp::corners {
     } -result {}
 }
 
-foreach case {lib_footprint_2_changed lib_footprint_2_kit} {
+foreach case {lib_footprint_2_changed lib_footprint_2_kit lib_footprint_core_as_prim} {
     set breaks [dict get [::t::casehead [file join $::t::root tests cases views $case.tcl]] breaks]
     test footprint.3.$case "$breaks: caught" -body {
         expr {[llength [::fp::check [::fp::damaged $case]]] > 0}

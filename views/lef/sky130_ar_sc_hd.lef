@@ -142,4 +142,291 @@ MACRO sky130_ar_sc_hd__stkinv_2
         RECT 0.000 -0.085 2.760 0.085 ;
   END
 END sky130_ar_sc_hd__stkinv_2
+MACRO sky130_ar_sc_hd__prim5_1
+  CLASS CORE ;
+  FOREIGN sky130_ar_sc_hd__prim5_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 6.440 BY 2.720 ;
+  SYMMETRY X Y R90 ;
+  SITE unithd ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.189000 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.425 0.765 0.595 1.275 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.189000 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.445 1.435 1.615 1.615 ;
+        RECT 1.385 1.105 1.615 1.435 ;
+    END
+  END B
+  PIN C
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.189000 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.695 1.025 2.975 1.355 ;
+        RECT 2.805 0.765 2.975 1.025 ;
+    END
+  END C
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.189000 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.145 0.765 3.345 1.355 ;
+    END
+  END D
+  PIN E
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.189000 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.505 0.765 4.835 1.275 ;
+    END
+  END E
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 6.440 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.005 0.105 5.975 0.785 ;
+        RECT 0.145 -0.085 0.315 0.105 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.305 6.630 2.910 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 6.440 2.960 ;
+    END
+  END VPWR
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.336000 ;
+    PORT
+      LAYER li1 ;
+        RECT 5.215 2.025 5.385 2.455 ;
+        RECT 5.215 1.785 5.515 2.025 ;
+        RECT 5.345 0.595 5.515 1.785 ;
+        RECT 5.075 0.255 5.825 0.595 ;
+    END
+  END Y
+  OBS
+      LAYER li1 ;
+        RECT 0.000 2.635 6.440 2.805 ;
+        RECT 0.175 2.025 0.345 2.455 ;
+        RECT 0.595 2.195 0.765 2.635 ;
+        RECT 1.055 2.025 1.225 2.455 ;
+        RECT 1.935 2.235 2.265 2.635 ;
+        RECT 0.175 1.785 0.845 2.025 ;
+        RECT 1.055 1.785 1.955 2.025 ;
+        RECT 0.175 1.695 0.345 1.785 ;
+        RECT 0.085 1.525 0.345 1.695 ;
+        RECT 0.595 1.615 0.765 1.785 ;
+        RECT 0.085 0.595 0.255 1.525 ;
+        RECT 0.595 1.445 1.075 1.615 ;
+        RECT 0.905 1.025 1.075 1.445 ;
+        RECT 1.785 0.935 1.955 1.785 ;
+        RECT 2.535 1.695 2.705 2.455 ;
+        RECT 2.955 2.195 3.125 2.635 ;
+        RECT 2.355 1.525 2.705 1.695 ;
+        RECT 3.375 1.695 3.545 2.455 ;
+        RECT 3.815 2.235 4.145 2.635 ;
+        RECT 4.315 2.025 4.485 2.455 ;
+        RECT 4.735 2.195 4.905 2.635 ;
+        RECT 5.555 2.235 5.885 2.635 ;
+        RECT 4.095 1.785 4.905 2.025 ;
+        RECT 3.375 1.525 3.685 1.695 ;
+        RECT 2.355 1.355 2.525 1.525 ;
+        RECT 2.125 1.025 2.525 1.355 ;
+        RECT 1.535 0.765 1.955 0.935 ;
+        RECT 0.085 0.255 0.345 0.595 ;
+        RECT 0.595 0.085 0.765 0.585 ;
+        RECT 1.055 0.255 1.225 0.585 ;
+        RECT 1.535 0.255 1.705 0.765 ;
+        RECT 2.355 0.595 2.525 1.025 ;
+        RECT 3.515 1.355 3.685 1.525 ;
+        RECT 3.515 1.025 3.875 1.355 ;
+        RECT 3.515 0.595 3.685 1.025 ;
+        RECT 2.015 0.255 2.185 0.585 ;
+        RECT 2.355 0.255 2.705 0.595 ;
+        RECT 2.955 0.085 3.125 0.585 ;
+        RECT 3.375 0.255 3.685 0.595 ;
+        RECT 4.095 0.585 4.265 1.785 ;
+        RECT 4.735 1.615 4.905 1.785 ;
+        RECT 4.735 1.445 5.175 1.615 ;
+        RECT 5.005 1.025 5.175 1.445 ;
+        RECT 5.685 1.025 5.855 1.990 ;
+        RECT 3.895 0.255 4.265 0.585 ;
+        RECT 4.735 0.085 4.905 0.585 ;
+        RECT 0.000 -0.085 6.440 0.085 ;
+      LAYER met1 ;
+        RECT 1.440 1.790 5.915 2.020 ;
+        RECT 0.995 0.385 2.245 0.615 ;
+  END
+END sky130_ar_sc_hd__prim5_1
+MACRO sky130_ar_sc_hd__core5_1
+  CLASS CORE ;
+  FOREIGN sky130_ar_sc_hd__core5_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 5.520 BY 2.720 ;
+  SYMMETRY X Y R90 ;
+  SITE unithd ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.189000 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.805 0.995 2.995 1.615 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.378000 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.425 1.325 0.595 1.615 ;
+        RECT 0.425 0.995 0.735 1.325 ;
+    END
+  END B
+  PIN C
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.189000 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.445 1.325 1.615 1.615 ;
+        RECT 1.445 0.995 1.795 1.325 ;
+    END
+  END C
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.189000 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.485 1.325 3.655 1.955 ;
+        RECT 3.305 0.995 3.655 1.325 ;
+    END
+  END D
+  PIN E
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.378000 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.845 1.325 5.015 1.615 ;
+        RECT 4.785 0.995 5.015 1.325 ;
+    END
+  END E
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 5.520 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.005 0.105 5.515 0.785 ;
+        RECT 0.145 -0.085 0.315 0.105 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.305 5.710 2.910 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 5.520 2.960 ;
+    END
+  END VPWR
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.466200 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.035 1.965 3.205 2.465 ;
+        RECT 2.445 1.785 3.205 1.965 ;
+        RECT 2.445 0.280 2.635 1.785 ;
+    END
+  END Y
+  OBS
+      LAYER li1 ;
+        RECT 0.000 2.635 5.520 2.805 ;
+        RECT 0.175 1.795 0.345 2.635 ;
+        RECT 0.955 1.965 1.125 2.465 ;
+        RECT 1.475 2.135 1.645 2.465 ;
+        RECT 1.895 2.135 2.065 2.635 ;
+        RECT 2.445 2.135 2.615 2.465 ;
+        RECT 0.955 1.795 2.275 1.965 ;
+        RECT 3.875 1.795 4.045 2.635 ;
+        RECT 0.175 0.085 0.345 0.610 ;
+        RECT 0.955 0.280 1.125 1.795 ;
+        RECT 2.105 0.995 2.275 1.795 ;
+        RECT 3.855 1.245 4.025 1.325 ;
+        RECT 4.395 1.245 4.565 2.465 ;
+        RECT 5.175 1.795 5.345 2.635 ;
+        RECT 3.855 1.075 4.565 1.245 ;
+        RECT 3.855 0.995 4.025 1.075 ;
+        RECT 1.475 0.280 1.645 0.610 ;
+        RECT 3.035 0.280 3.205 0.610 ;
+        RECT 3.455 0.085 3.625 0.610 ;
+        RECT 3.875 0.280 4.045 0.610 ;
+        RECT 4.395 0.280 4.565 1.075 ;
+        RECT 5.175 0.085 5.345 0.610 ;
+        RECT 0.000 -0.085 5.520 0.085 ;
+      LAYER met1 ;
+        RECT 1.415 2.110 2.675 2.340 ;
+        RECT 1.415 0.380 4.105 0.610 ;
+  END
+END sky130_ar_sc_hd__core5_1
 END LIBRARY

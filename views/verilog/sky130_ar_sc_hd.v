@@ -53,7 +53,81 @@ module sky130_ar_sc_hd__stkinv_2 (Y, A
 `ifndef FUNCTIONAL
     specify
         // A => Y at (index_1, index_2): min tt (0.0100000, 0.000500000), typ tt (0.122474, 0.00435958), max ss (0.122474, 0.00435958)
-        (A => Y) = (0.080:0.190:0.260, 0.036:0.106:0.149);
+        (A => Y) = (0.081:0.190:0.260, 0.036:0.106:0.149);
+    endspecify
+`endif
+endmodule
+`endcelldefine
+
+// sky130_ar_sc_hd__prim5_1: Y = ((!A&(B|!C))|(!D&E))
+`celldefine
+module sky130_ar_sc_hd__prim5_1 (Y, A, B, C, D, E
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output Y;
+    input  A;
+    input  B;
+    input  C;
+    input  D;
+    input  E;
+`ifdef USE_POWER_PINS
+    inout  VPWR, VGND, VPB, VNB;
+`else
+    supply1 VPWR, VPB;
+    supply0 VGND, VNB;
+`endif
+    assign Y = ((~A & (B | ~C)) | (~D & E));
+`ifndef FUNCTIONAL
+    specify
+        // A => Y at (index_1, index_2): min tt (0.0100000, 0.000500000), typ tt (0.122474, 0.00952062), max ss (0.122474, 0.00952062)
+        (A => Y) = (0.194:0.346:0.512, 0.156:0.293:0.465);
+        // B => Y at (index_1, index_2): min tt (0.0100000, 0.000500000), typ tt (0.122474, 0.00952062), max ss (0.122474, 0.00952062)
+        (B => Y) = (0.108:0.247:0.366, 0.165:0.313:0.484);
+        // C => Y at (index_1, index_2): min tt (0.0100000, 0.000500000), typ tt (0.122474, 0.00952062), max ss (0.122474, 0.00952062)
+        (C => Y) = (0.186:0.338:0.496, 0.218:0.359:0.573);
+        // D => Y at (index_1, index_2): min tt (0.0100000, 0.000500000), typ tt (0.122474, 0.00952062), max ss (0.122474, 0.00952062)
+        (D => Y) = (0.160:0.303:0.436, 0.132:0.258:0.418);
+        // E => Y at (index_1, index_2): min tt (0.0100000, 0.000500000), typ tt (0.122474, 0.00952062), max ss (0.122474, 0.00952062)
+        (E => Y) = (0.110:0.234:0.353, 0.102:0.241:0.369);
+    endspecify
+`endif
+endmodule
+`endcelldefine
+
+// sky130_ar_sc_hd__core5_1: Y = ((!A&(B|!C))|(!D&E))
+`celldefine
+module sky130_ar_sc_hd__core5_1 (Y, A, B, C, D, E
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output Y;
+    input  A;
+    input  B;
+    input  C;
+    input  D;
+    input  E;
+`ifdef USE_POWER_PINS
+    inout  VPWR, VGND, VPB, VNB;
+`else
+    supply1 VPWR, VPB;
+    supply0 VGND, VNB;
+`endif
+    assign Y = ((~A & (B | ~C)) | (~D & E));
+`ifndef FUNCTIONAL
+    specify
+        // A => Y at (index_1, index_2): min tt (0.0100000, 0.000500000), typ tt (0.122474, 0.00952062), max ss (0.122474, 0.00952062)
+        (A => Y) = (0.082:0.320:0.438, 0.045:0.175:0.281);
+        // B => Y at (index_1, index_2): min tt (0.0100000, 0.000500000), typ tt (0.122474, 0.00952062), max ss (0.122474, 0.00952062)
+        (B => Y) = (0.159:0.385:0.565, 0.214:0.394:0.639);
+        // C => Y at (index_1, index_2): min tt (0.0100000, 0.000500000), typ tt (0.122474, 0.00952062), max ss (0.122474, 0.00952062)
+        (C => Y) = (0.112:0.353:0.487, 0.098:0.260:0.455);
+        // D => Y at (index_1, index_2): min tt (0.0100000, 0.000500000), typ tt (0.122474, 0.00952062), max ss (0.122474, 0.00952062)
+        (D => Y) = (0.116:0.336:0.468, 0.096:0.260:0.455);
+        // E => Y at (index_1, index_2): min tt (0.0100000, 0.000500000), typ tt (0.122474, 0.00952062), max ss (0.122474, 0.00952062)
+        (E => Y) = (0.195:0.415:0.608, 0.231:0.411:0.673);
     endspecify
 `endif
 endmodule

@@ -15,7 +15,7 @@ take every cell of the table (`tclsh grader/cells.tcl names`), and `char.tcl`'s 
 | `magic/area.tcl` | placement area from the layout's `FIXED_BBOX` |
 | `bench/arc.sp`, `cap.sp`, `leak.sp`, `maxcap.sp`, `history.sp` | hand-written decks of the independent bench |
 | `bench/bench.tcl` | bench runner, its own Liberty reader and interpolation, Liberty, datasheet and history checks; reads the cell table (data) through `::arlune::cells`, no characteriser code |
-| `datasheet.tcl` | `views/datasheets/<cell>.md`: the cell beside its `peer` from the table, both characterised here |
+| `datasheet.tcl` | `views/datasheets/<cell>.md`: the cell beside its `peer` from the table, both characterised here at the stated point (and the capacitance point) only; a peer may be a `net` of kit cells (lab 2's `kitcells__f5`: the function from three inv_1, o21ai_1 and two nand2_1, each extracted from its kit layout, joined by ideal wires, area their sum) |
 | `char.mk` | `make lib`, `lib-check`, `lib-all-corners`, `datasheet`, `bench` |
 
 Tests: `tests/21-liberty.test`, `tests/23-datasheet.test`, `tests/24-independent.test`,
@@ -77,7 +77,9 @@ committed one (to check a regeneration before it is committed).
 - `in_place_swap_mode : "match_footprint"` (as the kit): cells that share a `cell_footprint`
   (stkinv_1 and stkinv_2, from the table's `footprint`) swap in place.
 - Pin capacitance: input charge from ramp start to ramp end + 1 ns, / VDD, at the middle slew
-  and the smallest load; `capacitance` = mean of rise and fall.
+  and the smallest load; rise and fall each the largest over the side-input states that
+  sensitise the pin (one state for an inverter; lab 2's inputs differ by up to 4 % between
+  states); `capacitance` = mean of rise and fall.
 - Leakage per `when` state: DC operating point, sum over supply pins of V*I; `cell_leakage_power`
   = mean of the states (as the kit). Split (datasheet): drain-body = VDD*(I into VPB + I out of
   VNB), channel = the rest (the cell engineer's split in labs/01_stkinv/spice/sizing.md). Each
@@ -90,6 +92,21 @@ committed one (to check a regeneration before it is committed).
 - ngspice: `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice <tt|ss|ff>` once per deck,
   `gmin=1e-18` (the default 1e-12 S adds VDD*1 pA of junction leakage that is not there),
   one thread per run, at most 3 runs at a time.
+- Time step: at most tau/50 (tau = rdrive x (load + 2 fF), the output's rough RC), never above
+  200 ps; the input ramp's corners are breakpoints. A cap of 20 ps and a step tied to the
+  input ramp (min(ramp, tau)/50) held 60-ns windows to sub-ps steps for nothing: the tables
+  moved by under 0.1 % when both went, and lab 2's decks ran 10 times faster.
+- Timing decks use ngspice's KLU solver (`.option klu`): half the time of the default on an
+  R-C extraction, tables equal to 0.1 %. The leakage of all states is a deck of its own with
+  the default solver: at gmin 1e-18 KLU let operating points of the six-cell kit circuit
+  (below) fall back to source stepping, which the characteriser refuses.
+- The simulation netlist (grader/rcmerge.tcl) splits each C-only capacitor over the R nodes
+  of its two nets in n_a + n_b - 1 pieces (each node's share as the product split gave it)
+  and puts a supply or well net's side on its port node: the product split made lab 2's
+  matrix dense (6,000 capacitors on 150 nodes, 30 times the C-only netlist's time per step).
+  stkinv's tables moved by under 0.2 % (its committed Liberty was made before).
+- A cell of several inputs costs one deck per sensitising side state of each arc (lab 2's
+  cells: 25 each, about 23 CPU minutes per cell and corner); `make lib` runs them 3 at a time.
 
 ## The comparator rule (libcompare.tcl)
 

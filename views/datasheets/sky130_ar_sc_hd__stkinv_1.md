@@ -15,20 +15,20 @@ against the hand-written bench char/bench/ by tests/23-datasheet.test.
 |---|---|---|---:|---:|---:|
 | Area `area` | um2 | - | 5.005 | 3.754 | 1.33 |
 | Input capacitance A `capacitance` | fF | tt_025C_1v80 | 4.747 | 2.423 | 1.96 |
-| Input capacitance A `capacitance` | fF | ss_100C_1v60 | 4.596 | 2.372 | 1.94 |
+| Input capacitance A `capacitance` | fF | ss_100C_1v60 | 4.595 | 2.372 | 1.94 |
 | Delay A fall to Y rise `cell_rise` | ps | tt_025C_1v80 | 398.2 | 149.9 | 2.66 |
 | Delay A fall to Y rise `cell_rise` | ps | ss_100C_1v60 | 580.0 | 190.1 | 3.05 |
 | Delay A rise to Y fall `cell_fall` | ps | tt_025C_1v80 | 189.0 | 87.86 | 2.15 |
 | Delay A rise to Y fall `cell_fall` | ps | ss_100C_1v60 | 294.1 | 116.0 | 2.54 |
-| Y rise transition `rise_transition` | ps | tt_025C_1v80 | 378.3 | 123.6 | 3.06 |
+| Y rise transition `rise_transition` | ps | tt_025C_1v80 | 378.3 | 123.7 | 3.06 |
 | Y rise transition `rise_transition` | ps | ss_100C_1v60 | 576.1 | 167.5 | 3.44 |
 | Y fall transition `fall_transition` | ps | tt_025C_1v80 | 150.2 | 62.47 | 2.4 |
-| Y fall transition `fall_transition` | ps | ss_100C_1v60 | 262.4 | 80.74 | 3.25 |
+| Y fall transition `fall_transition` | ps | ss_100C_1v60 | 262.4 | 80.75 | 3.25 |
 | Switching energy per cycle (both edges, load included) `cycle_energy` | fJ | tt_025C_1v80 | 38.75 | 36.86 | 1.05 |
 | Switching energy per cycle (both edges, load included) `cycle_energy` | fJ | ss_100C_1v60 | 30.84 | 29.55 | 1.04 |
-| Leakage A=0 total `leakage_total(!A)` | pW | tt_025C_1v80 | 0.001913 | 0.2049 | 0.00934 |
+| Leakage A=0 total `leakage_total(!A)` | pW | tt_025C_1v80 | 0.001912 | 0.2049 | 0.00933 |
 | Leakage A=0 total `leakage_total(!A)` | pW | ss_100C_1v60 | 1.616 | 6.552 | 0.247 |
-| ... channel `leakage_channel(!A)` | pW | tt_025C_1v80 | 0.0005185 | 0.2036 | 0.00255 |
+| ... channel `leakage_channel(!A)` | pW | tt_025C_1v80 | 0.0005175 | 0.2036 | 0.00254 |
 | ... channel `leakage_channel(!A)` | pW | ss_100C_1v60 | 0.001200 | 4.505 | 0.000266 |
 | ... drain-body `leakage_body(!A)` | pW | tt_025C_1v80 | 0.001394 | 0.001281 | 1.09 |
 | ... drain-body `leakage_body(!A)` | pW | ss_100C_1v60 | 1.615 | 2.047 | 0.789 |
@@ -38,7 +38,7 @@ against the hand-written bench char/bench/ by tests/23-datasheet.test.
 | ... channel `leakage_channel(A)` | pW | ss_100C_1v60 | 0.0008927 | 0.6937 | 0.00129 |
 | ... drain-body `leakage_body(A)` | pW | tt_025C_1v80 | 0.03900 | 2.700 | 0.0144 |
 | ... drain-body `leakage_body(A)` | pW | ss_100C_1v60 | 2.755 | 3.095 | 0.89 |
-| Leakage, mean of states `cell_leakage` | pW | tt_025C_1v80 | 0.02047 | 1.456 | 0.0141 |
+| Leakage, mean of states `cell_leakage` | pW | tt_025C_1v80 | 0.02046 | 1.456 | 0.0141 |
 | Leakage, mean of states `cell_leakage` | pW | ss_100C_1v60 | 2.186 | 5.170 | 0.423 |
 
 Leakage split: channel = through the off transistors' channels; drain-body = reverse
