@@ -134,7 +134,7 @@ $(BLOCK_OUT)/drc/magic.findings: $(BLOCK_OUT)/gds/gds.findings $(BLOCK_SRC)/magi
 	grep '^DRC_CELL' $(@D)/magic.log >> $@.tmp
 	mv $@.tmp $@
 
-# ---- KLayout DRC: the kit's deck, FEOL + BEOL, 4 threads --------------------------------
+# ---- KLayout DRC: the kit's deck, FEOL + BEOL, BLOCK_THREADS threads ------------------------
 block-drc-klayout: $(BLOCK_OUT)/drc/klayout.findings
 $(BLOCK_OUT)/drc/klayout.findings: $(BLOCK_OUT)/gds/gds.findings $(BLOCK_SRC)/klayout/pins_to_drawing.py $(BLOCK_SRC)/check.tcl
 	@mkdir -p $(@D)
@@ -182,13 +182,14 @@ $(BLOCK_OUT)/sta/sta.findings: $(foreach c,$(BLOCK_CORNERS),$(BLOCK_OUT)/sta/$(c
 	cat $@.tmp
 	mv $@.tmp $@
 
-# ---- census: our instances in the source are in the routed database, unchanged ----------
+# ---- census: the source's structure (SOURCE), and our instances in the source are in the
+# routed database, unchanged (CENSUS) ---------------------------------------------------
 block-census: $(BLOCK_OUT)/census/census.findings
 $(BLOCK_OUT)/census/census.findings: $(BLOCK_ROUTE)/route.findings $(BLOCK_SRC)/census.tcl $(BLOCK_SRC)/check.tcl
 	@mkdir -p $(@D)
 	ARLUNE_ODB=$(BLOCK_ODB) ARLUNE_DUMP=$(@D)/db.txt \
 	    $(BLOCK_OPENROAD) -no_init -exit $(BLOCK_SRC)/census.tcl > $(@D)/census.log 2>&1
-	$(BLOCK_CHECK) census $(BLOCK_VERILOG) $(@D)/db.txt | tee $@.tmp
+	{ $(BLOCK_CHECK) source $(BLOCK_VERILOG); $(BLOCK_CHECK) census $(BLOCK_VERILOG) $(@D)/db.txt; } | tee $@.tmp
 	mv $@.tmp $@
 
 block-clean:
@@ -206,4 +207,5 @@ block-vars:
 	@echo "BLOCK_KLAYOUT_DECK $(BLOCK_KLAYOUT_DECK)"
 	@echo "BLOCK_NETGEN_SETUP $(BLOCK_NETGEN_SETUP)"
 	@echo "BLOCK_CORNERS $(BLOCK_CORNERS)"
+	@echo "BLOCK_THREADS $(BLOCK_THREADS)"
 	@$(foreach c,$(BLOCK_CORNERS),echo "BLOCK_RC_$(c) $(BLOCK_RC_$(c))";)

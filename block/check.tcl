@@ -3,7 +3,7 @@
 # tests/3*-block*.test (on the real reports and on the damaged ones in tests/cases/block/).
 #   tclsh block/check.tcl KIND FILE...   prints the finding line(s) for one report:
 #     route-drv RPT | antenna RPT | magic-drc LOG | klayout-drc LYRDB | lvs REPORT LOG |
-#     sdc SDC | census SOURCE.v DBDUMP | gate FINDINGS...
+#     sdc SDC | source SOURCE.v | census SOURCE.v DBDUMP | gate FINDINGS...
 # Lines of a report starting with '#' are comments (our damaged cases say what they break).
 set ::blk_dir [file dirname [file normalize [info script]]]
 source [file join $::blk_dir spec.tcl]
@@ -311,6 +311,166 @@ proc ::blk::verilog_instances {file} {
     return $insts
 }
 
+# Ports of the source's module: {name direction ...}, buses bit by bit (din[0] ...).
+proc ::blk::verilog_ports {file} {
+    set t [regsub -all {//[^\n]*} [slurp $file] {}]
+    set t [regsub -all {/\*.*?\*/} $t {}]
+    set ports {}
+    foreach st [split $t ";"] {
+        set st [string trim [regsub -all {\s+} $st { }]]
+        if {![regexp {^(input|output|inout)\s+(?:\[(\d+):(\d+)\]\s*)?(.*)$} $st -> dir hi lo names]} continue
+        foreach n [split $names ,] {
+            set n [string trim $n]
+            if {$hi eq ""} {dict set ports $n $dir; continue}
+            for {set b [expr {min($hi, $lo)}]} {$b <= max($hi, $lo)} {incr b} {dict set ports "$n\[$b\]" $dir}
+        }
+    }
+    return $ports
+}
+
+# ---- the source's own structure: what the generator promises --------------------------
+# Pin directions of the kit masters the generator writes (ours come from the table).
+namespace eval ::blk {
+    variable kit_pins {sky130_fd_sc_hd__dfxtp_1 {CLK input D input Q output}}
+}
+proc ::blk::pin_dirs {master} {
+    variable kit_pins
+    if {[ours $master]} {
+        set d {}
+        foreach p [::arlune::cells::get $master inputs] {dict set d $p input}
+        foreach p [::arlune::cells::get $master outputs] {dict set d $p output}
+        return $d
+    }
+    if {[dict exists $kit_pins $master]} {return [dict get $kit_pins $master]}
+    return ""
+}
+
+# The source netlist INSTS (as verilog_instances gives it) with its PORTS (verilog_ports):
+# every net driven once (an output of a cell or an input port) and loaded (an input or an
+# output port), no net but the clock past the spec's max fanout, no two inputs of one
+# instance on one net, no loop through our (combinational) cells, every master and pin
+# known. Returns a dict of counts (source_keys) plus `bad`, a list of reasons.
+proc ::blk::source_check {insts ports} {
+    set c [dict create unknown 0 undriven 0 multidriven 0 unloaded 0 fanout 0 shared 0 loops 0]
+    set bad {}
+    set drv {}
+    set ld {}
+    # our cells' combinational edges: net -> {inst ...} loaded, inst -> its output nets
+    set loads {}
+    set outs {}
+    dict for {p dir} $ports {
+        if {$dir in {input inout}} {dict lappend drv $p port}
+        if {$dir in {output inout}} {dict lappend ld $p port}
+    }
+    dict for {inst d} $insts {
+        set m [dict get $d master]
+        set dirs [pin_dirs $m]
+        if {![dict size $dirs]} {
+            dict incr c unknown
+            lappend bad "$inst: master $m of no known pins"
+            continue
+        }
+        set seen {}
+        dict for {p n} [dict get $d pins] {
+            if {![dict exists $dirs $p]} {
+                dict incr c unknown
+                lappend bad "$inst: $m has no pin $p"
+                continue
+            }
+            if {$n eq ""} continue
+            if {[dict get $dirs $p] eq "output"} {
+                dict lappend drv $n $inst/$p
+                if {[ours $m]} {dict lappend outs $inst $n}
+            } else {
+                dict lappend ld $n $inst/$p
+                if {[ours $m]} {dict lappend loads $n $inst}
+                if {[dict exists $seen $n]} {
+                    dict incr c shared
+                    lappend bad "$inst: inputs [dict get $seen $n] and $p on one net $n"
+                }
+                dict set seen $n $p
+            }
+        }
+    }
+    foreach n [lsort -unique [concat [dict keys $drv] [dict keys $ld]]] {
+        set nd [expr {[dict exists $drv $n] ? [llength [dict get $drv $n]] : 0}]
+        set nl [expr {[dict exists $ld $n] ? [llength [dict get $ld $n]] : 0}]
+        if {$nd == 0} {dict incr c undriven; lappend bad "net $n has no driver"}
+        if {$nd > 1} {dict incr c multidriven; lappend bad "net $n has $nd drivers: [dict get $drv $n]"}
+        if {$nl == 0} {dict incr c unloaded; lappend bad "net $n has no load"}
+        # the clock port's net is CTS's to buffer
+        if {$nl > $::spec::max_fanout && $n ne $::spec::clock_port} {
+            dict incr c fanout
+            lappend bad "net $n has $nl loads (spec max_fanout $::spec::max_fanout)"
+        }
+    }
+    # loops: Tarjan's strongly connected components over our cells (inst -> inst through
+    # the nets of its outputs); a component of two or more, or a cell loading itself, is a loop
+    set succ {}
+    dict for {inst ns} $outs {
+        set s {}
+        foreach n $ns {
+            if {[dict exists $loads $n]} {lappend s {*}[dict get $loads $n]}
+        }
+        dict set succ $inst [lsort -unique $s]
+    }
+    foreach scc [scc $succ] {
+        set v [lindex $scc 0]
+        if {[llength $scc] > 1 || ([dict exists $succ $v] && $v in [dict get $succ $v])} {
+            dict incr c loops
+            lappend bad "combinational loop through [llength $scc] of our cells: [lrange [lsort $scc] 0 4]"
+        }
+    }
+    dict set c bad $bad
+    return $c
+}
+proc ::blk::source_keys {} {list unknown undriven multidriven unloaded fanout shared loops}
+
+# Strongly connected components of the graph SUCC {node {successor ...} ...} (Tarjan's,
+# iterative: a damaged netlist's loop may be as long as the whole block).
+proc ::blk::scc {succ} {
+    set index {}; set low {}; set on {}; set stack {}; set comps {}; set i 0
+    foreach root [dict keys $succ] {
+        if {[dict exists $index $root]} continue
+        set work [list [list $root 0]]
+        dict set index $root $i; dict set low $root $i; incr i
+        lappend stack $root; dict set on $root 1
+        while {[llength $work]} {
+            lassign [lindex $work end] v k
+            set ss [expr {[dict exists $succ $v] ? [dict get $succ $v] : {}}]
+            if {$k < [llength $ss]} {
+                lset work end 1 [expr {$k + 1}]
+                set w [lindex $ss $k]
+                if {![dict exists $index $w]} {
+                    dict set index $w $i; dict set low $w $i; incr i
+                    lappend stack $w; dict set on $w 1
+                    lappend work [list $w 0]
+                } elseif {[dict exists $on $w]} {
+                    dict set low $v [expr {min([dict get $low $v], [dict get $index $w])}]
+                }
+                continue
+            }
+            set work [lrange $work 0 end-1]
+            if {[llength $work]} {
+                set u [lindex $work end 0]
+                dict set low $u [expr {min([dict get $low $u], [dict get $low $v])}]
+            }
+            if {[dict get $low $v] == [dict get $index $v]} {
+                set comp {}
+                while 1 {
+                    set w [lindex $stack end]
+                    set stack [lrange $stack 0 end-1]
+                    dict unset on $w
+                    lappend comp $w
+                    if {$w eq $v} break
+                }
+                lappend comps $comp
+            }
+        }
+    }
+    return $comps
+}
+
 # DB dump lines: "INST <name> <master> <pin> <net> ..." and "NET <name> <drivers> <loads>".
 proc ::blk::census_dump {file} {
     set insts {}
@@ -327,16 +487,24 @@ proc ::blk::census_dump {file} {
     return [dict create insts $insts nets $nets]
 }
 
+# The signal pins of our cell M as the table gives them (inputs, then outputs), sorted.
+proc ::blk::signal_pins {m} {
+    lsort [concat [::arlune::cells::get $m inputs] [::arlune::cells::get $m outputs]]
+}
+
 # Source vs routed database. Our instances (any master of the table) must be routed with
 # their source master and connections, each input driven and each output loaded; the
-# source's kit instances (flops) must be there with their master. `cells` counts the
-# routed instances per master of the table (0 for a cell not routed at all).
+# source's kit instances (flops) must be there with their master. `pins` counts our
+# instances whose source or routed pins are not exactly the table's inputs and outputs,
+# each on a net (a pin left out or open on either side; a multi-input cell has every
+# input wired). `cells` counts the routed instances per master of the table (0 for a
+# cell not routed at all).
 proc ::blk::census {source dump} {
     set src [verilog_instances $source]
     set db [census_dump $dump]
     set dbi [dict get $db insts]
     set nets [dict get $db nets]
-    set c [dict create source 0 routed 0 missing 0 master 0 conn 0 extra 0 undriven 0 unloaded 0 kit_missing 0]
+    set c [dict create source 0 routed 0 missing 0 master 0 conn 0 pins 0 extra 0 undriven 0 unloaded 0 kit_missing 0]
     set bad {}
     dict for {inst d} $src {
         set m [dict get $d master]
@@ -365,6 +533,19 @@ proc ::blk::census {source dump} {
         if {[lsort -stride 2 $sp] ne [lsort -stride 2 $rp]} {
             dict incr c conn
             lappend bad "$inst connections $rp, source $sp"
+        }
+        set want [signal_pins $m]
+        set short {}
+        foreach {side ps} [list source $sp routed $rp] {
+            set open [dict keys [dict filter $ps value {}]]
+            lappend open {*}[dict keys [dict filter $ps value -]]
+            if {[lsort [dict keys $ps]] ne $want || [llength $open]} {
+                lappend short "$side pins [lsort [dict keys $ps]] (open: [lsort -unique $open])"
+            }
+        }
+        if {[llength $short]} {
+            dict incr c pins
+            lappend bad "$inst [join $short {, }], table $want"
         }
         foreach {k col what} {inputs 0 driver outputs 1 load} {
             foreach p [::arlune::cells::get $m $k] {
@@ -396,7 +577,7 @@ proc ::blk::census {source dump} {
 
 # The census line's keys, in print order.
 proc ::blk::census_keys {} {
-    list source routed missing master conn extra undriven unloaded kit_missing cells
+    list source routed missing master conn pins extra undriven unloaded kit_missing cells
 }
 
 # Why a census (dict of a CENSUS line) fails its gate: empty when it passes.
@@ -412,7 +593,7 @@ proc ::blk::census_short {d} {
     if {[dict get $d routed] != [dict get $d source]} {
         lappend why "routed [dict get $d routed] != source [dict get $d source]"
     }
-    foreach k {missing master conn extra undriven unloaded kit_missing} {
+    foreach k {missing master conn pins extra undriven unloaded kit_missing} {
         if {[dict get $d $k] != 0} {lappend why "$k [dict get $d $k]"}
     }
     # every cell of the table, not only those the run happened to hold
@@ -424,6 +605,17 @@ proc ::blk::census_short {d} {
 }
 
 # ---- findings -> failures (what each gate requires) ------------------------------------
+# The lines every full gate needs (block-gate): a step that printed nothing must not pass.
+proc ::blk::gate_required {} {
+    list ROUTE_DRV ANTENNA UTIL CELLS DRC_TOTAL KLAYOUT_DRC LVS STA STA_CHECKS SOURCE CENSUS SDC_CHECKED
+}
+# The required words missing from TEXT.
+proc ::blk::gate_missing {text} {
+    set seen {}
+    foreach l [split $text \n] {dict set seen [lindex $l 0] 1}
+    lmap w [gate_required] {expr {[dict exists $seen $w] ? [continue] : $w}}
+}
+
 # FINDINGS: text of one or more findings files. Returns a list of failures.
 proc ::blk::gate {text} {
     variable min_util
@@ -451,6 +643,10 @@ proc ::blk::gate {text} {
             STA_CHECKS {
                 # STA_CHECKS <corner> slew <n> cap <n> fanout <n> unconstrained <n> unannotated <n>
                 foreach {k v} [lrange $l 2 end] {if {$v != 0} {lappend fail $l; break}}
+            }
+            SOURCE     {
+                # SOURCE unknown <n> undriven <n> ... loops <n>
+                foreach {k v} [lrange $l 1 end] {if {$v != 0} {lappend fail $l; break}}
             }
             CENSUS     {
                 # CENSUS source <n> routed <n> missing <n> ... cells {<master> <n> ...}
@@ -496,6 +692,14 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         sta-corners {
             foreach b [::blk::sta_corners_vs_spec [lindex $args 0]] {puts "SPEC corner {$b}"}
         }
+        source {
+            set f [lindex $args 0]
+            set r [::blk::source_check [::blk::verilog_instances $f] [::blk::verilog_ports $f]]
+            set line SOURCE
+            foreach k [::blk::source_keys] {lappend line $k [dict get $r $k]}
+            puts $line
+            foreach b [lrange [dict get $r bad] 0 19] {puts "SOURCE_BAD {$b}"}
+        }
         census {
             set r [::blk::census {*}$args]
             set line CENSUS
@@ -507,6 +711,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             set text ""
             foreach f $args {append text [::blk::slurp $f] \n}
             set fail [::blk::gate $text]
+            foreach w [::blk::gate_missing $text] {lappend fail "MISSING $w (no such finding line)"}
             foreach f $fail {puts "FAIL $f"}
             puts "GATE [expr {[llength $fail] ? "fail" : "pass"}] [llength $fail]"
             exit [expr {[llength $fail] ? 1 : 0}]

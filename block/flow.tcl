@@ -59,6 +59,9 @@ make_tracks met3 -x_offset 0.34 -x_pitch 0.68 -y_offset 0.34 -y_pitch 0.68
 make_tracks met4 -x_offset 0.46 -x_pitch 0.92 -y_offset 0.46 -y_pitch 0.92
 make_tracks met5 -x_offset 1.70 -x_pitch 3.40 -y_offset 1.70 -y_pitch 3.40
 
+# latch-up (LU.2/LU.3: every diffusion under 15 um of a tap of its well): a tap every
+# 27.6 um in each row, the next row's halfway between, rows sharing wells in pairs, so
+# every point is within 14.03 um of a tap of each of its wells, whatever the cells' width
 tapcell -distance 14 -tapcell_master ${kit}__tapvpwrvgnd_1
 
 # ---- power grid -------------------------------------------------------

@@ -8,6 +8,13 @@
 # position k of lane l is cells[(l + k) mod n], so the cells drive and load
 # each other, and the lane's shift makes each of them the first of some chain
 # (loading a flop or input) and the last of another (driving a flop or output).
+# The chain runs through each cell's first input. A cell of more inputs takes
+# its i-th other input (i = 1, 2, ...) from lane l+i (mod LANES) at the same
+# rank as its chain input: the net that drives position k of lane l+i (the
+# output of position k-1 there, or that chain's flop Q or din at k = 0). So
+# each input of a cell is on a net of its own, every combinational edge goes
+# from position k-1 to position k of one chain segment (no loop), and each
+# multi-input cell is a real gate of several fanins from several lanes.
 # usage: tclsh block/gen_verilog.tcl OUT.v ?LANES FLOPS CHAIN? ?-cells {CELL ...}?
 #   -cells narrows the table for scratch runs on views that lack a cell; the
 #   committed source (make block-verilog) always takes the whole table.
@@ -16,20 +23,29 @@ source [file join [file dirname [file normalize [info script]]] check.tcl]
 namespace eval ::blk::gen {
     variable ff  sky130_fd_sc_hd__dfxtp_1
     variable top arlune_block
+    # the committed block: 20 lanes x 4 chains of 5 (3 flops a lane): 400 of our
+    # cells, 100 of each of the table's 4 (the gate asks >= 100 of each), 60 flops.
+    # Chains of 5: a stage of a five-input cell at ss is about 1 ns through its slowest
+    # input, and a chain between a flop and an output has about 6.5 ns at ss. Many short
+    # lanes: each lane's cells take inputs from the next 4 lanes only, which the placer
+    # keeps close; 8 lanes of longer chains routed 2 to 4 times slower.
+    variable lanes 20
+    variable flops 3
+    variable chain 5
 }
 
-# The table cells to chain, each with one input and one output: {name in out ...}.
+# The table cells to chain, each with its inputs (the chain's first) and its one
+# output: {name {in ...} out ...}.
 proc ::blk::gen::pins {cells} {
     set r {}
     foreach c $cells {
         if {![::blk::ours $c]} {error "gen_verilog: $c is not in the cell table (cells.tcl)"}
         set ins [::arlune::cells::get $c inputs]
         set outs [::arlune::cells::get $c outputs]
-        # a chain link takes one input and one output; a cell of more pins needs its own wiring here
-        if {[llength $ins] != 1 || [llength $outs] != 1} {
-            error "gen_verilog: $c has inputs {$ins} outputs {$outs}; a chain takes one of each"
+        if {[llength $ins] < 1 || [llength $outs] != 1} {
+            error "gen_verilog: $c has inputs {$ins} outputs {$outs}; a chain link takes one output and at least one input"
         }
-        lappend r $c [lindex $ins 0] [lindex $outs 0]
+        lappend r $c $ins [lindex $outs 0]
     }
     return $r
 }
@@ -39,29 +55,47 @@ proc ::blk::gen::verilog {lanes flops chain cells} {
     variable top
     set links [pins $cells]
     set n [llength $cells]
+    set wide 1
+    foreach {c ins y} $links {set wide [expr {max($wide, [llength $ins])}]}
+    # the other inputs of a cell come from lanes l+1 .. l+wide-1: distinct nets only
+    # when there are more lanes than that
+    if {$lanes < $wide} {
+        error "gen_verilog: $lanes lanes for a cell of $wide inputs; each input needs a lane of its own"
+    }
+    # the net at rank r (-1: the chain's source, din or a flop Q; k: position k's
+    # output) of lane l, chain c
+    set net {}
+    for {set l 0} {$l < $lanes} {incr l} {
+        for {set c 0} {$c <= $flops} {incr c} {
+            dict set net $l,$c,-1 [expr {$c ? "q_l${l}_s[expr {$c - 1}]" : "din\[$l\]"}]
+            for {set k 0} {$k < $chain} {incr k} {
+                dict set net $l,$c,$k [expr {$c == $flops && $k == $chain - 1 ? "dout\[$l\]" : "n_l${l}_c${c}_$k"}]
+            }
+        }
+    }
     set count {}
     set v {}
     set body {}
     for {set l 0} {$l < $lanes} {incr l} {
-        set src "din\[$l\]"
         for {set c 0} {$c <= $flops} {incr c} {
             for {set k 0} {$k < $chain} {incr k} {
-                if {$c == $flops && $k == $chain - 1} {
-                    set dst "dout\[$l\]"
-                } else {
-                    set dst "n_l${l}_c${c}_$k"
-                    lappend v "  wire $dst;"
-                }
-                lassign [lrange $links [expr {3 * (($l + $k) % $n)}] end] cell a y
+                set dst [dict get $net $l,$c,$k]
+                if {![string match dout* $dst]} {lappend v "  wire $dst;"}
+                lassign [lrange $links [expr {3 * (($l + $k) % $n)}] end] cell ins y
                 dict incr count $cell
-                lappend body "  $cell u_l${l}_c${c}_$k (.$a\($src), .$y\($dst));"
-                set src $dst
+                set conns {}
+                set i 0
+                foreach a $ins {
+                    lappend conns ".$a\([dict get $net [expr {($l + $i) % $lanes}],$c,[expr {$k - 1}]]\)"
+                    incr i
+                }
+                lappend conns ".$y\($dst\)"
+                lappend body "  $cell u_l${l}_c${c}_$k ([join $conns {, }]);"
             }
             if {$c < $flops} {
                 set q "q_l${l}_s$c"
                 lappend v "  wire $q;"
-                lappend body "  $ff ff_l${l}_s$c (.CLK(clk), .D($src), .Q($q));"
-                set src $q
+                lappend body "  $ff ff_l${l}_s$c (.CLK(clk), .D([dict get $net $l,$c,[expr {$chain - 1}]]), .Q($q));"
             }
         }
     }
@@ -80,7 +114,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set argv [lreplace $argv $i $i+1]
     }
     lassign $argv out lanes flops chain
-    foreach {var def} {lanes 8 flops 3 chain 8} {if {[set $var] eq ""} {set $var $def}}
+    foreach var {lanes flops chain} {if {[set $var] eq ""} {set $var [set ::blk::gen::$var]}}
     if {$out eq "" || ![llength $cells]} {
         puts stderr "usage: tclsh block/gen_verilog.tcl OUT.v ?LANES FLOPS CHAIN? ?-cells {CELL ...}?"
         exit 2

@@ -107,3 +107,78 @@ proc ::blk::t::damaged {case real} {
     close $h
     return $f
 }
+
+# ---- damaged copies of the source, made at test time ---------------------------------
+# The source Verilog as census-dump lines ("INST <name> <master> <pin> <net> ..."), so the
+# same edits apply (tests/cases/block/src_*.txt: pin, master, add).
+proc ::blk::t::source_lines {file} {
+    set r {}
+    dict for {inst d} [::blk::verilog_instances $file] {
+        lappend r [join [concat [list INST $inst [dict get $d master]] [dict get $d pins]]]
+    }
+    return $r
+}
+
+# The source-structure check (::blk::source_check) of the source SRC with case CASE's
+# edits applied.
+proc ::blk::t::damaged_source {case src} {
+    set lines [source_lines $src]
+    foreach ed [split [::blk::slurp [case $case]] \n] {
+        if {[string trim $ed] eq "" || [string match "#*" $ed]} continue
+        set lines [edit $lines $ed]
+    }
+    set insts {}
+    foreach l $lines {
+        set pins {}
+        foreach {p n} [lrange $l 3 end] {dict set pins $p $n}
+        dict set insts [lindex $l 1] [dict create master [lindex $l 2] pins $pins]
+    }
+    ::blk::source_check $insts [::blk::verilog_ports $src]
+}
+
+# ---- latch-up: how far a row's points are from the taps of their wells ------------------
+# From a DEF's text: rows (ROW lines) and tap cells (sky130_fd_sc_hd__tapvpwrvgnd_1, tap
+# contact at 0.23 um from its left edge). Rows share their wells in pairs: an N row's
+# n-well is shared with the row above and its p-well with the row below, an FS row the
+# other way. Returns {um row well}: the largest horizontal distance, over every row and
+# both its wells, from a point of the row to the nearest tap contact of that well (its own
+# row's taps or its partner row's), which Magic's LU.2/LU.3 want under 15 um.
+proc ::blk::t::tap_reach {def} {
+    regexp {UNITS DISTANCE MICRONS (\d+)} $def -> dbu
+    set rows {}
+    set taps {}
+    foreach l [split $def \n] {
+        if {[regexp {^ROW \S+ \S+ (\d+) (\d+) (\S+) DO (\d+) BY 1 STEP (\d+)} $l -> x y o n step]} {
+            lappend rows [list $y $o $x [expr {$x + $n * $step}]]
+        }
+        if {[regexp {sky130_fd_sc_hd__tapvpwrvgnd_1 .*\( (\d+) (\d+) \)} $l -> x y]} {
+            dict lappend taps $y [expr {$x + 230 * $dbu / 1000}]
+        }
+    }
+    set rows [lsort -integer -index 0 $rows]
+    set worst [list 0 "" ""]
+    for {set r 0} {$r < [llength $rows]} {incr r} {
+        lassign [lindex $rows $r] y o x0 x1
+        set up [expr {$r + 1}]
+        set down [expr {$r - 1}]
+        foreach {well partner} [list nwell [expr {$o eq "N" ? $up : $down}] pwell [expr {$o eq "N" ? $down : $up}]] {
+            set cs [expr {[dict exists $taps $y] ? [dict get $taps $y] : {}}]
+            if {$partner >= 0 && $partner < [llength $rows]} {
+                set py [lindex $rows $partner 0]
+                if {[dict exists $taps $py]} {lappend cs {*}[dict get $taps $py]}
+            }
+            set cs [lsort -integer -unique $cs]
+            if {![llength $cs]} {
+                set far [expr {$x1 - $x0}]
+            } else {
+                set far [expr {max([lindex $cs 0] - $x0, $x1 - [lindex $cs end])}]
+                for {set i 1} {$i < [llength $cs]} {incr i} {
+                    set far [expr {max($far, ([lindex $cs $i] - [lindex $cs $i-1]) / 2.0)}]
+                }
+            }
+            set um [expr {double($far) / $dbu}]
+            if {$um > [lindex $worst 0]} {set worst [list $um $r $well]}
+        }
+    }
+    return $worst
+}

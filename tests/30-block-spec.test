@@ -158,4 +158,81 @@ test block-spec.16 {every chain mixes every cell of the table; each cell drives 
         [lsort [dict keys $starts]] [lsort [dict keys $ends]]
 } [list 1 {} [lsort [::blk::cells]] [lsort [::blk::cells]]]
 
+# ---- the source's structure: driven, loaded, no loop, every input a net of its own ---------
+set srcfile [file join $::t::root block src arlune_block.v]
+set srcports [::blk::verilog_ports $srcfile]
+
+test block-spec.17 {the source: every net driven once and loaded, none past max fanout, no shared input, no loop} {
+    set r [::blk::source_check $srcv $srcports]
+    list [lmap k [::blk::source_keys] {list $k [dict get $r $k]}] [dict get $r bad]
+} [list [lmap k [::blk::source_keys] {list $k 0}] {}]
+
+test block-spec.18 {the table holds cells of several inputs; in the source each of their inputs is wired, each on its own net} {
+    set wide {}
+    set bad {}
+    dict for {i d} $srcv {
+        set m [dict get $d master]
+        if {![::blk::ours $m]} continue
+        set ins [::arlune::cells::get $m inputs]
+        if {[llength $ins] < 2} continue
+        dict incr wide $m
+        set nets [lmap p $ins {expr {[dict exists $d pins $p] ? [dict get $d pins $p] : ""}}]
+        if {"" in $nets || [llength [lsort -unique $nets]] != [llength $ins]} {lappend bad $i}
+    }
+    set want [lmap m [::blk::cells] {expr {[llength [::arlune::cells::get $m inputs]] > 1 ? $m : [continue]}}]
+    list [expr {[llength $want] > 0}] [expr {[lsort [dict keys $wide]] eq [lsort $want]}] \
+        [lsort -unique [lmap {m n} $wide {expr {$n >= $::blk::min_per_cell}}]] $bad
+} {1 1 1 {}}
+
+# Each damaged source (tests/cases/block/src_*.txt: edits of the committed source) breaks
+# one property: the check must count exactly what its `# breaks:` line says (in the
+# order of ::blk::source_keys).
+set srccases {
+    src_loop.txt        {loops 1}
+    src_shared.txt      {shared 1}
+    src_undriven.txt    {undriven 1}
+    src_multidriven.txt {undriven 1 multidriven 1}
+    src_unloaded.txt    {undriven 1 unloaded 1}
+    src_unknown.txt     {unknown 1 undriven 1}
+    src_fanout.txt      {unloaded 8 fanout 1}
+}
+set n 0
+foreach {case want} $srccases {
+    incr n
+    test block-spec.19.$n "damaged source caught: $case ([::blk::t::breaks [::blk::t::case $case]])" {
+        set r [::blk::t::damaged_source $case $srcfile]
+        set got {}
+        foreach k [::blk::source_keys] {if {[dict get $r $k]} {lappend got $k [dict get $r $k]}}
+        set got
+    } $want
+}
+test block-spec.20 {a damaged source case for every count of the source check} {
+    set have {}
+    foreach {case want} $srccases {foreach {k v} $want {dict set have $k 1}}
+    lsort [lmap k [::blk::source_keys] {expr {[dict exists $have $k] ? [continue] : $k}}]
+} {}
+
+test block-spec.21 {the loop case's loop runs through the two cells it names} {
+    dict get [::blk::t::damaged_source src_loop.txt $srcfile] bad
+} {{combinational loop through 2 of our cells: u_l0_c0_0 u_l0_c0_1}}
+
+test block-spec.22 {the generator refuses fewer lanes than the widest cell has inputs (inputs would share a net)} {
+    set widest [tcl::mathfunc::max {*}[lmap m [::blk::cells] {llength [::arlune::cells::get $m inputs]}]]
+    set d [::t::run block-spec.22]
+    set rc [catch {exec tclsh [file join $::t::root block gen_verilog.tcl] $d/v.v [expr {$widest - 1}] 1 [llength [::blk::cells]]} out]
+    list [expr {$widest > 1}] $rc [string match "*lanes for a cell of $widest inputs*" $out]
+} {1 1 1}
+
+test block-spec.23 {the generator with each lane count from the widest cell's inputs up writes a clean source} {
+    set widest [tcl::mathfunc::max {*}[lmap m [::blk::cells] {llength [::arlune::cells::get $m inputs]}]]
+    set d [::t::run block-spec.23]
+    set r {}
+    foreach lanes [list $widest [expr {$widest + 1}] 8] {
+        exec tclsh [file join $::t::root block gen_verilog.tcl] $d/v$lanes.v $lanes 2 [llength [::blk::cells]]
+        set c [::blk::source_check [::blk::verilog_instances $d/v$lanes.v] [::blk::verilog_ports $d/v$lanes.v]]
+        lappend r [dict get $c bad]
+    }
+    lsort -unique $r
+} {{}}
+
 cleanupTests

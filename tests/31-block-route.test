@@ -69,9 +69,9 @@ proc damaged_census {case} {::blk::census $::src [::blk::t::damaged $case $::dum
 test block-route.10 {census: every one of our >= 200 source instances is routed with the same master and connections} {
     set c [::blk::census $src $dump]
     list [expr {[dict get $c source] >= $::blk::min_ours}] [expr {[dict get $c routed] == [dict get $c source]}] \
-        [dict get $c missing] [dict get $c master] [dict get $c conn] [dict get $c extra] \
+        [dict get $c missing] [dict get $c master] [dict get $c conn] [dict get $c pins] [dict get $c extra] \
         [dict get $c undriven] [dict get $c unloaded] [dict get $c kit_missing]
-} {1 1 0 0 0 0 0 0 0}
+} {1 1 0 0 0 0 0 0 0 0}
 
 test block-route.11 {census finding line passes the gate} {
     ::blk::gate [::blk::slurp $census]
@@ -84,17 +84,33 @@ test block-route.12 {census: one of our instances removed from the routed databa
 
 test block-route.13 {census: one of our instances swapped to a kit master is caught} {
     set c [damaged_census census_master_swap.txt]
-    set was [dict get [::blk::verilog_instances $src] u_l5_c2_3 master]
-    list [dict get $c master] [expr {[dict get $c bad] eq [list "u_l5_c2_3 master sky130_fd_sc_hd__inv_1, source $was"]}]
+    set was [dict get [::blk::verilog_instances $src] u_l5_c1_3 master]
+    list [dict get $c master] [expr {[dict get $c bad] eq [list "u_l5_c1_3 master sky130_fd_sc_hd__inv_1, source $was"]}]
 } {1 1}
 
 test block-route.14 {census: one connection moved is caught} {
     dict get [damaged_census census_conn_moved.txt] conn
 } 1
 
-test block-route.15 {census: an input of ours left undriven is caught} {
-    dict get [damaged_census census_undriven.txt] undriven
-} 1
+# the inputs of ours a source net loads: {INST/PIN ...}
+proc our_inputs_on {net} {
+    set r {}
+    dict for {i d} [::blk::verilog_instances $::src] {
+        set m [dict get $d master]
+        if {![::blk::ours $m]} continue
+        foreach p [::arlune::cells::get $m inputs] {
+            if {[dict exists $d pins $p] && [dict get $d pins $p] eq $net} {lappend r $i/$p}
+        }
+    }
+    lsort $r
+}
+
+test block-route.15 {census: a net of ours that lost its driver is caught once per input of ours on it} {
+    set c [damaged_census census_undriven.txt]
+    set on [our_inputs_on n_l1_c0_3]
+    set named [lsort [lmap b [dict get $c bad] {lindex $b 0}]]
+    list [llength $on] [dict get $c undriven] [expr {$named eq $on}] [llength [lsearch -all -inline -not -glob $on *_c0_4/A]]
+} {3 3 1 2}
 
 test block-route.16 {census: 199 of our cells (one under the issue's 200) is caught} {
     set f [::blk::t::damaged census_199.findings $census]
@@ -141,6 +157,46 @@ test block-route.23 {the route findings count every cell of the table as the cen
         lappend r [expr {$n == [dict get $d cells $m]}]
     }
     lsort -unique $r
+} 1
+
+test block-route.24 {census: two inputs of one of our five-input cells swapped is caught (each still driven)} {
+    set c [damaged_census census_inputs_swapped.txt]
+    set m [dict get [::blk::verilog_instances $src] u_l0_c0_2 master]
+    set nz {}
+    foreach k {missing master conn pins extra undriven unloaded kit_missing} {if {[dict get $c $k]} {lappend nz $k [dict get $c $k]}}
+    list [llength [::arlune::cells::get $m inputs]] $nz [string match "u_l0_c0_2 connections *" [lindex [dict get $c bad] 0]]
+} {5 {conn 1} 1}
+
+test block-route.25 {census: an input of one of our five-input cells left open in the routed database is caught} {
+    set c [damaged_census census_input_open.txt]
+    set m [dict get [::blk::verilog_instances $src] u_l0_c0_3 master]
+    set nz {}
+    foreach k {missing master conn pins extra undriven unloaded kit_missing} {if {[dict get $c $k]} {lappend nz $k [dict get $c $k]}}
+    list [llength [::arlune::cells::get $m inputs]] $nz \
+        [llength [lsearch -all [dict get $c bad] "u_l0_c0_3 routed pins * (open: E), table *"]]
+} {5 {conn 1 pins 1 undriven 1} 1}
+
+test block-route.26 {census: every pin of every one of our cells is in the routed database dump, inputs of the wide cells too} {
+    set db [dict get [::blk::census_dump $dump] insts]
+    set short {}
+    dict for {i d} $db {
+        set m [dict get $d master]
+        if {[::blk::ours $m] && [lsort [dict keys [dict get $d pins]]] ne [::blk::signal_pins $m]} {lappend short $i}
+    }
+    set short
+} {}
+
+test block-route.27 {the census step's SOURCE line (the source's structure) passes the gate; the gate fails without it} {
+    set f [::blk::slurp $census]
+    set src_line [::blk::t::lines $census SOURCE]
+    set without [join [lsearch -all -inline -not -glob [split $f \n] SOURCE*] \n]
+    list [llength $src_line] [::blk::gate $f] [::blk::gate_missing $f] [::blk::gate_missing $without]
+} {1 {} {ROUTE_DRV ANTENNA UTIL CELLS DRC_TOTAL KLAYOUT_DRC LVS STA STA_CHECKS SDC_CHECKED} {ROUTE_DRV ANTENNA UTIL CELLS DRC_TOTAL KLAYOUT_DRC LVS STA STA_CHECKS SOURCE SDC_CHECKED}}
+
+test block-route.28 {a SOURCE line with one count off zero fails the gate} {
+    set l [lindex [::blk::t::lines $census SOURCE] 0]
+    lset l 6 1
+    llength [::blk::gate $l]
 } 1
 
 test block-route.17 {the source Verilog is what block/gen_verilog.tcl writes} {

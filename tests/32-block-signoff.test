@@ -53,6 +53,47 @@ test block-signoff.5 {Magic DRC of the block with a met1 bar 5 nm under min widt
     list [expr {[dict get $r count] > 0}] [string match *met1.1* [dict get $r rules]]
 } {1 1}
 
+# Latch-up: the flow's taps keep every diffusion within the kit's 15 um of a tap (Magic's
+# full DRC checks LU.2/LU.3; the KLayout deck has no latch-up rule), and without them it
+# would not.
+test block-signoff.23 {latch-up: Magic's full DRC of the block reports no LU.2/LU.3, and every row of the block has taps} {
+    set r [::blk::magic_drc [::blk::t::out drc magic.log]]
+    set rows {}
+    set taps {}
+    foreach l [split [::blk::slurp [::blk::t::out route 6_final.def]] \n] {
+        if {[regexp {^ROW \S+ \S+ \d+ (\d+) } $l -> y]} {dict set rows $y 1}
+        if {[regexp {sky130_fd_sc_hd__tapvpwrvgnd_1 .*\( (\d+) (\d+) \)} $l -> x y]} {dict incr taps $y}
+    }
+    set bare [lmap y [dict keys $rows] {expr {[dict exists $taps $y] ? [continue] : $y}}]
+    list [lsearch -all -inline -regexp [dict get $r rules] {LU\.}] [expr {[dict size $rows] > 10}] $bare
+} {{} 1 {}}
+
+test block-signoff.27 {latch-up: in the routed DEF every point of every row is under 15 um from a tap of each of its wells} {
+    set r [::blk::t::tap_reach [::blk::slurp [::blk::t::out route 6_final.def]]]
+    list [expr {[lindex $r 0] > 10 && [lindex $r 0] < 15.0}] [expr {[lindex $r 1] ne ""}]
+} {1 1}
+
+test block-signoff.28 {latch-up: the routed DEF without the taps of one row: its well partner's points are past 15 um, caught} {
+    set def [::blk::slurp [::blk::t::out route 6_final.def]]
+    regexp {(?n)^ROW \S+ \S+ \d+ (\d+) } [lindex [lsearch -all -inline -regexp [split $def \n] {^ROW }] 2] -> y
+    set def [join [lsearch -all -inline -not -regexp [split $def \n] "tapvpwrvgnd_1 .*\\( \\d+ $y \\)"] \n]
+    expr {[lindex [::blk::t::tap_reach $def] 0] > 15.0}
+} 1
+
+test block-signoff.24 {latch-up: Magic DRC of the block with its taps removed reports LU.2 and LU.3} {
+    set d [::t::run block-signoff.24]
+    exec klayout -b -r [::blk::t::case gds_no_taps.py] -rd input=$::gds -rd output=$d/notaps.gds
+    set out [::t::magic $d [file join $::t::root block magic drc.tcl] ARLUNE_GDS $d/notaps.gds ARLUNE_TOP $top]
+    set f [file join $d magic.log]
+    set h [open $f w]; puts $h $out; close $h
+    set r [::blk::magic_drc $f]
+    set lu {}
+    foreach rule [dict get $r rules] {
+        if {[regexp {\((LU\.[23])\)} [lindex $rule 1] -> k] && [lindex $rule 0] > 0} {lappend lu $k}
+    }
+    lsort $lu
+} {LU.2 LU.3}
+
 # ---- KLayout DRC ----------------------------------------------------------------------
 test block-signoff.6 {KLayout kit deck (FEOL+BEOL): 0 items over > 0 rule categories} {
     set r [::blk::klayout_drc [::blk::t::out drc klayout.lyrdb]]
@@ -79,7 +120,7 @@ test block-signoff.10 {KLayout deck on the block with a met1 bar 5 nm under min 
     exec klayout -b -r [file join $::t::root block klayout pins_to_drawing.py] \
         -rd input=[damaged_gds] -rd output=$d/in.gds
     exec klayout -b -r [::blk::t::var BLOCK_KLAYOUT_DECK] -rd input=$d/in.gds \
-        -rd top_cell=$top -rd report=$d/r.lyrdb -rd feol=1 -rd beol=1 -rd thr=4 > $d/log 2>@1
+        -rd top_cell=$top -rd report=$d/r.lyrdb -rd feol=1 -rd beol=1 -rd thr=[::blk::t::var BLOCK_THREADS] > $d/log 2>@1
     set r [::blk::klayout_drc $d/r.lyrdb]
     list [dict get $r items] [dict keys [dict get $r rules]]
 } {1 m1.1}
@@ -150,6 +191,37 @@ test block-signoff.15 {LVS with our first nfet's W one step (10 nm) wider in the
     list [expr {$cell eq [lindex [::blk::cells] 0]}] [dict get $r result] \
         [expr {[dict get $r why] eq [list "property errors $cell"]}]
 } {1 mismatch 1}
+
+test block-signoff.25 {LVS with two inputs of one of our five-input cells swapped in the routed netlist: mismatch caught} {
+    set d [::t::run block-signoff.25-src]
+    # recipe in tests/cases/block/lvs_inputs_swapped.txt: swap INST PIN PIN on its write_cdl line
+    regexp {(?n)^swap (\S+) (\S+) (\S+)$} [::blk::slurp [::blk::t::case lvs_inputs_swapped.txt]] -> inst p1 p2
+    set m [dict get [::blk::verilog_instances [file join $::t::root block src arlune_block.v]] $inst master]
+    # the subcircuit's pin order (our LVS netlist) gives the nets' positions on the line
+    regexp -nocase "(?n)^\\.subckt $m (\[^\n\]*)$" [::blk::slurp [::blk::t::var BLOCK_AR_SPICE]] -> order
+    set cdl [string map {"\n+" ""} [::blk::slurp [::blk::t::out route 6_final.cdl]]]
+    set lines [split $cdl \n]
+    set k [lsearch -regexp $lines "^X$inst "]
+    set l [lindex $lines $k]
+    set i1 [expr {[lsearch -exact $order $p1] + 1}]
+    set i2 [expr {[lsearch -exact $order $p2] + 1}]
+    set n1 [lindex $l $i1]
+    set n2 [lindex $l $i2]
+    lset l $i1 $n2
+    lset l $i2 $n1
+    lset lines $k [join $l]
+    set h [open $d/6_final.cdl w]; puts -nonewline $h [join $lines \n]; close $h
+    set r [lvs_with block-signoff.25 [list [::blk::t::var BLOCK_KIT_SPICE] [::blk::t::var BLOCK_AR_SPICE] $d/6_final.cdl]]
+    list [llength [::arlune::cells::get $m inputs]] [expr {$n1 ne $n2}] [dict get $r result] \
+        [string match "final result: *" [lindex [dict get $r why] 0]]
+} {5 1 mismatch 1}
+
+test block-signoff.26 {LVS of the unchanged netlist through the same path matches (the swap alone made the mismatch)} {
+    set d [::t::run block-signoff.26-src]
+    set cdl [string map {"\n+" ""} [::blk::slurp [::blk::t::out route 6_final.cdl]]]
+    set h [open $d/6_final.cdl w]; puts -nonewline $h $cdl; close $h
+    dict get [lvs_with block-signoff.26 [list [::blk::t::var BLOCK_KIT_SPICE] [::blk::t::var BLOCK_AR_SPICE] $d/6_final.cdl]] result
+} match
 
 test block-signoff.16 {a real netgen report with property errors (in the table's first cell) is caught} {
     dict get [::blk::lvs [::blk::t::case lvs_property.rpt] $lvsdir/netgen.log] why

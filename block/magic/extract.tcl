@@ -9,6 +9,10 @@ load $env(ARLUNE_TOP)
 select top cell
 extract path .
 extract do local
+# connectivity only: LVS reads no capacitance, coupling or resistance, and the coupling
+# caps between the routed wires were nearly all of the step's time (97 s of 100 on a
+# 400-cell block, the same netlist written)
+extract no all
 extract all
 ext2spice lvs
 ext2spice -o $env(ARLUNE_TOP).spice

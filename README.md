@@ -125,7 +125,7 @@ layout and schematic.
 | lab | cells | what it teaches |
 |---|---|---|
 | `labs/01_stkinv` | `sky130_ar_sc_hd__stkinv_1`, `sky130_ar_sc_hd__stkinv_2` | two-high stacked inverters, one and two fingers, that leak less than `sky130_fd_sc_hd__inv_1` in both input states |
-| `labs/02_coregate` (in preparation: no `lab.tcl` yet) | schematic-level netlists only | a five-input function as primitive gates and as one CoreGate, and c17, with their leakage paths counted by `grader/paths.tcl` (`tclsh grader/paths.tcl count FILE`) |
+| `labs/02_coregate` | `sky130_ar_sc_hd__prim5_1`, `sky130_ar_sc_hd__core5_1` | f = a'(b + c') + d'e as primitive gates (three inverters, OAI21, two NAND2: six leakage paths) and as one CoreGate with lab 1's stacked inverters on B and E (three paths); the CoreGate leaks less in every one of the 32 input patterns; paths counted by `grader/paths.tcl` (`tclsh grader/paths.tcl count FILE`), c17 and the analysis for the instructor in `labs/02_coregate/NOTES.md` |
 
 A lab folder: `lab.tcl` (data: the peer to beat, pins, corners, items with weight, check and
 limits, read in a safe interpreter), `xschem/` (one schematic per cell, netlisted in batch by
@@ -151,14 +151,15 @@ junction, which adds 1.8 pA per reverse-biased junction at 1.8 V, more than the 
 | LEF | `views/lef/sky130_ar_sc_hd.lef` | `make lef` (Magic `lef write -toplayer`); `make lef-check` |
 | Liberty | `views/lib/sky130_ar_sc_hd__{tt_025C_1v80,ss_100C_1v60}.lib` | `make lib` (char/: the extracted layout, R from extresist and C from the C-only extraction; `max_capacitance` where the output transition at 1.5 ns input reaches 1.5 ns; tables from the DC state, see `char/README.md`); `make lib-check`; ff and other temperatures: `make ff` |
 | Verilog | `views/verilog/sky130_ar_sc_hd.v` | `make verilog` (specify delays min:typ:max of each arc's cell_rise/cell_fall: min = tt at the table's first point, index_1[0] and index_2[0]; typ = tt at its middle point, index (n-1)/2 rounded down of each index of the cell's own grid; max = ss at that middle point); `make verilog-check` (Icarus `-Tmin`, `-Ttyp`, `-Tmax`, each to 1 ps of its Liberty point) |
-| datasheet | `views/datasheets/<cell>.md` | `make datasheet` (the cell beside its kit peer, both characterised here) |
+| datasheet | `views/datasheets/<cell>.md` | `make datasheet` (the cell beside its kit peer, both characterised here; lab 2's cells beside the same function built from kit cells, `kitcells__f5` in `cells.tcl`) |
 | GDS | `build/views/sky130_ar_sc_hd.gds` (never committed) | `make gds` |
 
 ## Block
 
-`block/`: 256 of our cells (every cell of the table, mixed in every chain: 128 `stkinv_1`, 128
-`stkinv_2`) between kit flops, placed and routed by a short OpenROAD script at 80 % target
-utilisation, then Magic DRC, the KLayout deck and netgen LVS on the merged GDS, and OpenSTA at
+`block/`: 400 of our cells (every cell of the table, mixed in every chain: 100 each of
+`stkinv_1`, `stkinv_2`, `prim5_1`, `core5_1`; a five-input cell's chain runs through A, its
+other inputs come from the neighbouring lanes) between 60 kit flops, placed and routed by a
+short OpenROAD script at 80 % target utilisation, then Magic DRC, the KLayout deck and netgen LVS on the merged GDS, and OpenSTA at
 tt (nominal RC) and ss (max RC). `make block`; one target per step (`block-route`,
 `block-gds`, `block-drc-magic`, `block-drc-klayout`, `block-lvs`, `block-sta`,
 `block-census`).

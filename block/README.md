@@ -1,20 +1,39 @@
 # block/ — the Arlune OpenROAD block
 
-256 of our cells + 24 kit `dfxtp_1`: 8 lanes of
-`din[l] -> 8 cells -> flop -> 8 cells -> flop -> 8 cells -> flop -> 8 cells -> dout[l]`,
+400 of our cells + 60 kit `dfxtp_1`: 20 lanes of
+`din[l] -> 5 cells -> flop -> 5 cells -> flop -> 5 cells -> flop -> 5 cells -> dout[l]`,
 placed and routed by a short OpenROAD script and signed off (Magic DRC, KLayout DRC,
 netgen LVS, OpenSTA at tt/ss), outputs in `build/block/`.
 
 Our cells are every cell of the table (`cells.tcl`, through `grader/cells.tcl`); no file
 here names one. Chain position k of lane l is `cells[(l + k) mod n]`, so with the table's
-two cells (stkinv_1, stkinv_2) the block holds 128 of each, every chain mixes them, each
-drives and loads the other, and each is the first cell of some chain (after a flop or an
-input) and the last of another (before a flop or an output). Instance names
-(`u_l<lane>_c<chain>_<k>`, `ff_l<lane>_s<stage>`) do not depend on the cells.
+four cells (stkinv_1, stkinv_2, prim5_1, core5_1) the block holds 100 of each, every chain
+mixes them, each drives and loads the others, and each is the first cell of some chain
+(after a flop or an input) and the last of another (before a flop or an output). The
+chain runs through each cell's first input (A). A cell of more inputs takes its i-th
+other input from lane l+i (mod 20) at the same rank: the net that drives position k of
+that lane (the output of its position k-1, or its flop Q or `din` at k = 0). So every
+input of a five-input cell is on a net of its own from another lane, every net but a
+chain's last loads 1 + 2 cells, and every combinational edge runs from position k-1 to
+position k of one chain segment: no loop. Instance names (`u_l<lane>_c<chain>_<k>`,
+`ff_l<lane>_s<stage>`) do not depend on the cells.
 The gates: >= 200 of our cells, each cell of the table routed >= 100 times (the census
 line's `cells {MASTER N ...}`), >= 70 % core utilisation at the 80 % target, only our
-cells and the allowed kit masters, and every instance of ours with its source master
-(a swap to another of our cells is a changed master too) and connections.
+cells and the allowed kit masters, every instance of ours with its source master (a swap
+to another of our cells is a changed master too) and connections, every pin of the
+table's row on a net (`pins`), and the source's own structure (the census step's `SOURCE`
+line: every net driven once and loaded, none past the spec's max fanout but the clock, no
+two inputs of one cell on one net, no loop through our cells). `block-gate` also fails
+when a step printed none of its finding lines.
+
+Latch-up: `tapcell -distance 14` puts a tap every 27.6 um along each row, the next row's
+halfway between (the first and last rows get both), and rows share their wells in pairs
+(an N row its n-well with the row above, its p-well with the row below), so every point
+of a row is within 14.03 um of a tap contact of each of its wells, the wide five-input
+cells included: under the kit's 15 um (LU.2/LU.3). Magic's full DRC checks it on the
+block (the KLayout deck has no latch-up rule), and `tests/32-block-signoff.test`
+measures it on the routed DEF; without the taps (`tests/cases/block/gds_no_taps.py`, or
+one row's taps left out of the DEF) both fail.
 
 | file | what |
 | --- | --- |
@@ -25,9 +44,9 @@ cells and the allowed kit masters, and every instance of ours with its source ma
 | `magic/gds.tcl` | merged GDS: kit + our cell GDS read-only, tech LEF, `def read`, `gds write` |
 | `magic/drc.tcl` | Magic `drc(full)` on the flattened block |
 | `klayout/pins_to_drawing.py` | top-level pin shapes x/16 -> x/20 before the kit KLayout deck |
-| `magic/extract.tcl`, `netgen/lvs.tcl` | LVS: extracted GDS vs `write_cdl` of the routed database + cell SPICE |
+| `magic/extract.tcl`, `netgen/lvs.tcl` | LVS: extracted GDS (connectivity only: `extract no all`) vs `write_cdl` of the routed database + cell SPICE |
 | `rcx.tcl`, `sta.tcl` | OpenRCX per corner with the kit rules; OpenSTA per corner |
-| `census.tcl` | dump of the routed database for the census |
+| `census.tcl` | dump of the routed database for the census (every signal pin of every instance) |
 | `check.tcl` | every report parser and gate (used by the steps, `make`, and the tests); `::blk::cells` is the table's cells |
 | `testlib.tcl` | helpers for `tests/3*-block*.test`, and the edits that make the damaged cases |
 
@@ -46,4 +65,5 @@ Damaged cases (`tests/cases/block/`): the census ones and the route findings one
 `# breaks:` line plus a few edits applied at test time to the block's real report
 (`build/block/census/db.txt`, `census.findings`, `route/route.findings`): `drop INST`,
 `master INST MASTER`, `pin INST PIN NET`, `net NET DRIVERS LOADS`, `sub REGEXP REPLACEMENT`,
-`add LINE`; an edit that hits no line, or more than one, stops the test.
+`add LINE`; an edit that hits no line, or more than one, stops the test. The `src_*` ones
+apply the same edits to the committed source (as `INST` lines) for the source check.
