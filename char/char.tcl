@@ -961,7 +961,7 @@ proc ::char::point_figures {cells} {
                              rise_power internal_power fall_power internal_power} {
                 foreach ij $points {
                     lassign $ij i j
-                    lappend L [list [list $n $out $k($arc) [expr {$i + 1}],[expr {$j + 1}]] \
+                    lappend L [list [list $n $out ${k}($arc) [expr {$i + 1}],[expr {$j + 1}]] \
                                    [liberty::num [lindex [dict get $t $k] $i $j]]]
                 }
             }

@@ -24,11 +24,12 @@ proc ::lt::libfile {cn} {file join [::damage::views $::lt::root] lib ${::lt::lib
 proc ::lt::kitlib {cn} {file join $::t::pdk_root $::t::pdk libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__$cn.lib}
 proc ::lt::slurp {f} {set h [open $f]; set x [read $h]; close $h; return $x}
 
-# OpenSTA on a tiny netlist: A at SLEW into CELL, LOAD on Y; returns stdout.
-proc ::lt::sta {dir lib cell slew load} {
+# OpenSTA on a tiny netlist: input PIN of CELL driven at SLEW, LOAD on Y
+# (the other inputs unconnected); returns stdout.
+proc ::lt::sta {dir lib cell slew load {pin A}} {
     set v [file join $dir top.v]
     set h [open $v w]
-    puts $h "module top (a, y);\n  input a;\n  output y;\n  $cell u1 (.A(a), .Y(y));\nendmodule"
+    puts $h "module top (a, y);\n  input a;\n  output y;\n  $cell u1 (.$pin\(a), .Y(y));\nendmodule"
     close $h
     set s [file join $dir sta.tcl]
     set h [open $s w]
@@ -41,7 +42,7 @@ proc ::lt::sta {dir lib cell slew load} {
     puts $h "set_output_delay 0 \[get_ports y\]"
     puts $h "foreach e {rise fall} {"
     puts $h "  puts \"STA_EDGE \$e\""
-    puts $h "  report_checks -unconstrained -\${e}_to \[get_ports y\] -digits 6"
+    puts $h "  report_checks -unconstrained -from \[get_ports a\] -\${e}_to \[get_ports y\] -digits 6"
     puts $h "}"
     close $h
     catch {exec sta -no_init -no_splash -exit $s 2>@1} out
@@ -123,22 +124,31 @@ foreach cn $::lt::corners {
         foreach c $::lt::cells {
             lassign [::arlune::cells::get $c function] y f
             set ls [expr {[dict exists $seen $c] ? [dict get $seen $c] : {}}]
-            lappend r [expr {"$y output function=$f" in $ls && "A -> Y" in $ls}]
+            # OpenSTA prints & as * and | as +
+            set ok [expr {"$y output function=[string map {& * | +} $f]" in $ls}]
+            foreach p [::arlune::cells::get $c inputs] {
+                if {"$p -> Y" ni $ls} {set ok 0}
+            }
+            lappend r $ok
         }
         set r
     } -result [list 0 {*}[lrepeat [llength $::lt::cells] 1]]
 
     foreach c $::lt::cells {
-        test liberty-2.$cn.$c "OpenSTA's delays of $c at a grid point are the $cn table's figures" -body {
-            set d [::t::run liberty-sta2-$cn-$c]
+        test liberty-2.$cn.$c "OpenSTA's delays of $c from each input at a grid point are the $cn table's figures" -body {
             lassign [::arlune::cells::grid $c] slews loads
-            set out [::lt::sta $d [::lt::libfile $cn] $c [lindex $slews 3] [lindex $loads 3]]
-            set r [lindex [::t::lines $out STA_Y_rise] 0 1]
-            set f [lindex [::t::lines $out STA_Y_fall] 0 1]
-            set er [::lt::table $cn $c cell_rise(A) 4 4]
-            set ef [::lt::table $cn $c cell_fall(A) 4 4]
-            list [expr {abs($r - $er) < 2e-6}] [expr {abs($f - $ef) < 2e-6}]
-        } -result {1 1}
+            set res {}
+            foreach p [::arlune::cells::get $c inputs] {
+                set d [::t::run liberty-sta2-$cn-$c-$p]
+                set out [::lt::sta $d [::lt::libfile $cn] $c [lindex $slews 3] [lindex $loads 3] $p]
+                set r [lindex [::t::lines $out STA_Y_rise] 0 1]
+                set f [lindex [::t::lines $out STA_Y_fall] 0 1]
+                set er [::lt::table $cn $c cell_rise($p) 4 4]
+                set ef [::lt::table $cn $c cell_fall($p) 4 4]
+                lappend res [expr {abs($r - $er) < 2e-6}] [expr {abs($f - $ef) < 2e-6}]
+            }
+            lsort -unique $res
+        } -result 1
     }
 
     test liberty-7.$cn "at $cn, each cell into max_capacitance at a 1.5 ns input transition: OpenSTA finds no slew or capacitance violation" -body {
@@ -161,19 +171,90 @@ foreach cn $::lt::corners {
     } -result {}
 }
 
-test liberty-3 {regenerated tt and ss Liberty of every table cell equal the committed files (no LIBDIFF)} -body {
+# Cells of one input are regenerated whole (about 30 s); a cell of several
+# inputs costs one deck per sensitising side state of each arc (lab 2's: 25
+# states, 23 CPU minutes per corner), so CI regenerates those at four grid
+# points, every arc, state, leakage state and pin capacitance included
+# (`make lib-check` regenerates everything).
+proc ::lt::single {} {lmap c $::lt::cells {expr {[llength [::arlune::cells::get $c inputs]] == 1 ? $c : [continue]}}}
+proc ::lt::multi {} {lmap c $::lt::cells {expr {[llength [::arlune::cells::get $c inputs]] > 1 ? $c : [continue]}}}
+# KEYS of flattened Liberty D that belong to CELLS (the library's own too).
+proc ::lt::only {d cells} {
+    dict filter $d script {k v} {expr {[lindex $k 0] in [concat - $cells]}}
+}
+
+test liberty-3 {regenerated tt and ss Liberty of every one-input table cell equal the committed files (no LIBDIFF)} -body {
     set d [::t::run liberty-regen]
-    set rc [catch {exec tclsh [file join $::lt::root char char.tcl] -cells $::lt::cells \
+    set cells [::lt::single]
+    set rc [catch {exec tclsh [file join $::lt::root char char.tcl] -cells $cells \
                        -corners $::lt::corners -out [file join $d lib] -build $d -jobs $::lt::jobs 2>@1} out]
     if {$rc} {return "char failed: $out"}
     set diffs {}
     foreach cn $::lt::corners {
-        lassign [::libcmp::compare [::lt::libfile $cn] [file join $d lib ${::lt::lib}__$cn.lib]] n dl
-        if {$n < 300 * [llength $::lt::cells]} {lappend diffs "$cn: only $n figures"}
-        lappend diffs {*}$dl
+        set com [::lt::only [::libcmp::flatten [::libcmp::read_file [::lt::libfile $cn]]] $cells]
+        set reg [::libcmp::flatten [::libcmp::read_file [file join $d lib ${::lt::lib}__$cn.lib]]]
+        if {[dict size $reg] < 300 * [llength $cells]} {lappend diffs "$cn: only [dict size $reg] figures"}
+        lappend diffs {*}[::libcmp::compare_dicts $com $reg]
     }
     join $diffs \n
 } -result {}
+
+test liberty-3b {each multi-input table cell regenerated at four grid points (every arc and side state), its leakage states and pin capacitances: the committed figures (no LIBDIFF)} -body {
+    set d [::t::run liberty-regen-points]
+    set cells [::lt::multi]
+    if {![llength $cells]} {return "no multi-input cell in the table"}
+    set pts {{0 0} {3 0} {3 3} {6 5}}
+    set rc [catch {exec tclsh [file join $::lt::root char char.tcl] -cells $cells -points $pts \
+                       -corners $::lt::corners -out [file join $d points] -build $d -jobs $::lt::jobs 2>@1} out]
+    if {$rc} {return "char failed: $out"}
+    set diffs {}
+    foreach cn $::lt::corners {
+        set com [::libcmp::flatten [::libcmp::read_file [::lt::libfile $cn]]]
+        set n 0
+        foreach l [split [string trim [::lt::slurp [file join $d points ${::lt::lib}__$cn.points]]] \n] {
+            lassign $l k r
+            incr n
+            set c [expr {[dict exists $com $k] ? [dict get $com $k] : "-"}]
+            if {$c eq "-" || [::libcmp::differs $k $c $r]} {lappend diffs [list LIBDIFF {*}$k $c $r]}
+        }
+        # per cell: 32 leakage states + mean, 15 pin caps, 5 senses, 6 tables x 4 points x 5 arcs
+        if {$n != [llength $cells] * (33 + 15 + 5 + 120)} {lappend diffs "$cn: $n figures"}
+    }
+    join $diffs \n
+} -result {}
+
+# The `when` strings of every input vector of INS ("!A&B&..."), as the
+# characteriser names its leakage states.
+proc ::lt::whens {ins} {
+    set r {{}}
+    foreach p $ins {
+        set n {}
+        foreach w $r {lappend n [concat $w [list !$p]] [concat $w [list $p]]}
+        set r $n
+    }
+    lmap w $r {join $w &}
+}
+# Value of Liberty function F for the 0/1 values V of INS (the test's own
+# reading: ! & | and parentheses).
+proc ::lt::feval {f ins v} {
+    set e [string map {! ! & && | ||} $f]
+    foreach p $ins x $v {set e [regsub -all "\\m$p\\M" $e $x]}
+    expr $e
+}
+# timing_sense of input P of F: over every state of the other inputs.
+proc ::lt::sense {f ins p} {
+    set k [lsearch $ins $p]
+    set seen {}
+    for {set i 0} {$i < 2 ** [llength $ins]} {incr i} {
+        set v [lmap q $ins {expr {($i >> ([llength $ins] - 1 - [lsearch $ins $q])) & 1}}]
+        if {[lindex $v $k]} continue
+        set lo [::lt::feval $f $ins $v]
+        set hi [::lt::feval $f $ins [lreplace $v $k $k 1]]
+        if {$hi > $lo} {dict set seen positive_unate 1} elseif {$hi < $lo} {dict set seen negative_unate 1}
+    }
+    if {[dict size $seen] == 1} {return [dict keys $seen]}
+    return non_unate
+}
 
 test liberty-4 {the committed Liberty has the entries the brief asks for, for every table cell} -body {
     set r {}
@@ -181,23 +262,33 @@ test liberty-4 {the committed Liberty has the entries the brief asks for, for ev
         set txt [::lt::slurp [::lt::libfile $cn]]
         set d [::libcmp::flatten [::libcmp::read_file [::lt::libfile $cn]]]
         foreach c $::lt::cells {
-            foreach k [list [list $c - leakage_power(!A) -] [list $c - leakage_power(A) -] \
-                           [list $c - cell_leakage_power -] [list $c - area -] [list $c - cell_footprint -] \
-                           [list $c A capacitance -] [list $c A rise_capacitance -] [list $c A fall_capacitance -] \
-                           [list $c A max_transition -] \
-                           [list $c Y function -] [list $c Y timing(A) timing_sense] \
-                           [list $c Y max_capacitance -] [list $c Y max_transition -] \
-                           [list $c Y cell_rise(A) 1,1] [list $c Y cell_fall(A) 7,6] \
-                           [list $c Y rise_transition(A) 1,1] [list $c Y fall_transition(A) 1,1] \
-                           [list $c Y rise_power(A) 1,1] [list $c Y fall_power(A) 1,1] \
-                           [list $c VPWR pg_type -] [list $c VGND pg_type -] [list $c VPB pg_type -] [list $c VNB pg_type -]] {
+            set ins [::arlune::cells::get $c inputs]
+            set nl [llength [lindex [::arlune::cells::grid $c] 1]]
+            set keys [list [list $c - cell_leakage_power -] [list $c - area -] [list $c - cell_footprint -] \
+                          [list $c Y function -] [list $c Y max_capacitance -] [list $c Y max_transition -] \
+                          [list $c VPWR pg_type -] [list $c VGND pg_type -] [list $c VPB pg_type -] [list $c VNB pg_type -]]
+            foreach w [::lt::whens $ins] {lappend keys [list $c - leakage_power($w) -]}
+            foreach p $ins {
+                lappend keys [list $c $p capacitance -] [list $c $p rise_capacitance -] [list $c $p fall_capacitance -] \
+                    [list $c $p max_transition -] [list $c Y timing($p) timing_sense] \
+                    [list $c Y cell_rise($p) 1,1] [list $c Y cell_fall($p) 7,$nl] \
+                    [list $c Y rise_transition($p) 1,1] [list $c Y fall_transition($p) 1,1] \
+                    [list $c Y rise_power($p) 1,1] [list $c Y fall_power($p) 1,1]
+            }
+            foreach k $keys {
                 if {![dict exists $d $k]} {lappend r "$cn: missing $k"}
             }
-            if {[dict get $d [list $c Y function -]] ne "(!A)"} {lappend r "$cn $c: function"}
-            if {[dict get $d [list $c Y timing(A) timing_sense]] ne "negative_unate"} {lappend r "$cn $c: sense"}
+            # one leakage state per input vector, no other
+            set nleak [llength [dict keys $d [list $c - leakage_power(*) -]]]
+            if {$nleak != 2 ** [llength $ins]} {lappend r "$cn $c: $nleak leakage states"}
+            if {[dict get $d [list $c Y function -]] ne "([lindex [::arlune::cells::get $c function] 1])"} {lappend r "$cn $c: function"}
+            foreach p $ins {
+                set want [::lt::sense [lindex [::arlune::cells::get $c function] 1] $ins $p]
+                if {[dict get $d [list $c Y timing($p) timing_sense]] ne $want} {lappend r "$cn $c: sense of $p"}
+            }
             if {[dict get $d [list $c - cell_footprint -]] ne [::arlune::cells::get $c footprint]} {lappend r "$cn $c: footprint"}
             # the output's limit is the library's, as the input's
-            foreach p {A Y} {
+            foreach p [concat $ins Y] {
                 if {[dict get $d [list $c $p max_transition -]] != 1.5} {lappend r "$cn $c: $p max_transition"}
             }
             foreach {p t b} {VPWR primary_power VPB VGND primary_ground VNB VPB nwell {} VNB pwell {}} {
