@@ -4,9 +4,10 @@
 #   make handout LAB=labs/01_stkinv    build/handout/<lab>.tar.gz, checked
 #       handout-stage   copy the student's files into build/handout/<lab>/
 #       handout-tar     pack them as <lab>/... (sorted, owner 0, no gzip timestamp)
-#       handout-check   fail if the tarball holds a reference, the sizing report or
-#                       the sweep, by name or by content (same bytes as any of them),
-#                       and then remove it
+#       handout-check   fail if the tarball holds an instructors' file (ref/, NOTES.md,
+#                       spice/ but the bench: lab 1's sizing report and sweep, lab 2's
+#                       leakage report, runner and netlists), by name or by content
+#                       (same bytes as any of them), and then remove it
 #   make grade-all LAB=... DIR=folder [JOBS=n] [ITEMS=id,id]
 #       every subfolder of DIR is one hand-in; grader/gradeall.tcl grades them, at most
 #       JOBS at once, into $(GRADE_ALL)/<lab>/<handin>/ and the CSV $(GRADE_ALL)/<lab>.csv
@@ -21,16 +22,21 @@ COURSE_LAB   := $(patsubst %/,%,$(LAB))
 COURSE_NAME  := $(notdir $(COURSE_LAB))
 COURSE_STAGE := $(BUILD)/handout/$(COURSE_NAME)
 COURSE_TGZ   := $(BUILD)/handout/$(COURSE_NAME).tar.gz
-# what a student gets; never ref/ (the references), spice/sizing.md or spice/sweep.tcl
-COURSE_GIVE  := lab.tcl README.md spice/check.spice \
+# the lab's bench: the `deck` line of its lab file (spice/check.spice)
+COURSE_DECK  := $(firstword $(shell sed -n 's/^deck[[:space:]][[:space:]]*\([^[:space:]]*\).*/\1/p' $(COURSE_LAB)/lab.tcl 2>/dev/null))
+# what a student gets: the lab file, the README, the bench, the schematics and the
+# stubs; never ref/ (the references), NOTES.md or any other file of spice/
+COURSE_GIVE  := lab.tcl README.md $(COURSE_DECK) \
                 $(patsubst $(COURSE_LAB)/%,%,$(wildcard $(COURSE_LAB)/xschem/*.sch $(COURSE_LAB)/xschem/*.sym $(COURSE_LAB)/stub/*.mag))
-COURSE_KEEP  := $(wildcard $(COURSE_LAB)/ref/* $(COURSE_LAB)/spice/sizing.md $(COURSE_LAB)/spice/sweep.tcl)
+COURSE_KEEP  := $(wildcard $(COURSE_LAB)/ref/* $(COURSE_LAB)/NOTES.md) \
+                $(filter-out $(COURSE_LAB)/$(COURSE_DECK),$(wildcard $(COURSE_LAB)/spice/*))
 
 .PHONY: handout handout-stage handout-tar handout-check grade-all
 handout: handout-check
 
 handout-stage:
 	test -f $(COURSE_LAB)/lab.tcl || { echo "handout: $(COURSE_LAB) is no lab folder" >&2; exit 1; }
+	test -n "$(COURSE_DECK)" -a -f $(COURSE_LAB)/$(COURSE_DECK) || { echo "handout: $(COURSE_LAB)/lab.tcl names no bench (deck) there" >&2; exit 1; }
 	rm -rf $(COURSE_STAGE) && mkdir -p $(COURSE_STAGE)
 	cd $(COURSE_LAB) && cp -p --parents $(COURSE_GIVE) $(COURSE_STAGE)/
 
@@ -42,7 +48,8 @@ handout-tar: handout-stage
 
 # by name, then by bytes: a reference renamed into stub/ would pass the first
 handout-check: handout-tar
-	if tar -tzf $(COURSE_TGZ) | grep -E '(^|/)(ref/|sizing\.md$$|sweep\.tcl$$)'; then \
+	if tar -tzf $(COURSE_TGZ) | grep -E '(^|/)(ref/|NOTES\.md$$|sizing\.md$$|sweep\.tcl$$)|^$(COURSE_NAME)/spice/.' \
+	    | grep -vxF '$(COURSE_NAME)/$(COURSE_DECK)'; then \
 	  echo "handout: $(COURSE_TGZ) holds instructors' files (above): removed" >&2; \
 	  rm -f $(COURSE_TGZ); exit 1; fi
 	d=$$(mktemp -d) && trap 'rm -rf "$$d"' EXIT && tar -C "$$d" -xzf $(COURSE_TGZ) && \

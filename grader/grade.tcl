@@ -1,7 +1,14 @@
 # Grading a student's hand-in against a lab.  A lab grades every cell the
 # cell table (cells.tcl) gives it; each item is graded per cell, its weight
 # shared equally between the cells, so a lab always totals its weights.
-namespace eval ::arlune {}
+namespace eval ::arlune {
+    # what one grading has measured, by run folder: each cell's set-up and
+    # each check's result, so that a cell set up or checked for its partner
+    # (lab 2's leakage compares the hand-in's two cells) is done once
+    variable memo {}
+    # the hand-in being graded: handin (cell -> file), runroot, seen
+    variable current {}
+}
 
 # The .mag of each of the lab's CELLS in a hand-in: STUDENTS are files and
 # folders.  A folder gives the files named after the cells (in it, or in a
@@ -119,10 +126,12 @@ proc ::arlune::Setup {lab cell student run {seen {}}} {
 # The cells a student's cell must abut cleanly in the DRC rows: the kit
 # peers of the lab's cells and the references of its other cells (their
 # .mag paths; never the student's own other cells, whose faults are graded
-# on their own items).
+# on their own items).  A peer made of several kit cells (a `net` row of the
+# cell table) has no layout of its own and is left out.
 proc ::arlune::Neighbours {lab cell} {
     set r [list [cells::layout [dict get $lab peer]]]
     foreach c [cells::oflab [dict get $lab name]] {
+        if {[dict exists [cells::get [cells::get $c peer]] net]} continue
         set p [cells::layout [cells::get $c peer]]
         if {$p ni $r} {lappend r $p}
     }
@@ -150,16 +159,41 @@ proc ::arlune::Wanted {only cell id} {
 # the lab (ff and temperatures beyond CI's tt and ss): {cell corner metrics ...}.
 proc ::arlune::corners {labdir students run} {
     lassign [Lab $labdir] lab cells
+    # the lab's checks that take a corner (lab 1's sim, lab 2's patterns)
+    set checks {}
+    dict for {id it} [dict get $lab items] {
+        lassign [split [dict get $it check] :] name arg
+        if {[dict exists $lab corners $arg] && $name ni $checks} {lappend checks $name}
+    }
+    set handin [Handin $cells $students]
+    Begin $handin $run {}
     set r {}
-    dict for {cell student} [Handin $cells $students] {
+    dict for {cell student} $handin {
         if {$student eq ""} continue
-        lassign [Setup $lab $cell $student [file join $run [Short $cell]]] ctx fatal
+        lassign [CellSetup $lab $cell $student [file join $run [Short $cell]]] ctx fatal
         if {$fatal ne ""} {error "$cell: $fatal" {} STUDENT}
         foreach c [dict keys [dict get $ctx lab corners]] {
-            lappend r $cell $c [dict get [check::sim $ctx $c] metrics]
+            set m {}
+            foreach name $checks {set m [dict merge $m [dict get [check::$name $ctx $c] metrics]]}
+            lappend r $cell $c $m
         }
     }
     return $r
+}
+
+# A grading starts: nothing measured yet; the hand-in HANDIN (cell -> file)
+# graded in RUN, SEEN its .mag files.
+proc ::arlune::Begin {handin run seen} {
+    variable memo {}
+    variable current [dict create handin $handin runroot $run seen $seen]
+}
+
+# Setup, once per run folder in a grading (a cell's partner may ask first).
+proc ::arlune::CellSetup {lab cell student run {seen {}}} {
+    variable memo
+    set key [list setup $run]
+    if {![dict exists $memo $key]} {dict set memo $key [Setup $lab $cell $student $run $seen]}
+    dict get $memo $key
 }
 
 # Grade the hand-in STUDENTS (.mag files and folders) against LABDIR in the
@@ -185,13 +219,15 @@ proc ::arlune::grade {labdir students run {only {}} {png ""}} {
     set share [expr {1.0 / [llength $cells]}]
     set results {}
     set seen [Seen $students]
-    dict for {cell student} [Handin $cells $students] {
+    set handin [Handin $cells $students]
+    Begin $handin $run $seen
+    dict for {cell student} $handin {
         set want {}
         dict for {id it} [dict get $lab items] {
             if {[Wanted $only $cell $id]} {lappend want $id}
         }
         if {![llength $want]} continue
-        lassign [Setup $lab $cell $student [file join $run [Short $cell]] $seen] ctx fatal namewhy
+        lassign [CellSetup $lab $cell $student [file join $run [Short $cell]] $seen] ctx fatal namewhy
         lappend results {*}[GradeCell $ctx $want $fatal $namewhy $share]
         if {$png eq ""} continue
         set f [expr {[llength $cells] > 1 ? "[file rootname $png].[Short $cell][file extension $png]" : $png}]
@@ -211,6 +247,8 @@ proc ::arlune::GradeCell {ctx want fatal namewhy share} {
     set s [Short [dict get $ctx cell]]
     set cache [dict create]
     set results {}
+    # a check may skip what no wanted item reads (lab 2's partner and split)
+    dict set ctx want $want
     foreach id $want {
         set it [dict get $lab items $id]
         set max [expr {round(100.0 * [dict get $it weight] * $share) / 100.0}]
@@ -238,22 +276,47 @@ proc ::arlune::GradeCell {ctx want fatal namewhy share} {
             lappend results [list $s.$id $title 0 $max "grader error: [dict get $r error]" error]
             continue
         }
+        # an item without limits reports: its output is the check's report
+        if {![llength [dict get $it limits]]} {
+            set out [expr {[dict exists $r report] ? [dict get $r report] : [join [lsort -unique [dict values [dict get $r why]]] "; "]}]
+            lappend results [list $s.$id $title 0 $max $out report]
+            continue
+        }
         lassign [Judge $r [dict get $it limits]] pass total reasons
         set score [expr {$total ? round(100.0 * $max * $pass / $total) / 100.0 : 0}]
+        # a check's note on a metric (lab 2: what the cell was compared
+        # with) is the output of an item that passes, in place of "ok"
+        if {$pass == $total && [dict exists $r note]} {
+            foreach l [dict get $it limits] {
+                set metric [lindex $l 0]
+                if {[dict exists $r note $metric] && [dict get $r note $metric] ni $reasons} {
+                    lappend reasons [dict get $r note $metric]
+                }
+            }
+        }
         lappend results [list $s.$id $title $score $max [join $reasons "; "] ok]
     }
     return $results
 }
 
 # Run CHECK (geometry, access, magic_drc, klayout_drc, layers, devices,
-# lvs, sim:CORNER) on the context.
+# lvs, sim:CORNER, paths, patterns:CORNER) on the context, once per run
+# folder in a grading.
 proc ::arlune::Measure {ctx check} {
+    variable memo
     lassign [split $check :] name arg
-    if {$name ni {geometry access magic_drc klayout_drc layers devices lvs sim}} {
+    if {$name ni {geometry access magic_drc klayout_drc layers devices lvs sim paths patterns}} {
         error "lab names unknown check '$check'" {} TOOLFAIL
     }
-    if {$arg ne ""} {return [check::$name $ctx $arg]}
-    check::$name $ctx
+    set key [list measure [dict get $ctx run] $check]
+    if {[dict exists $memo $key]} {return [dict get $memo $key]}
+    if {$arg ne ""} {
+        set r [check::$name $ctx $arg]
+    } else {
+        set r [check::$name $ctx]
+    }
+    dict set memo $key $r
+    return $r
 }
 
 # Each limit {metric op value} is `actual op value`; a metric that could not

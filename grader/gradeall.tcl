@@ -5,7 +5,8 @@
 # at thr=1), each in OUT/<lab>/<handin>/: run/ (the grader's run folder, made
 # fresh), out.txt (its text output), results.json and handin.txt (the name;
 # see below for names with spaces).  Then one CSV OUT/<lab>.csv:
-# handin,exit,total,max,<item id>..., a row per hand-in in name (byte) order;
+# handin,exit,total,max,<item id>..., a row per hand-in in name (byte) order
+# (an item worth 0, a report, has no column);
 # a hand-in whose grading failed (exit 2 or 3) has its exit code and empty
 # scores.
 #   tclsh grader/gradeall.tcl LABDIR DIR [--jobs N] [--items ID,ID] [--out FOLDER]
@@ -132,6 +133,8 @@ foreach h $handins {
         close $f
         set max 0
         foreach t [dict get $r tests] {
+            # a report (lab 2's tables, 0 of 0) is no score: no column
+            if {[dict get $t max_score] == 0} continue
             set id [lindex [split [dict get $t name] :] 0]
             if {$id ni $ids} {lappend ids $id}
             dict set s $id [dict get $t score]

@@ -9,7 +9,7 @@ proc ::arlune::lab::read {labdir} {
     set i [interp create -safe]
     try {
         foreach c [$i eval {info commands}] {$i hide $c}
-        foreach w {lab peer deck pin item corner limit} {
+        foreach w {lab peer deck pin item corner limit leakpair} {
             $i alias $w ::arlune::lab::word $w
         }
         interp limit $i command -value 10000
@@ -61,8 +61,18 @@ proc ::arlune::lab::word {w args} {
             lassign $args name op value
             dict set acc limits $name [list $op $value]
         }
+        leakpair {
+            # leakpair LOW HIGH {PIN ...}: in every input pattern the cell LOW
+            # leaks less than the cell HIGH (lab 2's CoreGate below its
+            # primitive gates); LOW's devices gated by the PINs (its input
+            # inverters) are measured apart in the report
+            if {[llength $args] != 3} {error "leakpair LOW HIGH {PIN ...}"}
+            lassign $args low high split
+            dict set acc leakpair [dict create low $low high $high split $split]
+        }
         item {
             # item ID WEIGHT CHECK TITLE {{metric op limit} ...}
+            # (no limits: a report, scored 0 of 0, whose output is the check's report)
             if {[llength $args] != 5} {error "item ID WEIGHT CHECK TITLE LIMITS"}
             lassign $args id weight check title limits
             if {![string is double -strict $weight]} {error "item $id: weight"}

@@ -4,6 +4,9 @@
 # always valid UTF-8 and small.
 namespace eval ::arlune {
     variable reasonmax 600
+    # a report (an item without limits, status report: lab 2's 32-pattern
+    # table) is several lines: each line printable, the whole at most this
+    variable reportmax 6000
 }
 
 proc ::arlune::Reason {out} {
@@ -16,6 +19,17 @@ proc ::arlune::Reason {out} {
     return $s
 }
 
+# A report's text for results.json: every line printable ASCII, the whole cut
+# to reportmax characters.
+proc ::arlune::ReportText {out} {
+    variable reportmax
+    set s [join [lmap l [split $out \n] {printable $l}] \n]
+    if {[string length $s] > $reportmax} {
+        set s "[string range $s 0 $reportmax-1] ... ([expr {[string length $s] - $reportmax}] more characters)"
+    }
+    return $s
+}
+
 proc ::arlune::text {results} {
     set lines {}
     set sum 0; set max 0; set errors 0
@@ -24,6 +38,9 @@ proc ::arlune::text {results} {
         if {$status eq "error"} {
             lappend lines "$id ERROR/[Fmt $m] [Reason $out]"
             incr errors
+        } elseif {$status eq "report"} {
+            # one line here (its first: where the whole report is); results.json has it all
+            lappend lines "$id [Fmt $score]/[Fmt $m] [Reason [lindex [split $out \n] 0]]"
         } else {
             lappend lines "$id [Fmt $score]/[Fmt $m] [Reason $out]"
         }
@@ -51,7 +68,7 @@ proc ::arlune::json {results {seconds 0}} {
         lappend tests [json::write object \
             name [json::write string [printable "$id: $title"]] \
             score [Fmt $score] max_score [Fmt $m] \
-            output [json::write string [Reason $out]]]
+            output [json::write string [expr {$status eq "report" ? [ReportText $out] : [Reason $out]}]]]
         set sum [expr {$sum + $score}]
     }
     json::write object score [Fmt $sum] execution_time [expr {round($seconds)}] \

@@ -75,35 +75,10 @@ proc ::arlune::check::sim {ctx corner} {
     set k leak_${tag}
     set wf func_${tag}_errors
     set sims [list ${k}_a0_ratio ${k}_a1_ratio $wf]
-    # two pins on one net crash Magic's resistance extraction, and every
-    # floating shape is a net of its own that ngspice must solve: both get
-    # a reason before any simulation
-    set shorts [Shorts $ctx]
-    set nets [Nets $ctx]
-    set lab [dict get $ctx lab]
-    set r ""
-    if {[llength $shorts]} {
-        set r "pins [join [lindex $shorts 0] { and }] are one net in the layout: the cell cannot be simulated until each pin has a net of its own"
-    } elseif {![::arlune::lab::within $lab nets $nets]} {
-        set r "the extracted cell has $nets nets, more than the [::arlune::lab::limit $lab nets] the bench simulates: every shape that connects to nothing is a net of its own; remove them"
-    }
+    set r [SimWhy $ctx]
     if {$r ne ""} {
         foreach x $sims {dict set why $x $r}
         return [dict create metrics $m why $why]
-    }
-    # a device the models cannot simulate gets a reason, not a crash
-    foreach d [Devices [Extracted $ctx lvs]] {
-        lassign $d name model w l
-        set r ""
-        if {[string match *nfet_01v8 $model] && $w ne "" && $w < 0.42} {
-            set r "nfet $name has W = $w um; the kit's nfet_01v8 model has no bin below W = 0.42 um, so the cell cannot be simulated"
-        } elseif {$model ni {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8_hvt sky130_fd_pr__pfet_01v8}} {
-            set r "$name extracts as $model, which the bench cannot simulate"
-        }
-        if {$r ne ""} {
-            foreach x [list ${k}_a0_ratio ${k}_a1_ratio $wf] {dict set why $x $r}
-            return [dict create metrics $m why $why]
-        }
     }
     set net [Extracted $ctx sim]
     set peer [Peer $ctx]
@@ -177,6 +152,30 @@ proc ::arlune::check::sim {ctx corner} {
         dict set why ${k}_${st}_ratio $why_
     }
     return [dict create metrics $m why $why]
+}
+
+# Why the cell in CTX cannot be simulated, or "".  Two pins on one net crash
+# Magic's resistance extraction, and every floating shape is a net of its
+# own that ngspice must solve: both get a reason before any simulation; so
+# does a device the models cannot simulate (a reason, not a crash).
+proc ::arlune::check::SimWhy {ctx} {
+    set shorts [Shorts $ctx]
+    set nets [Nets $ctx]
+    set lab [dict get $ctx lab]
+    if {[llength $shorts]} {
+        return "pins [join [lindex $shorts 0] { and }] are one net in the layout: the cell cannot be simulated until each pin has a net of its own"
+    } elseif {![::arlune::lab::within $lab nets $nets]} {
+        return "the extracted cell has $nets nets, more than the [::arlune::lab::limit $lab nets] the bench simulates: every shape that connects to nothing is a net of its own; remove them"
+    }
+    foreach d [Devices [Extracted $ctx lvs]] {
+        lassign $d name model w l
+        if {[string match *nfet_01v8 $model] && $w ne "" && $w < 0.42} {
+            return "nfet $name has W = $w um; the kit's nfet_01v8 model has no bin below W = 0.42 um, so the cell cannot be simulated"
+        } elseif {$model ni {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8_hvt sky130_fd_pr__pfet_01v8}} {
+            return "$name extracts as $model, which the bench cannot simulate"
+        }
+    }
+    return ""
 }
 
 # Port pairs Magic's LVS extraction found shorted: {{A B} ...}.

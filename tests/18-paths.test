@@ -2,7 +2,7 @@
 # analysis on every netlist of labs/02_coregate/spice, the switch-level
 # evaluator proves each computes its function for all 32 input patterns,
 # edits just past each check change the count or the function as predicted,
-# and the lab's README carries the counter's figures.  No tool, no kit file.
+# and the lab's notes (labs/02_coregate/NOTES.md) carry the counter's figures.  No tool, no kit file.
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] testlib.tcl]
@@ -158,7 +158,7 @@ proc ::pt::swap {text a b} {
     }] \n
 }
 
-# The rows of README text TEXT's tables that name netlists: {netlists P Pinv
+# The rows of the notes' text TEXT's tables that name netlists: {netlists P Pinv
 # T T2}; and the paper's rows: {label P Pinv T T2}.
 proc ::pt::readme {text} {
     set rows {}; set paper {}
@@ -176,7 +176,7 @@ proc ::pt::readme {text} {
     list $rows $paper
 }
 
-# README text TEXT against the counter: {mismatches netlists-named rows}.
+# The notes' text TEXT against the counter: {mismatches netlists-named rows}.
 # A row has P Pinv T of its first netlist and T2 of its second (T where it
 # names one, which then has no inverter to stack).
 proc ::pt::readmecheck {text} {
@@ -186,12 +186,12 @@ proc ::pt::readmecheck {text} {
         lassign $r nets P Pinv T T2
         lassign [pit [net [lindex $nets 0]]] p pinv t
         set t2 [expr {[llength $nets] > 1 ? [lindex [pit [net [lindex $nets 1]]] 2] : ($pinv == 0 ? $t : "no-2l-netlist")}]
-        if {[list $P $Pinv $T $T2] ne [list $p $pinv $t $t2]} {lappend bad "$nets: README $P $Pinv $T $T2, counter $p $pinv $t $t2"}
+        if {[list $P $Pinv $T $T2] ne [list $p $pinv $t $t2]} {lappend bad "$nets: notes $P $Pinv $T $T2, counter $p $pinv $t $t2"}
         lappend seen {*}$nets
     }
     list $bad [lsort -unique $seen] [llength $rows]
 }
-proc ::pt::readmetext {} {slurp [file join $::t::root labs 02_coregate README.md]}
+proc ::pt::readmetext {} {slurp [file join $::t::root labs 02_coregate NOTES.md]}
 
 set inv1 ".subckt inv A Y VGND VPWR VNB VPB\nXM1 Y A VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1\nXM2 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.84 nf=1 m=1\n.ends\n"
 
@@ -234,7 +234,7 @@ test paths.4.bench {c17.bench is c17 as published: inputs 1 2 3 6 7, outputs 22 
     list [dict get $b inputs] [dict get $b outputs] [dict get $b gates]
 } -result {{1 2 3 6 7} {22 23} {{10 NAND {1 3}} {11 NAND {3 6}} {16 NAND {2 11}} {19 NAND {11 7}} {22 NAND {10 16}} {23 NAND {16 19}}}}
 
-test paths.4.forms {the README's closed forms of c17 equal the bench: 22 = 1*3 + 2*(3' + 6'), 23 = (3' + 6')(2 + 7)} -body {
+test paths.4.forms {the notes' closed forms of c17 equal the bench: 22 = 1*3 + 2*(3' + 6'), 23 = (3' + 6')(2 + 7)} -body {
     set r {}
     for {set p 0} {$p < 32} {incr p} {
         lassign [::pt::bits $p 5] i1 i2 i3 i6 i7
@@ -446,18 +446,18 @@ test paths.15.bound {a chain of 8 inverters, every group in one line, settles wi
     set r
 } -result {0 1 9 1 0 9}
 
-test paths.14.readme {the README's figures are the counter's: each row that names netlists has P Pinv T of its first and T2 of its second; every netlist is in a row} -body {
+test paths.14.readme {the notes' figures are the counter's: each row that names netlists has P Pinv T of its first and T2 of its second; every netlist is in a row} -body {
     ::pt::readmecheck [::pt::readmetext]
 } -result [list {} [lsort [dict keys $::pt::hand]] 10]
 
-test paths.14.past {a README figure one off is caught: prim5_1's T written 21, and a 2l row whose T2 is given by a netlist with inverters but no 2l netlist} -body {
+test paths.14.past {a figure of the notes one off is caught: prim5_1's T written 21, and a 2l row whose T2 is given by a netlist with inverters but no 2l netlist} -body {
     set text [::pt::readmetext]
     set one [string map {"| 6 | 3 | 20 | 26 |" "| 6 | 3 | 21 | 26 |"} $text]
     set two [string map {"`sky130_ar_sc_hd__prim5_1`, `sky130_ar_sc_hd__prim5_2l` | 6 | 3 | 20 | 26 |" "`sky130_ar_sc_hd__prim5_1` | 6 | 3 | 20 | 20 |"} $text]
     list [expr {$one ne $text}] [lindex [::pt::readmecheck $one] 0] [expr {$two ne $text}] [lindex [::pt::readmecheck $two] 0]
-} -result {1 {{prim5_1 prim5_2l: README 6 3 21 26, counter 6 3 20 26}} 1 {{prim5_1: README 6 3 20 20, counter 6 3 20 no-2l-netlist}}}
+} -result {1 {{prim5_1 prim5_2l: notes 6 3 21 26, counter 6 3 20 26}} 1 {{prim5_1: notes 6 3 20 20, counter 6 3 20 no-2l-netlist}}}
 
-test paths.14.table1 {the README quotes Table I's C17 rows as the paper prints them (original 6 paths, 24 T; converted 6, 3, 30, 38)} -body {
+test paths.14.table1 {the notes quote Table I's C17 rows as the paper prints them (original 6 paths, 24 T; converted 6, 3, 30, 38)} -body {
     lindex [::pt::readme [::pt::readmetext]] 1
 } -result {{{Table I, original} 6 {} 24 {}} {{Table I, converted} 6 3 30 38}}
 

@@ -10,7 +10,7 @@ namespace import ::tcltest::*
 package require json
 package require csv
 
-# Every lab folder whose lab the cell table gives cells (lab 1 today).
+# Every lab folder whose lab the cell table gives cells (labs 1 and 2).
 set labs {}
 foreach f [lsort [glob -directory [file join $::t::root labs] */lab.tcl]] {
     set d [file dirname $f]
@@ -99,20 +99,26 @@ foreach lab $labs {
             [expr {[snapshot [file join $root submission]] eq $before}] [string match "*repository $root/source*" $out]
     } -result [list 0 1 [expr {[dict size [dict get [::arlune::lab::read $labdir] items]] * [llength [::arlune::cells::oflab $lab]]}] {} 1 1]
 
-    test course.3.$lab "make handout: $lab's schematics, stubs, lab file, README and bench; no reference by name or bytes" -body {
+    test course.3.$lab "make handout: $lab's schematics, stubs, lab file, README and bench; no reference, notes or other spice/ file by name or bytes" -body {
         exec make -C $::t::root handout LAB=labs/$lab 2>@1
         set tgz [file join $::t::root build handout $lab.tar.gz]
         set names [lsort [lmap n [split [exec tar -tzf $tgz] \n] {
             if {[string match */ $n]} continue
             set n
         }]]
-        set want [list $lab/README.md $lab/lab.tcl $lab/spice/check.spice]
+        # the bench is the lab file's deck (spice/check.spice in both labs)
+        set deck [dict get [::arlune::lab::read $labdir] deck]
+        set want [list $lab/README.md $lab/lab.tcl $lab/$deck]
         foreach f [glob -directory $labdir xschem/*.sch stub/*.mag] {
             lappend want $lab/[string range $f [string length $labdir/] end]
         }
         set d [::t::run course-handout-$lab]
         exec tar -C $d -xzf $tgz
-        set secret [lmap f [glob -directory $labdir ref/* spice/sizing.md spice/sweep.tcl] {::arlune::slurp $f}]
+        # the instructors' files: the references, the notes, spice/ but the bench
+        set secret [lmap f [glob -nocomplain -directory $labdir ref/* NOTES.md spice/*] {
+            if {$f eq [file join $labdir $deck]} continue
+            ::arlune::slurp $f
+        }]
         set leaks {}; set changed {}
         foreach n $names {
             set bytes [::arlune::slurp [file join $d $n]]
@@ -121,7 +127,7 @@ foreach lab $labs {
             set src [file join $labdir [string range $n [string length $lab/] end]]
             if {$bytes ne [::arlune::slurp $src]} {lappend changed $n}
         }
-        list [expr {$names eq [lsort $want]}] [lsearch -all -inline -regexp $names {/ref/|sizing\.md|sweep\.tcl}] \
+        list [expr {$names eq [lsort $want]}] [lsearch -all -inline -regexp $names {/ref/|NOTES\.md|sizing\.md|sweep\.tcl|leak}] \
             $leaks $changed [expr {[llength $secret] >= 3}]
     } -result {1 {} {} {} 1}
 }

@@ -46,16 +46,28 @@ load arlune_drc -silent
 snap internal
 # place CELLS left to right in the row from y to y + h; a flipped row is
 # mirrored so that it shares its VPWR rail with the row below and its VGND
-# rail with the row above, as placed rows do.
+# rail with the row above, as placed rows do.  A tap goes in before any cell
+# that would end more than 25 um past the last tap, as a placer keeps every
+# diffusion within 15 um of a tap (the latch-up rules LU.2 and LU.3): lab 1's
+# rows never reach that; lab 2's wider cells do.
 proc row {cells y flip} {
-    global h wid
+    global h wid tap
     set x 0
+    set run 0
     foreach c $cells {
+        if {$c ne $tap && $run + $wid($c) > 5000} {
+            box $x $y $x $y
+            if {$flip} {getcell $tap v} else {getcell $tap}
+            puts "PLACED $tap [expr {$flip ? "MX" : "R0"}] [box values] $x $y"
+            incr x $wid($tap)
+            set run 0
+        }
         # getcell puts the (mirrored) cell's lower left at the box
         box $x $y $x $y
         if {$flip} {getcell $c v} else {getcell $c}
         puts "PLACED $c [expr {$flip ? "MX" : "R0"}] [box values] $x $y"
         incr x $wid($c)
+        set run [expr {$c eq $tap ? 0 : $run + $wid($c)}]
     }
 }
 # row 0: the tap sandwich; rows 1-3: the cell beside itself and on both sides

@@ -1,5 +1,6 @@
 # Extract a cell for LVS or for simulation.
-# env: ARLUNE_CELL (cell name, .mag in the current folder), ARLUNE_MODE (lvs|sim)
+# env: ARLUNE_CELL (cell name, .mag in the current folder), ARLUNE_MODE (lvs|sim|flat;
+# flat: as lvs, but a cell with children flattened first, one .subckt)
 # writes CELL.spice in the current folder; prints one line: EXTRACT <devices> <file>
 # (sim also prints the capacitance check, RCNET/RCPAIR/RCTOTAL lines; a failed
 # check prints EXTRACT_ERROR and writes no CELL.spice)
@@ -43,7 +44,7 @@ proc sortrc {file} {
 load $cell
 # a hierarchical layout is simulated flat: the R-C merge pairs the nets of
 # one cell (LVS keeps the hierarchy, which netgen compares as drawn)
-if {$mode eq "sim" && [llength [cellname list children $cell]]} {
+if {$mode in {sim flat} && [llength [cellname list children $cell]]} {
     flatten ${cell}__flat
     load ${cell}__flat
     cellname delete $cell

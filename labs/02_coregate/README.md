@@ -1,157 +1,125 @@
-# Lab 2 (in preparation): one CoreGate instead of primitive gates
+# Lab 2: one CoreGate instead of primitive gates
 
-Not a lab yet (no `lab.tcl`): the netlists and the counts lab 2 will build on (issue 7). Each
-CMOS gate of a circuit is a leakage path: a stack of off transistors between VPWR and VGND,
-whatever the inputs. The paper the issue follows (its Fig. 1, Sect. III and Table I) converts a
-circuit of primitive gates into one complex gate per output, a *CoreGate*, plus the input
-inverters it needs, and so has fewer paths, each with longer stacks. This folder holds both
-forms of its five-input example and of the ISCAS-85 circuit c17, as SKY130 schematic-level
-netlists, with the paths counted by `grader/paths.tcl`.
+Every CMOS gate is a leakage path: whatever the inputs, one of its stacks between VPWR and
+VGND is off and leaks. A circuit of primitive gates has one path per gate. Rewritten as one
+complex gate per output, a *CoreGate*, plus the input inverters it needs, it has fewer paths,
+each with longer stacks of off transistors, and leaks less. You draw the same function both
+ways and the grader measures both.
 
-## The function, and why not the literal reading
+## What to draw
 
-The text of the paper we have lost its overbars: its Eq. (1) reads `f = a(b+c)+de`. Three
-statements fix them: the primitive circuit of Fig. 1(b) has six leakage paths, the converted
-circuit of Fig. 1(c) three, and the converted circuit inverts only `b` and `e` (Sect. III.A).
-The function that fits all three is
+Two cells of the function `f = a'(b + c') + d'e` (pins A B C D E, output Y; `'` is NOT):
 
-    f = a'(b + c') + d'e
+- `sky130_ar_sc_hd__prim5_1`, the primitive gates: inverters `An = !A`, `Cn = !C`, `Dn = !D`;
+  `n1 = OAI21 = !((B + Cn) An)`; `n2 = NAND2 = !(Dn E)`; `Y = NAND2 = !(n1 n2)`. Six gates,
+  six leakage paths, 20 transistors.
+- `sky130_ar_sc_hd__core5_1`, one CoreGate `Y = !((A + Bn C)(D + En))` with lab 1's two-high
+  stacked inverters making `Bn = !B` and `En = !E`. Three leakage paths, 18 transistors.
 
-- as primitive gates (Fig. 1(b), Eq. (2)): inverters on `a`, `c` and `d`;
-  `n1 = OAI21 = !((b + c')a')`; `n2 = NAND2 = !(d'e)`; `f = NAND2(n1, n2)`. Six CMOS gates:
-  six paths, 20 transistors.
-- as one CoreGate (Fig. 1(c), Eq. (3)): `f' = (a + b'c)(d + e')`, so
-  `f = !((a + b'c)(d + e'))` with inverters on `b` and `e` only. Three paths.
+The schematics `xschem/sky130_ar_sc_hd__prim5_1.sch` and `xschem/sky130_ar_sc_hd__core5_1.sch`
+are the source of truth: devices, connections and sizes (`nfet_01v8` W 0.42 um, `pfet_01v8_hvt`
+W 0.84 um, all L 0.15 um). Each layout is compared with its own schematic. Hand in both `.mag`
+files in one folder; each item is graded per cell, each cell worth half of it. A missing cell
+loses its items.
 
-Why the inverters are exactly those: a CoreGate's nfets are a series-parallel network of its
-gate signals, its pfets the dual. Raising one gate signal can only turn nfets on and pfets off,
-so a CoreGate's output can only fall: it is decreasing in every signal it is given. An input
-that the function *increases* in must therefore arrive inverted, one it decreases in arrives as
-it is, and one it depends on both ways needs both. `f` increases in `b` and `e` and decreases in
-`a`, `c`, `d`: two inverters.
+### Why this function
 
-The literal reading `f = a(b + c) + de` increases in all five inputs. As primitive gates it
-needs no inverter (`OAI21 + NAND2 + NAND2`, three paths); as a CoreGate,
-`f = !((a' + b'c')(d' + e'))`, it needs all five inverted: six paths. The conversion would
-double the paths, the opposite of the paper's point, so the literal reading is not the
-paper's function. Both are kept here as the lab's comparison.
+The paper's text lost its overbars: its Eq. (1) reads `f = a(b + c) + de`. Its primitive
+circuit has six leakage paths, its converted circuit three, and the conversion inverts only `b`
+and `e`; `a'(b + c') + d'e` is the function that fits all three. Why only `b` and `e`: a
+CoreGate's nfets are a series-parallel network of its gate signals and its pfets the dual, so
+raising any of its inputs can only pull Y down. An input that `f` *increases* in (here `b` and
+`e`) must therefore arrive inverted; one it decreases in (`a`, `c`, `d`) arrives as it is. Read
+literally, `a(b + c) + de` increases in all five inputs: as a CoreGate it would need five
+inverters, six paths instead of three, the opposite of the paper's point.
 
-## Counts
+## Start from the stubs
 
-`tclsh grader/paths.tcl count FILE` prints `PATHS P Pinv T` and one `GROUP` line per path:
+`stub/` holds both cells' boundary (prim5_1 14 unithd sites, 6.44 um; core5_1 12 sites,
+5.52 um), rails and pin labels. Keep:
 
-- **P**: channel-connected groups (transistors joined through source/drain nets other than
-  the rails) that touch both VPWR and VGND: each is a leakage path;
-- **Pinv**: the groups of P that are inverters (one gate net for all their devices: a plain
-  inverter, or lab 1's two-high stacked one), included in P as in the paper's Table I;
-- **T**: transistors; **T2**: transistors with every inverter stacked two high (the `_2l`
-  netlist; the paper's "2L"). A circuit without an inverter has T2 = T.
+- the height 2.72 um, the width a whole number of 0.46 um sites, the origin at 0,0;
+- the met1 rails VPWR and VGND 0.48 um wide on y = 2.72 and y = 0, across the whole cell;
+- A to E and Y as ports on li1, each with at least two places where a router can drop an mcon
+  on the met1 tracks (x = 0.17 + 0.34 i, y = 0.17 + 0.34 j um) without coming within 0.14 um of
+  other met1; you may move the labels;
+- std-cell devices (`scnmos`, `scpmoshvt` in Magic), so that the GDS carries areaid.standardc;
+- no taps: `sky130_fd_sc_hd__tapvpwrvgnd_1` provides them next to your cell;
+- the stub's `MASKHINTS_HVTP`, `MASKHINTS_NSDM` and `MASKHINTS_PSDM` properties. Magic draws
+  the implants (hvtp, nsdm, psdm) in the GDS only around each device; each MASKHINTS property
+  is a rectangle (x1 y1 x2 y2, internal units of 5 nm) that Magic fills with that implant when
+  it writes GDS, so the implants run edge to edge like the kit's cells. Without them the gaps
+  between devices fail the kit's KLayout rules hvtp.2, nsdm.1 and psdm.1, which Magic's own DRC
+  does not check. If you change a cell's width, set them again, e.g.
+  `property MASKHINTS_HVTP {0 250 1196 544}` for 13 sites.
 
-Every figure below is the counter's on the netlists named (`tests/18-paths.test` checks them
-against it, and that each netlist computes its function for all 32 input patterns).
+You may draw a cell with child cells: hand them in beside it (`CHILD.mag` in the same folder);
+the grader flattens them. A kit cell placed in yours, or copied and renamed, is not your
+layout and scores nothing.
 
-| circuit | netlists | P | Pinv | T | T2 |
-|---|---|---|---|---|---|
-| `a'(b + c') + d'e`, primitive gates | `sky130_ar_sc_hd__prim5_1`, `sky130_ar_sc_hd__prim5_2l` | 6 | 3 | 20 | 26 |
-| `a'(b + c') + d'e`, one CoreGate | `sky130_ar_sc_hd__core5_1l`, `sky130_ar_sc_hd__core5_1` | 3 | 2 | 14 | 18 |
-| `a(b + c) + de` (literal), primitive gates | `sky130_ar_sc_hd__literal_prim` | 3 | 0 | 14 | 14 |
-| `a(b + c) + de` (literal), one CoreGate | `sky130_ar_sc_hd__literal_core_1l`, `sky130_ar_sc_hd__literal_core_2l` | 6 | 5 | 20 | 30 |
-| c17, six NAND2 | `sky130_ar_sc_hd__c17_nand` | 6 | 0 | 24 | 24 |
-| c17, CoreGates, factored (ours) | `sky130_ar_sc_hd__c17_core_1l`, `sky130_ar_sc_hd__c17_core_2l` | 6 | 4 | 26 | 34 |
-| c17, CoreGates, 22 as a sum of products | `sky130_ar_sc_hd__c17_sop_1l`, `sky130_ar_sc_hd__c17_sop_2l` | 6 | 4 | 30 | 38 |
+## Grade yourself
 
-The first netlist of a row gives P, Pinv and T, the second T2. The lab's two cells are
-`sky130_ar_sc_hd__prim5_1` (primitive gates, plain inverters as in Fig. 1(b)) and
-`sky130_ar_sc_hd__core5_1` (the CoreGate with two-high stacked inverters: lab 1's topology at lab 2's sizes); the others are
-comparisons. Stacking adds two transistors per inverter and no path; in Pinv the paper counts
-only the converted circuit's input inverters, and the primitive circuit's inverters on `a`,
-`c`, `d` are counted here the same way.
+From the top of the repository:
 
-## C17 beside the paper's Table I
+    ./arlune grade labs/02_coregate path/to/your/folder --png cell.png
 
-`tests/fixtures/c17.bench` is c17 as published (five inputs 1, 2, 3, 6, 7; outputs 22, 23; six
-NAND2). From it:
+Each line is one item of `lab.tcl` for one cell, `cell.id score/max reason`; `--png` draws each
+cell (`cell.prim5_1.png`, `cell.core5_1.png`) with every DRC marker (pink) and every place a
+router can drop an mcon on its pins (blue). The table items print where their table is (a file
+in the run folder); on Gradescope the table is the item's output.
 
-    22 = !(10 * 16) = 1*3 + 2*11 = 1*3 + 2*(3' + 6')
-    23 = !(16 * 19) = 2*11 + 11*7 = (3' + 6')(2 + 7)
+## Items
 
-22 increases in 1 and 2, decreases in 6, and depends on 3 both ways (with 1 = 1, 2 = 0 it is
-3; with 1 = 0, 2 = 1 it is 3' + 6'): its CoreGate needs 1', 2', 3' and 3, 6. 23 increases in 2
-and 7 and decreases in 3 and 6: it needs 2', 7', 3, 6. The literal sets are therefore not a
-choice: by the argument above, every CoreGate conversion of c17 inverts inputs 1, 2, 3 and 7
-(the inverter of 2 shared by both outputs) and no fewer; ours uses exactly those. What is left
-to choose is the shape of each network, and we take the one with the fewest literals:
+Weights are the lab's; each cell carries half of each.
 
-    22 = !((1' + 3')(2' + 3*6))     5 literals, 10 transistors
-    23 = !(3*6 + 2'*7')             4 literals,  8 transistors
+| item | weight | how it is graded |
+|---|---|---|
+| `name` | 2 | the file is named after the cell |
+| `drc.magic` | 12 | Magic `drc(full)` on the cell between two taps, then (once clean there) in abutment rows beside itself, the kit's inv_1 and the lab's reference of the other cell |
+| `drc.klayout` | 8 | the kit's KLayout deck `sky130A_mr.drc`, front and back end, on the same placements |
+| `lvs` | 18 | netgen LVS of the extracted cell against the netlist xschem writes for its schematic: a unique match, no property error (W, L, model) |
+| `height`, `width`, `rails` | 2, 2, 3 | 2.72 um; a whole number of sites, origin 0,0; the rails as above |
+| `area` | 2 | no wider than the reference cell plus one site (prim5_1 15 sites, core5_1 13) |
+| `pins` | 4 | every pin a port on its layer: A to E and Y on li1, VPWR and VGND on met1, VPB on nwell, VNB on pwell |
+| `standardc`, `taps` | 2, 2 | areaid.standardc covers the cell in the GDS; no tap diffusion in the cell |
+| `devices` | 4 | only `nfet_01v8` (W >= 0.36 um) and `pfet_01v8_hvt` |
+| `access` | 5 | at least two legal mcon positions per signal pin, as above |
+| `paths` | 8 | the leakage paths of the extracted cell (`grader/paths.tcl`: P, the channel-connected groups of transistors that reach both rails; Pinv, those that are inverters; T, the transistors) equal the schematic's; the reason gives both |
+| `function.tt`, `function.ss` | 6, 6 | the extracted cell in all 32 input patterns ABCDE: in a transient of the cell with its R and C that walks the patterns 1 ns each into 5 fF (Y read 0.95 ns into each), and at the DC point of its devices (where ngspice finds one without gmin or source stepping); Y above 0.9 VDD where f = 1, below 0.1 VDD where f = 0, each time. tt is 25 C 1.8 V, ss 100 C 1.6 V |
+| `leakage.tt`, `leakage.ss` | 7, 7 | the leakage of your core5_1 below that of your prim5_1 in every one of the 32 patterns (the supply current at a DC point, each cell on a supply of its own): the worst core5_1 / prim5_1 below 1. Both cells carry the item. When one of your two cells cannot be simulated (missing, pins shorted, LVS fails), the other is compared with the lab's reference of it, and the reason says so. Judged only on a cell whose function passes at that corner |
+| `table.tt`, `table.ss` | 0 | no points: the 32 patterns (Y, core5_1 and prim5_1 in pA, the ratio) and core5_1's current split between its devices gated by B or E (its inverters) and the rest (its CoreGate) |
 
-so T = 10 + 8 + 4 x 2 = 26, and T2 = 34 with stacked inverters.
+What a hand-in may hold is a limit of `lab.tcl` (`limit` lines), checked before any tool runs;
+past one, every item but the name is lost with the limit's reason:
 
-| c17 | netlists | P | Pinv | T | T2 |
-|---|---|---|---|---|---|
-| Table I, original | (paper) | 6 | | 24 | |
-| ours, original | `sky130_ar_sc_hd__c17_nand` | 6 | 0 | 24 | 24 |
-| Table I, converted | (paper) | 6 | 3 | 30 | 38 |
-| ours, converted | `sky130_ar_sc_hd__c17_core_1l`, `sky130_ar_sc_hd__c17_core_2l` | 6 | 4 | 26 | 34 |
-| ours, 22 as a sum of products | `sky130_ar_sc_hd__c17_sop_1l`, `sky130_ar_sc_hd__c17_sop_2l` | 6 | 4 | 30 | 38 |
+| limit | value | what |
+|---|---|---|
+| `file_bytes` | <= 1000000 | each `.mag` file |
+| `cells` | <= 16 | cells in the hierarchy, the top one included |
+| `shapes_per_layer` | <= 20000 | rectangles per Magic layer once flattened (labels count as a layer) |
+| `label_chars` | <= 32 | a label's text, which must also be a plain node name (no space or quote) |
+| `extent_um` | <= 50 | every coordinate, from the origin |
+| `nets` | <= 200 | nets of the extracted cell, before it is simulated |
+| `magic_drc_areas` | <= 1000 | Magic's error areas between taps beyond which the KLayout deck is not run |
+| `drc_markers` | <= 1000 | error boxes a picture shows, per tool |
 
-- **Original, P = 6, T = 24**: the same as Table I: six NAND2, one path and four transistors
-  each.
-- **Converted, P = 6**: the same figure, and as Table I's text says, C17 is the one circuit
-  whose P the conversion does not reduce: two CoreGates and four inverters replace six NAND2.
-- **Converted, Pinv = 3 in Table I, 4 here: not reproduced.** No CoreGate conversion of c17
-  has fewer than four inverted inputs (the argument above), and Table I's own figures say four
-  too: its P = 6 with Pinv = 3 would leave three CoreGates for two outputs, where Sect. III.A
-  has one per output; and in the four other rows of Table I T2 - T = 2 x Pinv (cm42a 8 = 2 x 4,
-  cm82a 10 = 2 x 5, cm85a 22 = 2 x 11, x2 18 = 2 x 9), which for C17 gives 8 = 2 x 4 stacked
-  inverters. The 3 agrees with neither. The figure that would show what the authors drew,
-  Fig. 7(b), did not survive in the text we have, so we cannot tell whether it is a misprint or
-  a structure we have not thought of; we report 4.
-- **Converted, T = 30 and T2 = 38 in Table I, 26 and 34 here**: four transistors apart in both.
-  Writing 22 as a sum of products, `22 = !(1'2' + 1'*3*6 + 3'2')` (7 literals, 14
-  transistors), with the same 23 and the same four inverters gives 30 and 38, Table I's two
-  figures exactly (the `c17_sop` row): most likely the authors' CoreGate for 22 is the
-  unfactored one. It has the same paths; we keep the factored network, four transistors
-  fewer. This too is an inference from the numbers, not from their figure.
-- **What we do not check here**: Table I's leakage and delay (Figs. 17 and 18), and its remark
-  that C17 leaks less after conversion although P does not fall (longer stacks in the
-  CoreGates). Those are simulations in the paper's own devices, not counts, and lab 2 has no
-  simulation yet; the counts do not depend on the devices.
+## The leakage lesson
 
-## Files
+Count the paths first: `tclsh grader/paths.tcl count FILE` on your extracted netlist (Magic's
+`ext2spice`) prints `PATHS P Pinv T` and one line per path. prim5_1 has six, core5_1 three.
 
-- `spice/gates.tcl`: the gate-level descriptions (`inv OUT IN`, `gate OUT EXPR` for
-  `OUT = !(EXPR)`, or a `.bench` file) and the generator: `tclsh labs/02_coregate/spice/gates.tcl`
-  rewrites every `.spice` here. Devices `sky130_fd_pr__nfet_01v8` W 0.42 um and
-  `sky130_fd_pr__pfet_01v8_hvt` W 0.84 um, L 0.15 um; pins `A B C D E VGND VNB VPB VPWR Y` (the kit's order)
-  (c17: `N1 N2 N3 N6 N7 VGND VNB VPB VPWR N22 N23`). Do not edit the `.spice` files: the test
-  regenerates them and compares.
-- `spice/*.spice`: one `.subckt` each.
-- `grader/paths.tcl`: the counter and the switch-level evaluator
-  (`tclsh grader/paths.tcl eval FILE A=0 B=1 ...` prints `NET name 0|1|X` for every net).
-- `xschem/sky130_ar_sc_hd__prim5_1.sch`, `xschem/sky130_ar_sc_hd__core5_1.sch`: the two cells'
-  schematics, the source of truth (drawn once by `xschem/draw.tcl` from the gate-level
-  descriptions; edit them in xschem from now on). `tests/18-lab2-xschem.test` netlists them in
-  batch and holds them to the generated netlists by netgen LVS, the path count and the 32
-  patterns.
-- `ref/draw_prim5.tcl`, `ref/draw_core5.tcl` (Magic Tcl on `labs/draw.tcl`) and the references
-  they draw: `sky130_ar_sc_hd__prim5_1` (14 sites: six separate gates in three diffusion
-  strips) and `sky130_ar_sc_hd__core5_1` (12 sites: the two stacked inverters either side of the
-  CoreGate). Both are Magic and KLayout DRC clean in the tap sandwich and in rows beside
-  themselves and inv_1, LVS clean against their schematics, with at least two legal mcon
-  positions on every signal pin; `tests/18-lab2-prim5.test` and `tests/18-lab2-core5.test` hold
-  them there, with the damaged copies the lab names (inputs swapped, n1 cut, an inner node's
-  only contact removed, a spacing one grid below its rule, a pin narrowed to one access point,
-  a transistor across a series pair). They are not in `cells.tcl` yet: the lab file, the
-  leakage bench over the 32 patterns and the views come next.
-- `spice/leak.spice`, `spice/leak.tcl`, `spice/leakage.md` (instructors' material, like lab 1's
-  sizing report): both references extracted (devices with their junctions) and simulated over
-  the 32 input patterns at tt and ss; `tests/18-lab2-leak.test` checks the function, that the
-  report's figures are the runner's, and the lesson. As drawn, the CoreGate cell leaks less
-  than the primitive-gates cell in every pattern: ratio 0.019-0.984 at tt (worst 11011: a 1.6 %
-  margin, where both cells have four off pfets whose drain leakage stacking does not cut) and
-  0.347-0.871 at ss. Lab 1's stacked-inverter sizes and L 0.25 pfets in the CoreGate would widen
-  the tt margin (a sweep in the report); the layouts are not resized yet. The same function
-  built from kit cells (three `inv_1`, `o21ai_1`, two `nand2_1`, extracted from the kit's own
-  layouts in the run folder) is simulated beside them: the CoreGate cell leaks less than it in
-  every pattern too (worst 0.924 at tt, 0.468 at ss).
+Then look at the table. Fewer paths is not the whole story: at tt the largest part of an off
+`pfet_01v8_hvt`'s current at W 0.84 L 0.15 is gate-induced drain leakage (about 1.5 pA with its
+gate at VDD and its drain at 0 V), and a stack does nothing against it. In every pattern count
+the pfets that are off with their drain low in each cell: the CoreGate wins by having fewer of
+them, and where both cells have the same number it wins only by the rest. That margin is thin
+(a few percent at tt in the worst pattern), so keep to the schematic's sizes and keep your
+drains small: a pfet narrower or shorter than drawn there, or a bigger drain on a node that
+sits at 0 V, can put core5_1 above prim5_1. At ss (100 C) the drains' junctions carry most of
+the current instead. The split in the table shows how much of core5_1's current its two
+stacked inverters carry.
+
+To simulate yourself: ngspice's default gmin (1e-12 S) sits across every junction and adds
+about VDD x 1 pA per reverse-biased junction, more than the leakage you measure; use
+`.option gmin=1e-18` (and `abstol=1e-18`), and start ngspice with the kit's
+`libs.tech/ngspice/spinit` as `.spiceinit`, as the grader's bench `spice/check.spice` does.
