@@ -205,8 +205,11 @@ parts add up to the cell's own figure within 0.3 % in every pattern.
 
 ## Margin: resizing proposed (not needed for the lesson)
 
-The lesson holds as drawn, so nothing goes to `UNMET.md`, but a 1.6 % margin at tt is inside
-what a redraw or a model update can move. The inverters of core5_1 are lab 1's stacked
+The lesson holds as drawn, but a 1.6 % margin at tt is inside what a redraw or a model update
+can move, and inside what a student's correct layout can move: lab 2 grades the student's
+core5_1 against the student's prim5_1 in every pattern, so one with a little more drain area on
+the A or D pfet fails `leakage.tt`. `UNMET.md` holds it (worst ratio <= 0.90 at tt) until
+core5_1 is redrawn. The inverters of core5_1 are lab 1's stacked
 inverters in topology, not in size: lab 1 chose nfet 0.42/0.18 and pfet_hvt 1.0/0.25 precisely
 because the W < 1.0 and L < 0.25 pfet bins carry GIDL. A quick sweep on the extracted core5_1
 netlist (devices resized in the netlist, junction areas scaled with W, prim5_1 as drawn; not a
