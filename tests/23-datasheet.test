@@ -5,6 +5,13 @@
 # tests/cases/char/ds-*.case (of the first cell's datasheet) must be caught (or
 # pass, as each says).  The committed files are views/, or $ARLUNE_VIEWS when
 # set (a regenerated set, checked before commit).
+# Lab 2's five-input cells have the multi-input datasheet (per input the worse
+# delay, the worst delay, transition and cycle energy over the arcs, the
+# largest input capacitance, leakage mean and worst state); their peer
+# kitcells__f5 is lab 2's function built of kit cells, which the bench builds
+# itself from the kit cells' extracted layouts.  The bench simulates a
+# five-input cell here at the datasheet's point and the capacitance point
+# only (tests/24-independent.test does every point).
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
@@ -34,22 +41,96 @@ proc ::dt::rows {file} {
     return $r
 }
 
+proc ::dt::multi {cell} {expr {[llength [::arlune::cells::get $cell inputs]] > 1}}
+
 set ::bench::maxpar [expr {[info exists ::env(CHAR_JOBS)] ? min(3, $::env(CHAR_JOBS)) : 2}]
+set ::dt::t0 [clock milliseconds]
 set ::dt::res [::bench::run [lsort -unique [concat $::dt::cells [lmap c $::dt::cells {::dt::peer $c}]]] \
-                   $::dt::corners [::t::run datasheet-bench]]
+                   $::dt::corners [::t::run datasheet-bench] {on cap}]
+puts [format "datasheet: bench %.1f s" [expr {([clock milliseconds] - $::dt::t0) / 1000.0}]]
+
+# The figures of a five-input cell's datasheet from Liberty file LIB
+# (libcompare's flattened keys) at the table's 4th slew and load: key -> value
+# in datasheet units.
+proc ::dt::lib_multi {lib c vdd load} {
+    set ins [::arlune::cells::get $c inputs]
+    set w [dict create area [dict get $lib [list $c - area -]]]
+    dict set w capacitance_max [expr {[tcl::mathfunc::max {*}[lmap p $ins {dict get $lib [list $c $p capacitance -]}]] * 1e3}]
+    set dw 0; set tw 0; set ew 0
+    foreach p $ins {
+        set d [expr {max([dict get $lib [list $c Y cell_rise($p) 4,4]], [dict get $lib [list $c Y cell_fall($p) 4,4]]) * 1e3}]
+        dict set w delay($p) $d
+        set dw [expr {max($dw, $d)}]
+        set tw [expr {max($tw, [dict get $lib [list $c Y rise_transition($p) 4,4]] * 1e3, [dict get $lib [list $c Y fall_transition($p) 4,4]] * 1e3)}]
+        set ew [expr {max($ew, ([dict get $lib [list $c Y rise_power($p) 4,4]] + [dict get $lib [list $c Y fall_power($p) 4,4]] + $load * $vdd * $vdd) * 1e3)}]
+    }
+    dict set w delay_worst $dw
+    dict set w transition_worst $tw
+    dict set w cycle_energy_worst $ew
+    dict set w cell_leakage [expr {[dict get $lib [list $c - cell_leakage_power -]] * 1e3}]
+    set lk [dict values [dict filter $lib script {k v} {expr {[lindex $k 0] eq $c && [string match leakage_power(* [lindex $k 2]]}}]]
+    dict set w leakage_worst [expr {[tcl::mathfunc::max {*}$lk] * 1e3}]
+    return $w
+}
+
+# The kit cells' Liberty (tt): the groups of cells NAMES, read with the
+# bench's reader (the kit file is 13 MB: only those cells' text).
+proc ::dt::kit_cells {names} {
+    set t [slurp [file join $::t::pdk_root $::t::pdk libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]]
+    set r {}
+    foreach n $names {
+        set a [string first "cell (\"$n\")" $t]
+        set b [string first "\n    cell (" $t [expr {$a + 1}]]
+        set f [file join [::t::run kit-$n] $n.lib]
+        set h [open $f w]; puts $h "library (kit) \{\n[string range $t $a $b]\n\}"; close $h
+        dict set r $n [lindex [::bench::find [lindex [::bench::lib_read $f] 0 3] group cell $n] 0 3]
+    }
+    return $r
+}
+
+# The capacitance of pin P of kit cell sky130_fd_sc_hd__K (KC: kit_cells).
+proc ::dt::kcap {kc k p} {
+    ::bench::attr [lindex [::bench::find [dict get $kc sky130_fd_sc_hd__$k] group pin $p] 0 3] capacitance
+}
+
+# The kit Liberty's delay (ns) of a chain of kit cells STAGES ({cell inpin
+# load} ..., each stage inverting) for an output edge YD at input slew SLEW:
+# the sum of the stages' cell_rise/cell_fall, each stage's input slew the
+# previous one's output transition (NLDM, the bench's interpolation).
+proc ::dt::kit_path {kc stages yd slew} {
+    set n [llength $stages]
+    set sum 0.0
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $stages $i] k pin ld
+        set e [expr {($n - 1 - $i) % 2 ? ($yd eq "rise" ? "fall" : "rise") : $yd}]
+        set py [lindex [::bench::find [dict get $kc $k] group pin Y] 0 3]
+        set g [lindex [lmap x [::bench::find $py group timing] {
+            if {[::bench::attr [lindex $x 3] related_pin] ne $pin} continue; set x}] 0]
+        set sum [expr {$sum + [::bench::lookup [::bench::table $g cell_$e] $slew $ld]}]
+        set slew [::bench::lookup [::bench::table $g ${e}_transition] $slew $ld]
+    }
+    return $sum
+}
 
 foreach cell $::dt::cells {
+    # lines: the stated point (4), area (2), and per corner and column the
+    # 13 figures of a one-input cell, the 11 of a five-input cell
     test datasheet-1.$cell "every figure of $cell's datasheet agrees with the independent bench" -body {
         set lines [::bench::check_datasheet [::dt::ds $cell] $cell [::dt::peer $cell] $::dt::res]
         list [llength $lines] [join [::dt::fails $lines] \n]
-    } -result {58 {}}
+    } -result [list [expr {[::dt::multi $cell] ? 50 : 58}] {}]
 
     test datasheet-2.$cell "$cell's datasheet has area, delay, leakage per state (split) and switching energy at tt and ss" -body {
         set have [lmap r [::dt::rows [::dt::ds $cell]] {list [lindex $r 0] [lindex $r 1]}]
         set missing {}
-        foreach k {capacitance cell_rise cell_fall rise_transition fall_transition cycle_energy
-                   leakage_total(!A) leakage_channel(!A) leakage_body(!A)
-                   leakage_total(A) leakage_channel(A) leakage_body(A) cell_leakage} {
+        set keys {capacitance cell_rise cell_fall rise_transition fall_transition cycle_energy
+                  leakage_total(!A) leakage_channel(!A) leakage_body(!A)
+                  leakage_total(A) leakage_channel(A) leakage_body(A) cell_leakage}
+        if {[::dt::multi $cell]} {
+            set keys [concat capacitance_max [lmap p [::arlune::cells::get $cell inputs] {string cat delay( $p )}] \
+                          delay_worst transition_worst cycle_energy_worst cell_leakage leakage_worst]
+        }
+        foreach k $keys {
             foreach cn $::dt::corners {
                 if {[list $k $cn] ni $have} {lappend missing "$k $cn"}
             }
@@ -63,6 +144,10 @@ foreach cell $::dt::cells {
         foreach cn $::dt::corners {
             set lib [::libcmp::flatten [::libcmp::read_file [file join [::damage::views $::dt::root] lib ${::dt::lib}__$cn.lib]]]
             set c $cell
+            if {[::dt::multi $cell]} {
+                set want [::dt::lib_multi $lib $c [dict get $lib [list - - operating_conditions($cn) voltage]] \
+                              [lindex [::arlune::cells::grid $c] 1 3]]
+            } else {
             set want [dict create \
                 area [dict get $lib [list $c - area -]] \
                 capacitance [expr {[dict get $lib [list $c A capacitance -]] * 1e3}] \
@@ -73,6 +158,7 @@ foreach cell $::dt::cells {
                 leakage_total(!A) [expr {[dict get $lib [list $c - leakage_power(!A) -]] * 1e3}] \
                 leakage_total(A) [expr {[dict get $lib [list $c - leakage_power(A) -]] * 1e3}] \
                 cell_leakage [expr {[dict get $lib [list $c - cell_leakage_power -]] * 1e3}]]
+            }
             foreach row [::dt::rows [::dt::ds $cell]] {
                 lassign $row k rc us
                 if {![dict exists $want $k] || ($rc ne $cn && $rc ne "-")} continue
@@ -83,6 +169,43 @@ foreach cell $::dt::cells {
         join $r \n
     } -result {}
 
+    # A peer made of kit cells (kitcells__f5) has no cell in the kit's
+    # Liberty: its figure is set beside what an STA on the kit's Liberty gives
+    # for the same chain of kit cells (each gate's table at the load of the
+    # next gate's pin capacitance, the slew carried along): per input, the
+    # datasheet's delay is the bench's (this simulation of the kit cells'
+    # extracted layouts), 10 % to 50 % above the kit's path.  The kit's
+    # tables are faster than ngspice on the kit's own extracted layouts (as
+    # for inv_1 above); a gate more or less on a path, or a figure read from
+    # the kit's tables, falls outside.
+    if {[llength [::arlune::cells::net [::dt::peer $cell]]]} {
+    test datasheet-4.$cell "$cell's peer (kit cells) is characterised here: per input, its tt delay is 10-50 % above the kit Liberty's path through the same gates" -body {
+        set kc [::dt::kit_cells {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__o21ai_1 sky130_fd_sc_hd__nand2_1}]
+        lassign [dict get $::dt::res [::dt::peer $cell] tt_025C_1v80 on_point] s l
+        # the table's net: inputs through inv_1 (an, cn, dn), o21ai_1 (n1), nand2_1 (n2), nand2_1 (Y)
+        set paths [dict create \
+            A [list [list sky130_fd_sc_hd__inv_1 A [::dt::kcap $kc o21ai_1 B1]] [list sky130_fd_sc_hd__o21ai_1 B1 [::dt::kcap $kc nand2_1 A]] [list sky130_fd_sc_hd__nand2_1 A $l]] \
+            B [list [list sky130_fd_sc_hd__o21ai_1 A1 [::dt::kcap $kc nand2_1 A]] [list sky130_fd_sc_hd__nand2_1 A $l]] \
+            C [list [list sky130_fd_sc_hd__inv_1 A [::dt::kcap $kc o21ai_1 A2]] [list sky130_fd_sc_hd__o21ai_1 A2 [::dt::kcap $kc nand2_1 A]] [list sky130_fd_sc_hd__nand2_1 A $l]] \
+            D [list [list sky130_fd_sc_hd__inv_1 A [::dt::kcap $kc nand2_1 A]] [list sky130_fd_sc_hd__nand2_1 A [::dt::kcap $kc nand2_1 B]] [list sky130_fd_sc_hd__nand2_1 B $l]] \
+            E [list [list sky130_fd_sc_hd__nand2_1 B [::dt::kcap $kc nand2_1 B]] [list sky130_fd_sc_hd__nand2_1 B $l]]]
+        set ds {}
+        foreach r [::dt::rows [::dt::ds $cell]] {
+            if {[lindex $r 1] eq "tt_025C_1v80"} {dict set ds [lindex $r 0] [lindex $r 3]}
+        }
+        set bad {}
+        dict for {p st} $paths {
+            set k [expr {max([::dt::kit_path $kc $st rise $s], [::dt::kit_path $kc $st fall $s]) * 1e3}]
+            set f [dict get $::dt::res [::dt::peer $cell] tt_025C_1v80 pins $p on]
+            set b [expr {max([dict get $f cell_rise], [dict get $f cell_fall]) * 1e3}]
+            set d [dict get $ds delay($p)]
+            if {abs($d - $b) > 0.002 * $b || $d < 1.10 * $k || $d > 1.50 * $k} {
+                lappend bad [format "delay(%s): datasheet %.1f ps, bench %.1f ps, kit path %.1f ps" $p $d $b $k]
+            }
+        }
+        join $bad \n
+    } -result {}
+    } else {
     test datasheet-4.$cell "$cell's peer is characterised here: its tt rise delay is not the kit Liberty's" -body {
         set kit [::libcmp::flatten [::libcmp::read_file [file join $::t::pdk_root $::t::pdk libs.ref \
                      sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]]]
@@ -96,6 +219,7 @@ foreach cell $::dt::cells {
         # the kit's table is faster than ngspice on the kit's own extracted layout
         list [expr {abs($ds - $b) <= 0.002 * $b}] [expr {$ds > 1.10 * $k}]
     } -result {1 1}
+    }
 
     test datasheet-5.$cell "$cell's datasheet is one page and sets it beside its peer from the cell table" -body {
         set t [::dt::slurp [::dt::ds $cell]]
@@ -115,5 +239,7 @@ foreach f $::dt::cases {
         } -result [dict get $c expect]
     }
 }
+
+puts [format "datasheet: %.1f s" [expr {([clock milliseconds] - $::dt::t0) / 1000.0}]]
 
 cleanupTests

@@ -3,6 +3,12 @@
 # the cell table (cells.tcl); the damaged copies in tests/cases/char/bench-*.case
 # must be caught (or pass, as each says).  The committed files are views/lib/,
 # or $ARLUNE_VIEWS/lib/ when set (a regenerated set, checked before commit).
+# A five-input cell (lab 2's) is checked arc by arc: each related pin's tables
+# against the max (timing) or mean (power) over the side-input states that
+# sensitise it, found by the bench's own function evaluator; its pins'
+# capacitances (the largest over those states), the leakage of all 32 states,
+# its function against the simulated output of every state, a `when` on an arc
+# (it must select states that sensitise the arc).
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
@@ -20,7 +26,81 @@ proc ::it::libfile {cn} {file join [::damage::views $::it::root] lib ${::it::lib
 proc ::it::fails {lines} {lmap l $lines {if {[lindex $l end] eq "PASS"} continue; set l}}
 
 set ::bench::maxpar [expr {[info exists ::env(CHAR_JOBS)] ? min(3, $::env(CHAR_JOBS)) : 2}]
+set ::it::t0 [clock milliseconds]
 set ::it::res [::bench::run $::it::cells $::it::corners [::t::run independent-bench]]
+
+# The items the bench must check for CELL: a one-input cell's, or a
+# five-input cell's (every pin's arc and capacitance, every state's leakage).
+proc ::it::items {cell} {
+    set ins [::arlune::cells::get $cell inputs]
+    if {[llength $ins] == 1} {
+        return {cell_rise@on cell_fall@on rise_transition@on fall_transition@on rise_power@on fall_power@on
+                cell_rise@off cell_fall@off rise_transition@off fall_transition@off
+                capacitance rise_capacitance fall_capacitance leakage_power(!A) leakage_power(A)
+                cell_leakage_power timing_sense function area voltage temperature
+                default_max_transition max_transition(A) max_transition(Y)
+                max_capacitance@table max_capacitance@sim}
+    }
+    set r {cell_leakage_power function area voltage temperature default_max_transition max_transition(Y)
+           max_capacitance@table max_capacitance@sim}
+    for {set k 0} {$k < (1 << [llength $ins])} {incr k} {
+        lappend r leakage_power([::bench::when_of [::bench::state_assign $ins $k]])
+    }
+    foreach p $ins {
+        lappend r capacitance($p) rise_capacitance($p) fall_capacitance($p) max_transition($p) timing_sense($p)
+        foreach w {on off} {
+            foreach k {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {lappend r ${k}($p)@$w}
+        }
+    }
+    return $r
+}
+
+# The items case C looks at (its `item` glob, or every one): the checks
+# leave out a simulation whose line it would not read.
+proc ::it::only {c} {expr {[dict get $c item] eq "" ? "*" : [dict get $c item]}}
+
+# A `best PIN GROUP` edit (min for max over the states): the arc's table
+# scaled by the bench's fastest state over its slowest at the on-grid point,
+# so that the table is the best state's where the bench measures it.
+proc ::it::resolve {c cell} {
+    dict set c edits [lmap e [dict get $c edits] {
+        if {[lindex $e 0] ne "best"} {set e} else {
+            lassign $e - pin g
+            set S [dict get $::it::res $cell [dict get $c from] pins $pin states]
+            set vs [lmap w [dict keys $S] {dict get $S $w on $g}]
+            list arc $pin scale $g * * [format %.6g [expr {[tcl::mathfunc::min {*}$vs] / [tcl::mathfunc::max {*}$vs]}]]
+        }
+    }]
+}
+
+# The damaged copies (tests/cases/char/bench-*.case), made ahead: a case
+# damages the first table of its name in one cell's group: the table's first
+# cell, or every cell for the factor-2, swap, sense and min-for-max cases (a
+# case's `inputs N` line: every cell of N inputs; `cell NAME`: that cell).
+set n 0
+set ::it::made {}
+foreach f $::it::cases {
+    set c [::damage::load $f]
+    foreach cell [::damage::cells $f] {
+        incr n
+        if {[catch {::damage::make [::it::resolve $c $cell] $::it::root [::t::run independent-case-$n] $cell} bad]} {
+            set bad [list error $bad]
+        }
+        dict set ::it::made $n [list $f $c $cell $bad]
+    }
+}
+# the max_capacitance simulations that the committed
+# files and the damaged copies ask for, side by side
+set ::it::mc {}
+foreach cn $::it::corners {lappend ::it::mc {*}[::bench::maxcap_items [::it::libfile $cn] $::it::cells $cn $::it::res]}
+dict for {n m} $::it::made {
+    lassign $m f c cell bad
+    if {[lindex $bad 0] ne "error" && [string match [::it::only $c] max_capacitance@sim]} {
+        lappend ::it::mc {*}[::bench::maxcap_items $bad [list $cell] [dict get $c from] $::it::res]
+    }
+}
+::bench::maxcap_batch $::it::mc
+puts [format "independent: bench %.1f s" [expr {([clock milliseconds] - $::it::t0) / 1000.0}]]
 
 foreach cn $::it::corners {
     foreach cell $::it::cells {
@@ -33,12 +113,7 @@ foreach cn $::it::corners {
             set lines [::bench::check_lib [::it::libfile $cn] $cell $cn [dict get $::it::res $cell $cn]]
             set items [lmap l $lines {lindex $l 3}]
             set missing {}
-            foreach k {cell_rise@on cell_fall@on rise_transition@on fall_transition@on rise_power@on fall_power@on
-                       cell_rise@off cell_fall@off rise_transition@off fall_transition@off
-                       capacitance rise_capacitance fall_capacitance leakage_power(!A) leakage_power(A)
-                       cell_leakage_power timing_sense function area voltage temperature
-                       default_max_transition max_transition(A) max_transition(Y)
-                       max_capacitance@table max_capacitance@sim} {
+            foreach k [::it::items $cell] {
                 if {$k ni $items} {lappend missing $k}
             }
             set missing
@@ -64,31 +139,41 @@ test independent-4 {the bench shares no code with the characteriser and its deck
     }
     if {[regexp -line {^\s*source\s} $code]} {lappend r "bench.tcl sources a file"}
     foreach u [lsort -unique [regexp -all -inline {::arlune::[\w:]+} $code]] {
-        if {![regexp {^::arlune::cells::(names|get|grid|layout|table)$} $u]} {lappend r "bench.tcl uses $u (only the cell table's accessors)"}
+        if {![regexp {^::arlune::cells::(names|get|grid|layout|table|net|kitlayout)$} $u]} {lappend r "bench.tcl uses $u (only the cell table's accessors)"}
     }
     foreach s {char.tcl liberty.tcl libcompare.tcl libread.tcl corners.tcl} {
         set f [open [file join $::it::root char $s]]; set t [read $f]; close $f
-        foreach d {arc.sp leak.sp maxcap.sp history.sp bench/ ::bench::} {
+        foreach d {arc.sp leak.sp maxcap.sp history.sp arc5.sp leak5.sp bench/ ::bench::} {
             if {[string first $d $t] >= 0} {lappend r "$s mentions $d"}
         }
     }
     join $r \n
 } -result {}
 
-# A case damages the first table of its name in one cell's group: the table's
-# first cell, or every cell for the factor-2, swap, sense and min-for-max cases.
-set n 0
-foreach f $::it::cases {
-    set c [::damage::load $f]
-    foreach cell [::damage::cells $f] {
-        incr n
-        test independent-5.$n "[file rootname [file tail $f]] on $cell: [dict get $c breaks] ([dict get $c expect])" -body {
-            set d [::t::run independent-case-$n]
-            set bad [::damage::make $c $::it::root $d $cell]
-            set cn [dict get $c from]
-            ::damage::verdict $c [::bench::check_lib $bad $cell $cn [dict get $::it::res $cell $cn]]
-        } -result [dict get $c expect]
+# The bench's own function evaluator on lab 2's function: each pin's
+# sensitising side-input states (9, 3, 3, 5, 5 of 16) and sense, and a `when`
+# that selects a state that does not sensitise the arc is named.
+test independent-6 {the bench's function evaluator finds each arc's sensitising states and its sense} -body {
+    set ins {A B C D E}
+    set tt [::bench::truth [::bench::fn_parse {(!A&(B|!C))|(!D&E)}] $ins]
+    set r {}
+    foreach p $ins {
+        lassign [::bench::sensitising $ins $tt $p] st sense
+        lappend r $p [dict size $st] $sense
     }
+    lappend r [lindex [::bench::when_states {!B&C} $ins A [lindex [::bench::sensitising $ins $tt A] 0]] 1]
+    lappend r [lindex [::bench::when_states {(B|!C)&(D|!E)} $ins A [lindex [::bench::sensitising $ins $tt A] 0]] 1]
+} -result {A 9 negative_unate B 3 positive_unate C 3 negative_unate D 5 negative_unate E 5 positive_unate {does not sensitise A in !B&C&!D&!E, !B&C&!D&E, !B&C&D&!E, !B&C&D&E} {}}
+
+# Each damaged copy must be caught (or pass, as its case says).
+dict for {n m} $::it::made {
+    lassign $m f c cell bad
+    test independent-5.$n "[file rootname [file tail $f]] on $cell: [dict get $c breaks] ([dict get $c expect])" -body {
+        if {[lindex $bad 0] eq "error"} {return [lindex $bad 1]}
+        set cn [dict get $c from]
+        ::damage::verdict $c [::bench::check_lib $bad $cell $cn [dict get $::it::res $cell $cn] [::it::only $c]]
+    } -result [dict get $c expect]
 }
+puts [format "independent: %.1f s" [expr {([clock milliseconds] - $::it::t0) / 1000.0}]]
 
 cleanupTests

@@ -9,6 +9,9 @@
 #   item   <glob>                               optional: only the check lines of items
 #                                               matching it count (caught: one fails;
 #                                               pass: none fails)
+#   inputs <n>                                  optional: the case is run on every cell of
+#                                               the table with n inputs (and only those)
+#   cell   <name>                               optional: the case is run on that cell only
 #   edit   <op> <args...>                       one or more edits, in order
 #
 # The committed files are under views/, or under $ARLUNE_VIEWS when set (a
@@ -25,6 +28,15 @@
 #   swapleak W1 W2            exchange two states' leakage values
 #   cellleak min              cell_leakage_power := the smallest state
 #   corner CN                 keep this file's header, take the cells of corner CN
+#   arc PIN OP ARGS...        the edit OP ARGS inside the group of the arc of related
+#                             pin PIN: its internal_power group for a rise_power or
+#                             fall_power table, else its timing group
+#   addattr NAME VALUE        (inside an arc) add the attribute NAME : "VALUE";
+# Edits a test resolves from the bench's figures before making the copy:
+#   best PIN GROUP            (tests/24) the arc's table scaled by the bench's
+#                             fastest (min) state over its slowest (max) at the
+#                             on-grid point: the table of the best state, not the worst
+#   hist ... / hist5 PIN ...  (tests/26) see there
 # Datasheet edits:
 #   ds KEY CORNER COL F       multiply the figure (COL: us | peer; CORNER - for area)
 #   dsswap KEY CORNER         exchange our figure and the peer's
@@ -40,14 +52,14 @@ proc ::damage::views {root} {
 }
 
 proc ::damage::load {file} {
-    set d [dict create breaks "" check "" expect "" from "" item "" edits {} file $file]
+    set d [dict create breaks "" check "" expect "" from "" item "" inputs "" cell "" edits {} file $file]
     foreach l [split [slurp $file] \n] {
         set l [string trim $l]
         if {[regexp {^#\s*breaks:\s*(.*)$} $l -> b]} {dict set d breaks $b; continue}
         if {$l eq "" || [string index $l 0] eq "#"} continue
         set w [lindex $l 0]
         switch -- $w {
-            check - expect - from - item {dict set d $w [lindex $l 1]}
+            check - expect - from - item - inputs - cell {dict set d $w [lindex $l 1]}
             edit {dict lappend d edits [lrange $l 1 end]}
             default {error "damage: $file: cannot read '$l'"}
         }
@@ -175,6 +187,20 @@ proc ::damage::edit_lib {txt e root} {
             regsub {\mcell_leakage_power : [^;]+;} $txt "cell_leakage_power : $mn;" txt
             return $txt
         }
+        arc {
+            set rest [lassign $args pin]
+            set n [lindex $rest 1]
+            set kind [expr {$n in {rise_power fall_power} ? "internal_power" : "timing"}]
+            lassign [arcspan $txt $kind $pin] a b
+            set blk [edit_lib [string range $txt $a $b] $rest $root]
+            return [string cat [string range $txt 0 [expr {$a - 1}]] $blk [string range $txt [expr {$b + 1}] end]]
+        }
+        addattr {
+            lassign $args n v
+            set e [string first "\{" $txt]
+            if {$e < 0} {error "damage: addattr outside a group"}
+            return [string cat [string range $txt 0 $e] "\n                $n : \"$v\";" [string range $txt [expr {$e + 1}] end]]
+        }
         corner {
             set other [slurp [file join [views $root] lib [library]__[lindex $args 0].lib]]
             set a [string first "\n    cell (" $txt]
@@ -281,11 +307,41 @@ proc ::damage::cellspan {txt cell} {
     list $a [expr {$b - 1}]
 }
 
+# {first last} character of the KIND group (timing or internal_power) whose
+# related_pin is PIN in Liberty text TXT (a cell's block): from its name to
+# its closing brace.
+proc ::damage::arcspan {txt kind pin} {
+    set pos 0
+    while {[regexp -indices -start $pos [format {\m%s \(\) \{} $kind] $txt m]} {
+        set a [lindex $m 0]
+        set depth 0
+        for {set i [lindex $m 1]} {$i < [string length $txt]} {incr i} {
+            set ch [string index $txt $i]
+            if {$ch eq "\{"} {incr depth} elseif {$ch eq "\}"} {incr depth -1; if {$depth == 0} break}
+        }
+        set body [string range $txt $a $i]
+        # the group's own related_pin (its tables hold none)
+        if {[regexp [format {\n\s*related_pin : "%s";} $pin] $body]} {return [list $a $i]}
+        set pos [expr {$i + 1}]
+    }
+    error "damage: no $kind group of related pin $pin"
+}
+
 # The cells case file FILE is run on: the table's first cell; every cell for
 # the cases the brief names for every figure of every cell (a factor of 2, a
-# swapped edge, state or column, a wrong sense, min for max).
+# swapped edge, state or column, a wrong sense, min for max).  A case's
+# `inputs N` line takes instead every cell of N inputs, its `cell NAME` line
+# that cell.
 proc ::damage::cells {file} {
     set all [::arlune::cells::names]
+    set c [load $file]
+    if {[dict get $c cell] ne ""} {return [list [dict get $c cell]]}
+    if {[dict get $c inputs] ne ""} {
+        return [lmap n $all {
+            if {[llength [::arlune::cells::get $n inputs]] != [dict get $c inputs]} continue
+            set n
+        }]
+    }
     if {[regexp {factor2|swap|sense|min-for-max} [file tail $file]]} {return $all}
     lrange $all 0 0
 }

@@ -13,7 +13,8 @@ take every cell of the table (`tclsh grader/cells.tcl names`), and `char.tcl`'s 
 | `libread.tcl` | Liberty reader (`::libread::`): the parser libcompare.tcl and views/verilog/ use |
 | `libcompare.tcl` | committed vs regenerated comparator, prints `LIBDIFF <cell> <pin> <group> <index> <committed> <regenerated>` |
 | `magic/area.tcl` | placement area from the layout's `FIXED_BBOX` |
-| `bench/arc.sp`, `cap.sp`, `leak.sp`, `maxcap.sp`, `history.sp` | hand-written decks of the independent bench |
+| `bench/arc.sp`, `cap.sp`, `leak.sp`, `maxcap.sp`, `history.sp` | hand-written decks of the independent bench (one-input cells) |
+| `bench/arc5.sp`, `leak5.sp` | the bench's decks for cells of several inputs: one copy of the cell per run, side inputs as PWL levels (arc, energy, pin charge); all 32 states at DC, each operating point from scratch |
 | `bench/bench.tcl` | bench runner, its own Liberty reader and interpolation, Liberty, datasheet and history checks; reads the cell table (data) through `::arlune::cells`, no characteriser code |
 | `datasheet.tcl` | `views/datasheets/<cell>.md`: the cell beside its `peer` from the table, both characterised here at the stated point (and the capacitance point) only; a peer may be a `net` of kit cells (lab 2's `kitcells__f5`: the function from three inv_1, o21ai_1 and two nand2_1, each extracted from its kit layout, joined by ideal wires, area their sum) |
 | `char.mk` | `make lib`, `lib-check`, `lib-all-corners`, `datasheet`, `bench` |
@@ -115,6 +116,15 @@ time 0.5 ps, capacitance 0.01 fF, internal energy 0.01 fJ, leakage 0.1 fW (1e-7 
 Strings must be equal; a figure present on one side only is a finding.
 
 ## Bench tolerances (bench.tcl)
+
+Cells of several inputs (lab 2's) are held to the same tolerances, checked per arc: the bench
+finds each arc's sensitising side states and its sense with its own function evaluator, takes
+the max over those states of every timing entry and the mean of the energies, the largest pin
+charge over the pin's states, all 32 leakage states, and refuses a `when` that selects a state
+that does not sensitise its arc. History: core5_1's B, C, E and D-fall arcs (its stacked
+inverters' middle nodes) are up to 7 % faster after an opposite edge in their slowest state
+(12 % in one state of D fall) and are checked by tests/26 with stkinv's bounds; prim5_1 moves
+by 2 % at most and A and D rise by 0.3 %, so they are not.
 
 Arc (cell_rise/fall, rise/fall_transition, on the grid and bilinear between grid points):
 max(5 %, 2 ps). internal_power: max(5 %, 0.1 fJ). Pin caps: 2 %. Leakage per state and
