@@ -137,12 +137,7 @@ proc ::arlune::check::Reads {ctx check what} {
 # leaves it out.
 proc ::arlune::check::Points {out} {
     set r {}
-    set op ""
-    set stepped {}
-    foreach l [split $out \n] {
-        if {[regexp {^OP (\S+ ?\S*)} $l -> op]} continue
-        if {[regexp -nocase {gmin stepping|source stepping|transient op} $l]} {dict set stepped $op 1}
-    }
+    set stepped [Stepped $out]
     foreach l [split $out \n] {
         if {![regexp {^(LEAK|OUT) (low|high|split) ([01]+) (.+)$} $l -> k who p vs] || [dict exists $stepped "$who $p"]} continue
         set vs [regexp -all -inline {\S+} $vs]

@@ -196,17 +196,26 @@ proc ::arlune::check::Nets {ctx} {
     regexp -all -line {^node } [::arlune::slurp $ext]
 }
 
-# Leakage currents in ngspice output OUT: {who {state amps}}.  Kept only for
-# operating points found by plain Newton iteration: a note of gmin or source
-# stepping or a transient op after "OP who state" discards that point.
-# (Sign: ngspice's current flows into the source's + terminal.)
-proc ::arlune::check::Leak {out} {
-    set leak {}
+# The operating points of ngspice output OUT that plain Newton iteration did
+# not find: a note of gmin or source stepping or a transient op between an
+# "OP who state" line and the next marks that point (dict "who state" -> 1).
+proc ::arlune::check::Stepped {out} {
     set op ""
     set stepped {}
     foreach l [split $out \n] {
         if {[regexp {^OP (\S+ ?\S*)} $l -> op]} continue
         if {[regexp -nocase {gmin stepping|source stepping|transient op} $l]} {dict set stepped $op 1}
+    }
+    return $stepped
+}
+
+# Leakage currents in ngspice output OUT: {who {state amps}}, of the points
+# plain Newton iteration found (Stepped discards the others).
+# (Sign: ngspice's current flows into the source's + terminal.)
+proc ::arlune::check::Leak {out} {
+    set leak {}
+    set stepped [Stepped $out]
+    foreach l [split $out \n] {
         if {[regexp {^LEAK (\S+) (\S+) (\S+)$} $l -> who st v] && [string is double -strict $v]
                 && ![dict exists $stepped "$who $st"]} {
             dict set leak $who $st [expr {-$v}]

@@ -58,42 +58,21 @@ proc f {pattern} {
 
 # The devices of NET (Magic's LVS extraction of CELL) whose gate is B or E
 # (core5_1's two stacked inverters: B and E drive nothing else) moved onto
-# rails of their own, VPWRI VPBI VGNDI VNBI: the subcircuit CELL__split.
-# Error unless they are 8 devices whose inner nets no other device touches.
+# rails of their own, VPWRI VPBI VGNDI VNBI: the subcircuit CELL__split, as
+# the grader splits it (grader/patterns.tcl); and an error unless they are 8.
 proc splitnet {net cell} {
-    set t [::arlune::slurp $net]
-    regsub -all {\n\+} $t { } t
-    set out {}; set inv {}; set other {}; set ndev 0
-    set rails {VPWR VPWRI VPB VPBI VGND VGNDI VNB VNBI}
-    foreach line [split $t \n] {
-        if {[string equal -nocase [lindex $line 0] .subckt] && [lindex $line 1] eq $cell} {
-            set line "[lreplace $line 1 1 ${cell}__split] VGNDI VNBI VPBI VPWRI"
-        } elseif {[regexp -nocase {^x} $line] && [lindex $line 2] in {B E}} {
-            lassign $line name d g s b
-            incr ndev
-            foreach n [list $d $s] {if {$n ni {VPWR VGND}} {dict set inv $n 1}}
-            set line [lreplace $line 1 4 [string map $rails $d] $g [string map $rails $s] [string map $rails $b]]
-            lappend out [join $line]
-            continue
-        } elseif {[regexp -nocase {^x} $line]} {
-            foreach n [list [lindex $line 1] [lindex $line 3]] {dict set other $n 1}
-        }
-        lappend out $line
-    }
-    set shared [lmap x [dict keys $inv] {expr {[dict exists $other $x] ? $x : [continue]}}]
-    if {$ndev != 8 || [llength $shared]} {
-        error "cannot split $cell: $ndev devices gated by B or E, their nets [dict keys $inv], shared with the CoreGate: $shared"
-    }
-    return [join $out \n]
+    set t [::arlune::check::Split $net $cell ${cell}__split {B E}]
+    set n [llength [lsearch -all -regexp [split $t \n] {(?i)^x\S*\s+\S+\s+(B|E)\s}]]
+    if {$n != 8} {error "cannot split $cell: $n devices gated by B or E, not 8"}
+    return $t
 }
 
 # Leakage of a SPLIT line's op, refused as Leak refuses (stepping notes after
 # "OP split PATTERN"): {pattern {gate inv}} in amps into the cell.
 proc splits {out} {
-    set r {}; set op ""; set stepped {}
+    set r {}
+    set stepped [::arlune::check::Stepped $out]
     foreach l [split $out \n] {
-        if {[regexp {^OP (\S+ ?\S*)} $l -> op]} continue
-        if {[regexp -nocase {gmin stepping|source stepping|transient op} $l]} {dict set stepped $op 1}
         if {[regexp {^SPLIT core (\S+) (\S+) (\S+)$} $l -> p g i]
                 && [string is double -strict $g] && [string is double -strict $i]
                 && ![dict exists $stepped "split $p"]} {
