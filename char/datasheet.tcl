@@ -67,6 +67,26 @@ proc ::datasheet::figures {c slew load} {
     return $f
 }
 
+# The table's lines of ROWS ({label unit key corners}, corners "all" or a
+# list) from the figures F (corner -> us|peer -> key -> value): the cell,
+# its peer and their ratio, a row per corner (area once, corner "-").
+proc ::datasheet::table_rows {rows F} {
+    variable corners
+    set L {}
+    foreach r $rows {
+        lassign $r label unit key cs
+        if {$cs eq "all"} {set cs $corners}
+        foreach cn $cs {
+            set a [dict get $F $cn us $key]
+            set b [dict get $F $cn peer $key]
+            set ratio [expr {$b != 0 ? [sig [expr {$a / $b}] 3] : "-"}]
+            set cname [expr {$key eq "area" ? "-" : $cn}]
+            lappend L "| $label | $unit | $cname | [sig $a] | [sig $b] | $ratio |"
+        }
+    }
+    return $L
+}
+
 # Figures of a cell of several inputs at {SLEW LOAD}: per input the worse
 # of its two delays, the worst delay, transition and cycle energy over the
 # arcs, the largest input capacitance, leakage mean and worst over the
@@ -142,17 +162,7 @@ proc ::datasheet::write_multi {file cell peer res} {
         [list "Switching energy per cycle, worst input (load included) `cycle_energy_worst`" fJ cycle_energy_worst all] \
         [list "Leakage, mean of the [llength [::char::leak_states $cell]] states `cell_leakage`" pW cell_leakage all] \
         [list "Leakage, worst state `leakage_worst`" pW leakage_worst all]
-    foreach r $rows {
-        lassign $r label unit key cs
-        if {$cs eq "all"} {set cs $corners}
-        foreach cn $cs {
-            set a [dict get $F $cn us $key]
-            set b [dict get $F $cn peer $key]
-            set ratio [expr {$b != 0 ? [sig [expr {$a / $b}] 3] : "-"}]
-            set cname [expr {$key eq "area" ? "-" : $cn}]
-            lappend L "| $label | $unit | $cname | [sig $a] | [sig $b] | $ratio |"
-        }
-    }
+    lappend L {*}[table_rows $rows $F]
     lappend L ""
     lappend L "Delay from an input: the larger of its output-rise and output-fall delay. Switching energy per"
     lappend L "cycle: drawn from VPWR and VPB over one rising and one falling output edge from the input that"
@@ -208,17 +218,7 @@ proc ::datasheet::write {file cell peer res} {
             [list "... drain-body `leakage_body($w)`" pW leakage_body($w) all]
     }
     lappend rows [list "Leakage, mean of states `cell_leakage`" pW cell_leakage all]
-    foreach r $rows {
-        lassign $r label unit key cs
-        if {$cs eq "all"} {set cs $corners}
-        foreach cn $cs {
-            set a [dict get $F $cn us $key]
-            set b [dict get $F $cn peer $key]
-            set ratio [expr {$b != 0 ? [sig [expr {$a / $b}] 3] : "-"}]
-            set cname [expr {$key eq "area" ? "-" : $cn}]
-            lappend L "| $label | $unit | $cname | [sig $a] | [sig $b] | $ratio |"
-        }
-    }
+    lappend L {*}[table_rows $rows $F]
     lappend L ""
     lappend L "Leakage split: channel = through the off transistors' channels; drain-body = reverse"
     lappend L "junction (and GIDL) current of the drains into the wells, i.e. current into VPB plus current out"
