@@ -295,6 +295,34 @@ test lab2-leak.[incr n] {the split table names each corner's worst-ratio pattern
     }
 } -result {1 1}
 
+# ---- the same figures from the other side: the committed Liberty's leakage
+# per `when` state (its own extraction with R and C, its own deck, and held
+# by the independent bench, tests/24, to 2 %) divided by VDD
+proc ::l2::libfar {leak c {scale 1.0}} {
+    source [file join $::t::root char libcompare.tcl]
+    set lib [::libcmp::flatten [::libcmp::read_file [file join [::damage::views $::t::root] lib \
+        sky130_ar_sc_hd__[dict get {tt tt_025C_1v80 ss ss_100C_1v60} $c].lib]]]
+    set vdd [dict get $::l2::vdd $c]
+    set far {}
+    dict for {p v} [dict get $leak $c] {
+        set w [join [lmap n {A B C D E} b [split $p ""] {expr {$b ? $n : "!$n"}}] &]
+        foreach who {core prim} x [lrange $v 0 1] {
+            set want [expr {[dict get $lib [list [dict get $::l2::cells $who] - leakage_power($w) -]] * 1e-9 / $vdd}]
+            if {abs($x * $scale - $want) > 0.02 * $want} {lappend far "$who $p"}
+        }
+    }
+    return $far
+}
+source [file join $::t::root tests cases char damage.tcl]
+
+test lab2-leak.[incr n] {every figure of both cells in every pattern is the committed Liberty's leakage of that state over VDD, within the bench's 2 %, at tt and at ss} -body {
+    lmap c $::l2::corners {list $c [::l2::libfar $leak $c]}
+} -result {{tt {}} {ss {}}}
+
+test lab2-leak.[incr n] {just past it: the runner's figures 3 % high are all 64 away from the Liberty's; 1 % high, none} -body {
+    lmap c $::l2::corners {list $c [llength [::l2::libfar $leak $c 1.03]] [llength [::l2::libfar $leak $c 1.01]]}
+} -result {{tt 64 0} {ss 64 0}}
+
 # ---- the lesson
 test lab2-leak.[incr n] {the lesson: core5_1 leaks less than prim5_1 in every one of the 32 patterns, at tt and at ss (the failing patterns, none)} -body {
     lmap c $::l2::corners {list $c [::l2::failing $leak $c]}
