@@ -243,7 +243,8 @@ proc ::arlune::check::patterns {ctx corner} {
         foreach x [list $wf $wl] {dict set why $x "cannot simulate: $deck"}
         return [dict create metrics $m why $why report "$corner: cannot simulate: $deck"]
     }
-    ::arlune::spit [file join $dir bench.spice] $deck
+    # the kit's models for the devices of these netlists only (grader/models.tcl)
+    ::arlune::spit [file join $dir bench.spice] [::arlune::models::deck $deck $dir]
     ::arlune::spit [file join $dir .spiceinit] \
         "[::arlune::slurp [file join [dict get $ctx kit tech] ngspice spinit]]\nset num_threads=1"
     # ngspice exits non-zero on a netlist it cannot run: its log says why

@@ -101,7 +101,8 @@ proc ::arlune::check::sim {ctx corner} {
         foreach x [list ${k}_a0_ratio ${k}_a1_ratio $wf] {dict set why $x "cannot simulate: $deck"}
         return [dict create metrics $m why $why]
     }
-    ::arlune::spit [file join $dir bench.spice] $deck
+    # the kit's models for the devices of these netlists only (grader/models.tcl)
+    ::arlune::spit [file join $dir bench.spice] [::arlune::models::deck $deck $dir]
     # the kit's ngspice start-up (ngbehavior=hsa: how nf and W are read, which
     # moves the ss leakage by 5 %), one thread
     ::arlune::spit [file join $dir .spiceinit] \

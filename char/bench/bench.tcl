@@ -249,13 +249,73 @@ proc ::bench::extract_mag {cell src d} {
     return [list [file join $d $sp] [string trim $ports]]
 }
 
+# The model library the decks of netlist SPICE load at kit corner MODEL: the
+# kit's combined library (6 s to read), or, when every device of the netlist
+# is one of the library's two, nfet_01v8 and pfet_01v8_hvt, the corner's
+# section of it with the parameter files whole and of the model files those
+# two subcircuits only, cut out here by a scan of the kit's lines into
+# models_<MODEL>.lib in the bench's folder (0.1 s).  The bench's own code: grader/models.tcl
+# does the same for the characteriser and the grader.
+proc ::bench::models {model spice} {
+    variable pdk_root; variable pdk; variable bdir
+    set full [file join $pdk_root $pdk libs.tech combined sky130.lib.spice]
+    set two {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8_hvt}
+    # the netlist and what it includes (a kit-cell row's wrapper)
+    set texts {}; set todo [list $spice]
+    while {[llength $todo]} {
+        set t [string tolower [slurp [lindex $todo 0]]]
+        set todo [lrange $todo 1 end]
+        lappend texts $t
+        foreach {- inc} [regexp -all -inline -line {^\.include\s+(\S+)} $t] {lappend todo $inc}
+    }
+    set defined [regexp -all -inline -line {^\.subckt\s+\S+} [join $texts \n]]
+    set defined [lmap d $defined {lindex $d 1}]
+    foreach l [split [join $texts \n] \n] {
+        set w [regexp -all -inline {\S+} $l]
+        if {[string match {[mdqjlbegfhk]*} [lindex $w 0]]} {return $full}
+        if {[string match x* [lindex $w 0]]} {
+            set dev [lindex [lsearch -all -inline -not -glob $w *=*] end]
+            if {$dev ni $two && $dev ni $defined} {return $full}
+        }
+    }
+    set f [file normalize [file join [expr {$bdir ne "" ? $bdir : [file dirname $spice]}] models_$model.lib]]
+    if {[file exists $f]} {return $f}
+    set dir [file dirname $full]
+    set L [list "* $full, section $model, nfet_01v8 and pfet_01v8_hvt only (char/bench/bench.tcl)" ".lib $model"]
+    set in 0; set fets {}
+    foreach l [split [slurp $full] \n] {
+        if {[regexp "^\\.lib $model\\s*\$" $l]} {set in 1; continue}
+        if {!$in} continue
+        if {[string match .endl* $l]} break
+        if {[string match .param* $l]} {lappend L $l}
+        if {[regexp {^\.include\s+(\S+)} $l -> inc]} {
+            if {[regexp {continuous/(parameters_\w+|models_global)\.spice$} $inc]} {lappend L ".include [file join $dir $inc]"}
+            if {[regexp {continuous/models_fet\.spice$} $inc]} {set fets [file join $dir $inc]}
+        }
+    }
+    if {$fets eq ""} {error "bench: no models_fet.spice in section $model of $full"}
+    set copy ""; set found {}
+    foreach l [split [slurp $fets] \n] {
+        if {$copy eq "" && [regexp {^\.subckt\s+(\S+)\s} $l -> n] && $n in $two} {set copy $n; lappend found $n}
+        if {$copy ne ""} {
+            lappend L $l
+            if {[string match .ends* $l]} {set copy ""}
+        }
+    }
+    if {[lsort $found] ne $two} {error "bench: $fets lacks [join $two { or }]"}
+    lappend L ".endl $model"
+    set fh [open $f.tmp w]; puts $fh [join $L \n]; close $fh
+    file rename -force $f.tmp $f
+    return $f
+}
+
 proc ::bench::write_inc {file cell corner spice ports} {
     variable corners; variable pdk_root; variable pdk
     lassign [dict get $corners $corner] model temp vdd gmin
     set p [spec $cell]
     set fh [open $file w]
     puts $fh "* bench parameters: $cell at $corner (written by char/bench/bench.tcl)"
-    puts $fh ".lib [file join $pdk_root $pdk libs.tech combined sky130.lib.spice] $model"
+    puts $fh ".lib [models $model $spice] $model"
     puts $fh ".temp $temp"
     puts $fh ".param vdd=$vdd"
     puts $fh [format ".param sg=%sn cg=%sp so=%sn co=%sp sc=%sn cc=%sp" {*}[lmap k {on_slew on_load off_slew off_load cap_slew cap_load} {dict get $p $k}]]

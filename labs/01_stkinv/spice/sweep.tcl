@@ -28,6 +28,12 @@ set lib [file join $pdk libs.tech combined sky130.lib.spice]
 # it the ss 100C leakage moves by 5 %), one thread: ngspice reads .spiceinit
 # from its working folder, which is $work (see run), as the grader's bench does.
 set fh [open [file join $pdk libs.tech ngspice spinit]]; set init [read $fh]; close $fh
+# the kit's models for the devices of each deck only (grader/models.tcl)
+lappend auto_path [file join [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]] grader]
+package require arlune
+proc reduce_models {f} {
+    ::arlune::spit $f [::arlune::models::deck [::arlune::slurp $f] [file dirname $f]]
+}
 set fh [open [file join $work .spiceinit] w]; puts $fh "$init\nset num_threads=1"; close $fh
 set corners {{tt 25 1.8} {ss 100 1.6} {ff 100 1.95}}
 # 1e-12 is ngspice's default GMIN: it adds 1e-12*V across every reverse-biased
@@ -103,6 +109,7 @@ proc run {work corner temp vdd gmin cells subs} {
     }
     puts $fh ".control\nop\nprint$pr\nalter va dc=$vdd\nop\nprint$pr\n.endc\n.end"
     close $fh
+    reduce_models $f
     # run inside $work: ngspice drops bsim4v5.out into its cwd
     set here [pwd]; cd $work
     set out [exec env OMP_NUM_THREADS=1 ngspice -b [file tail $f] 2>@1]
@@ -159,6 +166,7 @@ if {[lindex $pair 0] in $extcells && [lindex $pair 1] in $extcells} {
     puts $fh ".control\ntran 1p 4n\n${ms}dc Vs 0 1.8 0.0005\nlet dd = v(ysd) - v(s)\nlet dp = v(ysp) - v(s)"
     puts $fh "meas dc vm_d when dd=0\nmeas dc vm_p when dp=0\n.endc\n.end"
     close $fh
+    reduce_models $f
     set here [pwd]; cd $work
     set out [exec env OMP_NUM_THREADS=1 ngspice -b [file tail $f] 2>@1]
     cd $here

@@ -145,7 +145,8 @@ foreach {corner c} $corners {
     file copy -force [file join $ext $core.split.spice] [file join $dir split.spice]
     file copy -force [file join $ext kit.spice] [file join $dir kit.spice]
     set deck [string map [list @MODELS@ [dict get $k models] @CORNER@ $models @TEMP@ $temp @VDD@ $vdd] $deck0]
-    ::arlune::spit [file join $dir leak.spice] [::arlune::check::Expand $deck $tags]
+    # the kit's models for the devices of these netlists only (grader/models.tcl)
+    ::arlune::spit [file join $dir leak.spice] [::arlune::models::deck [::arlune::check::Expand $deck $tags] $dir]
     ::arlune::spit [file join $dir .spiceinit] \
         "[::arlune::slurp [file join [dict get $k tech] ngspice spinit]]\nset num_threads=1"
     if {[catch {::arlune::run $dir ngspice.log [dict create OMP_NUM_THREADS 1] ngspice -b leak.spice} out]} {
