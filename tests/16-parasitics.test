@@ -62,14 +62,15 @@ proc ::rct::edit {text conly op args} {
     join $lines \n
 }
 
-# One case file: dict breaks from edits expect.
+# One case file: dict breaks cell from edits expect.
 proc ::rct::load {file} {
-    set d [dict create breaks "" from "" edits {} expect ""]
+    set d [dict create breaks "" cell $::rct::cell from "" edits {} expect ""]
     foreach l [split [slurp $file] \n] {
         if {[regexp {^# breaks: (.*)$} $l -> b]} {dict set d breaks $b; continue}
         if {$l eq "" || [string index $l 0] eq "#"} continue
         switch -- [lindex $l 0] {
             from {dict set d from [lindex $l 1]}
+            cell {dict set d cell [lindex $l 1]}
             edit {dict lappend d edits [lrange $l 1 end]}
             expect {dict set d expect [lrange $l 1 end]}
             default {error "$file: cannot read '$l'"}
@@ -156,11 +157,15 @@ foreach f $::rct::cases {
     set name [file rootname [file tail $f]]
     set want [dict get $c expect]
     test rc.6.$name "[dict get $c breaks]: [expr {$want eq "pass" ? "passes" : "caught"}]" -body {
-        set src [expr {[dict get $c from] eq "old" ? "$::rct::cell.rx.spice" : "$::rct::cell.spice"}]
-        set text [::rct::slurp [file join $dir1 $src]]
-        set conly [::rct::slurp [file join $dir1 $::rct::cell.conly.spice]]
+        set cell [dict get $c cell]
+        set d [lindex [dict get $ext $cell] 0]
+        set src [expr {[dict get $c from] eq "old" ? "$cell.rx.spice" : "$cell.spice"}]
+        set text [::rct::slurp [file join $d $src]]
+        set conly [::rct::slurp [file join $d $cell.conly.spice]]
+        # the characteriser's reduced netlist (::arlune::rc::reduce)
+        if {[dict get $c from] eq "reduced"} {set text [::arlune::rc::reduce $text $conly]}
         foreach e [dict get $c edits] {set text [::rct::edit $text $conly {*}$e]}
-        set found [::rct::check $text $dir1 $::rct::cell]
+        set found [::rct::check $text $d $cell]
         set w [lrange $want 1 end]
         if {[lindex $w 0] eq "RCPAIR"} {set w [list RCPAIR {*}[lsort [lrange $w 1 end]]]}
         set hit [lsearch -all -inline -glob $found "$w *"]
@@ -199,6 +204,37 @@ test rc.8 {each capacitor is split so that every node of both nets keeps its sha
     }
     join $bad \n
 } -result {}
+
+foreach c $cells {
+    test rc.10.$c "$c: the characteriser's reduced netlist keeps every net's and pair's C-only capacitance, the devices and the resistors, and each pair of signal nets' coupling on one capacitor" -body {
+        lassign [dict get $ext $c] d out
+        set sim [::rct::slurp [file join $d $c.spice]]
+        set conly [::rct::slurp [file join $d $c.conly.spice]]
+        set red [::arlune::rc::reduce $sim $conly]
+        set nc {t {join [lsearch -all -inline -not -regexp [split [string trim $t] \n] {^C\d+ }] \n}}
+        # signal pairs: the nets of each capacitor that touches no supply or well net
+        set nets [::arlune::rc::Nets [::arlune::rc::Parse $conly]]
+        set pairs {}; set n 0
+        foreach cap [dict get [::arlune::rc::Parse $red] caps] {
+            lassign $cap a b
+            set k [lsort [list [::arlune::rc::Netof $a $nets] [::arlune::rc::Netof $b $nets]]]
+            if {[lsearch -regexp $k {^(VPWR|VGND|VPB|VNB)$}] >= 0} continue
+            incr n
+            dict incr pairs $k
+        }
+        list [::rct::allpass [::rct::check $red $d $c]] [expr {[apply $nc $red] eq [apply $nc $sim]}] \
+            [expr {$n == [dict size $pairs]}] \
+            [expr {[regexp -all -line {^C\d+ } $red] <= [regexp -all -line {^C\d+ } $sim]}]
+    } -result {1 1 1 1}
+}
+
+test rc.11 "lab 2's CoreGate: the reduced netlist has less than half the capacitors of the merged one" -body {
+    set c sky130_ar_sc_hd__core5_1
+    lassign [dict get $ext $c] d out
+    set sim [::rct::slurp [file join $d $c.spice]]
+    set red [::arlune::rc::reduce $sim [::rct::slurp [file join $d $c.conly.spice]]]
+    expr {2 * [regexp -all -line {^C\d+ } $red] < [regexp -all -line {^C\d+ } $sim]}
+} -result 1
 
 test rc.9 "the supply and well nets' side of every capacitor sits on their port node ($::rct::cell; a node of the net's R network carries none)" -body {
     lassign [dict get $ext $::rct::cell] d out

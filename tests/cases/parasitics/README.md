@@ -1,9 +1,12 @@
-Damaged copies of sky130_ar_sc_hd__stkinv_1's simulation netlist, made at test time by
+Damaged copies of a cell's simulation netlist (sky130_ar_sc_hd__stkinv_1's unless the case names
+another), made at test time by
 tests/16-parasitics.test from the cell's sim extraction (grader/magic/extract.tcl) and checked
 against its C-only extraction by `::arlune::rc::check` (grader/rcmerge.tcl). A `.case`:
 
     # breaks: <what the damage breaks>
-    from   new | old              CELL.spice (the merged netlist) or CELL.rx.spice (extresist's)
+    cell   CELL                   the cell (default sky130_ar_sc_hd__stkinv_1)
+    from   new | old | reduced    CELL.spice (the merged netlist), CELL.rx.spice (extresist's), or the
+                                  characteriser's reduction of CELL.spice (::arlune::rc::reduce)
     edit   pair NETA NETB F       multiply every C line between a node of NETA and one of NETB
     edit   largest NETA NETB F    multiply only the largest of them
     edit   net NET F              multiply every C line on a node of NET
