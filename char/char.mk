@@ -3,8 +3,16 @@
 # also runs alone: make -f char/char.mk TARGET.
 #
 #   make lib              characterise tt_025C_1v80 + ss_100C_1v60 into views/lib/
+#                         (the default method, char/README.md Methods)
 #   make lib-check        regenerate both into build/char/check/ and compare with the
 #                         committed files (char/libcompare.tcl); fails on any LIBDIFF
+#   make lib-reference    both corners by the reference method (the one the tables
+#                         were first made with) into build/char/reference/lib/, and
+#                         every committed figure held to it by the method rule
+#                         (libcompare.tcl -rule method: 0.5 % or 0.2 ps); fails on any
+#                         LIBDIFF.  About 2 CPU hours for lab 2's cells.
+#   make bench-char       CPU seconds per cell, corner and figure of both methods
+#                         (char/cost.tcl; a benchmark, not a test)
 #   make lib-all-corners  every corner of char/corners.tcl (ff, other temperatures) into
 #                         build/char/lib-all/ (not committed)
 #   make datasheet        views/datasheets/<cell>.md (each cell beside its kit peer from
@@ -31,7 +39,7 @@ CHAR_CORNERS := tt_025C_1v80 ss_100C_1v60
 CHAR_ALL_CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 ff_100C_1v95 tt_100C_1v80 tt_n40C_1v80 ss_n40C_1v60
 CHAR_RUN = $(CHAR_TCLSH) $(CHAR_DIR)/char.tcl -library $(CHAR_LIBRARY) -cells "$(CHAR_CELLS)" -jobs $(CHAR_JOBS)
 
-.PHONY: lib lib-check lib-all-corners datasheet bench
+.PHONY: lib lib-check lib-reference lib-all-corners datasheet bench bench-char
 
 lib:
 	$(CHAR_RUN) -corners "$(CHAR_CORNERS)" -out $(ROOT)/views/lib -build $(CHAR_BUILD)/lib
@@ -43,6 +51,20 @@ lib-check:
 	  $(CHAR_TCLSH) $(CHAR_DIR)/libcompare.tcl $(ROOT)/views/lib/$(CHAR_LIBRARY)__$$c.lib \
 	    $(CHAR_BUILD)/check/lib/$(CHAR_LIBRARY)__$$c.lib || rc=1; \
 	done; exit $$rc
+
+lib-reference:
+	rm -rf $(CHAR_BUILD)/reference
+	$(CHAR_RUN) -method reference -corners "$(CHAR_CORNERS)" -out $(CHAR_BUILD)/reference/lib -build $(CHAR_BUILD)/reference
+	rc=0; for c in $(CHAR_CORNERS); do \
+	  $(CHAR_TCLSH) $(CHAR_DIR)/libcompare.tcl -rule method $(CHAR_BUILD)/reference/lib/$(CHAR_LIBRARY)__$$c.lib \
+	    $(ROOT)/views/lib/$(CHAR_LIBRARY)__$$c.lib || rc=1; \
+	done; exit $$rc
+
+# one char.tcl run per method, cell and corner, one after another (CPU, not wall time)
+bench-char:
+	mkdir -p $(CHAR_BUILD)
+	$(CHAR_TCLSH) $(CHAR_DIR)/cost.tcl -cells "$(CHAR_CELLS)" -corners "$(CHAR_CORNERS)" \
+	  -jobs $(CHAR_JOBS) -build $(CHAR_BUILD)/cost | tee $(CHAR_BUILD)/cost.txt
 
 lib-all-corners:
 	$(CHAR_RUN) -corners "$(CHAR_ALL_CORNERS)" -out $(CHAR_BUILD)/lib-all -build $(CHAR_BUILD)/lib-all-run

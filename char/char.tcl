@@ -1,7 +1,8 @@
 # Arlune Liberty characteriser: extracted layout -> ngspice -> NLDM tables.
 #
 #   tclsh char/char.tcl ?-cells LIST? ?-corners LIST? ?-out DIR? ?-build DIR?
-#                       ?-jobs N? ?-library NAME?
+#                       ?-jobs N? ?-library NAME? ?-method fast|reference?
+#                       ?-points {{I J} ...}?
 #
 # Writes DIR/<library>__<corner>.lib for every corner (default: our library's
 # cells, CI corners tt_025C_1v80 ss_100C_1v60, out views/lib, build build/char).
@@ -10,10 +11,10 @@
 #  * the layout is copied into the build folder and extracted with the shared
 #    grader/magic/extract.tcl (ARLUNE_MODE=sim: R and C parasitics); the area
 #    comes from the layout's FIXED_BBOX (char/magic/area.tcl);
-#  * one ngspice deck per (corner, arc, side-input state, slew chunk); each deck
-#    loads the corner's models once and runs all its points with `alter` and
-#    one `tran` per (slew, load) point; every tran drives one full input pulse
-#    (rising then falling ramp), so both output edges come from one run;
+#  * segments of (corner, arc, side-input state, slews) packed into ngspice
+#    decks as the method says (methods below); a deck loads the corner's
+#    models once and runs its points with `alter`; each (slew, load) point is
+#    two `tran`s, each from the DC state: the input rising, then falling;
 #  * thresholds are the kit's: delays 50 % in -> 50 % out, transitions 20-80 %
 #    (slew_derate 1.0), input ramps linear with a 20-80 % time equal to the
 #    table index (full ramp = slew / 0.6);
@@ -39,11 +40,39 @@ namespace eval ::char {
     variable maxpar 3
     variable chunks {}      ;# slew chunks per (arc, state); {} = enough decks for 2 rounds of maxpar
     variable verbose 1
-    # simulator accuracy: max time step = output RC / tmax_div, never above
-    # tmax_cap (the ramp's corners are breakpoints; char/README.md, Time
-    # step); tolerances in the deck's .option line
-    variable tmax_div 50.0
-    variable tmax_cap 200e-12
+    # The two methods (char/README.md, Methods).  `fast` is the default;
+    # `reference` is the method the tables were first made with, kept to
+    # hold the default to it (make lib-reference, tests/21-liberty.test).
+    #   models   full: the kit's combined library; reduced: the corner's
+    #            parameters and the netlist's devices only (grader/models.tcl)
+    #   netlist  merged: the R-C netlist of grader/rcmerge.tcl; reduced:
+    #            each pair of signal nets' coupling on one pair of nodes
+    #            (::arlune::rc::reduce)
+    #   options  the timing decks' .option line (the leakage deck's is
+    #            `options` below, whatever the method)
+    #   tmax     the time step's cap: {div D cap C}: the output's rough RC
+    #            (tau, see window) / D, never above C
+    #   measure  linear: output crossings by ngspice's meas (the straight
+    #            line between two time points); cubic: on the cubic through
+    #            four (crossing_cubic)
+    #   idle     pulse width and period of an input held at one level (a
+    #            pulse's corners are breakpoints, where the step restarts
+    #            small: 1n 2n put 16 steps into every ns of a window)
+    #   decks    packed: decks of at most pack_points points; job: one deck
+    #            per cell, corner and job (maxpar)
+    variable method fast
+    variable methods {
+        reference {
+            models full netlist merged
+            options "reltol=1e-4 abstol=1e-15 chgtol=1e-18 itl1=1000"
+            tmax {div 50.0 cap 200e-12} measure linear idle {1n 2n} decks packed
+        }
+        fast {
+            models reduced netlist reduced
+            options "reltol=1e-4 abstol=1e-12 chgtol=1e-18 itl1=1000 trtol=4 noopiter"
+            tmax {div 10.0 cap 1e-8} measure cubic idle {1 2} decks job
+        }
+    }
     # pin capacitance window: from the start of the input ramp to its end
     # plus this (a stacked cell's floating mid node keeps pulling a little
     # charge for ns; the window is part of the definition)
@@ -77,6 +106,13 @@ source [file join $::char::dir liberty.tcl]
 proc ::char::log {msg} {
     variable verbose
     if {$verbose} {puts stderr "char: $msg"}
+}
+
+# Setting KEY of the method in use (methods).
+proc ::char::m {key} {
+    variable methods; variable method
+    if {![dict exists $methods $method]} {error "char: unknown method $method (one of: [dict keys $methods])"}
+    dict get $methods $method $key
 }
 
 # ---------------------------------------------------------------- cell data
@@ -274,7 +310,23 @@ proc ::char::extract {name bdir} {
     if {[lsort $ports] ne $want} {
         error "char: extracted $name has ports {$ports}, expected {$want}"
     }
-    return [dict create spice $spice area [format %.4f $area] ports $ports ndev $ndev]
+    return [dict create spice [netlist $name $spice] area [format %.4f $area] ports $ports ndev $ndev]
+}
+
+# The netlist the decks simulate: extraction SPICE as it is (netlist merged),
+# or its reduction (::arlune::rc::reduce) beside it, held to the C-only
+# extraction's capacitance per net and per pair of nets (::arlune::rc::check).
+proc ::char::netlist {name spice} {
+    if {[m netlist] eq "merged"} {return $spice}
+    set conly [file rootname $spice].conly.spice
+    if {![file exists $conly]} {error "char: no C-only extraction $conly of $name"}
+    set ct [::arlune::slurp $conly]
+    set t [::arlune::rc::reduce [::arlune::slurp $spice] $ct]
+    set bad [lsearch -all -inline -not -glob [::arlune::rc::check $t $ct] {* PASS}]
+    if {[llength $bad]} {error "char: the reduced netlist of $name does not keep the C-only capacitance: [join $bad {; }]"}
+    set f [file rootname $spice].reduced.spice
+    ::arlune::spit $f $t\n
+    return $f
 }
 
 # A row made of kit cells (the table's net): each kit cell extracted from
@@ -300,7 +352,7 @@ proc ::char::extract_net {name bdir} {
             if {![regexp -line {^EXTRACT (\d+) (\S+)$} $out -> n sp]} {error "char: extraction of $kc (in $name) failed:\n$out"}
             set out [run_magic $kd [file join $dir magic area.tcl] ARLUNE_CELL $kc]
             if {![regexp -line {^AREA (\S+) \S+ \S+ FIXED_BBOX$} $out -> a]} {error "char: no FIXED_BBOX area of $kc:\n$out"}
-            set f [file join $kd $sp]
+            set f [netlist $kc [file join $kd $sp]]
             dict set subs $kc [list [subckt_ports $f $kc] $n $a]
             append text [::arlune::slurp $f] \n
         }
@@ -343,15 +395,15 @@ proc ::char::subckt_ports {spice name} {
 proc ::char::fmt {x} {return [format %.6g $x]}
 
 # Header of a deck: models, temperature, supplies, inputs, DUT, load.
-proc ::char::deck_header {name cn ext title inputs_dc {extra ""}} {
+proc ::char::deck_header {name cn ext title inputs_dc options} {
     variable lib_spice
     set c [cell $name]; set k [corner $cn]
     set vdd [dict get $k vdd]
     set L {}
     lappend L "* $title -- generated by char/char.tcl"
-    lappend L ".lib $lib_spice [dict get $k model]"
+    lappend L ".lib [join [models [dict get $ext spice] [dict get $k model]]]"
     lappend L ".temp [dict get $k temp]"
-    lappend L ".option [string trim "$extra $::char::options"] gmin=[dict get $k gmin]"
+    lappend L ".option $options gmin=[dict get $k gmin]"
     lappend L ".include [dict get $ext spice]"
     dict for {p info} [dict get $c pg] {
         set v [expr {[lindex $info 1] eq "vdd" ? $vdd : 0}]
@@ -359,12 +411,23 @@ proc ::char::deck_header {name cn ext title inputs_dc {extra ""}} {
     }
     foreach p [dict get $c inputs] {
         set v [expr {[dict get $inputs_dc $p] ? $vdd : 0}]
-        lappend L "vi_[string tolower $p] [string tolower $p] 0 dc $v pulse($v $v 0 1p 1p 1n 2n)"
+        lappend L "vi_[string tolower $p] [string tolower $p] 0 dc $v pulse($v $v 0 1p 1p [join [m idle]])"
     }
     set out [string tolower [dict get $c output]]
     lappend L "cload $out 0 1f"
     lappend L "xdut [string tolower [dict get $ext ports]] $name"
     return $L
+}
+
+# `.lib` FILE and SECTION of the models for a deck of netlist SPICE at
+# model corner SECTION: the kit's combined library, or (models reduced) a file
+# of the netlist's devices only beside the netlist, written by
+# grader/models.tcl, which falls back to the combined library for a device
+# outside its set.
+proc ::char::models {spice section} {
+    variable lib_spice
+    if {[m models] eq "full"} {return [list $lib_spice $section]}
+    ::arlune::models::lib $section [file dirname $spice] [list [::arlune::slurp $spice]]
 }
 
 # Supply pins at vdd (their currents make the energy and the leakage).
@@ -392,8 +455,8 @@ proc ::char::window {name slew load} {
     set td 0.05e-9
     set wcap [expr {$td + $tr + $cap_after}]
     set wend [expr {max($td + $tr + 8.0 * $tau + 0.2e-9, $wcap)}]
-    set tmax [expr {$tau / $::char::tmax_div}]
-    if {$tmax > $::char::tmax_cap} {set tmax $::char::tmax_cap}
+    set tm [m tmax]
+    set tmax [expr {min($tau / [dict get $tm div], [dict get $tm cap])}]
     return [dict create td $td tr $tr tstop [expr {$wend + 0.02e-9}] tmax $tmax wend $wend wcap $wcap]
 }
 
@@ -441,9 +504,73 @@ proc ::char::wanted {i j} {
 
 # The fields of a PT line (point_lines prints them in this order).
 proc ::char::point_fields {name} {
-    set fields {dl tt}
+    set fields [expr {[m measure] eq "cubic" ? "ti" : "dl tt"}]
     foreach p [supply_pins $name] {lappend fields q[string tolower $p]}
     lappend fields qin y0 ye
+}
+
+# The waveform file of one edge (measure cubic): the output's points, written
+# by ngspice's wrdata beside the deck.
+proc ::char::wavefile {name tag i j e} {return "$name.$tag.$i.$j.$e.wave"}
+
+# The first time the waveform TS VS crosses LEVEL going DIR (rise: from below
+# to at or above it; fall: the other way), as ngspice's `meas ... when` finds
+# it, but on the cubic through the four points around the crossing instead
+# of the straight line between two: a coarse time step (tmax) makes the
+# line's error, not the simulator's, the larger one (char/README.md, Time
+# step).  "" when the waveform never crosses.
+proc ::char::crossing_cubic {ts vs level dir} {
+    set n [llength $ts]
+    for {set k 1} {$k < $n} {incr k} {
+        set a [lindex $vs $k-1]; set b [lindex $vs $k]
+        if {$dir eq "rise" ? ($a < $level && $b >= $level) : ($a > $level && $b <= $level)} break
+    }
+    if {$k >= $n} {return ""}
+    # four points, two each side where the waveform has them
+    set lo [expr {max(0, min($k - 2, $n - 4))}]
+    set hi [expr {min($n - 1, $lo + 3)}]
+    set t0 [lindex $ts $k-1]
+    set xs [lmap t [lrange $ts $lo $hi] {expr {$t - $t0}}]
+    set ys [lrange $vs $lo $hi]
+    set p {{x} {
+        upvar xs xs ys ys level level
+        set f 0.0
+        foreach xi $xs yi $ys {
+            set l 1.0
+            foreach xj $xs {if {$xj != $xi} {set l [expr {$l * ($x - $xj) / ($xi - $xj)}]}}
+            set f [expr {$f + $yi * $l}]
+        }
+        expr {$f - $level}
+    }}
+    # the cubic takes both points' values, which bracket the level: bisect
+    set x0 0.0; set x1 [expr {[lindex $ts $k] - $t0}]
+    set f0 [apply $p $x0]
+    if {$f0 == 0} {return $t0}
+    for {set it 0} {$it < 60} {incr it} {
+        set xm [expr {($x0 + $x1) / 2.0}]
+        set fm [apply $p $xm]
+        if {($fm < 0) == ($f0 < 0)} {set x0 $xm; set f0 $fm} else {set x1 $xm}
+    }
+    expr {$t0 + ($x0 + $x1) / 2.0}
+}
+
+# Delay DL and transition TT of one edge from its waveform file FILE (measure
+# cubic): output crossings on the cubic (crossing_cubic), input crossing TI
+# as ngspice measured it on its straight ramp; the output's direction from
+# its level before the edge, Y0.  Errors when a crossing is missing.
+proc ::char::wave_measure {file ti y0 vdd} {
+    set ts {}; set vs {}
+    foreach l [split [::arlune::slurp $file] \n] {
+        if {[llength $l] == 2} {lappend ts [lindex $l 0]; lappend vs [lindex $l 1]}
+    }
+    set d [expr {$y0 > $vdd / 2.0 ? "fall" : "rise"}]
+    set lv [expr {$vdd * $::char::th_lo / 100.0}]
+    set hv [expr {$vdd * $::char::th_hi / 100.0}]
+    set to [crossing_cubic $ts $vs [expr {$vdd * $::char::th_out / 100.0}] $d]
+    set ta [crossing_cubic $ts $vs [expr {$d eq "rise" ? $lv : $hv}] $d]
+    set tb [crossing_cubic $ts $vs [expr {$d eq "rise" ? $hv : $lv}] $d]
+    if {$to eq "" || $ta eq "" || $tb eq ""} {error "char: the output of $file does not cross its thresholds"}
+    list [expr {$to - $ti}] [expr {$tb - $ta}]
 }
 
 # Control lines of one timing point: two trans, each from the DC state: the
@@ -468,16 +595,20 @@ proc ::char::point_lines {name cn tag pin d1 d2 i j slew load} {
         lappend L "alter @vi_$in\[pulse\] = \[ $v1 $v2 $td $tr $tr 1 2 \]"
         lappend L "tran [fmt [expr {[dict get $w tmax] * 5}]] [fmt [dict get $w tstop]] 0 [fmt [dict get $w tmax]]"
         lappend L "meas tran ti when v($in)=$vm $din=1"
-        lappend L "meas tran to when v($out)=$vo $d=1"
-        if {$d eq "rise"} {
-            lappend L "meas tran ta when v($out)=$vl rise=1"
-            lappend L "meas tran tb when v($out)=$vh rise=1"
+        if {[m measure] eq "cubic"} {
+            lappend L "wrdata [wavefile $name $tag $i $j $e] v($out)"
         } else {
-            lappend L "meas tran ta when v($out)=$vh fall=1"
-            lappend L "meas tran tb when v($out)=$vl fall=1"
+            lappend L "meas tran to when v($out)=$vo $d=1"
+            if {$d eq "rise"} {
+                lappend L "meas tran ta when v($out)=$vl rise=1"
+                lappend L "meas tran tb when v($out)=$vh rise=1"
+            } else {
+                lappend L "meas tran ta when v($out)=$vh fall=1"
+                lappend L "meas tran tb when v($out)=$vl fall=1"
+            }
+            lappend L "let dl = to - ti"
+            lappend L "let tt = tb - ta"
         }
-        lappend L "let dl = to - ti"
-        lappend L "let tt = tb - ta"
         foreach p [supply_pins $name] {
             set pl [string tolower $p]
             lappend L "meas tran q$pl integ i(vp_$pl) from=$td to=$wend"
@@ -503,7 +634,7 @@ proc ::char::make_decks {name cn ext bdir} {
     # the leakage of every state: a deck of its own (the default solver)
     set jn "${name}__${cn}__leak"
     set dc0 [lindex [leak_states $name] 0 1]
-    set L [deck_header $name $cn $ext "$name $cn leakage" $dc0]
+    set L [deck_header $name $cn $ext "$name $cn leakage" $dc0 $::char::options]
     lappend L ".control" "set noaskquit" {*}[leak_lines $name $cn]
     lappend L "echo \"DONE $jn\"" "quit" ".endc" ".end"
     set f [file join $bdir decks $jn.sp]
@@ -511,9 +642,12 @@ proc ::char::make_decks {name cn ext bdir} {
     set fh [open $f w]; puts $fh [join $L \n]; close $fh
     lappend jobs [dict create name $jn file $f cell $name corner $cn fields [point_fields $name]]
     # timing: one segment per (arc, side-input state, slew chunk), packed
-    # into decks of at most pack_points points (a deck loads the models
-    # once, 6 s, so a few points per state must not cost a deck each)
+    # into decks of at most pack_points points (a deck loads the full
+    # models once, 6 s, so a few points per state must not cost a deck
+    # each), or (decks job) one slew row per segment, spread over one deck
+    # per job
     set vdd [dict get [corner $cn] vdd]
+    set chunks [expr {[m decks] eq "job" ? [llength $slews] : $chunks}]
     set segs {}
     set ai 0
     foreach arc [arcs $name] {
@@ -538,7 +672,7 @@ proc ::char::make_decks {name cn ext bdir} {
                     foreach p [dict get $c inputs] {
                         set v [expr {[dict get $dc $p] ? $vdd : 0}]
                         lappend L "alter vi_[string tolower $p] dc=$v" \
-                            "alter @vi_[string tolower $p]\[pulse\] = \[ $v $v 0 1p 1p 1n 2n \]"
+                            "alter @vi_[string tolower $p]\[pulse\] = \[ $v $v 0 1p 1p [join [m idle]] \]"
                     }
                     set npts 0
                     for {set i $lo} {$i <= $hi} {incr i} {
@@ -558,18 +692,30 @@ proc ::char::make_decks {name cn ext bdir} {
         }
         incr ai
     }
-    set decks {}; set cur {}; set curn 0
-    foreach sg $segs {
-        if {[llength $cur] && $curn + [lindex $sg 1] > $::char::packlim} {
-            lappend decks $cur; set cur {}; set curn 0
+    set decks {}
+    if {[m decks] eq "job"} {
+        # the most points first, each to the deck with the fewest so far
+        set bins [lrepeat $::char::maxpar {}]; set npts [lrepeat $::char::maxpar 0]
+        foreach sg [lsort -decreasing -integer -index 1 $segs] {
+            set k [lsearch -exact $npts [tcl::mathfunc::min {*}$npts]]
+            lset bins $k [linsert [lindex $bins $k] end $sg]
+            lset npts $k [expr {[lindex $npts $k] + [lindex $sg 1]}]
         }
-        lappend cur $sg; incr curn [lindex $sg 1]
+        foreach b $bins {if {[llength $b]} {lappend decks $b}}
+    } else {
+        set cur {}; set curn 0
+        foreach sg $segs {
+            if {[llength $cur] && $curn + [lindex $sg 1] > $::char::packlim} {
+                lappend decks $cur; set cur {}; set curn 0
+            }
+            lappend cur $sg; incr curn [lindex $sg 1]
+        }
+        if {[llength $cur]} {lappend decks $cur}
     }
-    if {[llength $cur]} {lappend decks $cur}
     set t 0
     foreach dk $decks {
         set jn "${name}__${cn}__t$t"
-        set L [deck_header $name $cn $ext "$name $cn timing, [llength $dk] segments" [lindex $dk 0 0] $::char::tran_options]
+        set L [deck_header $name $cn $ext "$name $cn timing, [llength $dk] segments" [lindex $dk 0 0] [concat $::char::tran_options [m options]]]
         lappend L ".control" "set noaskquit" "set filetype=ascii"
         foreach sg $dk {lappend L {*}[lindex $sg 2]}
         lappend L "echo \"DONE $jn\"" "quit" ".endc" ".end"
@@ -654,6 +800,15 @@ proc ::char::parse_out {job txt} {
             }
             set d {}
             foreach f $fields x $vals {dict set d $f $x}
+            if {[dict exists $d ti]} {
+                # measure cubic: the output's crossings from its waveform
+                set vdd [dict get [corner [dict get $job corner]] vdd]
+                set wf [file join [file dirname [dict get $job file]] [wavefile [dict get $job cell] $tag $i $j $e]]
+                if {![file exists $wf]} {error "char: [dict get $job name]: no waveform $wf"}
+                lassign [wave_measure $wf [dict get $d ti] [dict get $d y0] $vdd] dl tt
+                dict set d dl $dl
+                dict set d tt $tt
+            }
             dict set pts $tag $i $j $e $d
         } elseif {[string match "LEAK *" $l]} {
             set vals [lrange $l 3 end]
@@ -975,14 +1130,19 @@ proc ::char::point_figures {cells} {
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     set opts [dict create -cells [::arlune::cells::names] -corners $::char::ci_corners \
                   -out [file join $::char::root views lib] \
-                  -build [file join $::char::root build char lib] -jobs 3 -library [::char::library] -mag {} -points {}]
+                  -build [file join $::char::root build char lib] -jobs 3 -library [::char::library] -mag {} -points {} -method $::char::method]
     foreach {k v} $::argv {
-        if {![dict exists $opts $k]} {puts stderr "usage: char.tcl ?-cells L? ?-corners L? ?-out D? ?-build D? ?-jobs N? ?-library NAME? ?-mag {CELL FILE ...}? ?-points {{I J} ...}?"; exit 2}
+        if {![dict exists $opts $k]} {puts stderr "usage: char.tcl ?-cells L? ?-corners L? ?-out D? ?-build D? ?-jobs N? ?-library NAME? ?-mag {CELL FILE ...}? ?-points {{I J} ...}? ?-method fast|reference?"; exit 2}
         dict set opts $k $v
     }
     set ::char::maxpar [expr {max(1, min(3, [dict get $opts -jobs]))}]
     set ::char::mag_override [dict get $opts -mag]
     set ::char::points [dict get $opts -points]
+    set ::char::method [dict get $opts -method]
+    if {![dict exists $::char::methods $::char::method]} {
+        puts stderr "char: unknown method $::char::method (one of: [dict keys $::char::methods])"
+        exit 2
+    }
     if {[llength $::char::points]} {
         # some grid points only: no Liberty, the figures as lines per corner
         if {[catch {

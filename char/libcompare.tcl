@@ -1,6 +1,6 @@
 # Liberty comparator: committed Liberty vs regenerated Liberty.
 #
-#   tclsh char/libcompare.tcl COMMITTED.lib REGENERATED.lib
+#   tclsh char/libcompare.tcl ?-rule commit|method? COMMITTED.lib REGENERATED.lib
 #
 # prints one line per finding
 #   LIBDIFF <cell> <pin> <group> <index> <committed> <regenerated>
@@ -20,14 +20,23 @@
 #   A figure or group present on one side only is a finding ("-" on the
 #   missing side), so a swapped, lost or extra table is always reported.
 #
+# The method rule (-rule method): the characteriser's default method against
+# its reference method (char/README.md, Methods): 0.5 % instead of 1 %, and a
+# time floor of 0.2 ps instead of 0.5 ps; the other floors as above (a
+# fall_power near zero is the difference of two energies of some 40 fJ, which
+# each method resolves to a few aJ, the reference too against its own
+# tighter run).
+#
 # Keys: <cell> is "-" for library attributes; <pin> is "-" for cell-level
 # figures; <group> names the figure, with the timing arc in parentheses
 # (cell_rise(A), rise_power(A), timing(A) for timing_sense, leakage_power(!A));
 # <index> is "i,j" (1-based slew, load) for table values, index_1:i / index_2:j
 # for table indices (index_1:i, index_2:j), "-" for single figures.
 namespace eval ::libcmp {
-    variable floors {time 0.0005 cap 0.00001 energy 0.00001 leak 0.0000001 other 1e-9}
-    variable rel 0.01
+    variable rules {
+        commit {rel 0.01  floors {time 0.0005 cap 0.00001 energy 0.00001 leak 0.0000001 other 1e-9}}
+        method {rel 0.005 floors {time 0.0002 cap 0.00001 energy 0.00001 leak 0.0000001 other 1e-9}}
+    }
 }
 
 source [file join [file dirname [file normalize [info script]]] libread.tcl]
@@ -170,25 +179,25 @@ proc ::libcmp::kind {key} {
     return other
 }
 
-# Does a committed value C differ from the regenerated value R beyond the rule?
-proc ::libcmp::differs {key c r} {
-    variable floors; variable rel
+# Does a committed value C differ from the regenerated value R beyond RULE?
+proc ::libcmp::differs {key c r {rule commit}} {
+    variable rules
     if {[string is double -strict $c] && [string is double -strict $r]} {
         set dlt [expr {abs(double($r) - double($c))}]
-        set fl [dict get $floors [kind $key]]
-        return [expr {$dlt > $rel * abs(double($c)) && $dlt > $fl}]
+        set fl [dict get $rules $rule floors [kind $key]]
+        return [expr {$dlt > [dict get $rules $rule rel] * abs(double($c)) && $dlt > $fl}]
     }
     return [expr {$c ne $r}]
 }
 
 # Compare two flattened dicts; returns the LIBDIFF lines (committed first).
-proc ::libcmp::compare_dicts {com reg} {
+proc ::libcmp::compare_dicts {com reg {rule commit}} {
     set out {}
     set keys [lsort -unique [concat [dict keys $com] [dict keys $reg]]]
     foreach k $keys {
         set c [expr {[dict exists $com $k] ? [dict get $com $k] : "-"}]
         set r [expr {[dict exists $reg $k] ? [dict get $reg $k] : "-"}]
-        if {![dict exists $com $k] || ![dict exists $reg $k] || [differs $k $c $r]} {
+        if {![dict exists $com $k] || ![dict exists $reg $k] || [differs $k $c $r $rule]} {
             lassign $k cell pin grp idx
             lappend out [list LIBDIFF $cell $pin $grp $idx $c $r]
         }
@@ -196,20 +205,50 @@ proc ::libcmp::compare_dicts {com reg} {
     return $out
 }
 
+# How much of its tolerance under RULE each kind of figure uses at most:
+# {kind {share key committed regenerated} ...}, share = |difference| /
+# max(rel x |committed|, floor) (a finding has a share above 1).
+proc ::libcmp::margins {com reg {rule commit}} {
+    variable rules
+    set m {}
+    dict for {k c} $com {
+        if {![dict exists $reg $k]} continue
+        set r [dict get $reg $k]
+        if {![string is double -strict $c] || ![string is double -strict $r]} continue
+        set kind [kind $k]
+        set tol [expr {max([dict get $rules $rule rel] * abs(double($c)), [dict get $rules $rule floors $kind])}]
+        set share [expr {abs(double($r) - double($c)) / $tol}]
+        if {![dict exists $m $kind] || $share > [lindex [dict get $m $kind] 0]} {
+            dict set m $kind [list $share $k $c $r]
+        }
+    }
+    return $m
+}
+
 # Compare two Liberty files; returns {nfigures findings}.
-proc ::libcmp::compare {committed regenerated} {
+proc ::libcmp::compare {committed regenerated {rule commit}} {
     set a [flatten [read_file $committed]]
     set b [flatten [read_file $regenerated]]
-    return [list [dict size $a] [compare_dicts $a $b]]
+    return [list [dict size $a] [compare_dicts $a $b $rule]]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[llength $::argv] != 2} {
-        puts stderr "usage: libcompare.tcl COMMITTED.lib REGENERATED.lib"
+    set rule commit
+    if {[lindex $::argv 0] eq "-rule"} {
+        set rule [lindex $::argv 1]
+        set ::argv [lrange $::argv 2 end]
+    }
+    if {[llength $::argv] != 2 || ![dict exists $::libcmp::rules $rule]} {
+        puts stderr "usage: libcompare.tcl ?-rule commit|method? COMMITTED.lib REGENERATED.lib"
         exit 2
     }
-    lassign [::libcmp::compare {*}$::argv] n diffs
+    lassign [::libcmp::compare {*}$::argv $rule] n diffs
     foreach l $diffs {puts $l}
+    # the largest share of its tolerance each kind of figure uses
+    dict for {kind x} [::libcmp::margins {*}[lmap f $::argv {::libcmp::flatten [::libcmp::read_file $f]}] $rule] {
+        lassign $x share key c r
+        puts [list LIBMARGIN $kind [format %.3f $share] {*}$key $c $r]
+    }
     puts "LIBCOMPARE $n [llength $diffs]"
     exit [expr {[llength $diffs] ? 1 : 0}]
 }

@@ -171,57 +171,81 @@ foreach cn $::lt::corners {
     } -result {}
 }
 
-# Cells of one input are regenerated whole (about 30 s); a cell of several
-# inputs costs one deck per sensitising side state of each arc (lab 2's: 25
-# states, 23 CPU minutes per corner), so CI regenerates those at four grid
-# points, every arc, state, leakage state and pin capacitance included
-# (`make lib-check` regenerates everything).
-proc ::lt::single {} {lmap c $::lt::cells {expr {[llength [::arlune::cells::get $c inputs]] == 1 ? $c : [continue]}}}
-proc ::lt::multi {} {lmap c $::lt::cells {expr {[llength [::arlune::cells::get $c inputs]] > 1 ? $c : [continue]}}}
-# KEYS of flattened Liberty D that belong to CELLS (the library's own too).
-proc ::lt::only {d cells} {
-    dict filter $d script {k v} {expr {[lindex $k 0] in [concat - $cells]}}
-}
-
-test liberty-3 {regenerated tt and ss Liberty of every one-input table cell equal the committed files (no LIBDIFF)} -body {
+# Every cell regenerated whole, at tt and ss, by the characteriser's default
+# method (char/README.md, Methods): every committed figure is reproduced.
+# The folder is kept for liberty-9, which holds the same figures to the
+# reference method.
+namespace eval ::lt {variable regen ""}
+test liberty-3 {regenerated tt and ss Liberty of every table cell equal the committed files (no LIBDIFF)} -body {
     set d [::t::run liberty-regen]
-    set cells [::lt::single]
-    set rc [catch {exec tclsh [file join $::lt::root char char.tcl] -cells $cells \
+    set rc [catch {exec tclsh [file join $::lt::root char char.tcl] -cells $::lt::cells \
                        -corners $::lt::corners -out [file join $d lib] -build $d -jobs $::lt::jobs 2>@1} out]
     if {$rc} {return "char failed: $out"}
+    set ::lt::regen [file join $d lib]
     set diffs {}
     foreach cn $::lt::corners {
-        set com [::lt::only [::libcmp::flatten [::libcmp::read_file [::lt::libfile $cn]]] $cells]
+        set com [::libcmp::flatten [::libcmp::read_file [::lt::libfile $cn]]]
         set reg [::libcmp::flatten [::libcmp::read_file [file join $d lib ${::lt::lib}__$cn.lib]]]
-        if {[dict size $reg] < 300 * [llength $cells]} {lappend diffs "$cn: only [dict size $reg] figures"}
+        if {[dict size $reg] < 300 * [llength $::lt::cells]} {lappend diffs "$cn: only [dict size $reg] figures"}
         lappend diffs {*}[::libcmp::compare_dicts $com $reg]
     }
     join $diffs \n
 } -result {}
 
-test liberty-3b {each multi-input table cell regenerated at four grid points (every arc and side state), its leakage states and pin capacitances: the committed figures (no LIBDIFF)} -body {
-    set d [::t::run liberty-regen-points]
-    set cells [::lt::multi]
-    if {![llength $cells]} {return "no multi-input cell in the table"}
-    set pts {{0 0} {3 0} {3 3} {6 5}}
-    set rc [catch {exec tclsh [file join $::lt::root char char.tcl] -cells $cells -points $pts \
-                       -corners $::lt::corners -out [file join $d points] -build $d -jobs $::lt::jobs 2>@1} out]
+# The reference method (the one the tables were first made with) at three
+# grid points of every cell, arc and side state, with every leakage state
+# and pin capacitance: the default method's regenerated figures (liberty-3)
+# within the method rule, 0.5 % or 0.2 ps (char/libcompare.tcl -rule
+# method).  `make lib-reference` does the same at every grid point.
+# (0,0): the fastest edges, where the netlists differ most; (3,0): the pin
+# capacitance point; (1,5): a long edge into a large load.
+namespace eval ::lt {variable refpoints {{0 0} {3 0} {1 5}}}
+test liberty-9 {the reference method at three grid points of every cell, arc and state: the regenerated figures within 0.5 % or 0.2 ps (no LIBDIFF under the method rule)} -body {
+    if {$::lt::regen eq ""} {return "no regenerated Liberty (liberty-3 did not run to its end)"}
+    set d [::t::run liberty-reference]
+    set rc [catch {exec tclsh [file join $::lt::root char char.tcl] -method reference -cells $::lt::cells \
+                       -points $::lt::refpoints -corners $::lt::corners -out [file join $d points] \
+                       -build $d -jobs $::lt::jobs 2>@1} out]
     if {$rc} {return "char failed: $out"}
     set diffs {}
     foreach cn $::lt::corners {
-        set com [::libcmp::flatten [::libcmp::read_file [::lt::libfile $cn]]]
+        set reg [::libcmp::flatten [::libcmp::read_file [file join $::lt::regen ${::lt::lib}__$cn.lib]]]
         set n 0
         foreach l [split [string trim [::lt::slurp [file join $d points ${::lt::lib}__$cn.points]]] \n] {
             lassign $l k r
             incr n
-            set c [expr {[dict exists $com $k] ? [dict get $com $k] : "-"}]
-            if {$c eq "-" || [::libcmp::differs $k $c $r]} {lappend diffs [list LIBDIFF {*}$k $c $r]}
+            set c [expr {[dict exists $reg $k] ? [dict get $reg $k] : "-"}]
+            if {$c eq "-" || [::libcmp::differs $k $r $c method]} {lappend diffs [list LIBDIFF {*}$k $r $c]}
         }
-        # per cell: 32 leakage states + mean, 15 pin caps, 5 senses, 6 tables x 4 points x 5 arcs
-        if {$n != [llength $cells] * (33 + 15 + 5 + 120)} {lappend diffs "$cn: $n figures"}
+        # per cell: 2^n leakage states and their mean, 3 pin caps and a
+        # sense per input, 6 tables x 3 points per input
+        set want 0
+        foreach c $::lt::cells {
+            set ni [llength [::arlune::cells::get $c inputs]]
+            incr want [expr {2 ** $ni + 1 + 4 * $ni + 18 * $ni}]
+        }
+        if {$n != $want} {lappend diffs "$cn: $n figures, $want expected"}
     }
     join $diffs \n
 } -result {}
+
+test liberty-10 {the method rule: a time 0.6 % (0.6 ps) off fails and 0.4 % passes; on a 30 ps figure 0.25 ps (0.8 %) fails and 0.15 ps (below 0.2 ps) passes; an energy near zero 0.011 fJ off fails and 0.009 fJ passes; the commit rule lets 0.6 % pass} -body {
+    set t {x Y cell_rise(A) 4,4}; set e {x Y fall_power(A) 2,5}
+    list [::libcmp::differs $t 0.100 0.1006 method] [::libcmp::differs $t 0.100 0.1004 method] \
+        [::libcmp::differs $t 0.100 0.0994 method] [::libcmp::differs $t 0.100 0.0996 method] \
+        [::libcmp::differs $t 0.030 0.03025 method] [::libcmp::differs $t 0.030 0.03015 method] \
+        [::libcmp::differs $e 0.000001 0.000012 method] [::libcmp::differs $e 0.000001 0.000010 method] \
+        [::libcmp::differs $t 0.100 0.1006 commit]
+} -result {1 0 1 0 1 0 1 0 0}
+
+test liberty-11 {one figure of the committed tt Liberty 0.6 % off, all else as committed: the method rule names it alone, the commit rule none} -body {
+    set com [::libcmp::flatten [::libcmp::read_file [::lt::libfile tt_025C_1v80]]]
+    set c [lindex $::lt::cells end]
+    set k [list $c Y cell_rise(A) 4,4]
+    set bad [dict replace $com $k [expr {[dict get $com $k] * 1.006}]]
+    set m [::libcmp::compare_dicts $com $bad method]
+    list [llength $m] [lrange [lindex $m 0] 1 4] [llength [::libcmp::compare_dicts $com $bad]]
+} -result [list 1 [list [lindex $::lt::cells end] Y cell_rise(A) 4,4] 0]
 
 # The `when` strings of every input vector of INS ("!A&B&..."), as the
 # characteriser names its leakage states.
@@ -334,5 +358,15 @@ test liberty-6 {the comparator's CLI prints LIBDIFF lines and exits 1 on a findi
     set l [lindex [::t::lines $out LIBDIFF] 0]
     list $rc [llength [::t::lines $out LIBDIFF]] [lrange $l 1 4]
 } -result [list 1 1 [list [lindex $::lt::cells 0] Y cell_fall(A) 4,4]]
+
+test liberty-12 {the comparator's CLI under the method rule: LIBDIFF and exit 1 on a finding, a LIBMARGIN line per kind of figure; a rule it does not have is bad usage (exit 2)} -body {
+    set d [::t::run liberty-cli-method]
+    set c [::damage::load [file join $::t::root tests cases char libcmp-delay-halved.case]]
+    set bad [::damage::make $c $::lt::root $d]
+    set rc [catch {exec tclsh [file join $::lt::root char libcompare.tcl] -rule method $bad [::lt::libfile tt_025C_1v80]} out]
+    set rc2 [catch {exec tclsh [file join $::lt::root char libcompare.tcl] -rule nokit $bad [::lt::libfile tt_025C_1v80]} out2 o2]
+    list $rc [llength [::t::lines $out LIBDIFF]] [lsort [lmap l [::t::lines $out LIBMARGIN] {lindex $l 1}]] \
+        [lindex [dict get $o2 -errorcode] end]
+} -result {1 1 {cap energy leak other time} 2}
 
 cleanupTests

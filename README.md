@@ -138,6 +138,10 @@ abutment rows (beside itself, the kit's inv_1 and inv_2 and the lab's other refe
 LVS against the xschem netlist; height, width, rails, pins, `areaid.standardc`, no taps,
 device types and sizes; pin access on the kit's met1 tracks; leakage of the extracted cell
 against the extracted `inv_1` in both states; function after extraction at tt and ss.
+Every deck of the grader, the labs and the characteriser loads the kit's models for the
+devices of its netlists only when those are the library's nfet_01v8 and pfet_01v8_hvt
+(`grader/models.tcl`: ngspice reads them in 0.1 s instead of 6 s, and gives the same output);
+a student's other device, a pfet_01v8 say, gets the kit's whole library.
 Leakage is simulated with `gmin=1e-18`: ngspice's default gmin puts 1e-12 S across every
 junction, which adds 1.8 pA per reverse-biased junction at 1.8 V, more than the real leakage
 (see `labs/01_stkinv/spice/sizing.md`).
@@ -149,7 +153,7 @@ junction, which adds 1.8 pA per reverse-biased junction at 1.8 V, more than the 
 | view | file | made by |
 |---|---|---|
 | LEF | `views/lef/sky130_ar_sc_hd.lef` | `make lef` (Magic `lef write -toplayer`); `make lef-check` |
-| Liberty | `views/lib/sky130_ar_sc_hd__{tt_025C_1v80,ss_100C_1v60}.lib` | `make lib` (char/: the extracted layout, R from extresist and C from the C-only extraction; `max_capacitance` where the output transition at 1.5 ns input reaches 1.5 ns; tables from the DC state, see `char/README.md`); `make lib-check`; ff and other temperatures: `make ff` |
+| Liberty | `views/lib/sky130_ar_sc_hd__{tt_025C_1v80,ss_100C_1v60}.lib` | `make lib` (char/: the extracted layout, R from extresist and C from the C-only extraction; `max_capacitance` where the output transition at 1.5 ns input reaches 1.5 ns; tables from the DC state, see `char/README.md`); `make lib-check`; `make lib-reference` holds every figure to the method the tables were first made with (0.5 % or 0.2 ps; `make bench-char` gives both methods' CPU time); ff and other temperatures: `make ff` |
 | Verilog | `views/verilog/sky130_ar_sc_hd.v` | `make verilog` (specify delays min:typ:max of each arc's cell_rise/cell_fall: min = tt at the table's first point, index_1[0] and index_2[0]; typ = tt at its middle point, index (n-1)/2 rounded down of each index of the cell's own grid; max = ss at that middle point); `make verilog-check` (Icarus `-Tmin`, `-Ttyp`, `-Tmax`, each to 1 ps of its Liberty point) |
 | datasheet | `views/datasheets/<cell>.md` | `make datasheet` (the cell beside its kit peer, both characterised here; lab 2's cells beside the same function built from kit cells, `kitcells__f5` in `cells.tcl`) |
 | GDS | `build/views/sky130_ar_sc_hd.gds` (never committed) | `make gds` |

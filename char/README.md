@@ -11,16 +11,18 @@ take every cell of the table (`tclsh grader/cells.tcl names`), and `char.tcl`'s 
 | `char.tcl` | characteriser: a table row -> its dict (`::char::cell`), extract (grader/magic/extract.tcl, `ARLUNE_MODE=sim`), ngspice decks, NLDM tables, max_capacitance |
 | `liberty.tcl` | Liberty writer (`::char::liberty::write`) |
 | `libread.tcl` | Liberty reader (`::libread::`): the parser libcompare.tcl and views/verilog/ use |
-| `libcompare.tcl` | committed vs regenerated comparator, prints `LIBDIFF <cell> <pin> <group> <index> <committed> <regenerated>` |
+| `libcompare.tcl` | committed vs regenerated comparator, prints `LIBDIFF <cell> <pin> <group> <index> <committed> <regenerated>`; `-rule method` holds the default method to the reference (Methods) |
+| `cost.tcl` | `make bench-char`: CPU seconds per cell, corner and figure of both methods |
 | `magic/area.tcl` | placement area from the layout's `FIXED_BBOX` |
 | `bench/arc.sp`, `cap.sp`, `leak.sp`, `maxcap.sp`, `history.sp` | hand-written decks of the independent bench (one-input cells) |
 | `bench/arc5.sp`, `leak5.sp` | the bench's decks for cells of several inputs: one copy of the cell per run, side inputs as PWL levels (arc, energy, pin charge); all 32 states at DC, each operating point from scratch |
 | `bench/bench.tcl` | bench runner, its own Liberty reader and interpolation, Liberty, datasheet and history checks; reads the cell table (data) through `::arlune::cells`, no characteriser code |
 | `datasheet.tcl` | `views/datasheets/<cell>.md`: the cell beside its `peer` from the table, both characterised here at the stated point (and the capacitance point) only; a peer may be a `net` of kit cells (lab 2's `kitcells__f5`: the function from three inv_1, o21ai_1 and two nand2_1, each extracted from its kit layout, joined by ideal wires, area their sum) |
-| `char.mk` | `make lib`, `lib-check`, `lib-all-corners`, `datasheet`, `bench` |
+| `char.mk` | `make lib`, `lib-check`, `lib-reference`, `lib-all-corners`, `datasheet`, `bench`, `bench-char` |
 
 Tests: `tests/21-liberty.test`, `tests/23-datasheet.test`, `tests/24-independent.test`,
-`tests/26-history.test`, each over every cell of the table; damaged inputs
+`tests/26-history.test`, each over every cell of the table, and `tests/28-char.test` (the
+methods' parts); damaged inputs
 `tests/cases/char/*.case` (made at test time by `tests/cases/char/damage.tcl`, each with a
 `# breaks:` line; an optional `item` line names the check that must catch it). With
 `ARLUNE_VIEWS=DIR` the tests read a regenerated set laid out like `views/` instead of the
@@ -90,24 +92,68 @@ committed one (to check a regeneration before it is committed).
   to 2^-49 A (1.8 fA), as much as stkinv_2's whole leakage in state !A at tt; at 0 V the
   same current is exact. (The bench takes the total from the ground pins instead, by
   Kirchhoff the same current, read the other way.)
-- ngspice: `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice <tt|ss|ff>` once per deck,
-  `gmin=1e-18` (the default 1e-12 S adds VDD*1 pA of junction leakage that is not there),
-  one thread per run, at most 3 runs at a time.
-- Time step: at most tau/50 (tau = rdrive x (load + 2 fF), the output's rough RC), never above
-  200 ps; the input ramp's corners are breakpoints. A cap of 20 ps and a step tied to the
-  input ramp (min(ramp, tau)/50) held 60-ns windows to sub-ps steps for nothing: the tables
-  moved by under 0.1 % when both went, and lab 2's decks ran 10 times faster.
-- Timing decks use ngspice's KLU solver (`.option klu`): half the time of the default on an
-  R-C extraction, tables equal to 0.1 %. The leakage of all states is a deck of its own with
-  the default solver: at gmin 1e-18 KLU let operating points of the six-cell kit circuit
-  (below) fall back to source stepping, which the characteriser refuses.
-- The simulation netlist (grader/rcmerge.tcl) splits each C-only capacitor over the R nodes
-  of its two nets in n_a + n_b - 1 pieces (each node's share as the product split gave it)
-  and puts a supply or well net's side on its port node: the product split made lab 2's
-  matrix dense (6,000 capacitors on 150 nodes, 30 times the C-only netlist's time per step).
-  stkinv's tables moved by under 0.2 % (its committed Liberty was made before).
-- A cell of several inputs costs one deck per sensitising side state of each arc (lab 2's
-  cells: 25 each, about 23 CPU minutes per cell and corner); `make lib` runs them 3 at a time.
+- ngspice: `gmin=1e-18` (the default 1e-12 S adds VDD*1 pA of junction leakage that is not
+  there), one thread per run, at most 3 runs at a time. The leakage of all states is a deck of
+  its own with the default solver and `reltol=1e-4 abstol=1e-15 chgtol=1e-18 itl1=1000` (with
+  abstol 1e-18 for the operating points): at gmin 1e-18 KLU let operating points of the
+  six-cell kit circuit (below) fall back to source stepping, which the characteriser refuses.
+  The timing decks use ngspice's KLU solver (`.option klu`).
+- The input ramp's corners are breakpoints. Every point's window ends 8 output RC after the
+  ramp (tau = rdrive x (load + 2 fF), the output's rough RC), and no earlier than the pin
+  capacitance window.
+
+## Methods
+
+`char.tcl` has two methods (`-method`), which differ only in how the same figures are
+simulated and measured; the conventions above hold for both. `fast` is the default and makes
+the committed Liberty (`make lib`); `reference` is the method the tables were first made with,
+kept to hold the default to it: its decks are those the characteriser wrote before (tests/28
+compares them byte for byte with a recorded pair), and `make lib-reference` regenerates both
+corners with it and holds every committed figure to it by the method rule (below).
+tests/21-liberty.test does the same at three grid points of every cell, arc and state in CI
+(liberty-9), after regenerating every committed figure with the default method (liberty-3).
+
+| | reference | fast |
+|---|---|---|
+| models | the kit's combined library (6 s to read per deck) | the corner's parameters and the netlist's devices only (`grader/models.tcl`, 0.1 s); any device but nfet_01v8 and pfet_01v8_hvt gets the full library |
+| netlist | the R-C netlist of `grader/rcmerge.tcl` (628 capacitors on lab 2's CoreGate) | the same with each pair of signal nets' coupling on one pair of nodes, the pair with its largest piece (`::arlune::rc::reduce`; 291), held to the C-only capacitance per net and pair like the other (`::arlune::rc::check`) |
+| time step | at most tau/50, never above 200 ps | at most tau/10 |
+| tolerances | reltol 1e-4, abstol 1e-15, chgtol 1e-18, trtol 7 | abstol 1e-12 and trtol 4; the operating point of each transient by gmin stepping at once (`noopiter`: plain Newton fails after its 1,000 iterations at gmin 1e-18 and ends there anyway) |
+| output crossings | ngspice's `meas`: the straight line between two time points | the cubic through the four points around the crossing (`crossing_cubic`, on the waveform ngspice writes) |
+| inputs held at a level | a pulse of 1 ns width every 2 ns (its corners are breakpoints: 16 steps in every ns of a window) | no corner inside the window |
+| decks | at most 100 points each | one per cell, corner and job |
+
+What each change was worth, measured here on lab 2's cells before it went in (single arc and
+state decks, reference figures from a full `-method reference` run):
+- The full models cost 6 s per deck; byte-identical output with the reduced ones
+  (tests/05-models.test runs the same deck both ways).
+- The breakpoints of the held inputs were half of the time points of a large-load edge.
+- The straight line between coarse time points made transitions up to 2 % off at large slews
+  (stkinv_1, tau/2); the cubic brings the same points to within 0.1 % of a run at tau/400.
+- trtol 7 left stkinv_1's transitions 0.4 % off, trtol 4 0.17 %, trtol 2 0.08 %; tau/2
+  left prim5_1's transitions at the largest load 0.36 % off, tau/10 under 0.15 %, for 18 %
+  more time.
+- Putting the supply nets' side on one node too (95 capacitors) moved core5_1's smallest
+  delay by 0.37 %, and shorting the resistors under 30 ohm moved its delay at the largest load
+  by 3 ps, for a fifth less time each: neither is done. reltol 3e-4 and chgtol 1e-16 saved
+  a third and moved transitions and near-zero energies past the method rule.
+- Side-input states screened on a few grid points (the worst state's full grid only) would
+  keep the timing tables: on the reference's own tables, the states worst at the four corners
+  and the middle of the grid are the worst at every point of core5_1, and within 0.004 % of
+  it on prim5_1. It saves
+  nothing: the power tables are the mean over all states, whose energies differ by up to 2.4
+  times on core5_1 (and their differences do not interpolate from a 3x3 subgrid to 0.5 %),
+  and prim5_1's states tie within 0.01 % on timing, so 20 of its 25 are kept.
+
+The method rule (`libcompare.tcl -rule method`) is the comparator's rule with 0.5 % instead of
+1 % and a time floor of 0.2 ps instead of 0.5 ps; the other floors stay (a fall_power near
+zero is the difference of two energies of some 40 fJ, which the reference resolves to 3 aJ
+against a run at tau/200 and reltol 1e-5, the fast method to 5 aJ). The committed Liberty
+against a full reference run (both corners, every figure; the largest share of its tolerance
+each kind of figure uses, from `libcompare.tcl`'s LIBMARGIN lines): @MARGINS@
+
+Cost (`make bench-char`, char/cost.tcl: CPU seconds of each run of char.tcl, its extraction
+included): @COST@
 
 ## The comparator rule (libcompare.tcl)
 
