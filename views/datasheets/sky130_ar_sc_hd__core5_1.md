@@ -16,12 +16,12 @@ each arc's figure is the worst over the side-input states that sensitise it, as 
 | figure | unit | corner | sky130_ar_sc_hd__core5_1 | kitcells__f5 | ratio |
 |---|---|---|---:|---:|---:|
 | Area `area` | um2 | - | 15.01 | 23.77 | 0.632 |
-| Largest input capacitance `capacitance_max` | fF | tt_025C_1v80 | 3.452 | 2.423 | 1.42 |
+| Largest input capacitance `capacitance_max` | fF | tt_025C_1v80 | 3.451 | 2.423 | 1.42 |
 | Largest input capacitance `capacitance_max` | fF | ss_100C_1v60 | 3.360 | 2.372 | 1.42 |
-| Delay from A, worse edge `delay(A)` | ps | tt_025C_1v80 | 319.6 | 271.6 | 1.18 |
-| Delay from A, worse edge `delay(A)` | ps | ss_100C_1v60 | 437.6 | 378.4 | 1.16 |
+| Delay from A, worse edge `delay(A)` | ps | tt_025C_1v80 | 319.5 | 271.5 | 1.18 |
+| Delay from A, worse edge `delay(A)` | ps | ss_100C_1v60 | 437.5 | 378.4 | 1.16 |
 | Delay from B, worse edge `delay(B)` | ps | tt_025C_1v80 | 394.3 | 286.9 | 1.37 |
-| Delay from B, worse edge `delay(B)` | ps | ss_100C_1v60 | 638.6 | 420.5 | 1.52 |
+| Delay from B, worse edge `delay(B)` | ps | ss_100C_1v60 | 638.6 | 420.6 | 1.52 |
 | Delay from C, worse edge `delay(C)` | ps | tt_025C_1v80 | 353.4 | 286.9 | 1.23 |
 | Delay from C, worse edge `delay(C)` | ps | ss_100C_1v60 | 486.6 | 436.0 | 1.12 |
 | Delay from D, worse edge `delay(D)` | ps | tt_025C_1v80 | 336.1 | 267.0 | 1.26 |
@@ -31,8 +31,8 @@ each arc's figure is the worst over the side-input states that sensitise it, as 
 | Worst delay, any input `delay_worst` | ps | tt_025C_1v80 | 415.2 | 286.9 | 1.45 |
 | Worst delay, any input `delay_worst` | ps | ss_100C_1v60 | 672.6 | 436.0 | 1.54 |
 | Worst output transition `transition_worst` | ps | tt_025C_1v80 | 399.4 | 138.0 | 2.89 |
-| Worst output transition `transition_worst` | ps | ss_100C_1v60 | 566.3 | 188.2 | 3.01 |
-| Switching energy per cycle, worst input (load included) `cycle_energy_worst` | fJ | tt_025C_1v80 | 59.64 | 72.98 | 0.817 |
+| Worst output transition `transition_worst` | ps | ss_100C_1v60 | 566.4 | 188.2 | 3.01 |
+| Switching energy per cycle, worst input (load included) `cycle_energy_worst` | fJ | tt_025C_1v80 | 59.63 | 72.98 | 0.817 |
 | Switching energy per cycle, worst input (load included) `cycle_energy_worst` | fJ | ss_100C_1v60 | 47.62 | 58.46 | 0.815 |
 | Leakage, mean of the 32 states `cell_leakage` | pW | tt_025C_1v80 | 4.547 | 10.22 | 0.445 |
 | Leakage, mean of the 32 states `cell_leakage` | pW | ss_100C_1v60 | 9.189 | 31.27 | 0.294 |

@@ -18,20 +18,20 @@ each arc's figure is the worst over the side-input states that sensitise it, as 
 | Area `area` | um2 | - | 17.52 | 23.77 | 0.737 |
 | Largest input capacitance `capacitance_max` | fF | tt_025C_1v80 | 2.107 | 2.423 | 0.87 |
 | Largest input capacitance `capacitance_max` | fF | ss_100C_1v60 | 2.060 | 2.372 | 0.869 |
-| Delay from A, worse edge `delay(A)` | ps | tt_025C_1v80 | 346.3 | 271.6 | 1.28 |
+| Delay from A, worse edge `delay(A)` | ps | tt_025C_1v80 | 346.3 | 271.5 | 1.28 |
 | Delay from A, worse edge `delay(A)` | ps | ss_100C_1v60 | 511.7 | 378.4 | 1.35 |
 | Delay from B, worse edge `delay(B)` | ps | tt_025C_1v80 | 312.7 | 286.9 | 1.09 |
-| Delay from B, worse edge `delay(B)` | ps | ss_100C_1v60 | 484.3 | 420.5 | 1.15 |
+| Delay from B, worse edge `delay(B)` | ps | ss_100C_1v60 | 484.3 | 420.6 | 1.15 |
 | Delay from C, worse edge `delay(C)` | ps | tt_025C_1v80 | 359.0 | 286.9 | 1.25 |
 | Delay from C, worse edge `delay(C)` | ps | ss_100C_1v60 | 572.6 | 436.0 | 1.31 |
 | Delay from D, worse edge `delay(D)` | ps | tt_025C_1v80 | 303.0 | 267.0 | 1.14 |
 | Delay from D, worse edge `delay(D)` | ps | ss_100C_1v60 | 435.9 | 371.6 | 1.17 |
-| Delay from E, worse edge `delay(E)` | ps | tt_025C_1v80 | 241.3 | 204.9 | 1.18 |
-| Delay from E, worse edge `delay(E)` | ps | ss_100C_1v60 | 369.4 | 289.4 | 1.28 |
+| Delay from E, worse edge `delay(E)` | ps | tt_025C_1v80 | 241.1 | 204.9 | 1.18 |
+| Delay from E, worse edge `delay(E)` | ps | ss_100C_1v60 | 369.3 | 289.4 | 1.28 |
 | Worst delay, any input `delay_worst` | ps | tt_025C_1v80 | 359.0 | 286.9 | 1.25 |
 | Worst delay, any input `delay_worst` | ps | ss_100C_1v60 | 572.6 | 436.0 | 1.31 |
 | Worst output transition `transition_worst` | ps | tt_025C_1v80 | 166.6 | 138.0 | 1.21 |
-| Worst output transition `transition_worst` | ps | ss_100C_1v60 | 262.8 | 188.2 | 1.4 |
+| Worst output transition `transition_worst` | ps | ss_100C_1v60 | 263.0 | 188.2 | 1.4 |
 | Switching energy per cycle, worst input (load included) `cycle_energy_worst` | fJ | tt_025C_1v80 | 68.52 | 72.98 | 0.939 |
 | Switching energy per cycle, worst input (load included) `cycle_energy_worst` | fJ | ss_100C_1v60 | 54.73 | 58.46 | 0.936 |
 | Leakage, mean of the 32 states `cell_leakage` | pW | tt_025C_1v80 | 9.614 | 10.22 | 0.94 |

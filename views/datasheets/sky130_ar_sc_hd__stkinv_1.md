@@ -17,18 +17,18 @@ against the hand-written bench char/bench/ by tests/23-datasheet.test.
 | Input capacitance A `capacitance` | fF | tt_025C_1v80 | 4.747 | 2.423 | 1.96 |
 | Input capacitance A `capacitance` | fF | ss_100C_1v60 | 4.595 | 2.372 | 1.94 |
 | Delay A fall to Y rise `cell_rise` | ps | tt_025C_1v80 | 398.2 | 149.9 | 2.66 |
-| Delay A fall to Y rise `cell_rise` | ps | ss_100C_1v60 | 580.0 | 190.1 | 3.05 |
-| Delay A rise to Y fall `cell_fall` | ps | tt_025C_1v80 | 189.0 | 87.86 | 2.15 |
+| Delay A fall to Y rise `cell_rise` | ps | ss_100C_1v60 | 579.9 | 190.1 | 3.05 |
+| Delay A rise to Y fall `cell_fall` | ps | tt_025C_1v80 | 189.0 | 87.89 | 2.15 |
 | Delay A rise to Y fall `cell_fall` | ps | ss_100C_1v60 | 294.1 | 116.0 | 2.54 |
-| Y rise transition `rise_transition` | ps | tt_025C_1v80 | 378.3 | 123.7 | 3.06 |
-| Y rise transition `rise_transition` | ps | ss_100C_1v60 | 576.1 | 167.5 | 3.44 |
-| Y fall transition `fall_transition` | ps | tt_025C_1v80 | 150.2 | 62.47 | 2.4 |
-| Y fall transition `fall_transition` | ps | ss_100C_1v60 | 262.4 | 80.75 | 3.25 |
-| Switching energy per cycle (both edges, load included) `cycle_energy` | fJ | tt_025C_1v80 | 38.75 | 36.86 | 1.05 |
+| Y rise transition `rise_transition` | ps | tt_025C_1v80 | 378.4 | 123.7 | 3.06 |
+| Y rise transition `rise_transition` | ps | ss_100C_1v60 | 576.2 | 167.6 | 3.44 |
+| Y fall transition `fall_transition` | ps | tt_025C_1v80 | 150.3 | 62.47 | 2.41 |
+| Y fall transition `fall_transition` | ps | ss_100C_1v60 | 262.6 | 80.86 | 3.25 |
+| Switching energy per cycle (both edges, load included) `cycle_energy` | fJ | tt_025C_1v80 | 38.74 | 36.87 | 1.05 |
 | Switching energy per cycle (both edges, load included) `cycle_energy` | fJ | ss_100C_1v60 | 30.84 | 29.55 | 1.04 |
-| Leakage A=0 total `leakage_total(!A)` | pW | tt_025C_1v80 | 0.001912 | 0.2049 | 0.00933 |
+| Leakage A=0 total `leakage_total(!A)` | pW | tt_025C_1v80 | 0.001906 | 0.2049 | 0.0093 |
 | Leakage A=0 total `leakage_total(!A)` | pW | ss_100C_1v60 | 1.616 | 6.552 | 0.247 |
-| ... channel `leakage_channel(!A)` | pW | tt_025C_1v80 | 0.0005175 | 0.2036 | 0.00254 |
+| ... channel `leakage_channel(!A)` | pW | tt_025C_1v80 | 0.0005115 | 0.2036 | 0.00251 |
 | ... channel `leakage_channel(!A)` | pW | ss_100C_1v60 | 0.001200 | 4.505 | 0.000266 |
 | ... drain-body `leakage_body(!A)` | pW | tt_025C_1v80 | 0.001394 | 0.001281 | 1.09 |
 | ... drain-body `leakage_body(!A)` | pW | ss_100C_1v60 | 1.615 | 2.047 | 0.789 |

@@ -18,23 +18,23 @@ against the hand-written bench char/bench/ by tests/23-datasheet.test.
 | Input capacitance A `capacitance` | fF | ss_100C_1v60 | 9.032 | 4.598 | 1.96 |
 | Delay A fall to Y rise `cell_rise` | ps | tt_025C_1v80 | 307.7 | 122.9 | 2.5 |
 | Delay A fall to Y rise `cell_rise` | ps | ss_100C_1v60 | 440.1 | 152.1 | 2.89 |
-| Delay A rise to Y fall `cell_fall` | ps | tt_025C_1v80 | 153.5 | 72.54 | 2.12 |
-| Delay A rise to Y fall `cell_fall` | ps | ss_100C_1v60 | 231.3 | 97.68 | 2.37 |
-| Y rise transition `rise_transition` | ps | tt_025C_1v80 | 261.8 | 88.21 | 2.97 |
-| Y rise transition `rise_transition` | ps | ss_100C_1v60 | 397.1 | 115.1 | 3.45 |
-| Y fall transition `fall_transition` | ps | tt_025C_1v80 | 103.9 | 51.42 | 2.02 |
-| Y fall transition `fall_transition` | ps | ss_100C_1v60 | 180.3 | 60.85 | 2.96 |
-| Switching energy per cycle (both edges, load included) `cycle_energy` | fJ | tt_025C_1v80 | 54.62 | 50.56 | 1.08 |
-| Switching energy per cycle (both edges, load included) `cycle_energy` | fJ | ss_100C_1v60 | 43.61 | 40.57 | 1.07 |
-| Leakage A=0 total `leakage_total(!A)` | pW | tt_025C_1v80 | 0.002764 | 0.4083 | 0.00677 |
+| Delay A rise to Y fall `cell_fall` | ps | tt_025C_1v80 | 153.5 | 72.55 | 2.12 |
+| Delay A rise to Y fall `cell_fall` | ps | ss_100C_1v60 | 231.4 | 97.71 | 2.37 |
+| Y rise transition `rise_transition` | ps | tt_025C_1v80 | 262.0 | 88.26 | 2.97 |
+| Y rise transition `rise_transition` | ps | ss_100C_1v60 | 397.2 | 115.1 | 3.45 |
+| Y fall transition `fall_transition` | ps | tt_025C_1v80 | 103.9 | 51.45 | 2.02 |
+| Y fall transition `fall_transition` | ps | ss_100C_1v60 | 180.5 | 60.89 | 2.96 |
+| Switching energy per cycle (both edges, load included) `cycle_energy` | fJ | tt_025C_1v80 | 54.62 | 50.55 | 1.08 |
+| Switching energy per cycle (both edges, load included) `cycle_energy` | fJ | ss_100C_1v60 | 43.62 | 40.57 | 1.08 |
+| Leakage A=0 total `leakage_total(!A)` | pW | tt_025C_1v80 | 0.002758 | 0.4083 | 0.00676 |
 | Leakage A=0 total `leakage_total(!A)` | pW | ss_100C_1v60 | 1.317 | 10.43 | 0.126 |
-| ... channel `leakage_channel(!A)` | pW | tt_025C_1v80 | 0.001034 | 0.4072 | 0.00254 |
+| ... channel `leakage_channel(!A)` | pW | tt_025C_1v80 | 0.001028 | 0.4072 | 0.00252 |
 | ... channel `leakage_channel(!A)` | pW | ss_100C_1v60 | 0.002411 | 9.009 | 0.000268 |
 | ... drain-body `leakage_body(!A)` | pW | tt_025C_1v80 | 0.001730 | 0.001082 | 1.6 |
 | ... drain-body `leakage_body(!A)` | pW | ss_100C_1v60 | 1.315 | 1.418 | 0.927 |
 | Leakage A=1 total `leakage_total(A)` | pW | tt_025C_1v80 | 0.07608 | 5.414 | 0.0141 |
 | Leakage A=1 total `leakage_total(A)` | pW | ss_100C_1v60 | 1.080 | 3.145 | 0.344 |
-| ... channel `leakage_channel(A)` | pW | tt_025C_1v80 | 0.00002730 | 0.01646 | 0.00166 |
+| ... channel `leakage_channel(A)` | pW | tt_025C_1v80 | 0.00002731 | 0.01646 | 0.00166 |
 | ... channel `leakage_channel(A)` | pW | ss_100C_1v60 | 0.001787 | 1.387 | 0.00129 |
 | ... drain-body `leakage_body(A)` | pW | tt_025C_1v80 | 0.07605 | 5.397 | 0.0141 |
 | ... drain-body `leakage_body(A)` | pW | ss_100C_1v60 | 1.079 | 1.757 | 0.614 |
