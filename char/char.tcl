@@ -517,8 +517,8 @@ proc ::char::wavefile {name tag i j e} {return "$name.$tag.$i.$j.$e.wave"}
 # to at or above it; fall: the other way), as ngspice's `meas ... when` finds
 # it, but on the cubic through the four points around the crossing instead
 # of the straight line between two: a coarse time step (tmax) makes the
-# line's error, not the simulator's, the larger one (char/README.md, Time
-# step).  "" when the waveform never crosses.
+# line's error, not the simulator's, the larger one (char/README.md,
+# Methods).  "" when the waveform never crosses.
 proc ::char::crossing_cubic {ts vs level dir} {
     set n [llength $ts]
     for {set k 1} {$k < $n} {incr k} {
@@ -808,6 +808,8 @@ proc ::char::parse_out {job txt} {
                 lassign [wave_measure $wf [dict get $d ti] [dict get $d y0] $vdd] dl tt
                 dict set d dl $dl
                 dict set d tt $tt
+                # measured: 20 kB an edge, 200 MB a full run (the deck writes it again)
+                file delete $wf
             }
             dict set pts $tag $i $j $e $d
         } elseif {[string match "LEAK *" $l]} {

@@ -359,6 +359,18 @@ test liberty-6 {the comparator's CLI prints LIBDIFF lines and exits 1 on a findi
     list $rc [llength [::t::lines $out LIBDIFF]] [lrange $l 1 4]
 } -result [list 1 1 [list [lindex $::lt::cells 0] Y cell_fall(A) 4,4]]
 
+test liberty-13 {the largest share of its tolerance (LIBMARGIN) is the larger of two unequal ones, whichever comes first} -body {
+    set a {x Y cell_rise(A) 1,1}; set b {x Y cell_rise(A) 1,2}
+    set com [dict create $a 0.100 $b 0.100]
+    set r {}
+    foreach order [list [list $a 0.1003 $b 0.1001] [list $b 0.1001 $a 0.1003]] {
+        set reg [dict create {*}$order]
+        lassign [dict get [::libcmp::margins $com $reg method] time] share k
+        lappend r [format %.2f $share] [lindex $k 3]
+    }
+    set r
+} -result {0.60 1,1 0.60 1,1}
+
 test liberty-12 {the comparator's CLI under the method rule: LIBDIFF and exit 1 on a finding, a LIBMARGIN line per kind of figure; a rule it does not have is bad usage (exit 2)} -body {
     set d [::t::run liberty-cli-method]
     set c [::damage::load [file join $::t::root tests cases char libcmp-delay-halved.case]]
