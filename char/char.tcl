@@ -749,7 +749,9 @@ proc ::char::run_jobs {jobs {maxpar {}}} {
                 close $fh
             }
             set here [pwd]; cd $d
-            set fh [open |[list ngspice -b [file tail [dict get $job file]] 2>@1] r]
+            # stdout a line at a time (::arlune::ngspice): a stderr note
+            # landed inside a LEAK line at tt_100C_1v80
+            set fh [open |[list {*}[::arlune::ngspice] -b [file tail [dict get $job file]] 2>@1] r]
             cd $here
             fconfigure $fh -blocking 0
             dict set busy $fh [list [dict get $job name] ""]

@@ -94,6 +94,13 @@ proc ::arlune::xschem {sch dir name} {
     run $dir xschem.log [dict create HOME $dir] sh [file join $grader xschem netlist.sh] $sch $dir
 }
 
+# The command that runs ngspice with its output read by line: stdout a line
+# at a time.  Into a pipe ngspice writes stdout a block at a time and its
+# stderr notes at once, so a note could land inside a LEAK line, or before
+# the OP line of the point it belongs to (::arlune::check::Stepped reads the
+# notes between OP lines); seen on a leakage deck of the characteriser.
+proc ::arlune::ngspice {} {list stdbuf -oL ngspice}
+
 # The message an unknown kit stops with (for tests and the CLI alike).
 proc ::arlune::kitmsg {pdk} {
     return "nokit: kit '$pdk' is not a sky130A kit (Arlune grades SKY130 only)"

@@ -151,4 +151,25 @@ test char-7 {a method that is not one of the two stops the characteriser before 
     list $rc [string match "*unknown method nokit*" $out] [file exists [file join $d extract]]
 } -result {1 1 0}
 
+test char-8 {ngspice's output lines come whole through the characteriser's runner and the grader's: 300 echoed lines, each after an operating point whose note goes to stderr (without a line-buffered stdout, 6 of them came cut)} -body {
+    set d [::t::run char-8]
+    set L [list "* lines" "v1 a 0 dc 1 pulse(0 0 0 1p 1p 1 2)" "r1 a 0 1k" ".control"]
+    for {set k 1} {$k <= 300} {incr k} {
+        lappend L op "echo \"LINE $k 1.23456789E-12 2.3456789E-12 3.456789E-12 4.56789E-12 5.6789E-12 6.789E-12\""
+    }
+    lappend L "echo \"DONE lines\"" quit .endc .end
+    ::arlune::spit [file join $d lines.sp] [join $L \n]
+    set i [::ct::child]
+    set outs [$i eval [list ::char::run_jobs [list [dict create name lines file [file join $d lines.sp]]] 1]]
+    interp delete $i
+    set grader [::arlune::run $d ngspice.log {} {*}[::arlune::ngspice] -b lines.sp]
+    set whole {^LINE \d+( [0-9.E-]+){6}$}
+    set r {}
+    foreach out [list [dict get $outs lines] $grader] {
+        set lines [lsearch -all -inline -glob [split $out \n] *LINE*]
+        lappend r [llength $lines] [llength [lsearch -all -inline -regexp $lines $whole]]
+    }
+    set r
+} -result {300 300 300 300}
+
 cleanupTests

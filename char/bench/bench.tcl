@@ -358,11 +358,12 @@ proc ::bench::spice {runs} {
             set P(queue) [lrange $P(queue) 1 end]
             lassign $r key d deck ctl
             set here [pwd]; cd $d
-            # a deck with commands (CTL): ngspice reads them on its input
+            # a deck with commands (CTL): ngspice reads them on its input;
+            # stdout a line at a time, or its stderr notes can split a line
             if {$ctl eq ""} {
-                set fh [open "|ngspice -b $deck 2>@1"]
+                set fh [open "|stdbuf -oL ngspice -b $deck 2>@1"]
             } else {
-                set fh [open "|ngspice -p $deck <$ctl 2>@1"]
+                set fh [open "|stdbuf -oL ngspice -p $deck <$ctl 2>@1"]
             }
             cd $here
             fconfigure $fh -blocking 0

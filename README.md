@@ -15,7 +15,8 @@ On a fresh machine, from the top of this tree:
     make test      # the suite CI runs; ends with `N passed, N failed`
 
 Each first does the set-up once (`make install`, which runs `.ci/install`): `apt-get update`,
-then Debian's `tcl`, `tcllib` (tcltest, json), `make`, `git` and `python3`. The EDA tools come
+then Debian's `tcl`, `tcllib` (tcltest, json), `make`, `git`, `python3` and `coreutils`
+(`stdbuf`, which runs ngspice with its output a line at a time). The EDA tools come
 with the `chip` machine image under `/usr/local` and are used as they are: Magic 8.3, netgen
 1.5, xschem, ngspice 45, KLayout 0.30 (and its Python module in `$PYTHON_EXE`), Icarus Verilog
 13, OpenROAD and OpenSTA, and the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`). Where
