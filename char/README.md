@@ -123,37 +123,65 @@ tests/21-liberty.test does the same at three grid points of every cell, arc and 
 | inputs held at a level | a pulse of 1 ns width every 2 ns (its corners are breakpoints: 16 steps in every ns of a window) | no corner inside the window |
 | decks | at most 100 points each | one per cell, corner and job |
 
-What each change was worth, measured here on lab 2's cells before it went in (single arc and
-state decks, reference figures from a full `-method reference` run):
-- The full models cost 6 s per deck; byte-identical output with the reduced ones
+What each change was worth, measured here before it went in (decks of one arc and side state,
+against a full `-method reference` run unless said):
+- The full models cost 6 s per deck; the reduced ones give byte-identical output
   (tests/05-models.test runs the same deck both ways).
-- The breakpoints of the held inputs were half of the time points of a large-load edge.
-- The straight line between coarse time points made transitions up to 2 % off at large slews
-  (stkinv_1, tau/2); the cubic brings the same points to within 0.1 % of a run at tau/400.
-- trtol 7 left stkinv_1's transitions 0.4 % off, trtol 4 0.17 %, trtol 2 0.08 %; tau/2
-  left prim5_1's transitions at the largest load 0.36 % off, tau/10 under 0.15 %, for 18 %
-  more time.
-- Putting the supply nets' side on one node too (95 capacitors) moved core5_1's smallest
-  delay by 0.37 %, and shorting the resistors under 30 ohm moved its delay at the largest load
-  by 3 ps, for a fifth less time each: neither is done. reltol 3e-4 and chgtol 1e-16 saved
-  a third and moved transitions and near-zero energies past the method rule.
+- The held inputs' breakpoints were 700 of the 1,013 time points of core5_1's largest-load edge.
+- The straight line between coarse time points left stkinv_1's transitions up to 2 % off at
+  tau/2; on the cubic, the same steps left 0.35 % (the integration's own error at trtol 7),
+  trtol 4 0.17 %, trtol 2 0.08 %. tau/2 left prim5_1's transitions at the largest load 0.36 %
+  off, tau/10 under 0.17 %, for about a fifth more time.
+- Putting the supply nets' side on one node too (95 capacitors instead of 291) moved core5_1's
+  smallest delay by 0.37 %, and shorting the resistors under 10 or 30 ohm moved a delay at its
+  largest load by 3 ps: neither is done. reltol 3e-4 or chgtol 1e-16 saved a quarter of the
+  time and moved transitions and near-zero energies past the method rule.
 - Side-input states screened on a few grid points (the worst state's full grid only) would
   keep the timing tables: on the reference's own tables, the states worst at the four corners
   and the middle of the grid are the worst at every point of core5_1, and within 0.004 % of
-  it on prim5_1. It saves
-  nothing: the power tables are the mean over all states, whose energies differ by up to 2.4
-  times on core5_1 (and their differences do not interpolate from a 3x3 subgrid to 0.5 %),
-  and prim5_1's states tie within 0.01 % on timing, so 20 of its 25 are kept.
+  it on prim5_1. It saves nothing here: the power tables are the mean over all states, whose
+  energies at one point spread over up to 2.4 times their mean on core5_1 (and their
+  differences from one state do not interpolate from a 3x3 subgrid to 0.5 %), and prim5_1's
+  states tie within 0.01 % on timing, so 20 of its 25 would be kept.
 
 The method rule (`libcompare.tcl -rule method`) is the comparator's rule with 0.5 % instead of
 1 % and a time floor of 0.2 ps instead of 0.5 ps; the other floors stay (a fall_power near
 zero is the difference of two energies of some 40 fJ, which the reference resolves to 3 aJ
-against a run at tau/200 and reltol 1e-5, the fast method to 5 aJ). The committed Liberty
+against a run at tau/200 and reltol 1e-5, the fast method at tau/2 to 5 aJ). The committed Liberty
 against a full reference run (both corners, every figure; the largest share of its tolerance
-each kind of figure uses, from `libcompare.tcl`'s LIBMARGIN lines): @MARGINS@
+each kind of figure uses, from `libcompare.tcl`'s LIBMARGIN lines of `make lib-reference`
+at commit 3a0f9d1; no figure past the rule, 4,754 per corner):
 
-Cost (`make bench-char`, char/cost.tcl: CPU seconds of each run of char.tcl, its extraction
-included): @COST@
+| corner | time | energy | capacitance | leakage |
+|---|---:|---:|---:|---:|
+| tt_025C_1v80 | 0.34 (core5_1 cell_rise(A) 1,1: 81.63 vs 81.49 ps) | 0.58 (prim5_1 fall_power(C) 4,4: 0.103 vs 0.109 fJ) | 0.13 | 0.06 |
+| ss_100C_1v60 | 0.25 (core5_1 cell_rise(A) 2,1) | 0.36 (prim5_1 fall_power(A) 5,4) | 0.10 | 0.00 |
+
+Cost (`make bench-char` at commit 3a0f9d1, char/cost.tcl: CPU seconds of each run of char.tcl,
+its extraction included, 3 ngspice at a time, on this 8-core machine while a CI run held two
+other cores and `make lib-reference` three):
+
+| cell | corner | figures | reference CPU s | reference ms/figure | fast CPU s | fast ms/figure | reference / fast |
+|---|---|---:|---:|---:|---:|---:|---:|
+| stkinv_1 | tt_025C_1v80 | 262 | 44 | 166.4 | 3 | 12.1 | 13.8 |
+| stkinv_1 | ss_100C_1v60 | 262 | 47 | 178.3 | 3 | 12.0 | 14.9 |
+| stkinv_2 | tt_025C_1v80 | 262 | 58 | 221.0 | 5 | 19.3 | 11.4 |
+| stkinv_2 | ss_100C_1v60 | 262 | 51 | 194.2 | 5 | 20.0 | 9.7 |
+| prim5_1 | tt_025C_1v80 | 1526 | 1931 | 1265.7 | 397 | 260.0 | 4.9 |
+| prim5_1 | ss_100C_1v60 | 1526 | 1905 | 1248.2 | 364 | 238.3 | 5.2 |
+| core5_1 | tt_025C_1v80 | 1526 | 1531 | 1003.3 | 286 | 187.4 | 5.4 |
+| core5_1 | ss_100C_1v60 | 1526 | 1619 | 1060.8 | 282 | 184.6 | 5.7 |
+| all | both | 7152 | 7185 | 1004.6 | 1345 | 188.0 | 5.3 |
+
+5.3 times cheaper per figure, not the 20 asked (UNMET.md). Where the fast method's time goes,
+measured on prim5_1 at tt (one of its three decks, `rusage`): 1,133 Newton iterations per
+transient (361 time points, 13 % of them rejected; 7 % of the iterations in the
+gmin-stepped operating point) at 106 us each (evaluating its 20 transistors and 307
+capacitors, 635 before the reduction, 50 us; the sparse factor 31 us); the smallest loads take 500 time points, the largest 313, because tau/10 holds the step
+small over the 1-ns capacitance window. The two transients per grid point and side state are
+the convention (each edge from DC, the power tables a mean over the states), so what is left is
+fewer time points per edge without losing the 0.5 %: a step cap that follows the output's edge
+rather than the whole window.
 
 ## The comparator rule (libcompare.tcl)
 
