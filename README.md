@@ -139,10 +139,10 @@ abutment rows (beside itself, the kit's inv_1 and inv_2 and the lab's other refe
 LVS against the xschem netlist; height, width, rails, pins, `areaid.standardc`, no taps,
 device types and sizes; pin access on the kit's met1 tracks; leakage of the extracted cell
 against the extracted `inv_1` in both states; function after extraction at tt and ss.
-Every deck of the grader, the labs and the characteriser loads the kit's models for the
-devices of its netlists only when those are the library's nfet_01v8 and pfet_01v8_hvt
-(`grader/models.tcl`: ngspice reads them in 0.1 s instead of 6 s, and gives the same output);
-a student's other device, a pfet_01v8 say, gets the kit's whole library.
+Every deck of the grader and the labs (and of the characteriser's default method) loads
+only the kit's models of the devices its netlists use when those are the library's nfet_01v8
+and pfet_01v8_hvt (`grader/models.tcl`: ngspice reads them in 0.1 s instead of 6 s, and gives
+the same output); a student's other device, a pfet_01v8 say, gets the kit's whole library.
 Leakage is simulated with `gmin=1e-18`: ngspice's default gmin puts 1e-12 S across every
 junction, which adds 1.8 pA per reverse-biased junction at 1.8 V, more than the real leakage
 (see `labs/01_stkinv/spice/sizing.md`).
