@@ -96,9 +96,12 @@ proc ::arlune::xschem {sch dir name} {
 
 # The command that runs ngspice with its output read by line: stdout a line
 # at a time.  Into a pipe ngspice writes stdout a block at a time and its
-# stderr notes at once, so a note could land inside a LEAK line, or before
-# the OP line of the point it belongs to (::arlune::check::Stepped reads the
-# notes between OP lines); seen on a leakage deck of the characteriser.
+# stderr notes at once, so a note can land inside a line (seen inside a
+# LEAK line of a leakage deck of the characteriser).  The grader's and the
+# labs' benches do not use it yet: their plain-Newton check
+# (::arlune::check::Stepped) reads the notes between OP lines, which only
+# line-buffered output keeps in order, and in order it turns a damaged lab-1
+# cell into a grader error (UNMET.md).
 proc ::arlune::ngspice {} {list stdbuf -oL ngspice}
 
 # The message an unknown kit stops with (for tests and the CLI alike).

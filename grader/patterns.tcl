@@ -249,7 +249,7 @@ proc ::arlune::check::patterns {ctx corner} {
         "[::arlune::slurp [file join [dict get $ctx kit tech] ngspice spinit]]\nset num_threads=1"
     # ngspice exits non-zero on a netlist it cannot run: its log says why
     file delete [file join $dir ngspice.log]
-    catch {::arlune::run $dir ngspice.log [dict create OMP_NUM_THREADS 1] {*}[::arlune::ngspice] -b bench.spice} err
+    catch {::arlune::run $dir ngspice.log [dict create OMP_NUM_THREADS 1] ngspice -b bench.spice} err
     if {![file exists [file join $dir ngspice.log]]} {error "ngspice did not run: $err" {} TOOLFAIL}
     set out [::arlune::slurp [file join $dir ngspice.log]]
     set pts [Points $out]

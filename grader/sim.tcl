@@ -107,8 +107,7 @@ proc ::arlune::check::sim {ctx corner} {
     # moves the ss leakage by 5 %), one thread
     ::arlune::spit [file join $dir .spiceinit] \
         "[::arlune::slurp [file join [dict get $ctx kit tech] ngspice spinit]]\nset num_threads=1"
-    # stdout a line at a time (::arlune::ngspice)
-    catch {::arlune::run $dir ngspice.log [dict create OMP_NUM_THREADS 1] {*}[::arlune::ngspice] -b bench.spice} out
+    catch {::arlune::run $dir ngspice.log [dict create OMP_NUM_THREADS 1] ngspice -b bench.spice} out
     set leak [Leak $out]
     if {![dict exists $leak peer a0] || ![dict exists $leak peer a1]} {
         error "ngspice gave no plain-Newton leakage for the kit's $pcell; see $dir/ngspice.log" {} TOOLFAIL

@@ -151,7 +151,7 @@ test char-7 {a method that is not one of the two stops the characteriser before 
     list $rc [string match "*unknown method nokit*" $out] [file exists [file join $d extract]]
 } -result {1 1 0}
 
-test char-8 {ngspice's output lines come whole through the characteriser's runner and the grader's: 300 echoed lines, each after an operating point whose note goes to stderr (without a line-buffered stdout, 6 of them came cut)} -body {
+test char-8 {ngspice's output lines come whole through the characteriser's runner and the bench's: 300 echoed lines, each after an operating point whose note goes to stderr (without a line-buffered stdout, 6 of them came cut)} -body {
     set d [::t::run char-8]
     set L [list "* lines" "v1 a 0 dc 1 pulse(0 0 0 1p 1p 1 2)" "r1 a 0 1k" ".control"]
     for {set k 1} {$k <= 300} {incr k} {
@@ -162,10 +162,15 @@ test char-8 {ngspice's output lines come whole through the characteriser's runne
     set i [::ct::child]
     set outs [$i eval [list ::char::run_jobs [list [dict create name lines file [file join $d lines.sp]]] 1]]
     interp delete $i
-    set grader [::arlune::run $d ngspice.log {} {*}[::arlune::ngspice] -b lines.sp]
+    set bench [exec tclsh << [string map [list @ROOT@ $::ct::root @D@ $d] {
+        set ::argv0 x; set ::argv {}
+        source @ROOT@/char/bench/bench.tcl
+        set ::bench::maxpar 1
+        puts -nonewline [dict get [::bench::spice [list [list k @D@ lines.sp]]] k]
+    }]]
     set whole {^LINE \d+( [0-9.E-]+){6}$}
     set r {}
-    foreach out [list [dict get $outs lines] $grader] {
+    foreach out [list [dict get $outs lines] $bench] {
         set lines [lsearch -all -inline -glob [split $out \n] *LINE*]
         lappend r [llength $lines] [llength [lsearch -all -inline -regexp $lines $whole]]
     }

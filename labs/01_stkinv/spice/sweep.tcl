@@ -112,7 +112,7 @@ proc run {work corner temp vdd gmin cells subs} {
     reduce_models $f
     # run inside $work: ngspice drops bsim4v5.out into its cwd
     set here [pwd]; cd $work
-    set out [exec env OMP_NUM_THREADS=1 {*}[::arlune::ngspice] -b [file tail $f] 2>@1]
+    set out [exec env OMP_NUM_THREADS=1 ngspice -b [file tail $f] 2>@1]
     cd $here
     set res {}
     foreach {- k v} [regexp -all -inline -line {^i\(v(\w+)\) = (\S+)} $out] { lappend res $k $v }
@@ -168,7 +168,7 @@ if {[lindex $pair 0] in $extcells && [lindex $pair 1] in $extcells} {
     close $fh
     reduce_models $f
     set here [pwd]; cd $work
-    set out [exec env OMP_NUM_THREADS=1 {*}[::arlune::ngspice] -b [file tail $f] 2>@1]
+    set out [exec env OMP_NUM_THREADS=1 ngspice -b [file tail $f] 2>@1]
     cd $here
     foreach {- k v} [regexp -all -inline -line {^((?:hl|lh|vm)_[dp])\s+=\s+(\S+)} $out] { set cost($k) $v }
     if {[array size cost] != 6} { error "ngspice failed, see $f" }

@@ -149,7 +149,7 @@ foreach {corner c} $corners {
     ::arlune::spit [file join $dir leak.spice] [::arlune::models::deck [::arlune::check::Expand $deck $tags] $dir]
     ::arlune::spit [file join $dir .spiceinit] \
         "[::arlune::slurp [file join [dict get $k tech] ngspice spinit]]\nset num_threads=1"
-    if {[catch {::arlune::run $dir ngspice.log [dict create OMP_NUM_THREADS 1] {*}[::arlune::ngspice] -b leak.spice} out]} {
+    if {[catch {::arlune::run $dir ngspice.log [dict create OMP_NUM_THREADS 1] ngspice -b leak.spice} out]} {
         puts stderr $out
         set failed 1
         continue
