@@ -7,7 +7,7 @@ package require arlune
 set ref [file join $::t::root labs/01_stkinv/ref/sky130_ar_sc_hd__stkinv_1.mag]
 
 test kit.1 {grading against an unknown kit name stops with nokit and exit 2} -body {
-    set env(PDK) sky130Z
+    set env(PDK) nokit
     try {
         lassign [::t::arlune grade [file join $::t::root labs/01_stkinv] $ref] rc out
     } finally {
@@ -27,12 +27,12 @@ test kit.2 {a kit root with no sky130A stops with nokit} -body {
 } -result {2 1}
 
 test kit.3 {the test suite run against an unknown kit stops with nokit} -body {
-    set rc [catch {exec env PDK=sky130Z tclsh [file join $::t::root tests all.tcl] 00-* 2>@1} out]
+    set rc [catch {exec env PDK=nokit tclsh [file join $::t::root tests all.tcl] 00-* 2>@1} out]
     list $rc [string match *nokit* $out] [string match "*0 passed, 1 failed*" $out]
 } -result {1 1 1}
 
 test kit.4 {a test file run alone against an unknown kit stops with nokit} -body {
-    set rc [catch {exec env PDK=sky130Z tclsh [file join $::t::root tests 10-lab1-grade.test] 2>@1} out]
+    set rc [catch {exec env PDK=nokit tclsh [file join $::t::root tests 10-lab1-grade.test] 2>@1} out]
     list $rc [string match *nokit* $out]
 } -result {1 1}
 
