@@ -6,7 +6,8 @@
 # global functions whole, and of the model files only those devices'
 # subcircuits, copied as they stand (0.1 s; tests/05-models.test runs the
 # same decks both ways and asks for the same output, byte for byte).  Any
-# other device, or a netlist that cannot be read, gets the full library.
+# other device, or an element whose model cannot be told, gets the full
+# library; a file the deck includes that is not there is an error.
 # Loaded by the arlune package: plain Tcl.
 namespace eval ::arlune::models {
     # The library's devices (the mission's nfet_01v8 and pfet_01v8_hvt).  A
