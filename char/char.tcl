@@ -647,7 +647,8 @@ proc ::char::make_decks {name cn ext bdir} {
     # each), or (decks job) one slew row per segment, spread over one deck
     # per job
     set vdd [dict get [corner $cn] vdd]
-    set chunks [expr {[m decks] eq "job" ? [llength $slews] : $chunks}]
+    # (a local count: the namespace's chunks is characterise's to set)
+    set nch [expr {[m decks] eq "job" ? [llength $slews] : $chunks}]
     set segs {}
     set ai 0
     foreach arc [arcs $name] {
@@ -661,8 +662,8 @@ proc ::char::make_decks {name cn ext bdir} {
                 set d1 [expr {$f0 ? "fall" : "rise"}]
                 set d2 [expr {$f0 ? "rise" : "fall"}]
                 set n [llength $slews]
-                set per [expr {int(ceil(double($n) / $chunks))}]
-                for {set k 0} {$k < $chunks} {incr k} {
+                set per [expr {int(ceil(double($n) / $nch))}]
+                for {set k 0} {$k < $nch} {incr k} {
                     set lo [expr {$k * $per}]
                     set hi [expr {min($n, $lo + $per) - 1}]
                     if {$lo > $hi} continue
