@@ -197,6 +197,31 @@ test liberty-3 {regenerated tt and ss Liberty of every table cell equal the comm
 # and pin capacitance: the default method's regenerated figures (liberty-3)
 # within the method rule, 0.5 % or 0.2 ps (char/libcompare.tcl -rule
 # method).  `make lib-reference` does the same at every grid point.
+# Findings of the reference method's figures at the grid points (file
+# POINTS, lines {key value}) against the Liberty REG at corner CN under the
+# method rule: a LIBDIFF per figure off or missing, and one line when the
+# file does not hold every figure the points give (per cell: 2^n leakage
+# states and their mean, 3 pin caps and a sense per input, 6 tables x 3
+# points per input).
+proc ::lt::refcompare {regfile points cn} {
+    set reg [::libcmp::flatten [::libcmp::read_file $regfile]]
+    set diffs {}; set n 0
+    foreach l [split [string trim [::lt::slurp $points]] \n] {
+        if {$l eq ""} continue
+        lassign $l k r
+        incr n
+        set c [expr {[dict exists $reg $k] ? [dict get $reg $k] : "-"}]
+        if {$c eq "-" || [::libcmp::differs $k $r $c method]} {lappend diffs [list LIBDIFF {*}$k $r $c]}
+    }
+    set want 0
+    foreach c $::lt::cells {
+        set ni [llength [::arlune::cells::get $c inputs]]
+        incr want [expr {2 ** $ni + 1 + 4 * $ni + 18 * $ni}]
+    }
+    if {$n != $want} {lappend diffs "$cn: $n figures, $want expected"}
+    return $diffs
+}
+
 # (0,0): the fastest edges, where the netlists differ most; (3,0): the pin
 # capacitance point; (1,5): a long edge into a large load.
 namespace eval ::lt {variable refpoints {{0 0} {3 0} {1 5}}}
@@ -209,25 +234,47 @@ test liberty-9 {the reference method at three grid points of every cell, arc and
     if {$rc} {return "char failed: $out"}
     set diffs {}
     foreach cn $::lt::corners {
-        set reg [::libcmp::flatten [::libcmp::read_file [file join $::lt::regen ${::lt::lib}__$cn.lib]]]
-        set n 0
-        foreach l [split [string trim [::lt::slurp [file join $d points ${::lt::lib}__$cn.points]]] \n] {
-            lassign $l k r
-            incr n
-            set c [expr {[dict exists $reg $k] ? [dict get $reg $k] : "-"}]
-            if {$c eq "-" || [::libcmp::differs $k $r $c method]} {lappend diffs [list LIBDIFF {*}$k $r $c]}
-        }
-        # per cell: 2^n leakage states and their mean, 3 pin caps and a
-        # sense per input, 6 tables x 3 points per input
-        set want 0
-        foreach c $::lt::cells {
-            set ni [llength [::arlune::cells::get $c inputs]]
-            incr want [expr {2 ** $ni + 1 + 4 * $ni + 18 * $ni}]
-        }
-        if {$n != $want} {lappend diffs "$cn: $n figures, $want expected"}
+        lappend diffs {*}[::lt::refcompare [file join $::lt::regen ${::lt::lib}__$cn.lib] \
+                              [file join $d points ${::lt::lib}__$cn.points] $cn]
     }
     join $diffs \n
 } -result {}
+
+test liberty-14 {the reference comparison of liberty-9 is not blind: a points file with one figure removed, one garbled, one 0.6 % off, or none at all is caught; the regenerated figures themselves pass} -body {
+    set d [::t::run liberty-refcompare]
+    set cn tt_025C_1v80
+    # the reference's figures at the three points, taken from the committed
+    # Liberty itself (the comparison's own input), one line each
+    set com [::libcmp::flatten [::libcmp::read_file [::lt::libfile $cn]]]
+    set L {}
+    foreach c $::lt::cells {
+        foreach {k v} $com {
+            if {[lindex $k 0] ne $c || ![string is double -strict $v] || [string match index_* [lindex $k 3]]} continue
+            set g [regsub {\(.*$} [lindex $k 2] ""]
+            if {$g in {cell_rise cell_fall rise_transition fall_transition rise_power fall_power}} {
+                if {[lindex $k 3] ni {1,1 4,1 2,6}} continue
+            } elseif {$g ni {leakage_power cell_leakage_power capacitance rise_capacitance fall_capacitance}} continue
+            lappend L [list $k $v]
+        }
+        foreach {k v} $com {
+            if {[lindex $k 0] eq $c && [lindex $k 3] eq "timing_sense"} {lappend L [list $k $v]}
+        }
+    }
+    set f [file join $d ok.points]
+    ::arlune::spit $f [join $L \n]\n
+    set r [llength [::lt::refcompare [::lt::libfile $cn] $f $cn]]
+    foreach {name edit} {
+        removed {lreplace $L 5 5}
+        garbled {lreplace $L 5 5 [list [lindex $L 5 0] 0.0x1]}
+        off {lreplace $L 5 5 [list [lindex $L 5 0] [expr {[lindex $L 5 1] * 1.006}]]}
+        empty {list}
+    } {
+        set f [file join $d $name.points]
+        ::arlune::spit $f [join [eval $edit] \n]\n
+        lappend r [llength [::lt::refcompare [::lt::libfile $cn] $f $cn]]
+    }
+    set r
+} -result {0 1 1 1 1}
 
 test liberty-10 {the method rule: a time 0.6 % (0.6 ps) off fails and 0.4 % passes; on a 30 ps figure 0.25 ps (0.8 %) fails and 0.15 ps (below 0.2 ps) passes; an energy near zero 0.011 fJ off fails and 0.009 fJ passes; the commit rule lets 0.6 % pass} -body {
     set t {x Y cell_rise(A) 4,4}; set e {x Y fall_power(A) 2,5}

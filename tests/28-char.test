@@ -145,6 +145,15 @@ test char-6b {... 0.9 % high: the characteriser goes on (the check's limit is 1 
     list $rc [string match *.reduced.spice $err]
 } -result {0 1}
 
+test char-6c {a netlist with no C-only extraction beside it stops the characteriser before any deck, naming the file} -body {
+    set d [::t::run char-6c]
+    ::arlune::spit [file join $d cell.spice] ".subckt cell A Y\nR0 A Y 10\n.ends\n"
+    set i [::ct::child]
+    set rc [catch {$i eval [list ::char::netlist cell [file join $d cell.spice]]} err]
+    interp delete $i
+    list $rc [string match "*no C-only extraction*cell.conly.spice*" $err] [file exists [file join $d cell.reduced.spice]]
+} -result {1 1 0}
+
 test char-7 {a method that is not one of the two stops the characteriser before any work} -body {
     set d [::t::run char-7]
     lassign [::ct::char -method nokit -cells $::ct::cell -corners tt_025C_1v80 -out [file join $d out] -build $d] rc out
