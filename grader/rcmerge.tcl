@@ -233,7 +233,7 @@ proc ::arlune::rc::merge {rxtext conlytext weights substrate} {
 }
 
 # The simulation netlist SIMTEXT (merge's) made cheaper to simulate, for the
-# characteriser (char/README.md, Netlist): the coupling between each pair
+# characteriser (char/README.md, Methods): the coupling between each pair
 # of signal nets, CONLYTEXT's figure, sits on one pair of nodes, the pair
 # that merge gave its largest piece; a supply or well net's capacitors stay
 # as merge spread them, and so do the resistors.  Each net's and each pair's
@@ -241,7 +241,7 @@ proc ::arlune::rc::merge {rxtext conlytext weights substrate} {
 # cells 628 capacitors become 291, a quarter less time per step, and the
 # tables move by under 0.1 %; putting the supply side on one node too (95
 # capacitors) moved a delay by 0.4 %, and shorting the resistors below 30
-# ohm a delay at the largest load by 3 ps, for little time.
+# ohm a delay at the largest load by 3 ps: neither is done.
 proc ::arlune::rc::reduce {simtext conlytext} {
     variable rails
     set nets [Nets [Parse $conlytext]]
