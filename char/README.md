@@ -180,8 +180,29 @@ gmin-stepped operating point) at 106 us each (evaluating its 20 transistors and 
 capacitors, 635 before the reduction, 50 us; the sparse factor 31 us); the smallest loads take 500 time points, the largest 313, because tau/10 holds the step
 small over the 1-ns capacitance window. The two transients per grid point and side state are
 the convention (each edge from DC, the power tables a mean over the states), so what is left is
-fewer time points per edge without losing the 0.5 %: a step cap that follows the output's edge
-rather than the whole window.
+fewer time points per edge, or cheaper ones, without losing the 0.5 %.
+
+Those levers were tried next (probes at commit 346e88a, not a make target: the fast method
+with one setting changed, at grid points (1,1) (4,1) (4,4) (7,7) (1,7) (7,1) (2,6) of every
+arc and state of prim5_1 and core5_1 at tt, each figure set against `-method reference` at the
+same points; CPU of ngspice and char.tcl, extraction left out). The default method took
+30.7 s (prim5_1) and 22.0 s (core5_1) there, its largest share of the tolerance 0.58.
+
+| change | prim5_1 CPU s | core5_1 CPU s | largest share of the tolerance |
+|---|---:|---:|---|
+| no step cap (tmax 10 tau) | 22.0 | 16.7 | 0.65 (prim5_1 rise_transition(A) 1,7) |
+| step cap tau/10, but never under a twentieth of the input ramp | 27.0 | 20.1 | 0.58 |
+| trtol 7 instead of 4 (one transient) | 1.07 times faster | | |
+| reltol 3e-4, chgtol 1e-17, trtol 7, no step cap | 12.0 | 9.9 | 5.6 (core5_1 fall_power(A) 7,1) |
+| reltol 1e-3, chgtol 1e-16, trtol 7, no step cap | 7.2 | 6.6 | 64 (core5_1 fall_power(D) 7,1) |
+| the R network's inner nodes removed (66 on prim5_1; star-mesh, their capacitance split over the neighbours) | 45.7 | 27.5 | 0.50 |
+| `bypass=1`, `method=gear` (one transient) | no faster | | |
+
+An internal energy is the difference of two supply energies some hundred times larger, so
+the tolerances that make the transients cheap put it far past the rule; and every state's
+energy is needed at every grid point while the power tables are the mean over the states.
+With the 0.5 % rule and that convention the levers left give at most 1.4 times more: about
+7 times in all, not 20 (UNMET.md).
 
 ## The comparator rule (libcompare.tcl)
 
