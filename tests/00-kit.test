@@ -9,7 +9,7 @@ set ref [file join $::t::root labs/01_stkinv/ref/sky130_ar_sc_hd__stkinv_1.mag]
 test kit.1 {grading against an unknown kit name stops with nokit and exit 2} -body {
     set env(PDK) nokit
     try {
-        lassign [::t::arlune grade [file join $::t::root labs/01_stkinv] $ref] rc out
+        lassign [::t::arlune grade [file join $::t::root labs/01_stkinv] $ref --run [::t::run kit-1]] rc out
     } finally {
         set env(PDK) $::t::pdk
     }
@@ -19,7 +19,7 @@ test kit.1 {grading against an unknown kit name stops with nokit and exit 2} -bo
 test kit.2 {a kit root with no sky130A stops with nokit} -body {
     set env(PDK_ROOT) [::t::run kit-empty]
     try {
-        lassign [::t::arlune grade [file join $::t::root labs/01_stkinv] $ref] rc out
+        lassign [::t::arlune grade [file join $::t::root labs/01_stkinv] $ref --run [::t::run kit-2]] rc out
     } finally {
         set env(PDK_ROOT) $::t::pdk_root
     }

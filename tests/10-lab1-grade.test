@@ -12,8 +12,8 @@ set json [file join [::t::run lab1-json] results.json]
 # the references graded twice side by side: as a folder, and as two files
 set arl [list tclsh [file join $::t::root arlune] grade $lab]
 lassign [::t::parallel [list \
-    [concat $arl [list $refdir --run [file join $::t::root build tests grade-ref] --json $json]] \
-    [concat $arl [lmap c $cells {file join $refdir $c.mag}] [list --run [file join $::t::root build tests grade-ref-files]]]]] \
+    [concat $arl [list $refdir --run [::t::folder grade-ref] --json $json]] \
+    [concat $arl [lmap c $cells {file join $refdir $c.mag}] [list --run [::t::folder grade-ref-files]]]]] \
     refgraded filesgraded
 lassign $refgraded refrc refout
 
@@ -115,7 +115,7 @@ test lab1-grade.7 {_2 whose leakage equals inv_1's (inv_1 plus a met1 square as 
 } -result {0 3 1 1}
 
 test lab1-grade.8 {--items naming nothing of the lab is bad usage (exit 2), not a zero score} -body {
-    lassign [::t::arlune grade $lab $refdir --run [file join $::t::root build tests grade-noitems] --items nosuch] rc out
+    lassign [::t::arlune grade $lab $refdir --run [::t::folder grade-noitems] --items nosuch] rc out
     list $rc [string match "*names no item*" $out]
 } -result {2 1}
 

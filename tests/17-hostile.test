@@ -146,19 +146,19 @@ foreach file $files g $graded {
 set ref [file join $lab ref]
 
 test hostile-cli.1 {--json into a folder that does not exist: usage (exit 2), no stack trace} -body {
-    lassign [::t::arlune grade $lab $ref --items stkinv_1.height --json /nonexistent/dir/r.json] rc out
+    lassign [::t::arlune grade $lab $ref --items stkinv_1.height --json /nonexistent/dir/r.json --run [::t::run hostile-cli1]] rc out
     list $rc [string match "*--json /nonexistent/dir/r.json: no folder*" $out] [string match "*while executing*" $out]
 } -result {2 1 0}
 
 test hostile-cli.2 {a missing lab folder is usage (exit 2)} -body {
-    lassign [::t::arlune grade [file join $::t::root labs nosuch] $ref] rc out
+    lassign [::t::arlune grade [file join $::t::root labs nosuch] $ref --run [::t::run hostile-cli2]] rc out
     list $rc [string match "*no lab at*" $out]
 } -result {2 1}
 
 test hostile-cli.3 {--items naming nothing, an empty id, or a stray comma: usage (exit 2), never TOTAL 0/0} -body {
     set r {}
     foreach v {nosuch stkinv_1.nosuch stkinv_1.height,,stkinv_1.lvs stkinv_9} {
-        lassign [::t::arlune grade $lab $ref --items $v] rc out
+        lassign [::t::arlune grade $lab $ref --items $v --run [::t::run hostile-cli3]] rc out
         lappend r $rc [string match "*TOTAL*" $out]
     }
     set r

@@ -41,7 +41,7 @@ set jobs {}
 foreach c $cells {
     set s [::arlune::Short $c]
     set json($s) [file join [::t::run lab2-json-$s] results.json]
-    set run($s) [file join $::t::root build tests grade-lab2-ref-$s]
+    set run($s) [::t::folder grade-lab2-ref-$s]
     lappend jobs [list ref-$s [concat $arl [list $refdir --items $s --run $run($s) --json $json($s)]] "$s."]
 }
 # the reference core5_1 beside a prim5_1 whose n1 is cut (LVS fails)
@@ -49,7 +49,7 @@ set fb [::t::run lab2-fallback]
 file copy [::t::damage prim-n1-cut sky130_ar_sc_hd__prim5_1 labs/02_coregate lab2] $fb
 file copy [file join $refdir sky130_ar_sc_hd__core5_1.mag] $fb
 lappend jobs [list fallback [concat $arl [list $fb --items core5_1.leakage.tt,core5_1.table.tt \
-    --run [file join $::t::root build tests grade-lab2-fallback]]] "core5_1."]
+    --run [::t::folder grade-lab2-fallback]]] "core5_1."]
 # the damaged copies, the ones that simulate the pair first
 set cases {}
 foreach file [lsort [glob [file join $::t::root tests cases lab2 *.tcl]]] {
@@ -236,7 +236,7 @@ test lab2-grade.6 {prim5_1 fails LVS (n1 cut): core5_1's leakage is compared wit
 } -result {0 1 {tt: compared with the lab's reference prim5_1, as the hand-in's prim5_1 fails LVS} 1}
 
 test lab2-grade.7 {--items naming nothing of lab 2 is bad usage (exit 2), naming its ids and cells} -body {
-    lassign [::t::arlune grade $lab $refdir --run [file join $::t::root build tests grade-lab2-noitems] --items leakage] rc out
+    lassign [::t::arlune grade $lab $refdir --run [::t::folder grade-lab2-noitems] --items leakage] rc out
     list $rc [string match "*names no item of this lab*leakage.tt*cells: prim5_1, core5_1*" $out]
 } -result {2 1}
 

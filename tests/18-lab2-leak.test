@@ -328,6 +328,17 @@ test lab2-leak.[incr n] {the lesson: core5_1 leaks less than prim5_1 in every on
     lmap c $::l2::corners {list $c [::l2::failing $leak $c]}
 } -result {{tt {}} {ss {}}}
 
+# A listed miss (UNMET.md): the margin a correct student layout has before
+# `leakage.tt` fails.  Fails until core5_1 is redrawn (leakage.md, Margin).
+::t::listed lab2-leak.margin {the margin: core5_1 leaks at most 0.90 times prim5_1 in every one of the 32 patterns at tt (the patterns past it, none)} -body {
+    set bad {}
+    dict for {p v} [dict get $leak tt] {
+        lassign $v ic ip
+        if {!($ic <= 0.90 * $ip)} {lappend bad $p}
+    }
+    set bad
+} -result {}
+
 test lab2-leak.[incr n] {just past it: the two cells swapped fail, in every pattern at both corners} -body {
     lmap c $::l2::corners {llength [::l2::failing $leak $c 1.0 1]}
 } -result {32 32}

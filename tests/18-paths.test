@@ -394,14 +394,14 @@ proc ::pt::baddevs {text} {
 }
 
 test paths.13.fresh {the committed netlists are the generator's, byte for byte, one per cell of its table} -body {
-    set d [file join $::t::root build paths gen]
+    set d [::t::folder paths-gen]
     file delete -force $d
     exec [info nameofexecutable] [file join $::pt::spice gates.tcl] $d
     list [::pt::stale $d] [lsort [lmap f [glob -tails -directory $d *.spice] {string range [file rootname $f] 17 end}]]
 } -result [list {} [lsort [dict keys $::pt::hand]]]
 
 test paths.13.stale {just past: one generated netlist with one width changed, and one missing, are both named} -body {
-    set d [file join $::t::root build paths gen]
+    set d [::t::folder paths-gen]
     set f [file join $d sky130_ar_sc_hd__core5_1.spice]
     set h [open $f w]
     puts -nonewline $h [string map {W=0.84 W=0.85} [::pt::net core5_1]]
@@ -425,7 +425,7 @@ test paths.13.devpast {just past: in core5_1 (9 nfets, 9 pfets) the nfets at L 0
 test paths.13.generator {the generator refuses what it would build wrong: a .bench gate of two stages (AND), a stacked variant of a circuit with no inverter} -setup {
     namespace eval ::arlune::gates {}
     source [file join $::pt::spice gates.tcl]
-    set f [file join $::t::root build paths and.bench]
+    set f [file join [::t::run paths-and] and.bench]
     set h [open $f w]; puts $h "INPUT(1)\nINPUT(2)\nOUTPUT(3)\n3 = AND(1, 2)"; close $h
 } -body {
     list [catch {::arlune::gates::Bench $f} e1] $e1 [catch {::arlune::gates::Cell x c17_nand 2l} e2] $e2 \

@@ -4,6 +4,7 @@
 # catches the damaged copies in tests/cases/char/libcmp-*.case.  Every cell of
 # the cell table (cells.tcl) is covered.  The committed files are views/lib/,
 # or $ARLUNE_VIEWS/lib/ when set (a regenerated set, checked before commit).
+# order: first (the longest file: it regenerates every Liberty figure)
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]

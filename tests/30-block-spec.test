@@ -107,13 +107,13 @@ proc block_make_fails {name args} {
 }
 
 test block-spec.13 {without our LEF the block stops naming it (no substitute made)} {
-    set none [file join $::t::root build tests block-spec.13 none.lef]
+    set none [file join [::t::folder block-spec.13] none.lef]
     lassign [block_make_fails block-spec.13 BLOCK_AR_LEF=$none] rc out routed
     list $rc [string match "*block: no LEF view $none*" $out] $routed
 } {1 1 0}
 
 test block-spec.14 {without our Liberty the block stops naming it (no substitute made)} {
-    set none [file join $::t::root build tests block-spec.14 nolib]
+    set none [file join [::t::folder block-spec.14] nolib]
     lassign [block_make_fails block-spec.14 BLOCK_AR_LIBDIR=$none] rc out routed
     list $rc [string match "*block: no Liberty view $none/sky130_ar_sc_hd__tt_025C_1v80.lib*" $out] $routed
 } {1 1 0}

@@ -3,6 +3,7 @@
 # database, every cell of the table routed >= 100 times). Our cells come from the cell
 # table (cells.tcl); no cell is named here but in the damaged cases.
 # Runs `make block-route block-census` (a no-op when up to date).
+# products: block-route block-census
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]

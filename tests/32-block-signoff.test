@@ -4,6 +4,7 @@
 # unconstrained or unannotated. Each gate is also shown failing one step past its limit.
 # Our cells come from the cell table (cells.tcl): every one is in the block.
 # Runs `make block-gds block-drc-magic block-drc-klayout block-lvs block-sta`.
+# products: block-gds block-drc-magic block-drc-klayout block-lvs block-sta
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]

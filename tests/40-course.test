@@ -100,8 +100,10 @@ foreach lab $labs {
     } -result [list 0 1 [expr {[dict size [dict get [::arlune::lab::read $labdir] items]] * [llength [::arlune::cells::oflab $lab]]}] {} 1 1]
 
     test course.3.$lab "make handout: $lab's schematics, stubs, lab file, README and bench; no reference, notes or other spice/ file by name or bytes" -body {
-        exec make -C $::t::root handout LAB=labs/$lab 2>@1
-        set tgz [file join $::t::root build handout $lab.tar.gz]
+        # the hand-in built in a run folder of this test's own (BUILD)
+        set b [::t::run course-build-$lab]
+        exec make -C $::t::root handout LAB=labs/$lab BUILD=$b 2>@1
+        set tgz [file join $b handout $lab.tar.gz]
         set names [lsort [lmap n [split [exec tar -tzf $tgz] \n] {
             if {[string match */ $n]} continue
             set n
@@ -145,7 +147,7 @@ foreach {h from} [list "ref cells" ref stub stub $odd ""] {
         }
     }
 }
-set gaout [file join $::t::root build tests course-grade-all]
+set gaout [::t::folder course-grade-all]
 
 # the CSV as a list of rows, each a list of fields
 proc csvrows {file} {

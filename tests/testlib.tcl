@@ -14,12 +14,54 @@ if {[catch {::arlune::kit} err]} {
     exit 1
 }
 
-# A fresh run folder under build/tests/ for one test (one folder per worker).
+# A fresh run folder under build/tests/ for one test (one folder per worker),
+# claimed by this file (::t::folder).
 proc ::t::run {name} {
-    set d [file join $::t::root build tests $name]
+    set d [::t::folder $name]
     file delete -force $d
     file mkdir $d
     return $d
+}
+
+# The path of run folder build/tests/NAME, claimed by this test file for this
+# run of tests/all.tcl (ARLUNE_TEST_RUN; a file run alone has a run of its
+# own): files run side by side, so a folder another file of the same run
+# has claimed is an error, not a shared folder.  all.tcl fails anything new
+# in build/tests/ that no file claimed.
+proc ::t::folder {name} {
+    set run [expr {[info exists ::env(ARLUNE_TEST_RUN)] ? $::env(ARLUNE_TEST_RUN) : "solo-[pid]"}]
+    set me [file tail $::argv0]
+    set top [lindex [file split $name] 0]
+    set base [expr {[info exists ::env(ARLUNE_TEST_BUILD)] ? $::env(ARLUNE_TEST_BUILD) : [file join $::t::root build tests]}]
+    set cd [file join $base .claims $run]
+    file mkdir $cd
+    set c [file join $cd $top]
+    if {![catch {open $c {WRONLY CREAT EXCL}} fh]} {
+        puts $fh $me
+        close $fh
+    } else {
+        # claimed already: by this file, or by another (whose name may not
+        # be written yet: read again, a bounded number of times)
+        set owner ""
+        for {set i 0} {$i < 1000 && $owner eq ""} {incr i} {
+            set h [open $c]; set owner [string trim [read $h]]; close $h
+            if {$owner eq ""} {after 1}
+        }
+        if {$owner ne $me} {error "run folder build/tests/$top is claimed by $owner in this run; $me may not use it"}
+    }
+    file join $base $name
+}
+
+# A test that stands as a listed miss: a row of UNMET.md names it (`test:
+# NAME` in its last column).  Run as tcltest's test; prints `LISTED NAME
+# passed|failed|skipped` for tests/all.tcl, which prints the outcome beside
+# the row and does not count a failure as failed.
+proc ::t::listed {name args} {
+    set f0 $::tcltest::numTests(Failed)
+    set p0 $::tcltest::numTests(Passed)
+    uplevel 1 [list ::tcltest::test $name {*}$args]
+    set oc [expr {$::tcltest::numTests(Failed) > $f0 ? "failed" : ($::tcltest::numTests(Passed) > $p0 ? "passed" : "skipped")}]
+    puts "LISTED $name $oc"
 }
 
 # Run a Magic batch script in DIR with env vars ARLUNE_*; return its output.
@@ -58,7 +100,7 @@ proc ::t::grade {handin {items {}} {lab labs/01_stkinv} {name ""} {cell ""}} {
 # result dict from the command's exit code and output.
 proc ::t::gradecmd {handin {items {}} {lab labs/01_stkinv} {name ""} {cell ""}} {
     if {$name eq ""} {set name [file tail [file dirname [lindex $handin 0]]]}
-    set run [file join $::t::root build tests grade-$name]
+    set run [::t::folder grade-$name]
     set labcells [::arlune::cells::oflab [file tail $lab]]
     if {$cell eq ""} {
         set cell [file rootname [file tail [lindex $handin 0]]]
@@ -90,7 +132,8 @@ proc ::t::graded {rc out pre} {
 proc ::t::damage {case {cell ""} {labdir labs/01_stkinv} {casedir lab1}} {
     set file [file join $::t::root tests cases $casedir $case.tcl]
     if {$cell eq ""} {set cell [dict get [::t::casehead $file] cell]}
-    set d [::t::run case-$casedir-$case]
+    # one folder per test file: two files may damage the same case side by side
+    set d [::t::run case-[file rootname [file tail $::argv0]]-$casedir-$case]
     file copy [file join $::t::root $labdir ref $cell.mag] $d
     set f [open $file]
     set edit [read $f]

@@ -1,0 +1,160 @@
+# The test runner (tests/all.tcl) on small test files of its own, each case in
+# a run folder with its own tests/, build/, UNMET.md and source tree (a git
+# repository): files side by side at most -jobs at a time, summaries summed,
+# run folders claimed, writes outside them caught, listed misses, products
+# that fail.  A planted file's first line says it is a deliberate test bug.
+source [file join [file dirname [file normalize [info script]]] testlib.tcl]
+namespace import ::tcltest::*
+
+namespace eval ::rt {
+    variable all [file join $::t::root tests all.tcl]
+    variable lib [file join $::t::root tests testlib.tcl]
+}
+
+# A case folder: tests/ with FILES {name body ...}, UNMET.md with ROWS (table
+# lines), and an empty git repository tree/.  Returns the folder.
+proc ::rt::setup {name files {rows {}}} {
+    set d [::t::run runner-$name]
+    file mkdir [file join $d tests] [file join $d build] [file join $d tree]
+    foreach {f body} $files {
+        set h [open [file join $d tests $f] w]
+        puts $h [string map [list @LIB@ $::rt::lib] $body]
+        close $h
+    }
+    set h [open [file join $d UNMET.md] w]
+    puts $h "# Figures not yet met\n\n| figure | target | measured | where | test |\n|---|---|---|---|---|"
+    foreach r $rows {puts $h $r}
+    close $h
+    exec git -C [file join $d tree] init -q
+    return $d
+}
+# all.tcl on case folder D (CI=true): {exit-code output}
+proc ::rt::run {d {jobs 2} args} {
+    set rc [catch {exec env CI=true tclsh $::rt::all -dir [file join $d tests] -build [file join $d build] \
+                       -unmet [file join $d UNMET.md] -tree [file join $d tree] -jobs $jobs {*}$args 2>@1} out]
+    # exec adds this line of its own to a non-zero exit
+    regsub {\nchild process exited abnormally$} $out "" out
+    list [expr {$rc ? 1 : 0}] $out
+}
+proc ::rt::last {out} {lindex [split [string trim $out] \n] end}
+
+# a test file: BODY between the header and cleanupTests
+proc ::rt::tf {body} {
+    return "package require tcltest\nnamespace import ::tcltest::*\nsource {@LIB@}\n$body\ncleanupTests"
+}
+
+test runner.1 {two files: their summaries summed, each file's output under its name with its time, the last line N passed, N failed} -body {
+    set d [::rt::setup 1 [list a.test [::rt::tf "test a.1 {} {expr 1} 1\ntest a.2 {} {expr 2} 2"] \
+                               b.test [::rt::tf "test b.1 {} {expr 1} 1\ntest b.2 {} {expr 1} 2"]]]
+    lassign [::rt::run $d] rc out
+    list $rc [regexp -line {^== a\.test: \d+ s$} $out] [regexp -line {^== b\.test: \d+ s$} $out] \
+        [regexp -line {^==== b\.2 FAILED$} $out] [::rt::last $out]
+} -result {1 1 1 1 {3 passed, 1 failed}}
+
+test runner.2 {a file that errors out before its summary is one failure; one that exits non-zero after passing tests is one too} -body {
+    set d [::rt::setup 2 [list e.test "# deliberate test bug: an unknown command stops the file\n[::rt::tf "nosuchcommand"]" \
+                               x.test "# deliberate test bug: exits 1 after its summary\n[::rt::tf "test x.1 {} {expr 1} 1"]\nexit 1"]]
+    lassign [::rt::run $d] rc out
+    list $rc [string match "*e.test: no tcltest summary*" $out] [string match "*x.test: exited non-zero*" $out] [::rt::last $out]
+} -result {1 1 1 {1 passed, 2 failed}}
+
+test runner.3 {at most -jobs files at once, and side by side: three files of 1.5 s each, -jobs 2, overlap at most 2 and at least 2} -body {
+    set f {}
+    foreach n {j1 j2 j3} {
+        lappend f $n.test [::rt::tf "set d \[::t::run $n\]\nset t0 \[clock milliseconds\]\nafter 1500\nset h \[open \$d/span w\]; puts \$h \"\$t0 \[clock milliseconds\]\"; close \$h\ntest $n.1 {} {expr 1} 1"]
+    }
+    set d [::rt::setup 3 $f]
+    lassign [::rt::run $d 2] rc out
+    set spans [lmap n {j1 j2 j3} {string trim [::arlune::slurp [file join $d build tests $n span]]}]
+    set most 0
+    foreach s $spans {
+        set t [lindex $s 0]
+        set k 0
+        foreach o $spans {if {[lindex $o 0] <= $t && $t < [lindex $o 1]} {incr k}}
+        set most [expr {max($most, $k)}]
+    }
+    list $rc $most [::rt::last $out]
+} -result {0 2 {3 passed, 0 failed}}
+
+test runner.4 {two files that claim the same run folder: the second is refused (its test fails, naming the first); one file claiming it twice is fine} -body {
+    set c1 [::rt::tf "test c1.1 {} {::t::run shared; ::t::run shared; ::t::folder shared/x; expr 1} 1"]
+    set c2 [::rt::tf "test c2.1 {} {::t::run shared; expr 1} 1"]
+    set d [::rt::setup 4 [list c1.test $c1 c2.test $c2]]
+    lassign [::rt::run $d] rc out
+    # whichever claims it second is refused
+    set m [regexp {build/tests/shared is claimed by (c[12])\.test in this run; (c[12])\.test may not use it} $out -> first second]
+    list $rc $m [expr {$m && $first ne $second}] [::rt::last $out]
+} -result {1 1 1 {1 passed, 1 failed}}
+
+test runner.5 {writes: a file writing only in its claimed folder passes; planted writes to build/tests/ unclaimed, to build/ outside build/tests/, and into the source tree fail, one each} -body {
+    set ok [::rt::tf "test w.1 {} {set d \[::t::run mine\]; close \[open \$d/x w\]; expr 1} 1"]
+    set d [::rt::setup 5a [list w.test $ok]]
+    lassign [::rt::run $d] rc1 out1
+    set r [list $rc1 [::rt::last $out1]]
+    foreach {k path want} {
+        b {$::env(ARLUNE_TEST_BUILD)/stray} {*build/tests/stray was written by no file's claimed run folder*}
+        c {[file dirname $::env(ARLUNE_TEST_BUILD)]/other} {*other was written outside build/tests/ and the products*}
+        d {@TREE@/planted} {*planted/x was written in the source tree*}
+    } {
+        set bad "# deliberate test bug: writes $path, outside any claimed run folder\n"
+        append bad [::rt::tf "test w.1 {} {file mkdir \[file dirname $path/x\]; close \[open $path/x w\]; expr 1} 1"]
+        set d [::rt::setup 5$k [list w.test $bad]]
+        set h [open [file join $d tests w.test]]; set t [read $h]; close $h
+        set h [open [file join $d tests w.test] w]; puts $h [string map [list @TREE@ [file join $d tree]] $t]; close $h
+        lassign [::rt::run $d] rc out
+        lappend r $rc [string match $want $out] [::rt::last $out]
+    }
+    set r
+} -result {0 {1 passed, 0 failed} 1 1 {1 passed, 1 failed} 1 1 {1 passed, 1 failed} 1 1 {1 passed, 1 failed}}
+
+# a file with one listed test (failing unless PASS) and one plain passing test
+proc ::rt::listedfile {{pass 0} {extra ""}} {
+    ::rt::tf "test l.0 {} {expr 1} 1\n::t::listed l.1 {the figure} $extra -body {expr $pass} -result 1"
+}
+set ::rt::row "| a figure | 1 | 0 | here | test: l.1 |"
+
+test runner.6 {a listed miss: it runs, fails, is not counted as failed, and its outcome is printed beside its row} -body {
+    set d [::rt::setup 6 [list l.test [::rt::listedfile]] [list $::rt::row]]
+    lassign [::rt::run $d] rc out
+    list $rc [string match "*==== l.1 FAILED*" $out] [string match "*| test: l.1 |  <- l.1: failed*" $out] \
+        [string match "*1 listed misses*" $out] [::rt::last $out]
+} -result {0 1 1 1 {1 passed, 0 failed}}
+
+test runner.7 {a listed test that passes is reported, so that its row can go} -body {
+    set d [::rt::setup 7 [list l.test [::rt::listedfile 1]] [list $::rt::row]]
+    lassign [::rt::run $d] rc out
+    list $rc [string match "*l.1 (l.test) passes now: its row in UNMET.md can go*" $out] [::rt::last $out]
+} -result {0 1 {2 passed, 0 failed}}
+
+test runner.8 {a planted patch that skips the listed test fails: a listed test must run} -body {
+    set bad "# deliberate test bug: the listed test made to skip\n[::rt::listedfile 0 {-constraints knownBug}]"
+    set d [::rt::setup 8 [list l.test $bad] [list $::rt::row]]
+    lassign [::rt::run $d] rc out
+    list $rc [string match "*l.1 (l.test) was skipped*" $out] [::rt::last $out]
+} -result {1 1 {1 passed, 1 failed}}
+
+test runner.9 {the row removed from UNMET.md while its test still fails: CI fails} -body {
+    set d [::rt::setup 9 [list l.test [::rt::listedfile]]]
+    lassign [::rt::run $d] rc out
+    list $rc [string match "*l.1 (l.test) is written as a listed miss but no row of UNMET.md names it*" $out] [::rt::last $out]
+} -result {1 1 {1 passed, 1 failed}}
+
+test runner.10 {a row whose test no file holds fails; so does one whose file stops before the test runs} -body {
+    set d [::rt::setup 10a [list a.test [::rt::tf "test a.1 {} {expr 1} 1"]] [list $::rt::row]]
+    lassign [::rt::run $d] rc1 out1
+    set bad "# deliberate test bug: the file stops before its listed test\n[::rt::tf "error stop\n::t::listed l.1 {} -body {expr 0} -result 1"]"
+    set d [::rt::setup 10b [list l.test $bad] [list $::rt::row]]
+    lassign [::rt::run $d] rc2 out2
+    list $rc1 [string match "*names test l.1, which no test file holds*" $out1] [::rt::last $out1] \
+        $rc2 [string match "*names test l.1 (l.test), which did not run*" $out2] [::rt::last $out2]
+} -result {1 1 {1 passed, 1 failed} 1 1 {0 passed, 2 failed}}
+
+test runner.11 {a product that does not build: the file that reads it fails once and is not run, never skipped; the other file runs} -body {
+    set bad "# deliberate test bug: reads a product no make target builds\n# products: arlune-no-such-target\n[::rt::tf "test p.1 {} {expr 1} 1"]"
+    set d [::rt::setup 11 [list p.test $bad q.test [::rt::tf "test q.1 {} {expr 1} 1"]]]
+    lassign [::rt::run $d] rc out
+    list $rc [string match "*p.test: its products (arlune-no-such-target) failed to build: 1 failure*" $out] \
+        [regexp -line {^== p\.test$} $out] [::rt::last $out]
+} -result {1 1 0 {1 passed, 1 failed}}
+
+cleanupTests
