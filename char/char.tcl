@@ -294,6 +294,7 @@ proc ::char::extract {name bdir} {
     file delete -force $d
     file mkdir $d
     file copy $src [file join $d $name.mag]
+    set t0 [clock milliseconds]
     set out [run_magic $d [file join $root grader magic extract.tcl] ARLUNE_CELL $name ARLUNE_MODE sim]
     if {![regexp -line {^EXTRACT (\d+) (\S+)$} $out -> ndev sp]} {
         error "char: extraction of $name failed:\n$out"
@@ -305,6 +306,7 @@ proc ::char::extract {name bdir} {
     }
     if {$asrc ne "FIXED_BBOX"} {log "warning: $name has no FIXED_BBOX; area from its bounding box"}
     set spice [file join $d $sp]
+    log [format "cost %s extraction %.1f s" $name [expr {([clock milliseconds] - $t0) / 1000.0}]]
     set ports [subckt_ports $spice $name]
     set want [lsort [dict get [cell $name] pins]]
     if {[lsort $ports] ne $want} {
@@ -737,6 +739,8 @@ proc ::char::run_jobs {jobs {maxpar {}}} {
     variable running 0
     variable outs [dict create]
     variable busy [dict create]
+    variable started [dict create]
+    variable ended [dict create]
     set ::env(OMP_NUM_THREADS) 1
     set t0 [clock milliseconds]
     while {[llength $q] || $running} {
@@ -756,12 +760,22 @@ proc ::char::run_jobs {jobs {maxpar {}}} {
             cd $here
             fconfigure $fh -blocking 0
             dict set busy $fh [list [dict get $job name] ""]
+            dict set started [dict get $job name] [clock milliseconds]
             fileevent $fh readable [list ::char::_readable $fh]
             incr running
         }
         vwait ::char::running
     }
     log [format "ran %d decks in %.1f s" [llength $jobs] [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    # each cell's and corner's share, for the cost of a cell in CI (decks
+    # run one thread each, at most maxpar at once: the sum is about CPU)
+    set cost {}
+    foreach job $jobs {
+        if {![dict exists $job cell]} continue
+        set k [list [dict get $job cell] [dict get $job corner]]
+        dict incr cost $k [expr {[dict get $ended [dict get $job name]] - [dict get $started [dict get $job name]]}]
+    }
+    dict for {k ms} $cost {log [format "cost %s %s %.1f s of decks" {*}$k [expr {$ms / 1000.0}]]}
     return $outs
 }
 
@@ -775,6 +789,7 @@ proc ::char::_readable {fh} {
         dict unset busy $fh
         if {$st} {append txt "\nEXIT $err"}
         dict set outs $jn $txt
+        dict set ::char::ended $jn [clock milliseconds]
         incr running -1
     } else {
         dict set busy $fh [list $jn $txt]

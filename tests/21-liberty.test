@@ -182,6 +182,8 @@ test liberty-3 {regenerated tt and ss Liberty of every table cell equal the comm
     set rc [catch {exec tclsh [file join $::lt::root char char.tcl] -cells $::lt::cells \
                        -corners $::lt::corners -out [file join $d lib] -build $d -jobs $::lt::jobs 2>@1} out]
     if {$rc} {return "char failed: $out"}
+    # each cell's cost (char.tcl's log), for the increment of a cell in CI
+    foreach l [split $out \n] {if {[string match "char: cost *" $l]} {puts $l}}
     set ::lt::regen [file join $d lib]
     set diffs {}
     foreach cn $::lt::corners {

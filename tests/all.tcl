@@ -81,6 +81,8 @@ set env(ARLUNE_TEST_RUN) $runid
 set tbuild [file join $build tests]
 set env(ARLUNE_TEST_BUILD) $tbuild
 file mkdir $tbuild
+# earlier runs' claims are void
+file delete -force [file join $tbuild .claims]
 # mtimes are whole seconds: one second of margin so that nothing this run
 # makes can look older than the run
 set start [expr {[clock seconds] - 1}]
@@ -118,253 +120,265 @@ foreach f $files {
     foreach t $want {if {$t ni $products} {lappend products $t}}
 }
 
-# ---------------------------------------------------------------- the pool
-
-# A job: the products' make, or one test file.  Output is kept per job and
-# printed whole when the job ends.
-set queue {}
-# make's own output (the block flow's logs) goes to a file of the runner's
-set plog [file join $tbuild products.log]
-if {[llength $products]} {lappend queue [list products [list bash -c {out=$0; r=$1; j=$2; shift 2; make -C "$r" -j"$j" "$@" > "$out" 2>&1} $plog $root $jobs {*}$products]]}
-# the longest files (`# order: first`) start first: the run is never
-# shorter than its longest file
-foreach f [concat $first [lmap f $files {if {$f in $first} continue; set f}]] {
-    lappend queue [list $f [list [info nameofexecutable] $f]]
-}
-set state(products) [expr {[llength $products] ? "todo" : "done"}]
 set passed 0; set failed 0; set skipped 0
-set times {}
-set listed {}
-set running 0
+set misses 0
+# the runner's own error (a crash, a file it could not read) is a failure,
+# never a run that ends without its last line
+if {[catch {
+    # ---------------------------------------------------------------- the pool
 
-proc ::ready {job} {
-    global needs state
-    set name [lindex $job 0]
-    if {$name eq "products"} {return 1}
-    if {![llength [dict get $needs $name]]} {return 1}
-    return [expr {$state(products) eq "done"}]
-}
-proc ::start {job} {
-    global running t0 buf
-    lassign $job name cmd
-    set ch [open |[concat $cmd [list </dev/null 2>@1]] r]
-    fconfigure $ch -blocking 0
-    set t0($ch) [clock milliseconds]
-    set buf($ch) ""
-    fileevent $ch readable [list ::readjob $ch $name]
-    incr running
-}
-proc ::readjob {ch name} {
-    global buf
-    append buf($ch) [read $ch]
-    if {![eof $ch]} return
-    fconfigure $ch -blocking 1
-    set rc [catch {close $ch}]
-    ::finish $name $buf($ch) $rc [expr {([clock milliseconds] - $::t0($ch)) / 1000.0}]
-    unset buf($ch)
-    incr ::running -1
-    set ::wake 1
-}
-proc ::finish {name out rc secs} {
-    global passed failed skipped ci state times listed
-    if {$name eq "products"} {
-        puts "== products: make [join $::products] (its output: build/tests/products.log)"
+    # A job: the products' make, or one test file.  Output is kept per job and
+    # printed whole when the job ends.
+    set queue {}
+    # make's own output (the block flow's logs) goes to a file of the runner's
+    set plog [file join $tbuild products.log]
+    if {[llength $products]} {lappend queue [list products [list bash -c {out=$0; r=$1; j=$2; shift 2; make -C "$r" -j"$j" "$@" > "$out" 2>&1} $plog $root $jobs {*}$products]]}
+    # the longest files (`# order: first`) start first: the run is never
+    # shorter than its longest file
+    foreach f [concat $first [lmap f $files {if {$f in $first} continue; set f}]] {
+        lappend queue [list $f [list [info nameofexecutable] $f]]
+    }
+    set state(products) [expr {[llength $products] ? "todo" : "done"}]
+    set times {}
+    set listed {}
+    set running 0
+
+    proc ::ready {job} {
+        global needs state
+        set name [lindex $job 0]
+        if {$name eq "products"} {return 1}
+        if {![llength [dict get $needs $name]]} {return 1}
+        return [expr {$state(products) eq "done"}]
+    }
+    proc ::start {job} {
+        global running t0 buf
+        lassign $job name cmd
+        set ch [open |[concat $cmd [list </dev/null 2>@1]] r]
+        fconfigure $ch -blocking 0
+        set t0($ch) [clock milliseconds]
+        set buf($ch) ""
+        fileevent $ch readable [list ::readjob $ch $name]
+        incr running
+    }
+    proc ::readjob {ch name} {
+        global buf
+        append buf($ch) [read $ch]
+        if {![eof $ch]} return
+        fconfigure $ch -blocking 1
+        set rc [catch {close $ch}]
+        # an error here is the run's failure, and never stops the pool
+        if {[catch {::finish $name $buf($ch) $rc [expr {([clock milliseconds] - $::t0($ch)) / 1000.0}]} e]} {
+            puts "== runner: [file tail $name]: $e: 1 failure"
+            incr ::failed
+        }
+        unset buf($ch)
+        incr ::running -1
+        set ::wake 1
+    }
+    proc ::finish {name out rc secs} {
+        global passed failed skipped ci state times listed
+        if {$name eq "products"} {
+            puts "== products: make [join $::products] (its output: build/tests/products.log)"
+            puts -nonewline $out
+            puts [format "== products: %.0f s" $secs]
+            dict set times products $secs
+            if {$rc} {
+                # every file that reads them fails once (below), never skips
+                set state(products) "failed"
+                puts "== products: make failed; the end of its output:"
+                catch {puts [join [lrange [split [exec cat $::plog] \n] end-30 end] \n]}
+            } else {
+                set state(products) "done"
+            }
+            flush stdout
+            return
+        }
+        set tail [file tail $name]
+        puts "== $tail"
         puts -nonewline $out
-        puts [format "== products: %.0f s" $secs]
-        dict set times products $secs
-        if {$rc} {
-            # every file that reads them fails once (below), never skips
-            set state(products) "failed"
-            puts "== products: make failed; the end of its output:"
-            catch {puts [join [lrange [split [exec cat $::plog] \n] end-30 end] \n]}
-        } else {
-            set state(products) "done"
+        puts [format "== %s: %.0f s" $tail $secs]
+        dict set times $tail $secs
+        set sum ""
+        foreach line [split $out \n] {
+            if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $line -> t p s x]} {
+                set sum [list $t $p $s $x]
+            }
+            if {[regexp {^LISTED (\S+) (passed|failed|skipped)$} $line -> tn oc]} {
+                dict set listed $tn [list $oc $tail]
+            }
+        }
+        if {$sum eq ""} {
+            puts "== $tail: no tcltest summary (the file errored out): 1 failure"
+            incr failed
+            flush stdout
+            return
+        }
+        lassign $sum t p s x
+        set ::hadsum($tail) 1
+        incr passed $p
+        incr failed $x
+        if {$ci} {incr failed $s} else {incr skipped $s}
+        if {$rc && $x == 0} {
+            puts "== $tail: exited non-zero: 1 failure"
+            incr failed
         }
         flush stdout
-        return
     }
-    set tail [file tail $name]
-    puts "== $tail"
-    puts -nonewline $out
-    puts [format "== %s: %.0f s" $tail $secs]
-    dict set times $tail $secs
-    set sum ""
-    foreach line [split $out \n] {
-        if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $line -> t p s x]} {
-            set sum [list $t $p $s $x]
-        }
-        if {[regexp {^LISTED (\S+) (passed|failed|skipped)$} $line -> tn oc]} {
-            dict set listed $tn [list $oc $tail]
-        }
-    }
-    if {$sum eq ""} {
-        puts "== $tail: no tcltest summary (the file errored out): 1 failure"
-        incr failed
-        flush stdout
-        return
-    }
-    lassign $sum t p s x
-    set ::hadsum($tail) 1
-    incr passed $p
-    incr failed $x
-    if {$ci} {incr failed $s} else {incr skipped $s}
-    if {$rc && $x == 0} {
-        puts "== $tail: exited non-zero: 1 failure"
-        incr failed
-    }
-    flush stdout
-}
 
-while {[llength $queue] || $running} {
-    # a file whose products failed: one failure, not run
-    if {$state(products) eq "failed"} {
-        set keep {}
-        foreach job $queue {
-            if {[lindex $job 0] ne "products" && [llength [dict get $needs [lindex $job 0]]]} {
-                puts "== [file tail [lindex $job 0]]: its products ([dict get $needs [lindex $job 0]]) failed to build: 1 failure"
-                incr failed
-            } else {lappend keep $job}
+    while {[llength $queue] || $running} {
+        # a file whose products failed: one failure, not run
+        if {$state(products) eq "failed"} {
+            set keep {}
+            foreach job $queue {
+                if {[lindex $job 0] ne "products" && [llength [dict get $needs [lindex $job 0]]]} {
+                    puts "== [file tail [lindex $job 0]]: its products ([dict get $needs [lindex $job 0]]) failed to build: 1 failure"
+                    incr failed
+                } else {lappend keep $job}
+            }
+            set queue $keep
         }
-        set queue $keep
-    }
-    set started 0
-    while {$running < $jobs} {
-        set k -1
-        for {set i 0} {$i < [llength $queue]} {incr i} {
-            if {[::ready [lindex $queue $i]]} {set k $i; break}
+        set started 0
+        while {$running < $jobs} {
+            set k -1
+            for {set i 0} {$i < [llength $queue]} {incr i} {
+                if {[::ready [lindex $queue $i]]} {set k $i; break}
+            }
+            if {$k < 0} break
+            set job [lindex $queue $k]
+            set queue [lreplace $queue $k $k]
+            if {[lindex $job 0] eq "products"} {set state(products) "building"}
+            ::start $job
+            set started 1
         }
-        if {$k < 0} break
-        set job [lindex $queue $k]
-        set queue [lreplace $queue $k $k]
-        if {[lindex $job 0] eq "products"} {set state(products) "building"}
-        ::start $job
-        set started 1
-    }
-    if {!$running} {
-        if {[llength $queue]} {
-            puts "== runner: [llength $queue] files wait for products that never came: 1 failure each"
-            incr failed [llength $queue]
+        if {!$running} {
+            if {[llength $queue]} {
+                puts "== runner: [llength $queue] files wait for products that never came: 1 failure each"
+                incr failed [llength $queue]
+            }
+            break
         }
-        break
+        vwait ::wake
     }
-    vwait ::wake
-}
 
-# ---------------------------------------------------------------- after
+    # ---------------------------------------------------------------- after
 
-# run folders: everything new in build/tests/ must be claimed by this run
-set claimed {products.log}
-set cdir [file join $tbuild .claims $runid]
-foreach c [glob -nocomplain -directory $cdir -tails *] {
-    lappend claimed [lindex [file split [string map {% /} $c]] 0]
-}
-foreach e [lsort [glob -nocomplain -directory $tbuild -tails * .?*]] {
-    if {$e in {. .. .claims}} continue
-    set p [file join $tbuild $e]
-    if {[file mtime $p] < $start} continue
-    if {$e ni $claimed} {
-        puts "== runner: build/tests/$e was written by no file's claimed run folder: 1 failure"
-        incr failed
+    # run folders: everything new in build/tests/ must be claimed by this run
+    set claimed {products.log}
+    set cdir [file join $tbuild .claims $runid]
+    foreach c [glob -nocomplain -directory $cdir -tails *] {
+        lappend claimed [lindex [file split [string map {% /} $c]] 0]
     }
-}
-# build/ outside build/tests/: nothing new but the products' folders (the
-# block's make writes build/block and the library's GDS and netlist into
-# build/views, block/block.mk)
-set prune [list -path $tbuild -prune]
-if {[llength $products]} {
-    foreach p {block views} {lappend prune -o -path [file join $build $p] -prune}
-}
-if {[catch {exec find $build -mindepth 1 {*}$prune -o -newer $stamp -print} found]} {
-    puts "== runner: build/ could not be searched ($found): 1 failure"
-    incr failed
-} else {
-    # one finding per new top-most path (a new folder, not each file in it)
-    set top {}
-    foreach p [lsort [lsearch -all -inline -not -exact [split $found \n] ""]] {
-        if {[llength $top] && [string first "[lindex $top end]/" $p] == 0} continue
-        lappend top $p
-    }
-    set found $top
-    foreach p [lrange $found 0 9] {puts "== runner: $p was written outside build/tests/ and the products: 1 failure"}
-    incr failed [llength [lrange $found 0 9]]
-    if {[llength $found] > 10} {puts "== runner: and [expr {[llength $found] - 10}] more such paths"}
-}
-# the source tree: nothing new or changed outside build/
-set tree1 [::treestate $tree]
-if {[lindex $tree0 0] eq "ERROR" || [lindex $tree1 0] eq "ERROR"} {
-    puts "== runner: the source tree could not be read (git status): 1 failure"
-    incr failed
-} else {
-    dict for {p v} $tree1 {
-        if {![dict exists $tree0 $p] || [dict get $tree0 $p] ne $v} {
-            puts "== runner: $p was written in the source tree $tree (outside build/): 1 failure"
+    foreach e [lsort [glob -nocomplain -directory $tbuild -tails * .?*]] {
+        if {$e in {. .. .claims}} continue
+        set p [file join $tbuild $e]
+        if {[file mtime $p] < $start} continue
+        if {$e ni $claimed} {
+            puts "== runner: build/tests/$e was written by no file's claimed run folder: 1 failure"
             incr failed
         }
     }
-}
-
-# listed misses: UNMET.md rows ending in `test: NAME`
-set rows {}
-set ulines {}
-if {[file exists $unmet]} {
-    set u [open $unmet]; set ulines [split [read -nonewline $u] \n]; close $u
-    foreach l $ulines {
-        if {[regexp {^\|.*\| *test: *([^ |]+) *\|$} $l -> tn]} {dict set rows $tn 1}
+    # build/ outside build/tests/: nothing new but the products' folders (the
+    # block's make writes build/block and the library's GDS and netlist into
+    # build/views, block/block.mk)
+    set prune [list -path $tbuild -prune]
+    if {[llength $products]} {
+        foreach p {block views} {lappend prune -o -path [file join $build $p] -prune}
     }
-}
-set misses 0
-dict for {tn v} $listed {
-    lassign $v oc file
-    if {![dict exists $rows $tn]} {
-        # a failure tcltest counted already; a pass or skip is one more
-        puts "== listed: $tn ($file) is written as a listed miss but no row of UNMET.md names it: 1 failure"
-        if {$oc eq "passed" || ($oc eq "skipped" && !$ci)} {incr failed}
-        continue
-    }
-    switch -- $oc {
-        failed {
-            # tcltest counted it (when its file ran to its summary): a
-            # listed miss is not a failure
-            if {[info exists hadsum($file)]} {incr failed -1}
-            incr misses
-        }
-        passed {puts "== listed: $tn ($file) passes now: its row in UNMET.md can go"}
-        skipped {
-            if {!$ci} {incr skipped -1}
-            puts "== listed: $tn ($file) was skipped: 1 failure (a listed test must run)"
-            if {!$ci} {incr failed}
-        }
-    }
-}
-# each row's test: held by some test file, and run if this run took that file
-set allfiles [glob -nocomplain -directory $dir *.test]
-dict for {tn -} $rows {
-    if {[dict exists $listed $tn]} continue
-    set holder ""
-    foreach f $allfiles {
-        set h [open $f]; set txt [read $h]; close $h
-        if {[string first "::t::listed $tn " $txt] >= 0} {set holder $f; break}
-    }
-    if {$holder eq ""} {
-        puts "== listed: UNMET.md names test $tn, which no test file holds: 1 failure"
+    if {[catch {exec find $build -mindepth 1 {*}$prune -o -newer $stamp -print} found]} {
+        puts "== runner: build/ could not be searched ($found): 1 failure"
         incr failed
-    } elseif {$holder in $files} {
-        puts "== listed: UNMET.md names test $tn ([file tail $holder]), which did not run: 1 failure"
-        incr failed
-    }
-}
-
-if {[llength $ulines]} {
-    puts "== UNMET.md (figures not yet met)"
-    foreach l $ulines {
-        if {[regexp {^\|.*\| *test: *([^ |]+) *\|$} $l -> tn]} {
-            set oc [expr {[dict exists $listed $tn] ? [lindex [dict get $listed $tn] 0] : "not run"}]
-            append l "  <- $tn: $oc"
+    } else {
+        # one finding per new top-most path (a new folder, not each file in it)
+        set top {}
+        foreach p [lsort [lsearch -all -inline -not -exact [split $found \n] ""]] {
+            if {[llength $top] && [string first "[lindex $top end]/" $p] == 0} continue
+            lappend top $p
         }
-        puts $l
+        set found $top
+        foreach p [lrange $found 0 9] {puts "== runner: $p was written outside build/tests/ and the products: 1 failure"}
+        incr failed [llength [lrange $found 0 9]]
+        if {[llength $found] > 10} {puts "== runner: and [expr {[llength $found] - 10}] more such paths"}
     }
+    # the source tree: nothing new or changed outside build/
+    set tree1 [::treestate $tree]
+    if {[lindex $tree0 0] eq "ERROR" || [lindex $tree1 0] eq "ERROR"} {
+        puts "== runner: the source tree could not be read (git status): 1 failure"
+        incr failed
+    } else {
+        dict for {p v} $tree1 {
+            if {![dict exists $tree0 $p] || [dict get $tree0 $p] ne $v} {
+                puts "== runner: $p was written in the source tree $tree (outside build/): 1 failure"
+                incr failed
+            }
+        }
+    }
+
+    # listed misses: UNMET.md rows ending in `test: NAME`
+    set rows {}
+    set ulines {}
+    if {[file exists $unmet]} {
+        set u [open $unmet]; set ulines [split [read -nonewline $u] \n]; close $u
+        foreach l $ulines {
+            if {[regexp {^\|.*\| *test: *([^ |]+) *\|$} $l -> tn]} {dict set rows $tn 1}
+        }
+    }
+    dict for {tn v} $listed {
+        lassign $v oc file
+        if {![dict exists $rows $tn]} {
+            # a failure tcltest counted already; a pass or skip is one more
+            puts "== listed: $tn ($file) is written as a listed miss but no row of UNMET.md names it: 1 failure"
+            if {$oc eq "passed" || ($oc eq "skipped" && !$ci)} {incr failed}
+            continue
+        }
+        switch -- $oc {
+            failed {
+                # tcltest counted it (when its file ran to its summary): a
+                # listed miss is not a failure
+                if {[info exists hadsum($file)]} {incr failed -1}
+                incr misses
+            }
+            passed {puts "== listed: $tn ($file) passes now: its row in UNMET.md can go"}
+            skipped {
+                if {!$ci} {incr skipped -1}
+                puts "== listed: $tn ($file) was skipped: 1 failure (a listed test must run)"
+                if {!$ci} {incr failed}
+            }
+        }
+    }
+    # each row's test: held by some test file, and run if this run took that file
+    set allfiles [glob -nocomplain -directory $dir *.test]
+    dict for {tn -} $rows {
+        if {[dict exists $listed $tn]} continue
+        set holder ""
+        foreach f $allfiles {
+            set h [open $f]; set txt [read $h]; close $h
+            if {[string first "::t::listed $tn " $txt] >= 0} {set holder $f; break}
+        }
+        if {$holder eq ""} {
+            puts "== listed: UNMET.md names test $tn, which no test file holds: 1 failure"
+            incr failed
+        } elseif {$holder in $files} {
+            puts "== listed: UNMET.md names test $tn ([file tail $holder]), which did not run: 1 failure"
+            incr failed
+        }
+    }
+
+    if {[llength $ulines]} {
+        puts "== UNMET.md (figures not yet met)"
+        foreach l $ulines {
+            if {[regexp {^\|.*\| *test: *([^ |]+) *\|$} $l -> tn]} {
+                set oc [expr {[dict exists $listed $tn] ? [lindex [dict get $listed $tn] 0] : "not run"}]
+                append l "  <- $tn: $oc"
+            }
+            puts $l
+        }
+    }
+    puts "== times (s): [join [lmap {k v} $times {format %s=%.0f $k $v}] {, }]"
+} err]} {
+    puts "== runner: $err"
+    puts $::errorInfo
+    incr failed
 }
-puts "== times (s): [join [lmap {k v} $times {format %s=%.0f $k $v}] {, }]"
 if {$misses} {puts "$misses listed misses (UNMET.md; not counted as failed)"}
 if {$skipped} {puts "$skipped skipped"}
 puts "$passed passed, $failed failed"

@@ -175,10 +175,19 @@ whole flow (`make orfs`, `make orfs-check`: no warning names our views, our cell
 
 ## Tests
 
-`tests/NN-*.test` are tcltest files in dependency order (0x kit and lab file, 1x the cell's
-gates and the grader, 2x views, 3x block, 4x the course hand-in). `tests/all.tcl` runs each in its own `tclsh`, sums tcltest's lines,
-counts a file that errors out as a failure, prints `UNMET.md`, and ends with
-`N passed, N failed`; under `CI=true` a skipped test is a failed test. Test inputs we write
-are in `tests/cases/`, files from elsewhere in `tests/fixtures/`.
+`tests/NN-*.test` are tcltest files (0x kit, lab file and the runner, 1x the cell's gates and
+the grader, 2x views, 3x block, 4x the course hand-in). `tests/all.tcl` runs each in its own
+`tclsh`, at most as many side by side as the cores it may use (`-jobs N`), prints each file's
+output whole when it ends with its time, sums tcltest's lines, counts a file that errors out
+as a failure, prints `UNMET.md`, and ends with `N passed, N failed`; under `CI=true` a skipped
+test is a failed test. A file's `# products:` line names make targets it reads (the block),
+built once by one `make -j` before it starts; `# order: first` starts the longest file first.
+A file writes only in run folders `build/tests/NAME` it claims (`::t::run`, `::t::folder`): a
+folder two files claim stops the second, and anything new in `build/tests/` that no file
+claimed, or written elsewhere in `build/` or in the source tree, fails the run. Test inputs
+we write are in `tests/cases/`, files from elsewhere in `tests/fixtures/`.
 
-`UNMET.md` is the one list of figures not yet met. No release while it holds a row.
+`UNMET.md` is the one list of what is not met: figures, and parts of the mission not built.
+No release while it holds a row. A row may name a listed test (`::t::listed`) that checks its
+target: CI runs it and prints its outcome beside the row without counting it as failed; a
+listed test that is skipped, that no row names, or whose row's test did not run fails CI.

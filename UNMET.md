@@ -34,7 +34,7 @@ named as an issue's was read there, not checked again unless said.
 | Lab 1's leakage item | graded at each corner the lab grades (tt and ss) | `leakage` graded at tt only (`labs/01_stkinv/lab.tcl`: `sim:tt`) | issue 13's list | - |
 | Magic's simulation extraction | the same bytes on every run | a capacitor differs in its 8th digit on one of four extractions of stkinv_2 (issue 13's reading) | issue 13's list | - |
 | One build, many checks (issue 13, item 1) | every product a test needs built once per CI run by a make target, tests reading it | built once: the block (routed, GDS, DRC, LVS, STA, census: `# products:` of tests/31 and 32). Still built more than once: the reference gradings of lab 1 (tests/10, 13, 40) and lab 2 (18-lab2-grade, 40), the bench simulations of tests/23 and 24, the library's GDS (tests/25, 33 and the block), DRC and LVS of the references (18-lab2-core5, 18-lab2-prim5 and the gradings) | `tests/all.tcl` | - |
-| The build's time per cell and target | printed by CI, so that a new cell's increment can be read off a run | per test file and for the products as a whole only (`== times` line of tests/all.tcl) | `tests/all.tcl` | - |
+| The build's time per cell and target | printed by CI, so that a new cell's increment can be read off a run | per test file (`== times` line of tests/all.tcl), the products as a whole, and each cell's characterisation and extraction (tests/21-liberty.test prints char.tcl's `cost` lines); not per product target, nor a cell's share of the other files | `tests/all.tcl` | - |
 | LVS passes two ports swapped in a `.subckt` line; W or L just past netgen's tolerance held in CI for stkinv_1's L and the block's W only | every cell's damaged copies fail LVS alone | find | issue 14 | - |
 | A tool that did not run is a student's zero in lab 2; a cut KLayout report passes; the block gate passes missing or non-numeric findings; student inputs that end as a grader error | a check that cannot run fails | finds | issue 14 | - |
 | Multi-cell labs: hierarchy, arrays, extraction faults, a partner that can be gamed, node names | a correct hand-in full marks, every lost point a true reason | finds | issue 16 | - |
