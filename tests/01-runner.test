@@ -86,8 +86,9 @@ test runner.4 {two files that claim the same run folder: the second is refused (
     list $rc $m [expr {$m && $first ne $second}] [::rt::last $out]
 } -result {1 1 1 {1 passed, 1 failed}}
 
-test runner.5 {writes: a file writing only in its claimed folder passes; planted writes to build/tests/ unclaimed, to build/ outside build/tests/, and into the source tree fail, one each} -body {
-    set ok [::rt::tf "test w.1 {} {set d \[::t::run mine\]; close \[open \$d/x w\]; expr 1} 1"]
+test runner.5 {writes: a file writing only in its claimed folder and the build/ folder its `# writes:` line names passes; planted writes to build/tests/ unclaimed, to build/ outside build/tests/, and into the source tree fail, one each} -body {
+    # and one writing build/said, as its `# writes:` line says
+    set ok [::rt::tf "test w.1 {} {set d \[::t::run mine\]; close \[open \$d/x w\]; expr 1} 1\n# writes: said\ntest w.2 {} {file mkdir \[file dirname \$::env(ARLUNE_TEST_BUILD)\]/said; expr 1} 1"]
     set d [::rt::setup 5a [list w.test $ok]]
     lassign [::rt::run $d] rc1 out1
     set r [list $rc1 [::rt::last $out1]]
@@ -105,7 +106,7 @@ test runner.5 {writes: a file writing only in its claimed folder passes; planted
         lappend r $rc [string match $want $out] [::rt::last $out]
     }
     set r
-} -result {0 {1 passed, 0 failed} 1 1 {1 passed, 1 failed} 1 1 {1 passed, 1 failed} 1 1 {1 passed, 1 failed}}
+} -result {0 {2 passed, 0 failed} 1 1 {1 passed, 1 failed} 1 1 {1 passed, 1 failed} 1 1 {1 passed, 1 failed}}
 
 # a file with one listed test (failing unless PASS) and one plain passing test
 proc ::rt::listedfile {{pass 0} {extra ""}} {

@@ -3,6 +3,8 @@
 # mistakes are usage (exit 2); the run folder never touches a hand-in; two
 # graders at once keep their own folders; results.json is valid UTF-8 with
 # short reasons; a picture shows the DRC marker where the error is.
+# writes: grade
+# (hostile-run.4 grades twice at once into the grader's default run folder, build/grade/)
 source [file join [file dirname [info script]] testlib.tcl]
 namespace import ::tcltest::*
 

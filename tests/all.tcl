@@ -23,7 +23,8 @@
 # any file that needs them starts, while the other files run.
 #
 # Run folders: a file writes only under build/tests/NAME folders it claims
-# (testlib.tcl ::t::run, ::t::folder).  A folder claimed by two files of one
+# (testlib.tcl ::t::run, ::t::folder), and under folders of build/ its
+# `# writes: FOLDER ...` line names (a test of a default location).  A folder claimed by two files of one
 # run stops the second (its test fails); after the run, anything new in
 # build/tests/ that no file claimed, or anything new or changed in the
 # source tree outside build/, is one failure each.
@@ -109,12 +110,14 @@ close [open $stamp w]
 set products {}
 set needs {}
 set first {}
+set declared {}
 foreach f $files {
     set h [open $f]; set txt [read $h]; close $h
     set want {}
     foreach l [split $txt \n] {
         if {[regexp {^# products: (.*)$} $l -> t]} {lappend want {*}$t}
         if {[regexp {^# order: first} $l]} {lappend first $f}
+        if {[regexp {^# writes: (.*)$} $l -> t]} {lappend declared {*}$t}
     }
     dict set needs $f $want
     foreach t $want {if {$t ni $products} {lappend products $t}}
@@ -284,6 +287,9 @@ if {[catch {
     if {[llength $products]} {
         foreach p {block views} {lappend prune -o -path [file join $build $p] -prune}
     }
+    # folders of build/ a file says it writes (`# writes:`): a test of a
+    # default location that is not a run folder (the grader's build/grade/)
+    foreach p $declared {lappend prune -o -path [file join $build $p] -prune}
     if {[catch {exec find $build -mindepth 1 {*}$prune -o -newer $stamp -print} found]} {
         puts "== runner: build/ could not be searched ($found): 1 failure"
         incr failed
