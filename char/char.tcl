@@ -767,8 +767,9 @@ proc ::char::run_jobs {jobs {maxpar {}}} {
         vwait ::char::running
     }
     log [format "ran %d decks in %.1f s" [llength $jobs] [expr {([clock milliseconds] - $t0) / 1000.0}]]
-    # each cell's and corner's share, for the cost of a cell in CI (decks
-    # run one thread each, at most maxpar at once: the sum is about CPU)
+    # each cell's and corner's share, for the cost of a cell in CI: the sum
+    # of its decks' wall times (one thread each: their CPU time only while
+    # no more processes run than there are cores)
     set cost {}
     foreach job $jobs {
         if {![dict exists $job cell]} continue

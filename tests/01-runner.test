@@ -109,8 +109,8 @@ test runner.5 {writes: a file writing only in its claimed folder and the build/ 
 } -result {0 {2 passed, 0 failed} 1 1 {1 passed, 1 failed} 1 1 {1 passed, 1 failed} 1 1 {1 passed, 1 failed}}
 
 # a file with one listed test (failing unless PASS) and one plain passing test
-proc ::rt::listedfile {{pass 0} {extra ""}} {
-    ::rt::tf "test l.0 {} {expr 1} 1\n::t::listed l.1 {the figure} $extra -body {expr $pass} -result 1"
+proc ::rt::listedfile {{pass 0}} {
+    ::rt::tf "test l.0 {} {expr 1} 1\n::t::listed l.1 {the figure} -body {expr $pass} -result 1"
 }
 set ::rt::row "| a figure | 1 | 0 | here | test: l.1 |"
 
@@ -127,9 +127,9 @@ test runner.7 {a listed test that passes is reported, so that its row can go} -b
     list $rc [string match "*l.1 (l.test) passes now: its row in UNMET.md can go*" $out] [::rt::last $out]
 } -result {0 1 {2 passed, 0 failed}}
 
-test runner.8 {a planted patch that skips the listed test fails: a listed test must run} -body {
-    set bad "# deliberate test bug: the listed test made to skip\n[::rt::listedfile 0 {-constraints knownBug}]"
-    set d [::rt::setup 8 [list l.test $bad] [list $::rt::row]]
+test runner.8 {a planted patch that skips the listed test (tests/cases/runner/listed-skip.tcl) fails: a listed test must run} -body {
+    namespace eval ::rt::case [list source [file join $::t::root tests cases runner listed-skip.tcl]]
+    set d [::rt::setup 8 [list l.test [::rt::case::damage [::rt::listedfile]]] [list $::rt::row]]
     lassign [::rt::run $d] rc out
     list $rc [string match "*l.1 (l.test) was skipped*" $out] [::rt::last $out]
 } -result {1 1 {1 passed, 1 failed}}

@@ -111,8 +111,13 @@ set products {}
 set needs {}
 set first {}
 set declared {}
+# every test file's text, read once (the headers here, listed tests below)
+set texts {}
+foreach f [glob -nocomplain -directory $dir *.test] {
+    set h [open $f]; dict set texts $f [read $h]; close $h
+}
 foreach f $files {
-    set h [open $f]; set txt [read $h]; close $h
+    set txt [dict get $texts $f]
     set want {}
     foreach l [split $txt \n] {
         if {[regexp {^# products: (.*)$} $l -> t]} {lappend want {*}$t}
@@ -189,7 +194,7 @@ if {[catch {
                 # every file that reads them fails once (below), never skips
                 set state(products) "failed"
                 puts "== products: make failed; the end of its output:"
-                catch {puts [join [lrange [split [exec cat $::plog] \n] end-30 end] \n]}
+                catch {puts [join [lrange [split [::arlune::slurp $::plog] \n] end-30 end] \n]}
             } else {
                 set state(products) "done"
             }
@@ -352,12 +357,10 @@ if {[catch {
         }
     }
     # each row's test: held by some test file, and run if this run took that file
-    set allfiles [glob -nocomplain -directory $dir *.test]
     dict for {tn -} $rows {
         if {[dict exists $listed $tn]} continue
         set holder ""
-        foreach f $allfiles {
-            set h [open $f]; set txt [read $h]; close $h
+        dict for {f txt} $texts {
             if {[string first "::t::listed $tn " $txt] >= 0} {set holder $f; break}
         }
         if {$holder eq ""} {

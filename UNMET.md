@@ -38,3 +38,5 @@ named as an issue's was read there, not checked again unless said.
 | LVS passes two ports swapped in a `.subckt` line; W or L just past netgen's tolerance held in CI for stkinv_1's L and the block's W only | every cell's damaged copies fail LVS alone | find | issue 14 | - |
 | A tool that did not run is a student's zero in lab 2; a cut KLayout report passes; the block gate passes missing or non-numeric findings; student inputs that end as a grader error | a check that cannot run fails | finds | issue 14 | - |
 | Multi-cell labs: hierarchy, arrays, extraction faults, a partner that can be gamed, node names | a correct hand-in full marks, every lost point a true reason | finds | issue 16 | - |
+| The levers table of `char/README.md` (Methods): the step caps, tolerances and network reductions tried against the reference method | each figure made by a make target or a test that names its commit | made by probe scripts at commit 346e88a that are not in the repository (the doc says so); not rerunnable | `char/README.md` | - |
+| The test runner's watch on writes | every write of a test file outside its run folders caught | `build/` and the source tree are watched (tests/all.tcl); the rest of the disk (e.g. `/tmp`) is not, and a write outside `build/tests/` is not traced to the file that made it | `tests/all.tcl` | - |
