@@ -11,6 +11,13 @@ SHELL := bash
 
 ROOT     := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 BUILD    := $(ROOT)/build
+# make ARLUNE_TIMES=DIR: each recipe line's wall time added to DIR/<target>
+# (tests/timeshell), so that the build's time per target and per cell can be
+# read off a run; tests/all.tcl builds the products so and prints the sums
+ifneq ($(ARLUNE_TIMES),)
+SHELL := $(ROOT)/tests/timeshell
+.SHELLFLAGS = $(ARLUNE_TIMES) t:$(patsubst $(ROOT)/%,%,$@) -eu -o pipefail -c
+endif
 PDK_ROOT ?= /opt/pdk
 PDK      ?= sky130A
 NPROC    ?= $(shell nproc)
@@ -23,6 +30,7 @@ BLOCK_THREADS ?= $(shell n=$(NPROC); echo $$(( n > 4 ? 4 : n )))
 
 include views/views.mk
 include char/char.mk
+include char/ci.mk
 include block/block.mk
 include block/orfs/orfs.mk
 include grader/course.mk
@@ -42,9 +50,9 @@ test: | $(BUILD)/.installed
 
 views: lef lib verilog datasheet
 
-# the block's GDS and LVS netlist come from the views' make targets
-$(BUILD)/views/sky130_ar_sc_hd.gds: $(wildcard labs/*/ref/*.mag)
-	$(MAKE) gds
+# the block's GDS and LVS netlist come from the views' make targets: the GDS
+# $(BUILD)/views/sky130_ar_sc_hd.gds is views/views.mk's file target (`make gds`),
+# so one make builds it once for every target that needs it
 $(BUILD)/views/sky130_ar_sc_hd.spice: $(wildcard labs/*/xschem/*.sch)
 	$(MAKE) lvs-spice
 

@@ -18,6 +18,14 @@
 #   make datasheet        views/datasheets/<cell>.md (each cell beside its kit peer from
 #                         the cell table, both characterised here)
 #   make bench            independent bench (char/bench/) against the committed Liberty
+#   make bench-figures    the bench's raw figures, one product per cell (one target each,
+#                         side by side under make -j): build/char/figures/<cell>/figures.tcl
+#                         (char/bench/figures.tcl: ::bench::run on the cell alone, tt and ss),
+#                         every cell at every point and each kit peer at the datasheet's
+#                         {on cap}; a cell whose bench fails fails its target (no file).
+#                         ngspice per target: min(3, CHAR_JOBS) as the tests run it, 2 when
+#                         CHAR_JOBS is not given (environment or command line); times -j.
+#                         Read by tests/23-datasheet.test and tests/24-independent.test
 #
 # ngspice runs one thread each, at most CHAR_JOBS (<= 3) at a time.
 
@@ -39,7 +47,7 @@ CHAR_CORNERS := tt_025C_1v80 ss_100C_1v60
 CHAR_ALL_CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 ff_100C_1v95 tt_100C_1v80 tt_n40C_1v80 ss_n40C_1v60
 CHAR_RUN = $(CHAR_TCLSH) $(CHAR_DIR)/char.tcl -library $(CHAR_LIBRARY) -cells "$(CHAR_CELLS)" -jobs $(CHAR_JOBS)
 
-.PHONY: lib lib-check lib-reference lib-all-corners datasheet bench bench-char
+.PHONY: lib lib-check lib-reference lib-all-corners datasheet bench bench-char bench-figures
 
 lib:
 	$(CHAR_RUN) -corners "$(CHAR_CORNERS)" -out $(ROOT)/views/lib -build $(CHAR_BUILD)/lib
@@ -77,3 +85,23 @@ datasheet:
 bench:
 	$(CHAR_TCLSH) $(CHAR_DIR)/bench/bench.tcl -cells "$(CHAR_CELLS)" -corners "$(CHAR_CORNERS)" \
 	  -libdir $(ROOT)/views/lib -library $(CHAR_LIBRARY) -build $(CHAR_BUILD)/bench -jobs $(CHAR_JOBS)
+
+# bench-figures: the products and their rules from figures.tcl -plan, one word
+# per product CELL|POINTS5|LAYOUT... (the cells of CHAR_CELLS at every point,
+# then their distinct peers at {on cap}; the five-input ones first).  A target
+# is remade when its layout, the cell table or a file of char/bench/ changes.
+CHAR_FIG_PLAN  := $(shell $(CHAR_TCLSH) $(CHAR_DIR)/bench/figures.tcl -plan -cells "$(CHAR_CELLS)")
+CHAR_FIG_DIR   := $(CHAR_BUILD)/figures
+CHAR_FIGURES   := $(foreach w,$(CHAR_FIG_PLAN),$(CHAR_FIG_DIR)/$(firstword $(subst |, ,$(w)))/figures.tcl)
+CHAR_FIG_DEPS  := $(ROOT)/cells.tcl $(ROOT)/grader/cells.tcl $(ROOT)/grader/magic/extract.tcl \
+                  $(wildcard $(CHAR_DIR)/bench/*.tcl $(CHAR_DIR)/bench/*.sp)
+
+# $(call char_fig_rule,CELL,POINTS5,LAYOUTS)
+define char_fig_rule
+$(CHAR_FIG_DIR)/$(1)/figures.tcl: $(3) $(CHAR_FIG_DEPS)
+	$(CHAR_TCLSH) $(CHAR_DIR)/bench/figures.tcl -cell $(1) -corners "$(CHAR_CORNERS)" -points5 "$(2)" -out $$@
+endef
+$(foreach w,$(CHAR_FIG_PLAN),$(eval $(call char_fig_rule,$(word 1,$(subst |, ,$(w))),$(subst +, ,$(word 2,$(subst |, ,$(w)))),$(wordlist 3,$(words $(subst |, ,$(w))),$(subst |, ,$(w))))))
+
+bench-figures: $(CHAR_FIGURES)
+	@test -n "$(CHAR_FIGURES)" || { echo "bench-figures: no cells (char/bench/figures.tcl -plan printed none)" >&2; exit 1; }

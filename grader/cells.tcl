@@ -3,6 +3,7 @@
 # file keeps a cell list.
 #   tclsh grader/cells.tcl names            our cells, library order
 #   tclsh grader/cells.tcl lab 01_stkinv    our cells of one lab
+#   tclsh grader/cells.tcl labs             the labs that have cells, in order
 #   tclsh grader/cells.tcl get CELL KEY     one value (layout, schematic, ...)
 namespace eval ::arlune::cells {
     variable table {}
@@ -89,6 +90,15 @@ proc ::arlune::cells::kitlayout {kitcell} {
 proc ::arlune::cells::names {} {dict keys [dict get [table] cells]}
 
 # Our cells drawn in lab LAB (the lab folder's name).
+# The labs the cells come from, each once, in library order.
+proc ::arlune::cells::labs {} {
+    set r {}
+    dict for {n row} [dict get [table] cells] {
+        if {[dict get $row lab] ni $r} {lappend r [dict get $row lab]}
+    }
+    return $r
+}
+
 proc ::arlune::cells::oflab {lab} {
     set r {}
     dict for {n row} [dict get [table] cells] {
@@ -134,7 +144,8 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
     switch -- [lindex $::argv 0] {
         names {puts [::arlune::cells::names]}
         lab {puts [::arlune::cells::oflab [lindex $::argv 1]]}
+        labs {puts [::arlune::cells::labs]}
         get {puts [::arlune::cells::get [lindex $::argv 1] [lindex $::argv 2]]}
-        default {puts stderr "usage: cells.tcl names | lab LAB | get CELL KEY"; exit 2}
+        default {puts stderr "usage: cells.tcl names | lab LAB | labs | get CELL KEY"; exit 2}
     }
 }

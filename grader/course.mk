@@ -11,7 +11,15 @@
 #   make grade-all LAB=... DIR=folder [JOBS=n] [ITEMS=id,id]
 #       every subfolder of DIR is one hand-in; grader/gradeall.tcl grades them, at most
 #       JOBS at once, into $(GRADE_ALL)/<lab>/<handin>/ and the CSV $(GRADE_ALL)/<lab>.csv
-# Neither runs `make install`: both only read the tree (grade-all needs the tools).
+#   make refs
+#       every lab's references graded once, as Gradescope grades a hand-in (run_autograder
+#       from the tree), into $(BUILD)/refs/<lab>/: submission/ (copies of ref/*.mag),
+#       before.txt (their names, sizes and mtimes before grading), out.txt (what
+#       run_autograder printed), results/results.json, arlune-run.*/ (the grader's run
+#       folder: each cell's tools' files and metrics/CHECK.txt) and rc (the exit code,
+#       written last).  A grading that fails is still the product: rc and out.txt say so.
+#       The tests read it (tests/10, 13, 18-lab2-*, 40), CI builds it once.
+# None runs `make install`: they only read the tree (grade-all and refs need the tools).
 
 JOBS      ?= $(NPROC)
 ITEMS     ?=
@@ -31,7 +39,7 @@ COURSE_GIVE  := lab.tcl README.md $(COURSE_DECK) \
 COURSE_KEEP  := $(wildcard $(COURSE_LAB)/ref/* $(COURSE_LAB)/NOTES.md) \
                 $(filter-out $(COURSE_LAB)/$(COURSE_DECK),$(wildcard $(COURSE_LAB)/spice/*))
 
-.PHONY: handout handout-stage handout-tar handout-check grade-all
+.PHONY: handout handout-stage handout-tar handout-check grade-all refs
 handout: handout-check
 
 handout-stage:
@@ -64,3 +72,22 @@ grade-all:
 	$(if $(DIR),,$(error grade-all: DIR=folder of hand-ins (one subfolder each) is needed))
 	tclsh $(ROOT)/grader/gradeall.tcl $(COURSE_LAB) '$(DIR)' --jobs $(JOBS) \
 	  --out $(GRADE_ALL) $(if $(ITEMS),--items '$(ITEMS)')
+
+# the labs the cell table gives cells; each lab's grading depends on the lab's
+# files, the grader, the cell table and the entry points
+REFS_LABS := $(shell tclsh $(ROOT)/grader/cells.tcl labs)
+$(if $(strip $(REFS_LABS)),,$(error course.mk: no labs from `tclsh grader/cells.tcl labs`))
+REFS_GRADER := $(wildcard $(ROOT)/grader/*.tcl $(ROOT)/grader/*/*.tcl $(ROOT)/grader/*/*.py $(ROOT)/grader/*/*.sh) \
+               $(ROOT)/cells.tcl $(ROOT)/arlune $(ROOT)/run_autograder
+refs: $(foreach l,$(REFS_LABS),$(BUILD)/refs/$(l)/rc)
+
+define refs_rule
+$(BUILD)/refs/$(1)/rc: $(wildcard $(ROOT)/labs/$(1)/lab.tcl $(ROOT)/labs/$(1)/ref/*.mag $(ROOT)/labs/$(1)/spice/* \
+                                  $(ROOT)/labs/$(1)/xschem/*) $(REFS_GRADER)
+	rm -rf $$(@D) && mkdir -p $$(@D)/submission
+	cp $(ROOT)/labs/$(1)/ref/*.mag $$(@D)/submission/
+	cd $$(@D)/submission && stat -c '%n %s %Y' * > ../before.txt
+	rc=0; AUTOGRADER_ROOT=$$(@D) ARLUNE_LAB=labs/$(1) bash $(ROOT)/run_autograder > $$(@D)/out.txt 2>&1 || rc=$$$$?; \
+	  echo $$$$rc > $$@.tmp && mv $$@.tmp $$@
+endef
+$(foreach l,$(REFS_LABS),$(eval $(call refs_rule,$(l))))

@@ -316,6 +316,13 @@ proc ::arlune::Measure {ctx check} {
         set r [check::$name $ctx]
     }
     dict set memo $key $r
+    # the figures behind the scores, one line each, in the run folder
+    # (metrics/CHECK.txt: `METRIC name value`), for whoever reads the run
+    set m [file join [dict get $ctx run] metrics]
+    file mkdir $m
+    set lines {}
+    foreach {k v} [expr {[dict exists $r metrics] ? [dict get $r metrics] : {}}] {lappend lines "METRIC $k $v"}
+    spit [file join $m [string map {: _} $check].txt] [join $lines \n]\n
     return $r
 }
 

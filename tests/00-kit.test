@@ -109,13 +109,37 @@ test judge.3 {two limits that cannot be measured for one reason say it once, and
 } -result {0 2 {{no cell}}}
 
 test mag.1 {every standard cell and device .mag of the kit (triangles too) reads as a layout, none "broken"} -body {
-    set bad {}
     set kitref [file join $::t::pdk_root $::t::pdk libs.ref]
-    foreach f [glob [file join $kitref sky130_fd_sc_hd mag *.mag] [file join $kitref sky130_fd_pr mag *.mag]] {
-        if {[catch {::arlune::mag::parse $f} e]} {lappend bad "[file tail $f]: $e"}
+    set files [lsort [glob [file join $kitref sky130_fd_sc_hd mag *.mag] [file join $kitref sky130_fd_pr mag *.mag]]]
+    # the files in one slice per core, each parsed by a tclsh of its own,
+    # which prints a BAD line per file that does not read and DONE N at its end
+    set d [::t::run kit-mag]
+    ::arlune::spit [file join $d parse.tcl] [string map [list @GRADER@ [list [file join $::t::root grader]]] {
+        lappend auto_path @GRADER@
+        package require arlune
+        foreach f $argv {
+            if {[catch {::arlune::mag::parse $f} e]} {puts "BAD [list [file tail $f]: $e]"}
+        }
+        puts "DONE [llength $argv]"
+    }]
+    set n [exec nproc]
+    set cmds {}
+    for {set i 0} {$i < $n} {incr i} {
+        set slice {}
+        for {set j $i} {$j < [llength $files]} {incr j $n} {lappend slice [lindex $files $j]}
+        lappend cmds [list [info nameofexecutable] [file join $d parse.tcl] {*}$slice]
     }
-    lrange $bad 0 4
-} -result {}
+    set bad {}; set done 0
+    foreach r [::t::parallel $cmds $n] {
+        lassign $r rc out
+        if {$rc} {lappend bad "a parser exited $rc: [string range $out 0 200]"}
+        foreach l [split $out \n] {
+            if {[regexp {^BAD (.*)$} $l -> b]} {lappend bad [lindex $b 0]}
+            if {[regexp {^DONE (\d+)$} $l -> m]} {incr done $m}
+        }
+    }
+    list [expr {$done == [llength $files] && [llength $files] > 700}] [lrange $bad 0 4]
+} -result {1 {}}
 
 test sim.1 {a leakage whose operating point needed gmin stepping is refused, the others kept} -body {
     ::arlune::check::Leak [join {

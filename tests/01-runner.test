@@ -2,7 +2,7 @@
 # a run folder with its own tests/, build/, UNMET.md and source tree (a git
 # repository): files side by side at most -jobs at a time, summaries summed,
 # run folders claimed, writes outside them caught, listed misses, products
-# that fail.  A planted file's first line says it is a deliberate test bug.
+# that fail (the others still built and read).  A planted file's first line says it is a deliberate test bug.
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 namespace import ::tcltest::*
 
@@ -157,5 +157,16 @@ test runner.11 {a product that does not build: the file that reads it fails once
     list $rc [string match "*p.test: its products (arlune-no-such-target) failed to build: 1 failure*" $out] \
         [regexp -line {^== p\.test$} $out] [::rt::last $out]
 } -result {1 1 0 {1 passed, 1 failed}}
+
+test runner.12 {of two products one builds and one does not: the file reading the good one runs, the files reading the bad one fail unrun; each target's time is printed} -body {
+    set bad "# deliberate test bug: reads a product no make target builds\n# products: arlune-no-such-target\n[::rt::tf "test p.1 {} {expr 1} 1"]"
+    set both "# deliberate test bug: reads a good product and one no make target builds\n# products: views-cells arlune-no-such-target\n[::rt::tf "test w.1 {} {expr 1} 1"]"
+    set good "# products: views-cells\n[::rt::tf "test g.1 {} {expr 1} 1"]"
+    set d [::rt::setup 12 [list p.test $bad w.test $both g.test $good]]
+    lassign [::rt::run $d] rc out
+    list $rc [string match "*p.test: its products (arlune-no-such-target) failed to build: 1 failure*" $out] \
+        [string match "*w.test: its products (arlune-no-such-target) failed to build: 1 failure*" $out] \
+        [regexp -line {^== g\.test: \d+ s$} $out] [regexp -line {^== product times \(s\): views-cells=\d+$} $out] [::rt::last $out]
+} -result {1 1 1 1 1 {1 passed, 2 failed}}
 
 cleanupTests

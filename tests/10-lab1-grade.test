@@ -1,27 +1,28 @@
 # Lab 1's grader on the references (full marks for both cells, handed in as a
 # folder or as two files) and on the stubs (lose points with reasons); a
 # hand-in without _2 loses _2's items with a reason; the results.json shape
-# Gradescope reads.
+# Gradescope reads.  The folder is `make refs`'s grading (run_autograder on a
+# copy of ref/, build/refs/01_stkinv/), built once for every file that reads it.
+# products: refs
 source [file join [file dirname [info script]] testlib.tcl]
 namespace import ::tcltest::*
 
 set lab [file join $::t::root labs/01_stkinv]
 set cells [::arlune::cells::oflab 01_stkinv]
 set refdir [file join $lab ref]
-set json [file join [::t::run lab1-json] results.json]
-# the references graded twice side by side: as a folder, and as two files
-set arl [list tclsh [file join $::t::root arlune] grade $lab]
-lassign [::t::parallel [list \
-    [concat $arl [list $refdir --run [::t::folder grade-ref] --json $json]] \
-    [concat $arl [lmap c $cells {file join $refdir $c.mag}] [list --run [::t::folder grade-ref-files]]]]] \
-    refgraded filesgraded
-lassign $refgraded refrc refout
+# the references' folder as make refs graded it
+set refs [::t::refs 01_stkinv]
+set refrc [dict get $refs rc]
+set refout [join [dict get $refs lines] \n]
+set json [dict get $refs json]
+# and the two reference files handed in one by one
+set filesgraded [::t::arlune grade $lab {*}[lmap c $cells {file join $refdir $c.mag}] --run [::t::folder grade-ref-files]]
 
 test lab1-grade.0 {the cell table gives lab 1 its two cells, _1 and _2} -body {
     set cells
 } -result {sky130_ar_sc_hd__stkinv_1 sky130_ar_sc_hd__stkinv_2}
 
-test lab1-grade.1 {the references' folder exits 0 with full marks} -body {
+test lab1-grade.1 {the references' folder (make refs) exits 0 with full marks} -body {
     list $refrc [lindex [split $refout \n] end]
 } -result {0 {TOTAL 100/100}}
 

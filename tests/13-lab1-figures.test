@@ -3,6 +3,9 @@
 # datasheet, whose figures tests/23-datasheet.test checks against the
 # independent bench (char/bench/).  2 %: a factor of 2, swapped states or a
 # wrong corner fail.  Both references leak less than inv_1 at tt and at ss.
+# The grader's figures are those of `make refs`'s grading (its run folder's
+# metrics/sim_tt.txt and sim_ss.txt).
+# products: refs
 source [file join [file dirname [info script]] testlib.tcl]
 namespace import ::tcltest::*
 package require arlune
@@ -27,12 +30,12 @@ proc near {a b tol} {expr {abs($a - $b) <= $tol * abs($b)}}
 
 set corners {tt tt_025C_1v80 1.8 ss ss_100C_1v60 1.6}
 set n 0
+set run [dict get [::t::refs 01_stkinv] run]
 foreach cell $cells {
     set s [::arlune::Short $cell]
-    lassign [::arlune::Setup $lab $cell [file join $labdir ref $cell.mag] [::t::run lab1-figures-$s]] ctx
     set peer [dict get [::arlune::cells::get $cell] peer]
     foreach {c lib vdd} $corners {
-        set m($s,$c) [dict get [::arlune::check::sim $ctx $c] metrics]
+        set m($s,$c) [::t::metrics $run $s sim:$c]
         foreach {st when} {a0 !A a1 A} {
             test lab1-figures.[incr n] "$s: grader leakage $c $when within 2 % of the datasheet" -body {
                 lassign [sheet $cell "leakage_total($when)" $lib] ours -

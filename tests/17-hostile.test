@@ -5,6 +5,7 @@
 # short reasons; a picture shows the DRC marker where the error is.
 # writes: grade
 # (hostile-run.4 grades twice at once into the grader's default run folder, build/grade/)
+# order: first (one of the longest files)
 source [file join [file dirname [info script]] testlib.tcl]
 namespace import ::tcltest::*
 

@@ -5,8 +5,11 @@
 # item of a case's `lose:` line loses points with a reason, each of `keep:`
 # keeps full marks, each `says:` reason matches); and a hand-in whose
 # prim5_1 fails LVS, for which core5_1's leakage is compared with the lab's
-# reference prim5_1 and says so.  Every grading runs side by side with the
-# others (::t::parallel, one per core), each with only the items it checks.
+# reference prim5_1 and says so.  The references are `make refs`'s grading
+# (run_autograder on both cells, build/refs/02_coregate/); every other
+# grading runs side by side with the others (::t::parallel, one per core),
+# each with only the items it checks.
+# products: refs
 source [file join [file dirname [info script]] testlib.tcl]
 namespace import ::tcltest::*
 package require json
@@ -37,13 +40,12 @@ proc casehead2 {file} {
 
 # ---- every grading, then all of them side by side (longest first)
 set jobs {}
-# the references, one cell per grading so that the two run at once
-foreach c $cells {
-    set s [::arlune::Short $c]
-    set json($s) [file join [::t::run lab2-json-$s] results.json]
-    set run($s) [::t::folder grade-lab2-ref-$s]
-    lappend jobs [list ref-$s [concat $arl [list $refdir --items $s --run $run($s) --json $json($s)]] "$s."]
-}
+# the references, both cells in one grading, as make refs graded them: the
+# lines by full id (core5_1.table.tt), the results.json, the run folder
+set refs [::t::refs 02_coregate]
+set refg [::t::graded [dict get $refs rc] [join [dict get $refs lines] \n] ""]
+set refjson [dict get $refs json]
+set refrun [dict get $refs run]
 # the reference core5_1 beside a prim5_1 whose n1 is cut (LVS fails)
 set fb [::t::run lab2-fallback]
 file copy [::t::damage prim-n1-cut sky130_ar_sc_hd__prim5_1 labs/02_coregate lab2] $fb
@@ -60,7 +62,7 @@ foreach file [lsort [glob [file join $::t::root tests cases lab2 *.tcl]]] {
     lassign [::t::gradecmd $mag $items labs/02_coregate lab2-$case [dict get $h cell]] cmd pre
     dict set cases $case $h
     set job [list case-$case $cmd $pre]
-    if {[lsearch -glob $items leakage.*] >= 0} {set jobs [linsert $jobs 3 $job]} else {lappend jobs $job}
+    if {[lsearch -glob $items leakage.*] >= 0} {set jobs [linsert $jobs 1 $job]} else {lappend jobs $job}
 }
 # the stubs, every item of both cells
 lassign [::t::gradecmd [file join $lab stub] {} labs/02_coregate lab2-stub *] cmd pre
@@ -99,25 +101,26 @@ test lab2-grade.0b {every item of lab 1 but its simulation is an item of lab 2 w
 } -result {{} {{paths paths {{paths_differ == 0}}} {function.tt patterns:tt {{func_tt_errors == 0}}} {function.ss patterns:ss {{func_ss_errors == 0}}} {leakage.tt patterns:tt {{leak_tt_worst_ratio < 1}}} {leakage.ss patterns:ss {{leak_ss_worst_ratio < 1}}} {table.tt patterns:tt {}} {table.ss patterns:ss {}}}}
 
 # ---- the references
-test lab2-grade.1 {the references: each cell's grading exits 0 with 50 of 50, every item at its maximum with reason ok, the tables 0 of 0} -body {
-    set r {}
+test lab2-grade.1 {the references graded together (make refs): exit 0 with 100 of 100, each cell's 20 items at their maximum with reason ok (50 per cell), the tables 0 of 0} -body {
+    set r [list [dict get $refg rc] [dict get $refg TOTAL]]
     foreach c $cells {
         set s [::arlune::Short $c]
-        set g [dict get $done ref-$s]
-        set bad {}
-        dict for {id v} $g {
-            if {$id in {rc out TOTAL}} continue
+        set bad {}; set n 0; set sum 0
+        dict for {id v} $refg {
+            if {![string match $s.* $id]} continue
+            incr n
             lassign $v sc m why
-            if {[string match table.* $id]} {
+            set sum [expr {$sum + $sc}]
+            if {[string match *.table.* $id]} {
                 if {$sc ne "0" || $m ne "0" || ![string match "*: worst core5_1 / prim5_1 0.* of 32 patterns at a ratio >= 1; the table is in *table_*.txt" $why]} {lappend bad $id}
             } elseif {$sc ne $m || $why ne "ok"} {
                 lappend bad "$id $v"
             }
         }
-        lappend r $s [dict get $g rc] [dict get $g TOTAL] [expr {[dict size $g] - 3}] $bad
+        lappend r $s $n [format %.2f $sum] $bad
     }
     set r
-} -result {prim5_1 0 {50 50 {}} 20 {} core5_1 0 {50 50 {}} 20 {}}
+} -result {0 {100 100 {}} prim5_1 20 50.00 {} core5_1 20 50.00 {}}
 
 # The tests of a results.json as a dict: id -> {score max output}.
 proc jtests {file} {
@@ -142,25 +145,31 @@ proc trows {text} {
     return $r
 }
 
-test lab2-grade.2 {the references' results.json: Gradescope's fields, 50 per cell, and each table's output holds its 32 rows (the reasons' 600 characters do not cut it)} -body {
-    set r {}
+test lab2-grade.2 {the references' results.json: Gradescope's fields, 20 tests and 50 points per cell, and each table's output holds its 32 rows (the reasons' 600 characters do not cut it)} -body {
+    lassign [jtests $refjson] score tests
+    set r [list $score [dict size $tests]]
     foreach c $cells {
         set s [::arlune::Short $c]
-        lassign [jtests $json($s)] score tests
+        set n 0; set sum 0
+        dict for {id v} $tests {
+            if {![string match $s.* $id]} continue
+            incr n
+            set sum [expr {$sum + [lindex $v 0]}]
+        }
         set rows {}
         foreach t {table.tt table.ss} {
             lassign [dict get $tests $s.$t] sc m out
             lappend rows $t $sc $m [llength [trows $out]] [expr {[string length $out] > 600}] \
                 [regexp -line {^ABCDE Y +core5_1 +prim5_1 +ratio +core +inverters$} $out]
         }
-        lappend r $s $score [dict size $tests] $rows
+        lappend r $s [format %.2f $sum] $n $rows
     }
     set r
-} -result {prim5_1 50 20 {table.tt 0 0 32 1 1 table.ss 0 0 32 1 1} core5_1 50 20 {table.tt 0 0 32 1 1 table.ss 0 0 32 1 1}}
+} -result {100 40 prim5_1 50.00 20 {table.tt 0 0 32 1 1 table.ss 0 0 32 1 1} core5_1 50.00 20 {table.tt 0 0 32 1 1 table.ss 0 0 32 1 1}}
 
 test lab2-grade.3 {the tables: Y is f, each ratio is core5_1 / prim5_1, core5_1 is its CoreGate plus its inverters, every ratio below 1; worst 11011 at tt (0.984) and 00101 at ss (0.871), as spice/leakage.md} -body {
     set r {}
-    lassign [jtests $json(core5_1)] - tests
+    lassign [jtests $refjson] - tests
     foreach t {tt ss} {
         set bad {}; set worst {0 -}
         foreach row [trows [lindex [dict get $tests core5_1.table.$t] 2]] {
@@ -179,9 +188,9 @@ test lab2-grade.3 {the tables: Y is f, each ratio is core5_1 / prim5_1, core5_1 
 test lab2-grade.3b {each cell's table is written in its run folder, the text line names it} -body {
     lmap c $cells {
         set s [::arlune::Short $c]
-        set why [lindex [dict get $done ref-$s table.tt] 2]
+        set why [lindex [dict get $refg $s.table.tt] 2]
         regexp {the table is in (\S+)$} $why -> file
-        list [expr {$file eq [file join $run($s) $s table_tt.txt]}] [llength [trows [::arlune::slurp $file]]]
+        list [expr {$file eq [file join $refrun $s table_tt.txt]}] [llength [trows [::arlune::slurp $file]]]
     }
 } -result {{1 32} {1 32}}
 

@@ -2,13 +2,15 @@
 # primitive-gate form of f = a'(b + c') + d'e, drawn by
 # labs/02_coregate/ref/draw_prim5.tcl.  The committed .mag is what the script
 # draws; it is clean in Magic's drc(full) between taps and in abutment rows
-# and in the kit's KLayout deck, matches the generated netlist (and the
-# xschem schematic, once there is one) in netgen, gives every signal pin two
+# and in the kit's KLayout deck, matches the generated netlist and the
+# xschem schematic in netgen, gives every signal pin two
 # legal mcon positions, and has the counter's six paths.  Damaged copies (a
 # few lines of Magic each) must be caught: A and D swapped, n1 cut, an
 # internal node's only contact removed, a spacing one grid under its rule
 # (and at it), a pin narrowed to one access position (and to two), a
-# transistor across a series pair.
+# transistor across a series pair.  The grader's own DRC, KLayout and xschem
+# LVS of the committed cell are read from `make refs`'s grading of lab 2.
+# products: refs
 source [file join [file dirname [info script]] testlib.tcl]
 namespace import ::tcltest::*
 
@@ -18,7 +20,6 @@ namespace eval ::p5 {
     variable ref [file join $lab ref $cell.mag]
     variable script [file join $lab ref draw_prim5.tcl]
     variable spice [file join $lab spice $cell.spice]
-    variable sch [file join $lab xschem $cell.sch]
     variable kit [::arlune::kit]
     variable inv1 [file join [dict get $kit kitmag] sky130_fd_sc_hd__inv_1.mag]
 }
@@ -141,15 +142,13 @@ test lab2-prim5.2 {14 sites wide, 2.72 um high, FIXED_BBOX at the origin; no use
         [llength [dict get $m uses]] $ports
 } -result {0 0 14 0 2.72 0 {{A locali input signal} {B locali input signal} {C locali input signal} {D locali input signal} {E locali input signal} {VGND metal1 bidirectional ground} {VNB pwell bidirectional ground} {VPB nwell bidirectional power} {VPWR metal1 bidirectional power} {Y locali output signal}}}
 
-test lab2-prim5.3 {Magic drc(full): clean between taps and in the abutment rows beside itself and inv_1} -body {
-    set d [::p5::copy drc]
-    list [::p5::drc $d sandwich] [::p5::drc $d rows]
+set ::p5::graded [file join [dict get [::t::refs 02_coregate] run] prim5_1]
+test lab2-prim5.3 {Magic drc(full): clean between taps and in the abutment rows beside itself and inv_1 (the grader's, make refs)} -body {
+    lmap st {sandwich rows} {lindex [::t::lines [::arlune::slurp [file join $::p5::graded drc_$st.log]] DRCTOTAL] 0 1}
 } -result {0 0}
 
-test lab2-prim5.4 {the kit's KLayout deck (front and back end) on the abutment rows: no item, and it checked something} -body {
-    set d [::p5::copy deck]
-    ::p5::drc $d rows
-    lassign [::p5::deck $d] cats items
+test lab2-prim5.4 {the kit's KLayout deck (front and back end) on the abutment rows: no item, and it checked something (the grader's, make refs)} -body {
+    lassign [::arlune::check::KlayoutReport [file join $::p5::graded klayout_rows.xml]] cats items
     list [expr {$cats > 0}] $items
 } -result {1 0}
 
@@ -157,14 +156,10 @@ test lab2-prim5.5 {netgen LVS against the generated netlist: a unique match, no 
     ::p5::lvs [::p5::copy lvs] $::p5::spice
 } -result {1 0}
 
-if {[file exists $::p5::sch]} {
-    test lab2-prim5.6 {netgen LVS against the xschem schematic's netlist: a unique match, no property error} -body {
-        set d [::p5::copy lvs-xschem]
-        ::arlune::xschem $::p5::sch $d $::p5::cell.spice
-        file rename [file join $d $::p5::cell.spice] [file join $d schematic.spice]
-        ::p5::lvs $d [file join $d schematic.spice]
-    } -result {1 0}
-}
+test lab2-prim5.6 {netgen LVS against the xschem schematic's netlist: a unique match, no property error (the grader's, make refs)} -body {
+    lassign [::arlune::check::LvsReport [file join $::p5::graded lvs lvs.out]] match props empty
+    list $match $props $empty [dict get [::t::metrics [file dirname $::p5::graded] prim5_1 lvs] lvs_pass]
+} -result {1 0 0 1}
 
 test lab2-prim5.7 {pin access: every signal pin has two legal mcon positions on the met1 tracks} -body {
     ::p5::access [::p5::copy access]

@@ -4,7 +4,9 @@
 # catches the damaged copies in tests/cases/char/libcmp-*.case.  Every cell of
 # the cell table (cells.tcl) is covered.  The committed files are views/lib/,
 # or $ARLUNE_VIEWS/lib/ when set (a regenerated set, checked before commit).
-# order: first (the longest file: it regenerates every Liberty figure)
+# The regenerated figures are `make lib-ci`'s (char/ci.mk: one target per
+# cell and corner, built once, side by side).
+# products: lib-ci
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
@@ -17,7 +19,6 @@ namespace eval ::lt {
     variable cells [::arlune::cells::names]
     variable corners {tt_025C_1v80 ss_100C_1v60}
     variable cases [lsort [glob [file join $::t::root tests cases char libcmp-*.case]]]
-    variable jobs [expr {[info exists ::env(CHAR_JOBS)] ? $::env(CHAR_JOBS) : 2}]
     # the kit cell our cells drive in the limit test
     variable sink sky130_fd_sc_hd__inv_1
 }
@@ -174,21 +175,29 @@ foreach cn $::lt::corners {
 
 # Every cell regenerated whole, at tt and ss, by the characteriser's default
 # method (char/README.md, Methods): every committed figure is reproduced.
-# The folder is kept for liberty-9, which holds the same figures to the
-# reference method.
-namespace eval ::lt {variable regen ""}
+# The figures are make lib-ci-regen's, one Liberty file per cell and corner
+# (char/ci.mk); liberty-9 holds the same figures to the reference method.
+# The regenerated figures of corner CN, every cell's file flattened into one
+# dict (libcompare's keys start with the cell); each cell's cost (char.tcl's
+# log) printed, for the increment of a cell in CI.
+proc ::lt::regenerated {cn} {
+    set reg {}
+    foreach c $::lt::cells {
+        set f [::t::product char/ci/regen/$c/$cn/${::lt::lib}__$cn.lib lib-ci-regen]
+        foreach l [split [::lt::slurp [file join [file dirname $f] char.log]] \n] {
+            if {[string match "char: cost *" $l]} {puts $l}
+        }
+        set reg [dict merge $reg [::libcmp::flatten [::libcmp::read_file $f]]]
+    }
+    return $reg
+}
+namespace eval ::lt {variable regen {}}
 test liberty-3 {regenerated tt and ss Liberty of every table cell equal the committed files (no LIBDIFF)} -body {
-    set d [::t::run liberty-regen]
-    set rc [catch {exec tclsh [file join $::lt::root char char.tcl] -cells $::lt::cells \
-                       -corners $::lt::corners -out [file join $d lib] -build $d -jobs $::lt::jobs 2>@1} out]
-    if {$rc} {return "char failed: $out"}
-    # each cell's cost (char.tcl's log), for the increment of a cell in CI
-    foreach l [split $out \n] {if {[string match "char: cost *" $l]} {puts $l}}
-    set ::lt::regen [file join $d lib]
     set diffs {}
     foreach cn $::lt::corners {
         set com [::libcmp::flatten [::libcmp::read_file [::lt::libfile $cn]]]
-        set reg [::libcmp::flatten [::libcmp::read_file [file join $d lib ${::lt::lib}__$cn.lib]]]
+        set reg [::lt::regenerated $cn]
+        dict set ::lt::regen $cn $reg
         if {[dict size $reg] < 300 * [llength $::lt::cells]} {lappend diffs "$cn: only [dict size $reg] figures"}
         lappend diffs {*}[::libcmp::compare_dicts $com $reg]
     }
@@ -197,24 +206,26 @@ test liberty-3 {regenerated tt and ss Liberty of every table cell equal the comm
 
 # The reference method (the one the tables were first made with) at three
 # grid points of every cell, arc and side state, with every leakage state
-# and pin capacitance: the default method's regenerated figures (liberty-3)
-# within the method rule, 0.5 % or 0.2 ps (char/libcompare.tcl -rule
-# method).  `make lib-reference` does the same at every grid point.
-# Findings of the reference method's figures at the grid points (file
-# POINTS, lines {key value}) against the Liberty REG at corner CN under the
-# method rule: a LIBDIFF per figure off or missing, and one line when the
-# file does not hold every figure the points give (per cell: 2^n leakage
-# states and their mean, 3 pin caps and a sense per input, 6 tables x 3
-# points per input).
-proc ::lt::refcompare {regfile points cn} {
-    set reg [::libcmp::flatten [::libcmp::read_file $regfile]]
+# and pin capacitance (make lib-ci-points, char/ci.mk's CHAR_REF_POINTS): the
+# default method's regenerated figures (liberty-3) within the method rule,
+# 0.5 % or 0.2 ps (char/libcompare.tcl -rule method).  `make lib-reference`
+# does the same at every grid point.
+# Findings of the reference method's figures at the grid points (files
+# POINTS, lines {key value}) against the figures REG (flattened Liberty) at
+# corner CN under the method rule: a LIBDIFF per figure off or missing, and
+# one line when the files do not hold every figure the points give (per
+# cell: 2^n leakage states and their mean, 3 pin caps and a sense per input,
+# 6 tables x 3 points per input).
+proc ::lt::refcompare {reg points cn} {
     set diffs {}; set n 0
-    foreach l [split [string trim [::lt::slurp $points]] \n] {
-        if {$l eq ""} continue
-        lassign $l k r
-        incr n
-        set c [expr {[dict exists $reg $k] ? [dict get $reg $k] : "-"}]
-        if {$c eq "-" || [::libcmp::differs $k $r $c method]} {lappend diffs [list LIBDIFF {*}$k $r $c]}
+    foreach p $points {
+        foreach l [split [string trim [::lt::slurp $p]] \n] {
+            if {$l eq ""} continue
+            lassign $l k r
+            incr n
+            set c [expr {[dict exists $reg $k] ? [dict get $reg $k] : "-"}]
+            if {$c eq "-" || [::libcmp::differs $k $r $c method]} {lappend diffs [list LIBDIFF {*}$k $r $c]}
+        }
     }
     set want 0
     foreach c $::lt::cells {
@@ -225,20 +236,12 @@ proc ::lt::refcompare {regfile points cn} {
     return $diffs
 }
 
-# (0,0): the fastest edges, where the netlists differ most; (3,0): the pin
-# capacitance point; (1,5): a long edge into a large load.
-namespace eval ::lt {variable refpoints {{0 0} {3 0} {1 5}}}
 test liberty-9 {the reference method at three grid points of every cell, arc and state: the regenerated figures within 0.5 % or 0.2 ps (no LIBDIFF under the method rule)} -body {
-    if {$::lt::regen eq ""} {return "no regenerated Liberty (liberty-3 did not run to its end)"}
-    set d [::t::run liberty-reference]
-    set rc [catch {exec tclsh [file join $::lt::root char char.tcl] -method reference -cells $::lt::cells \
-                       -points $::lt::refpoints -corners $::lt::corners -out [file join $d points] \
-                       -build $d -jobs $::lt::jobs 2>@1} out]
-    if {$rc} {return "char failed: $out"}
+    if {![dict size $::lt::regen]} {return "no regenerated Liberty (liberty-3 did not run to its end)"}
     set diffs {}
     foreach cn $::lt::corners {
-        lappend diffs {*}[::lt::refcompare [file join $::lt::regen ${::lt::lib}__$cn.lib] \
-                              [file join $d points ${::lt::lib}__$cn.points] $cn]
+        set points [lmap c $::lt::cells {::t::product char/ci/points/$c/$cn/${::lt::lib}__$cn.points lib-ci-points}]
+        lappend diffs {*}[::lt::refcompare [dict get $::lt::regen $cn] $points $cn]
     }
     join $diffs \n
 } -result {}
@@ -265,7 +268,7 @@ test liberty-14 {the reference comparison of liberty-9 is not blind: a points fi
     }
     set f [file join $d ok.points]
     ::arlune::spit $f [join $L \n]\n
-    set r [llength [::lt::refcompare [::lt::libfile $cn] $f $cn]]
+    set r [llength [::lt::refcompare $com [list $f] $cn]]
     foreach {name edit} {
         removed {lreplace $L 5 5}
         garbled {lreplace $L 5 5 [list [lindex $L 5 0] 0.0x1]}
@@ -274,7 +277,7 @@ test liberty-14 {the reference comparison of liberty-9 is not blind: a points fi
     } {
         set f [file join $d $name.points]
         ::arlune::spit $f [join [eval $edit] \n]\n
-        lappend r [llength [::lt::refcompare [::lt::libfile $cn] $f $cn]]
+        lappend r [llength [::lt::refcompare $com [list $f] $cn]]
     }
     set r
 } -result {0 1 1 1 1}

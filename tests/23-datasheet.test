@@ -9,9 +9,14 @@
 # delay, the worst delay, transition and cycle energy over the arcs, the
 # largest input capacitance, leakage mean and worst state); their peer
 # kitcells__f5 is lab 2's function built of kit cells, which the bench builds
-# itself from the kit cells' extracted layouts.  The bench simulates a
-# five-input cell here at the datasheet's point and the capacitance point
-# only (tests/24-independent.test does every point).
+# itself from the kit cells' extracted layouts.  The bench's figures are the
+# build's products build/char/figures/<cell>/figures.tcl (`make
+# bench-figures`, char/bench/figures.tcl): the cells' (every point; the ones
+# tests/24-independent.test reads) and their peers' (the datasheet's point and
+# the capacitance point only); this file simulates nothing.  A product that is
+# missing or unreadable fails the tests of the cells it is for (as the bench's
+# own error would).
+# products: bench-figures
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
@@ -43,11 +48,34 @@ proc ::dt::rows {file} {
 
 proc ::dt::multi {cell} {expr {[llength [::arlune::cells::get $cell inputs]] > 1}}
 
-set ::bench::maxpar [expr {[info exists ::env(CHAR_JOBS)] ? min(3, $::env(CHAR_JOBS)) : 2}]
+# The bench's figures of CELLS from the products: dict cell -> corner ->
+# figures.  A product that is missing, unreadable or without a corner stands
+# as that cell's bench error (the checks that read it fail, naming it).
+proc ::dt::figures {cells} {
+    set res {}
+    foreach cell $cells {
+        if {[catch {
+            set f [::t::product char/figures/$cell/figures.tcl bench-figures]
+            set d [slurp $f]
+            if {[catch {dict size $d}]} {error "product build/char/figures/$cell/figures.tcl is no dict (garbled or cut short)"}
+            foreach cn $::dt::corners {
+                if {![dict exists $d $cell $cn] || [dict exists $d $cell $cn error]} {
+                    error "product build/char/figures/$cell/figures.tcl has no figures of $cell at $cn"
+                }
+            }
+            dict set res $cell [dict get $d $cell]
+        } err]} {
+            set err "bench figures of $cell: $err"
+            puts "datasheet: $err"
+            foreach cn $::dt::corners {dict set res $cell $cn [dict create error $err]}
+        }
+    }
+    return $res
+}
+
 set ::dt::t0 [clock milliseconds]
-set ::dt::res [::bench::run [lsort -unique [concat $::dt::cells [lmap c $::dt::cells {::dt::peer $c}]]] \
-                   $::dt::corners [::t::run datasheet-bench] {on cap}]
-puts [format "datasheet: bench %.1f s" [expr {([clock milliseconds] - $::dt::t0) / 1000.0}]]
+set ::dt::res [::dt::figures [lsort -unique [concat $::dt::cells [lmap c $::dt::cells {::dt::peer $c}]]]]
+puts [format "datasheet: bench figures read %.1f s" [expr {([clock milliseconds] - $::dt::t0) / 1000.0}]]
 
 # The figures of a five-input cell's datasheet from Liberty file LIB
 # (libcompare's flattened keys) at the table's 4th slew and load: key -> value

@@ -9,6 +9,14 @@
 # capacitances (the largest over those states), the leakage of all 32 states,
 # its function against the simulated output of every state, a `when` on an arc
 # (it must select states that sensitise the arc).
+# The bench's figures (its arc, capacitance and leakage decks of every cell at
+# tt and ss, every point) are the build's products
+# build/char/figures/<cell>/figures.tcl (`make bench-figures`,
+# char/bench/figures.tcl; tests/23-datasheet.test reads them too); this file
+# runs the max_capacitance simulations (of the committed files and of the
+# damaged copies) itself, in its run folder.  A product that is missing or
+# unreadable fails the cell's tests (as the bench's own error would).
+# products: bench-figures
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
@@ -25,9 +33,37 @@ namespace eval ::it {
 proc ::it::libfile {cn} {file join [::damage::views $::it::root] lib ${::it::lib}__$cn.lib}
 proc ::it::fails {lines} {lmap l $lines {if {[lindex $l end] eq "PASS"} continue; set l}}
 
+# The bench's figures of CELLS from the products: dict cell -> corner ->
+# figures.  A product that is missing, unreadable or without a corner stands
+# as that cell's bench error (every check of the cell fails, naming it).
+proc ::it::figures {cells} {
+    set res {}
+    foreach cell $cells {
+        if {[catch {
+            set f [::t::product char/figures/$cell/figures.tcl bench-figures]
+            set h [open $f]; set d [read $h]; close $h
+            if {[catch {dict size $d}]} {error "product build/char/figures/$cell/figures.tcl is no dict (garbled or cut short)"}
+            foreach cn $::it::corners {
+                if {![dict exists $d $cell $cn] || [dict exists $d $cell $cn error]} {
+                    error "product build/char/figures/$cell/figures.tcl has no figures of $cell at $cn"
+                }
+            }
+            dict set res $cell [dict get $d $cell]
+        } err]} {
+            set err "bench figures of $cell: $err"
+            puts "independent: $err"
+            foreach cn $::it::corners {dict set res $cell $cn [dict create error $err]}
+        }
+    }
+    return $res
+}
+
+# the max_capacitance simulations below: ngspice one thread each, in this
+# file's run folder (the bench extracts the cells there for them)
 set ::bench::maxpar [expr {[info exists ::env(CHAR_JOBS)] ? min(3, $::env(CHAR_JOBS)) : 2}]
+set ::bench::bdir [file normalize [::t::run independent-bench]]
 set ::it::t0 [clock milliseconds]
-set ::it::res [::bench::run $::it::cells $::it::corners [::t::run independent-bench]]
+set ::it::res [::it::figures $::it::cells]
 
 # The items the bench must check for CELL: a one-input cell's, or a
 # five-input cell's (every pin's arc and capacitance, every state's leakage).
@@ -100,7 +136,7 @@ dict for {n m} $::it::made {
     }
 }
 ::bench::maxcap_batch $::it::mc
-puts [format "independent: bench %.1f s" [expr {([clock milliseconds] - $::it::t0) / 1000.0}]]
+puts [format "independent: figures read, max_capacitance simulated %.1f s" [expr {([clock milliseconds] - $::it::t0) / 1000.0}]]
 
 foreach cn $::it::corners {
     foreach cell $::it::cells {

@@ -1,4 +1,8 @@
 # GDS view and XOR against the kit: every cell holds 81/4, and our cells copy no kit cell.
+# Reads the products build/views/sky130_ar_sc_hd.gds with its reports gds.txt and
+# gds-layers.txt (`make gds`) and build/views/xor.txt (`make xor`); its damaged copies
+# are made and XOR-ed in its run folder build/tests/views-xor.
+# products: gds xor
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
@@ -34,14 +38,22 @@ proc ::views::kitwidth {w} {
 
 set d [::t::run views-xor]
 set cells [lindex [split [string trim [lindex [::views::make views-cells] 1]] \n] end]
-lassign [::views::make VIEWS_B=$d gds] gdsrc gdsout
-set ours [file join $d sky130_ar_sc_hd.gds]
+# the products (a missing one is an error of each test that reads it)
+proc ::views::gds {} {::t::product views/sky130_ar_sc_hd.gds gds}
 
 test xor.1 {make gds: every library cell holds areaid.standardc 81/4} -body {
-    list $gdsrc [llength [::t::lines $gdsout GDS_CELL]] [::t::lines $gdsout GDS_LAYERS_FAIL]
-} -result [list 0 [llength $cells] {{GDS_LAYERS_FAIL 0}}]
+    set g [::views::gds]
+    set layers [::views::slurp [::t::product views/gds-layers.txt gds]]
+    set gdsout [::views::slurp [::t::product views/gds.txt gds]]$layers
+    # the GDS in place is whole: read again, it gives the report's layer lines
+    set again [::views::py $::views::xor mode=layers layers=81/4 a=$g cells=$cells]
+    list [expr {[string trim $again] eq [string trim $layers]}] [::t::lines $gdsout GDS] \
+        [llength [::t::lines $gdsout GDS_CELL]] [::t::lines $gdsout GDS_LAYERS_FAIL]
+} -result [list 1 [list [list GDS [llength $cells] [file join $::t::root build views sky130_ar_sc_hd.gds]]] \
+               [llength $cells] {{GDS_LAYERS_FAIL 0}}]
 
 test xor.2 {a GDS whose cells lost 81/4 fails the layer check} -body {
+    set ours [::views::gds]
     set bad [file join $d noareaid.gds]
     ::views::py [file join $::views::cases gds_no_areaid.py] $ours $bad
     set out [::views::py $::views::xor mode=layers layers=81/4 a=$bad cells=$cells]
@@ -49,8 +61,8 @@ test xor.2 {a GDS whose cells lost 81/4 fails the layer check} -body {
 } -result [list 0 [list "GDS_LAYERS_FAIL [llength $cells]"]]
 
 test xor.3 {make xor: our cells equal no kit cell; every kit cell of equal width compared in 4 orientations} -body {
-    lassign [::views::make VIEWS_B=$d xor] rc out
-    set x [::views::slurp [file join $d xor.txt]]
+    # the product report: `make xor` writes it only when it passes, for the cells of the GDS
+    set x [::views::slurp [::t::product views/xor.txt xor]]
     set ok 1
     foreach l [::t::lines $x XOR_CELL] {
         lassign $l - c w n
@@ -58,8 +70,8 @@ test xor.3 {make xor: our cells equal no kit cell; every kit cell of equal width
     }
     set ncomp [llength [::t::lines $x XOR]]
     set want [expr {4 * [tcl::mathop::+ 0 {*}[lmap l [::t::lines $x XOR_CELL] {lindex $l 3}]]}]
-    list $rc [::t::lines $x XOR_EQUAL] $ok [expr {$ncomp == $want && $want > 0}]
-} -result {0 {{XOR_EQUAL 0}} 1 1}
+    list [lmap l [::t::lines $x XOR_CELL] {lindex $l 1}] [::t::lines $x XOR_EQUAL] $ok [expr {$ncomp == $want && $want > 0}]
+} -result [list $cells {{XOR_EQUAL 0}} 1 1]
 
 test xor.4 {the kit's inv_1 copied under our name is EQUAL to sky130_fd_sc_hd__inv_1 (R0)} -body {
     set g [file join $d kitcopy.gds]

@@ -1,7 +1,10 @@
 # ORFS drop-in (block/orfs/): ORFS's gcd on sky130hd with our LEF, Liberty and GDS added
 # through ADDITIONAL_LEFS/LIBS/GDS and the kit's inverters don't-use, run to 6_final.gds
-# on 2 cores (`make gds orfs orfs-check`, about 3 minutes). No warning in any log names
+# on 2 cores (`make orfs orfs-check`, about 3 minutes). No warning in any log names
 # our views or cells; our cells are in the final database, no don't-use cell is.
+# Our GDS is the product build/views/sky130_ar_sc_hd.gds (`make gds`), read in place.
+# products: gds
+# order: first (the longest file: the ORFS flow)
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
@@ -9,7 +12,9 @@ source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 namespace eval ::orfs {
     variable d [::t::run orfs]
     variable work [file join $d work]
-    variable gds [file join $d views sky130_ar_sc_hd.gds]
+    # the product GDS (built before this file starts; orfs.1 fails when it is missing,
+    # and so does the flow, whose `orfs` target needs it)
+    variable gds [file join $::t::root build views sky130_ar_sc_hd.gds]
     variable cases [file join $::t::root tests cases orfs]
     variable logs [file join $work logs sky130hd gcd base]
 }
@@ -28,17 +33,20 @@ set cells [lindex [split [string trim [exec make -s --no-print-directory -C $::t
 set ourlef [file join $::t::root views lef sky130_ar_sc_hd.lef]
 set ourlib [file join $::t::root views lib sky130_ar_sc_hd__tt_025C_1v80.lib]
 
-set gdsrc [::orfs::make gds.log gds VIEWS_B=[file join $::orfs::d views]]
 set t0 [clock seconds]
 set flowrc [::orfs::make flow.log orfs ORFS_WORK=$::orfs::work ORFS_GDS=$::orfs::gds ORFS_CORES=2]
 puts "ORFS_TIME [expr {[clock seconds] - $t0}] s (gcd to 6_final.gds, 2 cores)"
 set checkrc [::orfs::make check.log orfs-check ORFS_WORK=$::orfs::work]
-set chk [::orfs::slurp [file join $::orfs::work check.txt]]
-set logs [glob -directory $::orfs::logs *.log]
+# a flow that did not run (no product GDS, say) fails the tests below, one by one
+set chk [expr {[file exists [file join $::orfs::work check.txt]] ? [::orfs::slurp [file join $::orfs::work check.txt]] : ""}]
+set logs [glob -nocomplain -directory $::orfs::logs *.log]
 
-test orfs.1 {make gds and the whole ORFS flow run; 6_final.gds is written} -body {
-    list $gdsrc $flowrc [file size [file join $::orfs::work results sky130hd gcd base 6_final.gds]]
-} -match glob -result {0 0 [1-9]*}
+test orfs.1 {make gds (the product GDS, with its report) and the whole ORFS flow run; 6_final.gds is written} -body {
+    set g [::t::product views/sky130_ar_sc_hd.gds gds]
+    set rep [::orfs::slurp [::t::product views/gds.txt gds]]
+    list [expr {$g eq $::orfs::gds && [file size $g] > 0}] [::t::lines $rep GDS] \
+        $flowrc [file size [file join $::orfs::work results sky130hd gcd base 6_final.gds]]
+} -match glob -result "[list 1 [list [list GDS [llength $cells] $::orfs::gds]] 0] \[1-9\]*"
 
 test orfs.2 {Yosys reads our Liberty, OpenROAD our LEF (into 1_synth.odb) and Liberty, the final merge our GDS} -body {
     set syn [::orfs::slurp [file join $::orfs::logs 1_2_yosys.log]]

@@ -4,7 +4,9 @@
 # touching the submission; make handout (the student's files, and no
 # reference or sizing report, by name and by bytes); make grade-all on a small
 # class (rows in name order, right totals, quoted names, a failed grading's
-# empty row).
+# empty row).  run_autograder from the tree on the references is `make
+# refs`'s grading (build/refs/LAB/), built once for every file that reads it.
+# products: refs
 source [file join [file dirname [info script]] testlib.tcl]
 namespace import ::tcltest::*
 package require json
@@ -71,13 +73,23 @@ proc agroot {name from} {
 foreach lab $labs {
     set labdir [file join $::t::root labs $lab]
 
-    test course.1.$lab "run_autograder from the tree on $lab's references: score 100, submission untouched" -body {
-        set root [agroot course-ag-ref-$lab [file join $labdir ref]]
-        set before [snapshot [file join $root submission]]
-        lassign [autograde [file join $::t::root run_autograder] $root labs/$lab] rc out
-        set d [results $root]
-        list $rc [dict get $d score] [expr {[snapshot [file join $root submission]] eq $before}] \
-            [llength [glob -directory $root arlune-run.*]]
+    test course.1.$lab "run_autograder from the tree on $lab's references (make refs): score 100, submission untouched" -body {
+        set r [::t::refs $lab]
+        set root [dict get $r dir]
+        set d [json::json2dict [::arlune::slurp [dict get $r json]]]
+        # the submission as it was before grading (names, sizes, mtimes),
+        # and each file still the reference's bytes
+        set now [lmap f [lsort [glob -directory [file join $root submission] * .?*]] {
+            if {[file tail $f] eq ".."} continue
+            list [file tail $f] [file size $f] [file mtime $f]
+        }]
+        set before [lmap l [split [string trim [::arlune::slurp [file join $root before.txt]]] \n] {split $l " "}]
+        set same [expr {$now eq [lsort -index 0 $before] && [llength $now] == [llength [glob -directory [file join $labdir ref] *.mag]]}]
+        foreach f [glob -directory [file join $labdir ref] *.mag] {
+            set g [file join $root submission [file tail $f]]
+            if {![file exists $g] || [::arlune::slurp $g] ne [::arlune::slurp $f]} {set same 0}
+        }
+        list [dict get $r rc] [dict get $d score] $same [llength [glob -directory $root arlune-run.*]]
     } -result {0 100 1 1}
 
     # Gradescope's layout: the script copied to ROOT, the repository in

@@ -19,8 +19,12 @@
 # the others in name order.
 #
 # Products: a file's `# products: TARGET ...` line names top-Makefile targets
-# it reads (the block); they are built once, by one `make -j JOBS` before
-# any file that needs them starts, while the other files run.
+# it reads (the references' gradings, the characterisation, the bench's
+# figures, the library's GDS, the block); they are built once, by one
+# `make -k -j JOBS` that starts first and runs beside the files; a file
+# starts once its own products are built (a marker target per product), and
+# fails once, unrun, if one of them failed.  Each target's time is printed
+# (`== product times`).
 #
 # Run folders: a file writes only under build/tests/NAME folders it claims
 # (testlib.tcl ::t::run, ::t::folder), and under folders of build/ its
@@ -140,23 +144,45 @@ if {[catch {
     set queue {}
     # make's own output (the block flow's logs) goes to a file of the runner's
     set plog [file join $tbuild products.log]
-    if {[llength $products]} {lappend queue [list products [list bash -c {out=$0; r=$1; j=$2; shift 2; make -C "$r" -j"$j" "$@" > "$out" 2>&1} $plog $root $jobs {*}$products]]}
+    # each target's time (tests/timeshell, the top Makefile's ARLUNE_TIMES)
+    set ptimes [file join $tbuild product-times]
+    file delete -force $ptimes
+    # each product's end: a marker target per product (make --eval) touches
+    # build/tests/product-done/TARGET once it is built, so that a file waits
+    # for its own products only; -k: one product failing stops no other
+    set pdone [file join $tbuild product-done]
+    file delete -force $pdone
+    set evals {}
+    foreach p $products {
+        append evals ".PHONY: arlune-product-done/$p\narlune-product-done/$p: $p ; @mkdir -p [list $pdone] && touch [list [file join $pdone $p]]\n"
+        set pstate($p) pending
+    }
+    if {[llength $products]} {lappend queue [list products [list bash -c {out=$0; r=$1; j=$2; t=$3; e=$4; shift 4; make -C "$r" -k -j"$j" ARLUNE_TIMES="$t" --eval "$e" "$@" > "$out" 2>&1} $plog $root $jobs $ptimes $evals {*}[lmap p $products {string cat arlune-product-done/ $p}]]]}
     # the longest files (`# order: first`) start first: the run is never
     # shorter than its longest file
     foreach f [concat $first [lmap f $files {if {$f in $first} continue; set f}]] {
         lappend queue [list $f [list [info nameofexecutable] $f]]
     }
     set state(products) [expr {[llength $products] ? "todo" : "done"}]
+    # a product's state: pending, done (its marker is there) or failed
+    proc ::pollproducts {} {
+        global pstate pdone
+        foreach p [array names pstate] {
+            if {$pstate($p) eq "pending" && [file exists [file join $pdone $p]]} {set pstate($p) done}
+        }
+    }
     set times {}
     set listed {}
     set running 0
 
     proc ::ready {job} {
-        global needs state
+        global needs pstate
         set name [lindex $job 0]
         if {$name eq "products"} {return 1}
-        if {![llength [dict get $needs $name]]} {return 1}
-        return [expr {$state(products) eq "done"}]
+        foreach p [dict get $needs $name] {
+            if {$pstate($p) ne "done"} {return 0}
+        }
+        return 1
     }
     proc ::start {job} {
         global running t0 buf
@@ -190,13 +216,27 @@ if {[catch {
             puts -nonewline $out
             puts [format "== products: %.0f s" $secs]
             dict set times products $secs
-            if {$rc} {
-                # every file that reads them fails once (below), never skips
-                set state(products) "failed"
-                puts "== products: make failed; the end of its output:"
+            # the build's time per target (a target's includes the makes it
+            # runs), longest first: the increment of a cell is its targets'
+            set pt {}
+            foreach f [glob -nocomplain -directory $::ptimes *] {
+                # the runner's own marker targets
+                if {[string match arlune-product-done* [file tail $f]]} continue
+                set ms 0
+                foreach l [split [string trim [::arlune::slurp $f]] \n] {
+                    if {[string is integer -strict $l]} {incr ms $l}
+                }
+                lappend pt [list [string map {% /} [file tail $f]] [expr {$ms / 1000.0}]]
+            }
+            puts "== product times (s): [expr {[llength $pt] ? [join [lmap e [lsort -real -decreasing -index 1 $pt] {format %s=%.0f {*}$e}] {, }] : {none built (all up to date)}}]"
+            # a product without its marker failed: every file that reads it
+            # fails once (below), never skips
+            ::pollproducts
+            set bad [lmap p [array names ::pstate] {if {$::pstate($p) eq "done"} continue; set ::pstate($p) failed; set p}]
+            set state(products) "done"
+            if {$rc || [llength $bad]} {
+                puts "== products: make failed (exit $rc; not built: [join [lsort $bad]]); the end of its output:"
                 catch {puts [join [lrange [split [::arlune::slurp $::plog] \n] end-30 end] \n]}
-            } else {
-                set state(products) "done"
             }
             flush stdout
             return
@@ -235,16 +275,19 @@ if {[catch {
 
     while {[llength $queue] || $running} {
         # a file whose products failed: one failure, not run
-        if {$state(products) eq "failed"} {
-            set keep {}
-            foreach job $queue {
-                if {[lindex $job 0] ne "products" && [llength [dict get $needs [lindex $job 0]]]} {
-                    puts "== [file tail [lindex $job 0]]: its products ([dict get $needs [lindex $job 0]]) failed to build: 1 failure"
-                    incr failed
-                } else {lappend keep $job}
+        ::pollproducts
+        set keep {}
+        foreach job $queue {
+            set lost {}
+            if {[lindex $job 0] ne "products"} {
+                set lost [lmap p [dict get $needs [lindex $job 0]] {if {$pstate($p) ne "failed"} continue; set p}]
             }
-            set queue $keep
+            if {[llength $lost]} {
+                puts "== [file tail [lindex $job 0]]: its products ([join $lost]) failed to build: 1 failure"
+                incr failed
+            } else {lappend keep $job}
         }
+        set queue $keep
         set started 0
         while {$running < $jobs} {
             set k -1
@@ -265,13 +308,16 @@ if {[catch {
             }
             break
         }
+        # while products are built, look for their markers now and then
+        if {$state(products) eq "building"} {set aid [after 2000 {set ::wake 1}]}
         vwait ::wake
+        if {[info exists aid]} {after cancel $aid; unset aid}
     }
 
     # ---------------------------------------------------------------- after
 
     # run folders: everything new in build/tests/ must be claimed by this run
-    set claimed {products.log}
+    set claimed {products.log product-times product-done}
     set cdir [file join $tbuild .claims $runid]
     foreach c [glob -nocomplain -directory $cdir -tails *] {
         lappend claimed [lindex [file split [string map {% /} $c]] 0]
@@ -287,10 +333,12 @@ if {[catch {
     }
     # build/ outside build/tests/: nothing new but the products' folders (the
     # block's make writes build/block and the library's GDS and netlist into
-    # build/views, block/block.mk)
+    # build/views, block/block.mk; the references' gradings build/refs,
+    # grader/course.mk; the bench's figures build/char/figures, char/char.mk;
+    # the characterisation build/char/ci, char/ci.mk)
     set prune [list -path $tbuild -prune]
     if {[llength $products]} {
-        foreach p {block views} {lappend prune -o -path [file join $build $p] -prune}
+        foreach p {block views refs char/figures char/ci} {lappend prune -o -path [file join $build $p] -prune}
     }
     # folders of build/ a file says it writes (`# writes:`): a test of a
     # default location that is not a run folder (the grader's build/grade/)

@@ -52,6 +52,47 @@ proc ::t::folder {name} {
     file join $base $name
 }
 
+# A product of the build that this file reads: build/PATH, made by the
+# top-Makefile target TARGET, which the file's `# products:` line names
+# (tests/all.tcl builds it once, before the file starts).  A product that is
+# missing is an error of the test that reads it, never a skip.
+proc ::t::product {path target} {
+    set p [file join $::t::root build $path]
+    if {![file exists $p]} {
+        error "product build/$path is missing: `make $target` builds it (tests/all.tcl does, for a file whose `# products:` line names it)"
+    }
+    return $p
+}
+
+# Lab LAB's references as `make refs` graded them (run_autograder from the
+# tree, grader/course.mk): a dict with dir (build/refs/LAB), rc, out (what
+# run_autograder printed), lines (the grader's lines, its first line off),
+# json (results/results.json) and run (the grader's run folder, one cell
+# folder each).  Anything of it missing is an error.
+proc ::t::refs {lab} {
+    set d [::t::product refs/$lab/rc refs]
+    set d [file dirname $d]
+    set rc [string trim [::arlune::slurp [file join $d rc]]]
+    set out [string trimright [::arlune::slurp [file join $d out.txt]] \n]
+    set runs [glob -nocomplain -types d -directory $d arlune-run.*]
+    if {[llength $runs] != 1} {error "build/refs/$lab holds [llength $runs] run folders of the grader, not 1"}
+    dict create dir $d rc $rc out $out lines [lrange [split $out \n] 1 end] \
+        json [file join $d results results.json] run [lindex $runs 0]
+}
+
+# The figures of check CHECK (sim:tt, patterns:ss, ...) of cell SHORT in the
+# grader's run folder RUN (metrics/CHECK.txt): metric -> value.  A missing
+# file or a line that is not `METRIC name value` is an error.
+proc ::t::metrics {run short check} {
+    set f [file join $run $short metrics [string map {: _} $check].txt]
+    set m [dict create]
+    foreach l [split [string trim [::arlune::slurp $f]] \n] {
+        if {![regexp {^METRIC (\S+) (\S+)$} $l -> k v]} {error "$f: not a METRIC line: $l"}
+        dict set m $k $v
+    }
+    return $m
+}
+
 # A test that stands as a listed miss: a row of UNMET.md names it (`test:
 # NAME` in its last column).  Run as tcltest's test; prints `LISTED NAME
 # passed|failed|skipped` for tests/all.tcl, which prints the outcome beside

@@ -3,6 +3,8 @@
 # alone: make -f views/views.mk TARGET.
 #
 #   make gds            build/views/sky130_ar_sc_hd.gds from the .mag cells; every cell must hold 81/4
+#                       (a file target: built once, and again only when a cell's reference .mag,
+#                       cells.tcl, grader/magic/gds.tcl or the layer check changes, or the cell list)
 #   make lef            regenerate, shape-check, then write views/lef/sky130_ar_sc_hd.lef
 #   make lef-check      regenerate into build/views/lef-check/ and diff with the committed LEF,
 #                       and shape-check the committed LEF against the .mag (both always run)
@@ -10,6 +12,7 @@
 #                       and max before it is written)
 #   make verilog-check  regenerate and diff; simulate the committed Verilog against the Liberty at min, typ, max
 #   make xor            diff/poly/met1 XOR of every cell against every kit cell of its width: no match allowed
+#                       (build/views/xor.txt, a file target on the GDS; written only when it passes)
 #   make lvs-spice      build/views/sky130_ar_sc_hd.spice: the cells' xschem netlists, concatenated
 #
 # One source per view, no substitute: each cell's layout and schematic are the cell table's
@@ -47,32 +50,72 @@ VIEWS_GRADER  := $(VIEWS_ROOT)/grader
 views_need_liberty = for f in $(VIEWS_LIBERTY) $(VIEWS_LIBERTY_SS); do \
   test -f $$f || { echo "$(1): no Liberty $$f (make lib writes it)" >&2; exit 1; }; done
 
-.PHONY: views-mag views-cells gds lef lef-check verilog verilog-check xor lvs-spice
+.PHONY: views-mag views-cells views-force gds lef lef-check verilog verilog-check xor lvs-spice
 
 views-cells:
 	@echo $(VIEWS_CELLS)
 
-# .mag copies of every cell's reference layout in $(VIEWS_B)/mag; fails on a missing one
-views-mag:
-	@rm -rf $(VIEWS_B)/mag && mkdir -p $(VIEWS_B)/mag
-	@for c in $(VIEWS_CELLS); do \
-	  src=$$(tclsh $(VIEWS_ROOT)/grader/cells.tcl get $$c layout 2>/dev/null) || { \
-	    echo "views-mag: no reference layout for cell $$c: it is not in the cell table cells.tcl" >&2; exit 1; }; \
-	  if [ ! -f "$(VIEWS_ROOT)/$$src" ]; then \
-	    echo "views-mag: no reference layout $$src for cell $$c" >&2; exit 1; \
-	  fi; \
-	  src=$(VIEWS_ROOT)/$$src; \
-	  cp "$$src" $(VIEWS_B)/mag/$$c.mag; \
-	done
+# The library GDS is a file: $(VIEWS_GDS), with its reports gds.txt (Magic's GDS lines)
+# and gds-layers.txt (the 81/4 check) beside it.  Its rules are written for VIEWS_B
+# and for the build's own build/views (the block's BLOCK_AR_GDS, block/block.mk), so
+# that one make builds each at most once, however many targets need it (`make -j gds
+# xor block-gds`).  It is written as $(VIEWS_LIB).new.gds and moved in place only when
+# Magic wrote it and every cell holds 81/4: a GDS in place is always a whole, checked one.
+VIEWS_GDS  := $(VIEWS_B)/$(VIEWS_LIB).gds
+VIEWS_XOR  := $(VIEWS_B)/xor.txt
+VIEWS_DIRS := $(sort $(VIEWS_B) $(abspath $(BUILD))/views)
+VIEWS_GDS_DEPS := $(VIEWS_ROOT)/cells.tcl $(VIEWS_GRADER)/magic/gds.tcl \
+  $(VIEWS_GRADER)/klayout/xor.py $(VIEWS_GRADER)/klayout/arlune_args.py
 
-gds: views-mag
-	cd $(VIEWS_B)/mag && rm -f $(VIEWS_B)/$(VIEWS_LIB).gds && ARLUNE_CELLS="$(VIEWS_CELLS)" ARLUNE_GDS=$(VIEWS_B)/$(VIEWS_LIB).gds \
-	  $(VIEWS_MAGIC) $(VIEWS_GRADER)/magic/gds.tcl </dev/null 2>&1 | grep -E '^GDS' > $(VIEWS_B)/gds.txt && cat $(VIEWS_B)/gds.txt
-	@if grep -q '^GDS_ERROR' $(VIEWS_B)/gds.txt || [ ! -s $(VIEWS_B)/$(VIEWS_LIB).gds ]; then \
-	  echo "gds: $(VIEWS_B)/$(VIEWS_LIB).gds not written" >&2; exit 1; fi
+# Each cell's reference layout from the cell table: CELL=PATH (repo path), or CELL= when
+# the table has no such cell.
+VIEWS_REFS := $(shell cd $(VIEWS_ROOT) && for c in $(VIEWS_CELLS); do \
+  echo "$$c=$$(tclsh grader/cells.tcl get $$c layout 2>/dev/null)"; done)
+views_ref   = $(patsubst $(1)=%,%,$(filter $(1)=%,$(VIEWS_REFS)))
+views_src   = $(if $(call views_ref,$(1)),$(wildcard $(VIEWS_ROOT)/$(call views_ref,$(1))))
+# why CELL has no reference layout to copy ("" when it has one)
+views_nosrc = $(if $(call views_ref,$(1)),$(if $(call views_src,$(1)),,no reference layout $(call views_ref,$(1)) for cell $(1)),no reference layout for cell $(1): it is not in the cell table cells.tcl)
+
+# $(call views_mag_rule,DIR,CELL): DIR/mag/CELL.mag, a copy of CELL's reference layout for
+# Magic; a missing reference stops it (every time: it then hangs on views-force), naming it.
+define views_mag_rule
+$(1)/mag/$(2).mag: $(or $(call views_src,$(2)),views-force)
+	$(if $(call views_nosrc,$(2)),@echo "views-mag: $(call views_nosrc,$(2))" >&2; exit 1,@mkdir -p $$(@D) && cp $(call views_src,$(2)) $$@.tmp && mv -f $$@.tmp $$@)
+endef
+
+# A GDS whose reports are missing or were written for another cell list (VIEWS_CELLS=...)
+# is remade: $(call views_gds_stale,DIR) is views-force then, else nothing.
+views_same       = $(and $(findstring |$(1)|,|$(2)|),$(findstring |$(2)|,|$(1)|))
+views_gds_cells  = $(strip $(shell sed -n 's/^GDS_CELL //p' $(1)/gds.txt 2>/dev/null))
+views_gds_stale  = $(if $(and $(wildcard $(1)/gds-layers.txt),$(call views_same,$(strip $(VIEWS_CELLS)),$(call views_gds_cells,$(1)))),,views-force)
+
+# $(call views_gds_rule,DIR): DIR/$(VIEWS_LIB).gds from the copies in DIR/mag
+define views_gds_rule
+$(1)/$(VIEWS_LIB).gds: $(VIEWS_CELLS:%=$(1)/mag/%.mag) $(VIEWS_GDS_DEPS) $(call views_gds_stale,$(1))
+	@rm -f $$@ $(1)/$(VIEWS_LIB).new.gds $(1)/gds.txt $(1)/gds-layers.txt
+	cd $(1)/mag && ARLUNE_CELLS="$(VIEWS_CELLS)" ARLUNE_GDS=$(1)/$(VIEWS_LIB).new.gds \
+	  $(VIEWS_MAGIC) $(VIEWS_GRADER)/magic/gds.tcl </dev/null 2>&1 | grep -E '^GDS' | \
+	  sed 's|^\(GDS [0-9]* \)$(1)/$(VIEWS_LIB).new.gds$$$$|\1$$@|' > $(1)/gds.txt && cat $(1)/gds.txt
+	@if grep -q '^GDS_ERROR' $(1)/gds.txt || [ ! -s $(1)/$(VIEWS_LIB).new.gds ]; then \
+	  rm -f $(1)/$(VIEWS_LIB).new.gds; echo "gds: $$@ not written" >&2; exit 1; fi
 	$(PYTHON_EXE) $(VIEWS_GRADER)/klayout/xor.py mode=layers layers=81/4 \
-	  a=$(VIEWS_B)/$(VIEWS_LIB).gds cells="$(VIEWS_CELLS)" > $(VIEWS_B)/gds-layers.txt && \
-	  cat $(VIEWS_B)/gds-layers.txt && grep -qx 'GDS_LAYERS_FAIL 0' $(VIEWS_B)/gds-layers.txt
+	  a=$(1)/$(VIEWS_LIB).new.gds cells="$(VIEWS_CELLS)" > $(1)/gds-layers.txt && \
+	  cat $(1)/gds-layers.txt && grep -qx 'GDS_LAYERS_FAIL 0' $(1)/gds-layers.txt
+	@mv -f $(1)/$(VIEWS_LIB).new.gds $$@
+endef
+
+$(foreach d,$(VIEWS_DIRS),$(foreach c,$(VIEWS_CELLS),$(eval $(call views_mag_rule,$(d),$(c)))))
+$(foreach d,$(VIEWS_DIRS),$(eval $(call views_gds_rule,$(d))))
+
+views-force:
+
+# .mag copies of every cell's reference layout in $(VIEWS_B)/mag (and nothing else:
+# copies of cells not in VIEWS_CELLS are removed); fails on a missing one, naming it
+views-mag: $(VIEWS_CELLS:%=$(VIEWS_B)/mag/%.mag)
+	@cd $(VIEWS_B)/mag && for f in *.mag; do \
+	  case " $(VIEWS_CELLS) " in *" $${f%.mag} "*) ;; *) rm -f "$$f" ;; esac; done
+
+gds: $(VIEWS_GDS)
 
 # $(call views_lef_write,OUT.lef): regenerate the library LEF from $(VIEWS_B)/mag
 views_lef_write = cd $(VIEWS_B)/mag && rm -f $(1) && ARLUNE_CELLS="$(VIEWS_CELLS)" ARLUNE_LEF=$(1) $(VIEWS_MAGIC) $(VIEWS_GRADER)/magic/lefwrite.tcl </dev/null 2>&1 | grep -E '^LEF' && test -s $(1)
@@ -120,10 +163,17 @@ verilog-check:
 	grep -qx 'VCHK_FAIL 0' $(VIEWS_B)/verilog-check/sim.txt || rc=1; \
 	exit $$rc
 
-xor: gds
-	$(PYTHON_EXE) $(VIEWS_GRADER)/klayout/xor.py a=$(VIEWS_B)/$(VIEWS_LIB).gds \
-	  b=$(VIEWS_KIT)/gds/sky130_fd_sc_hd.gds cells="$(VIEWS_CELLS)" > $(VIEWS_B)/xor.txt; \
-	  grep -E '^XOR_(CELL|MATCH|MIN|EQUAL|ERROR)' $(VIEWS_B)/xor.txt; grep -qx 'XOR_EQUAL 0' $(VIEWS_B)/xor.txt
+# The XOR report $(VIEWS_B)/xor.txt: put in place only when no cell equals a kit cell
+# (a failing report is left as xor.txt.tmp)
+xor: $(VIEWS_XOR)
+$(VIEWS_XOR): $(VIEWS_GDS) $(VIEWS_GRADER)/klayout/xor.py $(VIEWS_GRADER)/klayout/arlune_args.py \
+              $(VIEWS_KIT)/gds/sky130_fd_sc_hd.gds
+	@rm -f $@ $@.tmp
+	$(PYTHON_EXE) $(VIEWS_GRADER)/klayout/xor.py a=$(VIEWS_GDS) \
+	  b=$(VIEWS_KIT)/gds/sky130_fd_sc_hd.gds cells="$(VIEWS_CELLS)" > $@.tmp
+	@grep -E '^XOR_(CELL|MATCH|MIN|EQUAL|ERROR)' $@.tmp || true
+	@if grep -qx 'XOR_EQUAL 0' $@.tmp; then mv -f $@.tmp $@; else \
+	  echo "xor: a cell equals a kit cell, or the XOR did not finish: $@ not written (see $@.tmp)" >&2; exit 1; fi
 
 # Each cell's schematic (the cell table's) through grader/xschem/netlist.sh; one .end at the end.
 lvs-spice:

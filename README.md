@@ -180,8 +180,21 @@ the grader, 2x views, 3x block, 4x the course hand-in). `tests/all.tcl` runs eac
 `tclsh`, at most as many side by side as the cores it may use (`-jobs N`), prints each file's
 output whole when it ends with its time, sums tcltest's lines, counts a file that errors out
 as a failure, prints `UNMET.md`, and ends with `N passed, N failed`; under `CI=true` a skipped
-test is a failed test. A file's `# products:` line names make targets it reads (the block),
-built once by one `make -j` before it starts; `# order: first` starts the longest file first.
+test is a failed test. A file's `# products:` line names make targets it reads, built once
+per run by one `make -j` before it starts, while other files run; a missing product fails the
+tests that read it (`::t::product`). The products:
+
+| target | what | folder | read by |
+| --- | --- | --- | --- |
+| `refs` | each lab's references graded by `run_autograder` (grader/course.mk) | `build/refs/<lab>/` | tests/10, 13, 18-lab2-*, 40 |
+| `lib-ci` | every cell and corner characterised, and the reference method at three points, one target per cell and corner (char/ci.mk) | `build/char/ci/` | tests/21 |
+| `bench-figures` | the independent bench's figures, one target per cell and peer (char/char.mk) | `build/char/figures/` | tests/23, 24 |
+| `gds`, `xor` | the library GDS and its XOR against the kit (views/views.mk) | `build/views/` | tests/25, 33, the block |
+| `block-*` | the block placed, routed and signed off (block/block.mk) | `build/block/` | tests/31, 32 |
+
+`all.tcl` prints each product target's time (`== product times`, from `make ARLUNE_TIMES=DIR`,
+tests/timeshell), so the build's cost per cell and per target can be read off a run.
+`# order: first` starts the longest file first.
 A file writes only in run folders `build/tests/NAME` it claims (`::t::run`, `::t::folder`): a
 folder two files claim stops the second, and anything new in `build/tests/` that no file
 claimed, or written elsewhere in `build/` or in the source tree, fails the run. Test inputs
