@@ -338,7 +338,11 @@ if {[catch {
     # the characterisation build/char/ci, char/ci.mk)
     set prune [list -path $tbuild -prune]
     if {[llength $products]} {
-        foreach p {block views refs char/figures char/ci} {lappend prune -o -path [file join $build $p] -prune}
+        foreach p {block views refs char/figures char/ci} {
+            lappend prune -o -path [file join $build $p] -prune
+            # the folders above it (build/char) are new too, not what is in them
+            for {set q [file dirname $p]} {$q ne "."} {set q [file dirname $q]} {lappend prune -o -path [file join $build $q]}
+        }
     }
     # folders of build/ a file says it writes (`# writes:`): a test of a
     # default location that is not a run folder (the grader's build/grade/)
