@@ -4,7 +4,8 @@
 # Both first do the set-up of a fresh machine once (.ci/install, `make install`).
 #   make views                  regenerate every committed view (LEF, Liberty, Verilog, datasheet)
 #   make block                  place, route and sign off the block with our views
-# One target per sign-off step; see views/views.mk, char/char.mk, block/block.mk.
+# One target per sign-off step; see views/views.mk, char/char.mk and char/ci.mk,
+# block/block.mk, grader/course.mk (`make refs`: every lab's references graded).
 SHELL := bash
 .SHELLFLAGS := -eu -o pipefail -c
 .DEFAULT_GOAL := grade

@@ -26,6 +26,7 @@
 #                         ngspice per target: min(3, CHAR_JOBS) as the tests run it, 2 when
 #                         CHAR_JOBS is not given (environment or command line); times -j.
 #                         Read by tests/23-datasheet.test and tests/24-independent.test
+#                         (and the netlists beside, ext.tcl, by tests/24 and 26-history.test)
 #
 # ngspice runs one thread each, at most CHAR_JOBS (<= 3) at a time.
 

@@ -4,6 +4,10 @@
 # ss 100C, ff 100C; A=0 / A=1 ratios) and the gmin 1e-18 rows of the
 # final-layout table (pA and ratios).  Tolerance: the rounding the table
 # prints plus 2 %, so a factor of 2, swapped states or a wrong corner fail.
+# The grader's tt and ss figures are `make refs`'s grading of lab 1 (its run
+# folder's metrics/sim_tt.txt, sim_ss.txt); ff 100C, which the lab does not
+# grade, and the gmin 1e-12 rows are simulated here.
+# products: refs
 source [file join [file dirname [info script]] testlib.tcl]
 namespace import ::tcltest::*
 package require arlune
@@ -108,8 +112,13 @@ set rows [chosen $tabs]
 set fin [final $tabs]
 
 # The grader's bench, once per corner: {a0 {ours peer ratio} a1 {...}}, pA.
+set refrun [dict get [::t::refs 01_stkinv] run]
 foreach c {tt ss ff_100C} {
-    set m [dict get [::arlune::check::sim $ctx $c] metrics]
+    if {$c in {tt ss}} {
+        set m [::t::metrics $refrun [::arlune::Short $cell] sim:$c]
+    } else {
+        set m [dict get [::arlune::check::sim $ctx $c] metrics]
+    }
     foreach st {a0 a1} {
         set d [dict get $m leak_${c}_${st}_A]
         set p [dict get $m leak_${c}_${st}_peer_A]

@@ -7,6 +7,7 @@
 # The regenerated figures are `make lib-ci`'s (char/ci.mk: one target per
 # cell and corner, built once, side by side).
 # products: lib-ci
+# order: last (its product takes longest to build: the other files' products first)
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]

@@ -14,7 +14,8 @@
 # build/char/figures/<cell>/figures.tcl (`make bench-figures`,
 # char/bench/figures.tcl; tests/23-datasheet.test reads them too); this file
 # runs the max_capacitance simulations (of the committed files and of the
-# damaged copies) itself, in its run folder.  A product that is missing or
+# damaged copies) itself, in its run folder, on the products' netlists
+# (ext.tcl beside each figures.tcl).  A product that is missing or
 # unreadable fails the cell's tests (as the bench's own error would).
 # products: bench-figures
 package require tcltest
@@ -49,6 +50,8 @@ proc ::it::figures {cells} {
                 }
             }
             dict set res $cell [dict get $d $cell]
+            # and the netlist they were simulated on, for the max_capacitance runs
+            dict set ::bench::ext $cell [::t::benchnet $cell]
         } err]} {
             set err "bench figures of $cell: $err"
             puts "independent: $err"
@@ -59,7 +62,7 @@ proc ::it::figures {cells} {
 }
 
 # the max_capacitance simulations below: ngspice one thread each, in this
-# file's run folder (the bench extracts the cells there for them)
+# file's run folder, on the netlists the products' figures were simulated on
 set ::bench::maxpar [expr {[info exists ::env(CHAR_JOBS)] ? min(3, $::env(CHAR_JOBS)) : 2}]
 set ::bench::bdir [file normalize [::t::run independent-bench]]
 set ::it::t0 [clock milliseconds]

@@ -30,6 +30,9 @@
 # from-DC tables are tests/24's).  A case of a five-input cell names it
 # (`cell`); its edit `hist5 PIN GROUP ROW COL MODE F` is `hist` on the table
 # of PIN's arc, the after-edge figures the slowest state's.
+# The bench simulates each cell on the netlist of its figures (`make
+# bench-figures`, the product's ext.tcl), not on an extraction of its own.
+# products: bench-figures
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
@@ -57,8 +60,13 @@ set ::bench::maxpar [expr {[info exists ::env(CHAR_JOBS)] ? min(3, $::env(CHAR_J
 set ::bench::bdir [::t::run history-bench]
 set ::ht::t0 [clock milliseconds]
 foreach cell $::ht::cells {
+    if {[::ht::multi $cell] && ![llength [::ht::arcs $cell]]} continue
+    # the netlist of the bench's figures (make bench-figures), not one more extraction
+    if {[catch {dict set ::bench::ext $cell [::t::benchnet $cell]} r]} {
+        dict set ::ht::h $cell [dict create error $r]
+        continue
+    }
     if {[::ht::multi $cell]} {
-        if {![llength [::ht::arcs $cell]]} continue
         if {[catch {::bench::history5 $cell $::ht::cn [::ht::arcs $cell]} r]} {set r [dict create error $r]}
     } elseif {[catch {::bench::history $cell $::ht::cn} r]} {set r [dict create error $r]}
     dict set ::ht::h $cell $r

@@ -15,7 +15,8 @@
 #              checkout).  tests/01-runner.test runs the runner on folders
 #              of its own this way.
 #
-# Order: files with a `# order: first` line start first (the longest), then
+# Order: files with a `# order: first` line start first (the longest), those
+# with `# order: last` (whose products take longest to build) last, and
 # the others in name order.
 #
 # Products: a file's `# products: TARGET ...` line names top-Makefile targets
@@ -114,6 +115,7 @@ close [open $stamp w]
 set products {}
 set needs {}
 set first {}
+set last {}
 set declared {}
 # every test file's text, read once (the headers here, listed tests below)
 set texts {}
@@ -126,10 +128,20 @@ foreach f $files {
     foreach l [split $txt \n] {
         if {[regexp {^# products: (.*)$} $l -> t]} {lappend want {*}$t}
         if {[regexp {^# order: first} $l]} {lappend first $f}
+        if {[regexp {^# order: last} $l]} {lappend last $f}
         if {[regexp {^# writes: (.*)$} $l -> t]} {lappend declared {*}$t}
     }
     dict set needs $f $want
-    foreach t $want {if {$t ni $products} {lappend products $t}}
+}
+# the files in the order they start: `# order: first` files, the others in
+# name order, `# order: last` files
+set order [concat $first [lmap f $files {if {$f in $first || $f in $last} continue; set f}] \
+               [lmap f $last {if {$f in $first} continue; set f}]]
+# and the products in the order of the files that read them: make starts them
+# so, and a file whose products are the longest to build (`# order: last`)
+# leaves its cores to every other file's products first
+foreach f $order {
+    foreach t [dict get $needs $f] {if {$t ni $products} {lappend products $t}}
 }
 
 set passed 0; set failed 0; set skipped 0
@@ -160,7 +172,7 @@ if {[catch {
     if {[llength $products]} {lappend queue [list products [list bash -c {out=$0; r=$1; j=$2; t=$3; e=$4; shift 4; make -C "$r" -k -j"$j" ARLUNE_TIMES="$t" --eval "$e" "$@" > "$out" 2>&1} $plog $root $jobs $ptimes $evals {*}[lmap p $products {string cat arlune-product-done/ $p}]]]}
     # the longest files (`# order: first`) start first: the run is never
     # shorter than its longest file
-    foreach f [concat $first [lmap f $files {if {$f in $first} continue; set f}]] {
+    foreach f $order {
         lappend queue [list $f [list [info nameofexecutable] $f]]
     }
     set state(products) [expr {[llength $products] ? "todo" : "done"}]

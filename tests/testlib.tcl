@@ -93,6 +93,17 @@ proc ::t::metrics {run short check} {
     return $m
 }
 
+# The independent bench's extraction of CELL that `make bench-figures`
+# simulated its figures on (char/bench/figures.tcl's ext.tcl): {spicefile
+# ports}, for ::bench::ext, so that a test simulating the cell further does so
+# on the same netlist.  Missing, garbled or naming no netlist: an error.
+proc ::t::benchnet {cell} {
+    set f [::t::product char/figures/$cell/ext.tcl bench-figures]
+    set e [lindex [::arlune::slurp $f] 0]
+    if {[llength $e] != 2 || ![file exists [lindex $e 0]]} {error "product build/char/figures/$cell/ext.tcl names no netlist"}
+    return $e
+}
+
 # A test that stands as a listed miss: a row of UNMET.md names it (`test:
 # NAME` in its last column).  Run as tcltest's test; prints `LISTED NAME
 # passed|failed|skipped` for tests/all.tcl, which prints the outcome beside

@@ -21,6 +21,9 @@
 # layout, a failed extraction or simulation) fails the run: exit 1, naming
 # the cell, the corner and the error.  ngspice runs one thread each, at most
 # min(3, CHAR_JOBS) at a time (the tests' rule; CHAR_JOBS unset: 2).
+# Beside FILE, ext.tcl: the bench's extraction of CELL that the figures were
+# simulated on ({spicefile ports}, the netlist in run/), for the tests that
+# simulate the cell further on the same netlist (tests/24, 26).
 # Prints `FIGURES CELL SECONDS` (the cell's wall time).
 #
 # -plan: for char.mk, one word per product: CELL|POINTS5|LAYOUT|LAYOUT...
@@ -65,7 +68,7 @@ proc ::figures::build {cell corners points5 out} {
     set t0 [clock milliseconds]
     uplevel #0 [list source [file join $::figures::dir bench.tcl]]
     set out [file normalize $out]
-    file delete -force $out $out.tmp
+    file delete -force $out $out.tmp [file join [file dirname $out] ext.tcl]
     set run [file join [file dirname $out] run]
     file delete -force $run
     set ::bench::maxpar [expr {[info exists ::env(CHAR_JOBS)] ? max(1, min(3, $::env(CHAR_JOBS))) : 2}]
@@ -74,6 +77,12 @@ proc ::figures::build {cell corners points5 out} {
         if {![dict exists $res $cell $cn]} {error "bench-figures: $cell $cn: no figures"}
         if {[dict exists $res $cell $cn error]} {error "bench-figures: $cell $cn: [dict get $res $cell $cn error]"}
     }
+    # the extraction the figures were simulated on ({spicefile ports}, in
+    # run/): a test that simulates the cell further (max_capacitance,
+    # history) takes the same netlist (ext.tcl beside FILE)
+    set fh [open [file join [file dirname $out] ext.tcl] w]
+    puts $fh [list [dict get $::bench::ext $cell]]
+    close $fh
     set fh [open $out.tmp w]
     puts $fh $res
     close $fh

@@ -186,9 +186,9 @@ tests that read it (`::t::product`). The products:
 
 | target | what | folder | read by |
 | --- | --- | --- | --- |
-| `refs` | each lab's references graded by `run_autograder` (grader/course.mk) | `build/refs/<lab>/` | tests/10, 13, 18-lab2-*, 40 |
+| `refs` | each lab's references graded by `run_autograder` (grader/course.mk) | `build/refs/<lab>/` | tests/10, 13, 14, 18-lab2-*, 40 |
 | `lib-ci` | every cell and corner characterised, and the reference method at three points, one target per cell and corner (char/ci.mk) | `build/char/ci/` | tests/21 |
-| `bench-figures` | the independent bench's figures, one target per cell and peer (char/char.mk) | `build/char/figures/` | tests/23, 24 |
+| `bench-figures` | the independent bench's figures, one target per cell and peer (char/char.mk) | `build/char/figures/` | tests/23, 24, 26 (its netlists too) |
 | `gds`, `xor` | the library GDS and its XOR against the kit (views/views.mk) | `build/views/` | tests/25, 33, the block |
 | `block-*` | the block placed, routed and signed off (block/block.mk) | `build/block/` | tests/31, 32 |
 

@@ -33,7 +33,7 @@ named as an issue's was read there, not checked again unless said.
 | History (the arc after an opposite edge) | tested at every CI corner for every cell | tt only, and not for prim5_1 (tests/26-history.test: prim5_1's stack nodes measured at most 2 %, not checked) | issue 13's list | - |
 | Lab 1's leakage item | graded at each corner the lab grades (tt and ss) | `leakage` graded at tt only (`labs/01_stkinv/lab.tcl`: `sim:tt`) | issue 13's list | - |
 | Magic's simulation extraction | the same bytes on every run | a capacitor differs in its 8th digit on one of four extractions of stkinv_2 (issue 13's reading); core5_1 extracted four times in one folder gave two different netlists, prim5_1 three in three runs, and the bench's figures of the two move by up to 0.07 % (a fall transition, about 0.17 ps) from one extraction to the next (seen while making the bench's figures a product, `make bench-figures`; tests/23 and 24 now read one extraction) | issue 13's list; `grader/magic/extract.tcl` | - |
-| One build, many checks (issue 13, item 1) | every product a test needs built once per CI run by a make target, tests reading it | built once, as make targets the tests name (`# products:`): each lab's reference grading (`refs`: tests/10, 13, 18-lab2-*, 40), the characterisation per cell and corner (`lib-ci`: tests/21), the bench's figures per cell (`bench-figures`: tests/23, 24), the library GDS and XOR (`gds`, `xor`: tests/25, 33, the block), the block. Still done more than once: tests/10 grades lab 1's references again handed in as two files (lab1-grade.3b: the hand-in form under test); tests/14 extracts and simulates stkinv_1 again (tt and ss repeat `refs`; ff_100C and gmin 1e-12 are its own); tests/24 extracts every cell again for its max_capacitance simulations, tests/26 for its history runs, 18-lab2-core5/prim5 their fresh drawings; a cell's extraction is no product of its own (the grading, the characteriser and the bench each extract) | `tests/all.tcl`, README (Tests) | - |
+| A cell's extraction, once per run | each cell extracted once per mode (LVS, simulation) per CI run, a make target the gradings, the characteriser and the tests read | the products are built once (`# products:`: `refs`, `lib-ci`, `bench-figures`, `gds`, `xor`, the block; tests/14, 24 and 26 read the bench's and the grading's netlists and figures), but each `lib-ci` target extracts its cell again (4 times per cell: 2 corners, 2 methods) and `refs` once more, all with `grader/magic/extract.tcl` (0.6-1.5 s each, `char: cost ... extraction` lines); the bench extracts on its own by design (it shares no code with the characteriser) | `char/ci.mk`, `char/char.tcl` | - |
 | LVS passes two ports swapped in a `.subckt` line; W or L just past netgen's tolerance held in CI for stkinv_1's L and the block's W only | every cell's damaged copies fail LVS alone | find | issue 14 | - |
 | A tool that did not run is a student's zero in lab 2; a cut KLayout report passes; the block gate passes missing or non-numeric findings; student inputs that end as a grader error | a check that cannot run fails | finds | issue 14 | - |
 | Multi-cell labs: hierarchy, arrays, extraction faults, a partner that can be gamed, node names | a correct hand-in full marks, every lost point a true reason | finds | issue 16 | - |

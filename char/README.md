@@ -20,6 +20,7 @@ take every cell of the table (`tclsh grader/cells.tcl names`), and `char.tcl`'s 
 | `bench/figures.tcl` | `make bench-figures`: the bench's raw figures of one cell (`::bench::run` on it alone, tt and ss) into `build/char/figures/<cell>/figures.tcl`, one make target per cell: every cell of the table at every point, each kit peer at the datasheet's `{on cap}`; tests/23 and 24 read them |
 | `datasheet.tcl` | `views/datasheets/<cell>.md`: the cell beside its `peer` from the table, both characterised here at the stated point (and the capacitance point) only; a peer may be a `net` of kit cells (lab 2's `kitcells__f5`: the function from three inv_1, o21ai_1 and two nand2_1, each extracted from its kit layout, joined by ideal wires, area their sum) |
 | `char.mk` | `make lib`, `lib-check`, `lib-reference`, `lib-all-corners`, `datasheet`, `bench`, `bench-char`, `bench-figures` |
+| `ci.mk` | `make lib-ci`: CI's characterisation, one target per cell and corner (the default method whole, and the reference method at three grid points) into `build/char/ci/`; tests/21 reads it |
 
 Tests: `tests/21-liberty.test`, `tests/23-datasheet.test`, `tests/24-independent.test`,
 `tests/26-history.test`, each over every cell of the table, and `tests/28-char.test` (the
