@@ -169,6 +169,16 @@ test runner.12 {of two products one builds and one does not: the file reading th
         [regexp -line {^== g\.test: \d+ s$} $out] [regexp -line {^== product times \(s\): views-cells=\d+$} $out] [::rt::last $out]
 } -result {1 1 1 1 1 {1 passed, 2 failed}}
 
+test runner.15 {a `# order: last` file's products are built in a lane beside the others': one failing there fails that file alone, the other lane's file runs} -body {
+    set bad "# deliberate test bug: reads a product no make target builds\n# products: arlune-no-such-target\n# order: last\n[::rt::tf "test p.1 {} {expr 1} 1"]"
+    set good "# products: views-cells\n[::rt::tf "test g.1 {} {expr 1} 1"]"
+    set d [::rt::setup 15 [list p.test $bad g.test $good]]
+    lassign [::rt::run $d] rc out
+    list $rc [string match "*make views-cells, and beside them make arlune-no-such-target*" $out] \
+        [string match "*p.test: its products (arlune-no-such-target) failed to build: 1 failure*" $out] \
+        [regexp -line {^== g\.test: \d+ s$} $out] [::rt::last $out]
+} -result {1 1 1 1 {1 passed, 1 failed}}
+
 test runner.13 {a product the file reads is missing from build/ though its target built: the test that reads it fails, naming the target, never skips} -body {
     set bad "# deliberate test bug: reads a product file its target does not write\n# products: views-cells\n[::rt::tf "test m.1 {} -body {::t::product arlune-no-such-product/x views-cells} -result {}"]"
     set d [::rt::setup 13 [list m.test $bad]]

@@ -21,11 +21,12 @@
 #
 # Products: a file's `# products: TARGET ...` line names top-Makefile targets
 # it reads (the references' gradings, the characterisation, the bench's
-# figures, the library's GDS, the block); they are built once, by one
-# `make -k -j JOBS` that starts first and runs beside the files; a file
-# starts once its own products are built (a marker target per product), and
-# fails once, unrun, if one of them failed.  Each target's time is printed
-# (`== product times`).
+# figures, the library's GDS, the block); they are built once, each by a
+# `make -j JOBS` of its own, one after another in the order of the files
+# that read them, beside the files (the products of `# order: last` files
+# in a second lane beside the first); a file starts once its own products
+# are built, and fails once, unrun, if one of them failed.  Each target's
+# time is printed (`== product times`).
 #
 # Run folders: a file writes only under build/tests/NAME folders it claims
 # (testlib.tcl ::t::run, ::t::folder), and under folders of build/ its
@@ -137,12 +138,17 @@ foreach f $files {
 # name order, `# order: last` files
 set order [concat $first [lmap f $files {if {$f in $first || $f in $last} continue; set f}] \
                [lmap f $last {if {$f in $first} continue; set f}]]
-# and the products in the order of the files that read them: make starts them
-# so, and a file whose products are the longest to build (`# order: last`)
-# leaves its cores to every other file's products first
+# and the products in the order of the files that read them, in two lanes
+# built side by side: the products of `# order: last` files (the longest to
+# build) in one, every other file's in the other
+set lane1 {}; set lane2 {}
 foreach f $order {
-    foreach t [dict get $needs $f] {if {$t ni $products} {lappend products $t}}
+    foreach t [dict get $needs $f] {
+        if {$t in $lane1 || $t in $lane2} continue
+        if {$f in $last} {lappend lane2 $t} else {lappend lane1 $t}
+    }
 }
+set products [concat $lane1 $lane2]
 
 set passed 0; set failed 0; set skipped 0
 set misses 0
@@ -154,22 +160,34 @@ if {[catch {
     # A job: the products' make, or one test file.  Output is kept per job and
     # printed whole when the job ends.
     set queue {}
-    # make's own output (the block flow's logs) goes to a file of the runner's
+    # make's own output (the block flow's logs) goes to files of the runner's,
+    # one per lane
     set plog [file join $tbuild products.log]
+    set plog2 [file join $tbuild products-last.log]
     # each target's time (tests/timeshell, the top Makefile's ARLUNE_TIMES)
     set ptimes [file join $tbuild product-times]
     file delete -force $ptimes
-    # each product's end: a marker target per product (make --eval) touches
-    # build/tests/product-done/TARGET once it is built, so that a file waits
-    # for its own products only; -k: one product failing stops no other
+    # Each lane builds its products one after another, one `make -j JOBS
+    # PRODUCT` each (make runs a product's own targets side by side), and
+    # touches build/tests/product-done/PRODUCT when its make succeeds: a file
+    # starts as soon as its own products are there.  (One make for all of
+    # them would start every target it can before it comes back to mark one
+    # done.)  The two lanes share no target: a `# order: last` file's
+    # products are built from the sources alone (tests/21's lib-ci).
     set pdone [file join $tbuild product-done]
     file delete -force $pdone
-    set evals {}
-    foreach p $products {
-        append evals ".PHONY: arlune-product-done/$p\narlune-product-done/$p: $p ; @mkdir -p [list $pdone] && touch [list [file join $pdone $p]]\n"
-        set pstate($p) pending
+    foreach p $products {set pstate($p) pending}
+    set lanes {
+        lane() { local rc=0 p; for p in "$@"; do
+            if make -C "$R" -j"$J" ARLUNE_TIMES="$T" "$p"; then mkdir -p "$(dirname "$D/$p")" && touch "$D/$p"; else rc=1; fi
+        done; return $rc; }
+        R=$0 J=$1 T=$2 D=$3 L1=$4 L2=$5 N=$6; shift 7
+        lane "${@:N+1}" > "$L2" 2>&1 & pid=$!
+        rc=0; lane "${@:1:N}" > "$L1" 2>&1 || rc=1
+        wait $pid || rc=1
+        exit $rc
     }
-    if {[llength $products]} {lappend queue [list products [list bash -c {out=$0; r=$1; j=$2; t=$3; e=$4; shift 4; make -C "$r" -k -j"$j" ARLUNE_TIMES="$t" --eval "$e" "$@" > "$out" 2>&1} $plog $root $jobs $ptimes $evals {*}[lmap p $products {string cat arlune-product-done/ $p}]]]}
+    if {[llength $products]} {lappend queue [list products [list bash -c $lanes $root $jobs $ptimes $pdone $plog $plog2 [llength $lane1] -- {*}$products]]}
     # the longest files (`# order: first`) start first: the run is never
     # shorter than its longest file
     foreach f $order {
@@ -224,7 +242,7 @@ if {[catch {
     proc ::finish {name out rc secs} {
         global passed failed skipped ci state times listed
         if {$name eq "products"} {
-            puts "== products: make [join $::products] (its output: build/tests/products.log)"
+            puts "== products: make [join $::lane1], and beside them make [join $::lane2] (their output: build/tests/products.log, products-last.log)"
             puts -nonewline $out
             puts [format "== products: %.0f s" $secs]
             dict set times products $secs
@@ -232,8 +250,6 @@ if {[catch {
             # runs), longest first: the increment of a cell is its targets'
             set pt {}
             foreach f [glob -nocomplain -directory $::ptimes *] {
-                # the runner's own marker targets
-                if {[string match arlune-product-done* [file tail $f]]} continue
                 set ms 0
                 foreach l [split [string trim [::arlune::slurp $f]] \n] {
                     if {[string is integer -strict $l]} {incr ms $l}
@@ -248,7 +264,9 @@ if {[catch {
             set state(products) "done"
             if {$rc || [llength $bad]} {
                 puts "== products: make failed (exit $rc; not built: [join [lsort $bad]]); the end of its output:"
-                catch {puts [join [lrange [split [::arlune::slurp $::plog] \n] end-30 end] \n]}
+                foreach l [list $::plog $::plog2] {
+                    catch {puts [join [lrange [split [::arlune::slurp $l] \n] end-30 end] \n]}
+                }
             }
             flush stdout
             return
@@ -329,7 +347,7 @@ if {[catch {
     # ---------------------------------------------------------------- after
 
     # run folders: everything new in build/tests/ must be claimed by this run
-    set claimed {products.log product-times product-done}
+    set claimed {products.log products-last.log product-times product-done}
     set cdir [file join $tbuild .claims $runid]
     foreach c [glob -nocomplain -directory $cdir -tails *] {
         lappend claimed [lindex [file split [string map {% /} $c]] 0]
