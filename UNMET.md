@@ -39,3 +39,5 @@ named as an issue's was read there, not checked again unless said.
 | Multi-cell labs: hierarchy, arrays, extraction faults, a partner that can be gamed, node names | a correct hand-in full marks, every lost point a true reason | finds | issue 16 | - |
 | The levers table of `char/README.md` (Methods): the step caps, tolerances and network reductions tried against the reference method | each figure made by a make target or a test that names its commit | made by probe scripts at commit 346e88a that are not in the repository (the doc says so); not rerunnable | `char/README.md` | - |
 | The test runner's watch on writes | every write of a test file outside its run folders caught | `build/` and the source tree are watched (tests/all.tcl); the rest of the disk (e.g. `/tmp`) is not, and a write outside `build/tests/` is not traced to the file that made it | `tests/all.tcl` | - |
+| The library GDS rules of `views/views.mk` | a file target as short as the step it runs | built once, but by rules written for two folders (`VIEWS_B` and `build/views`), a per-cell copy rule and a check at parse time that the last GDS was made for the same cell list (`views_gds_stale`): more machinery than the step needs (seen while making it a product, left as is) | `views/views.mk` | - |
+| The block's LVS netlist `build/views/sky130_ar_sc_hd.spice` | a file target built once however many targets need it | its rule in the top Makefile runs `$(MAKE) lvs-spice` (phony), so two targets asking for it in one `make -j` could build it twice; in CI only `block-lvs` asks for it (seen, left as is) | `Makefile`, `views/views.mk` | - |
