@@ -4,7 +4,7 @@
 # Both first do the set-up of a fresh machine once (.ci/install, `make install`).
 #   make views                  regenerate every committed view (LEF, Liberty, Verilog, datasheet)
 #   make block                  place, route and sign off the block with our views
-# One target per sign-off step; see views/views.mk, char/char.mk and char/ci.mk,
+# One target per sign-off step; see views/views.mk, char/char.mk (and char/ci.mk),
 # block/block.mk, grader/course.mk (`make refs`: every lab's references graded).
 SHELL := bash
 .SHELLFLAGS := -eu -o pipefail -c
@@ -31,7 +31,6 @@ BLOCK_THREADS ?= $(shell n=$(NPROC); echo $$(( n > 4 ? 4 : n )))
 
 include views/views.mk
 include char/char.mk
-include char/ci.mk
 include block/block.mk
 include block/orfs/orfs.mk
 include grader/course.mk

@@ -18,6 +18,8 @@
 #   make datasheet        views/datasheets/<cell>.md (each cell beside its kit peer from
 #                         the cell table, both characterised here)
 #   make bench            independent bench (char/bench/) against the committed Liberty
+#   make lib-ci           CI's characterisation, one target per cell and corner
+#                         (char/ci.mk, included at the end; tests/21-liberty.test reads it)
 #   make bench-figures    the bench's raw figures, one product per cell (one target each,
 #                         side by side under make -j): build/char/figures/<cell>/figures.tcl
 #                         (char/bench/figures.tcl: ::bench::run on the cell alone, tt and ss),
@@ -106,3 +108,6 @@ $(foreach w,$(CHAR_FIG_PLAN),$(eval $(call char_fig_rule,$(word 1,$(subst |, ,$(
 
 bench-figures: $(CHAR_FIGURES)
 	@test -n "$(CHAR_FIGURES)" || { echo "bench-figures: no cells (char/bench/figures.tcl -plan printed none)" >&2; exit 1; }
+
+# CI's characterisation, one target per cell and corner (make lib-ci)
+include $(CHAR_MK_DIR)/ci.mk

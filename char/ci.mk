@@ -17,19 +17,14 @@ CHAR_CI := $(CHAR_BUILD)/ci
 # capacitance point; (1,5): a long edge into a large load
 CHAR_REF_POINTS := {0 0} {3 0} {1 5}
 # what a cell's figures depend on: the characteriser, the grader's extraction,
-# the cell table, the layouts and schematics
+# the cell table, the layouts
 CHAR_CI_DEPS := $(wildcard $(CHAR_DIR)/*.tcl $(CHAR_DIR)/magic/*.tcl $(ROOT)/grader/*.tcl $(ROOT)/grader/magic/*.tcl \
                            $(ROOT)/labs/*/ref/*.mag) $(ROOT)/cells.tcl
 
-# make starts a target's prerequisites in the order given: the cells of the
-# most inputs (the longest runs) first
-CHAR_CI_CELLS := $(shell for c in $(CHAR_CELLS); do \
-  echo "$$($(CHAR_TCLSH) $(ROOT)/grader/cells.tcl get $$c inputs | wc -w) $$c"; done | sort -s -k1,1nr | cut -d' ' -f2)
-
 .PHONY: lib-ci lib-ci-regen lib-ci-points
 lib-ci: lib-ci-regen lib-ci-points
-lib-ci-regen: $(foreach c,$(CHAR_CI_CELLS),$(foreach n,$(CHAR_CORNERS),$(CHAR_CI)/regen/$(c)/$(n)/$(CHAR_LIBRARY)__$(n).lib))
-lib-ci-points: $(foreach c,$(CHAR_CI_CELLS),$(foreach n,$(CHAR_CORNERS),$(CHAR_CI)/points/$(c)/$(n)/$(CHAR_LIBRARY)__$(n).points))
+lib-ci-regen: $(foreach c,$(CHAR_CELLS),$(foreach n,$(CHAR_CORNERS),$(CHAR_CI)/regen/$(c)/$(n)/$(CHAR_LIBRARY)__$(n).lib))
+lib-ci-points: $(foreach c,$(CHAR_CELLS),$(foreach n,$(CHAR_CORNERS),$(CHAR_CI)/points/$(c)/$(n)/$(CHAR_LIBRARY)__$(n).points))
 
 # $(call char_ci_rule,KIND,CELL,CORNER,EXT,ARGS): char.tcl on one cell and corner
 # into a fresh folder; the product moved into place last

@@ -89,7 +89,6 @@ proc ::arlune::cells::kitlayout {kitcell} {
 # Our cells in library order.
 proc ::arlune::cells::names {} {dict keys [dict get [table] cells]}
 
-# Our cells drawn in lab LAB (the lab folder's name).
 # The labs the cells come from, each once, in library order.
 proc ::arlune::cells::labs {} {
     set r {}
@@ -99,6 +98,7 @@ proc ::arlune::cells::labs {} {
     return $r
 }
 
+# Our cells drawn in lab LAB (the lab folder's name).
 proc ::arlune::cells::oflab {lab} {
     set r {}
     dict for {n row} [dict get [table] cells] {

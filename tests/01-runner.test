@@ -179,6 +179,15 @@ test runner.15 {a `# order: last` file's products are built in a lane beside the
         [regexp -line {^== g\.test: \d+ s$} $out] [::rt::last $out]
 } -result {1 1 1 1 {1 passed, 1 failed}}
 
+test runner.16 {with products built, a write beside a product's folder (build/char/stray, where build/char/ci is lib-ci's) fails, and the folder above (build/char) is not itself a finding} -body {
+    set bad "# deliberate test bug: writes build/char/stray beside the product folder build/char/ci\n# products: views-cells\n"
+    append bad [::rt::tf "test s.1 {} {set b \[file dirname \$::env(ARLUNE_TEST_BUILD)\]; file mkdir \$b/char; close \[open \$b/char/stray w\]; expr 1} 1"]
+    set d [::rt::setup 16 [list s.test $bad]]
+    lassign [::rt::run $d] rc out
+    list $rc [string match "*char/stray was written outside build/tests/ and the products*" $out] \
+        [regexp {build/char was written} $out] [::rt::last $out]
+} -result {1 1 0 {1 passed, 1 failed}}
+
 test runner.13 {a product the file reads is missing from build/ though its target built: the test that reads it fails, naming the target, never skips} -body {
     set bad "# deliberate test bug: reads a product file its target does not write\n# products: views-cells\n[::rt::tf "test m.1 {} -body {::t::product arlune-no-such-product/x views-cells} -result {}"]"
     set d [::rt::setup 13 [list m.test $bad]]

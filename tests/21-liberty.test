@@ -179,18 +179,28 @@ foreach cn $::lt::corners {
 # The figures are make lib-ci-regen's, one Liberty file per cell and corner
 # (char/ci.mk); liberty-9 holds the same figures to the reference method.
 # The regenerated figures of corner CN, every cell's file flattened into one
-# dict (libcompare's keys start with the cell); each cell's cost (char.tcl's
-# log) printed, for the increment of a cell in CI.
-proc ::lt::regenerated {cn} {
+# dict (libcompare's keys start with the cell), from the products (or from
+# DIR/<cell>/<corner>/): a file missing or that does not read is an error.
+proc ::lt::regenerated {cn {dir ""}} {
     set reg {}
     foreach c $::lt::cells {
-        set f [::t::product char/ci/regen/$c/$cn/${::lt::lib}__$cn.lib lib-ci-regen]
-        foreach l [split [::lt::slurp [file join [file dirname $f] char.log]] \n] {
-            if {[string match "char: cost *" $l]} {puts $l}
-        }
-        set reg [dict merge $reg [::libcmp::flatten [::libcmp::read_file $f]]]
+        set rel $c/$cn/${::lt::lib}__$cn.lib
+        set f [expr {$dir ne "" ? [file join $dir $rel] : [::t::product char/ci/regen/$rel lib-ci-regen]}]
+        if {[catch {::libcmp::flatten [::libcmp::read_file $f]} d]} {error "$f does not read: $d"}
+        set reg [dict merge $reg $d]
     }
     return $reg
+}
+# each cell's cost (char.tcl's log beside its product), for the increment
+# of a cell in CI
+foreach c $::lt::cells {
+    foreach cn $::lt::corners {
+        catch {
+            foreach l [split [::lt::slurp [file join $::t::root build char ci regen $c $cn char.log]] \n] {
+                if {[string match "char: cost *" $l]} {puts $l}
+            }
+        }
+    }
 }
 namespace eval ::lt {variable regen {}}
 test liberty-3 {regenerated tt and ss Liberty of every table cell equal the committed files (no LIBDIFF)} -body {
@@ -204,6 +214,31 @@ test liberty-3 {regenerated tt and ss Liberty of every table cell equal the comm
     }
     join $diffs \n
 } -result {}
+
+# The comparison of liberty-3 is not blind: copies of the regenerated tt
+# files with one cell's cut to half its length, or removed, do not pass; the
+# copies as they are do.
+test liberty-3b {regenerated tt files as copies: all as built pass; one cell's cut short or missing fails, naming it} -body {
+    set cn tt_025C_1v80
+    set com [::libcmp::flatten [::libcmp::read_file [::lt::libfile $cn]]]
+    set r {}
+    foreach edit {none cut missing} {
+        set d [::t::run liberty-regen-$edit]
+        foreach c $::lt::cells {
+            file mkdir [file join $d $c $cn]
+            file copy [::t::product char/ci/regen/$c/$cn/${::lt::lib}__$cn.lib lib-ci-regen] [file join $d $c $cn]
+        }
+        set f [file join $d [lindex $::lt::cells end] $cn ${::lt::lib}__$cn.lib]
+        if {$edit eq "cut"} {set t [::lt::slurp $f]; ::arlune::spit $f [string range $t 0 [expr {[string length $t] / 2}]]}
+        if {$edit eq "missing"} {file delete $f}
+        if {[catch {::lt::regenerated $cn $d} reg]} {
+            lappend r [list error [string match "*[lindex $::lt::cells end]*" $reg]]
+        } else {
+            lappend r [expr {[llength [::libcmp::compare_dicts $com $reg]] > 0}]
+        }
+    }
+    set r
+} -result {0 {error 1} {error 1}}
 
 # The reference method (the one the tables were first made with) at three
 # grid points of every cell, arc and side state, with every leakage state

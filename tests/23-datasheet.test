@@ -48,33 +48,9 @@ proc ::dt::rows {file} {
 
 proc ::dt::multi {cell} {expr {[llength [::arlune::cells::get $cell inputs]] > 1}}
 
-# The bench's figures of CELLS from the products: dict cell -> corner ->
-# figures.  A product that is missing, unreadable or without a corner stands
-# as that cell's bench error (the checks that read it fail, naming it).
-proc ::dt::figures {cells} {
-    set res {}
-    foreach cell $cells {
-        if {[catch {
-            set f [::t::product char/figures/$cell/figures.tcl bench-figures]
-            set d [slurp $f]
-            if {[catch {dict size $d}]} {error "product build/char/figures/$cell/figures.tcl is no dict (garbled or cut short)"}
-            foreach cn $::dt::corners {
-                if {![dict exists $d $cell $cn] || [dict exists $d $cell $cn error]} {
-                    error "product build/char/figures/$cell/figures.tcl has no figures of $cell at $cn"
-                }
-            }
-            dict set res $cell [dict get $d $cell]
-        } err]} {
-            set err "bench figures of $cell: $err"
-            puts "datasheet: $err"
-            foreach cn $::dt::corners {dict set res $cell $cn [dict create error $err]}
-        }
-    }
-    return $res
-}
-
 set ::dt::t0 [clock milliseconds]
-set ::dt::res [::dt::figures [lsort -unique [concat $::dt::cells [lmap c $::dt::cells {::dt::peer $c}]]]]
+set ::dt::res [::t::benchfigures [lsort -unique [concat $::dt::cells [lmap c $::dt::cells {::dt::peer $c}]]] $::dt::corners]
+dict for {c r} $::dt::res {if {[dict exists $r [lindex $::dt::corners 0] error]} {puts "datasheet: [dict get $r [lindex $::dt::corners 0] error]"}}
 puts [format "datasheet: bench figures read %.1f s" [expr {([clock milliseconds] - $::dt::t0) / 1000.0}]]
 
 # The figures of a five-input cell's datasheet from Liberty file LIB

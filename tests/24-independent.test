@@ -34,29 +34,17 @@ namespace eval ::it {
 proc ::it::libfile {cn} {file join [::damage::views $::it::root] lib ${::it::lib}__$cn.lib}
 proc ::it::fails {lines} {lmap l $lines {if {[lindex $l end] eq "PASS"} continue; set l}}
 
-# The bench's figures of CELLS from the products: dict cell -> corner ->
-# figures.  A product that is missing, unreadable or without a corner stands
-# as that cell's bench error (every check of the cell fails, naming it).
-proc ::it::figures {cells} {
-    set res {}
+# The bench's figures from the products, and the netlists they were
+# simulated on (for the max_capacitance runs below); a cell whose product is
+# missing or garbled stands as that cell's bench error.
+proc ::it::figures {cells {dir ""}} {
+    set res [::t::benchfigures $cells $::it::corners $dir]
     foreach cell $cells {
-        if {[catch {
-            set f [::t::product char/figures/$cell/figures.tcl bench-figures]
-            set h [open $f]; set d [read $h]; close $h
-            if {[catch {dict size $d}]} {error "product build/char/figures/$cell/figures.tcl is no dict (garbled or cut short)"}
-            foreach cn $::it::corners {
-                if {![dict exists $d $cell $cn] || [dict exists $d $cell $cn error]} {
-                    error "product build/char/figures/$cell/figures.tcl has no figures of $cell at $cn"
-                }
-            }
-            dict set res $cell [dict get $d $cell]
-            # and the netlist they were simulated on, for the max_capacitance runs
-            dict set ::bench::ext $cell [::t::benchnet $cell]
-        } err]} {
-            set err "bench figures of $cell: $err"
-            puts "independent: $err"
-            foreach cn $::it::corners {dict set res $cell $cn [dict create error $err]}
+        set e [dict get $res $cell [lindex $::it::corners 0]]
+        if {![dict exists $e error] && [catch {dict set ::bench::ext $cell [::t::benchnet $cell $dir]} err]} {
+            foreach cn $::it::corners {dict set res $cell $cn [dict create error "bench figures of $cell: $err"]}
         }
+        if {[dict exists $res $cell [lindex $::it::corners 0] error]} {puts "independent: [dict get $res $cell [lindex $::it::corners 0] error]"}
     }
     return $res
 }
@@ -213,6 +201,31 @@ dict for {n m} $::it::made {
         ::damage::verdict $c [::bench::check_lib $bad $cell $cn [dict get $::it::res $cell $cn] [::it::only $c]]
     } -result [dict get $c expect]
 }
+# The products' reader is not blind: of copies of the four cells' products,
+# one cut to half its length, one removed, one whose netlist file is gone:
+# those three cells stand as bench errors naming the file, the fourth reads
+# as the product itself.
+test independent-7 {bench products cut short, missing, or naming no netlist: that cell alone is an error naming the file, the intact one reads} -body {
+    set d [::t::run independent-products]
+    foreach c $::it::cells {
+        file mkdir [file join $d $c]
+        foreach f {figures.tcl ext.tcl} {file copy [::t::product char/figures/$c/$f bench-figures] [file join $d $c $f]}
+    }
+    lassign $::it::cells c0 c1 c2 c3
+    set t [::arlune::slurp [file join $d $c0 figures.tcl]]
+    ::arlune::spit [file join $d $c0 figures.tcl] [string range $t 0 [expr {[string length $t] / 2}]]
+    file delete [file join $d $c1 figures.tcl]
+    ::arlune::spit [file join $d $c2 ext.tcl] [list [list [file join $d nosuch.spice] {A Y}]]\n
+    set saved $::bench::ext
+    set r [::it::figures $::it::cells $d]
+    set ::bench::ext $saved
+    set cn [lindex $::it::corners 0]
+    list [string match "*$c0/figures.tcl*" [dict get $r $c0 $cn error]] \
+        [string match "*$c1/figures.tcl*" [dict get $r $c1 $cn error]] \
+        [string match "*$c2/ext.tcl names no netlist*" [dict get $r $c2 $cn error]] \
+        [expr {[dict get $r $c3] eq [dict get $::it::res $c3]}]
+} -result {1 1 1 1}
+
 puts [format "independent: %.1f s" [expr {([clock milliseconds] - $::it::t0) / 1000.0}]]
 
 cleanupTests

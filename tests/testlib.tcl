@@ -65,17 +65,18 @@ proc ::t::product {path target} {
 }
 
 # Lab LAB's references as `make refs` graded them (run_autograder from the
-# tree, grader/course.mk): a dict with dir (build/refs/LAB), rc, out (what
-# run_autograder printed), lines (the grader's lines, its first line off),
-# json (results/results.json) and run (the grader's run folder, one cell
-# folder each).  Anything of it missing is an error.
-proc ::t::refs {lab} {
-    set d [::t::product refs/$lab/rc refs]
-    set d [file dirname $d]
+# tree, grader/course.mk): a dict with dir (build/refs/LAB, or DIR), rc, out
+# (what run_autograder printed), lines (the grader's lines, its first line
+# off), json (results/results.json) and run (the grader's run folder, one
+# cell folder each).  Anything of it missing, an exit code that is no
+# number, or other than one run folder is an error.
+proc ::t::refs {lab {dir ""}} {
+    set d [expr {$dir ne "" ? $dir : [file dirname [::t::product refs/$lab/rc refs]]}]
     set rc [string trim [::arlune::slurp [file join $d rc]]]
+    if {![string is integer -strict $rc]} {error "$d/rc holds no exit code: '$rc'"}
     set out [string trimright [::arlune::slurp [file join $d out.txt]] \n]
     set runs [glob -nocomplain -types d -directory $d arlune-run.*]
-    if {[llength $runs] != 1} {error "build/refs/$lab holds [llength $runs] run folders of the grader, not 1"}
+    if {[llength $runs] != 1} {error "$d holds [llength $runs] run folders of the grader, not 1"}
     dict create dir $d rc $rc out $out lines [lrange [split $out \n] 1 end] \
         json [file join $d results results.json] run [lindex $runs 0]
 }
@@ -93,14 +94,39 @@ proc ::t::metrics {run short check} {
     return $m
 }
 
-# The independent bench's extraction of CELL that `make bench-figures`
-# simulated its figures on (char/bench/figures.tcl's ext.tcl): {spicefile
-# ports}, for ::bench::ext, so that a test simulating the cell further does so
-# on the same netlist.  Missing, garbled or naming no netlist: an error.
-proc ::t::benchnet {cell} {
-    set f [::t::product char/figures/$cell/ext.tcl bench-figures]
+# The independent bench's figures of CELLS at CORNERS from `make
+# bench-figures` (build/char/figures/<cell>/figures.tcl, or DIR/<cell>/...):
+# dict cell -> corner -> figures, as ::bench::run returns them.  A cell whose
+# file is missing, is no dict (garbled or cut short) or lacks a corner gets
+# {error MESSAGE} at every corner, as a bench error would: its checks fail
+# naming the file, the other cells' are read.
+proc ::t::benchfigures {cells corners {dir ""}} {
+    set res {}
+    foreach cell $cells {
+        set rel char/figures/$cell/figures.tcl
+        if {[catch {
+            set f [expr {$dir ne "" ? [file join $dir $cell figures.tcl] : [::t::product $rel bench-figures]}]
+            set d [::arlune::slurp $f]
+            if {[catch {dict size $d}]} {error "$f is no dict (garbled or cut short)"}
+            foreach cn $corners {
+                if {![dict exists $d $cell $cn] || [dict exists $d $cell $cn error]} {error "$f has no figures of $cell at $cn"}
+            }
+            dict set res $cell [dict get $d $cell]
+        } err]} {
+            foreach cn $corners {dict set res $cell $cn [dict create error "bench figures of $cell: $err"]}
+        }
+    }
+    return $res
+}
+
+# The bench's extraction of CELL that `make bench-figures` simulated its
+# figures on (ext.tcl beside figures.tcl, or in DIR/<cell>/): {spicefile
+# ports}, for ::bench::ext, so that a test simulating the cell further does
+# so on the same netlist.  Missing, garbled or naming no netlist: an error.
+proc ::t::benchnet {cell {dir ""}} {
+    set f [expr {$dir ne "" ? [file join $dir $cell ext.tcl] : [::t::product char/figures/$cell/ext.tcl bench-figures]}]
     set e [lindex [::arlune::slurp $f] 0]
-    if {[llength $e] != 2 || ![file exists [lindex $e 0]]} {error "product build/char/figures/$cell/ext.tcl names no netlist"}
+    if {[llength $e] != 2 || ![file exists [lindex $e 0]]} {error "$f names no netlist"}
     return $e
 }
 

@@ -14,8 +14,7 @@
 # (Liberty units: ns pF pJ nW), as one Tcl list.  Its figures are the ones a
 # run of ::bench::run over many cells gives for CELL (each cell's decks and
 # processes are its own), on the same extraction (Magic's extraction of a
-# five-input cell is not the same bytes on every run: its figures move by up
-# to 0.07 % (a transition) from one run to the next, here as before).  FILE
+# five-input cell is not the same bytes on every run: UNMET.md).  FILE
 # is removed first and written last (FILE.tmp, then renamed): a run that
 # fails leaves none.  A corner the bench could not run (its `error` key: no
 # layout, a failed extraction or simulation) fails the run: exit 1, naming

@@ -32,12 +32,12 @@ named as an issue's was read there, not checked again unless said.
 | The library's size | about 24 cells (the mission: labs 1-4 and about 20 more) | 4 cells (`cells.tcl`) | the mission | - |
 | History (the arc after an opposite edge) | tested at every CI corner for every cell | tt only, and not for prim5_1 (tests/26-history.test: prim5_1's stack nodes measured at most 2 %, not checked) | issue 13's list | - |
 | Lab 1's leakage item | graded at each corner the lab grades (tt and ss) | `leakage` graded at tt only (`labs/01_stkinv/lab.tcl`: `sim:tt`) | issue 13's list | - |
-| Magic's simulation extraction | the same bytes on every run | a capacitor differs in its 8th digit on one of four extractions of stkinv_2 (issue 13's reading); core5_1 extracted four times in one folder gave two different netlists, prim5_1 three in three runs, and the bench's figures of the two move by up to 0.07 % (a fall transition, about 0.17 ps) from one extraction to the next (seen while making the bench's figures a product, `make bench-figures`; tests/23 and 24 now read one extraction) | issue 13's list; `grader/magic/extract.tcl` | - |
+| Magic's simulation extraction | the same bytes on every run | a capacitor differs in its 8th digit on one of four extractions of stkinv_2 (issue 13's reading); core5_1 extracted four times in one folder gave two different netlists, prim5_1 three in three runs, and the bench's figures of the two move by up to 0.07 % (a fall transition, about 0.17 ps) from one extraction to the next (measured on the working tree that became commit 8d4192d by probe scripts outside the repository, not rerunnable; tests/23, 24 and 26 now read one extraction, the product's) | issue 13's list; `grader/magic/extract.tcl` | - |
 | A cell's extraction, once per run | each cell extracted once per mode (LVS, simulation) per CI run, a make target the gradings, the characteriser and the tests read | the products are built once (`# products:`: `refs`, `lib-ci`, `bench-figures`, `gds`, `xor`, the block; tests/14, 24 and 26 read the bench's and the grading's netlists and figures), but each `lib-ci` target extracts its cell again (4 times per cell: 2 corners, 2 methods) and `refs` once more, all with `grader/magic/extract.tcl` (0.6-1.5 s each, `char: cost ... extraction` lines); the bench extracts on its own by design (it shares no code with the characteriser) | `char/ci.mk`, `char/char.tcl` | - |
 | LVS passes two ports swapped in a `.subckt` line; W or L just past netgen's tolerance held in CI for stkinv_1's L and the block's W only | every cell's damaged copies fail LVS alone | find | issue 14 | - |
 | A tool that did not run is a student's zero in lab 2; a cut KLayout report passes; the block gate passes missing or non-numeric findings; student inputs that end as a grader error | a check that cannot run fails | finds | issue 14 | - |
 | Multi-cell labs: hierarchy, arrays, extraction faults, a partner that can be gamed, node names | a correct hand-in full marks, every lost point a true reason | finds | issue 16 | - |
 | The levers table of `char/README.md` (Methods): the step caps, tolerances and network reductions tried against the reference method | each figure made by a make target or a test that names its commit | made by probe scripts at commit 346e88a that are not in the repository (the doc says so); not rerunnable | `char/README.md` | - |
-| The test runner's watch on writes | every write of a test file outside its run folders caught | `build/` and the source tree are watched (tests/all.tcl); the rest of the disk (e.g. `/tmp`) is not, and a write outside `build/tests/` is not traced to the file that made it | `tests/all.tcl` | - |
+| The test runner's watch on writes | every write of a test file outside its run folders caught | `build/` and the source tree are watched (tests/all.tcl); the rest of the disk (e.g. `/tmp`) is not, a write outside `build/tests/` is not traced to the file that made it, and a test file's write into a product's folder (`build/refs`, `build/char/ci`, `build/views`, ...) is not caught: the products are built while the files run | `tests/all.tcl` | - |
 | The library GDS rules of `views/views.mk` | a file target as short as the step it runs | built once, but by rules written for two folders (`VIEWS_B` and `build/views`), a per-cell copy rule and a check at parse time that the last GDS was made for the same cell list (`views_gds_stale`): more machinery than the step needs (seen while making it a product, left as is) | `views/views.mk` | - |
 | The block's LVS netlist `build/views/sky130_ar_sc_hd.spice` | a file target built once however many targets need it | its rule in the top Makefile runs `$(MAKE) lvs-spice` (phony), so two targets asking for it in one `make -j` could build it twice; in CI only `block-lvs` asks for it (seen, left as is) | `Makefile`, `views/views.mk` | - |
