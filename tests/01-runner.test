@@ -169,6 +169,24 @@ test runner.12 {of two products one builds and one does not: the file reading th
         [regexp -line {^== g\.test: \d+ s$} $out] [regexp -line {^== product times \(s\): views-cells=\d+$} $out] [::rt::last $out]
 } -result {1 1 1 1 1 {1 passed, 2 failed}}
 
+test runner.13 {a product the file reads is missing from build/ though its target built: the test that reads it fails, naming the target, never skips} -body {
+    set bad "# deliberate test bug: reads a product file its target does not write\n# products: views-cells\n[::rt::tf "test m.1 {} -body {::t::product arlune-no-such-product/x views-cells} -result {}"]"
+    set d [::rt::setup 13 [list m.test $bad]]
+    lassign [::rt::run $d] rc out
+    list $rc [string match "*product build/arlune-no-such-product/x is missing: `make views-cells` builds it*" $out] [::rt::last $out]
+} -result {1 1 {0 passed, 1 failed}}
+
+test runner.14 {a grader's figures file (metrics/CHECK.txt) with a garbled line, a value that is no number, or none at all, is an error, not a figure; one intact reads} -body {
+    set d [::t::run runner-14]
+    file mkdir [file join $d c metrics]
+    ::arlune::spit [file join $d c metrics sim_tt.txt] "METRIC leak_tt_a0_A 1e-15\nMETRIC leak_tt_a1_A\n"
+    ::arlune::spit [file join $d c metrics sim_ff.txt] "METRIC leak_ff_a0_A 1e-15\nMETRIC leak_ff_a1_A 2e-1S\n"
+    ::arlune::spit [file join $d c metrics lvs.txt] "METRIC lvs_pass 1\n"
+    list [catch {::t::metrics $d c sim:tt} e1] [string match "*not a METRIC line: METRIC leak_tt_a1_A" $e1] \
+        [catch {::t::metrics $d c sim:ff} e2] [string match "*not a METRIC line: METRIC leak_ff_a1_A 2e-1S" $e2] \
+        [catch {::t::metrics $d c sim:ss}] [::t::metrics $d c lvs]
+} -result {1 1 1 1 1 {lvs_pass 1}}
+
 test runner.15 {a `# order: last` file's products are built in a lane beside the others': one failing there fails that file alone, the other lane's file runs} -body {
     set bad "# deliberate test bug: reads a product no make target builds\n# products: arlune-no-such-target\n# order: last\n[::rt::tf "test p.1 {} {expr 1} 1"]"
     set good "# products: views-cells\n[::rt::tf "test g.1 {} {expr 1} 1"]"
@@ -187,20 +205,5 @@ test runner.16 {with products built, a write beside a product's folder (build/ch
     list $rc [string match "*char/stray was written outside build/tests/ and the products*" $out] \
         [regexp {build/char was written} $out] [::rt::last $out]
 } -result {1 1 0 {1 passed, 1 failed}}
-
-test runner.13 {a product the file reads is missing from build/ though its target built: the test that reads it fails, naming the target, never skips} -body {
-    set bad "# deliberate test bug: reads a product file its target does not write\n# products: views-cells\n[::rt::tf "test m.1 {} -body {::t::product arlune-no-such-product/x views-cells} -result {}"]"
-    set d [::rt::setup 13 [list m.test $bad]]
-    lassign [::rt::run $d] rc out
-    list $rc [string match "*product build/arlune-no-such-product/x is missing: `make views-cells` builds it*" $out] [::rt::last $out]
-} -result {1 1 {0 passed, 1 failed}}
-
-test runner.14 {a grader's figures file (metrics/CHECK.txt) with a garbled line, or none at all, is an error, not a figure} -body {
-    set d [::t::run runner-14]
-    file mkdir [file join $d c metrics]
-    ::arlune::spit [file join $d c metrics sim_tt.txt] "METRIC leak_tt_a0_A 1e-15\nMETRIC leak_tt_a1_A\n"
-    list [catch {::t::metrics $d c sim:tt} e1] [string match "*not a METRIC line: METRIC leak_tt_a1_A" $e1] \
-        [catch {::t::metrics $d c sim:ss}]
-} -result {1 1 1}
 
 cleanupTests

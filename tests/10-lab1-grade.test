@@ -120,11 +120,11 @@ test lab1-grade.8 {--items naming nothing of the lab is bad usage (exit 2), not 
     list $rc [string match "*names no item*" $out]
 } -result {2 1}
 
-test lab1-grade.9 {make refs's folder read as a grading: as built it reads; without rc, with a word for the exit code, or with two run folders it is an error, never a score} -body {
+test lab1-grade.9 {make refs's folder read as a grading: as built it reads; without rc, with a word for the exit code, with no run folder or with two it is an error, never a score} -body {
     set r {}
-    foreach edit {none norc word two} {
+    foreach edit {none norc word zero two} {
         set d [::t::run lab1-refs-$edit]
-        file mkdir [file join $d arlune-run.a]
+        if {$edit ne "zero"} {file mkdir [file join $d arlune-run.a]}
         ::arlune::spit [file join $d out.txt] "arlune: lab labs/01_stkinv\nTOTAL 100/100\n"
         ::arlune::spit [file join $d rc] [expr {$edit eq "word" ? "ok" : 0}]\n
         if {$edit eq "norc"} {file delete [file join $d rc]}
@@ -132,6 +132,6 @@ test lab1-grade.9 {make refs's folder read as a grading: as built it reads; with
         lappend r [catch {dict get [::t::refs 01_stkinv $d] lines} e]
     }
     set r
-} -result {0 1 1 1}
+} -result {0 1 1 1 1}
 
 cleanupTests

@@ -192,14 +192,15 @@ proc ::lt::regenerated {cn {dir ""}} {
     return $reg
 }
 # each cell's cost (char.tcl's log beside its product), for the increment
-# of a cell in CI
+# of a cell in CI; a log that cannot be read says so (liberty-3 reads the
+# products themselves)
 foreach c $::lt::cells {
     foreach cn $::lt::corners {
-        catch {
+        if {[catch {
             foreach l [split [::lt::slurp [file join $::t::root build char ci regen $c $cn char.log]] \n] {
                 if {[string match "char: cost *" $l]} {puts $l}
             }
-        }
+        } err]} {puts "char: cost $c $cn not read: $err"}
     }
 }
 namespace eval ::lt {variable regen {}}

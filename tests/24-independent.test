@@ -226,6 +226,28 @@ test independent-7 {bench products cut short, missing, or naming no netlist: tha
         [expr {[dict get $r $c3] eq [dict get $::it::res $c3]}]
 } -result {1 1 1 1}
 
+# and a cell's product without its last corner, or with a bench error at it,
+# is that cell's error naming the corner; the cells beside read as built
+test independent-7b {bench products: one cell without its last corner, one with an error at it: those two alone are errors naming the corner, the others read} -body {
+    set d [::t::run independent-corners]
+    foreach c $::it::cells {
+        file mkdir [file join $d $c]
+        foreach f {figures.tcl ext.tcl} {file copy [::t::product char/figures/$c/$f bench-figures] [file join $d $c $f]}
+    }
+    lassign $::it::cells c0 c1 c2 c3
+    set cn [lindex $::it::corners end]
+    set f0 [file join $d $c0 figures.tcl]
+    set t [::arlune::slurp $f0]; dict unset t $c0 $cn; ::arlune::spit $f0 $t
+    set f1 [file join $d $c1 figures.tcl]
+    set t [::arlune::slurp $f1]; dict set t $c1 $cn error "deliberate test bug: no figures"; ::arlune::spit $f1 $t
+    set saved $::bench::ext
+    set r [::it::figures $::it::cells $d]
+    set ::bench::ext $saved
+    list [string match "*has no figures of $c0 at $cn" [dict get $r $c0 $cn error]] \
+        [string match "*has no figures of $c1 at $cn" [dict get $r $c1 $cn error]] \
+        [expr {[dict get $r $c2] eq [dict get $::it::res $c2]}] [expr {[dict get $r $c3] eq [dict get $::it::res $c3]}]
+} -result {1 1 1 1}
+
 puts [format "independent: %.1f s" [expr {([clock milliseconds] - $::it::t0) / 1000.0}]]
 
 cleanupTests

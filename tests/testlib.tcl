@@ -88,7 +88,7 @@ proc ::t::metrics {run short check} {
     set f [file join $run $short metrics [string map {: _} $check].txt]
     set m [dict create]
     foreach l [split [string trim [::arlune::slurp $f]] \n] {
-        if {![regexp {^METRIC (\S+) (\S+)$} $l -> k v]} {error "$f: not a METRIC line: $l"}
+        if {![regexp {^METRIC (\S+) (\S+)$} $l -> k v] || ![string is double -strict $v]} {error "$f: not a METRIC line: $l"}
         dict set m $k $v
     }
     return $m
