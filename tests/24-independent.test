@@ -35,18 +35,20 @@ proc ::it::libfile {cn} {file join [::damage::views $::it::root] lib ${::it::lib
 proc ::it::fails {lines} {lmap l $lines {if {[lindex $l end] eq "PASS"} continue; set l}}
 
 # The bench's figures from the products, and the netlists they were
-# simulated on (for the max_capacitance runs below); a cell whose product is
-# missing or garbled stands as that cell's bench error.
+# simulated on (for the max_capacitance runs below): {figures netlists}, a
+# dict cell -> corner -> figures and a dict cell -> {spicefile ports}; a cell
+# whose product is missing or garbled stands as that cell's bench error.
 proc ::it::figures {cells {dir ""}} {
     set res [::t::benchfigures $cells $::it::corners $dir]
+    set nets {}
     foreach cell $cells {
         set e [dict get $res $cell [lindex $::it::corners 0]]
-        if {![dict exists $e error] && [catch {dict set ::bench::ext $cell [::t::benchnet $cell $dir]} err]} {
+        if {![dict exists $e error] && [catch {dict set nets $cell [::t::benchnet $cell $dir]} err]} {
             foreach cn $::it::corners {dict set res $cell $cn [dict create error "bench figures of $cell: $err"]}
         }
         if {[dict exists $res $cell [lindex $::it::corners 0] error]} {puts "independent: [dict get $res $cell [lindex $::it::corners 0] error]"}
     }
-    return $res
+    list $res $nets
 }
 
 # the max_capacitance simulations below: ngspice one thread each, in this
@@ -54,7 +56,8 @@ proc ::it::figures {cells {dir ""}} {
 set ::bench::maxpar [expr {[info exists ::env(CHAR_JOBS)] ? min(3, $::env(CHAR_JOBS)) : 2}]
 set ::bench::bdir [file normalize [::t::run independent-bench]]
 set ::it::t0 [clock milliseconds]
-set ::it::res [::it::figures $::it::cells]
+lassign [::it::figures $::it::cells] ::it::res ::it::nets
+set ::bench::ext [dict merge $::bench::ext $::it::nets]
 
 # The items the bench must check for CELL: a one-input cell's, or a
 # five-input cell's (every pin's arc and capacitance, every state's leakage).
@@ -216,9 +219,7 @@ test independent-7 {bench products cut short, missing, or naming no netlist: tha
     ::arlune::spit [file join $d $c0 figures.tcl] [string range $t 0 [expr {[string length $t] / 2}]]
     file delete [file join $d $c1 figures.tcl]
     ::arlune::spit [file join $d $c2 ext.tcl] [list [list [file join $d nosuch.spice] {A Y}]]\n
-    set saved $::bench::ext
-    set r [::it::figures $::it::cells $d]
-    set ::bench::ext $saved
+    set r [lindex [::it::figures $::it::cells $d] 0]
     set cn [lindex $::it::corners 0]
     list [string match "*$c0/figures.tcl*" [dict get $r $c0 $cn error]] \
         [string match "*$c1/figures.tcl*" [dict get $r $c1 $cn error]] \
@@ -240,9 +241,7 @@ test independent-7b {bench products: one cell without its last corner, one with 
     set t [::arlune::slurp $f0]; dict unset t $c0 $cn; ::arlune::spit $f0 $t
     set f1 [file join $d $c1 figures.tcl]
     set t [::arlune::slurp $f1]; dict set t $c1 $cn error "deliberate test bug: no figures"; ::arlune::spit $f1 $t
-    set saved $::bench::ext
-    set r [::it::figures $::it::cells $d]
-    set ::bench::ext $saved
+    set r [lindex [::it::figures $::it::cells $d] 0]
     list [string match "*has no figures of $c0 at $cn" [dict get $r $c0 $cn error]] \
         [string match "*has no figures of $c1 at $cn" [dict get $r $c1 $cn error]] \
         [expr {[dict get $r $c2] eq [dict get $::it::res $c2]}] [expr {[dict get $r $c3] eq [dict get $::it::res $c3]}]

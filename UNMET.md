@@ -42,3 +42,4 @@ named as an issue's was read there, not checked again unless said.
 | The library GDS rules of `views/views.mk` | a file target as short as the step it runs | built once, but by rules written for two folders (`VIEWS_B` and `build/views`), a per-cell copy rule and a check at parse time that the last GDS was made for the same cell list (`views_gds_stale`): more machinery than the step needs (seen while making it a product, left as is) | `views/views.mk` | - |
 | The block's LVS netlist `build/views/sky130_ar_sc_hd.spice` | a file target built once however many targets need it | its rule in the top Makefile runs `$(MAKE) lvs-spice` (phony), so two targets asking for it in one `make -j` could build it twice; in CI only `block-lvs` asks for it (seen, left as is) | `Makefile`, `views/views.mk` | - |
 | The test runner's product lanes | the runner takes each product's folder, and the two lanes' independence, from the Makefiles | `tests/all.tcl` holds the product folders as a fixed list (`block views refs char/figures char/ci`): a new product in another folder is a write outside the products; that the two lanes share no target is said in a comment, not checked: a `# order: last` file's product that needed a lane-1 target would be built twice side by side (read in the review of fbc702c, left as is) | `tests/all.tcl` | - |
+| A file's text read by one proc | the tests read files through `::arlune::slurp` (testlib loads it) | 9 test files define their own three-line `slurp` (tests/16, 18-lab2-xschem, 18-paths, 20, 21, 22, 23, 25, 33); `::arlune::slurp` reads bytes (`rb`), so it is no drop-in where a file holds characters outside ASCII; the tool scripts run inside Magic or alone (grader/magic, views/lef, block) keep theirs by need (read in the review of eb9819b, left as is) | `tests/` | - |
