@@ -53,7 +53,7 @@ views: lef lib verilog datasheet
 # the block's GDS and LVS netlist come from the views' make targets: the GDS
 # $(BUILD)/views/sky130_ar_sc_hd.gds is views/views.mk's file target (`make gds`),
 # so one make builds it once for every target that needs it
-$(BUILD)/views/sky130_ar_sc_hd.spice: $(wildcard labs/*/xschem/*.sch)
+$(BUILD)/views/sky130_ar_sc_hd.spice: $(wildcard labs/*/xschem/*.sch) cells.tcl views/ports.tcl views/spice/check_spice.tcl
 	$(MAKE) lvs-spice
 
 # the grader's time and memory against the number of shapes (a benchmark, not a test)

@@ -7,13 +7,17 @@
 #                       cells.tcl, grader/magic/gds.tcl or the layer check changes, or the cell list)
 #   make lef            regenerate, shape-check, then write views/lef/sky130_ar_sc_hd.lef
 #   make lef-check      regenerate into build/views/lef-check/ and diff with the committed LEF,
-#                       and shape-check the committed LEF against the .mag (both always run)
+#                       and shape-check the committed LEF against the .mag (both always run; the
+#                       shape check holds each MACRO's PINs to the cell table's order too)
 #   make verilog        views/verilog/sky130_ar_sc_hd.v from the tt and ss Liberty (simulated at min, typ
 #                       and max before it is written)
-#   make verilog-check  regenerate and diff; simulate the committed Verilog against the Liberty at min, typ, max
+#   make verilog-check  regenerate and diff; simulate the committed Verilog against the Liberty at min, typ, max;
+#                       every module's ports in the cell table's order (views/verilog/check_verilog.tcl)
 #   make xor            diff/poly/met1 XOR of every cell against every kit cell of its width: no match allowed
 #                       (build/views/xor.txt, a file target on the GDS; written only when it passes)
-#   make lvs-spice      build/views/sky130_ar_sc_hd.spice: the cells' xschem netlists, concatenated
+#   make lvs-spice      build/views/sky130_ar_sc_hd.spice: the cells' xschem netlists, concatenated,
+#                       put in place only when views/spice/check_spice.tcl passes it (every cell's
+#                       .subckt ports in the cell table's order, every line read; report lvs-spice.txt)
 #
 # One source per view, no substitute: each cell's layout and schematic are the cell table's
 # (cells.tcl: its lab's ref/CELL.mag, copied into build/views/mag/ for Magic, and xschem/CELL.sch), and the
@@ -144,9 +148,10 @@ verilog:
 	@mkdir -p $(VIEWS_B)/verilog
 	PDK_ROOT=$(PDK_ROOT) tclsh $(VIEWS_ROOT)/views/verilog/gen_verilog.tcl -lib $(VIEWS_LIBERTY) -ss $(VIEWS_LIBERTY_SS) \
 	  -o $(VIEWS_B)/verilog/$(VIEWS_LIB).v $(VIEWS_CELLS)
-	tclsh $(VIEWS_ROOT)/views/verilog/check_verilog.tcl -v $(VIEWS_B)/verilog/$(VIEWS_LIB).v -lib $(VIEWS_LIBERTY) -ss $(VIEWS_LIBERTY_SS) \
-	  -dir $(VIEWS_B)/verilog/sim $(VIEWS_CELLS) > $(VIEWS_B)/verilog/sim.txt; \
-	  grep -v '^VDELAY' $(VIEWS_B)/verilog/sim.txt; grep -qx 'VCHK_FAIL 0' $(VIEWS_B)/verilog/sim.txt
+	@rc=0; tclsh $(VIEWS_ROOT)/views/verilog/check_verilog.tcl -v $(VIEWS_B)/verilog/$(VIEWS_LIB).v -lib $(VIEWS_LIBERTY) -ss $(VIEWS_LIBERTY_SS) \
+	  -dir $(VIEWS_B)/verilog/sim $(VIEWS_CELLS) > $(VIEWS_B)/verilog/sim.txt || rc=1; \
+	  grep -v '^VDELAY' $(VIEWS_B)/verilog/sim.txt || true; grep -qx 'VCHK_FAIL 0' $(VIEWS_B)/verilog/sim.txt || rc=1; \
+	  exit $$rc
 	cp $(VIEWS_B)/verilog/$(VIEWS_LIB).v $(VIEWS_V)
 
 verilog-check:
@@ -159,7 +164,7 @@ verilog-check:
 	if [ $$rc -ne 0 ]; then echo "verilog-check: $(VIEWS_V) differs from the regenerated Verilog:"; head -40 $(VIEWS_B)/verilog-check/diff.txt; fi; \
 	tclsh $(VIEWS_ROOT)/views/verilog/check_verilog.tcl -v $(VIEWS_V) -lib $(VIEWS_LIBERTY) -ss $(VIEWS_LIBERTY_SS) \
 	  -dir $(VIEWS_B)/verilog-check/sim $(VIEWS_CELLS) > $(VIEWS_B)/verilog-check/sim.txt || rc=1; \
-	grep -v '^VDELAY' $(VIEWS_B)/verilog-check/sim.txt; \
+	grep -v '^VDELAY' $(VIEWS_B)/verilog-check/sim.txt || true; \
 	grep -qx 'VCHK_FAIL 0' $(VIEWS_B)/verilog-check/sim.txt || rc=1; \
 	exit $$rc
 
@@ -178,6 +183,7 @@ $(VIEWS_XOR): $(VIEWS_GDS) $(VIEWS_GRADER)/klayout/xor.py $(VIEWS_GRADER)/klayou
 # Each cell's schematic (the cell table's) through grader/xschem/netlist.sh; one .end at the end.
 lvs-spice:
 	@mkdir -p $(VIEWS_B)/xschem
+	@rm -f $(VIEWS_B)/$(VIEWS_LIB).spice $(VIEWS_B)/lvs-spice.txt $(VIEWS_B)/lvs-spice.txt.tmp
 	@out=$(VIEWS_B)/xschem/$(VIEWS_LIB).spice.tmp; \
 	echo "* $(VIEWS_LIB) LVS netlist: the cells' xschem netlists (make lvs-spice)" > $$out; \
 	for c in $(VIEWS_CELLS); do \
@@ -190,5 +196,10 @@ lvs-spice:
 	  grep -viE '^[.]end[[:space:]]*$$' $(VIEWS_B)/xschem/$$c/$$c.spice >> $$out; \
 	done; \
 	echo ".end" >> $$out; \
+	tclsh $(VIEWS_ROOT)/views/spice/check_spice.tcl -spice $$out $(VIEWS_CELLS) > $(VIEWS_B)/lvs-spice.txt.tmp || { \
+	  cat $(VIEWS_B)/lvs-spice.txt.tmp; \
+	  echo "lvs-spice: the netlist fails its check: $(VIEWS_B)/$(VIEWS_LIB).spice not written (see $(VIEWS_B)/lvs-spice.txt.tmp)" >&2; exit 1; }; \
+	grep -qx 'SPICECHK_FAIL 0' $(VIEWS_B)/lvs-spice.txt.tmp || { echo "lvs-spice: no SPICECHK_FAIL 0 line" >&2; exit 1; }; \
+	mv -f $(VIEWS_B)/lvs-spice.txt.tmp $(VIEWS_B)/lvs-spice.txt; \
 	mv $$out $(VIEWS_B)/$(VIEWS_LIB).spice; \
 	echo "LVS_SPICE $$(grep -ci '^[.]subckt' $(VIEWS_B)/$(VIEWS_LIB).spice) $(VIEWS_B)/$(VIEWS_LIB).spice"

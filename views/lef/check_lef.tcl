@@ -14,14 +14,32 @@
 #     that port (so a RECT moved off its shape, or onto another net, is caught);
 #   - every label of the port on a layer the pin uses is covered by the pin's RECTs,
 #     and every layer a pin uses carries a label of that port;
-#   - every OBS RECT lies inside paint of its layer; all numbers on the 0.005 um grid.
+#   - every OBS RECT lies inside paint of its layer; all numbers on the 0.005 um grid;
+#   - each MACRO's PINs in the cell table's pin order (cells.tcl `pins`, views/ports.tcl).
+#     LEF readers match pins by name and the LEF standard fixes no pin order; the
+#     order compared is that of the PIN statements in the MACRO, which Magic writes
+#     in the order of the layout's port numbers, the order its extracted netlist
+#     gives the .subckt ports: so the layout's port numbering, and through it the
+#     LEF, carries the table's order as the SPICE and Verilog views do;
+#   - every statement is one this LEF uses (MACRO: CLASS FOREIGN ORIGIN SIZE
+#     SYMMETRY SITE; PIN: DIRECTION USE SHAPE ANTENNAGATEAREA ANTENNADIFFAREA;
+#     PORT and OBS: LAYER RECT), every number a number, every MACRO and PIN
+#     closed by its END: a cut, garbled or junk line is a finding, never skipped.
+# The layout dump is read by its keyword lines (Magic's own messages are in the
+# file too); a keyword line whose numbers are not integers, or a dump without
+# UNITS, is a finding.
 # Lines: one per finding `LEFCHK <cell|-> <code> <details>`; then
 #   `LEFCHK_CELL <cell> <pins> <rects>` per cell checked and `LEFCHK_FAIL <n>`.
+# the table's pin order
+source [file join [file dirname [file dirname [file normalize [info script]]]] ports.tcl]
 namespace eval ::lefchk {
     variable nfail 0
     variable upm 0
     array set dirmap {input INPUT output OUTPUT tristate {OUTPUT TRISTATE} bidirectional INOUT inout INOUT feedthrough FEEDTHRU}
     array set usemap {signal SIGNAL analog ANALOG power POWER ground GROUND clock CLOCK}
+    # the statements a MACRO and a PIN of this library's LEF hold
+    variable macrostmts {CLASS FOREIGN ORIGIN SIZE SYMMETRY SITE}
+    variable pinstmts {DIRECTION USE SHAPE ANTENNAGATEAREA ANTENNADIFFAREA}
 }
 
 proc ::lefchk::slurp {f} {set h [open $f r]; set d [read $h]; close $h; return $d}
@@ -30,9 +48,10 @@ proc ::lefchk::finding {cell code args} {
     incr nfail
     puts "LEFCHK $cell $code [join $args]"
 }
-# microns -> internal units; "" when off the internal grid
+# microns -> internal units; "" when off the internal grid or no number
 proc ::lefchk::um2int {v} {
     variable upm
+    if {![string is double -strict $v]} {return ""}
     set x [expr {$v * $upm}]
     set r [expr {round($x)}]
     if {abs($x - $r) > 1e-6} {return ""}
@@ -48,10 +67,11 @@ proc ::lefchk::int2um {ir} {
 # lefshapes.tcl's output: dict units, nomag, cells {CELL {magscale bbox ports layers done}}
 # with layers {L {pin {magscale types rects} obs {...}}} in the order Magic gave them.
 proc ::lefchk::layout {file cells} {
-    set d [dict create units 0 nomag "" cells {}]
+    set d [dict create units 0 nomag "" cells {} bad {}]
     foreach line [split [slurp $file] \n] {
         if {[catch {llength $line}] || [lindex $line 0] ni {UNITS NO_MAG CELL FIXED_BBOX PORT LAYER RECT END}} continue
         set rest [lassign $line key cell]
+        if {![layoutline $key $cell $rest]} {dict lappend d bad $line; continue}
         if {$key eq "UNITS"} {dict set d units $cell; continue}
         if {$cell ni $cells} continue
         switch -- $key {
@@ -71,6 +91,24 @@ proc ::lefchk::layout {file cells} {
         }
     }
     return $d
+}
+
+# Is a keyword line of the layout dump whole: its numbers integers, as
+# grader/magic/lefshapes.tcl prints them?
+proc ::lefchk::layoutline {key cell rest} {
+    set ints {}
+    switch -- $key {
+        UNITS {return [expr {[string is integer -strict $cell] && $cell > 0}]}
+        NO_MAG - END {return [expr {$cell ne ""}]}
+        CELL {set ints [lindex $rest 0]}
+        FIXED_BBOX {set ints [lindex $rest 0]; if {[llength $ints] != 4} {return 0}}
+        PORT {set ints [lrange $rest 2 6]; if {[llength $ints] != 5} {return 0}}
+        LAYER {if {[llength $rest] != 4} {return 0}; set ints [lindex $rest 2]}
+        RECT {set ints [lrange $rest 2 end]; if {[llength $ints] != 4} {return 0}}
+    }
+    if {$cell eq ""} {return 0}
+    foreach v $ints {if {![string is integer -strict $v]} {return 0}}
+    return 1
 }
 
 # --- geometry on integer rects {x1 y1 x2 y2}
@@ -160,26 +198,32 @@ proc ::lefchk::lefparse {file} {
         set t [lindex $toks $i]
         if {$t eq "MACRO"} {
             set name [lindex $toks [expr {$i + 1}]]; incr i 2
-            set m [dict create pins {} pinorder {} obs {} stmts {}]
+            set m [dict create pins {} pinorder {} obs {} stmts {} closed 0]
             while {$i < $n} {
                 set t [lindex $toks $i]
                 if {$t eq "END"} {
                     set e [lindex $toks [expr {$i + 1}]]; incr i 2
                     if {$e ne $name} {dict lappend m stmts [list BADEND $e]}
+                    dict set m closed 1
                     break
                 } elseif {$t eq "PIN"} {
                     set pn [lindex $toks [expr {$i + 1}]]; incr i 2
-                    set pin [dict create stmts {} rects {}]
+                    set pin [dict create stmts {} rects {} closed 0]
                     while {$i < $n} {
                         set t [lindex $toks $i]
-                        if {$t eq "END"} {incr i 2; break}
+                        if {$t eq "END"} {
+                            if {[lindex $toks [expr {$i + 1}]] ne $pn} {dict lappend pin stmts [list BADEND [lindex $toks [expr {$i + 1}]]]}
+                            dict set pin closed 1
+                            incr i 2
+                            break
+                        }
                         if {$t eq "PORT"} {
                             incr i
                             set layer ""
                             while {$i < $n && [lindex $toks $i] ne "END"} {
                                 set s [stmt toks i]
                                 if {[lindex $s 0] eq "LAYER"} {set layer [lindex $s 1]} \
-                                elseif {[lindex $s 0] eq "RECT"} {dict lappend pin rects [list $layer {*}[lrange $s 1 4]]} \
+                                elseif {[lindex $s 0] eq "RECT"} {dict lappend pin rects [list $layer {*}[lrange $s 1 end]]} \
                                 else {dict lappend pin stmts $s}
                             }
                             incr i
@@ -196,7 +240,8 @@ proc ::lefchk::lefparse {file} {
                     while {$i < $n && [lindex $toks $i] ne "END"} {
                         set s [stmt toks i]
                         if {[lindex $s 0] eq "LAYER"} {set layer [lindex $s 1]} \
-                        elseif {[lindex $s 0] eq "RECT"} {dict lappend m obs [list $layer {*}[lrange $s 1 4]]}
+                        elseif {[lindex $s 0] eq "RECT"} {dict lappend m obs [list $layer {*}[lrange $s 1 end]]} \
+                        else {dict lappend m stmts [list OBS_STMT [lindex $s 0]]}
                     }
                     incr i
                 } else {
@@ -229,13 +274,27 @@ proc ::lefchk::stmtval {stmts key} {
 proc ::lefchk::check {lef layout tlef cells} {
     variable upm
     variable nfail 0
+    # a file that cannot be read is a finding (the check cannot run)
+    foreach f [list $lef $layout $tlef] {
+        if {![file readable $f] || ![file isfile $f]} {finding - NO_FILE $f}
+    }
+    if {$nfail} {
+        puts "LEFCHK_FAIL $nfail"
+        return $nfail
+    }
     set lay [layout $layout $cells]
     if {[dict get $lay nomag] ne ""} {
         finding - NO_MAG [dict get $lay nomag]
         puts "LEFCHK_FAIL $nfail"
         return $nfail
     }
+    foreach l [dict get $lay bad] {finding - LAYOUT_LINE [string range $l 0 120]}
     set upm [dict get $lay units]
+    if {$upm <= 0} {
+        finding - NO_UNITS $layout
+        puts "LEFCHK_FAIL $nfail"
+        return $nfail
+    }
 
     if {![regexp {SITE unithd\s.*?SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} [slurp $tlef] -> sitew siteh]} {
         finding - NO_SITE $tlef
@@ -295,8 +354,19 @@ proc ::lefchk::check_cell {cell m c sitew siteh} {
     }
 
     # statements of the macro
+    variable macrostmts; variable pinstmts
     set st [dict get $m stmts]
-    foreach s $st {if {[lindex $s 0] in {BADEND DUPPIN}} {finding $cell [lindex $s 0] [lindex $s 1]}}
+    if {![dict get $m closed]} {finding $cell MACRO_UNCLOSED}
+    foreach s $st {
+        if {[lindex $s 0] in {BADEND DUPPIN OBS_STMT}} {finding $cell [lindex $s 0] [lindex $s 1]; continue}
+        if {[lindex $s 0] ni $macrostmts} {finding $cell MACRO_STMT [string range [join $s] 0 80]}
+    }
+    # the PINs in the cell table's order
+    if {![::vports::intable $cell]} {
+        finding $cell NO_TABLE_ROW
+    } elseif {[dict get $m pinorder] ne [::vports::order $cell]} {
+        finding $cell PIN_ORDER lef [list [dict get $m pinorder]] table [list [::vports::order $cell]]
+    }
     if {[stmtval $st CLASS] ne {CORE}} {finding $cell CLASS [stmtval $st CLASS]}
     if {[stmtval $st SITE] ne {unithd}} {finding $cell SITE [stmtval $st SITE]}
     if {[stmtval $st SYMMETRY] ne {{X Y R90}}} {finding $cell SYMMETRY [stmtval $st SYMMETRY]}
@@ -333,6 +403,14 @@ proc ::lefchk::check_cell {cell m c sitew siteh} {
         set plabs [dict get $ports $p]
         lassign [lindex $plabs 0] - - - - - - - cls use shape
         set ps [dict get $pin stmts]
+        if {![dict get $pin closed]} {finding $cell PIN_UNCLOSED $p}
+        foreach s $ps {
+            if {[lindex $s 0] eq "BADEND"} {finding $cell PIN_BADEND $p [lindex $s 1]; continue}
+            if {[lindex $s 0] ni $pinstmts} {finding $cell PIN_STMT $p [string range [join $s] 0 80]; continue}
+            if {[string match ANTENNA* [lindex $s 0]] && ([llength $s] != 2 || ![string is double -strict [lindex $s 1]])} {
+                finding $cell PIN_VALUE $p [join $s]
+            }
+        }
         if {$cls ne "" && [stmtval $ps DIRECTION] ne [list $dirmap($cls)]} {finding $cell DIRECTION $p [join [stmtval $ps DIRECTION]] vs $cls}
         if {$use ne "" && [stmtval $ps USE] ne [list $usemap($use)]} {finding $cell USE $p [join [stmtval $ps USE]] vs $use}
         set lshape [stmtval $ps SHAPE]
@@ -345,6 +423,7 @@ proc ::lefchk::check_cell {cell m c sitew siteh} {
         foreach r $prects {
             incr nrect
             set L [lindex $r 0]
+            if {[llength $r] != 5} {finding $cell BAD_RECT $p $r; continue}
             set ir [lmap v [lrange $r 1 4] {um2int $v}]
             if {![info exists comps($L)]} {finding $cell UNKNOWN_LAYER $p $L; continue}
             if {"" in $ir} {finding $cell OFF_GRID $p $r; continue}
@@ -381,6 +460,7 @@ proc ::lefchk::check_cell {cell m c sitew siteh} {
     foreach r [dict get $m obs] {
         incr nrect
         set L [lindex $r 0]
+        if {[llength $r] != 5} {finding $cell BAD_RECT OBS $r; continue}
         set ir [lmap v [lrange $r 1 4] {um2int $v}]
         if {![info exists comps($L)]} {finding $cell UNKNOWN_LAYER OBS $L; continue}
         if {"" in $ir} {finding $cell OFF_GRID OBS $r; continue}

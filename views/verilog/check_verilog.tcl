@@ -11,11 +11,22 @@
 #   max = ss at its own table's middle point.
 # A model with min and max swapped, rise and fall swapped or scaled, no specify, or a wrong
 # function fails.
+# Port order: each module's port list is the cell table's pin order (cells.tcl `pins`,
+# views/ports.tcl), read from the file's text with USE_POWER_PINS defined (every pin) and
+# without it (the table's order without its supplies and wells): flows connect a module by
+# position, and the bench below connects by name, so only this catches two ports swapped.
+# A cell the table has no row for (a kit cell) is held to its Liberty's order instead, its
+# pg_pins then its pins.  A tool that does not run (iverilog, vvp) or a cell whose Liberty or
+# module cannot be read is a finding, never a pass.
 # Lines: VDELAY <cell> <mode> <out> <in> <r|f> <vector> <out r|f|none> <ps> <expected-ps>
 #        VCHK <cell> <code> <details>   (one per finding; DELAY names the mode)
 #        VCHK_CELL <cell> <mode> <vectors> <edges>,  VCHK_FAIL <n>
+#        VCHK_PORTS <cell> <ports> per cell whose port lists are the table's
+# Exit 0 when n is 0, 1 otherwise, 2 on bad usage.
 # the Liberty reader (char/libread.tcl)
 source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] char libread.tcl]
+# the table's pin order
+source [file join [file dirname [file dirname [file normalize [info script]]]] ports.tcl]
 
 namespace eval ::vchk {
     variable nfail 0
@@ -145,6 +156,60 @@ proc ::vchk::judge {cell mode c ins outs exp simout} {
     puts "VCHK_CELL $cell $mode $nf $ne"
 }
 
+# The module headers of Verilog TEXT read with the macros DEFS defined: {name {port ...} ...}
+# in file order (a module twice is there twice); `ifdef/`ifndef/`else/`endif followed,
+# comments dropped.  An unbalanced conditional is an error.
+proc ::vchk::headers {text defs} {
+    regsub -all {/\*.*?\*/} $text " " text
+    regsub -all -line {//.*$} $text "" text
+    set stack {}
+    set kept ""
+    foreach l [split $text \n] {
+        set t [string trim $l]
+        if {[regexp {^`(ifdef|ifndef)\s+(\S+)$} $t -> k m]} {
+            lappend stack [expr {($m in $defs) == ($k eq "ifdef")}]
+            continue
+        }
+        if {$t eq "`else" || $t eq "`endif"} {
+            if {![llength $stack]} {error "$t without `ifdef"}
+            if {$t eq "`else"} {lset stack end [expr {![lindex $stack end]}]} else {set stack [lrange $stack 0 end-1]}
+            continue
+        }
+        if {[lsearch -exact $stack 0] < 0} {append kept $l\n}
+    }
+    if {[llength $stack]} {error "an `ifdef without its `endif"}
+    set r {}
+    foreach {- name ports} [regexp -all -inline {\mmodule\s+([A-Za-z_][A-Za-z0-9_$]*)\s*\(([^)]*)\)\s*;} $kept] {
+        set ps [string trim $ports]
+        lappend r $name [expr {$ps eq "" ? {} : [lmap p [split $ps ,] {string trim $p}]}]
+    }
+    return $r
+}
+
+# Check the port lists of CELL's module in Verilog TEXT against the table's order (or,
+# for a cell the table has no row for, its Liberty cell dict C's: pg_pins, then pins).
+proc ::vchk::ports {cell text c} {
+    if {[::vports::intable $cell]} {
+        set order [::vports::order $cell]; set sup [::vports::supply $cell]; set src table
+    } else {
+        set order [concat [dict keys [dict get $c pg]] [dict keys [dict get $c pins]]]
+        set sup [dict keys [dict get $c pg]]; set src liberty
+    }
+    set ok 1
+    foreach {variant defs want} [list USE_POWER_PINS USE_POWER_PINS $order \
+                                     no_power_pins {} [lmap p $order {if {$p in $sup} continue; set p}]] {
+        if {[catch {headers $text $defs} hs]} {finding $cell PREPROCESS $variant $hs; set ok 0; continue}
+        set got [lmap {n ps} $hs {if {$n ne $cell} continue; set ps}]
+        if {[llength $got] == 0} {finding $cell MODULE_MISSING $variant; set ok 0; continue}
+        if {[llength $got] > 1} {finding $cell MODULE_DUP $variant [llength $got]; set ok 0; continue}
+        if {[lindex $got 0] ne $want} {
+            finding $cell PORT_ORDER $variant module [list [lindex $got 0]] $src [list $want]
+            set ok 0
+        }
+    }
+    if {$ok} {puts "VCHK_PORTS $cell [llength $order]"}
+}
+
 proc ::vchk::cell {cell vfile libs dir} {
     variable modes
     set c [::libread::cell [dict get $libs tt] $cell]
@@ -152,6 +217,7 @@ proc ::vchk::cell {cell vfile libs dir} {
     dict for {p d} [dict get $c pins] {
         if {[dict get $d direction] eq "output"} {lappend outs $p} elseif {[dict get $d direction] eq "input"} {lappend ins $p}
     }
+    ports $cell [::libread::slurp $vfile] $c
     set exp [expected $cell $libs]
     # settle and watch time: 10x the largest delay of any mode, at least 1 ns
     set maxps 1
@@ -165,7 +231,11 @@ proc ::vchk::cell {cell vfile libs dir} {
             finding $cell COMPILE $m [string map {\n " | "} $msg]
             continue
         }
-        judge $cell $m $c $ins $outs [dict get $exp $m] [exec vvp -n $vvp 2>@1]
+        if {[catch {exec vvp -n $vvp 2>@1} simout]} {
+            finding $cell SIMULATE $m [string map {\n " | "} $simout]
+            continue
+        }
+        judge $cell $m $c $ins $outs [dict get $exp $m] $simout
     }
 }
 
@@ -187,12 +257,22 @@ proc ::vchk::main {argv} {
         exit 2
     }
     file mkdir $dir
+    if {![file isfile $vfile] || ![file readable $vfile]} {
+        finding - NO_FILE $vfile
+        puts "VCHK_FAIL $nfail"
+        exit 1
+    }
     # the power-pin variant must compile too
     if {[catch {exec iverilog -g2012 -gspecify -Ttyp -DUSE_POWER_PINS -o [file join $dir pwr.vvp] $vfile 2>@1} msg]} {
         finding - COMPILE_POWER_PINS [string map {\n " | "} $msg]
     }
-    foreach cell $cells {::vchk::cell $cell $vfile [dict create tt $tt ss $ss] $dir}
+    foreach cell $cells {
+        if {[catch {::vchk::cell $cell $vfile [dict create tt $tt ss $ss] $dir} err]} {
+            finding $cell ERROR [string map {\n " | "} $err]
+        }
+    }
     puts "VCHK_FAIL $nfail"
+    exit [expr {$nfail ? 1 : 0}]
 }
 
 ::vchk::main $argv

@@ -3,12 +3,17 @@
 # usage: tclsh views/verilog/gen_verilog.tcl -lib TT.lib -ss SS.lib [-o OUT.v] CELL ...
 #   every CELL is read from both files under its own name (a cell or arc either lacks is an error).
 # Function and pins come from the tt Liberty's pin groups (function, direction, pg_pin);
-# combinational arcs only. Each arc's rise and fall delay is a triple of stated Liberty points:
+# combinational arcs only.  The ports are in the cell table's pin order (cells.tcl `pins`,
+# views/ports.tcl), supplies and wells only under USE_POWER_PINS: flows connect a module by
+# position.  A cell the table has no row for (a kit cell) keeps the Liberty's order, its
+# pg_pins then its pins. Each arc's rise and fall delay is a triple of stated Liberty points:
 #   min = tt at the table's first point, typ = tt at its middle point, max = ss at its middle point
 # (middle = index (n-1)/2 rounded down of each index of the table's own grid).
 # Output is byte-stable: no date, paths as $PDK_ROOT/... or repo-relative.
 # the Liberty reader (char/libread.tcl)
 source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] char libread.tcl]
+# the table's pin order
+source [file join [file dirname [file dirname [file normalize [info script]]]] ports.tcl]
 
 namespace eval ::genv {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
@@ -128,11 +133,24 @@ proc ::genv::module {cell tt ss} {
         }
     }
     if {![llength $pwr]} {set pwr {VPWR VGND VPB VNB}; set s1 {VPWR VPB}; set s0 {VGND VNB}}
+    # the port order: the table's, else the Liberty's; the same pins either way
+    if {[::vports::intable $cell]} {
+        set order [::vports::order $cell]
+        set sup [::vports::supply $cell]
+    } else {
+        set order [concat [dict keys [dict get $c pg]] [dict keys [dict get $c pins]]]
+        set sup [dict keys [dict get $c pg]]
+    }
+    if {[lsort $order] ne [lsort [concat $outs $ins $pwr]] || [lsort $sup] ne [lsort $pwr]} {
+        error "$cell: the Liberty's pins [lsort [concat $outs $ins]] and supplies [lsort $pwr] are not the cell table's [lsort $order] (supplies [lsort $sup])"
+    }
+    set sig [lmap p $order {if {$p in $sup} continue; set p}]
 
     set v "\n// $cell:"
     foreach o $outs {append v " $o = [dict get $c pins $o function]"}
-    append v "\n`celldefine\nmodule $cell ([join [concat $outs $ins] {, }]\n"
-    append v "`ifdef USE_POWER_PINS\n    , [join $pwr {, }]\n`endif\n);\n"
+    append v "\n`celldefine\nmodule $cell (\n"
+    append v "`ifdef USE_POWER_PINS\n    [join $order {, }]\n`else\n    [join $sig {, }]\n`endif\n);\n"
+    set pwr [lmap p $order {if {$p ni $sup} continue; set p}]
     foreach o $outs {append v "    output $o;\n"}
     foreach p $ins {append v "    input  $p;\n"}
     append v "`ifdef USE_POWER_PINS\n    inout  [join $pwr {, }];\n`else\n"

@@ -11,15 +11,17 @@
 
 // sky130_ar_sc_hd__stkinv_1: Y = (!A)
 `celldefine
-module sky130_ar_sc_hd__stkinv_1 (Y, A
+module sky130_ar_sc_hd__stkinv_1 (
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VPB, VNB
+    A, VGND, VNB, VPB, VPWR, Y
+`else
+    A, Y
 `endif
 );
     output Y;
     input  A;
 `ifdef USE_POWER_PINS
-    inout  VPWR, VGND, VPB, VNB;
+    inout  VGND, VNB, VPB, VPWR;
 `else
     supply1 VPWR, VPB;
     supply0 VGND, VNB;
@@ -36,15 +38,17 @@ endmodule
 
 // sky130_ar_sc_hd__stkinv_2: Y = (!A)
 `celldefine
-module sky130_ar_sc_hd__stkinv_2 (Y, A
+module sky130_ar_sc_hd__stkinv_2 (
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VPB, VNB
+    A, VGND, VNB, VPB, VPWR, Y
+`else
+    A, Y
 `endif
 );
     output Y;
     input  A;
 `ifdef USE_POWER_PINS
-    inout  VPWR, VGND, VPB, VNB;
+    inout  VGND, VNB, VPB, VPWR;
 `else
     supply1 VPWR, VPB;
     supply0 VGND, VNB;
@@ -61,9 +65,11 @@ endmodule
 
 // sky130_ar_sc_hd__prim5_1: Y = ((!A&(B|!C))|(!D&E))
 `celldefine
-module sky130_ar_sc_hd__prim5_1 (Y, A, B, C, D, E
+module sky130_ar_sc_hd__prim5_1 (
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VPB, VNB
+    A, B, C, D, E, VGND, VNB, VPB, VPWR, Y
+`else
+    A, B, C, D, E, Y
 `endif
 );
     output Y;
@@ -73,7 +79,7 @@ module sky130_ar_sc_hd__prim5_1 (Y, A, B, C, D, E
     input  D;
     input  E;
 `ifdef USE_POWER_PINS
-    inout  VPWR, VGND, VPB, VNB;
+    inout  VGND, VNB, VPB, VPWR;
 `else
     supply1 VPWR, VPB;
     supply0 VGND, VNB;
@@ -98,9 +104,11 @@ endmodule
 
 // sky130_ar_sc_hd__core5_1: Y = ((!A&(B|!C))|(!D&E))
 `celldefine
-module sky130_ar_sc_hd__core5_1 (Y, A, B, C, D, E
+module sky130_ar_sc_hd__core5_1 (
 `ifdef USE_POWER_PINS
-    , VPWR, VGND, VPB, VNB
+    A, B, C, D, E, VGND, VNB, VPB, VPWR, Y
+`else
+    A, B, C, D, E, Y
 `endif
 );
     output Y;
@@ -110,7 +118,7 @@ module sky130_ar_sc_hd__core5_1 (Y, A, B, C, D, E
     input  D;
     input  E;
 `ifdef USE_POWER_PINS
-    inout  VPWR, VGND, VPB, VNB;
+    inout  VGND, VNB, VPB, VPWR;
 `else
     supply1 VPWR, VPB;
     supply0 VGND, VNB;
