@@ -5,6 +5,8 @@
 # prints one line per finding
 #   LIBDIFF <cell> <pin> <group> <index> <committed> <regenerated>
 # and a last line `LIBCOMPARE <figures> <findings>`; exits 1 on any finding.
+# A file missing, cut short, holding a line it cannot read or no cell: one
+# line `LIBCOMPARE_ERROR <message>`, exit 1.
 #
 # The rule (one rule for every figure):
 #   a number FAILS when |regenerated - committed| > 1 % of |committed|
@@ -225,10 +227,14 @@ proc ::libcmp::margins {com reg {rule commit}} {
     return $m
 }
 
-# Compare two Liberty files; returns {nfigures findings}.
+# Compare two Liberty files; returns {nfigures findings}.  A file that cannot
+# be read, or holds no cell, is an error: the comparison cannot run.
 proc ::libcmp::compare {committed regenerated {rule commit}} {
     set a [flatten [read_file $committed]]
     set b [flatten [read_file $regenerated]]
+    foreach f [list $committed $regenerated] d [list $a $b] {
+        if {![llength [lsearch -all -inline -not -index 0 [dict keys $d] -]]} {error "no cell in $f"}
+    }
     return [list [dict size $a] [compare_dicts $a $b $rule]]
 }
 
@@ -242,7 +248,12 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         puts stderr "usage: libcompare.tcl ?-rule commit|method? COMMITTED.lib REGENERATED.lib"
         exit 2
     }
-    lassign [::libcmp::compare {*}$::argv $rule] n diffs
+    # a file that cannot be read is one line and a failure, never a pass
+    if {[catch {::libcmp::compare {*}$::argv $rule} res]} {
+        puts "LIBCOMPARE_ERROR [string map {\n " "} $res]"
+        exit 1
+    }
+    lassign $res n diffs
     foreach l $diffs {puts $l}
     # the largest share of its tolerance each kind of figure uses
     dict for {kind x} [::libcmp::margins {*}[lmap f $::argv {::libcmp::flatten [::libcmp::read_file $f]}] $rule] {

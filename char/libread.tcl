@@ -5,7 +5,8 @@
 #   ::libread::read_file FILE  -> FILE's statements     ::libread::parse TEXT -> TEXT's
 #     statement = {attr NAME VALUE} | {complex NAME ARGS} | {group TYPE ARGS BODY}
 #     (strings unquoted; comments and line continuations dropped; an unclosed
-#     group or parenthesis, or a stray token, is an error)
+#     group or parenthesis, or a stray token, a bare `word ;` among them, is an error:
+#     a line of junk is never read past)
 #   ::libread::attr BODY NAME ?DEFAULT?   value of the first `NAME : VALUE ;` in BODY
 #   ::libread::groups BODY TYPE           the groups TYPE in BODY, in order
 #   ::libread::numlist ARG ...            the numbers of "a, b, c" arguments
@@ -63,9 +64,16 @@ proc ::libread::stmts {} {
         } elseif {$t eq "("} {
             incr P
             set args {}
+            # arguments and commas alternate; a statement's punctuation
+            # inside the parentheses is a line cut or garbled, not an argument
+            set prev ","
             while {[lindex $T $P] ne ")"} {
                 if {$P >= $n} {error "libread: unclosed ( after $name"}
-                if {[lindex $T $P] ne ","} {lappend args [unq [lindex $T $P]]}
+                set a [lindex $T $P]
+                if {$a in {; : \{ \} (}} {error "libread: '$a' inside the ( ) of $name at token $P"}
+                if {$a ne "," && $prev ne ","} {error "libread: '$prev $a' without a comma inside the ( ) of $name at token $P"}
+                if {$a ne ","} {lappend args [unq $a]}
+                set prev $a
                 incr P
             }
             incr P
@@ -79,8 +87,6 @@ proc ::libread::stmts {} {
                 if {[lindex $T $P] eq ";"} {incr P}
                 lappend r [list complex $name $args]
             }
-        } elseif {$t eq ";"} {
-            incr P
         } else {
             error "libread: cannot read '$name $t' at token $P"
         }

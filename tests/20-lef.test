@@ -41,9 +41,11 @@ proc ::views::lef {mode lef} {
                     ARLUNE_CELLS $::cells ARLUNE_LEF $lef]
     }
     set dump [file join [file dirname $::mag] layout-[file rootname [file tail $lef]].txt]
-    set h [open $dump w]
-    puts $h [::t::magic $::mag [file join $::views::root grader magic lefshapes.tcl] ARLUNE_CELLS $::cells]
-    close $h
+    ::t::magic $::mag [file join $::views::root grader magic lefshapes.tcl] ARLUNE_CELLS $::cells ARLUNE_SHAPES $dump
+    ::views::lefchk $lef $dump
+}
+# check_lef.tcl on LEF against the layout dump DUMP (made once: lefshapes.tcl's file)
+proc ::views::lefchk {lef dump} {
     catch {exec tclsh [file join $::views::root views lef check_lef.tcl] -lef $lef -layout $dump {*}$::cells 2>@1} out
     return $out
 }
@@ -148,5 +150,68 @@ test lef.9 {our LEF with NOWIREEXTENSIONATPIN put back: OpenROAD's warning names
     list [::t::lines $chk ORFS_FAIL] [regexp -all -line {^ORFS_MSG ours warning \S+ .*\(LEFPARS-2008\)} $chk] \
         [expr {{HEADER_UNKNOWN NOWIREEXTENSIONATPIN} in [::views::codes [::views::lef check $bad]]}]
 } -result {{{ORFS_FAIL 1}} 1 1}
+
+# ------------------------------------------------ port order, and the check's input removed or garbled
+# make -f views/views.mk ARGS with PATH set to P: {exit-code output}
+proc ::views::makepath {p args} {
+    set rc [catch {exec env PATH=$p make -s --no-print-directory -f [file join $::views::root views views.mk] \
+                       SHELL=bash {.SHELLFLAGS=-eu -o pipefail -c} {*}$args 2>@1} out]
+    list [expr {$rc ? 1 : 0}] $out
+}
+# the check's lines naming CELL and CODE
+proc ::views::named {out cell code} {lsearch -all -inline [::t::lines $out LEFCHK] "LEFCHK $cell $code *"}
+# the layout dump of the committed cells, made once (lefshapes.tcl's own file), for the
+# checks of damaged LEF copies and as the base of damaged dumps
+set dump [file join $d layout-base.txt]
+::t::magic $mag [file join $::views::root grader magic lefshapes.tcl] ARLUNE_CELLS $cells ARLUNE_SHAPES $dump
+
+test lef.10 {port order: PIN A and Y of stkinv_1 traded, or B and C of core5_1 (shapes unchanged): one PIN_ORDER line naming both orders; the committed LEF passes} -body {
+    set r [list [::views::nfail [::views::lefchk $base $dump]]]
+    foreach {case cell} {lef_pins_swap_stkinv sky130_ar_sc_hd__stkinv_1 lef_pins_swap_core5 sky130_ar_sc_hd__core5_1} {
+        set out [::views::lefchk [::views::damage $case $base [file join $d $case.lef]] $dump]
+        lappend r [::views::nfail $out] [::views::named $out $cell PIN_ORDER]
+    }
+    set r
+} -result [list 0 1 {{LEFCHK sky130_ar_sc_hd__stkinv_1 PIN_ORDER lef {Y VGND VNB VPB VPWR A} table {A VGND VNB VPB VPWR Y}}} \
+               1 {{LEFCHK sky130_ar_sc_hd__core5_1 PIN_ORDER lef {A C B D E VGND VNB VPB VPWR Y} table {A B C D E VGND VNB VPB VPWR Y}}}]
+
+test lef.10a {make lef-check on the LEF with stkinv_1's A and Y traded: fails on the diff and on the pin order} -body {
+    set bad [file join $d lef_pins_swap_stkinv.lef]
+    lassign [::views::make VIEWS_B=$d VIEWS_LEF=$bad lef-check] rc out
+    list $rc [string match "*differs from the regenerated LEF*" $out] [llength [::views::named $out sky130_ar_sc_hd__stkinv_1 PIN_ORDER]]
+} -result {1 1 1}
+
+test lef.11 {input removed: lef-check without its LEF fails naming it; a LEF without stkinv_1's PIN Y fails on it} -body {
+    set none [file join $d none.lef]
+    lassign [::views::make VIEWS_B=$d VIEWS_LEF=$none lef-check] rc out
+    set r [list $rc [expr {"LEFCHK - NO_FILE $none" in [::t::lines $out LEFCHK]}] [expr {{LEFCHK_FAIL 0} in [::t::lines $out LEFCHK_FAIL]}]]
+    set out [::views::lefchk [::views::damage lef_pin_removed $base [file join $d pin_removed.lef]] $dump]
+    lappend r [expr {{PIN_MISSING Y} in [::views::codes $out]}] [::views::nfail $out]
+} -result {1 1 0 1 2}
+
+test lef.12 {input garbled: the LEF cut short in the middle, a RECT number turned into a word, a line of junk: each fails, on what it broke} -body {
+    set r {}
+    foreach {case code} {text_cut {END_LIBRARY count} lef_rect_word {OFF_GRID A} text_junk {OBS_STMT @@junk%%}} {
+        set out [::views::lefchk [::views::damage $case $base [file join $d garbled-$case.lef]] $dump]
+        lappend r [expr {[::views::nfail $out] > 0}] [expr {$code in [::views::codes $out]}]
+    }
+    set r
+} -result {1 1 1 1 1 1}
+
+test lef.13 {the layout dump (Magic's report) missing, cut short, without UNITS, a number turned into a word, a line of junk: each fails} -body {
+    set r [list [::views::lefchk $base [file join $d none.txt]]]
+    foreach {case code} {text_cut NO_LAYOUT lefdump_units_removed NO_UNITS lefdump_rect_word LAYOUT_LINE text_junk LAYOUT_LINE} {
+        set out [::views::lefchk $base [::views::damage $case $dump [file join $d dump-$case.txt]]]
+        lappend r [expr {[::views::nfail $out] > 0}] [expr {$code in [lmap l [::t::lines $out LEFCHK] {lindex $l 2}]}]
+    }
+    set r
+} -result [list "LEFCHK - NO_FILE [file join $d none.txt]\nLEFCHK_FAIL 1" 1 1 1 1 1 1 1 1]
+
+test lef.14 {magic missing (a stub that exits 127 first on PATH): lef-check fails, with no shape report passed} -body {
+    set e [file join $d nomagic]
+    file mkdir $e
+    lassign [::views::makepath [::t::stubs $e magic] VIEWS_B=$e lef-check] rc out
+    list $rc [llength [::t::lines $out LEFCHK_FAIL]] [string match "*lef: Magic wrote no LEF*" $out]
+} -result {1 0 1}
 
 cleanupTests

@@ -275,3 +275,17 @@ proc ::t::Pread {ch i} {
     unset pbuf($ch)
     set ::t::pdone $i
 }
+
+# A folder DIR/stubs in a run folder holding, for each of TOOLS, a script
+# that exits 127 as the shell does for a command it cannot find (a tool not
+# installed, or broken); returns a PATH with that folder first, for a check
+# run with `exec env PATH=...`: the machine itself is not changed.
+proc ::t::stubs {dir tools} {
+    set s [file join $dir stubs]
+    file mkdir $s
+    foreach t $tools {
+        ::arlune::spit [file join $s $t] "#!/bin/sh\necho \"$t: not installed (a stub of the test)\" >&2\nexit 127\n"
+        file attributes [file join $s $t] -permissions 0755
+    }
+    return "$s:$::env(PATH)"
+}

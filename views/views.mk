@@ -122,10 +122,13 @@ views-mag: $(VIEWS_CELLS:%=$(VIEWS_B)/mag/%.mag)
 gds: $(VIEWS_GDS)
 
 # $(call views_lef_write,OUT.lef): regenerate the library LEF from $(VIEWS_B)/mag
-views_lef_write = cd $(VIEWS_B)/mag && rm -f $(1) && ARLUNE_CELLS="$(VIEWS_CELLS)" ARLUNE_LEF=$(1) $(VIEWS_MAGIC) $(VIEWS_GRADER)/magic/lefwrite.tcl </dev/null 2>&1 | grep -E '^LEF' && test -s $(1)
+views_lef_write = cd $(VIEWS_B)/mag && rm -f $(1) && { ARLUNE_CELLS="$(VIEWS_CELLS)" ARLUNE_LEF=$(1) $(VIEWS_MAGIC) $(VIEWS_GRADER)/magic/lefwrite.tcl </dev/null 2>&1 | grep -E '^LEF' && test -s $(1) || \
+  { echo "lef: Magic wrote no LEF $(1)" >&2; exit 1; }; }
 # $(call views_lef_shapes,LEF,REPORT): shape-check LEF against the .mag; fails unless LEFCHK_FAIL 0.
-# Magic dumps the cells' ports and paint (layout.txt beside REPORT), views/lef/check_lef.tcl compares.
-views_lef_shapes = cd $(VIEWS_B)/mag && ARLUNE_CELLS="$(VIEWS_CELLS)" $(VIEWS_MAGIC) $(VIEWS_GRADER)/magic/lefshapes.tcl </dev/null > $(dir $(2))layout.txt 2>&1 && \
+# Magic dumps the cells' ports and paint (layout.txt beside REPORT, Magic's messages in layout.log),
+# views/lef/check_lef.tcl compares.
+views_lef_shapes = cd $(VIEWS_B)/mag && rm -f $(dir $(2))layout.txt && ARLUNE_CELLS="$(VIEWS_CELLS)" ARLUNE_SHAPES=$(dir $(2))layout.txt \
+  $(VIEWS_MAGIC) $(VIEWS_GRADER)/magic/lefshapes.tcl </dev/null > $(dir $(2))layout.log 2>&1 && \
   tclsh $(VIEWS_ROOT)/views/lef/check_lef.tcl -lef $(1) -layout $(dir $(2))layout.txt $(VIEWS_CELLS) > $(2) && cat $(2) && grep -qx 'LEFCHK_FAIL 0' $(2)
 
 lef: views-mag

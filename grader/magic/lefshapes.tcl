@@ -1,6 +1,8 @@
 # What views/lef/check_lef.tcl checks a LEF against: each cell's ports, FIXED_BBOX
 # and paint per LEF layer. Run with the current folder holding a copy CELL.mag of each cell.
-# env: ARLUNE_CELLS  cell names
+# env: ARLUNE_CELLS  cell names; ARLUNE_SHAPES  the dump file to write
+# The dump is a file of its own, not Magic's output: Magic's messages go to its stdout,
+# so every line of the dump is one of these, and check_lef.tcl can refuse any other.
 # Lines, each a Tcl list, coordinates in internal units:
 #   UNITS <per-um>                                internal units per micron, once
 #   NO_MAG <cell>                                 CELL.mag missing: nothing follows
@@ -13,6 +15,8 @@
 #   RECT <cell> pin|obs <lef-layer> <x1> <y1> <x2> <y2>   per paint rect of that selection
 #   END <cell>
 set cells $env(ARLUNE_CELLS)
+set dump [open $env(ARLUNE_SHAPES) w]
+proc dumpline {line} {puts $::dump $line}
 # LEF layer -> Magic type classes of pin geometry, and of OBS-only types
 array set magclass {
     li1 allli  met1 allm1  met2 allm2  met3 allm3  met4 allm4  met5 allm5
@@ -70,15 +74,15 @@ proc magports {text} {
 }
 
 foreach cell $cells {
-    if {![file exists $cell.mag]} {puts [list NO_MAG $cell]; quit -noprompt}
+    if {![file exists $cell.mag]} {dumpline [list NO_MAG $cell]; close $dump; quit -noprompt}
 }
-puts [list UNITS [expr {round(1.0 / [cif scale out])}]]
+dumpline [list UNITS [expr {round(1.0 / [cif scale out])}]]
 foreach cell $cells {
     set text [slurp $cell.mag]
     load $cell
-    puts [list CELL $cell [magscale $text]]
-    puts [list FIXED_BBOX $cell [property FIXED_BBOX]]
-    foreach p [magports $text] {puts [list PORT $cell {*}$p]}
+    dumpline [list CELL $cell [magscale $text]]
+    dumpline [list FIXED_BBOX $cell [property FIXED_BBOX]]
+    foreach p [magports $text] {dumpline [list PORT $cell {*}$p]}
     set flat ${cell}__lefchk
     flatten $flat
     load $flat
@@ -94,11 +98,12 @@ foreach cell $cells {
             set saved [slurp $f.mag]
             file delete -force $f.mag
             magpaint $saved rects types
-            puts [list LAYER $cell $what $L [magscale $saved] $types]
-            foreach r $rects {puts [list RECT $cell $what $L {*}$r]}
+            dumpline [list LAYER $cell $what $L [magscale $saved] $types]
+            foreach r $rects {dumpline [list RECT $cell $what $L {*}$r]}
         }
     }
     select clear
-    puts [list END $cell]
+    dumpline [list END $cell]
 }
+close $dump
 quit -noprompt

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Check a library LEF against the layouts it was written from.
 # usage: tclsh views/lef/check_lef.tcl -lef LIB.lef -layout SHAPES.txt ?-tlef TECH.tlef? CELL ...
-#   SHAPES.txt: the output of grader/magic/lefshapes.tcl on the cells' .mag (ports,
+#   SHAPES.txt: the dump grader/magic/lefshapes.tcl writes of the cells' .mag (ports,
 #   FIXED_BBOX, paint per LEF layer); TECH.tlef holds the SITE (default the kit's nom.tlef
 #   under $PDK_ROOT/$PDK). The LEF is compared with the layout, not with a regenerated LEF:
 #   - header statements once each, END LIBRARY last, one MACRO per cell, no other;
@@ -25,9 +25,9 @@
 #     SYMMETRY SITE; PIN: DIRECTION USE SHAPE ANTENNAGATEAREA ANTENNADIFFAREA;
 #     PORT and OBS: LAYER RECT), every number a number, every MACRO and PIN
 #     closed by its END: a cut, garbled or junk line is a finding, never skipped.
-# The layout dump is read by its keyword lines (Magic's own messages are in the
-# file too); a keyword line whose numbers are not integers, or a dump without
-# UNITS, is a finding.
+# The layout dump is lefshapes.tcl's own file (ARLUNE_SHAPES): a line of it
+# that is not one of its keyword lines with integers where it prints them, or
+# a dump without UNITS, is a finding.
 # Lines: one per finding `LEFCHK <cell|-> <code> <details>`; then
 #   `LEFCHK_CELL <cell> <pins> <rects>` per cell checked and `LEFCHK_FAIL <n>`.
 # the table's pin order
@@ -69,7 +69,11 @@ proc ::lefchk::int2um {ir} {
 proc ::lefchk::layout {file cells} {
     set d [dict create units 0 nomag "" cells {} bad {}]
     foreach line [split [slurp $file] \n] {
-        if {[catch {llength $line}] || [lindex $line 0] ni {UNITS NO_MAG CELL FIXED_BBOX PORT LAYER RECT END}} continue
+        if {[string trim $line] eq ""} continue
+        if {[catch {llength $line}] || [lindex $line 0] ni {UNITS NO_MAG CELL FIXED_BBOX PORT LAYER RECT END}} {
+            dict lappend d bad $line
+            continue
+        }
         set rest [lassign $line key cell]
         if {![layoutline $key $cell $rest]} {dict lappend d bad $line; continue}
         if {$key eq "UNITS"} {dict set d units $cell; continue}
