@@ -32,6 +32,12 @@ proc ::views::check {vfile dir} {
                        -lib $::lib -ss $::libss -dir $dir {*}$::vcells 2>@1} out]
     return $out
 }
+# make -f views/views.mk ARGS with PATH set to P: {exit-code output}
+proc ::views::makepath {p args} {
+    set rc [catch {exec env PATH=$p make -s --no-print-directory -f [file join $::views::root views views.mk] \
+                       SHELL=bash {.SHELLFLAGS=-eu -o pipefail -c} {*}$args 2>@1} out]
+    list [expr {$rc ? 1 : 0}] $out
+}
 proc ::views::slurp {f} {set h [open $f]; set x [read $h]; close $h; return $x}
 proc ::views::nfail {out} {lindex [::t::lines $out VCHK_FAIL] 0 1}
 proc ::views::codes {out} {lmap l [::t::lines $out VCHK] {lindex $l 2}}
@@ -204,5 +210,66 @@ test verilog.6 {generator and checker read any Liberty cell: the kit's 3-input a
     }
     list [::t::lines $out VCHK_CELL] $moved [::views::nfail $out]
 } -result {{{VCHK_CELL sky130_fd_sc_hd__a21oi_1 min 8 24} {VCHK_CELL sky130_fd_sc_hd__a21oi_1 typ 8 24} {VCHK_CELL sky130_fd_sc_hd__a21oi_1 max 8 24}} {10 10 10} 0}
+
+# ------------------------------------------------ port order, and the check's input removed or garbled
+# check_verilog.tcl with PATH P: {exit-code output}
+proc ::views::checkpath {p vfile dir} {
+    set rc [catch {exec env PATH=$p tclsh [file join $::views::root views verilog check_verilog.tcl] -v $vfile \
+                       -lib $::lib -ss $::libss -dir $dir {*}$::vcells 2>@1} out]
+    list [expr {$rc ? 1 : 0}] $out
+}
+proc ::views::findings {out} {lmap l [::t::lines $out VCHK] {lrange $l 1 2}}
+
+test verilog.9 {port order: A and Y of stkinv_1 traded, or B and C of core5_1, in both port lists: the checker fails on that alone, one line per list naming both orders; the committed file's lists are the table's} -body {
+    set want [lmap c $vcells {list $c [expr {[llength [::arlune::cells::get $c pins]] / 2}]}]
+    set r [list [expr {[lmap l [::t::lines [::views::check $::views::v [file join $d ports-ok]] VCHK_PORTS] {lrange $l 1 2}] eq $want}]]
+    foreach case {verilog_ports_swap_stkinv verilog_ports_swap_core5} {
+        set bad [::views::damage $case $::views::v [file join $d $case.v]]
+        lassign [::views::checkpath $::env(PATH) $bad [file join $d $case]] rc out
+        lappend r $rc [::t::lines $out VCHK]
+    }
+    set r
+} -result [list 1 \
+    1 {{VCHK sky130_ar_sc_hd__stkinv_1 PORT_ORDER USE_POWER_PINS module {Y VGND VNB VPB VPWR A} table {A VGND VNB VPB VPWR Y}} {VCHK sky130_ar_sc_hd__stkinv_1 PORT_ORDER no_power_pins module {Y A} table {A Y}}} \
+    1 {{VCHK sky130_ar_sc_hd__core5_1 PORT_ORDER USE_POWER_PINS module {A C B D E VGND VNB VPB VPWR Y} table {A B C D E VGND VNB VPB VPWR Y}} {VCHK sky130_ar_sc_hd__core5_1 PORT_ORDER no_power_pins module {A C B D E Y} table {A B C D E Y}}}]
+
+test verilog.9a {make verilog-check on the Verilog with core5_1's B and C traded fails on the diff and on the port order} -body {
+    set bad [file join $d verilog_ports_swap_core5.v]
+    lassign [::views::make VIEWS_B=$d VIEWS_V=$bad verilog-check] rc out
+    list $rc [string match "*differs from the regenerated Verilog*" $out] [lsort -unique [::views::codes $out]]
+} -result {1 1 PORT_ORDER}
+
+test verilog.10 {input removed: no Verilog file, or a file without stkinv_2's module: verilog-check and the checker fail, naming it} -body {
+    set none [file join $d none.v]
+    lassign [::views::make VIEWS_B=$d VIEWS_V=$none verilog-check] rc out
+    set r [list $rc [::t::lines $out VCHK]]
+    set bad [::views::damage verilog_module_removed $::views::v [file join $d module_removed.v]]
+    lassign [::views::checkpath $::env(PATH) $bad [file join $d module_removed]] rc out
+    lappend r $rc [lsort -unique [lmap l [::t::lines $out VCHK] {lrange $l 1 2}]]
+} -result [list 1 [list [list VCHK - NO_FILE [file join $d none.v]]] \
+               1 {{sky130_ar_sc_hd__stkinv_2 COMPILE} {sky130_ar_sc_hd__stkinv_2 MODULE_MISSING}}]
+
+test verilog.11 {input garbled: the Verilog cut short in the middle, a delay turned into a word, a line of junk: the checker fails on each} -body {
+    set r {}
+    foreach case {text_cut verilog_delay_word text_junk} {
+        set bad [::views::damage $case $::views::v [file join $d garbled-$case.v]]
+        lassign [::views::checkpath $::env(PATH) $bad [file join $d garbled-$case]] rc out
+        lappend r $rc [expr {[::views::nfail $out] > 0}] [expr {"COMPILE" in [::views::codes $out]}]
+    }
+    set r
+} -result {1 1 1 1 1 1 1 1 1}
+
+test verilog.12 {iverilog or vvp missing (a stub that exits 127 first on PATH): the checker and verilog-check fail, naming the step} -body {
+    set r {}
+    foreach tool {iverilog vvp} code {COMPILE SIMULATE} {
+        set e [file join $d no$tool]
+        set p [::t::stubs $e $tool]
+        lassign [::views::checkpath $p $::views::v [file join $e sim]] rc out
+        lappend r $rc [expr {$code in [::views::codes $out]}] [string match "*$tool: not installed*" $out]
+    }
+    set e [file join $d noiverilog]
+    lassign [::views::makepath [::t::stubs $e iverilog] VIEWS_B=$e verilog-check] rc out
+    lappend r $rc [expr {{VCHK_FAIL 0} in [::t::lines $out VCHK_FAIL]}]
+} -result {1 1 1 1 1 1 1 0}
 
 cleanupTests
