@@ -250,7 +250,7 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
     }
     # a file that cannot be read is one line and a failure, never a pass
     if {[catch {::libcmp::compare {*}$::argv $rule} res]} {
-        puts "LIBCOMPARE_ERROR [string map {\n " "} $res]"
+        puts [list LIBCOMPARE_ERROR [string map {\n " "} $res]]
         exit 1
     }
     lassign $res n diffs

@@ -25,7 +25,7 @@ namespace eval ::spicechk {
 proc ::spicechk::finding {cell code args} {
     variable nfail
     incr nfail
-    puts "SPICECHK $cell $code [join $args]"
+    puts [list SPICECHK $cell $code {*}$args]
 }
 
 # The file's logical lines: {lineno text}, `+` continuations joined to the line before.
@@ -86,15 +86,15 @@ proc ::spicechk::check {file cells} {
                 if {$cur ne ""} {finding $cur SUBCKT_UNCLOSED at .end line $n; set cur ""}
             }
             default {
-                if {$cur eq ""} {finding - OUTSIDE_SUBCKT line $n: $t; continue}
+                if {$cur eq ""} {finding - OUTSIDE_SUBCKT line $n $t; continue}
                 if {![regexp -nocase {^[bcdefghijklmqrsvwxyz]} $k] || [llength $w] < 3} {
-                    finding $cur UNPARSED line $n: $t
+                    finding $cur UNPARSED line $n $t
                     continue
                 }
                 foreach a [lrange $w 1 end] {
                     if {[string first = $a] < 0} continue
                     lassign [split $a =] pn pv
-                    if {$pn eq "" || ![isnum $pv]} {finding $cur BAD_VALUE line $n: $a}
+                    if {$pn eq "" || ![isnum $pv]} {finding $cur BAD_VALUE line $n $a}
                 }
                 dict with subckts $cur {incr elements}
             }
