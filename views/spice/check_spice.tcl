@@ -113,7 +113,7 @@ proc ::spicechk::check {file cells} {
         if {![dict get $s closed]} continue
         set want [::vports::order $c]
         if {[dict get $s ports] ne $want} {
-            finding $c PORT_ORDER subckt [list [dict get $s ports]] table [list $want]
+            finding $c PORT_ORDER subckt [dict get $s ports] table $want
         }
         if {[dict get $s elements] == 0} {finding $c NO_ELEMENTS}
         puts "SPICECHK_CELL $c [llength [dict get $s ports]] [dict get $s elements]"
