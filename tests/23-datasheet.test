@@ -244,6 +244,32 @@ foreach f $::dt::cases {
     }
 }
 
+# The check of datasheet-1 as one verdict: "" when FILE passes for CELL, else
+# why (an error, a line count other than the datasheet's, or its FAIL lines).
+proc ::dt::verdict {file cell} {
+    if {[catch {::bench::check_datasheet $file $cell [::dt::peer $cell] $::dt::res} lines]} {return "error: $lines"}
+    set want [expr {[::dt::multi $cell] ? 50 : 58}]
+    if {[llength $lines] != $want} {return "[llength $lines] lines, $want expected"}
+    join [::dt::fails $lines] \n
+}
+# Apply tests/cases/views/NAME.tcl to IN, writing OUT.
+proc ::dt::damage {name in out} {
+    namespace eval ::dt::case::$name [list source [file join $::t::root tests cases views $name.tcl]]
+    ::dt::case::${name}::damage $in $out
+    return $out
+}
+
+foreach cell [list [lindex $::dt::cells 0] [lindex $::dt::cells end]] {
+    test datasheet-7.$cell "the datasheet check on $cell's datasheet: as committed it passes; removed, its ss rows removed, cut short in the middle, a figure turned into a word, a line of junk in the table: each fails" -body {
+        set d [::t::run datasheet-faults-$cell]
+        set r [list [::dt::verdict [::dt::ds $cell] $cell] [expr {[::dt::verdict [file join $d none.md] $cell] ne ""}]]
+        foreach case {ds_ss_rows_removed text_cut ds_value_word text_junk} {
+            lappend r [expr {[::dt::verdict [::dt::damage $case [::dt::ds $cell] [file join $d $case.md]] $cell] ne ""}]
+        }
+        set r
+    } -result {{} 1 1 1 1 1}
+}
+
 puts [format "datasheet: %.1f s" [expr {([clock milliseconds] - $::dt::t0) / 1000.0}]]
 
 cleanupTests

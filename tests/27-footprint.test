@@ -84,4 +84,22 @@ foreach case {lib_footprint_2_changed lib_footprint_2_kit lib_footprint_core_as_
     } -result 1
 }
 
+# The footprint check on a copy of the committed tt Liberty with
+# tests/cases/views/CASE.tcl applied (or on a file that is not there): 1 when
+# it fails (findings, or the file cannot be read), 0 when it passes.
+proc ::fp::fails {case} {
+    set f [file join $::t::root views lib ${::fp::lib}__tt_025C_1v80.lib]
+    set d [::t::run footprint-faults-$case]
+    set out [file join $d [file tail $f]]
+    if {$case ne "none"} {
+        namespace eval ::fp::case::$case [list source [file join $::t::root tests cases views $case.tcl]]
+        ::fp::case::${case}::damage $f $out
+    }
+    expr {[catch {::fp::check $out} bad] || [llength $bad] > 0}
+}
+
+test footprint.4 {the footprint check on its Liberty removed, a cell's group removed, the file cut short in the middle, a line of junk: each fails (the check reads no number: a word for one is the Liberty comparison's to catch, tests/29)} -body {
+    lmap case {none lib_cell_removed text_cut text_junk} {::fp::fails $case}
+} -result {1 1 1 1}
+
 cleanupTests

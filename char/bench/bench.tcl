@@ -995,6 +995,17 @@ proc ::bench::check_datasheet {file cell peer res} {
         lappend out [numcheck $who - ds:slew $ss [expr {$s * 1e3}] $tol_area 0]
         lappend out [numcheck $who - ds:load $sl [expr {$l * 1e3}] $tol_area 0]
     }
+    # the table is read whole: from its header row to the blank line after
+    # it, every line is one of its rows; a line cut in, or a row without its
+    # key, is a finding, never skipped
+    set intable 0
+    foreach l [split $t \n] {
+        if {!$intable} {set intable [string match "| figure |*" $l]; continue}
+        if {[string trim $l] eq ""} break
+        if {[regexp {^\|[-:|]+\|$} $l]} continue
+        if {![regexp {^\|.*`([^`]+)`.*\|$} $l]} {lappend out [line $cell - ds:row [string range $l 0 40] "a row of the table" - 0]}
+    }
+    if {!$intable} {lappend out [line $cell - ds:table none "| figure | ..." - 0]}
     foreach l [split $t \n] {
         if {![regexp {^\|.*`([^`]+)`.*\|} $l -> key]} continue
         set c [lmap x [split [string trim $l |] |] {string trim $x}]
