@@ -57,10 +57,27 @@ proc ::arlune::run {dir log env args} {
     if {$rc} {
         set code [dict get $opts -errorcode]
         if {[lindex $code 0] ne "NONE"} {
-            error "[lindex $args 0] failed ($code); see [file join $dir $log]" {} TOOLFAIL
+            # the tool's own code follows TOOLFAIL: a caller may tell a tool
+            # that ran and said no (ngspice's exit 1) from one that did not run
+            error "[lindex $args 0] failed ([How $code]); see [file join $dir $log]" {} [list TOOLFAIL {*}$code]
         }
     }
     return $out
+}
+
+# What an exec error code CODE says of the tool, in words.
+proc ::arlune::How {code} {
+    switch -- [lindex $code 0] {
+        CHILDSTATUS {
+            set n [lindex $code 2]
+            if {$n == 126 || $n == 127} {return "exit $n: not found or not executable"}
+            if {$n > 128} {return "exit $n: killed by signal [expr {$n - 128}]"}
+            return "exit $n"
+        }
+        CHILDKILLED {return "killed by [lindex $code 2]"}
+        POSIX {return "could not start: [lindex $code end]"}
+    }
+    return $code
 }
 
 # Magic in batch in DIR on SCRIPT (a name under grader/magic, or a path)
@@ -91,7 +108,12 @@ proc ::arlune::lines {out word} {
 proc ::arlune::xschem {sch dir name} {
     variable grader
     if {[file rootname $name] ne [file rootname [file tail $sch]]} {error "netlist name $name for $sch"}
-    run $dir xschem.log [dict create HOME $dir] sh [file join $grader xschem netlist.sh] $sch $dir
+    # the script runs xschem: its failure is xschem's, named so
+    if {[catch {run $dir xschem.log [dict create HOME $dir] sh [file join $grader xschem netlist.sh] $sch $dir} out opts]} {
+        if {[lindex [dict get $opts -errorcode] 0] ne "TOOLFAIL"} {return -options $opts $out}
+        error "xschem could not netlist [file tail $sch] ([How [lrange [dict get $opts -errorcode] 1 end]]); see [file join $dir xschem.log]" {} [dict get $opts -errorcode]
+    }
+    return $out
 }
 
 # The command that runs ngspice with its output read by line: stdout a line

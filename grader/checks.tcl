@@ -170,13 +170,30 @@ proc ::arlune::check::Shapes {ctx} {
     # KLayout's Python module: 0.2 s where `klayout -b` takes 2 s to start
     set out [run $run shapes.log {} [::arlune::python] [file join $::arlune::grader klayout geometry.py] \
         input=[Gds $ctx] topcell=[dict get $ctx cell] spec=$sf]
-    foreach {word name} $want {
-        if {[lsearch -exact -index 1 [lines $out $word] $name] < 0} {
-            error "geometry.py printed no $word line for $name; see shapes.log" {} TOOLFAIL
-        }
-    }
+    ShapeLines $out $want
     spit $cached $out
     return $out
+}
+
+# geometry.py's output OUT holds a line for each {WORD NAME} of WANT, each
+# of its form: RAIL name NONE, or RAIL name height centre full left right
+# (um, full 0 or 1); ACCESS name n and n (x,y) positions.  Else TOOLFAIL.
+proc ::arlune::check::ShapeLines {out want} {
+    foreach {word name} $want {
+        set l [lsearch -inline -exact -index 1 [lines $out $word] $name]
+        if {$l eq ""} {error "geometry.py printed no $word line for $name; see shapes.log" {} TOOLFAIL}
+        set ok 0
+        if {$word eq "RAIL"} {
+            set ok [expr {[lrange $l 2 end] eq "NONE" || ([llength $l] == 7 && [lindex $l 4] in {0 1}
+                && [llength [lmap v [lrange $l 2 end] {expr {[string is double -strict $v] ? $v : [continue]}}]] == 5)}]
+        } elseif {$word eq "ACCESS"} {
+            lassign $l - - n pts
+            set ok [expr {[llength $l] <= 4 && [string is digit -strict $n]
+                && [regexp {^(\(-?[0-9.]+,-?[0-9.]+\))*$} $pts]
+                && [regexp -all {\(} $pts] == $n}]
+        }
+        if {!$ok} {error "geometry.py's line '[::arlune::printable [string range $l 0 120]]' cannot be read; see shapes.log" {} TOOLFAIL}
+    }
 }
 
 # The line of Shapes' output OUT for WORD NAME (Shapes made sure there is one).
@@ -263,22 +280,38 @@ proc ::arlune::check::klayout_drc {ctx} {
 }
 
 # Categories, items, and items per category of a KLayout report database.
+# A report the deck did not finish (no </categories>, </items> or
+# </report-database>), an item without its category or an item not closed is
+# one the grader cannot read: TOOLFAIL, never a count.
 proc ::arlune::check::KlayoutReport {file} {
     if {![file readable $file]} {error "no KLayout report $file" {} TOOLFAIL}
     set x [::arlune::slurp $file]
-    set cats 0
-    if {[regexp {<categories>(.*)</categories>} $x -> c]} {
-        set cats [regexp -all {<category>} $c]
+    set bad [expr {[string trim $x] eq "" ? "is empty" : ""}]
+    foreach {re what} {
+        {<report-database>} {no <report-database>}
+        {</report-database>\s*$} {no </report-database> at its end (cut short)}
+        {<categories>.*</categories>} {no <categories> list}
+        {<items>.*</items>|<items/>} {no <items> list}
+    } {
+        if {$bad eq "" && ![regexp $re $x]} {set bad $what}
     }
+    if {$bad ne ""} {error "KLayout report [file tail $file]: $bad" {} TOOLFAIL}
+    regexp {<categories>(.*)</categories>} $x -> c
+    set cats [regexp -all {<category>} $c]
     set counts [dict create]
     set items 0
-    if {[regexp {<items>(.*)</items>} $x -> it]} {
-        foreach {- c} [regexp -all -inline {<item>\s*(?:<tags/>\s*)?<category>([^<]*)</category>} $it] {
-            dict incr counts [string trim $c ']
-            incr items
-        }
-        set all [regexp -all {<item>} $it]
-        if {$all != $items} {error "KLayout report: $all items, $items read" {} TOOLFAIL}
+    set it ""
+    regexp {<items>(.*)</items>} $x -> it
+    set all [regexp -all {<item>} $it]
+    set closed [regexp -all {</item>} $it]
+    foreach {- c} [regexp -all -inline {<item>\s*(?:<tags/>\s*|<tags>[^<]*</tags>\s*)?<category>([^<]+)</category>} $it] {
+        set c [string trim $c ']
+        if {$c eq ""} continue
+        dict incr counts $c
+        incr items
+    }
+    if {$all != $items || $closed != $all} {
+        error "KLayout report [file tail $file]: $all items, $closed closed, $items with a category" {} TOOLFAIL
     }
     list $cats $items $counts
 }
@@ -291,8 +324,7 @@ proc ::arlune::check::layers {ctx} {
         -rd input=$gds -rd topcell=[dict get $ctx cell] -rd layers=81/4]
     set m {}; set why {}
     set s [dict get $ctx student]
-    set a [lindex [lines $out LAYER] 0 2]
-    if {$a eq ""} {error "layers.py printed nothing; see layers.log" {} TOOLFAIL}
+    set a [LayerArea $out 81/4]
     if {[llength [set bb [Bbox $ctx]]]} {
         lassign $bb x0 y0 x1 y1
         set u [dict get $s unit]
@@ -302,6 +334,17 @@ proc ::arlune::check::layers {ctx} {
     set nb [expr {[llength $bb] ? "" : "[NoBbox $ctx]; "}]
     dict set why standardc_cover "${nb}areaid.standardc (81/4) covers [format %.3f $a] um2 of the cell in the GDS; Magic writes it only for scnmos/scpmoshvt devices in a cell with FIXED_BBOX"
     return [dict create metrics $m why $why]
+}
+
+# The area (um2) layers.py's output OUT gives LAYER: its one number, or TOOLFAIL.
+proc ::arlune::check::LayerArea {out layer} {
+    set l [lsearch -inline -exact -index 1 [lines $out LAYER] $layer]
+    if {$l eq ""} {error "layers.py printed no LAYER $layer line; see layers.log" {} TOOLFAIL}
+    set a [lindex $l 2]
+    if {[llength $l] != 3 || ![string is double -strict $a] || $a < 0} {
+        error "layers.py's line '[::arlune::printable $l]' holds no area" {} TOOLFAIL
+    }
+    return $a
 }
 
 # The cell extracted for LVS (once per run): CELL.spice in run/lvs/.
@@ -320,7 +363,8 @@ proc ::arlune::check::Extracted {ctx mode} {
     return $net
 }
 
-# Devices of an extracted netlist: list of {name model w l} (um).
+# Devices of an extracted netlist: list of {name model w l} (um).  Magic
+# writes the netlist: a W or L that is no number is its fault (TOOLFAIL).
 proc ::arlune::check::Devices {net} {
     set t [::arlune::slurp $net]
     set d {}
@@ -332,6 +376,11 @@ proc ::arlune::check::Devices {net} {
             if {[regexp {^w=(\S+)$} $tok -> w]} continue
             if {[regexp {^l=(\S+)$} $tok -> l]} continue
             if {[string match sky130_* $tok]} {set model $tok}
+        }
+        foreach v [list $w $l] {
+            if {$v ne "" && [Num $v] eq ""} {
+                error "the extracted netlist [file tail $net] has '[::arlune::printable [string range $line 0 120]]': a size that is no number" {} TOOLFAIL
+            }
         }
         lappend d [list [lindex $line 0] $model [Num $w] [Num $l]]
     }
@@ -409,6 +458,12 @@ proc ::arlune::check::LvsReport {file} {
     set t [::arlune::slurp $file]
     set final [regexp -all -inline {Final result:[^\n]*} $t]
     if {![llength $final]} {error "netgen report has no final result" {} TOOLFAIL}
+    # the size table's figures are read for the reason: each a count
+    foreach {- what v} [regexp -all -inline {Number of (devices|nets):\s*(\S*)} $t] {
+        if {![string is integer -strict $v]} {
+            error "netgen report: 'Number of $what: [::arlune::printable [string range $v 0 40]]' is no count" {} TOOLFAIL
+        }
+    }
     set match [expr {[lindex $final end] eq "Final result: Circuits match uniquely."}]
     set props [regexp -all -nocase {property errors were found|There were property errors} $t]
     set empty [regexp -all {contains no devices} $t]
@@ -463,7 +518,18 @@ proc ::arlune::check::DrcStage {ctx stage} {
 proc ::arlune::check::DrcTotal {out} {
     set tot [lines $out DRCTOTAL]
     if {![llength $tot]} {error "Magic DRC printed no total; see drc_*.log" {} TOOLFAIL}
-    lindex $tot end 1
+    set n [lindex $tot end 1]
+    if {[llength [lindex $tot end]] != 2 || ![string is digit -strict $n]} {
+        error "Magic DRC's total '[::arlune::printable [lindex $tot end]]' is no count; see drc_*.log" {} TOOLFAIL
+    }
+    # each rule's line is counted too (DRC n rule; Magic's own DRC prose is
+    # no count): they must sum to the total
+    set sum 0
+    foreach l [lines $out DRC] {
+        if {[string is integer -strict [lindex $l 1]]} {incr sum [lindex $l 1]}
+    }
+    if {$sum != $n} {error "Magic DRC's rules count $sum areas, its total $n; see drc_*.log" {} TOOLFAIL}
+    return $n
 }
 
 # The kit's deck on arlune_drc_STAGE.gds (once per run): {items counts}.  A

@@ -96,10 +96,7 @@ proc ::arlune::Setup {lab cell student run {seen {}}} {
         set fatal "no file [mag::Show [file tail $student] 60] in the hand-in: this cell is not graded"
         return [list $ctx $fatal $fatal]
     }
-    set namewhy ""
-    if {[file tail $student] ne "$cell.mag"} {
-        set namewhy "the file is named [mag::Show [file tail $student] 60]; the lab's cell is $cell, so it must be $cell.mag"
-    }
+    set namewhy [NameWhy $cell $student]
     lassign [Tree $lab $cell $student] cells files fatal flat
     if {$fatal ne ""} {return [list $ctx $fatal $namewhy]}
     dict set ctx student [dict get $cells $cell]
@@ -107,6 +104,10 @@ proc ::arlune::Setup {lab cell student run {seen {}}} {
     dict set ctx tree [dict keys $cells]
     dict for {name path} $files {Copy $path [file join $run $name.mag]}
     set out [magic $run flat.log flat.tcl [dict create ARLUNE_CELL $cell]]
+    # NOCELL is Magic's word on the student's file; neither line is Magic's fault
+    if {![llength [lines $out FLAT]] && ![llength [lines $out NOCELL]]} {
+        error "Magic printed neither FLAT nor NOCELL; see [file join $run flat.log]" {} TOOLFAIL
+    }
     if {![llength [lines $out FLAT]]} {
         return [list $ctx "Magic could not read the cell: [mag::Show [lindex [lines $out NOCELL] 0 1] 200]" $namewhy]
     }
@@ -121,6 +122,12 @@ proc ::arlune::Setup {lab cell student run {seen {}}} {
     set copy [KitCopy $ctx]
     if {$copy ne ""} {return [list $ctx $copy $namewhy]}
     list $ctx "" $namewhy
+}
+
+# Why the file STUDENT of CELL loses the name item, or "".
+proc ::arlune::NameWhy {cell student} {
+    if {[file tail $student] eq "$cell.mag"} {return ""}
+    return "the file is named [mag::Show [file tail $student] 60]; the lab's cell is $cell, so it must be $cell.mag"
 }
 
 # The cells a student's cell must abut cleanly in the DRC rows: the kit
@@ -227,7 +234,15 @@ proc ::arlune::grade {labdir students run {only {}} {png ""}} {
             if {[Wanted $only $cell $id]} {lappend want $id}
         }
         if {![llength $want]} continue
-        lassign [CellSetup $lab $cell $student [file join $run [Short $cell]] $seen] ctx fatal namewhy
+        # a tool that fails while the cell is set up (Magic reading it, the
+        # kit-copy XOR) is the grader's: every item but the name is ERROR
+        if {[catch {CellSetup $lab $cell $student [file join $run [Short $cell]] $seen} setup opts]} {
+            if {[lindex [dict get $opts -errorcode] 0] ne "TOOLFAIL"} {return -options $opts $setup}
+            lappend results {*}[GradeCell [dict create lab $lab cell $cell toolfail $setup] $want "" \
+                [NameWhy $cell $student] $share]
+            continue
+        }
+        lassign $setup ctx fatal namewhy
         lappend results {*}[GradeCell $ctx $want $fatal $namewhy $share]
         if {$png eq ""} continue
         set f [expr {[llength $cells] > 1 ? "[file rootname $png].[Short $cell][file extension $png]" : $png}]
@@ -262,6 +277,10 @@ proc ::arlune::GradeCell {ctx want fatal namewhy share} {
         }
         if {$fatal ne ""} {
             lappend results [list $s.$id $title 0 $max $fatal ok]
+            continue
+        }
+        if {[dict exists $ctx toolfail]} {
+            lappend results [list $s.$id $title 0 $max "grader error: [dict get $ctx toolfail]" error]
             continue
         }
         if {![dict exists $cache $check]} {
@@ -498,12 +517,33 @@ proc ::arlune::KitCopy {ctx} {
     set out [run $run xor.log {} [python] [file join $grader klayout xor.py] \
         a=[file join $run arlune_tree.gds] cells=[join [dict get $ctx tree] " "] \
         b=[file join [dict get $ctx kit hd] gds sky130_fd_sc_hd.gds]]
-    if {![llength [lines $out XOR_EQUAL]]} {error "xor.py printed no XOR_EQUAL; see xor.log" {} TOOLFAIL}
-    set m [lindex [lines $out XOR_MATCH] 0]
+    set m [XorMatch $out]
     if {![llength $m]} {return ""}
-    lassign $m - c kc o
+    lassign $m c kc o
     set how [dict get {R0 {as drawn} MX {mirrored top to bottom} MY {mirrored left to right} R180 {turned 180 degrees}} $o]
     return "$c equals the kit's $kc ($how) in diff, poly and met1: a kit cell copied or renamed is not your layout"
+}
+
+# xor.py's output OUT: {cell kitcell orientation} of its first XOR_MATCH, or
+# {} when XOR_EQUAL is 0.  A count that is no number, a match in no known
+# orientation, or matches that disagree with the count: TOOLFAIL.
+proc ::arlune::XorMatch {out} {
+    set eq [lindex [lines $out XOR_EQUAL] end]
+    if {![llength $eq]} {error "xor.py printed no XOR_EQUAL; see xor.log" {} TOOLFAIL}
+    if {[llength $eq] != 2 || ![string is digit -strict [lindex $eq 1]]} {
+        error "xor.py's line '[printable $eq]' holds no count; see xor.log" {} TOOLFAIL
+    }
+    set ms [lines $out XOR_MATCH]
+    foreach m $ms {
+        if {[llength $m] != 4 || [lindex $m 3] ni {R0 MX MY R180}} {
+            error "xor.py's line '[printable $m]' cannot be read; see xor.log" {} TOOLFAIL
+        }
+    }
+    if {([lindex $eq 1] > 0) != ([llength $ms] > 0)} {
+        error "xor.py counts [lindex $eq 1] equal cells and prints [llength $ms] matches; see xor.log" {} TOOLFAIL
+    }
+    if {![llength $ms]} {return {}}
+    lrange [lindex $ms 0] 1 end
 }
 
 # The run folder for a grading: RUN if given, else a fresh one under

@@ -134,15 +134,24 @@ proc ::arlune::check::Reads {ctx check what} {
 # part (the amps of each supply) and out (volts on Y).  A point ngspice
 # reached by gmin or source stepping (or a transient op), as the notes
 # between one "OP who pattern" line and the next say, is left out, as Leak
-# leaves it out.
-proc ::arlune::check::Points {out} {
+# leaves it out; so is one ngspice did not find (its line ends at the
+# pattern).  ROLES are the circuits the deck simulated, BITS the patterns'
+# width: each role's LEAK line (and low's and high's OUT line) of every
+# pattern must be in OUT, each holding numbers, or it is output the grader
+# cannot read (TOOLFAIL).
+proc ::arlune::check::Points {out roles bits} {
     set r {}
+    set seen {}
     set stepped [Stepped $out]
     foreach l [split $out \n] {
-        if {![regexp {^(LEAK|OUT) (low|high|split) ([01]+) (.+)$} $l -> k who p vs] || [dict exists $stepped "$who $p"]} continue
-        set vs [regexp -all -inline {\S+} $vs]
-        if {![llength $vs] || [lsearch -not -regexp $vs {^[-+0-9.eE]+$}] >= 0} continue
-        if {[catch {lmap v $vs {expr {double($v)}}} vs]} continue
+        if {![regexp {^(LEAK|OUT) (low|high|split) ([01]+)(?: (.*))?$} $l -> k who p vs]} continue
+        dict set seen "$k $who $p" 1
+        set vs [lmap v [regexp -all -inline {\S+} $vs] {Figure $v $l}]
+        set want [expr {$k eq "LEAK" && $who eq "split" ? 2 : 1}]
+        if {[llength $vs] > $want || ([llength $vs] && [llength $vs] < $want)} {
+            error "ngspice's line '[::arlune::printable [string range $l 0 120]]' holds [llength $vs] figures, not $want" {} TOOLFAIL
+        }
+        if {![llength $vs] || "" in $vs || [dict exists $stepped "$who $p"]} continue
         if {$k eq "OUT"} {
             dict set r $who $p out [lindex $vs 0]
         } else {
@@ -150,7 +159,36 @@ proc ::arlune::check::Points {out} {
             dict set r $who $p leak [expr {-[::tcl::mathop::+ {*}$vs]}]
         }
     }
+    foreach who $roles {
+        for {set i 0} {$i < 1 << $bits} {incr i} {
+            set p [format %0${bits}b $i]
+            foreach k [expr {$who eq "split" ? "LEAK" : "LEAK OUT"}] {
+                if {![dict exists $seen "$k $who $p"]} {error "ngspice printed no '$k $who $p' line" {} TOOLFAIL}
+            }
+        }
+    }
     return $r
+}
+
+# The transient's TRAN lines of ngspice output OUT: k -> volts on Y for
+# k = 0 .. N-1, leaving out a k whose line ends at k (the measurement
+# failed).  A line missing or holding anything but a number: TOOLFAIL.
+proc ::arlune::check::Tran {out n} {
+    set tran {}
+    set seen {}
+    foreach l [split $out \n] {
+        if {![regexp {^TRAN (\S+)(?: (.*))?$} $l -> k v]} continue
+        if {![string is integer -strict $k] || [regexp {\s} [string trim $v]]} {
+            error "ngspice's line '[::arlune::printable [string range $l 0 120]]' is no TRAN line" {} TOOLFAIL
+        }
+        dict set seen $k 1
+        set v [Figure $v $l]
+        if {$v ne ""} {dict set tran $k $v}
+    }
+    for {set k 0} {$k < $n} {incr k} {
+        if {![dict exists $seen $k]} {error "ngspice printed no 'TRAN $k' line" {} TOOLFAIL}
+    }
+    return $tran
 }
 
 # V times SCALE to three decimals, or "-" for no figure (V "").
@@ -247,21 +285,17 @@ proc ::arlune::check::patterns {ctx corner} {
     ::arlune::spit [file join $dir bench.spice] [::arlune::models::deck $deck $dir]
     ::arlune::spit [file join $dir .spiceinit] \
         "[::arlune::slurp [file join [dict get $ctx kit tech] ngspice spinit]]\nset num_threads=1"
-    # ngspice exits non-zero on a netlist it cannot run: its log says why
-    file delete [file join $dir ngspice.log]
-    catch {::arlune::run $dir ngspice.log [dict create OMP_NUM_THREADS 1] ngspice -b bench.spice} err
-    if {![file exists [file join $dir ngspice.log]]} {error "ngspice did not run: $err" {} TOOLFAIL}
-    set out [::arlune::slurp [file join $dir ngspice.log]]
-    set pts [Points $out]
-    set tran {}
-    foreach l [::arlune::lines $out TRAN] {
-        lassign $l - k v
-        if {[string is integer -strict $k] && [string is double -strict $v]} {dict set tran $k $v}
-    }
-    # the function: every pattern, at DC and in the transient
+    # ngspice exiting 1 on a cell that fails is the cell's; any other fault,
+    # or output the readers cannot parse, the grader's (Spice, Points, Tran)
+    set out [Spice $dir]
     set role [expr {$cell eq $low ? "low" : "high"}]
     set inputs [::arlune::cells::get $cell inputs]
     set n [llength $inputs]
+    set roles [lmap w {low high} {expr {[dict exists $nets $w] ? $w : [continue]}}]
+    if {$splitwhy eq ""} {lappend roles split}
+    set pts [Points $out $roles $n]
+    set tran [Tran $out [expr {1 << $n}]]
+    # the function: every pattern, at DC and in the transient
     set out1 [lindex [dict get $ctx functions] 0]
     set f [dict get $ctx functions $out1]
     set bad {}; set want {}

@@ -107,27 +107,25 @@ proc ::arlune::check::sim {ctx corner} {
     # moves the ss leakage by 5 %), one thread
     ::arlune::spit [file join $dir .spiceinit] \
         "[::arlune::slurp [file join [dict get $ctx kit tech] ngspice spinit]]\nset num_threads=1"
-    catch {::arlune::run $dir ngspice.log [dict create OMP_NUM_THREADS 1] ngspice -b bench.spice} out
-    set leak [Leak $out]
+    set out [Spice $dir]
+    # every LEAK line the deck echoes must be there (Leak refuses the rest)
+    set leak [Leak $out [regexp -all -inline {LEAK \S+ \S+} [join [regexp -all -inline -line {^echo "LEAK \S+ \S+} $deck] \n]]]
     if {![dict exists $leak peer a0] || ![dict exists $leak peer a1]} {
         error "ngspice gave no plain-Newton leakage for the kit's $pcell; see $dir/ngspice.log" {} TOOLFAIL
     }
     set vdd [dict get $c vdd]
     set bad {}; set n 0
-    foreach l [::arlune::lines $out FUNC] {
-        set pin [lindex $l 1]
-        set v [lindex $l end]
-        if {![string is double -strict $v]} continue
-        set values {}
-        foreach a [lrange $l 2 end-1] {dict set values {*}[split $a =]}
+    foreach f [Func $out [regexp -all -line {^echo "FUNC } $deck]] {
+        lassign $f pin values v
+        if {$v eq ""} continue
         incr n
         set want [::arlune::lab::eval [dict get $ctx functions $pin] $values]
         set ok [expr {$want ? $v > 0.9 * $vdd : $v < 0.1 * $vdd}]
         if {!$ok} {
-            lappend bad "[join [lrange $l 2 end-1]]: $pin = [format %.3f $v] V, expected [expr {$want ? $vdd : 0}]"
+            lappend bad "[join [lmap {k x} $values {string cat $k = $x}]]: $pin = [format %.3f $v] V, expected [expr {$want ? $vdd : 0}]"
         }
     }
-    if {$n > 0 && $n == [regexp -all {echo "FUNC } $deck]} {
+    if {$n > 0 && $n == [regexp -all -line {^echo "FUNC } $deck]} {
         dict set m $wf [llength $bad]
         dict set why $wf "$corner: [join [lsort -unique $bad] {; }]"
     } else {
@@ -211,18 +209,75 @@ proc ::arlune::check::Stepped {out} {
 }
 
 # Leakage currents in ngspice output OUT: {who {state amps}}, of the points
-# plain Newton iteration found (Stepped discards the others).
+# plain Newton iteration found (Stepped discards the others; a line ending
+# at its label is a point ngspice did not find).  WANT, when given, is the
+# deck's lines {LEAK who state ...}: each must be in OUT.  A line missing or
+# holding anything but a number is output the grader cannot read: TOOLFAIL.
 # (Sign: ngspice's current flows into the source's + terminal.)
-proc ::arlune::check::Leak {out} {
+proc ::arlune::check::Leak {out {want {}}} {
     set leak {}
+    set seen {}
     set stepped [Stepped $out]
     foreach l [split $out \n] {
-        if {[regexp {^LEAK (\S+) (\S+) (\S+)$} $l -> who st v] && [string is double -strict $v]
-                && ![dict exists $stepped "$who $st"]} {
+        if {![regexp {^LEAK (\S+) (\S+)(?: (.*))?$} $l -> who st v]} continue
+        dict set seen "LEAK $who $st" 1
+        set v [Figure $v $l]
+        if {$v ne "" && ![dict exists $stepped "$who $st"]} {
             dict set leak $who $st [expr {-$v}]
         }
     }
+    foreach w $want {
+        if {![dict exists $seen $w]} {error "ngspice printed no '$w' line" {} TOOLFAIL}
+    }
     return $leak
+}
+
+# The figure V of ngspice's output line LINE: a number, or "" where ngspice
+# printed none (its point or measurement failed; not-a-number and infinite
+# values too: no figure of a circuit).  Anything else is TOOLFAIL.
+proc ::arlune::check::Figure {v line} {
+    set v [string trim $v]
+    if {$v eq "" || [regexp -nocase {^[-+]?(nan|inf|infinity)$} $v]} {return ""}
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $v]} {
+        error "ngspice's line '[::arlune::printable [string range $line 0 120]]' holds '[::arlune::printable [string range $v 0 40]]' where a number belongs" {} TOOLFAIL
+    }
+    return $v
+}
+
+# The FUNC lines of ngspice output OUT: {pin {input value ...} volts} each,
+# volts "" where ngspice printed none; N lines (the deck's count) or TOOLFAIL.
+proc ::arlune::check::Func {out n} {
+    set r {}
+    foreach l [split $out \n] {
+        if {![string match "FUNC *" $l]} continue
+        if {![regexp {^FUNC (\S+)((?: [^ =]+=\S+)+)(?: (.*))?$} $l -> pin ins v]} {
+            error "ngspice's line '[::arlune::printable [string range $l 0 120]]' is no FUNC line" {} TOOLFAIL
+        }
+        set values {}
+        foreach a $ins {dict set values {*}[split $a =]}
+        lappend r [list $pin $values [Figure $v $l]]
+    }
+    if {[llength $r] != $n} {error "ngspice printed [llength $r] FUNC lines, the deck echoes $n" {} TOOLFAIL}
+    return $r
+}
+
+# ngspice -b bench.spice in DIR: its output.  ngspice that ran on the deck
+# and found the circuit failing (a point not found, a transient aborted)
+# exits 1 and its output says so: that is the cell's.  ngspice that did not
+# start, was killed, exited otherwise, or printed none of the deck's lines
+# (each deck's control block begins with an OP line) is the grader's: TOOLFAIL.
+proc ::arlune::check::Spice {dir} {
+    set log [file join $dir ngspice.log]
+    if {[catch {::arlune::run $dir ngspice.log [dict create OMP_NUM_THREADS 1] ngspice -b bench.spice} out opts]} {
+        set code [dict get $opts -errorcode]
+        if {[lindex $code 0] ne "TOOLFAIL"} {return -options $opts $out}
+        if {[lrange $code 1 1] ne "CHILDSTATUS" || [lindex $code 3] != 1} {return -options $opts $out}
+        set out [::arlune::slurp $log]
+    }
+    if {![regexp -line {^OP } $out]} {
+        error "ngspice printed none of the deck's lines (no OP line); see $log" {} TOOLFAIL
+    }
+    return $out
 }
 
 # The first ngspice error line, for a reason a student can act on.
