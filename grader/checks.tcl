@@ -364,9 +364,18 @@ proc ::arlune::check::Extracted {ctx mode} {
 }
 
 # Devices of an extracted netlist: list of {name model w l} (um).  Magic
-# writes the netlist: a W or L that is no number is its fault (TOOLFAIL).
+# writes the netlist, so what cannot be read is its fault (TOOLFAIL): no
+# file, no header line of ext2spice, a .subckt not ended (cut short), a
+# transistor without W or L, a W or L that is no number.
 proc ::arlune::check::Devices {net} {
+    if {![file readable $net]} {error "no extracted netlist [file tail $net]" {} TOOLFAIL}
     set t [::arlune::slurp $net]
+    if {![string match "\* NGSPICE file created from *" $t]} {
+        error "the extracted netlist [file tail $net] does not begin as ext2spice writes it" {} TOOLFAIL
+    }
+    if {[regexp -all -line -nocase {^\.subckt\s} $t] != [regexp -all -line -nocase {^\.ends\s*$} $t]} {
+        error "the extracted netlist [file tail $net] has a .subckt without its .ends (cut short)" {} TOOLFAIL
+    }
     set d {}
     foreach line [split $t \n] {
         if {![regexp -nocase {^\s*x\S*\s} $line]} continue
@@ -378,8 +387,8 @@ proc ::arlune::check::Devices {net} {
             if {[string match sky130_* $tok]} {set model $tok}
         }
         foreach v [list $w $l] {
-            if {$v ne "" && [Num $v] eq ""} {
-                error "the extracted netlist [file tail $net] has '[::arlune::printable [string range $line 0 120]]': a size that is no number" {} TOOLFAIL
+            if {($v ne "" && [Num $v] eq "") || ($v eq "" && [string match sky130_fd_pr__*fet* $model])} {
+                error "the extracted netlist [file tail $net] has '[::arlune::printable [string range $line 0 120]]': a transistor without W and L as numbers" {} TOOLFAIL
             }
         }
         lappend d [list [lindex $line 0] $model [Num $w] [Num $l]]

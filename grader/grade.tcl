@@ -111,7 +111,12 @@ proc ::arlune::Setup {lab cell student run {seen {}}} {
     if {![llength [lines $out FLAT]]} {
         return [list $ctx "Magic could not read the cell: [mag::Show [lindex [lines $out NOCELL] 0 1] 200]" $namewhy]
     }
-    dict set ctx flat [mag::parse [file join $run arlune_flat.mag]]
+    # Magic's own file: one it cannot write readably is its fault
+    if {[catch {mag::parse [file join $run arlune_flat.mag]} fm opts]} {
+        if {[lindex [dict get $opts -errorcode] 0] ne "MAG"} {return -options $opts $fm}
+        error "Magic's flattened cell cannot be read: $fm" {} TOOLFAIL
+    }
+    dict set ctx flat $fm
     if {![dict size [dict get $ctx flat layers]] && ![dict size [dict get $ctx flat tris]]} {
         return [list $ctx "the layout is empty: start from the stub, draw the cell, then every item is graded" $namewhy]
     }

@@ -21,6 +21,9 @@ proc ::arlune::check::paths {ctx} {
     if {[catch {::arlune::paths::count [::arlune::slurp $sch]} s]} {
         error "the schematic's netlist cannot be counted: $s" {} TOOLFAIL
     }
+    # Magic's netlist read as Devices reads it first: cut or garbled, it is
+    # the grader's fault, not a count the student loses
+    Devices [FlatNet $ctx]
     if {[catch {::arlune::paths::count [::arlune::slurp [FlatNet $ctx]]} l]} {
         dict set why paths_differ "the extracted layout cannot be counted: $l"
         return [dict create metrics $m why $why]

@@ -180,7 +180,9 @@ proc ::arlune::check::SimWhy {ctx} {
 # Port pairs Magic's LVS extraction found shorted: {{A B} ...}.
 proc ::arlune::check::Shorts {ctx} {
     Extracted $ctx lvs
-    set log [::arlune::slurp [file join [dict get $ctx run] lvs extract.log]]
+    set f [file join [dict get $ctx run] lvs extract.log]
+    if {![file readable $f]} {error "no log of Magic's extraction $f" {} TOOLFAIL}
+    set log [::arlune::slurp $f]
     set r {}
     foreach {- a b} [regexp -all -inline {Ports "([^"]*)" and "([^"]*)" are electrically shorted} $log] {
         lappend r [list $a $b]
@@ -192,6 +194,7 @@ proc ::arlune::check::Shorts {ctx} {
 proc ::arlune::check::Nets {ctx} {
     Extracted $ctx lvs
     set ext [file join [dict get $ctx run] lvs [dict get $ctx cell].ext]
+    if {![file readable $ext]} {error "Magic's extraction wrote no [file tail $ext]" {} TOOLFAIL}
     regexp -all -line {^node } [::arlune::slurp $ext]
 }
 
@@ -264,8 +267,9 @@ proc ::arlune::check::Func {out n} {
 # ngspice -b bench.spice in DIR: its output.  ngspice that ran on the deck
 # and found the circuit failing (a point not found, a transient aborted)
 # exits 1 and its output says so: that is the cell's.  ngspice that did not
-# start, was killed, exited otherwise, or printed none of the deck's lines
-# (each deck's control block begins with an OP line) is the grader's: TOOLFAIL.
+# start, was killed, exited otherwise, printed none of the deck's lines
+# (each deck's control block begins with an OP line) or stopped before the
+# deck's last line (END) is the grader's: TOOLFAIL.
 proc ::arlune::check::Spice {dir} {
     set log [file join $dir ngspice.log]
     if {[catch {::arlune::run $dir ngspice.log [dict create OMP_NUM_THREADS 1] ngspice -b bench.spice} out opts]} {
@@ -276,6 +280,9 @@ proc ::arlune::check::Spice {dir} {
     }
     if {![regexp -line {^OP } $out]} {
         error "ngspice printed none of the deck's lines (no OP line); see $log" {} TOOLFAIL
+    }
+    if {![regexp -line {^END$} $out]} {
+        error "ngspice's output ends before the deck's last line (no END line); see $log" {} TOOLFAIL
     }
     return $out
 }

@@ -70,5 +70,7 @@ echo "FUNC Y A=0 $&y0"
 echo "FUNC Y A=1 $&y1"
 echo "FUNC Y A=0 $&y2"
 echo "FUNC Y A=1 $&y3"
+* the last line: output without it was cut short (the grader refuses it)
+echo "END"
 .endc
 .end
