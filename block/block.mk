@@ -57,6 +57,8 @@ BLOCK_NETGEN   ?= netgen
 BLOCK_TCLSH    ?= tclsh
 BLOCK_MAGIC     = magic -dnull -noconsole -rcfile $(BLOCK_MAGICRC)
 BLOCK_CHECK     = $(BLOCK_TCLSH) $(BLOCK_SRC)/check.tcl
+# the gates' code: a step that reads a report through it reruns when it changes
+BLOCK_CHECK_SRC = $(BLOCK_SRC)/check.tcl $(BLOCK_SRC)/reports.tcl $(BLOCK_SRC)/netlist.tcl
 
 BLOCK_ROUTE := $(BLOCK_OUT)/route
 BLOCK_ODB   := $(BLOCK_ROUTE)/6_final.odb
@@ -88,7 +90,7 @@ block-sdc:
 block-verilog:
 	$(BLOCK_TCLSH) $(BLOCK_SRC)/gen_verilog.tcl $(BLOCK_VERILOG)
 
-$(BLOCK_OUT)/sdc.findings: $(BLOCK_SDC) $(BLOCK_SRC)/spec.tcl $(BLOCK_SRC)/check.tcl
+$(BLOCK_OUT)/sdc.findings: $(BLOCK_SDC) $(BLOCK_SRC)/spec.tcl $(BLOCK_CHECK_SRC)
 	@mkdir -p $(@D)
 	$(BLOCK_CHECK) sdc $(BLOCK_SDC) > $@.tmp && mv $@.tmp $@
 
@@ -100,7 +102,7 @@ $(BLOCK_AR_LIBS):
 
 # ---- place and route --------------------------------------------------------------------
 block-route: $(BLOCK_ROUTE)/route.findings
-$(BLOCK_ROUTE)/route.findings: $(BLOCK_SRC)/flow.tcl $(BLOCK_SRC)/spec.tcl $(BLOCK_SRC)/check.tcl \
+$(BLOCK_ROUTE)/route.findings: $(BLOCK_SRC)/flow.tcl $(BLOCK_SRC)/spec.tcl $(BLOCK_CHECK_SRC) \
         $(BLOCK_VERILOG) $(BLOCK_SDC) $(BLOCK_AR_LEF) $(BLOCK_AR_LIBS) $(BLOCK_AR_SPICE) $(BLOCK_OUT)/sdc.findings
 	@mkdir -p $(@D)
 	rm -f $@ $(BLOCK_ROUTE)/6_final.* $(BLOCK_ROUTE)/flow.findings
@@ -111,6 +113,7 @@ $(BLOCK_ROUTE)/route.findings: $(BLOCK_SRC)/flow.tcl $(BLOCK_SRC)/spec.tcl $(BLO
 	    || { tail -20 $(BLOCK_ROUTE)/flow.log; exit 1; }
 	test -s $(BLOCK_ODB) && test -s $(BLOCK_ROUTE)/6_final.cdl
 	cat $(BLOCK_ROUTE)/flow.findings
+	if grep -q '^UNREAD' $(BLOCK_ROUTE)/flow.findings; then exit 1; fi
 	mv $(BLOCK_ROUTE)/flow.findings $@
 
 # ---- merged GDS (Magic: kit + our cell GDS read-only, DEF read, GDS write) ----------------
@@ -126,7 +129,7 @@ $(BLOCK_OUT)/gds/gds.findings: $(BLOCK_ROUTE)/route.findings $(BLOCK_AR_GDS) $(B
 
 # ---- Magic DRC, full style, on the flattened block --------------------------------------
 block-drc-magic: $(BLOCK_OUT)/drc/magic.findings
-$(BLOCK_OUT)/drc/magic.findings: $(BLOCK_OUT)/gds/gds.findings $(BLOCK_SRC)/magic/drc.tcl $(BLOCK_SRC)/check.tcl
+$(BLOCK_OUT)/drc/magic.findings: $(BLOCK_OUT)/gds/gds.findings $(BLOCK_SRC)/magic/drc.tcl $(BLOCK_CHECK_SRC)
 	@mkdir -p $(@D)
 	cd $(@D) && ARLUNE_GDS=$(BLOCK_GDS) ARLUNE_TOP=$(BLOCK_TOP) \
 	    $(BLOCK_MAGIC) $(BLOCK_SRC)/magic/drc.tcl </dev/null > magic.log 2>&1
@@ -136,7 +139,7 @@ $(BLOCK_OUT)/drc/magic.findings: $(BLOCK_OUT)/gds/gds.findings $(BLOCK_SRC)/magi
 
 # ---- KLayout DRC: the kit's deck, FEOL + BEOL, BLOCK_THREADS threads ------------------------
 block-drc-klayout: $(BLOCK_OUT)/drc/klayout.findings
-$(BLOCK_OUT)/drc/klayout.findings: $(BLOCK_OUT)/gds/gds.findings $(BLOCK_SRC)/klayout/pins_to_drawing.py $(BLOCK_SRC)/check.tcl
+$(BLOCK_OUT)/drc/klayout.findings: $(BLOCK_OUT)/gds/gds.findings $(BLOCK_SRC)/klayout/pins_to_drawing.py $(BLOCK_CHECK_SRC)
 	@mkdir -p $(@D)
 	rm -f $(@D)/klayout.lyrdb
 	$(BLOCK_KLAYOUT) -b -r $(BLOCK_SRC)/klayout/pins_to_drawing.py -rd input=$(BLOCK_GDS) \
@@ -150,7 +153,7 @@ $(BLOCK_OUT)/drc/klayout.findings: $(BLOCK_OUT)/gds/gds.findings $(BLOCK_SRC)/kl
 # ---- LVS: Magic extraction of the merged GDS vs write_cdl of the routed database --------
 block-lvs: $(BLOCK_OUT)/lvs/lvs.findings
 $(BLOCK_OUT)/lvs/lvs.findings: $(BLOCK_OUT)/gds/gds.findings $(BLOCK_SRC)/magic/extract.tcl \
-        $(BLOCK_SRC)/netgen/lvs.tcl $(BLOCK_SRC)/check.tcl $(BLOCK_AR_SPICE)
+        $(BLOCK_SRC)/netgen/lvs.tcl $(BLOCK_CHECK_SRC) $(BLOCK_AR_SPICE)
 	@mkdir -p $(@D)
 	rm -f $(@D)/*.ext $(@D)/$(BLOCK_TOP).spice $(@D)/lvs.rpt
 	cd $(@D) && ARLUNE_GDS=$(BLOCK_GDS) ARLUNE_TOP=$(BLOCK_TOP) \
@@ -159,7 +162,8 @@ $(BLOCK_OUT)/lvs/lvs.findings: $(BLOCK_OUT)/gds/gds.findings $(BLOCK_SRC)/magic/
 	    ARLUNE_SOURCE="$(BLOCK_KIT_SPICE) $(BLOCK_AR_SPICE) $(BLOCK_ROUTE)/6_final.cdl" \
 	    ARLUNE_SETUP=$(BLOCK_NETGEN_SETUP) ARLUNE_REPORT=lvs.rpt \
 	    $(BLOCK_NETGEN) -batch source $(BLOCK_SRC)/netgen/lvs.tcl </dev/null > netgen.log 2>&1
-	{ grep '^EXTRACT' $(@D)/extract.log; $(BLOCK_CHECK) lvs $(@D)/lvs.rpt $(@D)/netgen.log; } | tee $@.tmp
+	{ grep '^EXTRACT' $(@D)/extract.log; $(BLOCK_CHECK) lvs $(@D)/lvs.rpt $(@D)/netgen.log; \
+	  $(BLOCK_CHECK) ports $(BLOCK_AR_SPICE); } | tee $@.tmp
 	mv $@.tmp $@
 
 # ---- STA: OpenRCX per corner (kit rules), OpenSTA per corner ----------------------------
@@ -176,7 +180,7 @@ $(BLOCK_OUT)/sta/%.findings: $(BLOCK_OUT)/sta/%.spef $(BLOCK_SRC)/sta.tcl $(BLOC
 	    $(BLOCK_STA) -no_init -exit $(BLOCK_SRC)/sta.tcl > $(@D)/sta_$*.log 2>&1
 	grep -E '^STA' $(@D)/sta_$*.log > $@.tmp
 	grep -q '^STA_CHECKS $* ' $@.tmp && mv $@.tmp $@
-$(BLOCK_OUT)/sta/sta.findings: $(foreach c,$(BLOCK_CORNERS),$(BLOCK_OUT)/sta/$(c).findings) $(BLOCK_SRC)/check.tcl
+$(BLOCK_OUT)/sta/sta.findings: $(foreach c,$(BLOCK_CORNERS),$(BLOCK_OUT)/sta/$(c).findings) $(BLOCK_CHECK_SRC)
 	cat $(filter %.findings,$^) > $@.tmp
 	$(BLOCK_CHECK) sta-corners $@.tmp >> $@.tmp
 	cat $@.tmp
@@ -185,7 +189,7 @@ $(BLOCK_OUT)/sta/sta.findings: $(foreach c,$(BLOCK_CORNERS),$(BLOCK_OUT)/sta/$(c
 # ---- census: the source's structure (SOURCE), and our instances in the source are in the
 # routed database, unchanged (CENSUS) ---------------------------------------------------
 block-census: $(BLOCK_OUT)/census/census.findings
-$(BLOCK_OUT)/census/census.findings: $(BLOCK_ROUTE)/route.findings $(BLOCK_SRC)/census.tcl $(BLOCK_SRC)/check.tcl
+$(BLOCK_OUT)/census/census.findings: $(BLOCK_ROUTE)/route.findings $(BLOCK_SRC)/census.tcl $(BLOCK_CHECK_SRC)
 	@mkdir -p $(@D)
 	ARLUNE_ODB=$(BLOCK_ODB) ARLUNE_DUMP=$(@D)/db.txt \
 	    $(BLOCK_OPENROAD) -no_init -exit $(BLOCK_SRC)/census.tcl > $(@D)/census.log 2>&1

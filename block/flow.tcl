@@ -120,11 +120,9 @@ write_db $out/5_1_grt.odb
 # ---- detailed route ---------------------------------------------------
 detailed_route -output_drc $out/route_drc.rpt -or_seed $seed -droute_end_iter $drt_iter -verbose 1
 check_antennas -report_file $out/antenna.rpt
-set drv [::blk::route_drv $out/route_drc.rpt]
-finding ROUTE_DRV [dict get $drv count]
-dict for {t n} [dict get $drv types] {finding ROUTE_DRV_TYPE $n "{$t}"}
-set ant [::blk::antenna $out/antenna.rpt]
-finding ANTENNA [dict get $ant nets] pins [dict get $ant pins]
+# the reports' finding lines (an unreadable report is one UNREAD line: the step fails)
+foreach l [::blk::findings route-drv $out/route_drc.rpt] {finding $l}
+foreach l [::blk::findings antenna $out/antenna.rpt] {finding $l}
 
 # ---- fill -------------------------------------------------------------
 filler_placement [list ${kit}__fill_8 ${kit}__fill_4 ${kit}__fill_2 ${kit}__fill_1]

@@ -30,32 +30,60 @@ report_checks -path_delay max -format full_clock_expanded -digits 3
 report_checks -path_delay min -format full_clock_expanded -digits 3
 # unconstrained endpoints and unannotated nets would make the slacks meaningless;
 # the netlist's VPWR/VGND ports carry no timing and are left out of both counts.
+# A report command that fails, or prints what this script does not understand, is an
+# error of the step (sta exits 1, no STA_CHECKS line): never a count of 0.
 proc captured {script} {
     sta::redirect_string_begin
-    catch {uplevel 1 $script}
-    return [sta::redirect_string_end]
+    set rc [catch {uplevel 1 $script} err]
+    set text [sta::redirect_string_end]
+    if {$rc} {error "STA step: `$script` failed: $err"}
+    return $text
 }
-proc listed_names {text header} {
-    # names listed (indented) under the line matching HEADER
-    set names {}
-    set on 0
-    foreach l [split $text \n] {
-        if {[regexp $header $l]} {set on 1; continue}
-        if {$on && [regexp {^\s+(\S+)\s*$} $l -> n]} {lappend names $n; continue}
-        set on 0
+# The names OpenSTA lists in TEXT under its header lines (HEADER, a regexp whose first
+# group is the header's count), less VPWR/VGND. Each header must list as many names at
+# its first indent as it says (deeper lines are a driver's loads); any other line that
+# is not blank means the report was not understood.
+proc listed_count {text header what} {
+    set n 0
+    set want -1
+    set got 0
+    set ind ""
+    foreach l [concat [split $text \n] [list "\x01end"]] {
+        if {[string trim $l] eq ""} continue
+        if {[regexp $header $l -> k] || $l eq "\x01end"} {
+            if {$want >= 0 && $got != $want} {error "STA step: $what: a header of $want names lists $got"}
+            set want [expr {$l eq "\x01end" ? -1 : $k}]
+            set got 0
+            set ind ""
+            continue
+        }
+        if {$want < 0 || ![regexp {^(\s+)(\S+)\s*$} $l -> sp name]} {
+            error "STA step: $what: a line not understood: $l"
+        }
+        if {$ind eq ""} {set ind $sp}
+        if {$sp eq $ind} {
+            incr got
+            if {$name ni {VPWR VGND}} {incr n}
+        } elseif {[string length $sp] < [string length $ind]} {
+            error "STA step: $what: a line not understood: $l"
+        }
     }
-    return [lsearch -all -inline -not -regexp $names {^(VPWR|VGND)$}]
+    return $n
 }
-set unconstrained [llength [listed_names \
-    [captured {check_setup -verbose -unconstrained_endpoints}] {unconstrained endpoint}]]
-set unannotated [llength [listed_names \
-    [captured {report_parasitic_annotation -report_unannotated}] {unannotated drivers}]]
-# max slew / capacitance / fanout limits (the SDC's, or the Liberty's where tighter)
+set unconstrained [listed_count [captured {check_setup -verbose -unconstrained_endpoints}] \
+    {^Warning: There (?:is|are) ([0-9]+) unconstrained endpoints?\.$} "check_setup"]
+set unannotated [listed_count [captured {report_parasitic_annotation -report_unannotated}] \
+    {^Found ([0-9]+) (?:partially )?unannotated drivers\.$} "report_parasitic_annotation"]
+# max slew / capacitance / fanout limits (the SDC's, or the Liberty's where tighter): the
+# report's (VIOLATED) rows, which must agree with OpenSTA's own count
 set viol {}
 foreach check {slew capacitance fanout} {
     set text [captured "report_check_types -max_$check -violators"]
     puts $text
-    dict set viol $check [regexp -all {\(VIOLATED\)} $text]
+    set n [regexp -all {\(VIOLATED\)} $text]
+    set api [sta::max_${check}_violation_count]
+    if {$n != $api} {error "STA step: report_check_types -max_$check lists $n violations, OpenSTA counts $api"}
+    dict set viol $check $n
 }
 puts "STA $c setup [format %.4f $setup] hold [format %.4f $hold]"
 puts "STA_CHECKS $c slew [dict get $viol slew] cap [dict get $viol capacitance] fanout [dict get $viol fanout] unconstrained $unconstrained unannotated $unannotated"

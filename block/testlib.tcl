@@ -52,14 +52,20 @@ proc ::blk::t::gate_text {text} {::blk::gate $text}
 
 # ---- damaged copies of real reports, made at test time ------------------------------
 # A case in tests/cases/block/ is a `# breaks:` line plus a few edits of the block's own
-# report (the census dump or a findings file), one per line, each a Tcl list:
+# report (the census dump, a findings file, a tool's report or log), one per line, each a
+# Tcl list:
 #   drop INST                 remove our instance's INST line (census dump)
 #   master INST MASTER        change its master
 #   pin INST PIN NET          connect its PIN to NET
 #   net NET DRIVERS LOADS     change a net's driver and load counts
-#   sub REGEXP REPLACEMENT    regsub on the one line it matches (findings)
+#   sub REGEXP REPLACEMENT    regsub on the one line it matches
+#   del REGEXP                remove the one line it matches
+#   delall REGEXP             remove every line it matches (at least one)
+#   cut REGEXP                cut the report short: the one line it matches and all after
+#   ins REGEXP LINE...        insert a line before the one line REGEXP matches
 #   add LINE...               append a line
-# Every edit must hit exactly one line: a stale case stops the test rather than passing.
+# Every edit must hit exactly one line (delall: one or more): a stale case stops the test
+# rather than passing.
 proc ::blk::t::edit {lines ed} {
     set args [lassign $ed verb]
     if {$verb eq "add"} {return [linsert $lines end [join $args]]}
@@ -69,15 +75,22 @@ proc ::blk::t::edit {lines ed} {
         switch -- $verb {
             drop - master - pin {if {[lindex $l 0] eq "INST" && [lindex $l 1] eq [lindex $args 0]} {lappend hit $i}}
             net {if {[lindex $l 0] eq "NET" && [lindex $l 1] eq [lindex $args 0]} {lappend hit $i}}
-            sub {if {[regexp -- [lindex $args 0] $l]} {lappend hit $i}}
+            sub - del - delall - cut - ins {if {[regexp -- [lindex $args 0] $l]} {lappend hit $i}}
             default {error "case edit: unknown verb $verb"}
         }
         incr i
     }
+    if {$verb eq "delall"} {
+        if {![llength $hit]} {error "case edit {$ed} hits no line"}
+        foreach k [lreverse $hit] {set lines [lreplace $lines $k $k]}
+        return $lines
+    }
     if {[llength $hit] != 1} {error "case edit {$ed} hits [llength $hit] lines, not 1"}
     set l [lindex $lines $hit]
     switch -- $verb {
-        drop   {return [lreplace $lines $hit $hit]}
+        drop - del {return [lreplace $lines $hit $hit]}
+        cut    {return [lrange $lines 0 [expr {$hit - 1}]]}
+        ins    {return [linsert $lines $hit [join [lrange $args 1 end]]]}
         master {lset l 2 [lindex $args 1]}
         pin {
             set k [lsearch -exact [lrange $l 3 end] [lindex $args 1]]
@@ -91,17 +104,36 @@ proc ::blk::t::edit {lines ed} {
     return $lines
 }
 
-# The real report REAL with case CASE's edits applied, written to a run folder (the
-# `# breaks:` line kept on top as a comment); returns its path.
+# The comment form of a damaged copy's header lines, by the report's kind: a Verilog, SPICE
+# or XML copy keeps its header in its own comment syntax (the readers skip it).
+proc ::blk::t::comment {file line} {
+    set line [string trimleft [string range $line 1 end]]
+    switch -glob -- [file tail $file] {
+        *.v                  {return "// $line"}
+        *.spice - *.cdl      {return "* $line"}
+        *.lyrdb - *.xml      {return "<!-- [string map {-- -} $line] -->"}
+        default              {return "# $line"}
+    }
+}
+
+# The real report REAL with case CASE's edits applied, written to a run folder under
+# REAL's own name (the case's `#` header lines kept on top as comments); returns its path.
 proc ::blk::t::damaged {case real} {
     set lines [split [string trimright [::blk::slurp $real] \n] \n]
     set head {}
+    set xml [expr {[string match "<?xml*" [lindex $lines 0]]}]
     foreach ed [split [::blk::slurp [::blk::t::case $case]] \n] {
         if {[string trim $ed] eq ""} continue
-        if {[string match "#*" $ed]} {lappend head $ed; continue}
+        if {[string match "#*" $ed]} {lappend head [comment $real $ed]; continue}
         set lines [edit $lines $ed]
     }
-    set f [file join [::t::run block-case-[file rootname $case]] $case]
+    # an XML copy keeps its <?xml ...?> line first
+    if {$xml && [string match "<?xml*" [lindex $lines 0]]} {
+        set head [linsert $head 0 [lindex $lines 0]]
+        set lines [lrange $lines 1 end]
+    }
+    set d [::t::run block-case-[file rootname $case]]
+    set f [file join $d [expr {[string match *.findings $case] ? $case : [file tail $real]}]]
     set h [open $f w]
     puts $h [join [concat $head $lines] \n]
     close $h
@@ -181,4 +213,70 @@ proc ::blk::t::tap_reach {def} {
         }
     }
     return $worst
+}
+
+# ---- LVS runs of the routed block with a changed source ------------------------------
+# netgen (block/netgen/lvs.tcl) on the block's extracted netlist against SOURCES (cell
+# SPICE files, then the write_cdl netlist), in run folder NAME: ::blk::lvs's verdict.
+# One run of the whole block is about 0.3 s of CPU: the damaged sources are checked on
+# the real block, not on a smaller stand-in.
+proc ::blk::t::lvs_with {name sources} {
+    set d [::t::run $name]
+    set saved [array get ::env ARLUNE_*]
+    array set ::env [list ARLUNE_LAYOUT [out lvs arlune_block.spice] ARLUNE_TOP arlune_block \
+        ARLUNE_SOURCE $sources ARLUNE_SETUP [var BLOCK_NETGEN_SETUP] ARLUNE_REPORT $d/lvs.rpt]
+    try {
+        exec netgen -batch source [file join $::t::root block netgen lvs.tcl] </dev/null >$d/netgen.log 2>@1
+    } finally {
+        foreach k [array names ::env ARLUNE_*] {unset ::env($k)}
+        array set ::env $saved
+    }
+    ::blk::lvs $d/lvs.rpt $d/netgen.log
+}
+
+# Our LVS netlist (SPICE text) with the edits of case CASE (tests/cases/block/lvs_src_*):
+#   swap_ports CELL P1 P2        swap two ports on CELL's .subckt line
+#   scale CELL DEVICE KEY FACTOR multiply the KEY= value (W, L) of DEVICE in CELL by FACTOR
+# Each edit must hit exactly one line. Returns {text {old new ...}}: the old and new
+# values of each scaled property.
+proc ::blk::t::damaged_spice {case sp} {
+    set changed {}
+    foreach ed [split [::blk::slurp [case $case]] \n] {
+        if {[string trim $ed] eq "" || [string match "#*" $ed]} continue
+        set lines [split $sp \n]
+        switch -- [lindex $ed 0] {
+            swap_ports {
+                lassign $ed - cell p1 p2
+                set k [lsearch -all -regexp $lines "(?i)^\\.subckt $cell "]
+                if {[llength $k] != 1} {error "case $case: [llength $k] .subckt lines of $cell"}
+                set l [lindex $lines $k]
+                set i1 [lsearch -exact $l $p1]
+                set i2 [lsearch -exact $l $p2]
+                if {$i1 < 2 || $i2 < 2} {error "case $case: no port $p1 or $p2 on $l"}
+                lset l $i1 $p2
+                lset l $i2 $p1
+                lset lines $k [join $l]
+            }
+            scale {
+                lassign $ed - cell dev key factor
+                set in 0
+                set hit {}
+                for {set i 0} {$i < [llength $lines]} {incr i} {
+                    set l [lindex $lines $i]
+                    if {[regexp -nocase "^\\.subckt $cell " $l]} {set in 1}
+                    if {[regexp -nocase {^\.ends} $l]} {set in 0}
+                    if {$in && [lindex $l 0] eq $dev} {lappend hit $i}
+                }
+                if {[llength $hit] != 1} {error "case $case: [llength $hit] lines of $dev in $cell"}
+                set l [lindex $lines $hit]
+                if {![regexp "(?:^| )$key=(\[0-9.\]+)(?: |\$)" $l -> old]} {error "case $case: no $key= on $l"}
+                set new [format %.6g [expr {$old * $factor}]]
+                lset lines $hit [regsub "( )$key=\[0-9.\]+" $l "\\1$key=$new"]
+                lappend changed $old $new
+            }
+            default {error "case $case: unknown edit $ed"}
+        }
+        set sp [join $lines \n]
+    }
+    list $sp $changed
 }

@@ -8,9 +8,44 @@
 # Lines: `ORFS_MSG ours|other <kind> <log> <message's first line>` per warning or error,
 # `ORFS_OURS <n>` (instances of our cells) and `ORFS_DONTUSE <master> <n>` with -masters,
 # then `ORFS_FAIL <n>`: a message naming ours, no instance of ours, or a don't-use master.
+# An input that cannot be read whole is one `ORFS_UNREAD <file> {<why>}` line, counted in
+# ORFS_FAIL: a missing or empty file, an ORFS stage log (N_*.log) without the one
+# `Elapsed time:` line ORFS's timer ends each step with (cut short, or the step never
+# ended), a MASTER line that is not `MASTER <name> <count>`, a don't-use line that is not
+# `DONT_USE_CELLS: <pattern> ...`, no LOG at all.
 namespace eval ::orfschk {}
 
-proc ::orfschk::slurp {f} {set h [open $f]; set d [read $h]; close $h; return $d}
+proc ::orfschk::slurp {f} {
+    if {![file isfile $f]} {error "no file $f"}
+    set h [open $f]; set d [read $h]; close $h
+    if {[string trim $d] eq ""} {error "empty file $f"}
+    return $d
+}
+# Why the text D of log F cannot be read whole; empty when it can.
+proc ::orfschk::log_short {f d} {
+    if {[regexp {^[0-9]+_.*\.log$} [file tail $f]]} {
+        set n [regexp -all -line {^Elapsed time: } $d]
+        if {$n != 1} {return "$n \"Elapsed time:\" lines, not 1 (an ORFS step's log cut short)"}
+    }
+    return ""
+}
+# The MASTER lines of block/orfs/masters.tcl's output D: {master count ...}.
+proc ::orfschk::masters {f d} {
+    set r {}
+    foreach l [split $d \n] {
+        if {[string trim $l] eq ""} continue
+        if {![regexp {^MASTER (\S+) ([0-9]+)$} $l -> m k]} {error "$f: not a MASTER line: $l"}
+        if {[dict exists $r $m]} {error "$f: master $m given twice"}
+        dict set r $m $k
+    }
+    return $r
+}
+# The don't-use patterns of ORFS's `make print-DONT_USE_CELLS` output D.
+proc ::orfschk::dontuse {f d} {
+    set w [regexp -all -inline {\S+} $d]
+    if {[lindex $w 0] ne "DONT_USE_CELLS:"} {error "$f: not a DONT_USE_CELLS line"}
+    return [lrange $w 1 end]
+}
 
 # The warnings and errors in log TEXT: list of {kind text}.  A message is one line,
 # except OpenDB's pass-through of the LEF/DEF parsers (`(LEFPARS-2008)`...), which
@@ -48,8 +83,12 @@ proc ::orfschk::main {argv} {
         }
     }
     set fail 0
+    if {![llength $argv] && $masters eq ""} {puts "ORFS_UNREAD - {no log given}"; incr fail}
     foreach log $argv {
-        foreach m [messages [slurp $log]] {
+        if {[catch {slurp $log} d]} {puts "ORFS_UNREAD $log {$d}"; incr fail; continue}
+        set short [log_short $log $d]
+        if {$short ne ""} {puts "ORFS_UNREAD $log {$short}"; incr fail}
+        foreach m [messages $d] {
             lassign $m kind text
             set who [expr {[string match -nocase *$ours* $text] ? "ours" : "other"}]
             if {$who eq "ours"} {incr fail}
@@ -57,12 +96,16 @@ proc ::orfschk::main {argv} {
         }
     }
     if {$masters ne ""} {
-        set pats [lrange [regexp -all -inline {\S+} [slurp $dontuse]] 1 end]
-        if {![llength $pats]} {puts "ORFS_NO_DONTUSE $dontuse"; incr fail}
         set n 0
-        foreach l [split [slurp $masters] \n] {
-            if {[lindex $l 0] ne "MASTER"} continue
-            lassign $l - m k
+        if {[catch {dontuse $dontuse [slurp $dontuse]} pats]} {
+            puts "ORFS_UNREAD $dontuse {$pats}"; incr fail; set pats {}
+        } elseif {![llength $pats]} {
+            puts "ORFS_NO_DONTUSE $dontuse"; incr fail
+        }
+        if {[catch {masters $masters [slurp $masters]} ms]} {
+            puts "ORFS_UNREAD $masters {$ms}"; incr fail; set ms {}
+        }
+        dict for {m k} $ms {
             if {[string match $ours* $m]} {incr n $k}
             foreach p $pats {
                 if {[string match $p $m]} {puts "ORFS_DONTUSE $m $k"; incr fail; break}

@@ -45,6 +45,7 @@ orfs_odb = $(lastword $(sort $(wildcard $(ORFS_WORK)/results/sky130hd/gcd/base/[
 
 orfs-check:
 	@test -n "$(orfs_odb)" || { echo "orfs-check: no ORFS database under $(ORFS_WORK) (make orfs-synth first)" >&2; exit 1; }
+	@test -n "$(wildcard $(ORFS_WORK)/logs/sky130hd/gcd/base/*.log)" || { echo "orfs-check: no ORFS log under $(ORFS_WORK)" >&2; exit 1; }
 	cd $(ORFS_WORK) && $(MAKE) -s --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(ORFS_MK_DIR)/config.mk \
 	  WORK_HOME=$(ORFS_WORK) print-DONT_USE_CELLS > $(ORFS_WORK)/dont_use.txt
 	ORFS_ODB=$(orfs_odb) openroad -no_init -no_splash -exit $(ORFS_MK_DIR)/masters.tcl 2>&1 | grep '^MASTER' > $(ORFS_WORK)/masters.txt
