@@ -167,6 +167,7 @@ proc ::blk::gate {text} {
     variable min_util
     set fail {}
     set count {}
+    set routed {}
     set forms [forms]
     foreach l [split $text \n] {
         if {[string trim $l] eq "" || [string match "#*" [string trimleft $l]]} continue
@@ -180,7 +181,10 @@ proc ::blk::gate {text} {
         dict incr count [line_key $l]
         switch -- $w {
             UTIL       {if {[lindex $l 1] < $min_util || [lindex $l 1] > 100.0} {lappend fail $l}}
-            CELLS      {if {![allowed [lindex $l 1]]} {lappend fail $l}}
+            CELLS      {
+                if {![allowed [lindex $l 1]]} {lappend fail $l}
+                dict set routed [lindex $l 1] [lindex $l 2]
+            }
             ROUTE_DRV - ANTENNA - DRC_TOTAL {
                 if {[lindex $l 1] != 0} {lappend fail [expr {$w eq "DRC_TOTAL" ? "Magic $l" : $l}]}
             }
@@ -198,11 +202,23 @@ proc ::blk::gate {text} {
                 set vs [lrange $l [expr {$w eq "SOURCE" ? 1 : 2}] end]
                 foreach {k v} $vs {if {$v != 0} {lappend fail $l; break}}
             }
-            CENSUS     {if {[llength [census_short [lrange $l 1 end]]]} {lappend fail $l}}
+            CENSUS     {
+                if {[llength [census_short [lrange $l 1 end]]]} {lappend fail $l}
+                set census_cells [dict get [lrange $l 1 end] cells]
+            }
         }
     }
     dict for {k n} $count {
         if {$n > 1} {lappend fail "DUPLICATE $k: $n lines"}
+    }
+    # the route's CELLS line of each of our cells says what the census counted: a cell's
+    # line left out (or changed) is caught beside a well-formed CENSUS line
+    if {[info exists census_cells] && [dict size $routed]} {
+        foreach m [cells] {
+            set c [expr {[dict exists $census_cells $m] ? [dict get $census_cells $m] : 0}]
+            set r [expr {[dict exists $routed $m] ? [dict get $routed $m] : "none"}]
+            if {$r ne $c} {lappend fail "CELLS $m $r, the census counts $c"}
+        }
     }
     return $fail
 }

@@ -107,7 +107,7 @@ proc ::blk::magic_drc {file} {
             unread "$file:$k: not a DRC line of block/magic/drc.tcl: $l"
         }
     }
-    if {[llength $total] != 1} {unread "$file: [llength $total] DRC_TOTAL lines, not 1 (Magic did not finish)"}
+    if {[llength $total] != 1} {unread "$file: [llength $total] DRC_TOTAL lines, not 1 (Magic did not finish, or two runs in one log)"}
     if {[llength $cell] != 1} {unread "$file: [llength $cell] DRC_CELL lines, not 1 (no cell checked)"}
     # the per-rule lines must add up to the total
     set total [expr {max($sum, [lindex $total 0])}]
@@ -175,7 +175,7 @@ proc ::blk::lvs {report log} {
     set r [body $report]
     set g [body $log]
     set finals [regexp -all -line {^Final result:} $r]
-    if {$finals != 1} {unread "$report: $finals \"Final result:\" lines, not 1 (cut short?)"}
+    if {$finals != 1} {unread "$report: $finals \"Final result:\" lines, not 1 (cut short, or two reports in one)"}
     if {![regexp {(?:^|\n)LVS Done\.\s*$} $g]} {unread "$log: does not end with \"LVS Done.\" (netgen did not finish)"}
     set why {}
     if {![regexp {Final result:\s*\n?\s*Circuits match uniquely\.} $r]} {
@@ -254,7 +254,12 @@ proc ::blk::sdc_read {file} {
     }
     set ::blk::sdc_rec {}
     set err ""
-    if {[catch {$i eval [slurp $file]} e]} {set err $e}
+    # a missing SDC is unreadable, not an SDC that sets nothing
+    if {[catch {slurp $file} text]} {
+        interp delete $i
+        unread $text
+    }
+    if {[catch {$i eval $text} e]} {set err $e}
     interp delete $i
     set rec $::blk::sdc_rec
     if {$err ne ""} {dict lappend rec errors $err}

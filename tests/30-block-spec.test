@@ -79,7 +79,7 @@ test block-spec.10 {a spec corner that was not timed is caught} {
     foreach l [split [::blk::slurp $t] \n] {if {![string match "* ss *" $l]} {puts $h $l}}
     close $h
     lsort [::blk::sta_corners_vs_spec $f]
-} {{corner ss reported no clock} {spec corner ss was not timed}}
+} {{spec corner ss reported no checks (no STA_CHECKS line)} {spec corner ss reported no clock (no STA_CLOCK line)} {spec corner ss reported no slack (no STA line)} {spec corner ss was not timed (no STA_CORNER line)}}
 
 test block-spec.11 {every damaged case says what it breaks} {
     set silent {}

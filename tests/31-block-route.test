@@ -30,8 +30,8 @@ test block-route.3 {check_antennas finds 0 violations (the report and the findin
 
 test block-route.4 {one violating net in an antenna report is caught} {
     set a [::blk::antenna [::blk::t::case antenna_one_net.rpt]]
-    list [dict get $a nets] [dict get $a names] [llength [::blk::gate "ANTENNA [dict get $a nets]"]]
-} {1 {{din[4]}} 1}
+    list [dict get $a nets] [dict get $a names] [::blk::gate "ANTENNA [dict get $a nets] pins [dict get $a pins]"]
+} {1 {{din[4]}} {{ANTENNA 1 pins 1}}}
 
 test block-route.5 {core utilisation is at least 70 %} {
     set u [lindex [::blk::t::lines $findings UTIL] 0 1]
@@ -191,8 +191,11 @@ test block-route.27 {the census step's SOURCE line (the source's structure) pass
     set f [::blk::slurp $census]
     set src_line [::blk::t::lines $census SOURCE]
     set without [join [lsearch -all -inline -not -glob [split $f \n] SOURCE*] \n]
-    list [llength $src_line] [::blk::gate $f] [::blk::gate_missing $f] [::blk::gate_missing $without]
-} {1 {} {ROUTE_DRV ANTENNA UTIL CELLS DRC_TOTAL KLAYOUT_DRC LVS STA STA_CHECKS SDC_CHECKED} {ROUTE_DRV ANTENNA UTIL CELLS DRC_TOTAL KLAYOUT_DRC LVS STA STA_CHECKS SOURCE SDC_CHECKED}}
+    set with [::blk::gate_missing $f]
+    set wo [::blk::gate_missing $without]
+    list [llength $src_line] [::blk::gate $f] [expr {"SOURCE" in $with || "CENSUS" in $with}] \
+        [lmap k $wo {expr {$k in $with ? [continue] : $k}}] [expr {[llength $wo] == [llength $with] + 1}]
+} {1 {} 0 SOURCE 1}
 
 test block-route.28 {a SOURCE line with one count off zero fails the gate} {
     set l [lindex [::blk::t::lines $census SOURCE] 0]

@@ -141,19 +141,7 @@ test block-signoff.12 {LVS compared every cell of the table's transistors (extra
 } {1 1}
 
 # run netgen on the block's extracted netlist with a changed source list
-proc lvs_with {name sources} {
-    set d [::t::run $name]
-    set saved [array get ::env ARLUNE_*]
-    array set ::env [list ARLUNE_LAYOUT $::lvsdir/arlune_block.spice ARLUNE_TOP arlune_block \
-        ARLUNE_SOURCE $sources ARLUNE_SETUP [::blk::t::var BLOCK_NETGEN_SETUP] ARLUNE_REPORT $d/lvs.rpt]
-    try {
-        exec netgen -batch source [file join $::t::root block netgen lvs.tcl] </dev/null >$d/netgen.log 2>@1
-    } finally {
-        foreach k [array names ::env ARLUNE_*] {unset ::env($k)}
-        array set ::env $saved
-    }
-    ::blk::lvs $d/lvs.rpt $d/netgen.log
-}
+proc lvs_with {name sources} {::blk::t::lvs_with $name $sources}
 
 test block-signoff.13 {LVS with our SPICE left out of the source: every cell of ours a black box, caught} {
     set r [lvs_with block-signoff.13 [list [::blk::t::var BLOCK_KIT_SPICE] \

@@ -8,6 +8,7 @@
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
+source [file join $::t::root block orfs check.tcl]
 
 namespace eval ::orfs {
     variable d [::t::run orfs]
@@ -94,5 +95,52 @@ test orfs.7 {the final database's masters without our cells are caught} -body {
     set out [::orfs::check -masters $m -dontuse [file join $::orfs::work dont_use.txt]]
     list [::t::lines $out ORFS_OURS] [::t::lines $out ORFS_FAIL]
 } -result {{{ORFS_OURS 0}} {{ORFS_FAIL 1}}}
+
+# ---- the check's inputs removed or garbled: each fails (ORFS_UNREAD, counted in ORFS_FAIL)
+# Copies of the run's own files in a run folder, each with one planted fault.
+proc ::orfs::put {name text} {
+    set f [file join $::orfs::d faults $name]
+    file mkdir [file dirname $f]
+    set h [open $f w]; puts -nonewline $h $text; close $h
+    return $f
+}
+# the check of LOGS with MASTERS and DONTUSE (default: the run's): {ORFS_UNREAD lines, ORFS_FAIL line}
+proc ::orfs::faulty {logs {masters ""} {dontuse ""}} {
+    if {$masters eq ""} {set masters [file join $::orfs::work masters.txt]}
+    if {$dontuse eq ""} {set dontuse [file join $::orfs::work dont_use.txt]}
+    set out [::orfs::check -masters $masters -dontuse $dontuse {*}$logs]
+    list [llength [::t::lines $out ORFS_UNREAD]] [expr {[lindex [::t::lines $out ORFS_FAIL] 0 1] > 0}]
+}
+set stage [file join $::orfs::logs 2_1_floorplan.log]
+
+test orfs.8 {removed inputs fail the check: a stage log gone, a stage log empty, no log at all, the masters or don't-use list gone or empty} -body {
+    set none [file join $::orfs::d faults none]
+    set rest [lsearch -all -inline -not -exact $logs $stage]
+    list [::orfs::faulty [concat $rest [list [file join $::orfs::d faults 2_1_floorplan.log]]]] \
+        [::orfs::faulty [concat $rest [list [::orfs::put 2_1_floorplan.log ""]]]] \
+        [::t::lines [::orfs::check] ORFS_FAIL] \
+        [::orfs::faulty $logs $none] [::orfs::faulty $logs [::orfs::put masters_empty.txt ""]] \
+        [::orfs::faulty $logs "" $none] [::orfs::faulty $logs "" [::orfs::put dont_use_empty.txt ""]]
+} -result {{1 1} {1 1} {{ORFS_FAIL 1}} {1 1} {1 1} {1 1} {1 1}}
+
+test orfs.9 {garbled inputs fail the check: a stage log cut short, a master's count a word, a junk line in the masters, a garbled don't-use line} -body {
+    set rest [lsearch -all -inline -not -exact $logs $stage]
+    set lines [split [::orfs::slurp $stage] \n]
+    set cut [::orfs::put cut/2_1_floorplan.log [join [lrange $lines 0 [expr {[llength $lines] / 2}]] \n]]
+    set m [::orfs::slurp [file join $::orfs::work masters.txt]]
+    set word [::orfs::put masters_word.txt [regsub {(?n)^(MASTER sky130_ar_sc_hd__\S+) [0-9]+$} $m {\1 many}]]
+    set junk [::orfs::put masters_junk.txt "$m\nmasters listed\n"]
+    set du [::orfs::put dont_use_garbled.txt [string map {DONT_USE_CELLS: DONT_USE} [::orfs::slurp [file join $::orfs::work dont_use.txt]]]]
+    list [expr {[llength $lines] > 10}] [::orfs::faulty [concat $rest [list $cut]]] \
+        [::orfs::faulty $logs $word] [::orfs::faulty $logs $junk] [::orfs::faulty $logs "" $du]
+} -result {1 {1 1} {1 1} {1 1} {1 1}}
+
+test orfs.10 {every stage log of the run ends its step (one "Elapsed time:" line each), so none is read as cut short} -body {
+    set short {}
+    foreach l $logs {
+        if {[::orfschk::log_short $l [::orfs::slurp $l]] ne ""} {lappend short [file tail $l]}
+    }
+    list [expr {[llength $logs] > 10}] $short
+} -result {1 {}}
 
 cleanupTests

@@ -33,7 +33,8 @@ proc ::orfschk::log_short {f d} {
 proc ::orfschk::masters {f d} {
     set r {}
     foreach l [split $d \n] {
-        if {[string trim $l] eq ""} continue
+        # blank lines, and our damaged cases' '#' header lines
+        if {[string trim $l] eq "" || [string match "#*" $l]} continue
         if {![regexp {^MASTER (\S+) ([0-9]+)$} $l -> m k]} {error "$f: not a MASTER line: $l"}
         if {[dict exists $r $m]} {error "$f: master $m given twice"}
         dict set r $m $k

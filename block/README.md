@@ -23,8 +23,22 @@ cells and the allowed kit masters, every instance of ours with its source master
 to another of our cells is a changed master too) and connections, every pin of the
 table's row on a net (`pins`), and the source's own structure (the census step's `SOURCE`
 line: every net driven once and loaded, none past the spec's max fanout but the clock, no
-two inputs of one cell on one net, no loop through our cells). `block-gate` also fails
-when a step printed none of its finding lines.
+two inputs of one cell on one net, no loop through our cells), and our LVS netlist's
+`.subckt` lines in the table's port order (`LVS_PORTS`: netgen matches pins by name and
+`write_cdl` instantiates in the `.subckt` order, so a swap there would still match).
+`block-gate` also fails when a step printed none of its finding lines, when a line it
+needs is missing, given twice (the STA lines once per corner of the spec) or not of its
+form (a word, NaN or Inf where a number belongs), when a line is of no known word, and
+when our cells' CELLS lines and the census disagree.
+
+A report that cannot be read whole (missing; empty where the tool always writes
+something; cut short: no `DRC_TOTAL`, no `</report-database>`, no netgen `Final result:`
+or `LVS Done.`, no `endmodule`; a line the reader does not know; a word where a number
+belongs) is never a verdict: its reader prints one `UNREAD <kind> {<why>}` line and
+`check.tcl` exits 1, which stops the step. The STA step (`sta.tcl`) is an error when
+`check_setup`, `report_parasitic_annotation` or `report_check_types` fails or prints what
+it does not understand (or a violation count other than OpenSTA's own); a missing or
+crashing `openroad` or `sta` stops make.
 
 Latch-up: `tapcell -distance 14` puts a tap every 27.6 um along each row, the next row's
 halfway between (the first and last rows get both), and rows share their wells in pairs
@@ -47,7 +61,9 @@ one row's taps left out of the DEF) both fail.
 | `magic/extract.tcl`, `netgen/lvs.tcl` | LVS: extracted GDS (connectivity only: `extract no all`) vs `write_cdl` of the routed database + cell SPICE |
 | `rcx.tcl`, `sta.tcl` | OpenRCX per corner with the kit rules; OpenSTA per corner |
 | `census.tcl` | dump of the routed database for the census (every signal pin of every instance) |
-| `check.tcl` | every report parser and gate (used by the steps, `make`, and the tests); `::blk::cells` is the table's cells |
+| `check.tcl` | the gate (`block-gate`) and the command line of every report's finding lines (used by the steps, `make`, and the tests); `::blk::cells` is the table's cells |
+| `reports.tcl` | the readers of the tools' reports: route DRC, antennas, Magic DRC, KLayout, netgen, the LVS netlist's port order, SDC, STA corner lines |
+| `netlist.tcl` | the source Verilog's reader and structure check, the census of the routed database |
 | `testlib.tcl` | helpers for `tests/3*-block*.test`, and the edits that make the damaged cases |
 
 Targets (`block/block.mk`): `block` (all + gate), `block-route`, `block-gds`,
@@ -65,5 +81,7 @@ Damaged cases (`tests/cases/block/`): the census ones and the route findings one
 `# breaks:` line plus a few edits applied at test time to the block's real report
 (`build/block/census/db.txt`, `census.findings`, `route/route.findings`): `drop INST`,
 `master INST MASTER`, `pin INST PIN NET`, `net NET DRIVERS LOADS`, `sub REGEXP REPLACEMENT`,
-`add LINE`; an edit that hits no line, or more than one, stops the test. The `src_*` ones
-apply the same edits to the committed source (as `INST` lines) for the source check.
+`add LINE`, and for any report `del REGEXP`, `delall REGEXP`, `cut REGEXP` (cut short there),
+`ins REGEXP LINE`; an edit that hits no line, or more than one, stops the test. The `src_*` ones
+apply the same edits to the committed source (as `INST` lines) for the source check; the
+`lvs_src_*` ones edit our LVS netlist (`swap_ports`, `scale CELL DEVICE W|L FACTOR`).
