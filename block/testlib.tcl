@@ -218,7 +218,7 @@ proc ::blk::t::tap_reach {def} {
 # ---- LVS runs of the routed block with a changed source ------------------------------
 # netgen (block/netgen/lvs.tcl) on the block's extracted netlist against SOURCES (cell
 # SPICE files, then the write_cdl netlist), in run folder NAME: ::blk::lvs's verdict.
-# One run of the whole block is about 0.3 s of CPU: the damaged sources are checked on
+# One run of the whole block is about 0.6 s of CPU, measured: the damaged sources are checked on
 # the real block, not on a smaller stand-in.
 proc ::blk::t::lvs_with {name sources} {
     set d [::t::run $name]

@@ -285,7 +285,7 @@ test block-gates.16 {two ports swapped on a cell's .subckt line: netgen still ma
 # a property error when |source - layout| / mean > 1 %, i.e. past +1.005 % on the source
 # side. One device of a cell (prim5_1's XN1, in no series or parallel stack, so netgen
 # compares it alone) at +1.1 % fails, at +0.9 % passes, for W and for L. Each run is
-# netgen on the whole routed block (about 0.3 s of CPU): no smaller stand-in is needed.
+# netgen on the whole routed block (about 0.6 s of CPU, measured): no smaller stand-in is needed.
 set n 0
 foreach {c want} {lvs_src_w_past.txt mismatch lvs_src_w_inside.txt match
                   lvs_src_l_past.txt mismatch lvs_src_l_inside.txt match} {
