@@ -381,17 +381,19 @@ proc ::arlune::check::devices {ctx} {
 }
 
 # netgen LVS against the xschem netlist.  Pass only on a unique match with
-# no property errors and no empty (black-box) circuit.
+# no property errors and no empty (black-box) circuit, and with the ports of
+# both netlists in the cell table's order (PortOrder).
 proc ::arlune::check::lvs {ctx} {
     set lay [Extracted $ctx lvs]
     set sch [Schematic $ctx]
+    set order [PortOrder $ctx $lay $sch]
     set dir [file dirname $lay]
     file delete [file join $dir lvs.out]
     run $dir netgen.log [dict create ARLUNE_CELL [dict get $ctx cell] ARLUNE_LAYOUT $lay \
         ARLUNE_SCHEM $sch ARLUNE_SETUP [dict get $ctx kit netgen]] \
         netgen -batch source [file join $::arlune::grader netgen lvs.tcl]
     lassign [LvsReport [file join $dir lvs.out]] match props empty ev
-    set pass [expr {$match && !$props && !$empty}]
+    set pass [expr {$match && !$props && !$empty && ![llength $order]}]
     foreach s [Shorts $ctx] {lappend ev "pins [join $s { and }] are one net in the layout"}
     foreach d [Devices $lay] {
         if {[string match *special_* [lindex $d 1]]} {
@@ -399,8 +401,39 @@ proc ::arlune::check::lvs {ctx} {
         }
     }
     set m [dict create lvs_pass $pass]
-    set why [dict create lvs_pass "netgen LVS against the xschem netlist: [join $ev {; }]"]
+    # the order first: on a port order alone netgen says the circuits match
+    set why [dict create lvs_pass [join [concat $order [list "netgen LVS against the xschem netlist: [join $ev {; }]"]] "; "]]
     return [dict create metrics $m why $why]
+}
+
+# Why the ports of the layout's extraction LAY and of the schematic's netlist
+# SCH are not in the order of the cell table's pins: one reason per netlist
+# out of order, {} when both are in order.  netgen matches pins by name, so
+# two ports swapped still match uniquely, while any netlist that places the
+# cell by position connects the wrong pins.  A netlist with no .subckt of
+# the cell is the grader's fault.
+proc ::arlune::check::PortOrder {ctx lay sch} {
+    set cell [dict get $ctx cell]
+    set want [dict keys [::arlune::cells::get $cell pins]]
+    set r {}
+    foreach {what net} [list layout $lay schematic $sch] {
+        # continuation lines joined; the words after the name are the ports
+        regsub -all {\n\+} [::arlune::slurp $net] { } t
+        if {![regexp -line -nocase "^\\s*\\.subckt\\s+${cell}(\\s.*)?\$" $t -> rest]} {
+            error "the $what netlist [file tail $net] has no .subckt $cell" {} TOOLFAIL
+        }
+        set got [regexp -all -inline {\S+} $rest]
+        if {$got eq $want} continue
+        set got [expr {[llength $got] ? [join $got] : "(no ports)"}]
+        set i 0
+        set idx [join [lmap p $want {string cat $p " " [incr i]}] ", "]
+        if {$what eq "layout"} {
+            lappend r "the layout's ports are in the order $got, not the cell table's $want (netgen matches pins by name; a netlist that places the cell by position connects the wrong pins): in Magic select each pin's label and set its index, `port index N`: $idx"
+        } else {
+            lappend r "the schematic's netlist has its ports in the order $got (the order of the pin symbols in the .sch), not the cell table's $want: the lab's schematic is at fault, not your layout"
+        }
+    }
+    return $r
 }
 
 # Parse netgen's report: {unique-match property-errors empty-circuits evidence}.
