@@ -419,12 +419,13 @@ proc ::arlune::check::PortOrder {ctx lay sch} {
     foreach {what net} [list layout $lay schematic $sch] {
         # continuation lines joined; the words after the name are the ports
         regsub -all {\n\+} [::arlune::slurp $net] { } t
-        if {![regexp -line -nocase "^\\s*\\.subckt\\s+${cell}(\\s.*)?\$" $t -> rest]} {
+        # (blanks, not \s, which would take the next line too)
+        if {![regexp -line -nocase "^\[ \t\]*\\.subckt\[ \t\]+${cell}(\[ \t\r\].*)?\$" $t -> rest]} {
             error "the $what netlist [file tail $net] has no .subckt $cell" {} TOOLFAIL
         }
         set got [regexp -all -inline {\S+} $rest]
         if {$got eq $want} continue
-        set got [expr {[llength $got] ? [join $got] : "(no ports)"}]
+        set got [expr {[llength $got] ? [join $got] : "(none)"}]
         set i 0
         set idx [join [lmap p $want {string cat $p " " [incr i]}] ", "]
         if {$what eq "layout"} {

@@ -206,7 +206,7 @@ proc ::lp::wrong {h r} {
 # The .subckt ports of CELL in the netlist NET.
 proc ::lp::ports {net cell} {
     regsub -all {\n\+} [::arlune::slurp $net] { } t
-    if {![regexp -line -nocase "^\\s*\\.subckt\\s+${cell}(\\s.*)?\$" $t -> rest]} {return "no .subckt $cell"}
+    if {![regexp -line -nocase "^\[ \t\]*\\.subckt\[ \t\]+${cell}(\[ \t\r\].*)?\$" $t -> rest]} {return "no .subckt $cell"}
     regexp -all -inline {\S+} $rest
 }
 
@@ -284,6 +284,32 @@ test lvs-ports.3c {a schematic that is not there (removed) is a tool fault, neve
     set rc [catch {::arlune::check::lvs $ctx} err opts]
     list $rc [lindex [dict get $opts -errorcode] 0]
 } -result {1 TOOLFAIL}
+
+test lvs-ports.3d {a layout extraction whose .subckt line lists no port (no port labels) fails the LVS item, saying so} -body {
+    set cell sky130_ar_sc_hd__stkinv_1
+    set d [::lp::fresh no-ports $cell]
+    set f [file join $d lvs $cell.spice]
+    regsub -line "^\\.subckt $cell .*\$" [::arlune::slurp $f] ".subckt $cell" t
+    ::arlune::spit $f $t
+    set ctx [::lp::ctx $cell $d [file join $::t::root [::arlune::cells::get $cell schematic]]]
+    lassign [dict get [::lp::grade $ctx lvs] lvs] s m why status
+    list $s $status [string match "*the layout's ports are in the order (none), not the cell table's A VGND VNB VPB VPWR Y (*" $why]
+} -result {0.0 ok 1}
+
+test lvs-ports.3e {a .subckt line continued on + lines is read whole: in order it passes, with two ports swapped on the continuation it does not} -body {
+    set cell sky130_ar_sc_hd__core5_1
+    set run [::lp::refrun $cell]
+    set d [::t::run lvs-ports/continued]
+    set t [::arlune::slurp [file join $run lvs $cell.spice]]
+    set r {}
+    foreach tail {{VGND VNB VPB VPWR Y} {VGND VPB VNB VPWR Y}} {
+        set f [file join $d $cell.spice]
+        ::arlune::spit $f [string map [list ".subckt $cell A B C D E VGND VNB VPB VPWR Y\n" ".subckt $cell A B C\n+ D E\n+ $tail\n"] $t]
+        lappend r [::arlune::check::PortOrder [dict create cell $cell] $f [file join $run schematic $cell.spice]]
+    }
+    lassign $r ok bad
+    list $ok [llength $bad] [string match "the layout's ports are in the order A B C D E VGND VPB VNB VPWR Y, not the cell table's A B C D E VGND VNB VPB VPWR Y (*" [lindex $bad 0]]
+} -result {{} 1 1}
 
 # ---- 4. every cell x every kind of case
 
