@@ -6,8 +6,9 @@
 # For every cell: two pin symbols swapped in a copy of its schematic, two
 # port labels' indices swapped in a copy of its reference layout, and one
 # device's W and L in a copy of its schematic just past and just inside
-# netgen's tolerance (|a - b| / mean(a, b) <= 1 %, the kit's setup), above
-# and below the layout's.  Each copy is graded in process by the grader's
+# netgen's tolerance (the kit's setup says 1 %, which netgen applies as
+# |a - b| / mean(a, b) <= 1 %: +1.005 % and -0.995 %), above and below the
+# layout's, on a 0.1 nm grid.  Each copy is graded in process by the grader's
 # own ::arlune::GradeCell, in a fresh run folder holding the references'
 # extraction from `make refs` (a schematic copy) or the damaged layout (a
 # layout copy): a harness of the test, no switch of the product.  The
