@@ -304,20 +304,59 @@ proc ::arlune::check::layers {ctx} {
     return [dict create metrics $m why $why]
 }
 
-# The cell extracted for LVS (once per run): CELL.spice in run/lvs/.
+# The cell extracted in MODE (lvs, sim, flat; once per run): CELL.spice in
+# run/MODE/.  An extraction that wrote no netlist is the student's when
+# Magic said why in terms of the layout (NoNetlist): an error STUDENT with
+# the reason, kept in run/MODE/nonetlist.txt so that it is said once; any
+# other is the tool's (TOOLFAIL).  Magic that does not start or crashes
+# fails in ::arlune::run (TOOLFAIL) before this.
 proc ::arlune::check::Extracted {ctx mode} {
     set dir [file join [dict get $ctx run] $mode]
     set cell [dict get $ctx cell]
     set net [file join $dir $cell.spice]
+    set lost [file join $dir nonetlist.txt]
+    if {[file exists $lost]} {error [::arlune::slurp $lost] {} STUDENT}
     if {![file exists $net]} {
         file mkdir $dir
         file copy -force [file join [dict get $ctx run] $cell.mag] $dir
         set out [magic $dir extract.log extract.tcl [dict create ARLUNE_CELL $cell ARLUNE_MODE $mode]]
         if {![llength [lines $out EXTRACT]] || ![file exists $net]} {
-            error "Magic extraction ($mode) wrote no netlist; see $dir/extract.log" {} TOOLFAIL
+            set why [NoNetlist $ctx $out]
+            if {$why eq ""} {error "Magic extraction ($mode) wrote no netlist; see $dir/extract.log" {} TOOLFAIL}
+            ::arlune::spit $lost $why
+            error $why {} STUDENT
         }
     }
     return $net
+}
+
+# Why Magic's extraction output OUT made no netlist, when Magic blamed the
+# layout, else "".  extresist prints "Couldn't find wire at X Y" and "Error
+# in extracting node NAME" when the label NAME lies on a layer with no shape
+# of that layer under it: it has no wire to start the net's resistance
+# network from, and the network it writes then names nodes of no net.
+# Only with extract.tcl's own EXTRACT_ERROR after it: Magic printing this
+# and still writing a netlist is no failure.
+proc ::arlune::check::NoNetlist {ctx out} {
+    if {![llength [lines $out EXTRACT_ERROR]]} {return ""}
+    set names [lsort -unique [regexp -all -inline -line {^Error in extracting node \S+$} $out]]
+    if {![llength $names]} {return ""}
+    set f [dict get $ctx flat]
+    set u [dict get $f unit]
+    set said {}
+    foreach l $names {
+        set name [lindex $l end]
+        set where {}
+        foreach lab [dict get $f labels] {
+            if {[dict get $lab text] ne $name} continue
+            lassign [dict get $lab rect] x y
+            lappend where "on [dict get $lab layer] at [format %.3f [expr {$x * $u}]], [format %.3f [expr {$y * $u}]] um"
+        }
+        lappend said "[::arlune::mag::Show $name 40] ([expr {[llength $where] ? [join [lsort -unique $where] {; }] : {no label}}])"
+    }
+    set pins {}
+    dict for {pin p} [dict get $ctx lab pins] {lappend pins "$pin on [dict get $p layer]"}
+    return "Magic's resistance extraction found no wire under the label of [join $said {, }] (Magic: '[lindex [regexp -inline -line {^Couldn't find wire at .*$} $out] 0]'), so the cell could not be extracted for simulation: a label names the shape of its own layer that lies under it; put each pin's label on its pin's shape ([join $pins {, }])"
 }
 
 # Devices of an extracted netlist: list of {name model w l} (um).

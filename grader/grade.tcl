@@ -110,12 +110,21 @@ proc ::arlune::Setup {lab cell student run {seen {}}} {
     if {![llength [lines $out FLAT]]} {
         return [list $ctx "Magic could not read the cell: [mag::Show [lindex [lines $out NOCELL] 0 1] 200]" $namewhy]
     }
+    # a line the reading above let through but Magic stopped at: Magic
+    # keeps what it read before it, which is not what the student drew
+    if {[regexp -line {^File (\S+) contained format error} $out -> bad]} {
+        return [list $ctx "Magic stopped reading [mag::Show $bad 60].mag at a line it could not read (its log: 'File [mag::Show $bad 60] contained format error'): save the cell with Magic" $namewhy]
+    }
     dict set ctx flat [mag::parse [file join $run arlune_flat.mag]]
     if {![dict size [dict get $ctx flat layers]] && ![dict size [dict get $ctx flat tris]]} {
         return [list $ctx "the layout is empty: start from the stub, draw the cell, then every item is graded" $namewhy]
     }
     # an untouched stub earns nothing for being clean
-    if {![llength [check::Devices [check::Extracted $ctx lvs]]]} {
+    if {[catch {check::Extracted $ctx lvs} net opts]} {
+        if {[lindex [dict get $opts -errorcode] 0] ne "STUDENT"} {return -options $opts $net}
+        return [list $ctx $net $namewhy]
+    }
+    if {![llength [check::Devices $net]]} {
         return [list $ctx "the layout has no transistors yet: draw the cell, then every item is graded" $namewhy]
     }
     set copy [KitCopy $ctx]
@@ -234,7 +243,12 @@ proc ::arlune::grade {labdir students run {only {}} {png ""}} {
         if {$fatal ne ""} {
             puts stderr "arlune: no picture of $cell: [Reason $fatal]"
         } elseif {[catch {check::picture $ctx $f} r opts]} {
-            if {[lindex [dict get $opts -errorcode] 0] ne "TOOLFAIL"} {return -options $opts $r}
+            set code [lindex [dict get $opts -errorcode] 0]
+            if {$code eq "STUDENT"} {
+                puts stderr "arlune: no picture of $cell: [Reason $r]"
+                continue
+            }
+            if {$code ne "TOOLFAIL"} {return -options $opts $r}
             lappend results [list [Short $cell].picture "picture of the cell" 0 0 "grader error: $r" error]
         }
     }
@@ -265,15 +279,22 @@ proc ::arlune::GradeCell {ctx want fatal namewhy share} {
             continue
         }
         if {![dict exists $cache $check]} {
+            # TOOLFAIL: the grader's error; STUDENT: the student's input
+            # left the check nothing to measure (its reason is the item's)
             if {[catch {Measure $ctx $check} r opts]} {
-                if {[lindex [dict get $opts -errorcode] 0] ni {TOOLFAIL}} {return -options $opts $r}
-                set r [dict create error $r]
+                set code [lindex [dict get $opts -errorcode] 0]
+                if {$code ni {TOOLFAIL STUDENT}} {return -options $opts $r}
+                set r [dict create [expr {$code eq "TOOLFAIL" ? "error" : "lost"}] $r]
             }
             dict set cache $check $r
         }
         set r [dict get $cache $check]
         if {[dict exists $r error]} {
             lappend results [list $s.$id $title 0 $max "grader error: [dict get $r error]" error]
+            continue
+        }
+        if {[dict exists $r lost]} {
+            lappend results [list $s.$id $title 0 $max [dict get $r lost] ok]
             continue
         }
         # an item without limits reports: its output is the check's report
@@ -351,12 +372,14 @@ proc ::arlune::Judge {r limits} {
 }
 
 # Copy one .mag of the hand-in (already read by mag::parse) into the run
-# folder: without GDS_* properties (Magic would stream some other GDS
-# instead of what the student drew), without LEFview (Magic would take the
-# cell for an abstract view and extract nothing), without a FIXED_BBOX that
-# is not four integers (Magic's scripts would fail on it; the items that
-# need a boundary say why), and with each use's path dropped (the children
-# are copied beside it).
+# folder, with only the properties a standard cell needs (the stub's):
+# FIXED_BBOX when it is four integers (Magic's scripts would fail on
+# another; the items that need a boundary say why), MASKHINTS_* when they
+# are rectangles of integers, LEFclass, LEFsite, LEFsymmetry.  Magic acts
+# on others: GDS_* would stream some other GDS instead of what the student
+# drew, LEFview would make the cell an abstract view with nothing to
+# extract, device makes the cell one device, parameter adds to its
+# subcircuit.  Each use's path is dropped (the children are copied beside it).
 proc ::arlune::Copy {from to} {
     set out {}
     set ch [open $from rb]
@@ -364,10 +387,10 @@ proc ::arlune::Copy {from to} {
         while {[gets $ch line] >= 0} {
             # a file saved on Windows: Magic wants plain newlines
             set line [string trimright $line \r]
-            if {[regexp {^\s*(?:string|property)\s+(?:GDS_\S*|LEFview)(?:\s|$)} $line]} continue
-            if {[regexp {^\s*(?:string|property)\s+FIXED_BBOX(?:\s+(.*))?$} $line -> v]} {
-                set t [regexp -all -inline {\S+} $v]
-                if {[llength $t] != 4 || ![mag::isints $t]} continue
+            if {[regexp {^\s*(?:string|property)\s+(\S+)\s*(.*)$} $line -> k v]} {
+                if {$k in {FIXED_BBOX} || [string match MASKHINTS_* $k]} {
+                    if {![llength [mag::boxes $k $v]]} continue
+                } elseif {$k ni {LEFclass LEFsite LEFsymmetry}} continue
             }
             regsub {^(\s*use\s+\S+\s+\S+)\s+\S+\s*$} $line {\1} line
             lappend out $line
@@ -416,7 +439,8 @@ proc ::arlune::Tree {lab cell top} {
         if {$why ne ""} {return [list {} {} $why]}
         set reach [expr {[dict get $s reach] * [dict get $s unit]}]
         if {![lab::within $lab extent_um $reach]} {
-            return [list {} {} "$shown reaches [format %.4g $reach] um from the origin, beyond the [lab::limit $lab extent_um] um the lab allows (a cell is 2.72 um high and a few sites wide)"]
+            lassign [dict get $s far] ln what
+            return [list {} {} "$shown reaches [format %.4g $reach] um from the origin, beyond the [lab::limit $lab extent_um] um the lab allows: $what, line $ln (a cell is 2.72 um high and a few sites wide)"]
         }
         dict set cells $name $s
         dict set files $name $path
@@ -442,6 +466,15 @@ proc ::arlune::Tree {lab cell top} {
     set flat [dict create]
     set why [Count $cells $cell {} flat]
     if {$why ne ""} {return [list {} {} $why]}
+    # every coordinate once the children are placed: each file within the
+    # limit can still place a child beyond it
+    set far [Extent $cells $cell]
+    if {[llength $far]} {
+        lassign $far reach name line
+        if {![lab::within $lab extent_um $reach]} {
+            return [list {} {} "the layout reaches [format %.4g $reach] um from the origin once its child cells are placed, beyond the [lab::limit $lab extent_um] um the lab allows: $name placed at line $line of its parent (a cell is 2.72 um high and a few sites wide)"]
+        }
+    }
     dict for {layer n} $flat {
         if {![lab::within $lab shapes_per_layer $n]} {
             return [list {} {} "the layout holds $n shapes on [mag::Show $layer 30] once flattened, more than the [lab::limit $lab shapes_per_layer] per layer the lab allows"]
@@ -465,6 +498,57 @@ proc ::arlune::Count {cells name path countsv {times 1}} {
         if {$why ne ""} {return $why}
     }
     return ""
+}
+
+# The box (um) of cell NAME of CELLS (parsed .mag files, no cycles: Count
+# has refused them) with its children placed: {x1 y1 x2 y2}, or {} when it
+# holds nothing.  MEMOV memoizes each cell's box.
+proc ::arlune::Box {cells name memov} {
+    upvar 1 $memov memo
+    if {[dict exists $memo $name]} {return [dict get $memo $name]}
+    set s [dict get $cells $name]
+    set u [dict get $s unit]
+    set b [lmap v [dict get $s box] {expr {$v * $u}}]
+    foreach use [dict get $s uses] {
+        set cb [Box $cells [dict get $use cell] memo]
+        if {![llength $cb]} continue
+        lassign [dict get $use orient] a bb d e
+        lassign $cb x1 y1 x2 y2
+        set xs {}; set ys {}
+        # the child's corners turned or mirrored, moved, then spread over its array
+        foreach {x y} [list $x1 $y1 $x1 $y2 $x2 $y1 $x2 $y2] {
+            foreach {ax ay} [list 0 0 [dict get $use sx] [dict get $use sy]] {
+                lappend xs [expr {$a * $x + $bb * $y + ([dict get $use tx] + $ax) * $u}]
+                lappend ys [expr {$d * $x + $e * $y + ([dict get $use ty] + $ay) * $u}]
+            }
+        }
+        if {[llength $b]} {lappend xs {*}[lrange $b 0 0] [lindex $b 2]; lappend ys [lindex $b 1] [lindex $b 3]}
+        set b [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
+    }
+    dict set memo $name $b
+    return $b
+}
+
+# How far (um) the layout of CELL reaches with its children placed, and the
+# child placement that reaches farthest: {reach child line}, or {} when no
+# child cell reaches beyond the files' own coordinates.
+proc ::arlune::Extent {cells cell} {
+    set own [dict get $cells $cell]
+    set u [dict get $own unit]
+    set best [expr {[dict get $own reach] * $u}]
+    set r {}
+    foreach use [dict get $own uses] {
+        set one [dict create $cell [dict replace $own uses [list $use] box {}]]
+        set memo {}
+        set cb [Box [dict merge $cells $one] $cell memo]
+        if {![llength $cb]} continue
+        set far [tcl::mathfunc::max {*}[lmap v $cb {expr {abs($v)}}]]
+        if {$far > $best} {
+            set best $far
+            set r [list $far [dict get $use cell] [dict get $use line]]
+        }
+    }
+    return $r
 }
 
 # Why the labels of the parsed .mag S (shown as SHOWN) cannot be read as

@@ -12,8 +12,17 @@ namespace eval ::arlune::mag {
 # Returns a dict: tech, unit (um per internal unit), layers (type -> rects),
 # tris (type -> boxes of triangles), labels (list of dicts: layer text rect
 # port dir use line), props (key -> value text), uses (list of dicts: cell
-# inst path line tx ty nx ny sx sy), counts (section -> shapes), reach
-# (largest |coordinate|, internal units), lines.
+# inst path line tx ty nx ny sx sy orient), counts (section -> shapes), reach
+# (largest |coordinate|, internal units), far ({line what} of the field that
+# reaches farthest), box (the box of its shapes, labels and property boxes,
+# {x1 y1 x2 y2} or {}), lines.
+# Every number Magic reads from the file is read here first, as Magic reads
+# it (decimal, leading zeros and all): each coordinate and length (shapes,
+# labels with their text offset and size, FIXED_BBOX, MASKHINTS_*, a child's
+# placement, array and box) counts towards reach; a field Magic would read
+# otherwise than written (a timestamp that is no 32-bit number, a transform
+# that is no rotation or mirror, a label position or rotation out of range,
+# a grid off the kit's) makes the file unreadable.
 proc ::arlune::mag::parse {file} {
     if {![file isfile $file]} {error "no file [file tail $file]" {} MAG}
     if {[file size $file] == 0} {error "[file tail $file] is empty" {} MAG}
@@ -26,7 +35,7 @@ proc ::arlune::mag::parse {file} {
 }
 
 proc ::arlune::mag::Read {ch name} {
-    set m [dict create tech "" unit 0.01 labels {} props {} uses {} counts {} reach 0]
+    set m [dict create tech "" unit 0.01 labels {} props {} uses {} counts {} reach 0 far {} box {}]
     set section ""
     set layers [dict create]
     set tris [dict create]
@@ -53,39 +62,67 @@ proc ::arlune::mag::Read {ch name} {
                 dict set m tech $t
             }
             magscale {
-                if {![regexp {^magscale\s+(\d{1,6})\s+(\d{1,6})\s*$} $line -> a b] || $a == 0 || $b == 0} {
+                if {![regexp {^magscale\s+(\d{1,6})\s+(\d{1,6})\s*$} $line -> a b] || [Dec $a] == 0 || [Dec $b] == 0} {
                     Bad $n "bad magscale" $line
+                }
+                set a [Dec $a]; set b [Dec $b]
+                # Magic's sky130A grid is 0.005 um (magscale 1 2): a finer one
+                # makes Magic rescale every cell it holds, the kit's too
+                if {(2 * $a) % $b} {
+                    Bad $n "magscale $a $b gives a grid of [format %.4g [expr {0.01 * $a / $b}]] um, off the kit's 0.005 um grid (Magic writes magscale 1 2 for sky130A)" $line
                 }
                 dict set m unit [expr {0.01 * $a / $b}]
             }
-            timestamp - box - parameters {}
+            timestamp {
+                # Magic reads a timestamp as a C int; anything else leaves a
+                # child cell unread
+                if {![regexp {^timestamp\s+(-?\d{1,10})\s*$} $line -> t] || abs([Dec $t]) > 2147483647} {
+                    Bad $n "bad timestamp (a whole number, as Magic writes it)" $line
+                }
+            }
+            parameters {}
+            box {
+                set re "^box\\s+[join [lrepeat 4 $int] {\s+}]\\s*\$"
+                if {![regexp $re $line -> x1 y1 x2 y2] || ![llength [dict get $m uses]]} {
+                    Bad $n "bad box" $line
+                }
+                Reach m $n "a child cell's box" {*}[lmap v [list $x1 $y1 $x2 $y2] {Dec $v}]
+            }
             transform {
                 set re "^transform\\s+[join [lrepeat 6 $int] {\s+}]\\s*\$"
                 if {![regexp $re $line -> a b c d e f] || ![llength [dict get $m uses]]} {
                     Bad $n "bad transform" $line
                 }
-                Reach m $c $f
-                SetUse m tx $c ty $f
+                lassign [lmap v [list $a $b $c $d $e $f] {Dec $v}] a b c d e f
+                # Magic places a child turned or mirrored, never scaled or skewed
+                if {[lsearch -exact {{1 0 0 1} {0 1 -1 0} {-1 0 0 -1} {0 -1 1 0} {1 0 0 -1} {-1 0 0 1} {0 1 1 0} {0 -1 -1 0}} [list $a $b $d $e]] < 0} {
+                    Bad $n "a transform that scales or skews (Magic only turns or mirrors a child: its first, second, fourth and fifth numbers are each -1, 0 or 1, one of each pair non-zero)" $line
+                }
+                Reach m $n "a child cell's placement (transform)" $c $f
+                SetUse m tx $c ty $f orient [list $a $b $d $e]
             }
             array {
                 set re "^array\\s+[join [lrepeat 6 $int] {\s+}]\\s*\$"
                 if {![regexp $re $line -> xl xh xs yl yh ys] || ![llength [dict get $m uses]]} {
                     Bad $n "bad array" $line
                 }
+                lassign [lmap v [list $xl $xh $xs $yl $yh $ys] {Dec $v}] xl xh xs yl yh ys
                 SetUse m nx [expr {abs($xh - $xl) + 1}] ny [expr {abs($yh - $yl) + 1}] \
-                    sx [expr {abs($xh - $xl) * $xs}] sy [expr {abs($yh - $yl) * $ys}]
-                Reach m [expr {abs($xh - $xl) * $xs}] [expr {abs($yh - $yl) * $ys}]
+                    sx [expr {($xh - $xl) * $xs}] sy [expr {($yh - $yl) * $ys}]
+                Reach m $n "a child cell's array" [expr {($xh - $xl) * $xs}] [expr {($yh - $yl) * $ys}]
             }
             use {
                 if {![regexp {^use\s+(\S+)\s+(\S+)(?:\s+(\S+))?\s*$} $line -> c i p]} {Bad $n "bad use" $line}
                 dict lappend m uses [dict create cell $c inst $i path $p line $n \
-                    tx 0 ty 0 nx 1 ny 1 sx 0 sy 0]
+                    tx 0 ty 0 nx 1 ny 1 sx 0 sy 0 orient {1 0 0 1}]
             }
             rect - tri {
                 set re "^$w\\s+[join [lrepeat 4 $int] {\s+}][expr {$w eq {tri} ? {\s+\S+} : {}}]\\s*\$"
                 if {![regexp $re $line -> x1 y1 x2 y2] || $section eq ""} {Bad $n "bad $w" $line}
+                lassign [lmap v [list $x1 $y1 $x2 $y2] {Dec $v}] x1 y1 x2 y2
                 if {$x2 < $x1 || $y2 < $y1} {Bad $n "inverted $w" $line}
-                Reach m $x1 $y1 $x2 $y2
+                Reach m $n "a $w on $section" $x1 $y1 $x2 $y2
+                Grow m $x1 $y1 $x2 $y2
                 if {$w eq "rect"} {dict lappend layers $section [list $x1 $y1 $x2 $y2]} else {dict lappend tris $section [list $x1 $y1 $x2 $y2]}
                 dict incr counts $section
             }
@@ -98,8 +135,19 @@ proc ::arlune::mag::Read {ch name} {
                 append re {(.*)$}
                 set g [regexp -inline $re $line]
                 if {![llength $g]} {Bad $n "bad label" $line}
-                lassign [lrange $g 1 5] layer x1 y1 x2 y2
-                Reach m $x1 $y1 $x2 $y2
+                lassign [lmap v [lrange $g 2 end-1] {Dec $v}] x1 y1 x2 y2 pos size rot ox oy
+                set layer [lindex $g 1]
+                # Magic's nine label positions (centre and the eight compass points)
+                if {$pos < 0 || $pos > 8} {Bad $n "label position $pos is not one of Magic's 0 to 8" $line}
+                Reach m $n "a label" $x1 $y1 $x2 $y2
+                Grow m $x1 $y1 $x2 $y2
+                if {$w eq "flabel"} {
+                    if {abs($rot) > 360} {Bad $n "label rotation $rot is more than a turn" $line}
+                    if {$size < 0} {Bad $n "label size $size is negative" $line}
+                    # the text's size and offset are lengths of the layout's grid
+                    Reach m $n "a label's text size" $size
+                    Reach m $n "a label's text offset" [expr {$x1 + $ox}] [expr {$y1 + $oy}] [expr {$x2 + $ox}] [expr {$y2 + $oy}]
+                }
                 dict lappend m labels [dict create layer $layer text [lindex $g end] \
                     rect [list $x1 $y1 $x2 $y2] port "" use "" dir "" line $n]
                 dict incr counts labels
@@ -119,6 +167,13 @@ proc ::arlune::mag::Read {ch name} {
             string - property {
                 if {![regexp {^\S+\s+(\S+)\s*(.*)$} $line -> k v]} {Bad $n "bad property" $line}
                 dict set m props $k $v
+                # the properties whose numbers Magic reads as coordinates
+                # (ones that are not whole numbers are not kept: see boxes)
+                set t [boxes $k $v]
+                foreach {x1 y1 x2 y2} $t {
+                    Reach m $n "the $k property" $x1 $y1 $x2 $y2
+                    Grow m $x1 $y1 $x2 $y2
+                }
             }
             default {Bad $n "unexpected '[Show $w]'" $line}
         }
@@ -144,11 +199,45 @@ proc ::arlune::mag::Show {text {max 60}} {
     return $s
 }
 
-proc ::arlune::mag::Reach {mv args} {
+# Coordinates ARGS of line N (WHAT: the field): the file's reach, and the
+# field that reaches farthest.
+proc ::arlune::mag::Reach {mv n what args} {
     upvar 1 $mv m
     set r [dict get $m reach]
-    foreach v $args {if {abs($v) > $r} {set r [expr {abs($v)}]}}
+    foreach v $args {
+        if {abs($v) > $r || ![llength [dict get $m far]]} {
+            set r [expr {abs($v)}]
+            dict set m far [list $n $what]
+        }
+    }
     dict set m reach $r
+}
+
+# A rectangle of the layout itself (a shape, a label, a property's box):
+# the file's box grows to hold it.
+proc ::arlune::mag::Grow {mv x1 y1 x2 y2} {
+    upvar 1 $mv m
+    set b [dict get $m box]
+    if {![llength $b]} {set b [list $x1 $y1 $x2 $y2]}
+    lassign $b a c d e
+    dict set m box [list [expr {min($a, $x1, $x2)}] [expr {min($c, $y1, $y2)}] [expr {max($d, $x1, $x2)}] [expr {max($e, $y1, $y2)}]]
+}
+
+# A number of the file as Magic reads it: decimal, whatever its leading
+# zeros (Tcl would take 010 for octal).
+proc ::arlune::mag::Dec {v} {
+    regsub {^(-?)0+(?=\d)} $v {\1} v
+    return $v
+}
+
+# The rectangles {x1 y1 x2 y2 ...} property K with value V gives Magic
+# (FIXED_BBOX: one, MASKHINTS_*: any number), or {} when it gives none or
+# its value is not whole numbers in fours (the grader does not keep it).
+proc ::arlune::mag::boxes {k v} {
+    if {$k ne "FIXED_BBOX" && ![string match MASKHINTS_* $k]} {return {}}
+    set t [regexp -all -inline {\S+} $v]
+    if {![isints $t] || [llength $t] % 4 || ($k eq "FIXED_BBOX" && [llength $t] != 4)} {return {}}
+    lmap x $t {Dec $x}
 }
 
 proc ::arlune::mag::SetUse {mv args} {
@@ -160,8 +249,10 @@ proc ::arlune::mag::SetUse {mv args} {
     dict set m uses $uses
 }
 
+# Are all of L whole decimal numbers, as Magic's %d reads them (12 digits
+# at most: more is past any limit)?
 proc ::arlune::mag::isints {l} {
-    foreach v $l {if {![string is integer -strict $v]} {return 0}}
+    foreach v $l {if {![regexp {^-?\d{1,12}$} $v]} {return 0}}
     return [expr {[llength $l] > 0}]
 }
 
@@ -177,7 +268,7 @@ proc ::arlune::mag::bbox {m {whyv ""}} {
         set why "FIXED_BBOX '[Show $v 40]' is not four integers (internal units, as the stub has it): the cell has no boundary"
         return {}
     }
-    return $t
+    lmap x $t {Dec $x}
 }
 
 # Rectangles of all TYPES in M.

@@ -109,6 +109,15 @@ proc ::arlune::rc::Weights {resext} {
     return $w
 }
 
+# The nodes of WEIGHTS (Weights) with a negative capacitance; with a
+# FLOOR, WEIGHTS with those nodes set to it instead.
+proc ::arlune::rc::Negative {weights {floor ""}} {
+    set neg [dict filter $weights script {n w} {expr {$w < 0}}]
+    if {$floor eq ""} {return [dict keys $neg]}
+    foreach n [dict keys $neg] {dict set weights $n $floor}
+    return $weights
+}
+
 # The substrate node named in a .ext file ("substrate NAME ...").
 proc ::arlune::rc::Substrate {ext} {
     set f [open $ext]

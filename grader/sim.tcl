@@ -109,6 +109,13 @@ proc ::arlune::check::sim {ctx corner} {
         "[::arlune::slurp [file join [dict get $ctx kit tech] ngspice spinit]]\nset num_threads=1"
     catch {::arlune::run $dir ngspice.log [dict create OMP_NUM_THREADS 1] ngspice -b bench.spice} out
     set leak [Leak $out]
+    # ngspice that stops on an error exits non-zero: its output is in the log
+    set log [file join $dir ngspice.log]
+    set nomodel [NoModel $ctx [expr {[file exists $log] ? [::arlune::slurp $log] : $out}]]
+    if {$nomodel ne ""} {
+        foreach x $sims {dict set why $x "cannot simulate: $nomodel"}
+        return [dict create metrics $m why $why]
+    }
     if {![dict exists $leak peer a0] || ![dict exists $leak peer a1]} {
         error "ngspice gave no plain-Newton leakage for the kit's $pcell; see $dir/ngspice.log" {} TOOLFAIL
     }
@@ -175,6 +182,29 @@ proc ::arlune::check::SimWhy {ctx} {
         } elseif {$model ni {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8_hvt sky130_fd_pr__pfet_01v8}} {
             return "$name extracts as $model, which the bench cannot simulate"
         }
+    }
+    return ""
+}
+
+# Why ngspice stopped on the student's cell, when it found no model for one
+# of its devices ("could not find a valid modelname" after the device's
+# line, in the bench's copies Xd and Xf of the cell), else "".  The kit's
+# models are binned by W and L: a device of a size no bin holds (a sliver of
+# poly across diffusion makes one a few nm long) has none.
+proc ::arlune::check::NoModel {ctx out} {
+    set prev ""
+    foreach l [split $out \n] {
+        if {[string match "*could not find a valid modelname*" $l]
+                && [regexp -nocase {^\s*m\.x[df]\.(x[^.\s]+)\.m(\S+)} $prev -> dev model]} {
+            # the bench's scale is 1e-6: ngspice's l= and w= are in um
+            set size ""
+            if {[regexp {l=\s*(?:\S+\s+)?([-+0-9.eE]+)\s+w=\s*([-+0-9.eE]+)} $prev -> l w]
+                    && [string is double -strict $l] && [string is double -strict $w]} {
+                set size ", W = [format %.3g $w] um, L = [format %.3g $l] um"
+            }
+            return "[string toupper $dev 0 0] ($model$size) has no model in the kit at its size (ngspice: could not find a valid modelname): look for poly crossing diffusion where no transistor is meant"
+        }
+        if {[string trim $l] ne ""} {set prev $l}
     }
     return ""
 }

@@ -79,9 +79,18 @@ if {$mode eq "sim"} {
         set n [sortrc $cell.rx.spice]
         sortrc $cell.conly.spice
         set conly [slurp $cell.conly.spice]
-        set sim [::arlune::rc::merge [slurp $cell.rx.spice] $conly \
-            [::arlune::rc::Weights $cell.res.ext] [::arlune::rc::Substrate $cell.ext]]
+        set w [::arlune::rc::Weights $cell.res.ext]
+        set sim [::arlune::rc::merge [slurp $cell.rx.spice] $conly $w [::arlune::rc::Substrate $cell.ext]]
         set found [::arlune::rc::check $sim $conly]
+        # extresist puts a negative capacitance on a node of some layouts
+        # (a poly strip left where a device was): a negative share cannot
+        # be split, and the net's total comes out wrong.  Then the net is
+        # spread over its other nodes, which the check holds as always.
+        if {[lindex $found end end] ne "PASS" && [llength [::arlune::rc::Negative $w]]} {
+            set sim [::arlune::rc::merge [slurp $cell.rx.spice] $conly [::arlune::rc::Negative $w 0] [::arlune::rc::Substrate $cell.ext]]
+            set found [::arlune::rc::check $sim $conly]
+            puts "RCCLAMP [llength [::arlune::rc::Negative $w]]"
+        }
     } err]} {
         puts "EXTRACT_ERROR [list $err]"
         quit -noprompt
