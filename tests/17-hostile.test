@@ -56,6 +56,42 @@ proc ::case::count {t layer} {
     set s [string range $s 0 [string first "\n<< " $s 1]]
     regexp -all -line {^rect } $s
 }
+# TEXT without its LAYER section
+proc ::case::without {t layer} {
+    set a [string first "<< $layer >>\n" $t]
+    if {$a < 0} {error "no $layer in the text"}
+    set b [string first "\n<< " $t [expr {$a + 1}]]
+    string cat [string range $t 0 $a-1] [string range $t $b+1 end]
+}
+# TEXT with the rectangles of LAYER that lie inside BOX {x1 y1 x2 y2} moved
+# to layer TO ("" deletes them)
+proc ::case::move {t layer box to} {
+    lassign $box bx1 by1 bx2 by2
+    set out {}; set moved {}; set sec ""
+    foreach l [split $t \n] {
+        if {[regexp {^<< (\S+) >>$} $l -> sec]} {lappend out $l; continue}
+        if {$sec eq $layer && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $l -> x1 y1 x2 y2]
+                && $x1 >= $bx1 && $y1 >= $by1 && $x2 <= $bx2 && $y2 <= $by2} {
+            lappend moved $l
+            continue
+        }
+        lappend out $l
+    }
+    if {![llength $moved]} {error "no $layer rectangle inside $box"}
+    set t [join $out \n]
+    if {$to eq ""} {return $t}
+    string map [list "<< labels >>" "<< $to >>\n[join $moved \n]\n<< labels >>"] $t
+}
+# TEXT with every label TEXT on layer TO
+proc ::case::relabel {t text to} {
+    set n 0
+    set out [lmap l [split $t \n] {
+        if {[regexp "^(\[fr\]label) \\S+ (.* $text)\$" $l -> w rest]} {incr n; set l "$w $to $rest"}
+        set l
+    }]
+    if {!$n} {error "no label $text"}
+    join $out \n
+}
 # the reference above a chain of N child cells, each using the next
 proc ::case::chain {n} {
     set u "use c%d c%d_0\ntimestamp 0\ntransform 1 0 0 0 1 0\nbox 0 0 1 1\n"
@@ -143,6 +179,58 @@ foreach file $files g $graded {
         }
         list $rc $wrong
     } -result {0 {}}
+}
+
+# ---- one-edit changes to the reference: never a grader error ----
+# A fixed list of single edits to stkinv_1 (each paint layer deleted whole;
+# each pin's labels moved to three other layers; a rail deleted or moved to
+# metal2; a pin's li1 deleted), graded on the items that extract the cell
+# both ways (leakage and function: the LVS extraction for the pin shorts and
+# the devices, then the simulation's; the LVS item adds only netgen on the
+# first), side by side: each must end in scores and reasons (exit 0), never
+# a grader error (exit 3).
+proc edits {} {
+    set ref [::case::ref sky130_ar_sc_hd__stkinv_1]
+    set r {}
+    foreach layer {nwell pwell scnmos scpmoshvt ndiff pdiff ndiffc pdiffc poly polycont locali viali metal1} {
+        lappend r "$layer deleted" [::case::without $ref $layer]
+    }
+    foreach {pin tos} {A {metal1 poly nwell} Y {metal1 poly pwell} VPWR {locali metal2 poly}
+            VGND {locali metal2 poly} VPB {pwell poly metal2} VNB {nwell poly metal2}} {
+        foreach to $tos {lappend r "$pin labels on $to" [::case::relabel $ref $pin $to]}
+    }
+    lappend r "VGND rail deleted" [::case::move $ref metal1 {0 -48 368 48} ""]
+    lappend r "VPWR rail on metal2" [::case::move $ref metal1 {0 496 368 592} metal2]
+    lappend r "Y's li1 deleted" [::case::move $ref locali {289 56 323 464} ""]
+    return $r
+}
+# CPU seconds of this process's finished children (the gradings and their
+# tools), from /proc: what the edits cost CI
+proc childcpu {} {
+    set f [open /proc/[pid]/stat]; set st [read $f]; close $f
+    set st [string range $st [string last ")" $st]+2 end]
+    expr {([lindex $st 13] + [lindex $st 14]) / double([exec getconf CLK_TCK])}
+}
+set ecmds {}
+set enames {}
+set i 0
+foreach {name text} [edits] {
+    set d [file join [::t::run hostile-edit-[incr i]] handin]
+    file mkdir $d
+    ::arlune::spit [file join $d sky130_ar_sc_hd__stkinv_1.mag] $text
+    lappend enames $name
+    lappend ecmds [gradecmd $d sky130_ar_sc_hd__stkinv_1 {leakage function.tt}]
+}
+set t0 [childcpu]
+set egraded [::t::parallel $ecmds]
+puts "hostile-edit: [llength $ecmds] gradings, [format %.0f [expr {[childcpu] - $t0}]] s of CPU"
+set i 0
+foreach name $enames g $egraded {
+    test hostile-edit.[incr i] "one edit to stkinv_1, $name: scores and reasons (exit 0), no grader error" -body {
+        lassign $g rc out
+        set r [parse sky130_ar_sc_hd__stkinv_1 $out]
+        list $rc [lsort [dict keys $r]] [lsearch -all -inline -index 0 [dict values $r] ERROR]
+    } -result {0 {function.tt leakage} {}}
 }
 
 # ---- the command line ----

@@ -1,0 +1,7 @@
+# A deliberate hostile hand-in, made by a test in a copy.
+# breaks: pin A's label on metal1, where the cell has none
+# items: lvs leakage function.tt
+# expect: lvs zero *failed pin matching*
+# expect: leakage zero *judged only on a cell that works*
+# expect: function.tt zero *func_tt_errors = *
+put $cell.mag [relabel [ref] A metal1]
