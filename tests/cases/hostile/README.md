@@ -9,5 +9,10 @@ cell's, `put NAME TEXT` (bytes), `link NAME TARGET` (a symbolic link), `paint TE
 TEXT` its labels and properties alone, `rects N X0 Y0 W H PITCH COLS` N
 rectangles W x H on a PITCH grid COLS wide (internal units, 5 nm),
 `rectlines RECTS` as .mag lines, `withrects TEXT LAYER RECTS` TEXT with RECTS
-added on LAYER, `count TEXT LAYER` its rectangles on LAYER, `chain N` the
-reference above a chain of N child cells.
+added on LAYER, `count TEXT LAYER` its rectangles on LAYER, `without TEXT
+LAYER` TEXT with LAYER's section deleted, `move TEXT LAYER BOX TO` TEXT with
+the rectangles of LAYER inside BOX moved to layer TO (deleted when TO is
+""), `relabel TEXT PIN LAYER` TEXT with every label PIN on LAYER, `chain N`
+the reference above a chain of N child cells.  The same file grades a fixed
+list of one-edit changes to stkinv_1 (`hostile-edit.N`, from these helpers),
+each of which must end in scores and reasons, never a grader error.
