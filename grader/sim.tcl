@@ -131,7 +131,7 @@ proc ::arlune::check::sim {ctx corner} {
         set want [::arlune::lab::eval [dict get $ctx functions $pin] $values]
         set ok [expr {$want ? $v > 0.9 * $vdd : $v < 0.1 * $vdd}]
         if {!$ok} {
-            lappend bad "[join [lmap {k x} $values {string cat $k = $x}]]: $pin = [format %.3f $v] V, expected [expr {$want ? $vdd : 0}]"
+            lappend bad "[join [lmap {pk px} $values {string cat $pk = $px}]]: $pin = [format %.3f $v] V, expected [expr {$want ? $vdd : 0}]"
         }
     }
     if {$n > 0 && $n == [regexp -all -line {^echo "FUNC } $deck]} {
