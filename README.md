@@ -39,10 +39,17 @@ naming the file. `--items` takes item ids (every cell), short cell names, or bot
 
 One line per item, `id score/max reason`, then `TOTAL`. Exit 0 whenever grading completed,
 whatever the score; 2 on bad usage (an option without its value, a missing lab or `--json`
-folder, an unusable `--run`) or an unknown kit (`nokit`); 3 when the grader itself failed (a
-tool that did not run is reported as `ERROR`, never as the student's lost point, and no
-`results.json` is written then). Every student input gets a score and reasons: a file Magic
-would crash on is refused first, with the reason. Reasons are printable ASCII (a student's
+folder, an unusable `--run`) or an unknown kit (`nokit`); 3 when the grader itself failed: a
+tool that did not start, was killed, exited with an error, or wrote a report the grader cannot
+read (cut short, a line missing, a figure that is no number) is reported as `ERROR` on each
+item that needed it, the tool named, never as the student's lost point, and no `results.json`
+is written then. ngspice that ran the bench and found no operating point for the student's
+circuit (it exits 1) is the student's; each bench ends with an `END` line, so an output cut
+short is the grader's. Every student input gets a score and reasons: a file Magic would crash
+on is refused first, with the reason; an extraction Magic blames on a label (no wire under it)
+and a device ngspice has no model for lose the items that need them, with that reason
+(`tests/17-hostile.test` holds a fixed list of one-edit changes to stkinv_1, each graded to
+exit 0). Reasons are printable ASCII (a student's
 non-UTF-8 bytes as `\xNN`) and at most 600 characters; `results.json` has Gradescope's
 `score`, `execution_time` and `tests`.
 
@@ -62,7 +69,7 @@ the name is lost with the limit's reason. Lab 1's:
 | `cells` | <= 16 | cells in the hierarchy, the top one included |
 | `shapes_per_layer` | <= 20000 | rectangles per Magic layer once flattened (arrays counted; labels count as a layer) |
 | `label_chars` | <= 32 | a label's text; the text must also be a node name (letters, digits, `_ [ ] < > . : / ! # + -`, no space or quote) |
-| `extent_um` | <= 50 | every coordinate, from the origin |
+| `extent_um` | <= 50 | every coordinate and length, from the origin: shapes, labels and their text offset and size, `FIXED_BBOX`, `MASKHINTS_*`, a child's box, placement and array; in each file and once the child cells are placed |
 | `nets` | <= 200 | nets of the extracted cell, before it is simulated |
 | `magic_drc_areas` | <= 1000 | Magic's error areas between taps beyond which the KLayout deck is not run |
 | `drc_markers` | <= 1000 | error boxes a picture shows, per tool |
@@ -72,9 +79,14 @@ every lab: child cells handed in beside the top cell (`CHILD.mag`) are read, che
 limits and flattened into it; a `use` of a kit cell, of a cell from a path outside the hand-in,
 or of a cell not handed in loses every item but the name, with a reason naming it. A cell of
 the hand-in equal to a kit cell in diff, poly and met1 (any orientation: the views' XOR) scores
-0 on every item but the name. `GDS_*` and `LEFview` properties are ignored (Magic would stream
-another file, or extract nothing), and so is a `FIXED_BBOX` that is not four integers (the items
-that need a boundary say why). DRC runs first on the cell between two taps; the abutment rows
+0 on every item but the name. Every field Magic reads is read first, as Magic reads it (numbers
+decimal): a timestamp that is no 32-bit number, a transform that scales or skews, a label
+position past 0-8 or a rotation past a turn, or a `magscale` off the kit's 0.005 um grid makes
+the file unreadable; a file Magic still stops in (`contained format error`) loses every item but
+the name. Only a standard cell's properties reach Magic (`FIXED_BBOX`, `MASKHINTS_*`,
+`LEFclass`, `LEFsite`, `LEFsymmetry`); any other is ignored (`GDS_*` would stream another file,
+`LEFview` extract nothing, `device` make the cell one device), and so is a `FIXED_BBOX` that is
+not four integers (the items that need a boundary say why). DRC runs first on the cell between two taps; the abutment rows
 follow once that is clean.
 
 `--png FILE` draws each graded cell (`FILE` with `.<cell>` before the extension when the lab has
@@ -136,7 +148,9 @@ full marks, drawn by `ref/draw.tcl` with the shared procedures of `labs/draw.tcl
 
 Lab 1's items, per cell: Magic `drc(full)` and the kit's KLayout deck on a tap sandwich and
 abutment rows (beside itself, the kit's inv_1 and inv_2 and the lab's other reference); netgen
-LVS against the xschem netlist; height, width, rails, pins, `areaid.standardc`, no taps,
+LVS against the xschem netlist, with the ports of both netlists' `.subckt` lines in the cell
+table's pin order (netgen matches pins by name, so a swapped pair would still match, while a
+netlist that places the cell by position connects the wrong pins); height, width, rails, pins, `areaid.standardc`, no taps,
 device types and sizes; pin access on the kit's met1 tracks; leakage of the extracted cell
 against the extracted `inv_1` in both states; function after extraction at tt and ss.
 Every deck of the grader and the labs (and of the characteriser's default method) loads
@@ -158,6 +172,14 @@ junction, which adds 1.8 pA per reverse-biased junction at 1.8 V, more than the 
 | Verilog | `views/verilog/sky130_ar_sc_hd.v` | `make verilog` (specify delays min:typ:max of each arc's cell_rise/cell_fall: min = tt at the table's first point, index_1[0] and index_2[0]; typ = tt at its middle point, index (n-1)/2 rounded down of each index of the cell's own grid; max = ss at that middle point); `make verilog-check` (Icarus `-Tmin`, `-Ttyp`, `-Tmax`, each to 1 ps of its Liberty point) |
 | datasheet | `views/datasheets/<cell>.md` | `make datasheet` (the cell beside its kit peer, both characterised here; lab 2's cells beside the same function built from kit cells, `kitcells__f5` in `cells.tcl`) |
 | GDS | `build/views/sky130_ar_sc_hd.gds` (never committed) | `make gds` |
+| LVS netlist | `build/views/sky130_ar_sc_hd.spice` (never committed) | `make lvs-spice` (the cells' xschem netlists, put in place only when `views/spice/check_spice.tcl` passes them; report `lvs-spice.txt`) |
+
+Every view's ports are in the cell table's order (`cells.tcl`, `pins`): the LVS netlist's
+`.subckt` lines, the LEF's PINs and the Verilog's port lists with and without `USE_POWER_PINS`
+(supplies only under the guard). `lvs-spice`, `lef-check` and `verilog-check` fail with a
+`PORT_ORDER` line naming both orders. Liberty readers match pins by name, so Liberty has no order
+check. Every views check fails on a view or report it cannot read whole (removed, cut short, a
+number that is a word, a junk line) and on a tool that does not run (tests/20-29).
 
 ## Block
 
@@ -167,7 +189,10 @@ other inputs come from the neighbouring lanes) between 60 kit flops, placed and 
 short OpenROAD script at 80 % target utilisation, then Magic DRC, the KLayout deck and netgen LVS on the merged GDS, and OpenSTA at
 tt (nominal RC) and ss (max RC). `make block`; one target per step (`block-route`,
 `block-gds`, `block-drc-magic`, `block-drc-klayout`, `block-lvs`, `block-sta`,
-`block-census`).
+`block-census`). Every report a step reads is read whole or not at all (an `UNREAD` line stops
+the step; `block/reports.tcl`, `block/netlist.tcl`); `block/check.tcl gate` needs each finding
+once (the STA lines once per corner of `block/spec.tcl`), with numbers where numbers belong;
+`block-lvs` also checks the LVS netlist's port order against the cell table (`LVS_PORTS`).
 
 `block/orfs/`: the ORFS drop-in. ORFS's own gcd on its sky130hd platform with our LEF, Liberty
 and GDS added through `ADDITIONAL_LEFS/LIBS/GDS` and the kit's inverters don't-use, through the
@@ -186,11 +211,11 @@ tests that read it (`::t::product`). The products:
 
 | target | what | folder | read by |
 | --- | --- | --- | --- |
-| `refs` | each lab's references graded by `run_autograder` (grader/course.mk) | `build/refs/<lab>/` | tests/10, 13, 14, 18-lab2-*, 40 |
+| `refs` | each lab's references graded by `run_autograder` (grader/course.mk) | `build/refs/<lab>/` | tests/10, 13, 14, 18-lab2-*, 18-lvs-ports, 19-faults, 40 |
 | `lib-ci` | every cell and corner characterised, and the reference method at three points, one target per cell and corner (char/ci.mk) | `build/char/ci/` | tests/21 |
 | `bench-figures` | the independent bench's figures, one target per cell and peer (char/char.mk) | `build/char/figures/` | tests/23, 24, 26 (its netlists too) |
 | `gds`, `xor` | the library GDS and its XOR against the kit (views/views.mk) | `build/views/` | tests/25, 33, the block |
-| `block-*` | the block placed, routed and signed off (block/block.mk) | `build/block/` | tests/31, 32 |
+| `block-*` | the block placed, routed and signed off (block/block.mk) | `build/block/` | tests/31, 32, 34 |
 
 `all.tcl` prints each product target's time (`== product times`, from `make ARLUNE_TIMES=DIR`,
 tests/timeshell), so the build's cost per cell and per target can be read off a run.
@@ -198,7 +223,12 @@ tests/timeshell), so the build's cost per cell and per target can be read off a 
 A file writes only in run folders `build/tests/NAME` it claims (`::t::run`, `::t::folder`): a
 folder two files claim stops the second, and anything new in `build/tests/` that no file
 claimed, or written elsewhere in `build/` or in the source tree, fails the run. Test inputs
-we write are in `tests/cases/`, files from elsewhere in `tests/fixtures/`.
+we write are in `tests/cases/`, files from elsewhere in `tests/fixtures/`. A case that plants a
+fault is an edit a test applies to a copy, never a switch of the product; its first line says
+`# A deliberate test bug, planted by a test in a copy.` (a hostile hand-in: `# A deliberate
+hostile hand-in, made by a test in a copy.`), then `# breaks:` what it breaks; the case readers
+refuse a file without it. A missing or crashing tool is tested with stub commands first on
+`PATH` in the test's run folder (`::t::stubs`), never by changing the machine.
 
 `UNMET.md` is the one list of what is not met: figures, and parts of the mission not built.
 No release while it holds a row. A row may name a listed test (`::t::listed`) that checks its
