@@ -91,8 +91,6 @@ namespace eval ::char {
     # points per timing deck (about 2 minutes of a lab 2 cell)
     variable pack_points 100
     variable packlim 100
-    # layouts to use instead of the table's: cell -> .mag (CLI -mag)
-    variable mag_override {}
     # cell dicts made from the table's rows (::char::cell)
     variable cellcache {}
     # grid points {i j} to simulate ({} = all): a datasheet needs its stated
@@ -171,12 +169,6 @@ proc ::char::corner {name} {
     variable corners
     if {![dict exists $corners $name]} {error "char: unknown corner $name (see char/corners.tcl)"}
     return [dict get $corners $name]
-}
-
-proc ::char::magfile {name} {
-    variable mag_override
-    if {[dict exists $mag_override $name]} {return [file normalize [dict get $mag_override $name]]}
-    return [dict get [cell $name] mag]
 }
 
 # Evaluate a Liberty function (! & * | + ^ parentheses) for ASSIGN (pin -> 0/1).
@@ -288,7 +280,7 @@ proc ::char::run_magic {dir script args} {
 proc ::char::extract {name bdir} {
     variable root; variable dir
     if {[llength [dict get [cell $name] net]]} {return [extract_net $name $bdir]}
-    set src [magfile $name]
+    set src [dict get [cell $name] mag]
     if {![file exists $src]} {error "char: layout of $name not found: $src"}
     set d [file join $bdir extract $name]
     file delete -force $d
@@ -1151,13 +1143,12 @@ proc ::char::point_figures {cells} {
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     set opts [dict create -cells [::arlune::cells::names] -corners $::char::ci_corners \
                   -out [file join $::char::root views lib] \
-                  -build [file join $::char::root build char lib] -jobs 3 -library [::char::library] -mag {} -points {} -method $::char::method]
+                  -build [file join $::char::root build char lib] -jobs 3 -library [::char::library] -points {} -method $::char::method]
     foreach {k v} $::argv {
-        if {![dict exists $opts $k]} {puts stderr "usage: char.tcl ?-cells L? ?-corners L? ?-out D? ?-build D? ?-jobs N? ?-library NAME? ?-mag {CELL FILE ...}? ?-points {{I J} ...}? ?-method fast|reference?"; exit 2}
+        if {![dict exists $opts $k]} {puts stderr "usage: char.tcl ?-cells L? ?-corners L? ?-out D? ?-build D? ?-jobs N? ?-library NAME? ?-points {{I J} ...}? ?-method fast|reference?"; exit 2}
         dict set opts $k $v
     }
     set ::char::maxpar [expr {max(1, min(3, [dict get $opts -jobs]))}]
-    set ::char::mag_override [dict get $opts -mag]
     set ::char::points [dict get $opts -points]
     set ::char::method [dict get $opts -method]
     if {![dict exists $::char::methods $::char::method]} {

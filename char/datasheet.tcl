@@ -1,7 +1,7 @@
 # Datasheet of one cell beside its kit peer, both characterised the same way
 # by char/char.tcl from their own extracted layout (never the kit's Liberty).
 #
-#   tclsh char/datasheet.tcl ?-cell NAME? ?-out FILE? ?-build DIR? ?-mag {CELL FILE}? ?-jobs N?
+#   tclsh char/datasheet.tcl ?-cell NAME? ?-out FILE? ?-build DIR? ?-jobs N?
 #
 # Writes views/datasheets/<cell>.md. Every figure row carries its key in
 # backticks (`area`, `cell_rise`, `leakage_total(!A)`, ...) so that
@@ -245,12 +245,11 @@ proc ::datasheet::make {cell file bdir} {
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     set cell [lindex [::arlune::cells::names] 0]
-    set opts [dict create -cell $cell -out {} -build [file join $::char::root build char datasheet] -mag {} -jobs 3]
+    set opts [dict create -cell $cell -out {} -build [file join $::char::root build char datasheet] -jobs 3]
     foreach {k v} $::argv {
-        if {![dict exists $opts $k]} {puts stderr "usage: datasheet.tcl ?-cell NAME? ?-out FILE? ?-build DIR? ?-mag {CELL FILE}? ?-jobs N?"; exit 2}
+        if {![dict exists $opts $k]} {puts stderr "usage: datasheet.tcl ?-cell NAME? ?-out FILE? ?-build DIR? ?-jobs N?"; exit 2}
         dict set opts $k $v
     }
-    set ::char::mag_override [dict get $opts -mag]
     set ::char::maxpar [expr {max(1, min(3, [dict get $opts -jobs]))}]
     set out [dict get $opts -out]
     if {$out eq ""} {set out [file join $::char::root views datasheets [dict get $opts -cell].md]}

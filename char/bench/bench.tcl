@@ -91,8 +91,6 @@ namespace eval ::bench {
     # delay below the table (char/README.md).
     variable hist_times {2 10 100}
     variable hist_bound 0.15
-    # layouts to use instead of the table's: cell -> .mag (CLI -mag)
-    variable mag_override {}
     # ngspice processes at a time (one thread each; CLI -jobs, at most 3)
     variable maxpar 3
     # extractions done: cell -> {spice ports}; the run folder
@@ -110,7 +108,7 @@ namespace eval ::bench {
 #         characteriser's stated condition)
 #   small the smallest slew and load      max_slew the largest slew
 proc ::bench::spec {cell} {
-    variable pins; variable pins5; variable mag_override
+    variable pins; variable pins5
     set row [::arlune::cells::get $cell]
     set have [lsort -stride 2 [dict get $row pins]]
     if {$have eq [lsort -stride 2 $pins]} {
@@ -134,9 +132,7 @@ proc ::bench::spec {cell} {
     dict set d kind $kind
     dict set d inputs [expr {$kind == 1 ? "A" : "A B C D E"}]
     dict set d function [lindex [dict get $row function] 1]
-    if {[dict exists $mag_override $cell]} {
-        dict set d layout [file normalize [dict get $mag_override $cell]]
-    } elseif {[llength $net]} {
+    if {[llength $net]} {
         dict set d layout ""
     } else {
         dict set d layout [::arlune::cells::layout $cell]
@@ -160,7 +156,7 @@ proc ::bench::magpath {cell} {dict get [spec $cell] layout}
 # of kit cells: the sum of its kit cells' areas.
 proc ::bench::area {cell} {
     set net [dict get [spec $cell] net]
-    if {[llength $net] && ![dict exists $::bench::mag_override $cell]} {
+    if {[llength $net]} {
         set a 0.0
         foreach {kc -} $net {
             set x [magarea [::arlune::cells::kitlayout $kc]]
@@ -1968,12 +1964,11 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
     set opts [dict create -cells [::arlune::cells::names] -corners {tt_025C_1v80 ss_100C_1v60} \
                   -history tt_025C_1v80 -build [file join $::bench::root build char bench] \
                   -libdir [file join $::bench::root views lib] -library [dict get [::arlune::cells::table] library] \
-                  -mag {} -jobs 3]
+                  -jobs 3]
     foreach {k v} $::argv {
-        if {![dict exists $opts $k]} {puts stderr "usage: bench.tcl ?-cells L? ?-corners L? ?-history CORNERS? ?-build D? ?-libdir D? ?-library NAME? ?-mag {CELL FILE ...}? ?-jobs N?"; exit 2}
+        if {![dict exists $opts $k]} {puts stderr "usage: bench.tcl ?-cells L? ?-corners L? ?-history CORNERS? ?-build D? ?-libdir D? ?-library NAME? ?-jobs N?"; exit 2}
         dict set opts $k $v
     }
-    set ::bench::mag_override [dict get $opts -mag]
     set ::bench::maxpar [expr {max(1, min(3, [dict get $opts -jobs]))}]
     if {[catch {
         set t0 [clock milliseconds]
