@@ -135,15 +135,31 @@ proc ::l2::rowsbad {c leak {swap 0} {scale 1.0} {corner ""}} {
     return $bad
 }
 
-# ---- the runner, twice side by side: on the lab's deck, and on a copy of
-# the deck whose prim5_1 leakage line prints half the current
+# A copy under DIR of what the runner reads from its own place: leak.tcl and
+# its deck, lab 2's two reference layouts, the grader package it loads and
+# the cell table; returns the copy of leak.tcl.  A fault planted in the copy
+# leaves the lab's runner and deck as they are.
+proc ::l2::copytree {dir} {
+    set lab [file join $dir labs 02_coregate]
+    file mkdir [file join $lab spice] [file join $lab ref]
+    file copy $::l2::runner $::l2::deck [file join $lab spice]
+    foreach c [dict values $::l2::cells] {file copy [file join $::l2::lab ref $c.mag] [file join $lab ref]}
+    file copy [file join $::t::root grader] [file join $::t::root cells.tcl] $dir
+    file join $lab spice leak.tcl
+}
+
+# ---- the runner, twice side by side: the lab's, and a copy (in run folder
+# lab2-leak-half: src/ the copy, out/ its run) whose deck's prim5_1 leakage
+# line prints half the current: the test's planted fault, in the copy only
 set run [::t::run lab2-leak]
-set runh [::t::run lab2-leak-half]
-set deckh [file join [::t::run lab2-leak-halfdeck] leak.spice]
-set nhalf [regsub -all {echo "LEAK prim (\S+) \$&i\(vpp\)"} [::arlune::slurp $::l2::deck] \
-    "let hp = i(vpp)/2\necho \"LEAK prim \\1 \$\\&hp\"" half]
-::arlune::spit $deckh $half
-lassign [::t::parallel [list [list tclsh $::l2::runner $run] [list tclsh $::l2::runner $runh $deckh]] 2] r1 r2
+set half [::t::run lab2-leak-half]
+set runh [file join $half out]
+set runnerh [::l2::copytree [file join $half src]]
+set deckh [file join [file dirname $runnerh] leak.spice]
+set nhalf [regsub -all {echo "LEAK prim (\S+) \$&i\(vpp\)"} [::arlune::slurp $deckh] \
+    "let hp = i(vpp)/2\necho \"LEAK prim \\1 \$\\&hp\"" halved]
+::arlune::spit $deckh $halved
+lassign [::t::parallel [list [list tclsh $::l2::runner $run] [list tclsh $runnerh $runh]] 2] r1 r2
 lassign $r1 rc out
 lassign $r2 rch outh
 set R [::l2::parse $out]
@@ -368,7 +384,7 @@ test lab2-leak.[incr n] {just past it, end to end: the deck with prim5_1's leaka
         list $c [expr {$got eq $want}] [expr {[llength $got] > 0}] $same
     }
 } -result {{tt 1 1 1} {ss 1 1 1}} -setup {
-    if {$nhalf != 1 || $rch != 0} {puts "halved deck: $nhalf substitutions, runner exit $rch: $outh"}
+    if {$nhalf != 1 || $rch != 0} {puts "halved deck (the copy): $nhalf substitutions, runner exit $rch: $outh"}
 }
 
 # ---- the same function from kit cells (the circuit "kit")

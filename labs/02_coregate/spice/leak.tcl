@@ -10,10 +10,12 @@
 # Fig. 1(b) gate for gate), each kit cell extracted once from the kit's .mag
 # by the same script, in the run folder only.
 #
-# usage: tclsh labs/02_coregate/spice/leak.tcl RUNDIR ?DECK?
+# usage: tclsh labs/02_coregate/spice/leak.tcl RUNDIR
 #
-# DECK (default: leak.spice beside this script) is another deck in its form,
-# for tests that check the bench is not blind.
+# The deck is leak.spice beside this script, the references are ../ref and
+# the grader package is ../../../grader, all found from this script's place:
+# a test that checks the bench is not blind runs a copy of that tree with its
+# fault planted in the copy's deck (tests/18-lab2-leak.test).
 # RUNDIR gets ext/ (the extraction) and one folder per corner (the filled
 # deck, the kit's spinit as .spiceinit with one thread, ngspice.log).  Prints
 #   LEAK2 <corner> <pattern ABCDE> <core5_1 A> <prim5_1 A> <core/prim>
@@ -34,12 +36,12 @@ set root [file dirname [file dirname [file dirname $here]]]
 lappend auto_path [file join $root grader]
 package require arlune
 
-if {[llength $argv] ni {1 2}} {
-    puts stderr "usage: tclsh labs/02_coregate/spice/leak.tcl RUNDIR ?DECK?"
+if {[llength $argv] != 1} {
+    puts stderr "usage: tclsh labs/02_coregate/spice/leak.tcl RUNDIR"
     exit 2
 }
 set run [file normalize [lindex $argv 0]]
-set deckfile [expr {[llength $argv] == 2 ? [file normalize [lindex $argv 1]] : [file join $here leak.spice]}]
+set deckfile [file join $here leak.spice]
 
 set core sky130_ar_sc_hd__core5_1
 set prim sky130_ar_sc_hd__prim5_1
