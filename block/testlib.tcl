@@ -39,8 +39,10 @@ proc ::blk::t::lines {file word} {
     return $r
 }
 
-# The "# breaks:" line of a case (every damaged input says what it breaks).
+# The "# breaks:" line of a case (every damaged input says what it breaks), once its
+# first line says it is a deliberate test bug (::t::casefirst, tests/testlib.tcl).
 proc ::blk::t::breaks {file} {
+    ::t::casefirst $file
     foreach l [split [::blk::slurp $file] \n] {
         if {[regexp {(?:#|<!--)\s*breaks:\s*(.*?)\s*(?:-->)?$} $l -> why]} {return $why}
     }

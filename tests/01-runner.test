@@ -3,6 +3,9 @@
 # repository): files side by side at most -jobs at a time, summaries summed,
 # run folders claimed, writes outside them caught, listed misses, products
 # that fail (the others still built and read).  A planted file's first line says it is a deliberate test bug.
+# And the case files of tests/cases/: each starts with the line that says it is a
+# deliberate test bug (or hostile hand-in) planted in a copy, which the header readers
+# require (::t::casefirst).
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 namespace import ::tcltest::*
 
@@ -205,5 +208,56 @@ test runner.16 {with products built, a write beside a product's folder (build/ch
     list $rc [string match "*char/stray was written outside build/tests/ and the products*" $out] \
         [regexp {build/char was written} $out] [::rt::last $out]
 } -result {1 1 0 {1 passed, 1 failed}}
+
+# ---- case files (tests/cases/): the first line that says what a case is
+set ::rt::bugline "# A deliberate test bug, planted by a test in a copy."
+set ::rt::hostline "# A deliberate hostile hand-in, made by a test in a copy."
+
+test runner.17 {a case file without its first line is refused by the header reader (::t::casehead), naming the file, the line it has and the one it needs; so is an XML case without it after <?xml ...?>, and a hostile hand-in that calls itself a test bug} -body {
+    set d [::t::run runner-17]
+    set plain [file join $d plain.tcl]
+    ::arlune::spit $plain "# breaks: a case without its first line\n# lose: height\nproperty FIXED_BBOX \"0 0 368 543\"\n"
+    set xml [file join $d plain.xml]
+    ::arlune::spit $xml "<?xml version=\"1.0\" encoding=\"utf-8\"?>\n<!-- breaks: a report without its first line -->\n<report-database/>\n"
+    set host [file join $d host.tcl]
+    ::arlune::spit $host "$::rt::bugline\n# breaks: a hand-in that says it is a test bug\nput x.mag {}\n"
+    list [catch {::t::casehead $plain} e1] \
+        [string match "case $plain: its first line is '# breaks: a case without its first line', not '$::rt::bugline'*" $e1] \
+        [catch {::t::casefirst $xml} e2] \
+        [string match "case $xml: its line after <?xml ...?> is '<!-- breaks: a report without its first line -->', not '<!-- A deliberate test bug, planted by a test in a copy. -->'*" $e2] \
+        [catch {::t::casefirst $host hostile} e3] [string match "*not '$::rt::hostline'*" $e3]
+} -result {1 1 1 1 1 1}
+
+test runner.18 {a case file with its first line is read: ::t::casehead gives its breaks, lose, keep and cell; an XML case with it after <?xml ...?> and a hostile hand-in with its own line pass the check} -body {
+    set d [::t::run runner-18]
+    set good [file join $d good.tcl]
+    ::arlune::spit $good "$::rt::bugline\n# breaks: cell height one grid low\n# cell: sky130_ar_sc_hd__stkinv_2\n# lose: height\n# keep: lvs drc.magic\nproperty FIXED_BBOX \"0 0 552 543\"\n"
+    set xml [file join $d good.xml]
+    ::arlune::spit $xml "<?xml version=\"1.0\" encoding=\"utf-8\"?>\n<!-- A deliberate test bug, planted by a test in a copy. -->\n<!-- breaks: one item -->\n<report-database/>\n"
+    set host [file join $d host.tcl]
+    ::arlune::spit $host "$::rt::hostline\n# breaks: an empty cell\nput x.mag {}\n"
+    list [::t::casehead $good] [::t::casefirst $xml] [::t::casefirst $host hostile]
+} -result {{breaks {cell height one grid low} lose height keep {lvs drc.magic} cell sky130_ar_sc_hd__stkinv_2} {} {}}
+
+test runner.19 {every case file under tests/cases/ starts with its line (tests/cases/hostile/: a hostile hand-in's), and every folder's README.md says it} -body {
+    set bad {}
+    set n 0
+    foreach dir [lsort [glob -types d -directory [file join $::t::root tests cases] *]] {
+        set kind [expr {[file tail $dir] eq "hostile" ? "hostile" : "bug"}]
+        foreach f [lsort [glob -types f -directory $dir *]] {
+            set rel [file join [file tail $dir] [file tail $f]]
+            # the char cases' reader is no case
+            if {[file tail $f] eq "README.md" || $rel eq "char/damage.tcl"} continue
+            incr n
+            if {[catch {::t::casefirst $f $kind} e]} {lappend bad $e}
+        }
+        set rd [file join $dir README.md]
+        set line [string range [expr {$kind eq "hostile" ? $::rt::hostline : $::rt::bugline}] 2 end]
+        if {![file exists $rd] || [string first $line [string map {\n " "} [::arlune::slurp $rd]]] < 0} {
+            lappend bad "[file tail $dir]/README.md does not say '$line'"
+        }
+    }
+    list [expr {$n > 250}] $bad
+} -result {1 {}}
 
 cleanupTests

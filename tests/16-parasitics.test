@@ -62,8 +62,10 @@ proc ::rct::edit {text conly op args} {
     join $lines \n
 }
 
-# One case file: dict breaks cell from edits expect.
+# One case file (its first line checked, ::t::casefirst): dict breaks cell
+# from edits expect.
 proc ::rct::load {file} {
+    ::t::casefirst $file
     set d [dict create breaks "" cell $::rct::cell from "" edits {} expect ""]
     foreach l [split [slurp $file] \n] {
         if {[regexp {^# breaks: (.*)$} $l -> b]} {dict set d breaks $b; continue}

@@ -66,8 +66,10 @@ proc ::case::chain {n} {
     put $::case::cell.mag [string map [list "<< nwell >>" "[format $u 1 1]<< nwell >>"] [ref]]
 }
 
-# Header of a case: breaks, cell, items, expects.
+# Header of a case (its first line checked: a hostile hand-in,
+# ::t::casefirst): breaks, cell, items, expects.
 proc casehead {file} {
+    ::t::casefirst $file hostile
     set h [dict create breaks "" cell sky130_ar_sc_hd__stkinv_1 items {} expect {}]
     foreach l [split [::arlune::slurp $file] \n] {
         if {[regexp {^# (breaks|cell|items): (.*)$} $l -> k v]} {dict set h $k $v}

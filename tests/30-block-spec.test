@@ -84,6 +84,8 @@ test block-spec.10 {a spec corner that was not timed is caught} {
 test block-spec.11 {every damaged case says what it breaks} {
     set silent {}
     foreach f [glob [file join $::blk::t::cases *]] {
+        # the folder's README.md says what the cases are; it is none of them
+        if {[file tail $f] eq "README.md"} continue
         if {[::blk::t::breaks $f] eq ""} {lappend silent [file tail $f]}
     }
     set silent

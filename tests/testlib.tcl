@@ -224,8 +224,46 @@ proc ::t::damage {case {cell ""} {labdir labs/01_stkinv} {casedir lab1}} {
     return [file join $d $cell.mag]
 }
 
-# Header fields of a case file: breaks, lose, keep.
+# The line every case file under tests/cases/ starts with, by KIND: bug (a
+# damaged reference, report, view, netlist, recipe or its just-inside twin)
+# and hostile (a student hand-in, tests/cases/hostile/).  A case is a fault
+# a test plants in a copy, never a switch of the product: its first line says
+# so, as a comment (`# TEXT`; an XML file's `<!-- TEXT -->` after its
+# `<?xml ...?>` line), before its `# breaks:` line.
+namespace eval ::t {
+    variable casefirst [dict create \
+        bug {A deliberate test bug, planted by a test in a copy.} \
+        hostile {A deliberate hostile hand-in, made by a test in a copy.}]
+}
+
+# Case FILE's first line checked against KIND's: an error naming the file,
+# the line it has and the one it needs when they differ (a new case file
+# that does not say what it is is refused, not read).
+proc ::t::casefirst {file {kind bug}} {
+    variable casefirst
+    set want [dict get $casefirst $kind]
+    set f [open $file]
+    set l1 [gets $f]
+    set l2 [gets $f]
+    close $f
+    if {[regexp {^<\?xml [^>]*\?>$} $l1]} {
+        set have $l2
+        set need "<!-- $want -->"
+        set where "its line after <?xml ...?>"
+    } else {
+        set have $l1
+        set need "# $want"
+        set where "its first line"
+    }
+    if {$have ne $need} {
+        error "case $file: $where is '$have', not '$need' (every case under tests/cases/ says first that it is deliberate and planted in a copy)"
+    }
+}
+
+# Header fields of a case file (its first line checked, ::t::casefirst):
+# breaks, lose, keep, cell.
 proc ::t::casehead {file} {
+    ::t::casefirst $file
     set h [dict create breaks "" lose {} keep {} cell sky130_ar_sc_hd__stkinv_1]
     set f [open $file]
     foreach l [split [read $f] \n] {

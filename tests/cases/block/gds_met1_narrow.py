@@ -1,3 +1,4 @@
+# A deliberate test bug, planted by a test in a copy.
 # breaks: adds one met1 (68/20) bar 0.135 um wide (met1 min width 0.14) in the block's empty corner: Magic and KLayout DRC must each report it
 # klayout -b -r THIS -rd input=arlune_block.gds -rd output=damaged.gds
 import pya

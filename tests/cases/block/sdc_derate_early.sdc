@@ -1,3 +1,4 @@
+# A deliberate test bug, planted by a test in a copy.
 # breaks: the block SDC with the early derate one step (0.01) above the spec
 # expect: derate_early
 # Generated from block/spec.tcl by block/gen_sdc.tcl: do not edit.

@@ -1,3 +1,4 @@
+# A deliberate test bug, planted by a test in a copy.
 # breaks: the block SDC with the late derate one step (0.01) below the spec
 # expect: derate_late
 # Generated from block/spec.tcl by block/gen_sdc.tcl: do not edit.

@@ -1,3 +1,4 @@
+# A deliberate test bug, planted by a test in a copy.
 # breaks: the block SDC with one extra exception (set_false_path) the spec does not have
 # expect: set_false_path
 # Generated from block/spec.tcl by block/gen_sdc.tcl: do not edit.

@@ -1,3 +1,4 @@
+# A deliberate test bug, planted by a test in a copy.
 # breaks: the block SDC with the output load one step (0.001 pF) above the spec
 # expect: output_load
 # Generated from block/spec.tcl by block/gen_sdc.tcl: do not edit.

@@ -1,3 +1,4 @@
+# A deliberate test bug, planted by a test in a copy.
 # breaks: the block SDC with max fanout one above the spec
 # expect: max_fanout
 # Generated from block/spec.tcl by block/gen_sdc.tcl: do not edit.

@@ -1,3 +1,4 @@
+# A deliberate test bug, planted by a test in a copy.
 # breaks: the block SDC with the output delay one step (0.1 ns) below the spec
 # expect: output_delay
 # Generated from block/spec.tcl by block/gen_sdc.tcl: do not edit.

@@ -1,3 +1,4 @@
+# A deliberate test bug, planted by a test in a copy.
 # breaks: the block SDC with the clock period one step (0.1 ns) longer than the spec
 # expect: clock_period
 # Generated from block/spec.tcl by block/gen_sdc.tcl: do not edit.

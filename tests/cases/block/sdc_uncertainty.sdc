@@ -1,3 +1,4 @@
+# A deliberate test bug, planted by a test in a copy.
 # breaks: the block SDC with the clock uncertainty one step (0.01 ns) below the spec
 # expect: clock_uncertainty
 # Generated from block/spec.tcl by block/gen_sdc.tcl: do not edit.

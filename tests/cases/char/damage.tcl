@@ -1,6 +1,8 @@
 # Damaged copies of committed char outputs, made at test time from a *.case file.
 #
 # A case file (tests/cases/char/*.case):
+#   # A deliberate test bug, planted by a test in a copy.   (its first line, checked
+#                                               by ::t::casefirst, tests/testlib.tcl)
 #   # breaks: <one line: what the damage breaks>
 #   check  libcompare | bench | datasheet | history   which test reads it
 #   expect caught | pass                        what that check must say
@@ -52,6 +54,7 @@ proc ::damage::views {root} {
 }
 
 proc ::damage::load {file} {
+    ::t::casefirst $file
     set d [dict create breaks "" check "" expect "" from "" item "" inputs "" cell "" edits {} file $file]
     foreach l [split [slurp $file] \n] {
         set l [string trim $l]

@@ -1,3 +1,4 @@
+# A deliberate hostile hand-in, made by a test in a copy.
 # breaks: FIXED_BBOX written with a decimal point (368.0)
 # items: height drc.magic access lvs
 # expect: height zero *FIXED_BBOX '0 0 368.0 544' is not four integers*

@@ -1,3 +1,4 @@
+# A deliberate hostile hand-in, made by a test in a copy.
 # breaks: a word in FIXED_BBOX
 # items: width drc.klayout
 # expect: width zero *FIXED_BBOX '0 0 wide 544' is not four integers*

@@ -1,3 +1,4 @@
+# A deliberate hostile hand-in, made by a test in a copy.
 # breaks: nothing: a file of exactly 1,000,000 bytes (the limit), padded with blank lines
 # items: height
 # expect: height full *

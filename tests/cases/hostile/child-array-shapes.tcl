@@ -1,3 +1,4 @@
+# A deliberate hostile hand-in, made by a test in a copy.
 # breaks: a child of 1,000 li1 boxes placed as a 5 x 5 array: 25,000 boxes once flattened
 # items: height
 # expect: height zero *holds 25* shapes on locali once flattened, more than the 20000*

@@ -1,3 +1,4 @@
+# A deliberate hostile hand-in, made by a test in a copy.
 # breaks: nothing: the cell's shapes in a child cell handed in beside it
 # items: drc.magic drc.klayout lvs access rails function.tt
 # expect: drc.magic full *

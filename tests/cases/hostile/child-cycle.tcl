@@ -1,3 +1,4 @@
+# A deliberate hostile hand-in, made by a test in a copy.
 # breaks: two child cells that use each other
 # items: height
 # expect: height zero *uses itself*

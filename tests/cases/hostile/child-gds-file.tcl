@@ -1,3 +1,4 @@
+# A deliberate hostile hand-in, made by a test in a copy.
 # breaks: a child cell carrying GDS_FILE (Magic would stream that file instead of the child's shapes)
 # items: drc.klayout standardc lvs
 # expect: drc.klayout full *

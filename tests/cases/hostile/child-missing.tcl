@@ -1,3 +1,4 @@
+# A deliberate hostile hand-in, made by a test in a copy.
 # breaks: a use of a cell that is not in the hand-in
 # items: height lvs name
 # expect: height zero *line 5 of *uses core, which is not in the hand-in*

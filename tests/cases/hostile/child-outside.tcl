@@ -1,3 +1,4 @@
+# A deliberate hostile hand-in, made by a test in a copy.
 # breaks: a use of a cell from a path outside the hand-in (the cell is beside it too)
 # items: height
 # expect: height zero *uses core from /tmp, outside the hand-in*

@@ -1,3 +1,4 @@
+# A deliberate hostile hand-in, made by a test in a copy.
 # breaks: 1,000 Magic error areas between taps (the limit): the KLayout deck still runs
 # items: drc.klayout
 # expect: drc.klayout zero *KLayout sky130A_mr.drc on the cell between two taps*

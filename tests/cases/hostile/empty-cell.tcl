@@ -1,3 +1,4 @@
+# A deliberate hostile hand-in, made by a test in a copy.
 # breaks: an empty cell as Magic saves it (load X; save X)
 # items: height lvs name
 # expect: height zero *the layout is empty*

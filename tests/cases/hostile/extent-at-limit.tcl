@@ -1,3 +1,4 @@
+# A deliberate hostile hand-in, made by a test in a copy.
 # breaks: nothing: a shape reaching 50.000 um from the origin (the limit)
 # items: height
 # expect: height full *

@@ -1,3 +1,4 @@
+# A deliberate hostile hand-in, made by a test in a copy.
 # breaks: nothing: the cells one folder down, as an uploaded folder arrives, with a child cell beside them
 # items: lvs drc.magic name
 # expect: lvs full *

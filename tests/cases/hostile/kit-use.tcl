@@ -1,3 +1,4 @@
+# A deliberate hostile hand-in, made by a test in a copy.
 # breaks: two of the kit's inverters pasted (getcell) instead of drawn
 # cell: sky130_ar_sc_hd__stkinv_2
 # items: lvs drc.magic name

@@ -1,3 +1,4 @@
+# A deliberate hostile hand-in, made by a test in a copy.
 # breaks: a label of 100,000 characters (Magic loses the lines after it)
 # items: height drc.magic
 # expect: height zero *a label of 100000 characters, more than the 32*

@@ -1,3 +1,4 @@
+# A deliberate hostile hand-in, made by a test in a copy.
 # breaks: nothing: a label of 32 characters (the limit)
 # items: height
 # expect: height full *

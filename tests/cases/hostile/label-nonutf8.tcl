@@ -1,3 +1,4 @@
+# A deliberate hostile hand-in, made by a test in a copy.
 # breaks: a label whose text is bytes that are not UTF-8
 # items: height
 # expect: height zero *the label 'Y\\xff\\xfe' holds*

@@ -1,3 +1,4 @@
+# A deliberate hostile hand-in, made by a test in a copy.
 # breaks: a label of 33 characters, one past the limit
 # items: height
 # expect: height zero *a label of 33 characters, more than the 32*

@@ -1,3 +1,4 @@
+# A deliberate hostile hand-in, made by a test in a copy.
 # breaks: a quote in a label's text (a netlist cannot carry it)
 # items: lvs function.tt
 # expect: lvs zero *the label 'a"b' holds a space, a quote*

@@ -1,3 +1,4 @@
+# A deliberate hostile hand-in, made by a test in a copy.
 # breaks: one trailing space after the text of label A (Magic keeps it in the name)
 # items: height lvs
 # expect: height zero *line 120 of *: the label 'A ' holds a space*

@@ -1,3 +1,4 @@
+# A deliberate hostile hand-in, made by a test in a copy.
 # breaks: a complete cell carrying a LEFview property (Magic would take it for an abstract view)
 # items: lvs function.tt devices
 # expect: lvs full *

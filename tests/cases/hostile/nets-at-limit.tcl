@@ -1,3 +1,4 @@
+# A deliberate hostile hand-in, made by a test in a copy.
 # breaks: nothing: 200 nets once extracted (the limit): 193 floating met1 pieces beside the reference's 7 nets
 # items: function.tt
 # expect: function.tt full *

@@ -1,3 +1,4 @@
+# A deliberate hostile hand-in, made by a test in a copy.
 # breaks: a second port label (B) on pin A's li1: Magic's resistance extraction crashes on it
 # items: lvs function.tt height
 # expect: lvs zero *pins B and A are one net*

@@ -1,3 +1,4 @@
+# A deliberate hostile hand-in, made by a test in a copy.
 # breaks: 10,000 tiny li1 boxes right of the cell, within every limit: graded in full, each item with its reason
 # items: height drc.magic drc.klayout lvs access function.tt
 # expect: height full *

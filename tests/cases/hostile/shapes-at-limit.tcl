@@ -1,3 +1,4 @@
+# A deliberate hostile hand-in, made by a test in a copy.
 # breaks: nothing: 20,000 rectangles on locali (the limit), the extra ones tiny and apart, right of the cell
 # items: height
 # expect: height full *

@@ -1,3 +1,4 @@
+# A deliberate hostile hand-in, made by a test in a copy.
 # breaks: 20,001 rectangles on locali, one past the limit
 # items: height
 # expect: height zero *holds 20001 shapes on locali once flattened, more than the 20000*

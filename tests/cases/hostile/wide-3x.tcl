@@ -1,3 +1,4 @@
+# A deliberate hostile hand-in, made by a test in a copy.
 # breaks: a cell three times as wide as the reference (12 sites)
 # items: area
 # expect: area zero *12 sites wide; the reference is 4*

@@ -1,3 +1,4 @@
+# A deliberate hostile hand-in, made by a test in a copy.
 # breaks: nothing: one site wider than the reference (5 sites)
 # items: area
 # expect: area full *

@@ -1,3 +1,4 @@
+# A deliberate hostile hand-in, made by a test in a copy.
 # breaks: two sites wider than the reference (6 sites), one past the area limit
 # items: area
 # expect: area zero *6 sites wide; the reference is 4*

@@ -1,3 +1,4 @@
+# A deliberate test bug, planted by a test in a copy.
 # breaks: pin access: A's li1 narrowed to one legal mcon position (x = 1.19 um)
 # lose: access
 # keep: lvs drc.magic

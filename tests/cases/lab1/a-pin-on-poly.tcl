@@ -1,3 +1,4 @@
+# A deliberate test bug, planted by a test in a copy.
 # breaks: pins on li1: A's port label moved onto the poly gate (still the A net)
 # lose: pins
 # keep: lvs

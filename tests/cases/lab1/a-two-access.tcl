@@ -1,3 +1,4 @@
+# A deliberate test bug, planted by a test in a copy.
 # breaks: nothing: A's li1 narrowed to exactly two legal mcon positions (x = 0.85, 1.19 um)
 # keep: access lvs drc.magic
 box 17 214 153 262

@@ -1,3 +1,4 @@
+# A deliberate test bug, planted by a test in a copy.
 # breaks: LVS property: the output nfet drawn L = 0.185 um against the schematic's 0.18
 # lose: lvs
 # keep: devices drc.magic

@@ -1,3 +1,4 @@
+# A deliberate test bug, planted by a test in a copy.
 # breaks: areaid.standardc: the devices drawn as plain nmos/pmoshvt, so Magic writes no 81/4
 # lose: standardc
 # keep: devices lvs

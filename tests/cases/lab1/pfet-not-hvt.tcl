@@ -1,3 +1,4 @@
+# A deliberate test bug, planted by a test in a copy.
 # breaks: a pfet_01v8 (not hvt) pull-up
 # lose: devices lvs
 tech unlock scpmoshvt

@@ -1,3 +1,4 @@
+# A deliberate test bug, planted by a test in a copy.
 # breaks: pin access: A's li1 narrowed to one legal mcon position (x = 0.85 um)
 # cell: sky130_ar_sc_hd__stkinv_2
 # lose: access

@@ -1,3 +1,4 @@
+# A deliberate test bug, planted by a test in a copy.
 # breaks: nothing: A's li1 narrowed to exactly two legal mcon positions (x = 0.51, 0.85 um)
 # cell: sky130_ar_sc_hd__stkinv_2
 # keep: access lvs drc.magic

@@ -1,3 +1,4 @@
+# A deliberate test bug, planted by a test in a copy.
 # breaks: cell height 2.725 um (one grid above 2.72)
 # cell: sky130_ar_sc_hd__stkinv_2
 # lose: height

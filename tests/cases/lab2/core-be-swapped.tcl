@@ -1,3 +1,4 @@
+# A deliberate test bug, planted by a test in a copy.
 # breaks: B's and E's stacked inverters swapped: each drives the other's devices in the CoreGate (the same devices and nets; only the pins B and E trade places)
 # cell: sky130_ar_sc_hd__core5_1
 # lose: lvs function.tt

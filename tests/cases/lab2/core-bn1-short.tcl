@@ -1,3 +1,4 @@
+# A deliberate test bug, planted by a test in a copy.
 # breaks: one pattern: the inner node of B's nfet stack shorted to the CoreGate's node between C and Bn (contacts in both gaps, joined in met1): Y fights in 11101 alone
 # cell: sky130_ar_sc_hd__core5_1
 # lose: function.tt lvs paths

@@ -1,3 +1,4 @@
+# A deliberate test bug, planted by a test in a copy.
 # breaks: pin access: D's pin strip cut back over the gap D|En from y = 1.33 um, one legal mcon position left (y = 1.19 um)
 # cell: sky130_ar_sc_hd__core5_1
 # lose: access

@@ -1,3 +1,4 @@
+# A deliberate test bug, planted by a test in a copy.
 # breaks: a transistor removed: the pfet of A's inverter (its diffusion and drain contacts erased), so An has no pull-up and that inverter no path (paths: one fewer)
 # cell: sky130_ar_sc_hd__prim5_1
 # lose: paths lvs

@@ -1,3 +1,4 @@
+# A deliberate test bug, planted by a test in a copy.
 # breaks: the labels A and D swapped (the extraction is the same circuit, but f is not symmetric in a and d)
 # cell: sky130_ar_sc_hd__prim5_1
 # lose: lvs function.tt

@@ -1,3 +1,4 @@
+# A deliberate test bug, planted by a test in a copy.
 # breaks: a transistor added across a series pair: an nfet gated by n1 from Y to VGND across the output NAND2's pair, in the right margin (paths: one transistor more)
 # cell: sky130_ar_sc_hd__prim5_1
 # lose: paths lvs

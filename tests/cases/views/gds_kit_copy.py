@@ -1,3 +1,4 @@
+# A deliberate test bug, planted by a test in a copy.
 # breaks: our cell is the kit's cell copied (optionally mirrored in its box) and renamed: the XOR must report it EQUAL
 # usage: $PYTHON_EXE gds_kit_copy.py KIT.gds KITCELL OUT.gds NEWNAME [R0|MX|MY|R180] [grow-poly-nm]
 import sys

@@ -1,3 +1,4 @@
+# A deliberate test bug, planted by a test in a copy.
 # breaks: areaid.standardc 81/4 removed from every cell of the GDS (the 81/4 check must fail)
 # usage: $PYTHON_EXE gds_no_areaid.py IN.gds OUT.gds
 import sys

@@ -1,3 +1,4 @@
+# A deliberate test bug, planted by a test in a copy.
 # breaks: the obsolete NOWIREEXTENSIONATPIN statement put back under VERSION (one header line, as Magic writes it): OpenROAD's read_lef warns naming our file, check_lef flags the header
 proc damage {in out} {
     set f [open $in]; set d [read $f]; close $f

@@ -1,3 +1,4 @@
+# A deliberate test bug, planted by a test in a copy.
 # breaks: pin A's first RECT moved +0.005 um (one manufacturing grid) in x: just past, one grid off its li1 shape
 proc damage {in out} {
     set f [open $in]; set d [read $f]; close $f

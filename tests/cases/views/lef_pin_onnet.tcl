@@ -1,3 +1,4 @@
+# A deliberate test bug, planted by a test in a copy.
 # breaks: pin A's first RECT replaced by pin Y's first RECT: on li1 paint, but another net's (and A's label uncovered)
 proc damage {in out} {
     set f [open $in]; set d [read $f]; close $f

@@ -1,3 +1,4 @@
+# A deliberate test bug, planted by a test in a copy.
 # breaks: pin A's first RECT moved +0.05 um in x, off its li1 shape (the LEF diff and the shape check must both fail)
 proc damage {in out} {
     set f [open $in]; set d [read $f]; close $f

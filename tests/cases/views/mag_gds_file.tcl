@@ -1,3 +1,4 @@
+# A deliberate test bug, planted by a test in a copy.
 # breaks: the reference .mag with GDS_FILE/GDS_START/GDS_END properties added (pointing at the kit's GDS, as a copied kit cell carries them): grader/magic/gds.tcl must refuse it (GDS_ERROR, no GDS written)
 proc damage {in out} {
     set f [open $in]; set d [read $f]; close $f

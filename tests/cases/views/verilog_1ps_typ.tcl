@@ -1,3 +1,4 @@
+# A deliberate test bug, planted by a test in a copy.
 # breaks: the first specify path's typ fall delay 1 ps under the Liberty: just past (the check is exact to 1 ps)
 proc damage {in out} {
     set f [open $in]; set d [read $f]; close $f

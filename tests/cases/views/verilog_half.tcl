@@ -1,3 +1,4 @@
+# A deliberate test bug, planted by a test in a copy.
 # breaks: one value halved: the first specify path's max fall delay
 proc damage {in out} {
     set f [open $in]; set d [read $f]; close $f

@@ -1,3 +1,4 @@
+# A deliberate test bug, planted by a test in a copy.
 # breaks: every specify triple's min and max swapped (typ kept), rise and fall alike
 proc damage {in out} {
     set f [open $in]; set d [read $f]; close $f

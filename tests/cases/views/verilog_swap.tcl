@@ -1,3 +1,4 @@
+# A deliberate test bug, planted by a test in a copy.
 # breaks: every specify path's rise and fall triples swapped
 proc damage {in out} {
     set f [open $in]; set d [read $f]; close $f

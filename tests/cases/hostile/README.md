@@ -11,3 +11,7 @@ rectangles W x H on a PITCH grid COLS wide (internal units, 5 nm),
 `rectlines RECTS` as .mag lines, `withrects TEXT LAYER RECTS` TEXT with RECTS
 added on LAYER, `count TEXT LAYER` its rectangles on LAYER, `chain N` the
 reference above a chain of N child cells.
+Every case starts with the line `# A deliberate hostile hand-in, made by a test in a
+copy.`, then its `# breaks:` line: the hand-in is written by the test into a run folder,
+never into the product.  The header reader refuses a case without that first line
+(`::t::casefirst`, tests/testlib.tcl).

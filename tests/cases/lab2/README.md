@@ -7,3 +7,6 @@ Header lines: `# breaks:` what it breaks, `# cell:` the cell, `# lose:` items th
 points with a reason, `# keep:` items that must keep full marks (the other side of a limit),
 `# says: ID {GLOB}` the reason of item ID must match GLOB (Tcl `string match`).
 A cell handed in alone is compared for its leakage with the lab's reference of the other cell.
+Every case starts with the line `# A deliberate test bug, planted by a test in a copy.`, then its
+`# breaks:` line: the edit is applied by the test to a copy of the reference, never to the
+product.  `::t::casehead` (tests/testlib.tcl) refuses a case without that first line.

@@ -15,3 +15,7 @@ against its C-only extraction by `::arlune::rc::check` (grader/rcmerge.tcl). A `
 
 Nodes map to nets as the check maps them (NET, NET.tK, NET.nK). `+1.1 %`/`+0.9 %` pairs sit
 either side of the check's 1 % limit.
+
+Every case starts with the line `# A deliberate test bug, planted by a test in a copy.`, before its
+`# breaks:` line: the test damages a copy of the netlist, never the product.  `::rct::load`
+refuses a case without that first line (`::t::casefirst`, tests/testlib.tcl).
