@@ -1,7 +1,7 @@
 # A deliberate test bug, planted by a test in a copy.
 # breaks: the block SDC with max fanout one above the spec
 # expect: max_fanout
-# Generated from block/spec.tcl by block/gen_sdc.tcl: do not edit.
+# (block/src/arlune_block.sdc, which block/gen_sdc.tcl writes from block/spec.tcl, with the one change above)
 current_design arlune_block
 create_clock -name clk -period 10.0 [get_ports clk]
 set_clock_uncertainty 0.10 [get_clocks clk]
