@@ -16,3 +16,7 @@ the rectangles of LAYER inside BOX moved to layer TO (deleted when TO is
 the reference above a chain of N child cells.  The same file grades a fixed
 list of one-edit changes to stkinv_1 (`hostile-edit.N`, from these helpers),
 each of which must end in scores and reasons, never a grader error.
+Every case starts with the line `# A deliberate hostile hand-in, made by a test in a
+copy.`, then its `# breaks:` line: the hand-in is written by the test into a run folder,
+never into the product.  The header reader refuses a case without that first line
+(`::t::casefirst`, tests/testlib.tcl).
