@@ -16,7 +16,7 @@ names it, or if its row's test did not run (tests/all.tcl; tests/01-runner.test)
 | Side-input states screened on a few grid points, with a test that a screened table dropping the worst state fails | built and tested | not built: it saves no simulation while the power tables are the mean over every state (core5_1's state energies spread over 2.4 times their mean; prim5_1 would keep 20 of 25 states) | `char/README.md`, Methods | - |
 | `make ff` (ff and other temperatures, by make): every cell at every corner of `char/corners.tcl` | written | stops: prim5_1's and core5_1's leakage operating points at ff_n40C_1v95, tt_n40C_1v80 and ss_n40C_1v60 fall back to source stepping, which the characteriser refuses (the leakage deck is the same DC circuit in both methods, and the reference method fails the same way at ff_n40C_1v95; seen while testing this issue, not fixed) | `char/corners.tcl` (gmin 1e-17 at -40 C), `char/char.tcl` leak_lines | - |
 | CI on 2 cores | 20 min (the limit is 60) | 28 min 46 s (`.ci/run` on a clean clone with an empty HOME under `taskset -c 0,1`, commit fbc702c, the machine otherwise idle; on the same machine the same day, measured the same way: 29 min 48 s at 42b76de, 32 min 27 s at 6bfce01 before the products were built once); on 8 cores 7 min 32 s at fbc702c, 12 min 34 s at 6bfce01 (same machine and day). An earlier session's machine took 22 min 37 s at 42b76de, 24 min 5 s at 6bfce01 and 27 min 56 s at f2fd28d on 2 cores: the two machines differ by 7-8 min on the same commit. The 2-core run at fbc702c used 57 min of CPU (user and sys of `time`), so it cannot end much before 28 min without less work | on 2 cores the run is bound by CPU: the characterisation (`make lib-ci`, about 1,000 s of targets for the default method and 500 s for the reference method's three points, `== product times`), the ORFS flow of tests/33, the hostile and damaged gradings (tests/17, 11); the products are built once now (row below) | - |
-| The grader's plain-Newton check (`::arlune::check::Stepped`, lab 1's `sim.tcl`, lab 2's `patterns.tcl` and `leak.tcl`): a point ngspice reached by gmin or source stepping is refused | every stepped point refused, the reason on the student's cell | unreliable: into a pipe ngspice writes stdout a block at a time and its stderr notes at once, so a note lands where a block of stdout ends, not after the OP line of its point (and can cut a line). In lab 1's damaged case y-ndiffc-removed every point stepped and all the notes fell under the student's first point: the kit peer's stepped points were taken as plain Newton. With stdout a line at a time (`::arlune::ngspice`, as the characteriser and the bench now run it) the check sees them, and lab 1's damaged case y-ndiffc-removed ends as a grader error: the kit peer's points step too, being in the student's circuit (CI run of commit 6f8d8cc). Seen in this issue, not fixed | `grader/sim.tcl`, `labs/01_stkinv/spice/check.spice` (the peer in its own deck); issues 14 and 16 | - |
+| The grader's plain-Newton check (`::arlune::check::Stepped`, lab 1's `sim.tcl`, lab 2's `patterns.tcl` and `leak.tcl`): a point ngspice reached by gmin or source stepping is refused | every stepped point refused, the reason on the student's cell | unreliable: into a pipe ngspice writes stdout a block at a time and its stderr notes at once, so a note lands where a block of stdout ends, not after the OP line of its point (and can cut a line). In lab 1's damaged case y-ndiffc-removed every point stepped and all the notes fell under the student's first point: the kit peer's stepped points were taken as plain Newton. With stdout a line at a time (`::arlune::ngspice`, as the characteriser and the bench now run it) the check sees them, and lab 1's damaged case y-ndiffc-removed ends as a grader error: the kit peer's points step too, being in the student's circuit (CI run of commit 6f8d8cc). Seen in this issue, not fixed; the grader's ngspice readers now refuse a line they cannot read (a figure that is no number, a line missing) as a grader error, so a stderr note landing inside a stdout line of the grader's benches would end the grading with exit 3 rather than drop the point (not seen in CI; the benches still run ngspice without line buffering) | `grader/sim.tcl`, `labs/01_stkinv/spice/check.spice` (the peer in its own deck); issues 14 and 16 | - |
 
 ## Parts of the mission not built yet, and finds left to other issues
 
@@ -34,8 +34,16 @@ named as an issue's was read there, not checked again unless said.
 | Lab 1's leakage item | graded at each corner the lab grades (tt and ss) | `leakage` graded at tt only (`labs/01_stkinv/lab.tcl`: `sim:tt`) | issue 13's list | - |
 | Magic's simulation extraction | the same bytes on every run | a capacitor differs in its 8th digit on one of four extractions of stkinv_2 (issue 13's reading); core5_1 extracted four times in one folder gave two different netlists, prim5_1 three in three runs, and the bench's figures of the two move by up to 0.07 % (a fall transition, about 0.17 ps) from one extraction to the next (measured on the working tree that became commit 8d4192d by probe scripts outside the repository, not rerunnable; tests/23, 24 and 26 now read one extraction, the product's) | issue 13's list; `grader/magic/extract.tcl` | - |
 | A cell's extraction, once per run | each cell extracted once per mode (LVS, simulation) per CI run, a make target the gradings, the characteriser and the tests read | the products are built once (`# products:`: `refs`, `lib-ci`, `bench-figures`, `gds`, `xor`, the block; tests/14, 24 and 26 read the bench's and the grading's netlists and figures), but each `lib-ci` target extracts its cell again (4 times per cell: 2 corners, 2 methods) and `refs` once more, all with `grader/magic/extract.tcl` (0.6-1.5 s each, `char: cost ... extraction` lines); the bench extracts on its own by design (it shares no code with the characteriser) | `char/ci.mk`, `char/char.tcl` | - |
-| LVS passes two ports swapped in a `.subckt` line; W or L just past netgen's tolerance held in CI for stkinv_1's L and the block's W only | every cell's damaged copies fail LVS alone | find | issue 14 | - |
-| A tool that did not run is a student's zero in lab 2; a cut KLayout report passes; the block gate passes missing or non-numeric findings; student inputs that end as a grader error | a check that cannot run fails | finds | issue 14 | - |
+| The block's route DRC and antenna reports | a report emptied or lost reads as a failure | an empty file is what OpenROAD writes for a clean block, so a report cut to zero bytes still reads as 0 violations: no cross-check with the route log's own violation count (every other block report is read whole or refused, tests/34; read while building it, left) | `block/flow.tcl`, `block/reports.tcl` | - |
+| The block gate's kit-master lines | every `CELLS` line checked | our cells' `CELLS` lines are cross-checked against the census; removing a kit master's line goes unnoticed (tests/34; seen, left) | `block/check.tcl` gate | - |
+| ORFS's `make-*.log` files | read whole | only checked for being there and not empty; the stage logs (`N_*.log`) are read whole (tests/33 orfs.8-10) | `block/orfs/check.tcl` | - |
+| A student's `.mag` cut exactly at a line boundary | refused with a reason | read as the smaller layout it holds (Magic writes `<< end >>` last, the grader does not require it): the lost shapes cost their items, the reason does not say the file is cut (seen while testing the grader's readers, left) | `grader/mag.tcl` | - |
+| Student input that ends as a grader error, lab 2 | a fixed list of one-edit changes to each lab 2 reference, each graded to exit 0 | lab 1's stkinv_1 has such a list (34 edits, tests/17 hostile-edit.1-34, all exit 0); lab 2's cells have none, and lab 2's 32-pattern bench does not read ngspice's no-model message (a device no model holds is a grader error there, a reason in lab 1) | `grader/patterns.tcl`, `tests/17-hostile.test` | - |
+| The LVS reason for a pin label on a layer with nothing under it | names the label and its layer | says netgen's "failed pin matching" only (the simulation items name the label, `::arlune::check::NoNetlist`) | `grader/checks.tcl` lvs | - |
+| `::arlune::check::Num` on ext2spice's suffixed values | a value with a suffix read in the unit ext2spice meant | reads `5m` as metres (5000 um): a sliver device's L in the devices item's reason would be wrong (no reference or test case has one; found, not fixed) | `grader/checks.tcl` Num | - |
+| Fields Magic reads that the grader does not limit | each read and limited before Magic runs | a line past Magic's 2047 characters (the `file_bytes` limit holds the file), a `tri` direction word (Magic took a junk one without crashing), a flabel's font and layer names (Magic falls back to its defaults): read by Magic, not checked first (seen while building the extent checks, left) | `grader/mag.tcl` | - |
+| extresist's negative node capacitances | one rule for every cell | the merge's weights keep them, except when the merge check fails (a student's pfet redrawn as poly), where they are set to 0 and the merge is done again (`RCCLAMP` in extract.log); the kit's inv_1 and inv_2 have 1 and 2 such nodes and keep them: clamping always would move the characterised figures (built in this change, left for a decision) | `grader/magic/extract.tcl`, `grader/rcmerge.tcl` | - |
+| The picture's KLayout markers | a garbled marker refused | a marker whose coordinates cannot be read is left out of the `--png` picture silently (no score reads it; seen, left) | `grader/checks.tcl` Markers | - |
 | Multi-cell labs: hierarchy, arrays, extraction faults, a partner that can be gamed, node names | a correct hand-in full marks, every lost point a true reason | finds | issue 16 | - |
 | The levers table of `char/README.md` (Methods): the step caps, tolerances and network reductions tried against the reference method | each figure made by a make target or a test that names its commit | made by probe scripts at commit 346e88a that are not in the repository (the doc says so); not rerunnable | `char/README.md` | - |
 | The test runner's watch on writes | every write of a test file outside its run folders caught | `build/` and the source tree are watched (tests/all.tcl); the rest of the disk (e.g. `/tmp`) is not, a write outside `build/tests/` is not traced to the file that made it, and a test file's write into a product's folder (`build/refs`, `build/char/ci`, `build/views`, ...) is not caught: the products are built while the files run | `tests/all.tcl` | - |
