@@ -137,7 +137,7 @@ foreach c $combos g $toolruns {
 test faults.30 {KlayoutReport: the references' report and one with an item read; removed, empty, cut inside <items> (the hostile find: 161 categories, 0 items), cut before </report-database>, an item without its category, an item not closed: TOOLFAIL} -body {
     set d [::t::run faults/lyrdb]
     set good [::arlune::slurp [file join $r1 klayout_rows.xml]]
-    set one [::arlune::slurp [file join $root tests fixtures faults klayout-m1.2.lyrdb]]
+    set one [::arlune::slurp [file join $root tests fixtures faults klayout_sandwich-m1.2.xml]]
     set r {}
     lappend r [outcome {lrange [::arlune::check::KlayoutReport [put $d good.xml $good]] 0 1}]
     lappend r [outcome {::arlune::check::KlayoutReport [put $d one.xml $one]}]
