@@ -15,7 +15,7 @@ names it, or if its row's test did not run (tests/all.tcl; tests/01-runner.test)
 | Characterisation cost per Liberty figure, the default method against the reference (the method the tables were first made with) | at least 20 times cheaper, every figure within 0.5 % or 0.2 ps | 5.3 times (1,345 against 7,185 CPU s for the four cells at tt and ss; prim5_1 4.9-5.2, core5_1 5.4-5.7, stkinv 9.7-14.9; `make bench-char`, commit 3a0f9d1); every figure within the rule (largest share of the tolerance 0.58, `make lib-reference`) | `char/README.md`, Methods: the fast method's time is Newton iterations on the transients the conventions ask for (two per grid point and side state, each edge from DC; power the mean over states); the levers left (a step cap following the edge or none, looser tolerances, fewer network nodes) were tried at commit 346e88a: at most 1.4 times more within the rule; 20 times needs a change of the rule or of the power convention (issue 12, marked blocked) | - |
 | Side-input states screened on a few grid points, with a test that a screened table dropping the worst state fails | built and tested | not built: it saves no simulation while the power tables are the mean over every state (core5_1's state energies spread over 2.4 times their mean; prim5_1 would keep 20 of 25 states) | `char/README.md`, Methods | - |
 | `make ff` (ff and other temperatures, by make): every cell at every corner of `char/corners.tcl` | written | stops: prim5_1's and core5_1's leakage operating points at ff_n40C_1v95, tt_n40C_1v80 and ss_n40C_1v60 fall back to source stepping, which the characteriser refuses (the leakage deck is the same DC circuit in both methods, and the reference method fails the same way at ff_n40C_1v95; seen while testing this issue, not fixed) | `char/corners.tcl` (gmin 1e-17 at -40 C), `char/char.tcl` leak_lines | - |
-| CI on 2 cores | 20 min (the limit is 60) | 28 min 46 s (`.ci/run` on a clean clone with an empty HOME under `taskset -c 0,1`, commit fbc702c, the machine otherwise idle; on the same machine the same day, measured the same way: 29 min 48 s at 42b76de, 32 min 27 s at 6bfce01 before the products were built once); on 8 cores 7 min 32 s at fbc702c, 12 min 34 s at 6bfce01 (same machine and day). An earlier session's machine took 22 min 37 s at 42b76de, 24 min 5 s at 6bfce01 and 27 min 56 s at f2fd28d on 2 cores: the two machines differ by 7-8 min on the same commit. The 2-core run at fbc702c used 57 min of CPU (user and sys of `time`), so it cannot end much before 28 min without less work | on 2 cores the run is bound by CPU: the characterisation (`make lib-ci`, about 1,000 s of targets for the default method and 500 s for the reference method's three points, `== product times`), the ORFS flow of tests/33, the hostile and damaged gradings (tests/17, 11); the products are built once now (row below) | - |
+| CI on 2 cores | 20 min (the limit is 60) | 31 min 21 s at 6c6687c (`.ci/run` on a clean clone with an empty HOME under `taskset -c 0,1`, the machine otherwise idle; 62 min of CPU, user and sys of `time`; 1176 tests, against 910 at babce0e, the gates' removed, garbled and damaged inputs added then; the most of it tests/17-hostile's one-edit list and hand-ins); on 8 cores 9 min 22 s at 7ad5cd9 (the same code but the fixture's name). Earlier: 28 min 46 s (`.ci/run` on a clean clone with an empty HOME under `taskset -c 0,1`, commit fbc702c, the machine otherwise idle; on the same machine the same day, measured the same way: 29 min 48 s at 42b76de, 32 min 27 s at 6bfce01 before the products were built once); on 8 cores 7 min 32 s at fbc702c, 12 min 34 s at 6bfce01 (same machine and day). An earlier session's machine took 22 min 37 s at 42b76de, 24 min 5 s at 6bfce01 and 27 min 56 s at f2fd28d on 2 cores: the two machines differ by 7-8 min on the same commit. The 2-core run at fbc702c used 57 min of CPU (user and sys of `time`), so it cannot end much before 28 min without less work | on 2 cores the run is bound by CPU: the characterisation (`make lib-ci`, about 1,000 s of targets for the default method and 500 s for the reference method's three points, `== product times`), the ORFS flow of tests/33, the hostile and damaged gradings (tests/17, 11); the products are built once now (row below) | - |
 | The grader's plain-Newton check (`::arlune::check::Stepped`, lab 1's `sim.tcl`, lab 2's `patterns.tcl` and `leak.tcl`): a point ngspice reached by gmin or source stepping is refused | every stepped point refused, the reason on the student's cell | unreliable: into a pipe ngspice writes stdout a block at a time and its stderr notes at once, so a note lands where a block of stdout ends, not after the OP line of its point (and can cut a line). In lab 1's damaged case y-ndiffc-removed every point stepped and all the notes fell under the student's first point: the kit peer's stepped points were taken as plain Newton. With stdout a line at a time (`::arlune::ngspice`, as the characteriser and the bench now run it) the check sees them, and lab 1's damaged case y-ndiffc-removed ends as a grader error: the kit peer's points step too, being in the student's circuit (CI run of commit 6f8d8cc). Seen in this issue, not fixed; the grader's ngspice readers now refuse a line they cannot read (a figure that is no number, a line missing) as a grader error, so a stderr note landing inside a stdout line of the grader's benches would end the grading with exit 3 rather than drop the point (not seen in CI; the benches still run ngspice without line buffering) | `grader/sim.tcl`, `labs/01_stkinv/spice/check.spice` (the peer in its own deck); issues 14 and 16 | - |
 
 ## Parts of the mission not built yet, and finds left to other issues
