@@ -58,7 +58,7 @@ BLOCK_TCLSH    ?= tclsh
 BLOCK_MAGIC     = magic -dnull -noconsole -rcfile $(BLOCK_MAGICRC)
 BLOCK_CHECK     = $(BLOCK_TCLSH) $(BLOCK_SRC)/check.tcl
 # the gates' code: a step that reads a report through it reruns when it changes
-BLOCK_CHECK_SRC = $(BLOCK_SRC)/check.tcl $(BLOCK_SRC)/reports.tcl $(BLOCK_SRC)/netlist.tcl
+BLOCK_CHECK_SRC = $(BLOCK_SRC)/check.tcl $(BLOCK_SRC)/reports.tcl $(BLOCK_SRC)/netlist.tcl $(ROOT)/views/ports.tcl
 
 BLOCK_ROUTE := $(BLOCK_OUT)/route
 BLOCK_ODB   := $(BLOCK_ROUTE)/6_final.odb

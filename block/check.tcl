@@ -15,6 +15,7 @@ source [file join $::blk_dir spec.tcl]
 # the library's cells come only from the cell table (cells.tcl at the top)
 source [file join [file dirname $::blk_dir] grader arlune.tcl]
 source [file join [file dirname $::blk_dir] grader cells.tcl]
+source [file join [file dirname $::blk_dir] views ports.tcl]
 
 namespace eval ::blk {
     variable min_ours 200      ;# the issue asks for >= 200 of our cells

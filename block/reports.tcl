@@ -200,7 +200,9 @@ proc ::blk::lvs {report log} {
 # netgen matches a cell's pins by name, and write_cdl instantiates our cells in the order
 # of their `.subckt` line, so two ports swapped there still match; any flow that places
 # our SPICE by position would connect the wrong pins. Each of our cells' `.subckt` line
-# must list the cell table's pins in the table's order (`::arlune::cells::get CELL pins`).
+# must list the cell table's pins in the table's order (`::vports::order`, views/ports.tcl, as the
+# views' checks read it; `make lvs-spice` holds the same order before the file is put in place,
+# and this reads it again where the block uses it).
 # The `.subckt` lines of SPICE text (continuation lines joined): cell -> {port ...}, each
 # cell once (a cell defined twice is unreadable).
 proc ::blk::subckt_ports {file} {
@@ -225,8 +227,7 @@ proc ::blk::ports_check {file} {
     set sub [subckt_ports $file]
     set bad {}
     foreach c [cells] {
-        set want {}
-        foreach {p role} [::arlune::cells::get $c pins] {lappend want $p}
+        set want [::vports::order $c]
         set got [expr {[dict exists $sub $c] ? [dict get $sub $c] : "(no .subckt)"}]
         if {$got ne $want} {lappend bad [list $c $got $want]}
     }

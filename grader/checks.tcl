@@ -409,7 +409,7 @@ proc ::arlune::check::NoNetlist {ctx out} {
 proc ::arlune::check::Devices {net} {
     if {![file readable $net]} {error "no extracted netlist [file tail $net]" {} TOOLFAIL}
     set t [::arlune::slurp $net]
-    if {![string match "\* NGSPICE file created from *" $t]} {
+    if {![string match {\* NGSPICE file created from *} $t]} {
         error "the extracted netlist [file tail $net] does not begin as ext2spice writes it" {} TOOLFAIL
     }
     if {[regexp -all -line -nocase {^\.subckt\s} $t] != [regexp -all -line -nocase {^\.ends\s*$} $t]} {

@@ -192,6 +192,14 @@ proc ::arlune::check::SimWhy {ctx} {
 # models are binned by W and L: a device of a size no bin holds (a sliver of
 # poly across diffusion makes one a few nm long) has none.
 proc ::arlune::check::NoModel {ctx out} {
+    # a device of the kit's peer (Xp) without its model too: the models
+    # are at fault (a broken library or reduced deck), not the student
+    set prev ""
+    foreach l [split $out \n] {
+        if {[string match "*could not find a valid modelname*" $l]
+                && [regexp -nocase {^\s*m\.xp\.} $prev]} {return ""}
+        if {[string trim $l] ne ""} {set prev $l}
+    }
     set prev ""
     foreach l [split $out \n] {
         if {[string match "*could not find a valid modelname*" $l]

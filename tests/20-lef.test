@@ -191,7 +191,7 @@ test lef.11 {input removed: lef-check without its LEF fails naming it; a LEF wit
 
 test lef.12 {input garbled: the LEF cut short in the middle, a RECT number turned into a word, a line of junk: each fails, on what it broke} -body {
     set r {}
-    foreach {case code} {text_cut {END_LIBRARY count} lef_rect_word {OFF_GRID A} text_junk {OBS_STMT @@junk%%}} {
+    foreach {case code} {text_cut {END_LIBRARY count} lef_rect_word {BAD_NUMBER A} text_junk {OBS_STMT @@junk%%}} {
         set out [::views::lefchk [::views::damage $case $base [file join $d garbled-$case.lef]] $dump]
         lappend r [expr {[::views::nfail $out] > 0}] [expr {$code in [::views::codes $out]}]
     }

@@ -17,8 +17,11 @@ if {![namespace exists ::arlune::cells]} {
     source [file join [file dirname $::vports::dir] grader cells.tcl]
 }
 
+# (a membership test: a cell table that cannot be read is an error here, never
+# "no row", which would let a view fall back to its own order)
 proc ::vports::intable {cell} {
-    expr {![catch {::arlune::cells::get $cell pins}]}
+    set t [::arlune::cells::table]
+    expr {[dict exists $t cells $cell] || [dict exists $t kit $cell]}
 }
 
 proc ::vports::order {cell} {

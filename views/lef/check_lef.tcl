@@ -428,6 +428,7 @@ proc ::lefchk::check_cell {cell m c sitew siteh} {
             incr nrect
             set L [lindex $r 0]
             if {[llength $r] != 5} {finding $cell BAD_RECT $p $r; continue}
+            if {[llength [lsearch -all -not -regexp [lrange $r 1 4] {^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$}]]} {finding $cell BAD_NUMBER $p $r; continue}
             set ir [lmap v [lrange $r 1 4] {um2int $v}]
             if {![info exists comps($L)]} {finding $cell UNKNOWN_LAYER $p $L; continue}
             if {"" in $ir} {finding $cell OFF_GRID $p $r; continue}
@@ -465,6 +466,7 @@ proc ::lefchk::check_cell {cell m c sitew siteh} {
         incr nrect
         set L [lindex $r 0]
         if {[llength $r] != 5} {finding $cell BAD_RECT OBS $r; continue}
+        if {[llength [lsearch -all -not -regexp [lrange $r 1 4] {^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$}]]} {finding $cell BAD_NUMBER OBS $r; continue}
         set ir [lmap v [lrange $r 1 4] {um2int $v}]
         if {![info exists comps($L)]} {finding $cell UNKNOWN_LAYER OBS $L; continue}
         if {"" in $ir} {finding $cell OFF_GRID OBS $r; continue}

@@ -51,3 +51,5 @@ named as an issue's was read there, not checked again unless said.
 | The block's LVS netlist `build/views/sky130_ar_sc_hd.spice` | a file target built once however many targets need it | its rule in the top Makefile runs `$(MAKE) lvs-spice` (phony), so two targets asking for it in one `make -j` could build it twice; in CI only `block-lvs` asks for it (seen, left as is) | `Makefile`, `views/views.mk` | - |
 | The test runner's product lanes | the runner takes each product's folder, and the two lanes' independence, from the Makefiles | `tests/all.tcl` holds the product folders as a fixed list (`block views refs char/figures char/ci`): a new product in another folder is a write outside the products; that the two lanes share no target is said in a comment, not checked: a `# order: last` file's product that needed a lane-1 target would be built twice side by side (read in the review of fbc702c, left as is) | `tests/all.tcl` | - |
 | A file's text read by one proc | the tests read files through `::arlune::slurp` (testlib loads it) | 9 test files define their own three-line `slurp` (tests/16, 18-lab2-xschem, 18-paths, 20, 21, 22, 23, 25, 33); `::arlune::slurp` reads bytes (`rb`), so it is no drop-in where a file holds characters outside ASCII; the tool scripts run inside Magic or alone (grader/magic, views/lef, block) keep theirs by need (read in the review of eb9819b, left as is) | `tests/` | - |
+| `./arlune corners` on a student's cell | a student's fault a reason, as in `grade` | a layout whose extraction Magic blames on a label (`STUDENT`, `::arlune::check::Extracted`) ends `corners` with exit 3; `corners` is the instructor's bench of the references (`make lab1-corners`), not a grading (read in the review of this change, left) | `arlune`, `grader/grade.tcl` corners | - |
+| The views' and the block's readers of the same things | one reader each | read in the review of this change and left: `.subckt` ports are parsed by `::arlune::check::Ports`, `::arlune::check::PortOrder`, `views/spice/check_spice.tcl` and `block/reports.tcl` (`subckt_ports`; the block reads the order from `views/ports.tcl`, and `make lvs-spice` has checked the same file before); the Verilog generator and its check each compute the fallback order; the views tests each have their own make-with-PATH helper, tests/19 writes its crash stubs beside `::t::stubs`, tests/18-lvs-ports its own first-line check beside `::t::casefirst`; the block's STA corner lines are counted both by `sta-corners` and by the gate; lab 2's `paths` still takes any error of the counter as the student's | `views/`, `block/reports.tcl`, `tests/` | - |
